@@ -1,0 +1,63 @@
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all setup netlists rtl test pytest rtl-test signoff pending typ loop-full clean
+all: netlists rtl
+
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	mkdir -p $(HOME)/.xschem
+
+# NETLISTS
+netlists: $(NETLISTS)
+
+# xschem exits 1 without a netlist when HOME has no .xschem folder
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) -N $(@F) $< >/dev/null
+	@grep -q '^\.subckt $*\b' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# LOGIC
+RTL := $(wildcard rtl/*.sv)
+
+rtl: build/rtl/narix_ctrl_cosim
+
+build/rtl/narix_ctrl_cosim: benches/cosim/narix_ctrl_cosim.v $(RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -Wno-timescale -o $@ $^
+
+# TESTS
+test: pytest rtl-test signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+rtl-test:
+	bash tests/rtl/run.sh
+
+signoff: all
+	signoff run signoff/narix.toml
+
+pending:
+	@echo "OPEN ITEMS (signoff/pending)"
+	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
+
+# MAIN JOB
+typ: setup all
+	signoff sim signoff/narix.toml loop --corner typ
+
+# Whole-transistor settling run at typical, outside CI; about an hour of CPU
+loop-full: setup all
+	@mkdir -p runs
+	( time signoff sim signoff/narix.toml loop_full --corner typ --out build/loop_full ) 2>&1 | tee runs/loop_full_typ.txt
+	cp build/loop_full/spec/loop_full/typ/settling_trace.csv runs/loop_full_typ_trace.csv
+
+clean:
+	rm -rf build

@@ -1,0 +1,114 @@
+// Top of narix_ctrl for the ngspice d_cosim loop bench, with the force codes fixed at compile time.
+`timescale 1ps/1ps
+
+`ifndef PRESET_COUNT
+`define PRESET_COUNT 2
+`endif
+`ifndef PRESET_COARSE
+`define PRESET_COARSE 0
+`endif
+`ifndef PRESET_FINE
+`define PRESET_FINE 16
+`endif
+`ifndef PRESET_INVERT
+`define PRESET_INVERT 0
+`endif
+`ifndef FINE_PER_COARSE
+`define FINE_PER_COARSE 19
+`endif
+`ifndef COARSE_PER_COUNT
+`define COARSE_PER_COUNT 5
+`endif
+`ifndef BYPASS_MODE
+`define BYPASS_MODE 0
+`endif
+
+module narix_ctrl_cosim (
+  // PIN ORDER
+  // d_cosim takes every input port first and then every output port, each in the
+  // order declared here. A vector port takes one pin a bit, most significant bit
+  // first, so count[5] is the first pin after run and count[0] the sixth. A 32-bit
+  // port fills exactly 32 pins (coarse_sel[31] first). The 74 output pins are:
+  //   run, count[5:0], invert, bypass, coarse_sel[31:0], fine_sel[30:0], locked, tracking
+  // benches/cosim/cosim_check.sp shows this order on the nodes.
+  input  wire        clk_div,
+  input  wire        rst_n,
+  input  wire        pd_late,
+  input  wire        overrun,
+  output wire        run,
+  output wire [5:0]  count,
+  output wire        invert,
+  output wire        bypass,
+  output wire [31:0] coarse_sel,
+  output wire [30:0] fine_sel,
+  output wire        locked,
+  output wire        tracking   // force codes loaded, tracking under way
+);
+
+  // BOOT
+  // Three clock pulses in the first picoseconds take the logic through its reset synchroniser
+  // and the code load, so a transistor run starts at the preset codes instead of spending three
+  // clk_div periods on it. The preset is loaded again at the first clk_div edge from the core, and
+  // tracking starts at the second.
+  reg boot_clock = 1'b0;
+  reg boot_rst_n = 1'b1;
+  initial begin
+    #1 boot_rst_n = 1'b0;
+    #1 boot_rst_n = 1'b1;
+    repeat (3) begin
+      #1 boot_clock = 1'b1;
+      #1 boot_clock = 1'b0;
+    end
+  end
+  wire logic_clock = clk_div | boot_clock;
+  wire logic_rst_n = boot_rst_n;   // rst_n stays a pin of the check deck only
+
+  // LOAD
+  reg [2:0] load_cycles;
+  wire      load_track = load_cycles != 3'd4;
+  assign    tracking = !load_track;
+
+  always @(posedge logic_clock or negedge logic_rst_n)
+    if (!logic_rst_n)
+      load_cycles <= 3'd0;
+    else if (load_track)
+      load_cycles <= load_cycles + 3'd1;
+
+  // CONTROLLER
+  wire       lost_lock;
+  wire [4:0] coarse;
+  wire [4:0] fine;
+
+  narix_ctrl ctrl (
+    .clk_div          (logic_clock),
+    .rst_n            (logic_rst_n),
+    .pd_late          (pd_late),
+    .overrun          (overrun),
+    .bypass_mode      (1'b`BYPASS_MODE),
+    .load_track       (load_track),
+    .force_count      (6'd`PRESET_COUNT),
+    .force_coarse     (5'd`PRESET_COARSE),
+    .force_fine       (5'd`PRESET_FINE),
+    .force_invert     (1'b`PRESET_INVERT),
+    .fine_per_coarse  (6'd`FINE_PER_COARSE),
+    .coarse_per_count (6'd`COARSE_PER_COUNT),
+    .run              (run),
+    .count            (count),
+    .invert           (invert),
+    .bypass           (bypass),
+    .coarse_sel       (coarse_sel),
+    .fine_sel         (fine_sel),
+    .locked           (locked),
+    .lost_lock        (lost_lock),
+    .coarse           (coarse),
+    .fine             (fine)
+  );
+
+  // CODE TRACE
+  // One line an update in the ngspice log, from which the loop bench takes the settled codes.
+  always @(posedge logic_clock)
+    if (logic_rst_n)
+      $display("narix_codes %0t count %0d invert %0d coarse %0d fine %0d locked %0d tracking %0d",
+               $time, count, invert, coarse, fine, locked, tracking);
+
+endmodule

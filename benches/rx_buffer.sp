@@ -1,0 +1,86 @@
+rx_buffer at 200 MHz with a standby cycle
+.include spice/rx_front.sp
+.include spice/rx_buffer.sp
+
+* SUPPLIES
+* The loads and the run driver sit on vload, so that p_200 holds the receiver alone.
+vdd vdd 0 {vdd}
+vload vload 0 {vdd}
+
+* FORWARDED CLOCK AT THE BUMP
+vclk source 0 pulse(0 {vdd} 1n 100p 100p 2.4n 5n)
+rsource source pad 50
+cpad pad 0 200f
+
+* RUN
+* run falls at 42.5 ns and rises at 62 ns, both while fe is high.
+vrun run_n 0 pwl(0 0 42.5n 0 42.55n {vdd} 62n {vdd} 62.05n 0)
+xrun run_n run vload 0 nx_inv_1
+
+xdut pad run fe clk clk_b vdd 0 rx_buffer
+
+* LOADS
+xpd fe pd_clk vload 0 nx_inv_2         $ bbpd clock input
+cw_fe fe 0 5f
+xtrig_a clk trig_a vload 0 nx_inv_2    $ ccdc A
+xdiv clk div_clk vload 0 nx_inv_1      $ div4
+xbyp clk byp vload 0 nx_inv_1          $ edge combiner bypass
+cw_clk clk 0 10f
+xtrig_b clk_b trig_b vload 0 nx_inv_2  $ ccdc B
+cw_clk_b clk_b 0 3f
+
+.option method=trap
+.tran 5p 72n
+
+* TIMING AND POWER, RUN HIGH
+.meas tran t_fe trig v(pad) val={vdd/2} rise=1 td=15n targ v(fe) val={vdd/2} rise=1 td=15n
+.meas tran t_clk trig v(fe) val={vdd/2} rise=1 td=15n targ v(clk) val={vdd/2} rise=1 td=15n
+.meas tran t_clkb trig v(fe) val={vdd/2} fall=1 td=15n targ v(clk_b) val={vdd/2} rise=1 td=15n
+.meas tran skew_clk param='t_clk - t_clkb'
+.meas tran clk_high trig v(clk) val={vdd/2} rise=1 td=15n targ v(clk) val={vdd/2} fall=1 td=15n
+.meas tran clk_period trig v(clk) val={vdd/2} rise=1 td=15n targ v(clk) val={vdd/2} rise=2 td=15n
+.meas tran duty_clk param='100 * clk_high / clk_period'
+.meas tran i_rx avg i(vdd) from=15n to=35n
+.meas tran p_200 param='-vdd * i_rx'
+
+* STANDBY WINDOW
+* Edges of clk and clk_b are counted from the closing of the gate to the rise of run.
+.control
+run
+linearize v(clk) v(clk_b) v(vdd)
+let half = mean(v(vdd)) / 2
+let above = v(clk) gt half
+let above_b = v(clk_b) gt half
+let n = length(time)
+let i = floor(36n / (time[1] - time[0]))
+let last = -1
+let now = above[i]
+let now_b = above_b[i]
+let min_pulse = 1
+let gated_edges = 0
+while i < n
+  if above_b[i] ne now_b
+    let now_b = above_b[i]
+    if time[i] gt 44.5n and time[i] lt 62n
+      let gated_edges = gated_edges + 1
+    end
+  end
+  if above[i] ne now
+    let now = above[i]
+    if time[i] gt 44.5n and time[i] lt 62n
+      let gated_edges = gated_edges + 1
+    end
+    let width = time[i] - last
+    if last gt 0
+      if width lt min_pulse
+        let min_pulse = width
+      end
+    end
+    let last = time[i]
+  end
+  let i = i + 1
+end
+print min_pulse gated_edges
+quit
+.endc
+.end

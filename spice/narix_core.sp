@@ -1,0 +1,41 @@
+.subckt narix_core clk_in clk_out pd_late clk_div overrun run
++ count0 count1 count2 count3 count4 count5 invert bypass
++ cs0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 cs8 cs9 cs10 cs11 cs12 cs13 cs14 cs15
++ cs16 cs17 cs18 cs19 cs20 cs21 cs22 cs23 cs24 cs25 cs26 cs27 cs28 cs29 cs30 cs31
++ fs0 fs1 fs2 fs3 fs4 fs5 fs6 fs7 fs8 fs9 fs10 fs11 fs12 fs13 fs14 fs15
++ fs16 fs17 fs18 fs19 fs20 fs21 fs22 fs23 fs24 fs25 fs26 fs27 fs28 fs29 fs30
++ vdd vss
+
+* RECEIVER AND STANDBY
+xrx clk_in run fe clk clk_b vdd vss rx_buffer
+xpark run park vdd vss nx_inv_1
+
+* CODE BANK
+xbank clk_div_b count0 count1 count2 count3 count4 count5 invert bypass
++ q0 q1 q2 q3 q4 q5 qinv qbyp vdd vss code_bank
+
+* CYCLE-CONTROLLED DELAY UNIT
+xcells clk clk_b park q0 q1 q2 q3 q4 q5 done_a done_b overrun_a overrun_b vdd vss ccdc_pair
+xovr overrun_a overrun_b overrun_n vdd vss nx_nor2_1
+xovrb overrun_n overrun vdd vss nx_inv_1
+xcomb done_a done_b clk qinv qbyp ccdu_out vdd vss edge_combiner
+
+* COARSE AND FINE LINES
+xcoarse ccdu_out cs0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 cs8 cs9 cs10 cs11 cs12 cs13 cs14 cs15
++ cs16 cs17 cs18 cs19 cs20 cs21 cs22 cs23 cs24 cs25 cs26 cs27 cs28 cs29 cs30 cs31
++ coarse_out vdd vss coarse_line
+xfine coarse_out fs0 fs1 fs2 fs3 fs4 fs5 fs6 fs7 fs8 fs9 fs10 fs11 fs12 fs13 fs14 fs15
++ fs16 fs17 fs18 fs19 fs20 fs21 fs22 fs23 fs24 fs25 fs26 fs27 fs28 fs29 fs30
++ fine_out vdd vss fine_line
+
+* OUTPUT, REPLICA AND DETECTOR
+xdrv fine_out clk_out vdd vss out_driver
+xrep clk_out fb vdd vss tree_replica
+xpd fe fb pd_late vdd vss bbpd
+xdiv clk park clk_div clk_div_b vdd vss div4
+
+* DECOUPLING
+* Two 20 um squares give about 1.2 pF, which holds the ring and line supply within a few mV over one edge.
+xdec1 vdd vss cap_cmim w=20u l=20u
+xdec2 vdd vss cap_cmim w=20u l=20u
+.ends

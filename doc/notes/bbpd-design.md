@@ -1,0 +1,33 @@
+# bbpd: bang-bang phase detector
+
+The detector samples `d` (the replica output `fb`) on the rising edge of `clk` (the front-end output `fe`) and retimes the decision on the falling edge, so `late` is stable for a whole period and changes half a period away from the edges at which the logic samples it. `late` is high when `fb` was already high at the `fe` edge, which means more delay is needed.
+
+| Port | Dir | Function |
+|---|---|---|
+| `clk` | in | `fe`, driven by an inv_2-sized stage |
+| `d` | in | `fb` from the replica's leaf buffer |
+| `late` | out | decision, 5 fF of wire and one logic input |
+| `vdd`, `vss` | supply | |
+
+## Circuit
+
+- `nx_pd_sample` is a nine-transistor TSPC flop with an inverter output. Its input pair is 1 um, so the mismatch share of the offset stays well below a picosecond. The `y` evaluation stack is 2 um against a 0.5 um n device on `x`, so a `d` edge that arrives after `clk` cannot stop `y` from falling.
+- The same cell holds the inverter that clocks the retiming flop and the dummy gates on `d`. The dummies give `d` the same gate load as `clk`, so both edges reach the sampler with the same slope at every corner. This is what sets the offset near zero (see bbpd-offset.md).
+- The retiming flop is `nx_tspc_dffk`, the static TSPC flop of the code bank, clocked on the falling `clk` edge through that inverter. Its keepers hold `late` at any input frequency.
+
+## Results
+
+Run with `signoff sim signoff/narix.toml bbpd --corner CORNER`. The testbench drives both inputs from 200 MHz pulse sources through nx_inv_2 stages and bisects the skew ten times over -40 to +40 ps, so the offset is resolved to 0.08 ps.
+
+| Corner | offset (ps) | p_200 (uW) |
+|---|---|---|
+| typ | 1.1 | 3.8 |
+| slow | 0.5 | 3.4 |
+| fast | 1.3 | 4.4 |
+
+With mismatch (`--samples 2`, typ) the offset was -0.35 and -0.04 ps. The offset is the `d` minus `clk` skew at which `late` flips, positive when a slightly late `fb` still reads as early. `p_200` is the mean supply power of the block alone with a steady decision, so it leaves out the toggling of `late` in lock, which was not simulated.
+
+## Limits
+
+- The sampler has no regeneration. Inside a window of about a picosecond, `y` stops part way and `late` can settle to an intermediate level for one period, which the logic's synchroniser must absorb.
+- The offset was measured with identical drivers on both inputs. A stronger or weaker `fe` driver in the core moves it by the difference of the two edge delays.

@@ -1,0 +1,33 @@
+# edge_combiner: set-reset output of the cycle-controlled unit
+
+The combiner turns the `done` pulses of the two ccdc cells into the delayed clock. With `invert` low, `out` rises on the rising edge of `set_a` and falls on the rising edge of `set_b`, and `invert` swaps the two. With `bypass` high, `out` follows the receiver clock `clk`, inverted when `invert` is high.
+
+| Port | Dir | Function |
+|---|---|---|
+| `set_a`, `set_b` | in | ccdc pulses, 150 ps to 1 ns wide, never overlapping |
+| `clk` | in | distributed receiver clock |
+| `invert`, `bypass` | in | from the code bank |
+| `out` | out | coarse line input, an nx_inv_4 gate and 10 fF |
+| `vdd`, `vss` | supply | |
+
+## Circuit
+
+- Two transmission-gate muxes (`nx_comb_mux2`) swap the pulses under `invert`. Both pulses pass through the same kind of mux, so the swap adds no skew.
+- `nx_comb_latch` holds node `z` with a weak keeper. A 2 um n device pulls `z` low while its gate is high (set), and a 4 um p device pulls it high while its gate is low (reset). An inv_4-sized stage drives `out` from `z`.
+- The set pulse reaches the n device through two nx_inv_1 stages and the reset pulse reaches the p device through one. With these sizes the two paths match to within about 2 ps at every corner, well inside the 10 ps duty budget.
+- In bypass, a second pair of muxes puts the selected clock polarity on both gates, so `z` becomes an ordinary inverter and both clock edges take the same path.
+
+## Results
+
+Run with `signoff sim signoff/narix.toml edge_combiner --corner CORNER`. The 200 ps pulses are 2.5 ns apart at 200 MHz and come through nx_inv_2 stages. `clk` comes through an nx_inv_4 and the selects through nx_inv_1 stages.
+
+| Corner | t_set (ps) | t_reset (ps) | duty_norm (%) | duty_inv (%) | duty_bypass (%) |
+|---|---|---|---|---|---|
+| typ | 187.0 | 186.3 | 49.99 | 49.97 | 50.16 |
+| slow | 265.0 | 267.1 | 50.04 | 50.03 | 50.44 |
+| fast | 131.9 | 133.3 | 50.03 | 50.01 | 50.22 |
+
+## Limits
+
+- In bypass the duty error includes the clock driver of the testbench and is 8 ps at typical and 22 ps at slow. At 400 MHz, where bypass is used, 22 ps is 0.9% of the period.
+- The set and reset paths are matched by sizing, not by structure. Mismatch between them was not simulated.
