@@ -42,8 +42,10 @@ pytest:
 rtl-test:
 	bash tests/rtl/run.sh
 
+# Four jobs at a time, because each loop job runs up to three ngspice processes of its own and
+# every run must finish inside 30 minutes.
 signoff: all
-	signoff run signoff/narix.toml
+	signoff run signoff/narix.toml -j 4
 
 pending:
 	@echo "OPEN ITEMS (signoff/pending)"

@@ -5,7 +5,7 @@ vdd vdd 0 {vdd}
 vline vdd_line 0 {vdd}
 
 * SOURCE AND DRIVER
-vclock clock_source 0 pulse(0 {vdd} 0.2n 50p 50p 2.45n 5n)
+vclock clock_source 0 pulse(0 {vdd} 0.2n 50p 50p 0.95n 5n)
 xdriver clock_source in vdd 0 nx_inv_4
 
 * LINE
@@ -53,8 +53,10 @@ vs31 s31 0 0
 .tran 2p 10n 0 20p
 
 * The line holds no state beyond its static levels, so the first fall (0.2 ns)
-* and first rise (2.7 ns) after the operating point give the 200 MHz delays.
-* Each run stops once the rising edge has left the line, even at the slow corner.
+* and first rise (1.2 ns) after the operating point give the 200 MHz delays.
+* The rise follows the fall by 1 ns, not half a period, to halve the run time.
+* Each run stops once the rising edge has left the line, even at the slow corner,
+* and code 16 runs a whole period for the power.
 .control
 set num_threads=1
 let supply = @vdd[dc]
@@ -74,7 +76,10 @@ foreach c $codes
       alter vs$k dc = 0
     end
   end
-  let stop = 3n + $c*0.2n
+  let stop = 1.6n + $c*0.16n
+  if $c = 16
+    let stop = 5.3n
+  end
   tran 2p $&stop 0 20p
   meas tran r_$c trig v(in) val=$half rise=1 targ v(out) val=$half rise=1
   meas tran f_$c trig v(in) val=$half fall=1 targ v(out) val=$half fall=1

@@ -102,8 +102,8 @@ A second reading of the plan, with no simulation, gave six more cases. Each was 
      - The transistor run starts at preset codes and lasts ten cycles, so it measures the preset and cannot see a
        60 ps detector offset of a mismatch sample.
      - medium
-     - Partly met: the transistor run now starts at the codes where the settling run locked, not at the model's
-       codes. Bracketing each mismatch sample's own ``pd_late`` flip is still open.
+     - Open. The transistor run starts at the model's lock codes, so the figure still measures the model's error
+       and not the detector's. Each mismatch sample must first bracket its own ``pd_late`` flip.
      - rows ``static_phase_error`` (pending with the extracted fine line); pending ``static_error_bracket``
    * - 3
      - The second fine search needs up to two coarse steps of fine range, but the plan gave 1.2 to 1.6.

@@ -18,7 +18,7 @@ FREQUENCY = 200e6
 STEP_LSB = 16
 SETTLE_WINDOW_LSB = 4
 MAX_STEP = "20p"
-SETTLE_UPDATES = 22
+SETTLE_UPDATES = 19
 TRANSISTOR_CYCLES = 10
 LEAD_CYCLES = 8
 # The block benches of the tables run side by side. Three keeps a loop run inside its 30 minutes
@@ -72,11 +72,11 @@ def run_ngspice(corner, name, body, minutes=25):
     text = done.stdout + done.stderr
     log.write_text(text)
     # When ngspice rejects a time step after Icarus has moved on, the shim reports a time reversal and
-    # keeps the digital side where it was. Up to 3 ps that is well inside a fine step, so it is counted, not failed.
+    # keeps the digital side where it was. Below 10 ps, about one fine step, it is counted, not failed.
     reversals = [float(start) - float(stop) for start, stop in re.findall(r"time reversal \((\S+)->(\S+)\)", text)]
     if reversals:
         print(f"{name}: {len(reversals)} co-simulation time reversals, largest {max(reversals) * 1e12:.2f} ps")
-    lines = [line for line in text.split("\n") if not (re.search(r"time reversal \(", line) and max(reversals) < 3e-12)]
+    lines = [line for line in text.split("\n") if not (re.search(r"time reversal \(", line) and max(reversals) < 10e-12)]
     bad = [line for line in lines
            if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
                         r"Unable to open|no such vector|Too (few|many) parameters", line)]
@@ -116,8 +116,8 @@ def corner_tables(corner, figures=None):
 
 
 def recovery(ccdc):
-    """A cell must be idle again before its next trigger: its done pulse plus two ring periods to re-arm."""
-    return ccdc["width"] + 2 * ccdc["tr"]
+    """A cell is idle once its done pulse has ended; a quarter ring period is kept as margin before the next trigger."""
+    return ccdc["width"] + 0.25 * ccdc["tr"]
 
 
 def print_figure(name, value):

@@ -3,15 +3,34 @@
 import dataclasses
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from . import measure, tables
 from .loop_bench import (CCDC_POINTS, FREQUENCY, LEAD_CYCLES, MAX_STEP, ROOT, SETTLE_UPDATES, SETTLE_WINDOW_LSB,
                          STEP_LSB, TABLE_BENCHES, TRANSISTOR_CYCLES, BenchError, corner_tables, many_block_figures,
-                         print_figure, run_ngspice)
+                         recovery, run_ngspice)
 
 PERIOD = 1 / FREQUENCY
+
+
+class Report:
+    """Lines of one run, printed together once the runs that go side by side have finished."""
+
+    def __init__(self):
+        self.lines = []
+
+    def line(self, text):
+        self.lines.append(text)
+
+    def figure(self, name, value):
+        if not np.isfinite(value):
+            raise BenchError(f"{name} came out as {value}")
+        self.lines.append(f"{name} = {value:.6g}")
+
+    def show(self):
+        print("\n".join(self.lines))
 GUARD_COUNT = 2
 STATIC_PROBES = ["v(xcore.fe)", "v(xcore.fb)", "v(clk_out)", "v(ctl_pd_late)", "i(vcore)"]
 PROBES = STATIC_PROBES + ["v(ctl_locked)", "v(ctl_tracking)", "v(xcore.done_a)", "v(xcore.done_b)"]
@@ -54,7 +73,7 @@ def transient(corner, name, cycles, probes, step=MAX_STEP):
 LOGIC_OUTPUTS = (["ctl_run"] + [f"ctl_count{bit}" for bit in range(5, -1, -1)] + ["ctl_invert", "ctl_bypass"]
                  + [f"ctl_cs{bit}" for bit in range(31, -1, -1)] + [f"ctl_fs{bit}" for bit in range(30, -1, -1)]
                  + ["ctl_locked", "ctl_tracking"])
-LOGIC_INPUTS = ["ctl_clk_div", "ctl_rst_n", "ctl_pd_late", "ctl_overrun"]
+LOGIC_INPUTS = ["ctl_clk_div", "ctl_rst_n", "ctl_pd_late", "ctl_overrun", "ctl_boot"]
 
 
 def harness(behavioural):
@@ -75,8 +94,12 @@ def compile_logic(corner, codes, ratios, top, extra=()):
 
 
 def reset_source():
-    """The wrapper boots the logic itself at time zero, so its reset pin is held high."""
-    return "vrst ctl_rst_n 0 {vdd}"
+    """A reset pulse from 20 to 50 ps, then three boot pulses that load the preset codes before the first cycle.
+
+    The reset starts high, because a reset that is low from time zero gives Icarus no edge.
+    """
+    return "\n".join(["vrst ctl_rst_n 0 pwl(0 {vdd} 20p {vdd} 25p 0 50p 0 55p {vdd})",
+                      "vboot ctl_boot 0 pulse(0 {vdd} 100p 5p 5p 20p 50p 3)"])
 
 
 def controller(corner, codes, ratios):
@@ -95,14 +118,14 @@ def controller(corner, codes, ratios):
     ])
 
 
-def behavioural_logic(corner, codes, ratios, ccdc):
+def behavioural_logic(corner, codes, ratios, ccdc, report):
     """Controller and behavioural cells in one d_cosim, since ngspice runs one co-simulation a process."""
     counts = np.array(CCDC_POINTS, dtype=float)
     tr, t0 = np.polyfit(counts, [ccdc[f"d_{count}"] for count in CCDC_POINTS], 1)
     compile_logic(corner, codes, ratios, "narix_settle_cosim",
                   [f"-DCCDC_T0_PS={t0 * 1e12:.2f}", f"-DCCDC_TR_PS={tr * 1e12:.3f}",
                    ROOT / "benches/cosim/narix_settle_cosim.v", ROOT / "benches/behav/ccdc_behav.v"])
-    print(f"behavioural cells fitted: t0 {t0 * 1e12:.1f} ps, tr {tr * 1e12:.2f} ps")
+    report.line(f"behavioural cells fitted: t0 {t0 * 1e12:.1f} ps, tr {tr * 1e12:.2f} ps")
     return "\n".join([reset_source(), ".global " + " ".join(LOGIC_INPUTS + LOGIC_OUTPUTS)])
 
 
@@ -134,10 +157,10 @@ def code_trace(text):
     return np.array(rows, dtype=float)
 
 
-def settle(corner, lock, ratios, lsb, ccdc, behavioural=True, minutes=25):
+def settle(corner, lock, ratios, lsb, ccdc, report, behavioural=True, minutes=25):
     start = start_codes(lock)
     cycles = LEAD_CYCLES + 4 * SETTLE_UPDATES
-    logic = behavioural_logic(corner, start, ratios, ccdc) if behavioural else controller(corner, start, ratios)
+    logic = behavioural_logic(corner, start, ratios, ccdc, report) if behavioural else controller(corner, start, ratios)
     body = "\n".join([harness(behavioural), logic, transient(corner, "settling", cycles, PROBES)])
     trace = code_trace(run_ngspice(corner, "settling", body, minutes=minutes))
     data = waves(corner, "settling", PROBES)
@@ -156,21 +179,21 @@ def settle(corner, lock, ratios, lsb, ccdc, behavioural=True, minutes=25):
     locked_from = rises[-1] if rises.size and (not falls.size or falls[-1] < rises[-1]) else None
 
     for cycle, (edge, value) in enumerate(zip(edges, skews)):
-        print(f"trace settling cycle {cycle} at {edge * 1e9:.3f} ns skew {value * 1e12:+.1f} ps")
+        report.line(f"trace settling cycle {cycle} at {edge * 1e9:.3f} ns skew {value * 1e12:+.1f} ps")
     np.savetxt(corner.folder / "settling_trace.csv", np.column_stack([np.arange(len(skews)), skews * 1e12]),
                delimiter=",", header="cycle,skew_ps", comments="")
     if outside.size == len(skews):
         raise BenchError("the settling run never came inside the window")
     # The last eight cycles must be inside the window and locked, so a run that only grazes it does not count.
     holds = settled_at <= len(skews) - 8 and locked_from is not None
-    print(f"settling run started at fine {start.fine}, {STEP_LSB} LSB from the model's lock codes; "
+    report.line(f"settling run started at fine {start.fine}, {STEP_LSB} LSB from the model's lock codes; "
           f"window {SETTLE_WINDOW_LSB * lsb * 1e12:.1f} ps")
-    print_figure("settle_locked", int(holds))
-    print_figure("settle_cycles", settled_at)
-    print_figure("settle_step_lsb", (np.mean(preset_skews) - np.mean(skews[settled_at:])) / lsb)
-    print_figure("settle_skew_ps", float(np.mean(skews[settled_at:])) * 1e12)
+    report.figure("settle_locked", int(holds))
+    report.figure("settle_cycles", settled_at)
+    report.figure("settle_step_lsb", (np.mean(preset_skews) - np.mean(skews[settled_at:])) / lsb)
+    report.figure("settle_skew_ps", float(np.mean(skews[settled_at:])) * 1e12)
     if locked_from is not None:
-        print_figure("settle_locked_cycles", (locked_from - t_from) / PERIOD)
+        report.figure("settle_locked_cycles", (locked_from - t_from) / PERIOD)
 
     last = trace[-1]
     return Codes(int(last[1]), int(last[2]), int(last[3]), int(last[4]))
@@ -178,7 +201,8 @@ def settle(corner, lock, ratios, lsb, ccdc, behavioural=True, minutes=25):
 
 # TRANSISTOR RUN
 PD_OFFSET_BOUND = 15e-12
-CELL_PROBES = ["v(xcore.xcells.xcella.ck)", "v(xcore.xcells.xcellb.ck)", "v(xcore.clk)", "v(xcore.clk_b)"]
+TRANSISTOR_START = 5
+CELL_PROBES = ["v(xcore.xcells.xcella.ck)", "v(xcore.xcells.xcellb.ck)", "v(xcore.clk)", "v(xcore.clk_b)", "v(data_fe)"]
 
 
 def counted(data, vdd, trigger, ring, done, t_from, t_to):
@@ -202,21 +226,17 @@ def decisions(data, vdd, fe_edges):
     return np.interp(fe_edges + 0.75 * PERIOD, time, data["v(ctl_pd_late)"]) > vdd / 2
 
 
-def transistor_run(corner, codes, ratios):
-    cycles = LEAD_CYCLES + TRANSISTOR_CYCLES + 1
+def transistor_run(corner, codes, ratios, report):
+    cycles = TRANSISTOR_START + TRANSISTOR_CYCLES + 1
     probes = PROBES + CELL_PROBES
     body = "\n".join([harness(False), controller(corner, codes, ratios), transient(corner, "transistors", cycles, probes)])
     run_ngspice(corner, "transistors", body, minutes=25)
     data = waves(corner, "transistors", probes)
     time, vdd = data["time"], corner.vdd
 
-    tracking = measure.crossings(time, data["v(ctl_tracking)"], vdd / 2, "rise")
-    if not tracking.size:
-        raise BenchError("the controller never loaded the lock codes in the transistor run")
-    t_from = tracking[0]
+    # The logic holds the lock codes from time zero, and by the fifth cycle the bank has taken its first strobe.
+    t_from = TRANSISTOR_START * PERIOD
     t_to = t_from + TRANSISTOR_CYCLES * PERIOD
-    if t_to > time[-1]:
-        raise BenchError("the transistor run ended before ten reference cycles of tracking")
     edges, skews = edge_skews(data, vdd, t_from, t_to)
 
     # count
@@ -235,18 +255,21 @@ def transistor_run(corner, codes, ratios):
     edges_right = out_edges == len(edges) and narrowest >= 0.3 * PERIOD
 
     for cycle, (edge, value, decision) in enumerate(zip(edges, skews, late)):
-        print(f"trace transistors cycle {cycle} at {edge * 1e9:.3f} ns skew {value * 1e12:+.1f} ps late {int(decision)}")
+        report.line(f"trace transistors cycle {cycle} at {edge * 1e9:.3f} ns skew {value * 1e12:+.1f} ps late {int(decision)}")
     np.savetxt(corner.folder / "transistor_trace.csv", np.column_stack([np.arange(len(skews)), skews * 1e12, late]),
                delimiter=",", header="cycle,skew_ps,late", comments="")
-    print(f"cell A counted {cell_a}, cell B counted {cell_b}, code {codes.count}; started at coarse {codes.coarse} fine {codes.fine}")
-    print(f"{int(judged.sum())} of {len(late)} decisions lie beyond the detector bound of {PD_OFFSET_BOUND * 1e12:.0f} ps")
-    print_figure("transistor_count_right", int(count_right))
-    print_figure("transistor_sign_right", int(sign_right))
-    print_figure("transistor_edges_right", int(edges_right))
-    print_figure("transistor_lock_held", int(count_right and sign_right and edges_right))
-    print_figure("static_phase_error_ps", abs(float(np.mean(skews))) * 1e12)
-    print_figure("min_pulse_pct", narrowest / PERIOD * 100)
-    print_figure("power_mw", measure.mean_power(time, data["i(vcore)"], vdd, t_from, t_to) * 1e3)
+    report.line(f"cell A counted {cell_a}, cell B counted {cell_b}, code {codes.count}; started at coarse {codes.coarse} fine {codes.fine}")
+    report.line(f"{int(judged.sum())} of {len(late)} decisions lie beyond the detector bound of {PD_OFFSET_BOUND * 1e12:.0f} ps")
+    report.figure("transistor_count_right", int(count_right))
+    report.figure("transistor_sign_right", int(sign_right))
+    report.figure("transistor_edges_right", int(edges_right))
+    report.figure("transistor_lock_held", int(count_right and sign_right and edges_right))
+    report.figure("static_phase_error_ps", abs(float(np.mean(skews))) * 1e12)
+    # The data receiver copy on the same pad is the data's reference point, so fe must match it.
+    data_edges = measure.crossings(time, data["v(data_fe)"], vdd / 2, "rise")
+    report.figure("data_receiver_skew_ps", float(np.mean(measure.skew(edges, data_edges, PERIOD))) * 1e12)
+    report.figure("min_pulse_pct", narrowest / PERIOD * 100)
+    report.figure("power_mw", measure.mean_power(time, data["i(vcore)"], vdd, t_from, t_to) * 1e3)
 
 
 # LOOP BENCH
@@ -259,26 +282,43 @@ def fixed_delay(figures):
             + figures["out_driver"]["t_rep"])
 
 
-def lock_point(corner):
+def model_lock(table, ccdc, report):
+    lock = tables.lock_codes(table, PERIOD, guard_count=GUARD_COUNT, fine_window=(0, 31), recovery=recovery(ccdc))
+    report.line(f"model lock codes: count {lock.count} invert {int(lock.invert)} coarse {lock.coarse} "
+                f"fine {lock.fine}, {lock.k} periods, predicted error {lock.error * 1e12:+.1f} ps")
+    return lock
+
+
+def lock_point(corner, report):
     figures = many_block_figures(corner, TABLE_BENCHES | FIXED_BENCHES)
     table, ccdc = corner_tables(corner, figures)
     table = dataclasses.replace(table, d_fix=fixed_delay(figures) % PERIOD)
-    lock = tables.lock_codes(table, PERIOD, guard_count=GUARD_COUNT, fine_window=(0, 31),
-                             recovery=ccdc["width"] + 2 * ccdc["tr"])
+    lock = model_lock(table, ccdc, report)
     ratios = (tables.ratio_fine_per_coarse(table), tables.ratio_coarse_per_count(table, lock.count))
+    report.line(f"carry ratios: {ratios[0]} fine a coarse step, {ratios[1]} coarse a count step")
     lsb = (table.r_fine[-1] - table.r_fine[0]) / 31
-    print(f"model lock codes: count {lock.count} invert {int(lock.invert)} coarse {lock.coarse} fine {lock.fine}, "
-          f"{lock.k} periods, predicted error {lock.error * 1e12:+.1f} ps; carry ratios {ratios}")
     return lock, ratios, lsb, ccdc
 
 
 def loop(corner):
-    lock, ratios, lsb, ccdc = lock_point(corner)
-    settled = settle(corner, lock, ratios, lsb, ccdc)
-    transistor_run(corner, settled, ratios)
+    """The settling run and the transistor run go side by side, both from the model's lock codes."""
+    start = Report()
+    lock, ratios, lsb, ccdc = lock_point(corner, start)
+    start.show()
+    codes = Codes(lock.count, int(lock.invert), lock.coarse, lock.fine)
+    settling, transistors = Report(), Report()
+    with ThreadPoolExecutor(2) as pool:
+        runs = [pool.submit(settle, corner, lock, ratios, lsb, ccdc, settling),
+                pool.submit(transistor_run, corner, codes, ratios, transistors)]
+        for run in runs:
+            run.result()
+    settling.show()
+    transistors.show()
 
 
 def full(corner):
     """The settling run with every cell on transistors, for the recorded run outside CI."""
-    lock, ratios, lsb, ccdc = lock_point(corner)
-    settle(corner, lock, ratios, lsb, ccdc, behavioural=False, minutes=180)
+    report = Report()
+    lock, ratios, lsb, ccdc = lock_point(corner, report)
+    settle(corner, lock, ratios, lsb, ccdc, report, behavioural=False, minutes=180)
+    report.show()

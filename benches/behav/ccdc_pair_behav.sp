@@ -3,9 +3,9 @@
 * cells sit, so the controller's nets reach it as globals (the deck declares the ctl_ nets global).
 * The compiled model narix_settle_cosim must sit in the folder ngspice runs in.
 .subckt ccdc_pair trig_a trig_b rst c0 c1 c2 c3 c4 c5 done_a done_b overrun_a overrun_b vdd vss
-asense [ctl_clk_div ctl_rst_n ctl_pd_late ctl_overrun trig_a trig_b rst c5 c4 c3 c2 c1 c0]
-+ [d_clk_div d_rst_n d_pd_late d_overrun d_trig_a d_trig_b d_rst d_c5 d_c4 d_c3 d_c2 d_c1 d_c0] pair_sense
-acosim [d_clk_div d_rst_n d_pd_late d_overrun d_trig_a d_trig_b d_rst d_c5 d_c4 d_c3 d_c2 d_c1 d_c0]
+asense [ctl_clk_div ctl_rst_n ctl_pd_late ctl_overrun ctl_boot trig_a trig_b rst c5 c4 c3 c2 c1 c0]
++ [d_clk_div d_rst_n d_pd_late d_overrun d_boot d_trig_a d_trig_b d_rst d_c5 d_c4 d_c3 d_c2 d_c1 d_c0] pair_sense
+acosim [d_clk_div d_rst_n d_pd_late d_overrun d_boot d_trig_a d_trig_b d_rst d_c5 d_c4 d_c3 d_c2 d_c1 d_c0]
 + [
 + d_ctl_run d_ctl_count5 d_ctl_count4 d_ctl_count3 d_ctl_count2 d_ctl_count1 d_ctl_count0 d_ctl_invert d_ctl_bypass d_ctl_cs31 d_ctl_cs30 d_ctl_cs29
 + d_ctl_cs28 d_ctl_cs27 d_ctl_cs26 d_ctl_cs25 d_ctl_cs24 d_ctl_cs23 d_ctl_cs22 d_ctl_cs21 d_ctl_cs20 d_ctl_cs19 d_ctl_cs18 d_ctl_cs17

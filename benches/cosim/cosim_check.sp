@@ -8,21 +8,24 @@ narix_ctrl d_cosim pin order check
 * and count[5] low, and coarse_sel[2:0] and fine_sel[4:0] are high after the load.
 
 * STIMULUS
-* The wrapper boots the logic at time zero. clk_div rises at 70 ns and every 20 ns, and the
-* first tracking update is the edge at 90 ns. pd_late asks for more delay until 160 ns.
+* Reset falls at 20 ps and rises at 50 ps, and three boot pulses load the codes, as in the loop bench.
+* A reset that starts low gives Icarus no edge, so it first sits high. clk_div
+* rises at 70 ns and every 20 ns, and the first tracking update is the edge at 90 ns. pd_late asks
+* for more delay until 160 ns.
 vclk clk_div 0 pulse(0 1.2 70n 50p 50p 9.95n 20n)
-vrst rst_n 0 pwl(0 0 25n 0 25.05n 1.2)
+vrst rst_n 0 pwl(0 1.2 20p 1.2 25p 0 50p 0 55p 1.2)
+vboot boot_clock 0 pulse(0 1.2 100p 5p 5p 20p 50p 3)
 vpd pd_late 0 pulse(1.2 0 160n 50p 50p 1u 2u)
 vovr overrun 0 0
 
 * INPUT BRIDGES
-ain [clk_div rst_n pd_late overrun] [d_clk d_rst d_pd d_ovr] adc_in
+ain [clk_div rst_n pd_late overrun boot_clock] [d_clk d_rst d_pd d_ovr d_boot] adc_in
 * in_low equals in_high to avoid an unknown band. A 0-x-1 rising edge is two posedges
 * in Verilog, so clk_div would be counted twice.
 .model adc_in adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p)
 
 * CONTROLLER
-adut [d_clk d_rst d_pd d_ovr]
+adut [d_clk d_rst d_pd d_ovr d_boot]
 + [
 + d_run d_cnt5 d_cnt4 d_cnt3 d_cnt2 d_cnt1 d_cnt0 d_inv d_byp d_cs31 d_cs30 d_cs29
 + d_cs28 d_cs27 d_cs26 d_cs25 d_cs24 d_cs23 d_cs22 d_cs21 d_cs20 d_cs19 d_cs18 d_cs17

@@ -35,6 +35,7 @@ module narix_ctrl_cosim (
   input  wire        rst_n,
   input  wire        pd_late,
   input  wire        overrun,
+  input  wire        boot_clock,
   output wire        run,
   output wire [5:0]  count,
   output wire        invert,
@@ -46,22 +47,12 @@ module narix_ctrl_cosim (
 );
 
   // BOOT
-  // Three clock pulses in the first picoseconds take the logic through its reset synchroniser
-  // and the code load, so a transistor run starts at the preset codes instead of spending three
-  // clk_div periods on it. The preset is loaded again at the first clk_div edge from the core, and
-  // tracking starts at the second.
-  reg boot_clock = 1'b0;
-  reg boot_rst_n = 1'b1;
-  initial begin
-    #1 boot_rst_n = 1'b0;
-    #1 boot_rst_n = 1'b1;
-    repeat (3) begin
-      #1 boot_clock = 1'b1;
-      #1 boot_clock = 1'b0;
-    end
-  end
+  // The bench gives three pulses on boot_clock in the first 300 ps, just after rst_n rises. They take
+  // the logic through its reset synchroniser and the code load, so a transistor run starts at the
+  // preset codes instead of spending three clk_div periods on it. The preset is loaded again at the
+  // first clk_div edge from the core, and tracking starts at the second.
   wire logic_clock = clk_div | boot_clock;
-  wire logic_rst_n = boot_rst_n;   // rst_n stays a pin of the check deck only
+  wire logic_rst_n = rst_n;
 
   // LOAD
   reg [2:0] load_cycles;

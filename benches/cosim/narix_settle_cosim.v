@@ -10,6 +10,7 @@ module narix_settle_cosim (
   input  wire        rst_n,
   input  wire        pd_late,
   input  wire        overrun,
+  input  wire        boot_clock,
   input  wire        trig_a,
   input  wire        trig_b,
   input  wire        cell_rst,
@@ -29,7 +30,7 @@ module narix_settle_cosim (
 );
 
   narix_ctrl_cosim logic_side (
-    .clk_div (clk_div), .rst_n (rst_n), .pd_late (pd_late), .overrun (overrun),
+    .clk_div (clk_div), .rst_n (rst_n), .pd_late (pd_late), .overrun (overrun), .boot_clock (boot_clock),
     .run (run), .count (count), .invert (invert), .bypass (bypass),
     .coarse_sel (coarse_sel), .fine_sel (fine_sel), .locked (locked), .tracking (tracking)
   );

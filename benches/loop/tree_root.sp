@@ -1,19 +1,13 @@
 * First level of the receiver tree as the loop's load on clk_out
-* The loop needs only what clk_out sees: four trunk buffers and 50 fF of wire. Each trunk
-* buffer drives its wire and the inputs of its two branch buffers, whose own fanout is
-* lumped, because the full tree of benches/rx_tree.sp doubles the loop's device count.
-.subckt rx_tree_branch_input in vdd vss
-xbuf out in vdd vss sg13g2_buf_8
-cw_out out vss 50f
-.ends
-
+* The loop needs only what clk_out sees: four trunk buffers and 50 fF of wire. Each trunk buffer drives
+* its wire and the inputs of its two branch buffers, lumped here as 20 fF, because the full tree of
+* benches/rx_tree.sp would double the loop's device count.
 .subckt rx_tree_root_trunk in vdd vss
 xbuf near in vdd vss sg13g2_buf_8
 cw_near near vss 20f
 xwire near far vss rppd w=2.0u l=28.0u
 cw_far far vss 20f
-xbranch0 far vdd vss rx_tree_branch_input
-xbranch1 far vdd vss rx_tree_branch_input
+cw_branch far vss 20f
 .ends
 
 .subckt rx_tree_root in vdd vss
