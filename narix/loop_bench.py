@@ -72,11 +72,12 @@ def run_ngspice(corner, name, body, minutes=25):
     text = done.stdout + done.stderr
     log.write_text(text)
     # When ngspice rejects a time step after Icarus has moved on, the shim reports a time reversal and
-    # keeps the digital side where it was. Below 10 ps, about one fine step, it is counted, not failed.
+    # keeps the digital side where it was, so an event of the behavioural cells can land that much late. Below
+    # 20 ps, half the settling window, it is counted and printed, not failed.
     reversals = [float(start) - float(stop) for start, stop in re.findall(r"time reversal \((\S+)->(\S+)\)", text)]
     if reversals:
         print(f"{name}: {len(reversals)} co-simulation time reversals, largest {max(reversals) * 1e12:.2f} ps")
-    lines = [line for line in text.split("\n") if not (re.search(r"time reversal \(", line) and max(reversals) < 10e-12)]
+    lines = [line for line in text.split("\n") if not (re.search(r"time reversal \(", line) and max(reversals) < 20e-12)]
     bad = [line for line in lines
            if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
                         r"Unable to open|no such vector|Too (few|many) parameters", line)]

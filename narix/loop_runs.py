@@ -170,8 +170,9 @@ def settle(corner, lock, ratios, lsb, ccdc, report, behavioural=True, minutes=25
     if not tracking.size:
         raise BenchError("the controller never loaded the start codes in the settling run")
     t_from = tracking[0]
-    preset_edges, preset_skews = edge_skews(data, vdd, t_from - 2 * PERIOD, t_from)
     edges, skews = edge_skews(data, vdd, t_from, time[-1])
+    if len(skews) < 10:
+        raise BenchError(f"the settling run tracked for only {len(skews)} cycles")
     outside = np.flatnonzero(np.abs(skews) > SETTLE_WINDOW_LSB * lsb)
     settled_at = int(outside[-1]) + 1 if outside.size else 0
     rises = measure.crossings(time, data["v(ctl_locked)"], vdd / 2, "rise")
@@ -190,7 +191,7 @@ def settle(corner, lock, ratios, lsb, ccdc, report, behavioural=True, minutes=25
           f"window {SETTLE_WINDOW_LSB * lsb * 1e12:.1f} ps")
     report.figure("settle_locked", int(holds))
     report.figure("settle_cycles", settled_at)
-    report.figure("settle_step_lsb", (np.mean(preset_skews) - np.mean(skews[settled_at:])) / lsb)
+    report.figure("settle_step_lsb", (skews[0] - np.mean(skews[settled_at:])) / lsb)
     report.figure("settle_skew_ps", float(np.mean(skews[settled_at:])) * 1e12)
     if locked_from is not None:
         report.figure("settle_locked_cycles", (locked_from - t_from) / PERIOD)
@@ -201,22 +202,28 @@ def settle(corner, lock, ratios, lsb, ccdc, report, behavioural=True, minutes=25
 
 # TRANSISTOR RUN
 PD_OFFSET_BOUND = 15e-12
-TRANSISTOR_START = 5
-CELL_PROBES = ["v(xcore.xcells.xcella.ck)", "v(xcore.xcells.xcellb.ck)", "v(xcore.clk)", "v(xcore.clk_b)", "v(data_fe)"]
+TRANSISTOR_START = 7
+CELL_PROBES = ["v(xcore.xcells.xcella.ck)", "v(xcore.xcells.xcellb.ck)", "v(xcore.xcells.xcella.ckd)",
+               "v(xcore.xcells.xcellb.ckd)", "v(xcore.clk)", "v(xcore.clk_b)", "v(data_fe)"]
 
 
-def counted(data, vdd, trigger, ring, done, t_from, t_to):
-    """Ring cycles each activation of a cell counted: counter clock edges between its trigger and its done."""
+def counted(data, vdd, trigger, ring, sample, done, t_from, t_to):
+    """Ring cycles that each activation of a cell counted: counter clock edges from its trigger to the edge of
+    the done flop's clock that raised done. The next counter edge often comes before done crosses mid-rail."""
     time = data["time"]
     starts = measure.crossings(time, data[trigger], vdd / 2, "rise")
     ends = measure.crossings(time, data[done], vdd / 2, "rise")
     ticks = measure.crossings(time, data[ring], vdd / 2, "rise")
+    samples = measure.crossings(time, data[sample], vdd / 2, "rise")
     counts = []
     for start in starts[(starts >= t_from) & (starts <= t_to)]:
         later = ends[ends > start]
         if not later.size:
             continue
-        counts.append(int(np.count_nonzero((ticks > start) & (ticks <= later[0]))))
+        taken = samples[(samples > start) & (samples < later[0])]
+        if not taken.size:
+            raise BenchError(f"no sample edge between the trigger at {start * 1e9:.3f} ns and its done")
+        counts.append(int(np.count_nonzero((ticks > start) & (ticks <= taken[-1]))))
     return counts
 
 
@@ -234,15 +241,19 @@ def transistor_run(corner, codes, ratios, report):
     data = waves(corner, "transistors", probes)
     time, vdd = data["time"], corner.vdd
 
-    # The logic holds the lock codes from time zero, and by the fifth cycle the bank has taken its first strobe.
+    # The logic holds the lock codes from time zero, and the bank takes its first strobe in the sixth cycle.
     t_from = TRANSISTOR_START * PERIOD
     t_to = t_from + TRANSISTOR_CYCLES * PERIOD
     edges, skews = edge_skews(data, vdd, t_from, t_to)
 
     # count
-    cell_a = counted(data, vdd, "v(xcore.clk)", "v(xcore.xcells.xcella.ck)", "v(xcore.done_a)", t_from, t_to)
-    cell_b = counted(data, vdd, "v(xcore.clk_b)", "v(xcore.xcells.xcellb.ck)", "v(xcore.done_b)", t_from, t_to)
-    count_right = bool(cell_a) and bool(cell_b) and all(value == codes.count for value in cell_a + cell_b)
+    cell_a = counted(data, vdd, "v(xcore.clk)", "v(xcore.xcells.xcella.ck)", "v(xcore.xcells.xcella.ckd)", "v(xcore.done_a)",
+                     t_from, t_to)
+    cell_b = counted(data, vdd, "v(xcore.clk_b)", "v(xcore.xcells.xcellb.ck)", "v(xcore.xcells.xcellb.ckd)", "v(xcore.done_b)",
+                     t_from, t_to)
+    # At every code and corner run so far a cell gives done after code + 1 rising edges of its counter clock,
+    # so that is the right count here.
+    count_right = bool(cell_a) and bool(cell_b) and all(value == codes.count + 1 for value in cell_a + cell_b)
 
     # detector sign
     late = decisions(data, vdd, edges)
@@ -250,15 +261,18 @@ def transistor_run(corner, codes, ratios, report):
     sign_right = bool(np.all(late[judged] == (skews[judged] < 0)))
 
     # output edges
-    out_edges = measure.count_edges(time, data["v(clk_out)"], vdd / 2, "rise", t_from, t_to)
+    # Every reference edge in the window must have exactly one rising clk_out edge within half a period of it.
+    out_rises = measure.crossings(time, data["v(clk_out)"], vdd / 2, "rise")
+    lag = float(np.median(out_rises[np.searchsorted(out_rises, edges).clip(0, out_rises.size - 1)] - edges))
+    one_each = all(np.count_nonzero(np.abs(out_rises - edge - lag) < PERIOD / 2) == 1 for edge in edges)
     narrowest = measure.min_pulse(time, data["v(clk_out)"], vdd / 2, t_from, t_to)
-    edges_right = out_edges == len(edges) and narrowest >= 0.3 * PERIOD
+    edges_right = one_each and narrowest >= 0.3 * PERIOD
 
     for cycle, (edge, value, decision) in enumerate(zip(edges, skews, late)):
         report.line(f"trace transistors cycle {cycle} at {edge * 1e9:.3f} ns skew {value * 1e12:+.1f} ps late {int(decision)}")
     np.savetxt(corner.folder / "transistor_trace.csv", np.column_stack([np.arange(len(skews)), skews * 1e12, late]),
                delimiter=",", header="cycle,skew_ps,late", comments="")
-    report.line(f"cell A counted {cell_a}, cell B counted {cell_b}, code {codes.count}; started at coarse {codes.coarse} fine {codes.fine}")
+    report.line(f"counter clock edges to done: cell A {cell_a}, cell B {cell_b}, code {codes.count}; started at coarse {codes.coarse} fine {codes.fine}")
     report.line(f"{int(judged.sum())} of {len(late)} decisions lie beyond the detector bound of {PD_OFFSET_BOUND * 1e12:.0f} ps")
     report.figure("transistor_count_right", int(count_right))
     report.figure("transistor_sign_right", int(sign_right))

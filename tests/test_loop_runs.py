@@ -30,12 +30,16 @@ def test_counted_finds_ring_cycles_per_activation():
     time = np.arange(0, 20e-9, 1e-12)
     trigger = square(time, 1e-9, period=10e-9)
     ring = square(time, 1.3e-9, period=0.5e-9)
-    done_times = [3.25e-9, 13.25e-9]
+    sample = square(time, 1.7e-9, period=0.5e-9)
+    done_times = [3.35e-9, 13.35e-9]
     done = sum(np.where((time >= at) & (time < at + 0.3e-9), VDD, 0.0) for at in done_times)
-    data = {"time": time, "trig": trigger, "ring": ring, "done": done}
-    # ring edges at 1.3, 1.8, 2.3 and 2.8 ns fall between the trigger at 1 ns and done at 3.25 ns
-    assert loop_runs.counted(data, VDD, "trig", "ring", "done", 0, 20e-9) == [4, 4]
-    assert loop_runs.counted(data, VDD, "trig", "ring", "done", 5e-9, 20e-9) == [4]
+    data = {"time": time, "trig": trigger, "ring": ring, "sample": sample, "done": done}
+    # ring edges at 1.3, 1.8, 2.3 and 2.8 ns come before the sample edge at 3.2 ns that raised done at 3.35 ns,
+    # and the ring edge at 3.3 ns, before done crosses, is not counted
+    assert loop_runs.counted(data, VDD, "trig", "ring", "sample", "done", 0, 20e-9) == [4, 4]
+    assert loop_runs.counted(data, VDD, "trig", "ring", "sample", "done", 5e-9, 20e-9) == [4]
+    with pytest.raises(BenchError):
+        loop_runs.counted(data | {"sample": np.zeros_like(time)}, VDD, "trig", "ring", "sample", "done", 0, 20e-9)
 
 
 def test_decisions_read_the_retimed_level():
