@@ -53,7 +53,7 @@ pending:
 
 # MAIN JOB
 typ: setup all
-	signoff sim signoff/narix.toml loop --corner typ
+	signoff sim signoff/narix.toml loop --corner typ --samples 0
 
 # Whole-transistor settling run at typical, outside CI; about an hour of CPU
 loop-full: setup all

@@ -191,7 +191,8 @@ def settle(corner, lock, ratios, lsb, ccdc, report, behavioural=True, minutes=25
           f"window {SETTLE_WINDOW_LSB * lsb * 1e12:.1f} ps")
     report.figure("settle_locked", int(holds))
     report.figure("settle_cycles", settled_at)
-    report.figure("settle_step_lsb", (skews[0] - np.mean(skews[settled_at:])) / lsb)
+    # Tracking can start a cycle or two before the bank's first strobe, so the step is read at the fifth cycle.
+    report.figure("settle_step_lsb", (skews[4] - np.mean(skews[settled_at:])) / lsb)
     report.figure("settle_skew_ps", float(np.mean(skews[settled_at:])) * 1e12)
     if locked_from is not None:
         report.figure("settle_locked_cycles", (locked_from - t_from) / PERIOD)
