@@ -121,10 +121,14 @@ def recovery(ccdc):
     return ccdc["width"] + 0.25 * ccdc["tr"]
 
 
-def print_figure(name, value):
+def figure_line(name, value):
     if not math.isfinite(value):
         raise BenchError(f"{name} came out as {value}")
-    print(f"{name} = {value:.6g}")
+    return f"{name} = {value:.6g}"
+
+
+def print_figure(name, value):
+    print(figure_line(name, value))
 
 
 def blocks(corner):

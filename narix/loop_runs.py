@@ -10,27 +10,11 @@ import numpy as np
 from . import measure, tables
 from .loop_bench import (CCDC_POINTS, FREQUENCY, LEAD_CYCLES, MAX_STEP, ROOT, SETTLE_UPDATES, SETTLE_WINDOW_LSB,
                          STEP_LSB, TABLE_BENCHES, TRANSISTOR_CYCLES, BenchError, corner_tables, many_block_figures,
-                         recovery, run_ngspice)
+                         figure_line, recovery, run_ngspice)
 
 PERIOD = 1 / FREQUENCY
 
 
-class Report:
-    """Lines of one run, printed together once the runs that go side by side have finished."""
-
-    def __init__(self):
-        self.lines = []
-
-    def line(self, text):
-        self.lines.append(text)
-
-    def figure(self, name, value):
-        if not np.isfinite(value):
-            raise BenchError(f"{name} came out as {value}")
-        self.lines.append(f"{name} = {value:.6g}")
-
-    def show(self):
-        print("\n".join(self.lines))
 GUARD_COUNT = 2
 STATIC_PROBES = ["v(xcore.fe)", "v(xcore.fb)", "v(clk_out)", "v(ctl_pd_late)", "i(vcore)"]
 PROBES = STATIC_PROBES + ["v(ctl_locked)", "v(ctl_tracking)", "v(xcore.done_a)", "v(xcore.done_b)"]
@@ -50,6 +34,22 @@ class Codes:
         bits |= {f"fs{bit}": int(bit < self.fine) for bit in range(31)}
         bits |= {"invert": self.invert, "bypass": 0, "run": 1}
         return "\n".join(f"vcode_{node} ctl_{node} 0 {vdd * level:g}" for node, level in bits.items())
+
+
+class Report:
+    """Lines of one run, printed together once the runs that go side by side have finished."""
+
+    def __init__(self):
+        self.lines = []
+
+    def line(self, text):
+        self.lines.append(text)
+
+    def figure(self, name, value):
+        self.lines.append(figure_line(name, value))
+
+    def show(self):
+        print("\n".join(self.lines))
 
 
 # DECKS
@@ -162,7 +162,7 @@ def settle(corner, lock, ratios, lsb, ccdc, report, behavioural=True, minutes=25
     cycles = LEAD_CYCLES + 4 * SETTLE_UPDATES
     logic = behavioural_logic(corner, start, ratios, ccdc, report) if behavioural else controller(corner, start, ratios)
     body = "\n".join([harness(behavioural), logic, transient(corner, "settling", cycles, PROBES)])
-    trace = code_trace(run_ngspice(corner, "settling", body, minutes=minutes))
+    code_trace(run_ngspice(corner, "settling", body, minutes=minutes))
     data = waves(corner, "settling", PROBES)
     time, vdd = data["time"], corner.vdd
 
@@ -196,9 +196,6 @@ def settle(corner, lock, ratios, lsb, ccdc, report, behavioural=True, minutes=25
     report.figure("settle_skew_ps", float(np.mean(skews[settled_at:])) * 1e12)
     if locked_from is not None:
         report.figure("settle_locked_cycles", (locked_from - t_from) / PERIOD)
-
-    last = trace[-1]
-    return Codes(int(last[1]), int(last[2]), int(last[3]), int(last[4]))
 
 
 # TRANSISTOR RUN

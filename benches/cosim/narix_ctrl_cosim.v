@@ -96,7 +96,8 @@ module narix_ctrl_cosim (
   );
 
   // CODE TRACE
-  // One line an update in the ngspice log, from which the loop bench takes the settled codes.
+  // One line an update in the ngspice log. The loop bench fails a run that printed none, and the
+  // log keeps the code history of each run.
   always @(posedge logic_clock)
     if (logic_rst_n)
       $display("narix_codes %0t count %0d invert %0d coarse %0d fine %0d locked %0d tracking %0d",

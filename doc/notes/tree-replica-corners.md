@@ -17,3 +17,9 @@ We halved the wire capacitance (40 fF trunk, 20 fF branch), so that more of each
 | fast | 405.1 | 393.7 | -11.4 |
 
 The corner error is not removed, only reduced. Two mismatch samples at typical gave `rep_err` from -8.3 ps to 4.6 ps.
+
+## Leaf changed for the loop
+
+Later the replica's leaf became eight sg13g2_inv_1 clock-pin inverters, as in the tree's other lanes, in place of
+the eight flops, because each flop cost about thirteen times the devices in every loop run (loop-run-time.md). The
+table above was measured with the flops and has not been run again with the inverters.
