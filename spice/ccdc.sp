@@ -1,5 +1,5 @@
-* Code 0 is not meant to be used with the count active. It gives done on the first counter
-* clock edge, about one ring period before code 1, and the cell then clears as for any code.
+* Code 0 is not meant to be used with the count active. It gives done on the first sample edge,
+* before the first counter edge, and the cell then clears as for any code.
 .subckt ccdc trig rst c0 c1 c2 c3 c4 c5 done overrun vdd vss
 
 * START AND OVERRUN
@@ -23,41 +23,16 @@ cw_r3 r3 vss 1f
 cw_r4 r4 vss 1f
 
 * COUNTER CLOCK
+* The done flop has its own copy of the counter clock, because the load of bit 0 on ck changes
+* with its state and would move done by the parity of the code.
 xtap1 r2 tap vdd vss nx_inv_1
-xtap2 tap ck vdd vss nx_inv_4
-cw_ck ck vss 5f
-
-* The match is sampled four ring stages after the counter edge, which centres the sample
-* between the counter settling (about 0.9 Tr) and the next count reaching the compare.
-xtap3 r1 tapd vdd vss nx_inv_1
-xtap4 tapd ckd vdd vss nx_inv_2
-cw_ckd ckd vss 2f
-
-* COUNTER
-xidle run idle vdd vss nx_inv_2
-xbit0 ck q0 idle run q0 qb0 vdd vss nx_ccdc_dff
-xbit1 ck d1 idle run q1 qb1 vdd vss nx_ccdc_dff
-xbit2 ck d2 idle run q2 qb2 vdd vss nx_ccdc_dff
-xbit3 ck d3 idle run q3 qb3 vdd vss nx_ccdc_dff
-xbit4 ck d4 idle run q4 qb4 vdd vss nx_ccdc_dff
-xbit5 ck d5 idle run q5 qb5 vdd vss nx_ccdc_dff
-
-* TOGGLE ENABLES
-* Only q0 changes on the edge before a carry into bits 3 to 5, so the upper terms are formed
-* from q ahead of time and each enable is one gate from the fast qb0.
-xt2 t2 qb0 qb1 vdd vss sg13g2_nor2_1
-xt3 t3 qb0 qb1 qb2 vdd vss sg13g2_nor3_1
-xp123 p123 q1 q2 q3 vdd vss sg13g2_nand3_1
-xt4 t4 qb0 p123 vdd vss sg13g2_nor2_1
-xp1234 p1234 q1 q2 q3 q4 vdd vss sg13g2_nand4_1
-xt5 t5 qb0 p1234 vdd vss sg13g2_nor2_1
-xd1 d1 q1 q0 vdd vss sg13g2_xnor2_1
-xd2 d2 q2 t2 vdd vss sg13g2_xnor2_1
-xd3 d3 q3 t3 vdd vss sg13g2_xnor2_1
-xd4 d4 q4 t4 vdd vss sg13g2_xnor2_1
-xd5 d5 q5 t5 vdd vss sg13g2_xnor2_1
+xtap2 tap ck vdd vss nx_inv_2
+xtap3 tap ckm vdd vss nx_inv_1
+cw_ck ck vss 3f
+cw_ckm ckm vss 2f
 
 * CODE LATCHES
+xidle run idle vdd vss nx_inv_2
 xlatch0 c0 idle run k0 kb0 vdd vss nx_ccdc_latch
 xlatch1 c1 idle run k1 kb1 vdd vss nx_ccdc_latch
 xlatch2 c2 idle run k2 kb2 vdd vss nx_ccdc_latch
@@ -65,17 +40,53 @@ xlatch3 c3 idle run k3 kb3 vdd vss nx_ccdc_latch
 xlatch4 c4 idle run k4 kb4 vdd vss nx_ccdc_latch
 xlatch5 c5 idle run k5 kb5 vdd vss nx_ccdc_latch
 
+* The flops clear to zero and the counter is read through v = (s == k), so it counts in v from the
+* complement of the code and reaches all ones after exactly N edges. The last step is always
+* 62 to 63, which changes bit 0 alone, so the match has no carry in it at any code.
+
+* BIT 0 AT THE RING RATE
+xbit0 ck s0 idle run s0 sb0 vdd vss nx_ccdc_dff
+xv0 k0 kb0 s0 sb0 v0 vdd vss nx_ccdc_xnor
+
+* UPPER CLOCK
+* Bits 1 to 5 move only on the ring edges where v0 falls, so they take ck through a latch gate
+* that holds v0 while ck is high. Their toggle logic then has two ring periods to settle. The gate
+* hangs on ck and not on the ring tap, because its load changes with v0 and would move the ring.
+xckb ck ckb vdd vss nx_inv_1
+xuhold v0 ckb ck vhold vhold_b vdd vss nx_ccdc_latch
+xugate ck vhold ugate_b vdd vss nx_nand2_1
+xubuf ugate_b uck vdd vss nx_inv_2
+cw_uck uck vss 4f
+
+* BITS 1 TO 5
+xbit1 uck s1 idle run s1 sb1 vdd vss nx_ccdc_dff
+xbit2 uck d2 idle run s2 sb2 vdd vss nx_ccdc_dff
+xbit3 uck d3 idle run s3 sb3 vdd vss nx_ccdc_dff
+xbit4 uck d4 idle run s4 sb4 vdd vss nx_ccdc_dff
+xbit5 uck d5 idle run s5 sb5 vdd vss nx_ccdc_dff
+xv1 k1 kb1 s1 sb1 v1 vdd vss nx_ccdc_xnor
+xv2 k2 kb2 s2 sb2 v2 vdd vss nx_ccdc_xnor
+xv3 k3 kb3 s3 sb3 v3 vdd vss nx_ccdc_xnor
+xv4 k4 kb4 s4 sb4 v4 vdd vss nx_ccdc_xnor
+xv5 k5 kb5 s5 sb5 v5 vdd vss nx_ccdc_xnor
+
+* TOGGLE ENABLES
+xc3 v1 v2 c3_b vdd vss nx_nand2_1
+xc4 c4_b v1 v2 v3 vdd vss sg13g2_nand3_1
+xc5 c5_b v1 v2 v3 v4 vdd vss sg13g2_nand4_1
+xd2 d2 s2 v1 vdd vss sg13g2_xnor2_1
+xd3 d3 sb3 c3_b vdd vss sg13g2_xnor2_1
+xd4 d4 sb4 c4_b vdd vss sg13g2_xnor2_1
+xd5 d5 sb5 c5_b vdd vss sg13g2_xnor2_1
+
 * MATCH
-xeq0 q0 qb0 k0 kb0 e0 vdd vss nx_ccdc_xnor
-xeq1 q1 qb1 k1 kb1 e1 vdd vss nx_ccdc_xnor
-xeq2 q2 qb2 k2 kb2 e2 vdd vss nx_ccdc_xnor
-xeq3 q3 qb3 k3 kb3 e3 vdd vss nx_ccdc_xnor
-xeq4 q4 qb4 k4 kb4 e4 vdd vss nx_ccdc_xnor
-xeq5 q5 qb5 k5 kb5 e5 vdd vss nx_ccdc_xnor
-xlow m_low e0 e1 e2 vdd vss sg13g2_nand3_1
-xhigh m_high e3 e4 e5 vdd vss sg13g2_nand3_1
-xmatch miss m_low m_high vdd vss sg13g2_or2_1
-xdone ckd miss idle run done done_b vdd vss nx_ccdc_dff
+* The step to all ones is always preceded by the carry that sets v1 alone, so v1 to v5 are
+* combined ahead and v0 meets them in the last gate. v1 has its own lightly loaded copy.
+xv1b k1 kb1 sb1 s1 v1_b vdd vss nx_ccdc_xnor
+xhigh high_b v2 v3 v4 v5 vdd vss sg13g2_nand4_1
+xrest high_b v1_b rest vdd vss nx_nor2_1
+xmatch v0 rest miss vdd vss nx_nand2_1
+xdone ckm miss idle run done done_b vdd vss nx_ccdc_dff
 .ends ccdc
 
 * CELL PAIR

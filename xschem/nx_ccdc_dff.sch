@@ -12,20 +12,20 @@ C {opin.sym} 400 160 0 0 {name=p5 lab=q}
 C {opin.sym} 400 200 0 0 {name=p6 lab=qb}
 C {iopin.sym} -400 -540 0 1 {name=p7 lab=vdd}
 C {iopin.sym} -400 -580 0 1 {name=p8 lab=vss}
-T {M1: p latch, three in series, 2 um each so a rises within 80 ps of a late d} -240 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 400 0 0 {name=M1 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {M1: p latch, three in series, 1 um each, a has half a ring period to rise} -240 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 400 0 0 {name=M1 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 370 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -320 400 0 0 {name=l2 lab=d}
 C {lab_pin.sym} -280 430 0 1 {name=l3 lab=n1}
 C {lab_pin.sym} -280 400 0 1 {name=l4 lab=vdd}
-T {M2: p latch clock, as M1} 10 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -50 400 0 0 {name=M2 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {M2: p latch clock, as M1, the largest clock load} 10 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -50 400 0 0 {name=M2 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -30 370 0 1 {name=l5 lab=n1}
 C {lab_pin.sym} -70 400 0 0 {name=l6 lab=clk}
 C {lab_pin.sym} -30 430 0 1 {name=l7 lab=n2}
 C {lab_pin.sym} -30 400 0 1 {name=l8 lab=vdd}
 T {M3: cuts the latch pull-up in reset, as M1} 260 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=M3 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=M3 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 370 0 1 {name=l9 lab=n2}
 C {lab_pin.sym} 180 400 0 0 {name=l10 lab=rst}
 C {lab_pin.sym} 220 430 0 1 {name=l11 lab=a}
@@ -102,7 +102,7 @@ C {lab_pin.sym} 220 970 0 1 {name=l57 lab=qb}
 C {lab_pin.sym} 180 1000 0 0 {name=l58 lab=o}
 C {lab_pin.sym} 220 1030 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 220 1000 0 1 {name=l60 lab=vss}
-T {M16: q drives two inverter inputs and three gates as done} 510 930 0 0 0.2 0.2 {}
+T {M16: q drives the flop input of a toggling bit and two pass-gate muxes} 510 930 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 450 1000 0 0 {name=M16 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 470 970 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 430 1000 0 0 {name=l62 lab=qb}

@@ -23,7 +23,7 @@ C {lab_pin.sym} -30 370 0 1 {name=l5 lab=d}
 C {lab_pin.sym} -70 400 0 0 {name=l6 lab=enb}
 C {lab_pin.sym} -30 430 0 1 {name=l7 lab=x}
 C {lab_pin.sym} -30 400 0 1 {name=l8 lab=vdd}
-T {M3: kb drives one compare pass gate, small} 260 330 0 0 0.2 0.2 {}
+T {M3: kb drives the gates of one or two pass-gate muxes, small} 260 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=M3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 370 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 180 400 0 0 {name=l10 lab=x}
@@ -35,7 +35,7 @@ C {lab_pin.sym} 470 370 0 1 {name=l13 lab=kb}
 C {lab_pin.sym} 430 400 0 0 {name=l14 lab=x}
 C {lab_pin.sym} 470 430 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 470 400 0 1 {name=l16 lab=vss}
-T {M5: k drives one compare pass gate, small} -240 530 0 0 0.2 0.2 {}
+T {M5: k drives the gates of one or two pass-gate muxes, small} -240 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 600 0 0 {name=M5 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 570 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} -320 600 0 0 {name=l18 lab=kb}

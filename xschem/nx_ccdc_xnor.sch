@@ -11,7 +11,7 @@ C {ipin.sym} -400 120 0 0 {name=p4 lab=kb}
 C {opin.sym} 400 160 0 0 {name=p5 lab=e}
 C {iopin.sym} -400 -500 0 1 {name=p6 lab=vdd}
 C {iopin.sym} -400 -540 0 1 {name=p7 lab=vss}
-T {M1: passes k while q is high, drives one nand3 input} -240 330 0 0 0.2 0.2 {}
+T {M1: passes k while q is high, drives up to four gate inputs} -240 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 400 0 0 {name=M1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 370 0 1 {name=l1 lab=e}
 C {lab_pin.sym} -320 400 0 0 {name=l2 lab=q}

@@ -2,11 +2,16 @@
 
 ## Design
 
-A rising edge on `trig` clocks the start flop (`sg13g2_dfrbpq_1`, D tied high), and `run` enables a NAND-gated ring of one NAND2 and four inverters. A 6-bit synchronous TSPC counter counts rising edges of `ck`, a buffered copy of ring node r2. The code is held in six static latches that are transparent only while the cell is idle, so a code change during a count is never seen. Pass-gate equality cells, two NAND3 and an OR2 give `miss`, which is low while the count equals the code.
+A rising edge on `trig` clocks the start flop (`sg13g2_dfrbpq_1`, D tied high), and `run` enables a NAND-gated ring of one NAND2 and four inverters. Ring node r2 is buffered into two copies of the counter clock: `ck` for bit 0 and the upper clock gate, and `ckm` for the done flop alone. The code is held in six static latches that are transparent only while the cell is idle, so a code change during a count is never seen.
 
-The done flop samples `miss` on `ckd`, a buffered copy of ring node r1, four ring stages after the counter edge. The counter and the compare settle about 0.9 Tr after a counter edge and the next count reaches the compare about 0.7 Tr after it, so a sample 0.4 Tr after the edge sits in the middle of the valid window. The rise of `done` is therefore set by a ring edge and not by the counter.
+The six TSPC flops of the counter clear to zero while the cell is idle. Their outputs `s` are read through pass-gate muxes as v = (s == k), where k is the latched code, so in v the count starts at the complement of the code (63 - N) and counts up. After N rising edges of `ck` it is all ones. The step into all ones is always 62 to 63, which changes bit 0 alone, so the match has the same timing at every code and never waits on a carry.
 
-`done` resets the start flop through a NOR2 with `rst`. `run` falls, the ring stops, the counter and the done flop are cleared, and `done` falls about 440 ps after it rose (typical). The cell is then idle. For code N (1 to 63) the delay is t0 + N*Tr with exactly N counted ring cycles.
+- Bit 0 toggles on every edge of `ck`.
+- Bits 1 to 5 form a synchronous counter on `uck`, which is `ck` gated by a latch that holds v0 while `ck` is high. `uck` rises only on the edges where v0 falls, so the toggle enables of bits 2 to 5 have two ring periods to settle.
+- The match is `miss = nand(v0, rest)`, where `rest` combines v1 to v5 a full ring period ahead of the last step. v1 comes from its own mux so that it carries no other load.
+- The done flop samples `miss` on the next edge of `ckm`. `done` resets the start flop through a NOR2 with `rst`, `run` falls, the ring stops, and the counter and the done flop are cleared. `done` falls about 410 ps after it rose (typical) and the cell is idle.
+
+The done flop has its own clock buffer because the clock load of bit 0 depends on its state. With the done flop on `ck`, odd and even codes differed by 10 ps and the count steps alternated between 462 and 453 ps at typical (doc/notes/ccdc-parity-step.md). With `ckm` the steps from code 1 to 8 lie within 0.4 ps of each other.
 
 | Port | Direction | Use |
 |---|---|---|
@@ -17,7 +22,26 @@ The done flop samples `miss` on `ckd`, a buffered copy of ring node r1, four rin
 | `overrun` | out | set by a trigger that finds the cell busy, cleared by a trigger that finds it idle or by `rst` |
 | `vdd`, `vss` | supply | |
 
-Code 0 is not used with the count active. It gives `done` on the first sample edge, about one Tr before code 1.
+Code 0 is not used with the count active. It starts the count at all ones and gives `done` on the first counter edge, one Tr before code 1.
+
+## Edge count
+
+`done` rises on the (N + 1)-th rising edge of the counter clock after the trigger. The N-th edge brings the count to all ones, and the done flop takes the match on the following edge of `ckm`, which is the same ring edge as that of `ck`. Every edge counts from the first. `ck` is high while the cell is idle, the first ring edge on r2 after `run` rises is a fall, and the flops leave reset while `ck` is high, so no edge is lost or gained at the start. The delay is therefore t0 + N*Tr, where t0 holds the start of the ring, the one extra ring period and the done flop.
+
+A check of the count in a transistor run must count the rising edges of `ck` from the trigger up to and including the `ck` edge just before `done` rises, and expect N + 1. `ckm` has no separate timing to count against.
+
+The earlier cell also gave N + 1 edges, for a different reason. It sampled its compare on `ckd`, a copy of ring node r1 about 0.28 Tr after the counter edge, and the compare took about 0.97 Tr to settle, so each sample saw the count of the edge before.
+
+## Timing
+
+Slack of the two paths that set the count, from short single-code runs of the schematic (decks of benches/ccdc.sp cut to one code, 10 ps step). The done flop figures are for code 1, whose v0 comes through one more inverter than that of code 2.
+
+| Path | slow | typ | fast |
+|---|---|---|---|
+| Ring period | 676 ps | 456 ps | 323 ps |
+| Done flop input ready before the sample edge | 212 ps | 134 ps | 93 ps |
+| Next count at the done flop input after the sample edge | 261 ps | 186 ps | 135 ps |
+| Upper counter input ready before the next `uck` edge (code 2) | 437 ps | 263 ps | 178 ps |
 
 ## Leaf cells
 
@@ -26,25 +50,63 @@ Code 0 is not used with the count active. It gives `done` on the first sample ed
 | `nx_ring_inv` | a y vdd vss | ring inverter, n at L = 0.26 um, p at 0.13 um |
 | `nx_ring_nand2` | a b y vdd vss | ring NAND2, enable on `a` |
 | `nx_ccdc_dff` | clk d rst rstb q qb vdd vss | TSPC D flop with clear, q = not d at the clock edge |
-| `nx_ccdc_latch` | d en enb k kb vdd vss | static code latch, transparent while `en` is high |
-| `nx_ccdc_xnor` | q qb k kb e vdd vss | pass-gate equality of a count bit and a code bit |
+| `nx_ccdc_latch` | d en enb k kb vdd vss | static latch, transparent while `en` is high (code latches and the clock gate) |
+| `nx_ccdc_xnor` | q qb k kb e vdd vss | pass-gate mux, e = k while q is high and kb while q is low |
 
-## Results at typical (benches/ccdc.sp, schematic)
+## Time step
 
-| Figure | Value |
+The bench ran at typical with maximum steps of 20, 10, 8, 7.5 and 5 ps. t0 and tr move with about the square of the step.
+
+| Max step | tr | t0 | tr against 5 ps | t0 against 5 ps | CPU |
+|---|---|---|---|---|---|
+| 20 ps | 460.63 ps | 879.34 ps | +5.41 ps (1.19%) | +8.53 ps | 88 s |
+| 10 ps | 456.33 ps | 872.79 ps | +1.11 ps (0.24%) | +1.98 ps | 135 s |
+| 8 ps | 455.80 ps | 871.75 ps | +0.58 ps (0.13%) | +0.94 ps | 145 s |
+| 7.5 ps | 455.68 ps | 871.64 ps | +0.46 ps (0.10%) | +0.83 ps | 149 s |
+| 5 ps | 455.22 ps | 870.81 ps | | | 235 s |
+
+8 ps is the largest step that holds both within 1 ps and 0.2% of the 5 ps figures, so the bench uses a 57th of the ring period: 8 ps for the first run at every corner, and for the code sequence a 57th of the period measured in the first run (about 8 ps typical, 12 ps slow, 5.7 ps fast). The old 20 ps step made tr 1.2% long. CPU times are user seconds of ngspice on a machine shared with other runs.
+
+## Results (benches/ccdc.sp, schematic)
+
+Run with `signoff sim signoff/narix.toml ccdc --corner typ,slow,fast --samples 0`.
+
+| Figure | slow | typ | fast |
+|---|---|---|---|
+| tr | 676.3 ps | 455.8 ps | 321.5 ps |
+| t0 | 1.256 ns | 0.872 ns | 0.621 ns |
+| d_1 | 1.932 ns | 1.328 ns | 0.943 ns |
+| d_4 | 3.961 ns | 2.695 ns | 1.908 ns |
+| d_63 | 43.87 ns | 29.59 ns | 20.87 ns |
+| width (code 4) | 606 ps | 408 ps | 288 ps |
+| count_err | 0 | 0 | 0 |
+| miscounted_codes | 0 | 0 | 0 |
+| p_200 (code 4) | 0.366 mW | 0.415 mW | 0.471 mW |
+
+Ten mismatch samples at typical, run with `signoff sim signoff/narix.toml ccdc --corner typ --samples 10`
+(schematic): `miscounted_codes` and `count_err` are 0 in every sample, over codes 1 to 8, 15, 16, 31, 32 and 63.
+tr lies between 448.2 and 462.2 ps (nominal 455.8 ps), t0 between 863.9 and 885.6 ps, and d_63 between 29.11 and
+30.00 ns.
+
+The bench takes 130 ns of simulated time and about 140 CPU seconds a run on a shared machine.
+
+## Power
+
+At typical, 200 MHz and code 4 the cell takes 0.415 mW, against 0.452 mW for the earlier cell (10 ps step). The split below comes from a copy of the cell with one supply a group (code 4 at 200 MHz, 10 ps step).
+
+| Group | Current |
 |---|---|
-| Tr (code 63 run) | 493.0 ps |
-| t0 | 1.062 ns |
-| d_1, d_4, d_63 | 1.555 ns, 3.034 ns, 32.12 ns |
-| done width at code 4 | 445 ps |
-| count_err | 0 |
-| p_200 (code 4) | 0.45 mW |
+| Ring | 57 uA |
+| Clock buffers and clock gate | 95 uA |
+| Counter and done flops | 123 uA |
+| Muxes, toggle and match logic | 30 uA |
+| Code latches and `idle` | 9 uA |
+| Start, overrun and clear | 28 uA |
 
-The slow and fast corners have not been run yet.
+The input stage p devices of `nx_ccdc_dff` went back from 2 um to 1 um, since no input of the new counter is late. That and the smaller clock buffers took about 30 uA.
 
 ## Open points
 
-- The ring p devices are at minimum length. At 0.26 um the bare ring runs at 740 ps typical and 1.06 ns slow, outside the 350 to 750 ps budget, so only the n devices keep twice the minimum length.
-- The toggle enables of the counter arrive about 380 ps after a counter edge at typical (Tr 493 ps), the tightest path in the cell.
-- Power at 200 MHz is about 0.45 mW against the 0.25 mW budget. The clock buffer of the seven TSPC flops and the two kit flops are the first places to look.
-- The bench takes about 110 CPU seconds at typical, above the 60 s aimed for. The 20 ps maximum step is what sets the run time, and it already makes Tr about 1% long against a 3 ps step.
+- Power is still above the 0.25 mW of the plan's budget. The flops and their clocks are two thirds of it.
+- At the slow corner a trigger 250 ps after `done` fell was ignored by the start flop, whose reset had been released only 145 ps before (doc/notes/ccdc-bench-retrigger.md). The loop's recovery time of width + 0.25 Tr is shorter than that.
+- The bench checks the count at codes 1 to 8, 15, 16, 31, 32 and 63. Every other code has the same last step, and the carries into each upper bit are crossed by code 63.
