@@ -1,17 +1,9 @@
-// Controller of the Narix deskew DLL, clocked by clk_div.
+// Controller of the Narix deskew DLL: sequencer on clk_div, register block on pclk.
 module narix_ctrl (
   input  logic        clk_div,
   input  logic        rst_n,
   input  logic        pd_late,
   input  logic        overrun,
-  input  logic        bypass_mode,
-  input  logic        load_track,
-  input  logic [5:0]  force_count,
-  input  logic [4:0]  force_coarse,
-  input  logic [4:0]  force_fine,
-  input  logic        force_invert,
-  input  logic [5:0]  fine_per_coarse,
-  input  logic [5:0]  coarse_per_count,
   output logic        run,
   output logic [5:0]  count,
   output logic        invert,
@@ -19,158 +11,221 @@ module narix_ctrl (
   output logic [31:0] coarse_sel,
   output logic [30:0] fine_sel,
   output logic        locked,
-  output logic        lost_lock,
-  output logic [4:0]  coarse,
-  output logic [4:0]  fine
+  input  logic        pclk,
+  input  logic        presetn,
+  input  logic        psel,
+  input  logic        penable,
+  input  logic        pwrite,
+  input  logic [4:0]  paddr,
+  input  logic [31:0] pwdata,
+  output logic [31:0] prdata,
+  output logic        pready
 );
 
-  localparam logic [5:0] RESET_COUNT  = 6'd2;
-  localparam logic [4:0] RESET_COARSE = 5'd0;
-  localparam logic [4:0] RESET_FINE   = 5'd0;
+  // REGISTER BLOCK
+  logic        standby, bypass_request, auto_relock_request, override_request, wake;
+  logic        command_send, command_busy, force_send, force_busy;
+  logic        track_send, track_busy, track_request;
+  logic [1:0]  command_word;
+  logic [16:0] force_word;
+  logic [11:0] track_word;
+  logic        snapshot_valid;
+  logic [35:0] snapshot;
+  logic        locked_seen, asleep_seen, failed_seen;
+  logic        clock_alive, clock_lost, clock_lost_lock;
+  logic        heartbeat;
+  logic        cal_fail;
 
-  // RESET SYNCHRONISER
-  logic [1:0] reset_pipe;
-  logic       core_rst_n;
+  narix_regs regs (
+    .pclk            (pclk),
+    .presetn         (presetn),
+    .psel            (psel),
+    .penable         (penable),
+    .pwrite          (pwrite),
+    .paddr           (paddr),
+    .pwdata          (pwdata),
+    .prdata          (prdata),
+    .pready          (pready),
+    .standby         (standby),
+    .bypass_mode     (bypass_request),
+    .auto_relock     (auto_relock_request),
+    .override        (override_request),
+    .wake            (wake),
+    .command_send    (command_send),
+    .command         (command_word),
+    .command_busy    (command_busy),
+    .force_send      (force_send),
+    .force_word      (force_word),
+    .force_busy      (force_busy),
+    .track_send      (track_send),
+    .track_word      (track_word),
+    .track_busy      (track_busy),
+    .track_request   (track_request),
+    .snapshot_valid  (snapshot_valid),
+    .snapshot        (snapshot),
+    .locked          (locked_seen),
+    .asleep          (asleep_seen),
+    .failed          (failed_seen),
+    .clock_alive     (clock_alive),
+    .clock_lost_lock (clock_lost_lock)
+  );
 
-  always_ff @(posedge clk_div or negedge rst_n)
-    if (!rst_n)
-      reset_pipe <= 2'b00;
-    else
-      reset_pipe <= {reset_pipe[0], 1'b1};
+  narix_sync #(.WIDTH(3)) status_sync (
+    .clk   (pclk),
+    .rst_n (presetn),
+    .in    ({locked, !run, cal_fail}),
+    .out   ({locked_seen, asleep_seen, failed_seen})
+  );
 
-  assign core_rst_n = reset_pipe[1];
+  narix_clock_monitor monitor (
+    .pclk        (pclk),
+    .presetn     (presetn),
+    .heartbeat   (heartbeat),
+    .standby     (standby),
+    .asleep      (asleep_seen),
+    .locked      (locked_seen),
+    .clock_alive (clock_alive),
+    .clock_lost  (clock_lost),
+    .lost_lock   (clock_lost_lock)
+  );
 
-  // OVERRUN SYNCHRONISER
-  logic [1:0] overrun_pipe;
+  // CROSSINGS TO CLK_DIV
+  logic        bypass_mode, auto_relock, override;
+  logic        command_valid;
+  logic [1:0]  command;
+  logic [16:0] force_codes;
+  logic        track_valid, track_seen;
+  logic [11:0] track_ratios;
 
-  always_ff @(posedge clk_div or negedge core_rst_n)
-    if (!core_rst_n)
-      overrun_pipe <= 2'b00;
-    else
-      overrun_pipe <= {overrun_pipe[0], overrun};
+  narix_sync #(.WIDTH(3)) mode_sync (
+    .clk   (clk_div),
+    .rst_n (rst_n),
+    .in    ({bypass_request, auto_relock_request, override_request}),
+    .out   ({bypass_mode, auto_relock, override})
+  );
 
-  // STATE
-  typedef enum logic [2:0] {
-    STATE_TRACK = 3'd5
-  } state_t;
+  // The command hold is cleared after each transfer, so a reset of the clk_div side
+  // alone cannot deliver the last restart or load_track a second time.
+  narix_handshake #(.WIDTH(2), .CLEAR_HOLD(1'b1)) command_channel (
+    .src_clk   (pclk),
+    .src_rst_n (presetn),
+    .send      (command_send),
+    .send_data (command_word),
+    .busy      (command_busy),
+    .request   (),
+    .dst_clk   (clk_div),
+    .dst_rst_n (rst_n),
+    .data      (command),
+    .valid     (command_valid),
+    .seen      ()
+  );
 
-  state_t state;
+  narix_handshake #(.WIDTH(17), .RESET(17'h00002)) force_channel (
+    .src_clk   (pclk),
+    .src_rst_n (presetn),
+    .send      (force_send),
+    .send_data (force_word),
+    .busy      (force_busy),
+    .request   (),
+    .dst_clk   (clk_div),
+    .dst_rst_n (rst_n),
+    .data      (force_codes),
+    .valid     (),
+    .seen      ()
+  );
 
-  always_ff @(posedge clk_div or negedge core_rst_n)
-    if (!core_rst_n)
-      state <= STATE_TRACK;
-    else
-      state <= STATE_TRACK;
+  narix_handshake #(.WIDTH(12), .RESET({6'd7, 6'd13})) track_channel (
+    .src_clk   (pclk),
+    .src_rst_n (presetn),
+    .send      (track_send),
+    .send_data (track_word),
+    .busy      (track_busy),
+    .request   (track_request),
+    .dst_clk   (clk_div),
+    .dst_rst_n (rst_n),
+    .data      (track_ratios),
+    .valid     (track_valid),
+    .seen      (track_seen)
+  );
 
-  // DECISION
-  // An overrun means a cell ran past half a period, so it is taken as too much delay.
-  logic late;
-  logic tracking;
+  // SEQUENCER
+  logic [3:0] state;
+  logic [4:0] coarse, fine;
+  logic [5:0] fine_per_coarse, coarse_per_count;
+  logic       lost_lock, overrun_seen;
 
-  assign late     = pd_late && !overrun_pipe[1];
-  assign tracking = state == STATE_TRACK && !load_track;
+  narix_seq seq (
+    .clk_div                (clk_div),
+    .rst_n                  (rst_n),
+    .standby                (standby),
+    .clock_ok               (!clock_lost),
+    .wake                   (wake),
+    .pd_late                (pd_late),
+    .overrun                (overrun),
+    .bypass_mode            (bypass_mode),
+    .auto_relock            (auto_relock),
+    .override               (override),
+    .restart                (command_valid && command[0]),
+    .load_track             (command_valid && command[1]),
+    .force_count            (force_codes[5:0]),
+    .force_coarse           (force_codes[10:6]),
+    .force_fine             (force_codes[15:11]),
+    .force_invert           (force_codes[16]),
+    .ratio_load             (track_valid),
+    .ratio_fine_per_coarse  (track_ratios[5:0]),
+    .ratio_coarse_per_count (track_ratios[11:6]),
+    .run                    (run),
+    .count                  (count),
+    .invert                 (invert),
+    .bypass                 (bypass),
+    .coarse_sel             (coarse_sel),
+    .fine_sel               (fine_sel),
+    .locked                 (locked),
+    .state                  (state),
+    .coarse                 (coarse),
+    .fine                   (fine),
+    .fine_per_coarse        (fine_per_coarse),
+    .coarse_per_count       (coarse_per_count),
+    .lost_lock              (lost_lock),
+    .cal_fail               (cal_fail),
+    .overrun_seen           (overrun_seen),
+    .heartbeat              (heartbeat)
+  );
 
-  // TRACKING FILTER
-  logic [5:0]        track_count;
-  logic [4:0]        track_coarse;
-  logic [4:0]        track_fine;
-  logic              moved;
-  logic              blocked;
-  logic signed [4:0] delta;
+  // CROSSING TO PCLK
+  logic        snapshot_send, snapshot_busy;
+  logic [35:0] snapshot_word;
 
-  narix_track track (
+  narix_report report (
     .clk              (clk_div),
-    .rst_n            (core_rst_n),
-    .restart          (load_track),
-    .update           (tracking),
-    .late             (late),
-    .bypass           (bypass_mode),
-    .fine_per_coarse  (fine_per_coarse),
-    .coarse_per_count (coarse_per_count),
+    .rst_n            (rst_n),
+    .state            (state),
     .count            (count),
     .coarse           (coarse),
     .fine             (fine),
-    .count_next       (track_count),
-    .coarse_next      (track_coarse),
-    .fine_next        (track_fine),
-    .moved            (moved),
-    .blocked          (blocked),
-    .delta            (delta)
+    .invert           (invert),
+    .fine_per_coarse  (fine_per_coarse),
+    .coarse_per_count (coarse_per_count),
+    .track_seen       (track_seen),
+    .lost_lock        (lost_lock),
+    .overrun          (overrun_seen),
+    .busy             (snapshot_busy),
+    .send             (snapshot_send),
+    .snapshot         (snapshot_word)
   );
 
-  // LOCK DETECT
-  narix_lock lock (
-    .clk       (clk_div),
-    .rst_n     (core_rst_n),
-    .restart   (load_track),
-    .update    (tracking),
-    .late      (late),
-    .blocked   (blocked),
-    .delta     (delta),
-    .locked    (locked),
-    .lost_lock (lost_lock)
+  narix_handshake #(.WIDTH(36)) snapshot_channel (
+    .src_clk   (clk_div),
+    .src_rst_n (rst_n),
+    .send      (snapshot_send),
+    .send_data (snapshot_word),
+    .busy      (snapshot_busy),
+    .request   (),
+    .dst_clk   (pclk),
+    .dst_rst_n (presetn),
+    .data      (snapshot),
+    .valid     (snapshot_valid),
+    .seen      ()
   );
-
-  // CODE REGISTERS
-  // The thermometer selects are registered beside the binary codes, so every line
-  // and the count change together at the clk_div edge, also across a carry.
-  logic [5:0] count_next;
-  logic [4:0] coarse_next;
-  logic [4:0] fine_next;
-
-  always_comb begin
-    if (load_track) begin
-      count_next  = force_count;
-      coarse_next = force_coarse;
-      fine_next   = force_fine;
-    end else begin
-      count_next  = track_count;
-      coarse_next = track_coarse;
-      fine_next   = track_fine;
-    end
-    if (bypass_mode)
-      count_next = 6'd0;
-  end
-
-  always_ff @(posedge clk_div or negedge core_rst_n) begin
-    if (!core_rst_n) begin
-      count      <= RESET_COUNT;
-      coarse     <= RESET_COARSE;
-      fine       <= RESET_FINE;
-      invert     <= 1'b0;
-      bypass     <= 1'b0;
-      coarse_sel <= thermometer(RESET_COARSE);
-      fine_sel   <= fine_line(RESET_FINE);
-    end else begin
-      count      <= count_next;
-      coarse     <= coarse_next;
-      fine       <= fine_next;
-      coarse_sel <= thermometer(coarse_next);
-      fine_sel   <= fine_line(fine_next);
-      bypass     <= bypass_mode;
-      if (load_track)
-        invert <= force_invert;
-    end
-  end
-
-  // RUN
-  // run is set by reset, not after it, because run low stops clk_div and the
-  // reset release could then never be clocked through the synchroniser.
-  always_ff @(posedge clk_div or negedge core_rst_n)
-    if (!core_rst_n)
-      run <= 1'b1;
-    else
-      run <= 1'b1;
-
-  // THERMOMETER DECODE
-  function automatic logic [31:0] thermometer(input logic [4:0] code);
-    thermometer = (32'd1 << code) - 32'd1;
-  endfunction
-
-  function automatic logic [30:0] fine_line(input logic [4:0] code);
-    logic [31:0] word;
-    word      = thermometer(code);
-    fine_line = word[30:0];
-  endfunction
 
 endmodule

@@ -8,7 +8,7 @@ module narix_lock (
   input  logic              blocked,
   input  logic signed [4:0] delta,
   output logic              locked,
-  output logic              lost_lock          // sticky until reset
+  output logic              run_away           // this update makes 32 or more one way
 );
 
   localparam int WINDOW_LSB     = 4;
@@ -50,7 +50,6 @@ module narix_lock (
   logic [5:0] same_run;
   logic       last_late;
   logic [5:0] run_next;
-  logic       run_away;
 
   assign run_next = (same_run != 0 && late == last_late)
                   ? (same_run == RUN_LIMIT ? same_run : same_run + 6'd1)
@@ -66,7 +65,6 @@ module narix_lock (
       same_run      <= '0;
       last_late     <= 1'b0;
       locked        <= 1'b0;
-      lost_lock     <= 1'b0;
     end else if (restart) begin
       valid_updates <= '0;
       same_run      <= '0;
@@ -86,13 +84,10 @@ module narix_lock (
         valid_updates <= valid_updates + 4'd1;
 
       // lock flags
-      if (blocked || run_away) begin
+      if (blocked || run_away)
         locked <= 1'b0;
-        if (locked)
-          lost_lock <= 1'b1;
-      end else if (window_held) begin
+      else if (window_held)
         locked <= 1'b1;
-      end
     end
   end
 

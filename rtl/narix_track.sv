@@ -1,17 +1,13 @@
-// Tracking filter of the Narix DLL: one signed step per clk_div update.
+// Tracking filter of the Narix DLL: one signed fine step per clk_div update, never into count.
 module narix_track (
   input  logic              clk,
   input  logic              rst_n,
-  input  logic              restart,           // codes were loaded, forget the step history
+  input  logic              restart,           // forget the step history
   input  logic              update,
   input  logic              late,              // 1 adds delay
-  input  logic              bypass,
   input  logic [5:0]        fine_per_coarse,
-  input  logic [5:0]        coarse_per_count,
-  input  logic [5:0]        count,
   input  logic [4:0]        coarse,
   input  logic [4:0]        fine,
-  output logic [5:0]        count_next,
   output logic [4:0]        coarse_next,
   output logic [4:0]        fine_next,
   output logic              moved,
@@ -21,10 +17,6 @@ module narix_track (
 
   localparam int FINE_MAX   = 31;
   localparam int COARSE_MAX = 31;
-  localparam int COUNT_MAX  = 63;
-
-  // A count of 0 never matches while the cells are active, so tracking stops at 1.
-  localparam int COUNT_MIN  = 1;
 
   // STEP STATE
   logic [1:0] step_log;                        // step is 1 << step_log
@@ -39,67 +31,45 @@ module narix_track (
   assign step     = reversal ? 4'd1 : (4'd1 << step_log);
 
   // CANDIDATE CODES
-  logic signed [7:0] fine_sum, fine_carry;
-  logic signed [7:0] coarse_sum, coarse_carry;
-  logic signed [7:0] count_sum;
-  logic              fine_fits, fine_carry_fits;
-  logic              coarse_fits, coarse_carry_fits, count_fits;
+  logic signed [7:0] fine_sum, fine_carry, coarse_sum;
+  logic              fine_fits, fine_carry_fits, coarse_fits;
 
   always_comb begin
-    fine_sum     = late ? $signed({3'b0, fine}) + $signed({4'b0, step})
-                        : $signed({3'b0, fine}) - $signed({4'b0, step});
-    fine_carry   = late ? fine_sum - $signed({2'b0, fine_per_coarse})
-                        : fine_sum + $signed({2'b0, fine_per_coarse});
-    coarse_sum   = late ? $signed({3'b0, coarse}) + 8'sd1
-                        : $signed({3'b0, coarse}) - 8'sd1;
-    coarse_carry = late ? coarse_sum - $signed({2'b0, coarse_per_count})
-                        : coarse_sum + $signed({2'b0, coarse_per_count});
-    count_sum    = late ? $signed({2'b0, count}) + 8'sd1
-                        : $signed({2'b0, count}) - 8'sd1;
+    fine_sum   = late ? $signed({3'b0, fine}) + $signed({4'b0, step})
+                      : $signed({3'b0, fine}) - $signed({4'b0, step});
+    fine_carry = late ? fine_sum - $signed({2'b0, fine_per_coarse})
+                      : fine_sum + $signed({2'b0, fine_per_coarse});
+    coarse_sum = late ? $signed({3'b0, coarse}) + 8'sd1
+                      : $signed({3'b0, coarse}) - 8'sd1;
 
-    fine_fits         = fine_sum >= 0 && fine_sum <= FINE_MAX;
-    fine_carry_fits   = fine_carry >= 0 && fine_carry <= FINE_MAX;
-    coarse_fits       = coarse_sum >= 0 && coarse_sum <= COARSE_MAX;
-    coarse_carry_fits = coarse_carry >= 0 && coarse_carry <= COARSE_MAX;
-    count_fits        = !bypass && count_sum >= COUNT_MIN && count_sum <= COUNT_MAX;
+    fine_fits       = fine_sum >= 0 && fine_sum <= FINE_MAX;
+    fine_carry_fits = fine_carry >= 0 && fine_carry <= FINE_MAX;
+    coarse_fits     = coarse_sum >= 0 && coarse_sum <= COARSE_MAX;
   end
 
   // NEXT CODES
-  logic [4:0] fine_plain, fine_reload, coarse_plain, coarse_reload;
-  logic [5:0] count_moved;
+  logic [4:0] fine_plain, fine_reload, coarse_moved;
 
-  assign fine_plain    = fine_sum[4:0];
-  assign fine_reload   = fine_carry[4:0];
-  assign coarse_plain  = coarse_sum[4:0];
-  assign coarse_reload = coarse_carry[4:0];
-  assign count_moved   = count_sum[5:0];
+  assign fine_plain   = fine_sum[4:0];
+  assign fine_reload  = fine_carry[4:0];
+  assign coarse_moved = coarse_sum[4:0];
 
+  // A coarse end blocks the update. Count is left to the search, because a count
+  // carry under running edges moves some of them by a whole ring period.
   always_comb begin
-    count_next  = count;
     coarse_next = coarse;
     fine_next   = fine;
     blocked     = 1'b0;
 
-    if (fine_fits) begin
-      fine_next = fine_plain;
-    end else if (!fine_carry_fits) begin
-      blocked = 1'b1;
-    end else if (coarse_fits) begin
-      fine_next   = fine_reload;
-      coarse_next = coarse_plain;
-    end else if (coarse_carry_fits && count_fits) begin
-      fine_next   = fine_reload;
-      coarse_next = coarse_reload;
-      count_next  = count_moved;
-    end else begin
-      blocked = 1'b1;
-    end
-
-    if (!update) begin
-      count_next  = count;
-      coarse_next = coarse;
-      fine_next   = fine;
-      blocked     = 1'b0;
+    if (update) begin
+      if (fine_fits) begin
+        fine_next = fine_plain;
+      end else if (fine_carry_fits && coarse_fits) begin
+        fine_next   = fine_reload;
+        coarse_next = coarse_moved;
+      end else begin
+        blocked = 1'b1;
+      end
     end
 
     moved = update && !blocked;

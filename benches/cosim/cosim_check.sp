@@ -2,7 +2,7 @@ narix_ctrl d_cosim pin order check
 * Commands, from a scratch folder holding this deck:
 *   iverilog -g2012 -DPRESET_COUNT=3 -DPRESET_COARSE=3 -DPRESET_FINE=5 -DPRESET_INVERT=0
 *     -DFINE_PER_COARSE=19 -DCOARSE_PER_COUNT=5 -o narix_ctrl_cosim
-*     benches/cosim/narix_ctrl_cosim.v rtl/narix_track.sv rtl/narix_lock.sv rtl/narix_ctrl.sv
+*     -s narix_ctrl_cosim benches/cosim/narix_ctrl_cosim.v rtl/*.sv
 *   ngspice -b cosim_check.sp
 * The preset codes are count 3, coarse 3 and fine 5, so count[0] and count[1] are high
 * and count[5] low, and coarse_sel[2:0] and fine_sel[4:0] are high after the load.
@@ -10,12 +10,12 @@ narix_ctrl d_cosim pin order check
 * STIMULUS
 * Reset falls at 20 ps and rises at 50 ps, and three boot pulses load the codes, as in the loop bench.
 * A reset that starts low gives Icarus no edge, so it first sits high. clk_div
-* rises at 70 ns and every 20 ns, and the first tracking update is the edge at 90 ns. pd_late asks
-* for more delay until 160 ns.
+* rises at 70 ns and every 20 ns, and the first tracking update is the edge at 110 ns. pd_late asks
+* for more delay until 180 ns.
 vclk clk_div 0 pulse(0 1.2 70n 50p 50p 9.95n 20n)
 vrst rst_n 0 pwl(0 1.2 20p 1.2 25p 0 50p 0 55p 1.2)
 vboot boot_clock 0 pulse(0 1.2 100p 5p 5p 20p 50p 3)
-vpd pd_late 0 pulse(1.2 0 160n 50p 50p 1u 2u)
+vpd pd_late 0 pulse(1.2 0 180n 50p 50p 1u 2u)
 vovr overrun 0 0
 
 * INPUT BRIDGES
@@ -72,13 +72,13 @@ let coarse2_fall = -1
 let fine17_rise = -1
 tran 1p 400n 0 10p
 
-* fine steps up at 90, 110, 130 and 150 ns, then down from 170 ns
+* fine steps up at 110, 130, 150 and 170 ns, then down from 190 ns
 meas tran fine5_rise when v(fs5)=0.6 rise=1
 meas tran fine6_rise when v(fs6)=0.6 rise=1
 meas tran fine8_rise when v(fs8)=0.6 rise=1
 meas tran fine8_fall when v(fs8)=0.6 fall=1
 
-* coarse carries down at 290 ns (fine 1 minus 2 reloads to 18, coarse 3 to 2)
+* coarse carries down at 310 ns (fine 1 minus 2 reloads to 18, coarse 3 to 2)
 meas tran coarse2_fall when v(cs2)=0.6 fall=1
 meas tran fine17_rise when v(fs17)=0.6 rise=1
 
@@ -95,22 +95,22 @@ meas tran run_level find v(run) at=80n
 meas tran locked_level find v(locked) at=80n
 
 let errors = 0
-if abs(fine5_rise - 90n) > 1n
+if abs(fine5_rise - 110n) > 1n
   let errors = errors + 1
 end
-if abs(fine6_rise - 110n) > 1n
+if abs(fine6_rise - 130n) > 1n
   let errors = errors + 1
 end
-if abs(fine8_rise - 150n) > 1n
+if abs(fine8_rise - 170n) > 1n
   let errors = errors + 1
 end
-if abs(fine8_fall - 170n) > 1n
+if abs(fine8_fall - 190n) > 1n
   let errors = errors + 1
 end
-if abs(coarse2_fall - 290n) > 1n
+if abs(coarse2_fall - 310n) > 1n
   let errors = errors + 1
 end
-if abs(fine17_rise - 290n) > 1n
+if abs(fine17_rise - 310n) > 1n
   let errors = errors + 1
 end
 if count0_level < 1.1 or count1_level < 1.1 or run_level < 1.1 or coarse0_level < 1.1 or fine0_level < 1.1

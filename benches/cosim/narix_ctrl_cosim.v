@@ -1,4 +1,4 @@
-// Top of narix_ctrl for the ngspice d_cosim loop bench, with the force codes fixed at compile time.
+// Clock-domain core of narix_ctrl for the ngspice d_cosim loop bench, with the force codes fixed at compile time.
 `timescale 1ps/1ps
 
 `ifndef PRESET_COUNT
@@ -50,13 +50,15 @@ module narix_ctrl_cosim (
   // The bench gives three pulses on boot_clock in the first 300 ps, just after rst_n rises. They take
   // the logic through its reset synchroniser and the code load, so a transistor run starts at the
   // preset codes instead of spending three clk_div periods on it. The preset is loaded again at the
-  // first clk_div edge from the core, and tracking starts at the second.
+  // first two clk_div edges from the core, and tracking starts at the third. The code bank takes a
+  // new count two reference cycles after the clk_div edge, so the decision at the second edge would
+  // still read an fb edge launched under the count that the bank held before the preset.
   wire logic_clock = clk_div | boot_clock;
   wire logic_rst_n = rst_n;
 
   // LOAD
   reg [2:0] load_cycles;
-  wire      load_track = load_cycles != 3'd4;
+  wire      load_track = load_cycles != 3'd5;
   assign    tracking = !load_track;
 
   always @(posedge logic_clock or negedge logic_rst_n)
@@ -66,41 +68,63 @@ module narix_ctrl_cosim (
       load_cycles <= load_cycles + 3'd1;
 
   // CONTROLLER
-  wire       lost_lock;
+  // The clk_div core runs alone, with the register side tied off: no standby, clock
+  // present, no override and no search, so the load above is the only way in.
+  wire [3:0] state;
   wire [4:0] coarse;
   wire [4:0] fine;
+  wire [5:0] fine_per_coarse;
+  wire [5:0] coarse_per_count;
+  wire       lost_lock;
+  wire       cal_fail;
+  wire       overrun_seen;
+  wire       heartbeat;
 
-  narix_ctrl ctrl (
-    .clk_div          (logic_clock),
-    .rst_n            (logic_rst_n),
-    .pd_late          (pd_late),
-    .overrun          (overrun),
-    .bypass_mode      (1'b`BYPASS_MODE),
-    .load_track       (load_track),
-    .force_count      (6'd`PRESET_COUNT),
-    .force_coarse     (5'd`PRESET_COARSE),
-    .force_fine       (5'd`PRESET_FINE),
-    .force_invert     (1'b`PRESET_INVERT),
-    .fine_per_coarse  (6'd`FINE_PER_COARSE),
-    .coarse_per_count (6'd`COARSE_PER_COUNT),
-    .run              (run),
-    .count            (count),
-    .invert           (invert),
-    .bypass           (bypass),
-    .coarse_sel       (coarse_sel),
-    .fine_sel         (fine_sel),
-    .locked           (locked),
-    .lost_lock        (lost_lock),
-    .coarse           (coarse),
-    .fine             (fine)
+  narix_seq ctrl (
+    .clk_div                (logic_clock),
+    .rst_n                  (logic_rst_n),
+    .standby                (1'b0),
+    .clock_ok               (1'b1),
+    .wake                   (1'b0),
+    .pd_late                (pd_late),
+    .overrun                (overrun),
+    .bypass_mode            (1'b`BYPASS_MODE),
+    .auto_relock            (1'b0),
+    .override               (1'b0),
+    .restart                (1'b0),
+    .load_track             (load_track),
+    .force_count            (6'd`PRESET_COUNT),
+    .force_coarse           (5'd`PRESET_COARSE),
+    .force_fine             (5'd`PRESET_FINE),
+    .force_invert           (1'b`PRESET_INVERT),
+    .ratio_load             (load_track),
+    .ratio_fine_per_coarse  (6'd`FINE_PER_COARSE),
+    .ratio_coarse_per_count (6'd`COARSE_PER_COUNT),
+    .run                    (run),
+    .count                  (count),
+    .invert                 (invert),
+    .bypass                 (bypass),
+    .coarse_sel             (coarse_sel),
+    .fine_sel               (fine_sel),
+    .locked                 (locked),
+    .state                  (state),
+    .coarse                 (coarse),
+    .fine                   (fine),
+    .fine_per_coarse        (fine_per_coarse),
+    .coarse_per_count       (coarse_per_count),
+    .lost_lock              (lost_lock),
+    .cal_fail               (cal_fail),
+    .overrun_seen           (overrun_seen),
+    .heartbeat              (heartbeat)
   );
 
   // CODE TRACE
   // One line an update in the ngspice log. The loop bench fails a run that printed none, and the
-  // log keeps the code history of each run.
+  // log keeps the code history of each run. The time is $time in this module's unit (ps) as an
+  // integer, since %t would scale it to the finest precision of any module compiled with it.
   always @(posedge logic_clock)
     if (logic_rst_n)
-      $display("narix_codes %0t count %0d invert %0d coarse %0d fine %0d locked %0d tracking %0d",
+      $display("narix_codes %0d count %0d invert %0d coarse %0d fine %0d locked %0d tracking %0d",
                $time, count, invert, coarse, fine, locked, tracking);
 
 endmodule

@@ -5,29 +5,61 @@ root=$(cd "$(dirname "$0")/../.." && pwd)
 work=$(mktemp -d /tmp/narix_ctrl_rtl.XXXXXX)
 trap 'rm -rf "$work"' EXIT
 
-rtl=("$root/rtl/narix_track.sv" "$root/rtl/narix_lock.sv" "$root/rtl/narix_ctrl.sv")
+rtl=("$root"/rtl/*.sv)
 status=0
+failed=0
 
-# TRACKING BENCH
-iverilog -g2012 -Wall -Wno-timescale -o "$work/tb_track.vvp" "$root/tests/rtl/tb_track.sv" "${rtl[@]}"
-vvp -n "$work/tb_track.vvp" | tee "$work/tb_track.log" || status=1
-grep -q '^failed_cases = 0$' "$work/tb_track.log" || status=1
+# UNIT BENCHES
+# A bench that does not compile, crashes or prints no count is counted as failed.
+for bench in tb_track tb_search tb_cdc tb_regs; do
+  if ! iverilog -g2012 -Wall -Wno-timescale -o "$work/$bench.vvp" "$root/tests/rtl/$bench.sv" "${rtl[@]}"; then
+    echo "$bench: compile failed"
+    failed=$((failed + 1))
+    continue
+  fi
+  vvp -n "$work/$bench.vvp" > "$work/$bench.log" 2>&1 || true
+  sed -e "s/^failed_cases = /${bench}_failed_cases = /" -e "s/^cases = /${bench}_cases = /" "$work/$bench.log"
+  count=$(sed -n 's/^failed_cases = \([0-9][0-9]*\)$/\1/p' "$work/$bench.log" | tail -1)
+  if [ -z "$count" ]; then
+    echo "$bench: no result line"
+    failed=$((failed + 1))
+  else
+    failed=$((failed + count))
+  fi
+done
+echo "failed_cases = $failed"
+[ "$failed" -eq 0 ] || status=1
 
 # RESET TEST
-iverilog -g2012 -Wall -Wno-timescale -o "$work/tb_reset.vvp" "$root/tests/rtl/tb_reset.sv" "${rtl[@]}"
-vvp -n "$work/tb_reset.vvp" | tee "$work/tb_reset.log" || status=1
-grep -q '^reset_unknown_outputs = 0$' "$work/tb_reset.log" || status=1
+unknown=""
+if iverilog -g2012 -Wall -Wno-timescale -o "$work/tb_reset.vvp" "$root/tests/rtl/tb_reset.sv" "${rtl[@]}"; then
+  vvp -n "$work/tb_reset.vvp" > "$work/tb_reset.log" 2>&1 || true
+  unknown=$(sed -n 's/^reset_unknown_outputs = \([0-9][0-9]*\)$/\1/p' "$work/tb_reset.log" | tail -1)
+fi
+if [ -z "$unknown" ]; then
+  echo "tb_reset: no result line"
+  unknown=1
+fi
+echo "reset_unknown_outputs = $unknown"
+[ "$unknown" -eq 0 ] || status=1
 
 # D_COSIM PIN ORDER
 # ngspice lowers the case of sim_args, so the vvp file name stays lower case.
 mkdir -p "$work/cosim"
-iverilog -g2012 -Wno-timescale \
-  -DPRESET_COUNT=3 -DPRESET_COARSE=3 -DPRESET_FINE=5 -DPRESET_INVERT=0 \
-  -DFINE_PER_COARSE=19 -DCOARSE_PER_COUNT=5 \
-  -o "$work/cosim/narix_ctrl_cosim" "$root/benches/cosim/narix_ctrl_cosim.v" "${rtl[@]}"
-cp "$root/benches/cosim/cosim_check.sp" "$work/cosim/"
-(cd "$work/cosim" && ngspice -b cosim_check.sp > cosim.log 2>&1) || status=1
-grep '^cosim_pin_order_errors' "$work/cosim/cosim.log" || status=1
-grep -q '^cosim_pin_order_errors = 0$' "$work/cosim/cosim.log" || status=1
+errors=""
+if iverilog -g2012 -Wno-timescale -s narix_ctrl_cosim \
+     -DPRESET_COUNT=3 -DPRESET_COARSE=3 -DPRESET_FINE=5 -DPRESET_INVERT=0 \
+     -DFINE_PER_COARSE=19 -DCOARSE_PER_COUNT=5 \
+     -o "$work/cosim/narix_ctrl_cosim" "$root/benches/cosim/narix_ctrl_cosim.v" "${rtl[@]}"; then
+  cp "$root/benches/cosim/cosim_check.sp" "$work/cosim/"
+  (cd "$work/cosim" && ngspice -b cosim_check.sp > cosim.log 2>&1) || true
+  errors=$(sed -n 's/^cosim_pin_order_errors = \([0-9][0-9]*\)$/\1/p' "$work/cosim/cosim.log" | tail -1)
+fi
+if [ -z "$errors" ]; then
+  echo "cosim_check: no result line"
+  errors=1
+fi
+echo "cosim_pin_order_errors = $errors"
+[ "$errors" -eq 0 ] || status=1
 
 exit $status

@@ -8,14 +8,13 @@ module tb_reset;
   logic        rst_n = 1'b1;
   logic        pd_late;
   logic        overrun;
-  logic        bypass_mode;
-  logic        load_track;
-  logic [5:0]  force_count;
-  logic [4:0]  force_coarse;
-  logic [4:0]  force_fine;
-  logic        force_invert;
-  logic [5:0]  fine_per_coarse;
-  logic [5:0]  coarse_per_count;
+  logic        pclk = 1'b0;
+  logic        presetn = 1'b1;
+  logic        psel;
+  logic        penable;
+  logic        pwrite;
+  logic [4:0]  paddr;
+  logic [31:0] pwdata;
 
   logic        run;
   logic [5:0]  count;
@@ -24,30 +23,35 @@ module tb_reset;
   logic [31:0] coarse_sel;
   logic [30:0] fine_sel;
   logic        locked;
-  logic        lost_lock;
-  logic [4:0]  coarse;
-  logic [4:0]  fine;
+  logic [31:0] prdata;
+  logic        pready;
 
   narix_ctrl dut (.*);
 
   always #5 clk_div = !clk_div;
+  always #7 pclk = !pclk;
 
   // RANDOM INPUTS
+  // APB inputs stay idle apart from the address, which sweeps the read mux.
   int seed = 7321;
 
   task randomize_inputs();
-    {pd_late, overrun, bypass_mode, load_track, force_invert} = $random(seed);
-    {force_count, force_coarse, force_fine} = $random(seed);
-    {fine_per_coarse, coarse_per_count} = $random(seed);
+    {pd_late, overrun} = $random(seed);
+    paddr   = $random(seed);
+    psel    = 1'b0;
+    penable = 1'b0;
+    pwrite  = 1'b0;
+    pwdata  = $random(seed);
   endtask
 
   // OUTPUT WORD
-  logic [84:0] outputs;
+  localparam int OUTPUT_BITS = 1 + 6 + 1 + 1 + 32 + 31 + 1 + 32 + 1;
 
-  assign outputs = {run, count, invert, bypass, coarse_sel, fine_sel, locked, lost_lock,
-                    coarse, fine};
+  logic [OUTPUT_BITS-1:0] outputs;
 
-  function int unknown_bits(input logic [84:0] word);
+  assign outputs = {run, count, invert, bypass, coarse_sel, fine_sel, locked, prdata, pready};
+
+  function int unknown_bits(input logic [OUTPUT_BITS-1:0] word);
     int n;
     n = 0;
     for (int i = 0; i < $bits(word); i++)
@@ -64,6 +68,7 @@ module tb_reset;
 
     // RESET WITH RANDOM INPUTS
     #1 rst_n = 1'b0;
+    presetn = 1'b0;
     repeat (4) begin
       @(negedge clk_div);
       randomize_inputs();
@@ -73,6 +78,7 @@ module tb_reset;
     // RELEASE AND RUN
     @(negedge clk_div);
     #1 rst_n = 1'b1;
+    presetn = 1'b1;
     repeat (5) begin
       @(negedge clk_div);
       randomize_inputs();
@@ -81,10 +87,28 @@ module tb_reset;
 
     // RESET AGAIN MID CYCLE
     #1 rst_n = 1'b0;
+    presetn = 1'b0;
     #1 unknown_during_reset += unknown_bits(outputs);
     #1 rst_n = 1'b1;
+    presetn = 1'b1;
     repeat (5) begin
       @(negedge clk_div);
+      randomize_inputs();
+    end
+    #2 unknown_after_reset += unknown_bits(outputs);
+
+    // EACH SIDE ALONE
+    #1 rst_n = 1'b0;
+    #3 rst_n = 1'b1;
+    repeat (5) begin
+      @(negedge clk_div);
+      randomize_inputs();
+    end
+    #2 unknown_after_reset += unknown_bits(outputs);
+    #1 presetn = 1'b0;
+    #3 presetn = 1'b1;
+    repeat (5) begin
+      @(negedge pclk);
       randomize_inputs();
     end
     #2 unknown_after_reset += unknown_bits(outputs);

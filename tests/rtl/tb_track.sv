@@ -1,4 +1,4 @@
-// Self-checking testbench of the narix_ctrl tracking loop around a behavioural plant.
+// Self-checking testbench of the narix_seq tracking loop around a behavioural plant.
 `timescale 1ns/1ps
 
 module tb_track;
@@ -9,13 +9,14 @@ module tb_track;
   logic        pd_late = 1'b0;
   logic        overrun = 1'b0;
   logic        bypass_mode = 1'b0;
+  logic        auto_relock = 1'b0;
   logic        load_track = 1'b0;
   logic [5:0]  force_count = 6'd2;
   logic [4:0]  force_coarse = 5'd0;
   logic [4:0]  force_fine = 5'd0;
   logic        force_invert = 1'b0;
-  logic [5:0]  fine_per_coarse = 6'd19;
-  logic [5:0]  coarse_per_count = 6'd5;
+  logic [5:0]  ratio_fine_per_coarse = 6'd19;
+  logic [5:0]  ratio_coarse_per_count = 6'd5;
 
   logic        run;
   logic [5:0]  count;
@@ -24,11 +25,27 @@ module tb_track;
   logic [31:0] coarse_sel;
   logic [30:0] fine_sel;
   logic        locked;
-  logic        lost_lock;
+  logic [3:0]  state;
   logic [4:0]  coarse;
   logic [4:0]  fine;
+  logic [5:0]  fine_per_coarse;
+  logic [5:0]  coarse_per_count;
+  logic        lost_lock;
+  logic        cal_fail;
+  logic        overrun_seen;
+  logic        heartbeat;
 
-  narix_ctrl dut (.*);
+  narix_seq dut (
+    .clk_div, .rst_n, .standby(1'b0), .clock_ok(1'b1), .wake(1'b0), .pd_late, .overrun,
+    .bypass_mode, .auto_relock, .override(1'b0), .restart(1'b0), .load_track,
+    .force_count, .force_coarse, .force_fine, .force_invert,
+    .ratio_load(load_track), .ratio_fine_per_coarse, .ratio_coarse_per_count,
+    .run, .count, .invert, .bypass, .coarse_sel, .fine_sel, .locked, .state, .coarse, .fine,
+    .fine_per_coarse, .coarse_per_count, .lost_lock, .cal_fail, .overrun_seen, .heartbeat
+  );
+
+  localparam logic [3:0] S_GUARD = 4'd1;
+  localparam logic [3:0] S_TRACK = 4'd5;
 
   always #5 clk_div = !clk_div;
 
@@ -41,7 +58,7 @@ module tb_track;
   int seed = 20240611;
 
   function int total_code();
-    return count * coarse_per_count * fine_per_coarse + coarse * fine_per_coarse + fine;
+    return count * 32 * fine_per_coarse + coarse * fine_per_coarse + fine;
   endfunction
 
   function bit plant_late();
@@ -82,6 +99,7 @@ module tb_track;
   logic [5:0]  previous_count;
   logic [4:0]  previous_coarse;
   logic        previous_late;
+  bit          lost_seen;
 
   task check(input bit condition, input string what);
     if (!condition) begin
@@ -116,6 +134,8 @@ module tb_track;
     @(posedge clk_div);
     #1;
     updates++;
+    if (lost_lock)
+      lost_seen = 1'b1;
     total = total_code();
     delta = total - previous_total;
 
@@ -124,6 +144,7 @@ module tb_track;
     check(bypass_mode || count != 0, "count 0 with the count active");
     check(!bypass_mode || count == 0, "count not 0 in bypass");
     check(run, "run low");
+    check(count == previous_count || load_track || state != S_TRACK, "count moved while tracking");
     toggled   = lines_toggled(fine_sel, previous_fine_sel);
     magnitude = delta < 0 ? -delta : delta;
     if (coarse == previous_coarse && count == previous_count)
@@ -144,6 +165,7 @@ module tb_track;
     load_track   = 1'b1;
     ticks(2);
     load_track   = 1'b0;
+    lost_seen    = 1'b0;
     total        = total_code();
     pd_late      = plant_late();
   endtask
@@ -197,7 +219,7 @@ module tb_track;
       check(total >= target - 4 && total <= target + 4, "error above 4 LSB in lock");
     end
     check(!dropped, "locked dropped while the target held");
-    check(!lost_lock, "lost_lock set while the target held");
+    check(!lost_seen, "lost_lock raised while the target held");
     end_case();
 
     // CONVERGENCE FROM ABOVE
@@ -297,22 +319,31 @@ module tb_track;
     check(delta == -1 && coarse == 9 && fine == 19 - 1, "down carry did not reload fine by the ratio minus 1");
     end_case();
 
-    // COARSE TO COUNT CARRY
-    begin_case("coarse_count_carry");
-    load(3, 31, 30);
-    target = total + 3;
+    // COARSE END WITHOUT COUNT CARRY
+    begin_case("coarse_end_no_count_carry");
+    dither = 0;
+    load(3, 30, 28);
+    target = total + 200;
     pd_late = plant_late();
-    ticks(3);
-    check(count == 4 && coarse == 32 - 5, "no count carry up with coarse reloaded by coarse_per_count");
-    check(total == target, "up count carry did not move the delay by exactly the step");
-    load(3, 0, 1);
-    target = total - 3;
-    pd_late = plant_late();
-    for (int k = 0; k < 3; k++) begin
+    ever_locked = 1'b0;
+    for (int k = 0; k < 60; k++) begin
       tick();
-      check(delta == -1, "down count carry did not move the delay by exactly the step");
+      if (locked) ever_locked = 1'b1;
     end
-    check(count == 2 && coarse == 5 - 1, "no count carry down with coarse reloaded by coarse_per_count");
+    check(count == 3 && coarse == 31 && fine == 31, "codes not held at the coarse top with count 3");
+    check(lost_seen, "lost_lock not raised when blocked at the top");
+    check(!ever_locked, "locked asserted while blocked at the top");
+    check(state == S_TRACK, "left tracking without auto_relock");
+    load(3, 1, 3);
+    target = total - 200;
+    pd_late = plant_late();
+    for (int k = 0; k < 60; k++) begin
+      tick();
+      if (locked) ever_locked = 1'b1;
+    end
+    check(count == 3 && coarse == 0 && fine == 0, "codes not held at the coarse floor with count 3");
+    check(lost_seen, "lost_lock not raised when blocked at the floor");
+    check(!ever_locked, "locked asserted while blocked at the floor");
     end_case();
 
     // LOSS OF LOCK
@@ -333,42 +364,8 @@ module tb_track;
         locked_at = k;
     end
     check(locked_at >= 30 && locked_at <= 32, $sformatf("locked dropped after %0d updates in one direction", locked_at));
-    check(lost_lock, "lost_lock not set");
-    target = total;
-    pd_late = plant_late();
-    ticks(80);
-    check(lost_lock, "lost_lock not sticky");
-    end_case();
-
-    // BLOCKED AT THE TOP END
-    begin_case("blocked_top_end");
-    dither = 2;
-    max_total = 63 * 5 * 19 + 31 * 19 + 31;
-    load(63, 27, 20);
-    target = max_total + 4;
-    pd_late = plant_late();
-    ever_locked = 1'b0;
-    for (int k = 0; k < 200; k++) begin
-      tick();
-      if (locked) ever_locked = 1'b1;
-      check(total <= max_total, "delay above the end code");
-    end
-    check(!ever_locked, "locked asserted while blocked at the top end");
-    check(count == 63 && coarse == 31 && fine == 31, "codes not at the top end");
-    end_case();
-
-    // COUNT FLOOR
-    begin_case("count_floor");
-    load(1, 0, 3);
-    target = total - 50;
-    pd_late = plant_late();
-    ever_locked = 1'b0;
-    for (int k = 0; k < 100; k++) begin
-      tick();
-      if (locked) ever_locked = 1'b1;
-    end
-    check(!ever_locked, "locked asserted while blocked at the count floor");
-    check(count == 1 && coarse == 0 && fine == 0, "codes not at the count floor");
+    check(lost_seen, "lost_lock not raised");
+    check(state == S_TRACK, "left tracking without auto_relock");
     end_case();
 
     // BYPASS ENDS
@@ -410,7 +407,7 @@ module tb_track;
       if (locked) ever_locked = 1'b1;
     end
     check(!ever_locked, "locked asserted with pd_late stuck at 1");
-    check(count == 63 && coarse == 31 && fine == 31, "codes not at the top end");
+    check(count == 40 && coarse == 31 && fine == 31, "codes not at the top end with count 40");
     stuck_late = 1'b0;
     end_case();
 
@@ -443,6 +440,29 @@ module tb_track;
     check(!locked, "locked held across a load");
     check(count == 7 && coarse == 3 && fine == 9 && invert, "force codes not loaded");
     force_invert = 1'b0;
+    end_case();
+
+    // BLOCK WITH AUTO RELOCK
+    begin_case("block_starts_search");
+    dither = 1;
+    load(6, 10, 10);
+    target = total;
+    pd_late = plant_late();
+    ticks(30);
+    check(locked, "not locked before the drift");
+    auto_relock = 1'b1;
+    target = total + 2000;
+    pd_late = plant_late();
+    locked_at = -1;
+    for (int k = 1; k <= 120 && locked_at < 0; k++) begin
+      tick();
+      if (state == S_GUARD)
+        locked_at = k;
+    end
+    check(locked_at > 0, "no new search after the block");
+    check(lost_seen, "lost_lock not raised");
+    check(!locked, "locked held into the search");
+    auto_relock = 1'b0;
     end_case();
 
     $display("failed_cases = %0d", failed_cases);

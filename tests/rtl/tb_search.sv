@@ -1,0 +1,400 @@
+// Self-checking testbench of the narix_seq start-up and search around a phase-domain plant.
+`timescale 1ns/1ps
+
+module tb_search;
+
+  // DUT
+  logic        clk_div = 1'b0;
+  logic        rst_n = 1'b0;
+  logic        pd_late = 1'b0;
+  logic        overrun = 1'b0;
+  logic        bypass_mode = 1'b0;
+  logic        auto_relock = 1'b0;
+
+  logic        run;
+  logic [5:0]  count;
+  logic        invert;
+  logic        bypass;
+  logic [31:0] coarse_sel;
+  logic [30:0] fine_sel;
+  logic        locked;
+  logic [3:0]  state;
+  logic [4:0]  coarse;
+  logic [4:0]  fine;
+  logic [5:0]  fine_per_coarse;
+  logic [5:0]  coarse_per_count;
+  logic        lost_lock;
+  logic        cal_fail;
+  logic        overrun_seen;
+  logic        heartbeat;
+
+  narix_seq dut (
+    .clk_div, .rst_n, .standby(1'b0), .clock_ok(1'b1), .wake(1'b0), .pd_late, .overrun,
+    .bypass_mode, .auto_relock, .override(1'b0), .restart(1'b0), .load_track(1'b0),
+    .force_count(6'd2), .force_coarse(5'd0), .force_fine(5'd0), .force_invert(1'b0),
+    .ratio_load(1'b0), .ratio_fine_per_coarse(6'd0), .ratio_coarse_per_count(6'd0),
+    .run, .count, .invert, .bypass, .coarse_sel, .fine_sel, .locked, .state, .coarse, .fine,
+    .fine_per_coarse, .coarse_per_count, .lost_lock, .cal_fail, .overrun_seen, .heartbeat
+  );
+
+  always #5 clk_div = !clk_div;
+
+  localparam logic [3:0] S_GUARD  = 4'd1;
+  localparam logic [3:0] S_COUNT  = 4'd2;
+  localparam logic [3:0] S_COARSE = 4'd3;
+  localparam logic [3:0] S_FINE   = 4'd4;
+  localparam logic [3:0] S_TRACK  = 4'd5;
+  localparam logic [3:0] S_PARK   = 4'd6;
+
+  // PLANT
+  // Loop delay in ps. The PD asks for more delay when the delay is short of a whole
+  // reference period by less than half a period. invert adds half a period plus a
+  // rise and fall skew. A cell overruns when its delay passes a whole period.
+  real period, ring, cell_offset, coarse_step, fine_step, fixed_delay, edge_skew;
+  bit  stuck, stuck_value;
+  int  false_late_count;                       // counts from here read late, with overrun
+
+  function real loop_delay(input int c, input int k, input int f, input bit inv, input bit byp);
+    real d;
+    d = fixed_delay + k * coarse_step + f * fine_step;
+    if (inv)
+      d = d + period / 2.0 + edge_skew;
+    if (!byp)
+      d = d + cell_offset + c * ring;
+    return d;
+  endfunction
+
+  // signed phase error in ps, negative when more delay is needed
+  function real phase_error(input int c, input int k, input int f, input bit inv, input bit byp);
+    real d, p;
+    d = loop_delay(c, k, f, inv, byp);
+    p = d - period * $floor(d / period);
+    if (p >= period / 2.0)
+      p = p - period;
+    return p;
+  endfunction
+
+  function bit plant_overrun(input int c, input bit byp);
+    if (byp)
+      return 1'b0;
+    return cell_offset + c * ring > period || (false_late_count > 0 && c >= false_late_count);
+  endfunction
+
+  function bit plant_late(input int c, input int k, input int f, input bit inv, input bit byp);
+    if (stuck)
+      return stuck_value;
+    if (false_late_count > 0 && !byp && c >= false_late_count)
+      return 1'b1;
+    return phase_error(c, k, f, inv, byp) < 0.0;
+  endfunction
+
+  // Two-edge latency: the decision read at an edge belongs to the codes set two edges before.
+  logic pd_pipe, overrun_pipe;
+
+  // BOOKKEEPING
+  int cases = 0;
+  int failed_cases = 0;
+  int case_errors;
+  string case_name;
+  int edges;
+  int last_move;
+  int guard_entry;
+  int lock_edge;
+  int worst_lock_50 = 0, worst_lock_400 = 0;
+  bit fail_seen, guard_raised_seen;
+  int coarse_entry_count;
+  logic [3:0] previous_state;
+  logic [5:0] previous_count;
+  logic [4:0] previous_coarse, previous_fine;
+  logic       previous_invert, previous_locked;
+
+  task check(input bit condition, input string what);
+    if (!condition) begin
+      case_errors++;
+      if (case_errors <= 5)
+        $display("  FAIL %s: %s (edge %0d, state %0d, count %0d coarse %0d fine %0d invert %0d)",
+                 case_name, what, edges, state, count, coarse, fine, invert);
+    end
+  endtask
+
+  task begin_case(input string name);
+    case_name  = name;
+    case_errors = 0;
+  endtask
+
+  task end_case();
+    cases++;
+    if (case_errors != 0)
+      failed_cases++;
+    $display("case %-34s %s", case_name, case_errors == 0 ? "pass" : "FAIL");
+  endtask
+
+  task tick();
+    bit search, moved;
+    previous_state  = state;
+    previous_count  = count;
+    previous_coarse = coarse;
+    previous_fine   = fine;
+    previous_invert = invert;
+    previous_locked = locked;
+    @(posedge clk_div);
+    #1;
+    edges++;
+    pd_late      = pd_pipe;
+    overrun      = overrun_pipe;
+    pd_pipe      = plant_late(count, coarse, fine, invert, bypass);
+    overrun_pipe = plant_overrun(count, bypass);
+    if (cal_fail)
+      fail_seen = 1'b1;
+
+    // decision spacing in the search
+    search = previous_state == S_GUARD || previous_state == S_COUNT || previous_state == S_COARSE
+          || previous_state == S_FINE;
+    moved  = count != previous_count || coarse != previous_coarse || fine != previous_fine
+          || invert != previous_invert;
+    if (state == S_GUARD && previous_state != S_GUARD)
+      guard_entry = edges;
+    if (search && state == S_GUARD && coarse == previous_coarse + 2)
+      guard_raised_seen = 1'b1;
+    if (search && moved && state != S_PARK) begin
+      check(edges - last_move >= 2, "codes moved again before the second edge");
+      if (previous_state == S_GUARD && previous_invert == 1'b0 && invert == 1'b1)
+        check(edges - guard_entry >= 4 || guard_raised_seen, "guard held under 16 reference cycles");
+    end
+    if (moved)
+      last_move = edges;
+    if (state == S_COARSE && previous_state == S_COUNT)
+      coarse_entry_count = count;
+    check(count == previous_count || !previous_locked, "count moved with locked high");
+    check(bypass || count != 0, "count 0 with the count active");
+    check(!bypass || count == 0, "count not 0 in bypass");
+    check(coarse_sel == (32'd1 << coarse) - 32'd1, "coarse_sel is not the thermometer of coarse");
+    check({1'b0, fine_sel} == (32'd1 << fine) - 32'd1, "fine_sel is not the thermometer of fine");
+  endtask
+
+  task reset_plant();
+    stuck            = 1'b0;
+    stuck_value      = 1'b0;
+    edge_skew        = 0.0;
+    false_late_count = 0;
+  endtask
+
+  task typical(input real frequency_mhz);
+    period      = 1.0e6 / frequency_mhz;
+    ring        = 493.0;
+    cell_offset = 1060.0;
+    coarse_step = 110.0;
+    fine_step   = 110.0 * 2.45 / 31.0;
+  endtask
+
+  task fast(input real frequency_mhz);
+    period      = 1.0e6 / frequency_mhz;
+    ring        = 350.0;
+    cell_offset = 750.0;
+    coarse_step = 77.0;
+    fine_step   = 77.0 * 2.1 / 31.0;
+  endtask
+
+  // Reset, then run until locked or the edge limit. Returns the edges to lock, or -1.
+  task cold_start(input int limit);
+    rst_n = 1'b0;
+    pd_pipe = 1'b0;
+    overrun_pipe = 1'b0;
+    pd_late = 1'b0;
+    overrun = 1'b0;
+    #20;
+    @(negedge clk_div);
+    rst_n = 1'b1;
+    edges = 0;
+    last_move = -10;
+    guard_entry = 0;
+    lock_edge = -1;
+    fail_seen = 1'b0;
+    guard_raised_seen = 1'b0;
+    coarse_entry_count = -1;
+    while (edges < limit && lock_edge < 0) begin
+      tick();
+      if (locked)
+        lock_edge = edges;
+    end
+  endtask
+
+  // After lock the loop must sit within a few fine steps of zero error and hold.
+  task check_lock(input string where);
+    real error;
+    bit dropped;
+    check(lock_edge > 0, {where, ": no lock"});
+    check(!fail_seen, {where, ": cal_fail raised"});
+    error = phase_error(count, coarse, fine, invert, bypass);
+    check(error > -3.0 * fine_step && error < 3.0 * fine_step,
+          $sformatf("%s: phase error %0.1f ps in lock", where, error));
+    dropped = 1'b0;
+    repeat (60) begin
+      tick();
+      if (!locked) dropped = 1'b1;
+    end
+    check(!dropped, {where, ": lock dropped"});
+    check(!bypass_mode || count == 0, {where, ": count not 0 in bypass"});
+    check(bypass_mode || count >= 1, {where, ": count below 1"});
+  endtask
+
+  real phase;
+  int  lock_cycles;
+
+  initial begin
+    reset_plant();
+    typical(200.0);
+    fixed_delay = 1500.0;
+
+    // COLD LOCK AT 200 MHZ
+    begin_case("cold_lock_200_count_16_phases");
+    for (int i = 0; i < 16; i++) begin
+      fixed_delay = 1500.0 + i * period / 16.0;
+      cold_start(400);
+      check_lock($sformatf("phase %0d", i));
+      check(fine_per_coarse >= 11 && fine_per_coarse <= 14,
+            $sformatf("fine_per_coarse %0d, 12.7 expected", fine_per_coarse));
+      check(coarse_per_count >= 3 && coarse_per_count <= 6,
+            $sformatf("coarse_per_count %0d, 4.5 expected", coarse_per_count));
+    end
+    end_case();
+
+    // COLD LOCK AT 50 MHZ
+    begin_case("cold_lock_50_count_16_phases");
+    typical(50.0);
+    for (int i = 0; i < 16; i++) begin
+      fixed_delay = 1500.0 + i * period / 16.0;
+      cold_start(400);
+      check_lock($sformatf("phase %0d", i));
+      lock_cycles = 4 * lock_edge;
+      if (lock_cycles > worst_lock_50) worst_lock_50 = lock_cycles;
+    end
+    check(worst_lock_50 <= 512, $sformatf("cold lock took %0d reference cycles", worst_lock_50));
+    $display("  worst cold lock at 50 MHz: %0d reference cycles", worst_lock_50);
+    end_case();
+
+    // COLD LOCK AT 400 MHZ IN BYPASS
+    begin_case("cold_lock_400_bypass_16_phases");
+    typical(400.0);
+    bypass_mode = 1'b1;
+    for (int i = 0; i < 16; i++) begin
+      fixed_delay = 1500.0 + i * period / 16.0;
+      cold_start(400);
+      check_lock($sformatf("phase %0d", i));
+      lock_cycles = 4 * lock_edge;
+      if (lock_cycles > worst_lock_400) worst_lock_400 = lock_cycles;
+    end
+    check(worst_lock_400 <= 512, $sformatf("cold lock took %0d reference cycles", worst_lock_400));
+    $display("  worst cold lock at 400 MHz: %0d reference cycles", worst_lock_400);
+    end_case();
+
+    // TOP OF THE BYPASS RANGE
+    // Fast lines at 251 MHz, with the lock high above the guard, so the coarse search
+    // can top out and the fine search must finish it.
+    begin_case("bypass_251_fast_32_phases");
+    fast(251.0);
+    for (int i = 0; i < 32; i++) begin
+      fixed_delay = 1200.0 + i * period / 32.0;
+      cold_start(400);
+      check_lock($sformatf("phase %0d", i));
+    end
+    bypass_mode = 1'b0;
+    end_case();
+
+    // INVERT RETRY
+    // With a rise and fall skew the guard reads late under both settings when its
+    // phase is within the skew below a whole period.
+    begin_case("invert_retry_at_guard");
+    typical(200.0);
+    edge_skew = 50.0;
+    fixed_delay = 0.0;
+    phase = loop_delay(2, 0, 0, 1'b0, 1'b0);
+    fixed_delay = 3.0 * period - 25.0 - phase;
+    check(plant_late(2, 0, 0, 1'b0, 1'b0) && plant_late(2, 0, 0, 1'b1, 1'b0),
+          "the plant does not read alike at the guard");
+    cold_start(400);
+    check(guard_raised_seen, "guard not raised after both settings read alike");
+    check_lock("retry");
+    end_case();
+
+    // CALIBRATION THAT CANNOT SUCCEED
+    begin_case("cal_fail_pd_stuck");
+    for (int value = 0; value < 2; value++) begin
+      stuck = 1'b1;
+      stuck_value = value;
+      cold_start(200);
+      check(lock_edge < 0, "locked with a stuck PD");
+      check(fail_seen, $sformatf("no cal_fail with the PD stuck at %0d", value));
+      check(state == S_PARK && !run, "not parked after cal_fail");
+      check(guard_raised_seen, "cal_fail without the guard retry");
+    end
+    reset_plant();
+    end_case();
+
+    begin_case("cal_fail_short_line_bypass");
+    fast(251.0);
+    bypass_mode = 1'b1;
+    coarse_step = 40.0;
+    fine_step = 1.0;
+    fixed_delay = 0.0;
+    phase = loop_delay(0, 3, 0, 1'b0, 1'b1);
+    fixed_delay = 2.0 * period - 1900.0 - phase;
+    cold_start(200);
+    check(lock_edge < 0, "locked beyond the line range");
+    check(fail_seen, "no cal_fail beyond the line range");
+    check(state == S_PARK && !run, "not parked after cal_fail");
+    bypass_mode = 1'b0;
+    end_case();
+
+    // OVERRUN TAKEN AS TOO MUCH DELAY
+    begin_case("overrun_ends_count_search");
+    typical(50.0);
+    // the true lock is 9 ns above the guard, near count 20
+    fixed_delay = 0.0;
+    phase = loop_delay(2, 0, 0, 1'b0, 1'b0);
+    fixed_delay = 2.0 * period - 9000.0 - phase;
+    false_late_count = 9;
+    cold_start(300);
+    check(coarse_entry_count == 8, $sformatf("coarse search started at count %0d, 8 expected",
+                                             coarse_entry_count));
+    reset_plant();
+    end_case();
+
+    // DRIFT TO A COARSE END WITH AUTO RELOCK
+    begin_case("drift_to_coarse_end_relocks");
+    typical(200.0);
+    fixed_delay = 1500.0 + period / 3.0;
+    auto_relock = 1'b1;
+    cold_start(400);
+    check(lock_edge > 0, "no first lock");
+    phase = 0.0;
+    lock_edge = -1;
+    for (int k = 0; k < 600 && lock_edge < 0; k++) begin
+      if (state == S_TRACK)
+        fixed_delay = fixed_delay - 8.0;     // warming shortens the loop
+      tick();
+      if (lost_lock)
+        phase = 1.0;
+      if (phase > 0.5 && state == S_GUARD)
+        lock_edge = edges;
+    end
+    check(phase > 0.5, "lost_lock not raised at the coarse end");
+    check(lock_edge > 0, "no new search after the coarse end");
+    lock_edge = -1;
+    for (int k = 0; k < 300 && lock_edge < 0; k++) begin
+      tick();
+      if (locked)
+        lock_edge = edges;
+    end
+    check(lock_edge > 0, "no lock after the new search");
+    auto_relock = 1'b0;
+    end_case();
+
+    $display("failed_cases = %0d", failed_cases);
+    $display("cases = %0d", cases);
+    if (failed_cases != 0)
+      $fatal(1, "tb_search: %0d of %0d cases failed", failed_cases, cases);
+    $finish;
+  end
+
+endmodule

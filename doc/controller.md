@@ -1,0 +1,136 @@
+# Narix controller
+
+`narix_ctrl` finds and holds the delay codes of the Narix core. Its sequencer (`narix_seq`) runs on `clk_div`, the reference over 4, and its register block (`narix_regs`) runs on the APB clock `pclk`. `clk_div` stops in standby and whenever the input clock is missing, so nothing on the APB side may depend on it to make progress, and the sequencer must come back to life from levels set on `pclk` alone.
+
+| File | Module | Clock |
+|---|---|---|
+| `rtl/narix_ctrl.sv` | top, wiring only | both |
+| `rtl/narix_seq.sv` | reset, park and clock-return flops, start-up, search, code registers | `clk_div` |
+| `rtl/narix_track.sv` | tracking step, fine and coarse carry, end-code block | `clk_div` |
+| `rtl/narix_lock.sv` | `locked` window and run-away detect | `clk_div` |
+| `rtl/narix_report.sv` | status snapshot and event gathering for the crossing | `clk_div` |
+| `rtl/narix_regs.sv` | APB decode, registers, channel bookkeeping, `pready` | `pclk` |
+| `rtl/narix_clock_monitor.sv` | `clock_alive` watchdog | `pclk` |
+| `rtl/narix_sync.sv` | two-flop synchroniser | either |
+| `rtl/narix_handshake.sv` | toggle handshake for one multi-bit word | both |
+
+## Ports
+
+| Port | Dir | Width | Use |
+|---|---|---|---|
+| `clk_div` | in | 1 | reference/4 from the core |
+| `rst_n` | in | 1 | asynchronous reset, released on `clk_div` through two flops |
+| `pd_late` | in | 1 | retimed PD decision, 1 when more delay is needed |
+| `overrun` | in | 1 | OR of both cells' overruns, windowed on `clk_div` |
+| `run` | out | 1 | low parks the core |
+| `count` | out | 6 | count code, 0 in bypass |
+| `invert` | out | 1 | edge combiner inversion |
+| `bypass` | out | 1 | count path bypassed |
+| `coarse_sel` | out | 32 | thermometer, `coarse_sel[i] = (i < coarse)` |
+| `fine_sel` | out | 31 | thermometer, `fine_sel[i] = (i < fine)` |
+| `locked` | out | 1 | lock flag for the lanes |
+| `pclk`, `presetn` | in | 1 | APB clock and asynchronous reset |
+| `psel`, `penable`, `pwrite` | in | 1 | APB |
+| `paddr` | in | 5 | byte address |
+| `pwdata` | in | 32 | |
+| `prdata` | out | 32 | |
+| `pready` | out | 1 | low while a FORCE or TRACK write waits for its acknowledge |
+
+`pd_late` and `overrun` are taken at the `clk_div` edge without a synchroniser, because both are retimed in the core on the reference clock that `clk_div` is divided from.
+
+## States
+
+| Code | State | Meaning |
+|---|---|---|
+| 0 | RESET | first edge after the reset release |
+| 1 | GUARD | guard preset, `invert` choice |
+| 2 | COUNT | count search |
+| 3 | COARSE | coarse searches at c−1 and c−2 |
+| 4 | FINE | fine searches at two coarse codes |
+| 5 | TRACK | tracking, lock detect |
+| 6 | PARK | standby or a failed search, `run` low |
+| 7 | BLANK | 16 reference cycles after wake or clock return |
+| 8 | OVERRIDE | codes from FORCE |
+
+The sequencer takes these, highest first, at every edge: a lost clock (BLANK, codes kept), standby (PARK), override (OVERRIDE, FORCE codes), load_track (TRACK from FORCE), restart or a change of the bypass bit (new search), and then the state's own step.
+
+## Search
+
+Every search step moves the codes at one edge and decides at the second edge after it, from the `pd_late` and `overrun` sampled there, which is 8 reference cycles after the move. The core needs 6. An overrun counts as an early decision (too much delay) everywhere.
+
+- **Guard.** Codes go to count 2, coarse 0 and fine 0 (in bypass count 0 and coarse 3) with `invert` 0 and are held for 4 edges (16 reference cycles). The PD is read with `invert` 0, then with `invert` 1 two edges later, and the setting that read late is kept. When both read alike the guard is raised by two coarse steps and both are tested again. If they still agree, `cal_fail` is set and the controller parks.
+- **Count.** With the count active, the code above the guard doubles (3, 4, 6, 10, 18, 34, then 63) until a code reads early, and the bracket between the last late and the first early code is then bisected. The first early count is c. A count of 63 that still reads late gives c = 64.
+- **Coarse.** A bisection of 0 to 31 at count c−1 gives the last late coarse code L1, and a second at count c−2 gives L2. L2 − L1 is `coarse_per_count`, kept only when neither search topped out. In bypass one search runs, bisecting from the guard code up, because codes below the guard can lie outside the half period where the PD is monotonic.
+- **Fine.** A bisection of 0 to 31 at coarse L2 gives F1, and a second at L2 − 1 gives F2. F2 − F1 is `fine_per_coarse`, kept when neither topped out. The pair whose fine code is nearer the middle of the range is kept. At L2 = 0 only the first search runs.
+- **Top out.** A coarse search that ends with the PD late at 31 goes on to the fine searches at coarse 31 and 30. If fine then also ends late at 31, `cal_fail` is set and the controller parks.
+
+The lock keeps count c−2, which is at least 1 because the guard count 2 read late. In `tests/rtl/tb_search.sv` the worst cold lock over 16 input phases is 308 reference cycles at 50 MHz and 188 in bypass at 400 MHz, against the 512 allowed.
+
+## Tracking and lock
+
+Tracking moves fine by one step per edge from that edge's `pd_late`. The step starts at 1 LSB and doubles after four moves one way, up to 8 LSB, and returns to 1 on a sign change or after a load. When fine would leave 0 to 31, coarse moves one step and fine is reloaded by `fine_per_coarse` the other way, so the delay moves by exactly the step. Tracking never carries into count. When coarse would leave 0 to 31 the update is blocked, the codes stay, `locked` drops and `lost_lock` is raised. With `auto_relock` set a blocked update, or a lock lost by run-away, starts a new search, which may choose the other `invert`. A search that starts under a lock first spends one edge in BLANK, so `locked` is low before count moves.
+
+`locked` is asserted when the last 8 updates were not blocked, their codes lie within 4 LSB and both PD decisions occurred among them. It drops after 32 updates one way or on a blocked update.
+
+## Standby and clock loss
+
+CTRL.standby is a request. Two flops on `clk_div` synchronise it, the sequencer enters PARK and drops `locked` at the next edge, and the park flop clears `run` one edge later. The core then stops `clk_div`. Clearing standby clears both synchroniser flops and the park flop asynchronously, so `run` rises at once and `clk_div` returns. The park flop can set again only through the synchroniser, which is the synchronised release. After 4 edges of BLANK the controller tracks from its kept codes without a search. A park that interrupted a search restarts it instead.
+
+A failed search parks through a second flop, which is cleared asynchronously while a restart or load_track command waits to cross or override is set, so a command written while `clk_div` is stopped wakes the core.
+
+The clock monitor on `pclk` watches a heartbeat flop that toggles on every `clk_div` edge. No toggle for 64 `pclk` cycles drops `clock_alive`. At 6.25 MHz `clk_div` and 100 MHz `pclk` a toggle comes every 16 cycles. A stop outside standby and park sets `clock_lost`, and a stop under a lock sets `lost_lock`. `clock_lost` clears two flops on `clk_div` asynchronously, which gate `locked` low at once, and their release on the returning clock puts the sequencer into BLANK for 4 edges, after which it tracks (and qualifies lock again) or, with `auto_relock`, searches.
+
+## Crossings
+
+| Signal | Direction | Method |
+|---|---|---|
+| standby | `pclk` to `clk_div` | asynchronous clear, synchronised release |
+| bypass, auto_relock, override | `pclk` to `clk_div` | two-flop synchroniser |
+| restart, load_track | `pclk` to `clk_div` | toggle handshake (2 bits), hold cleared after each transfer |
+| FORCE | `pclk` to `clk_div` | toggle handshake (17 bits) |
+| TRACK | `pclk` to `clk_div` | toggle handshake (12 bits) |
+| clock_lost | `pclk` to `clk_div` | asynchronous clear, synchronised release |
+| locked, run, cal_fail | `clk_div` to `pclk` | two-flop synchroniser |
+| state, codes, ratios, events | `clk_div` to `pclk` | toggle handshake (36 bits), sent whenever idle |
+| heartbeat | `clk_div` to `pclk` | two-flop synchroniser |
+
+A handshake holds its word in a source register that changes only while the channel is idle, so the destination reads it after the request has passed two flops. The hold to destination paths and every synchroniser input are false paths for timing.
+
+A write to FORCE or TRACK is taken on the first access cycle, and `pready` stays low until the word has been acknowledged, but only while `clk_div` runs (`clock_alive` high and not asleep). With the clock stopped the write completes at once and the word crosses when the clock returns. A restart or load_track command waits in the register block until both data channels are idle, so load_track always sees a FORCE written before it. STATUS reads PARK whenever the core is asleep, because `clk_div` usually stops before the PARK state can cross. `cal_fail` crosses as a level for the same reason.
+
+## Registers
+
+| Addr | Name | Bits | Reset |
+|---|---|---|---|
+| 0x00 | CTRL (rw) | [0] standby, [1] bypass, [2] auto_relock, [3] override, [4] load_track (write 1, reads 0), [5] restart (write 1, reads 0) | 0 |
+| 0x04 | STATUS (ro, w1c) | [3:0] state, [4] locked, [5] lost_lock, [6] cal_fail, [7] overrun, [8] asleep, [9] clock_alive | 0 |
+| 0x08 | CODES (ro) | [5:0] count, [12:8] coarse, [20:16] fine, [24] invert | 0x2 |
+| 0x0C | FORCE (rw) | [5:0] count, [12:8] coarse, [20:16] fine, [24] invert | 0x2 |
+| 0x10 | TRACK (rw) | [5:0] fine_per_coarse, [13:8] coarse_per_count | 0x70D |
+
+lost_lock, cal_fail and overrun are sticky and clear on a write of 1. A set in the same cycle wins. TRACK reads back the written value at once and the learned values after a search. Readback ignores snapshots taken before the last TRACK write reached `clk_div`. Override holds the FORCE codes, count forced to 0 in bypass. Leaving override starts tracking from those codes without a search.
+
+## Loop co-simulation
+
+`benches/cosim/narix_ctrl_cosim.v` instantiates `narix_seq` alone with the register side tied (no standby, clock present, no override, no search) and loads the preset codes and ratios through `load_track` for the first four edges. Icarus makes every module that nothing instantiates a root, and d_cosim then takes the ports of every root, so the wrapper names `narix_ctrl` in a generate branch that is never elaborated. Without it the pin-order deck saw 46 inputs and 106 outputs.
+
+## Verification
+
+`tests/rtl/run.sh` runs four self-checking benches, the reset test and the d_cosim pin-order deck, and exits non-zero on any failure or a missing result line.
+
+| Bench | Cases |
+|---|---|
+| `tb_track.sv` | convergence both ways, step doubling, fine and coarse carries, coarse ends with count held, run-away, bypass ends, stuck PD, overrun, load while locked, block with `auto_relock` |
+| `tb_search.sv` | cold lock over 16 phases at 200 and 50 MHz with the count active and at 400 MHz in bypass, 32 phases at 251 MHz with fast lines in bypass, the `invert` retry, `cal_fail` with the PD stuck either way and beyond the line range, overrun ending the count search, a drift to a coarse end with `auto_relock` |
+| `tb_cdc.sv` | synchroniser latency, handshake word order with either clock faster and with the destination stopped, command hold after a destination reset, monitor at the slowest `clk_div`, stop, standby and unlocked stop |
+| `tb_regs.sv` | reset values, cold lock and CODES readback, CTRL fields, override with FORCE writes at random `pclk` phases, load_track, TRACK readback, restart, standby with a FORCE write while stopped, clock loss with and without `auto_relock`, cal_fail park and restart, overrun |
+| `tb_reset.sv` | every output bit known after reset of both sides, together and alone |
+
+The search plant in `tb_search.sv` answers with two edges of latency, so a decision taken one edge early fails the cold-lock cases. Each bench was also run against edited copies of the RTL (decision at the first edge, a 12-cycle guard, the wrong `invert`, overrun ignored, no blanking edge before a relock, a 32 or 128 cycle watchdog, a handshake without busy, no `pready` wait, `locked` not gated, no coarse-end block), and each edit failed at least one case.
+
+| Result (Icarus 13.0, ngspice-45) | Value |
+|---|---|
+| failed_cases | 0 of 43 |
+| reset_unknown_outputs | 0 |
+| cosim_pin_order_errors | 0 |
+| Yosys `synth` cells (generic) | 2763, 452 flops |
