@@ -32,37 +32,42 @@ reset
 tran 1.9p 10n
 let supply = -i(vpd) * v(vdd_pd)
 meas tran p_200 avg supply from=5n to=10n
-let decision = v(late)[length(v(late))-1]
+let decision = v(late)[length(v(late))-1] gt v(vdd)[0] / 2
 set late_early = $&decision
 alterparam skew = 40e-12
 reset
 tran 1.9p 10n
-let decision = v(late)[length(v(late))-1]
+let decision = v(late)[length(v(late))-1] gt v(vdd)[0] / 2
 set late_late = $&decision
 
+* The bisection keeps the flip between the two skews whatever the detector's sense, so a
+* detector that reads the wrong way round is measured as such and not as a missing flip.
 set low = -40e-12
 set high = 40e-12
-let step = 0
 repeat 10
   let middle = ($low + $high) / 2
   alterparam skew = $&middle
   reset
   tran 1.9p 10n
   let middle = ($low + $high) / 2
-  let decision = v(late)[length(v(late))-1]
-  if decision > 0.6
+  let decision = v(late)[length(v(late))-1] gt v(vdd)[0] / 2
+  if decision eq $late_early
     set low = $&middle
   else
     set high = $&middle
   end
 end
 
-* An offset outside the window is reported as the window edge plus one step.
+* A detector that reads alike at both ends has no flip in the window. Its offset is reported
+* as the window edge plus one step, and both levels say which way it is stuck.
 let offset = ($low + $high) / 2
-if $late_early < 0.6 or $late_late > 0.6
+if $late_early eq $late_late
   let offset = 42e-12
 end
+let late_at_early = $late_early
+let late_at_late = $late_late
 print offset
-echo "late_early $late_early late_late $late_late"
+print late_at_early
+print late_at_late
 .endc
 .end
