@@ -52,6 +52,8 @@ alterparam invert_level = 1
 reset
 tran 1.9p 15n
 let half = v(vdd)[0] / 2
+meas tran t_set_inv trig v(set_b) val=$&half rise=1 td=5.5n targ v(out) val=$&half rise=1 td=5.5n
+meas tran t_reset_inv trig v(set_a) val=$&half rise=1 td=5.5n targ v(out) val=$&half fall=1 td=5.5n
 meas tran rise_inv when v(out)=$&half rise=1 td=5.5n
 meas tran fall_inv when v(out)=$&half fall=1 td=$&rise_inv
 meas tran next_inv when v(out)=$&half rise=1 td=$&fall_inv
@@ -64,10 +66,21 @@ alterparam bypass_level = 1
 reset
 tran 1.9p 15n
 let half = v(vdd)[0] / 2
+meas tran t_bypass_rise trig v(clk) val=$&half rise=1 td=5.5n targ v(out) val=$&half rise=1 td=5.5n
+meas tran t_bypass_fall trig v(clk) val=$&half fall=1 td=5.5n targ v(out) val=$&half fall=1 td=5.5n
 meas tran rise_bypass when v(out)=$&half rise=1 td=5.5n
 meas tran fall_bypass when v(out)=$&half fall=1 td=$&rise_bypass
 meas tran next_bypass when v(out)=$&half rise=1 td=$&fall_bypass
 let duty_bypass = 100 * (fall_bypass - rise_bypass) / (next_bypass - rise_bypass)
 print duty_bypass
+
+* BYPASS INVERTED
+alterparam invert_level = 1
+alterparam bypass_level = 1
+reset
+tran 1.9p 15n
+let half = v(vdd)[0] / 2
+meas tran t_bypass_inv_rise trig v(clk) val=$&half fall=1 td=5.5n targ v(out) val=$&half rise=1 td=5.5n
+meas tran t_bypass_inv_fall trig v(clk) val=$&half rise=1 td=5.5n targ v(out) val=$&half fall=1 td=5.5n
 .endc
 .end

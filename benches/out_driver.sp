@@ -23,6 +23,7 @@ xpd fb pd_d vsource 0 nx_inv_2          $ bbpd data input
 .tran 10p 12n
 
 .meas tran t_drv trig v(in) val={vdd/2} rise=1 td=5n targ v(clk_out) val={vdd/2} rise=1 td=5n
+.meas tran t_drv_fall trig v(in) val={vdd/2} fall=1 td=5n targ v(clk_out) val={vdd/2} fall=1 td=5n
 .meas tran t_leaf trig v(clk_out) val={vdd/2} rise=1 td=5n targ v(leaf) val={vdd/2} rise=1 td=5n
 .meas tran t_rep trig v(clk_out) val={vdd/2} rise=1 td=5n targ v(fb) val={vdd/2} rise=1 td=5n
 .meas tran rep_err param='t_rep - t_leaf'

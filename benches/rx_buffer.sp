@@ -35,6 +35,7 @@ cw_clk_b clk_b 0 3f
 * TIMING AND POWER, RUN HIGH
 .meas tran t_fe trig v(pad) val={vdd/2} rise=1 td=15n targ v(fe) val={vdd/2} rise=1 td=15n
 .meas tran t_clk trig v(fe) val={vdd/2} rise=1 td=15n targ v(clk) val={vdd/2} rise=1 td=15n
+.meas tran t_clk_fall trig v(fe) val={vdd/2} fall=1 td=15n targ v(clk) val={vdd/2} fall=1 td=15n
 .meas tran t_clkb trig v(fe) val={vdd/2} fall=1 td=15n targ v(clk_b) val={vdd/2} rise=1 td=15n
 .meas tran skew_clk param='t_clk - t_clkb'
 .meas tran clk_high trig v(clk) val={vdd/2} rise=1 td=15n targ v(clk) val={vdd/2} fall=1 td=15n

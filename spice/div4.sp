@@ -1,15 +1,21 @@
 .subckt div4 clk rst clk_div clk_div_b vdd vss
 
+* CLOCK BUFFER
+* The flops clock on a buffered copy of clk. Their clock pin load depends on the ring state,
+* and on clk itself it moved the rising edge that starts ccdc A in a four-cycle pattern.
+xck1 clk ck_n vdd vss nx_inv_1   $ one fixed load on clk, as in the rx_buffer testbench
+xck2 ck_n ck vdd vss nx_inv_2   $ three flop clocks, about 12 fF
+
 * RESET RELEASE
 * Reset is asserted at once and released on the next rising clk edge, so the counter
 * never leaves reset close to a clock edge.
 xrstn rst rstn vdd vss nx_inv_1
-xdone vdd clk rst rstn done done_n vdd vss nx_tspc_dffr
+xdone vdd ck rst rstn done done_n vdd vss nx_tspc_dffr
 xrc done rc vdd vss nx_inv_1
 
 * TWISTED RING
-xbit1 q2_n clk rc done q1 q1_n vdd vss nx_tspc_dffr
-xbit2 q1 clk rc done q2 q2_n vdd vss nx_tspc_dffr
+xbit1 q2_n ck rc done q1 q1_n vdd vss nx_tspc_dffr
+xbit2 q1 ck rc done q2 q2_n vdd vss nx_tspc_dffr
 
 * OUTPUT BUFFERS
 xbuf1 q2 q2_b vdd vss nx_inv_2   $ fanout 4 from the flop's inv_1 output

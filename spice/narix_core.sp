@@ -10,14 +10,23 @@
 xrx clk_in run fe clk clk_b vdd vss rx_buffer
 xpark run park vdd vss nx_inv_1
 
+* The cells, div4 and the overrun window go into reset on the second falling fe edge after run
+* falls. The gate has closed by then and the last count of cell B, started as it closed, has
+* had a whole period to end, so neither a ring nor clk_div is cut. Wake clears sleep at once.
+* sleep also stops the flops' clock, which keeps the front end's edges out of standby power.
+xsettle_clk fe sleep settle_clk vdd vss nx_nor2_1   $ one small load on the front end
+xsettle1 settle1 settle_clk park park vdd vss sg13g2_dfrbpq_1
+xsettle2 settle2 settle_clk settle1 park vdd vss sg13g2_dfrbpq_1
+xsleep_n settle2 park sleep_n vdd vss nx_nand2_1
+xsleep sleep_n sleep vdd vss nx_inv_1
+
 * CODE BANK
 xbank clk_div_b count0 count1 count2 count3 count4 count5 invert bypass
 + q0 q1 q2 q3 q4 q5 qinv qbyp vdd vss code_bank
 
 * CYCLE-CONTROLLED DELAY UNIT
-xcells clk clk_b park q0 q1 q2 q3 q4 q5 done_a done_b overrun_a overrun_b vdd vss ccdc_pair
-xovr overrun_a overrun_b overrun_n vdd vss nx_nor2_1
-xovrb overrun_n overrun vdd vss nx_inv_1
+xcells clk clk_b sleep q0 q1 q2 q3 q4 q5 done_a done_b overrun_a overrun_b vdd vss ccdc_pair
+xwindow overrun_a overrun_b clk_div_b sleep overrun vdd vss overrun_window
 xcomb done_a done_b clk qinv qbyp ccdu_out vdd vss edge_combiner
 
 * COARSE AND FINE LINES
@@ -32,7 +41,7 @@ xfine coarse_out fs0 fs1 fs2 fs3 fs4 fs5 fs6 fs7 fs8 fs9 fs10 fs11 fs12 fs13 fs1
 xdrv fine_out clk_out vdd vss out_driver
 xrep clk_out fb vdd vss tree_replica
 xpd fe fb pd_late vdd vss bbpd
-xdiv clk park clk_div clk_div_b vdd vss div4
+xdiv clk sleep clk_div clk_div_b vdd vss div4
 
 * DECOUPLING
 * Two 20 um squares give about 1.2 pF, which holds the ring and line supply within a few mV over one edge.

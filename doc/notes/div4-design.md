@@ -1,6 +1,6 @@
 # div4: TSPC divide-by-4
 
-Two reset TSPC flops (`nx_tspc_dffr`) form a twisted ring (`q1` from `q2_n`, `q2` from `q1`), which divides the distributed receiver clock by four with a 50% duty cycle. `clk_div` is `q2` through an inv_2 and an inv_4, and `clk_div_b` is its complement through one more inv_2 and inv_4. The rising edge of `clk_div_b` comes two input cycles after the rising edge of `clk_div` and strobes the code bank.
+Two reset TSPC flops (`nx_tspc_dffr`) form a twisted ring (`q1` from `q2_n`, `q2` from `q1`), which divides the distributed receiver clock by four with a 50% duty cycle. The flops clock on their own buffer (an inv_1 and an inv_2), so `clk` sees one fixed inverter load. Clocked straight from `clk`, the state-dependent clock load of the flops moved the edge that starts ccdc A in a four-cycle pattern (see clk-div-pattern.md). `clk_div` is `q2` through an inv_2 and an inv_4, and `clk_div_b` is its complement through one more inv_2 and inv_4. The rising edge of `clk_div_b` comes two input cycles after the rising edge of `clk_div` and strobes the code bank.
 
 | Port | Dir | Function |
 |---|---|---|
