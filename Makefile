@@ -31,7 +31,7 @@ rtl: build/rtl/narix_ctrl_cosim
 
 build/rtl/narix_ctrl_cosim: benches/cosim/narix_ctrl_cosim.v $(RTL)
 	@mkdir -p $(@D)
-	iverilog -g2012 -Wall -Wno-timescale -o $@ $^
+	iverilog -g2012 -Wall -Wno-timescale -s narix_ctrl_cosim -o $@ $^
 
 # TESTS
 test: pytest rtl-test signoff pending
@@ -42,18 +42,22 @@ pytest:
 rtl-test:
 	bash tests/rtl/run.sh
 
-# Four jobs at a time, because each loop job runs up to three ngspice processes of its own and
-# every run must finish inside 30 minutes.
+# Six jobs at a time on 8 cores: a loop or blocks job at a corner runs up to three ngspice processes of its
+# own, and a mismatch sample one.
 signoff: all
-	signoff run signoff/narix.toml -j 4
+	signoff run signoff/narix.toml -j 6
 
 pending:
 	@echo "OPEN ITEMS (signoff/pending)"
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
 
 # MAIN JOB
+# signoff sim exits 1 on any missed row, so the rows are read back and only a failed run or a miss that is
+# not on the pending list fails the job.
 typ: setup all
-	signoff sim signoff/narix.toml loop --corner typ --samples 0
+	@mkdir -p build
+	signoff sim signoff/narix.toml loop --corner typ --samples 0 2>&1 | tee build/typ.log
+	$(PYTHON) -m narix.rows build/typ.log signoff/pending
 
 # Whole-transistor settling run at typical, outside CI; about an hour of CPU
 loop-full: setup all

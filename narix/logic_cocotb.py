@@ -496,7 +496,8 @@ async def narix_settle(dut):
     job = json.loads(Path(os.environ["NARIX_JOB"]).read_text())
     params = model.load_params(job["params"]["corner"])
     codes = Codes(*job["codes"])
-    loop = Loop(params, job["frequency"], preset=codes)
+    # The transistor settling run it is set beside is a noiseless transient, so the rings here have no jitter.
+    loop = Loop(params, job["frequency"], preset=codes, jitter=False)
     core = Core(dut)
     result = {}
     try:

@@ -115,6 +115,21 @@ def crossings(t, v, level, edge):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def rise_times(t, v, low, high, t_from=None, t_to=None):
+    """Time from low to high of every rising edge that crosses high inside the window."""
+    if not low < high:
+        raise MeasureError(f"low must lie below high, not {low!r} and {high!r}")
+    t, v = _trace(t, v)
+    start, stop = _limits(t, t_from, t_to)
+    lows = crossings(t, v, low, "rise")
+    times = []
+    for top in _inside(crossings(t, v, high, "rise"), start, stop):
+        before = lows[lows < top]
+        if before.size:
+            times.append(top - before[-1])
+    return np.array(times)
+
+
 def count_edges(t, v, level, edge, t_from=None, t_to=None):
     t, v = _trace(t, v)
     start, stop = _limits(t, t_from, t_to)

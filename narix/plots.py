@@ -19,10 +19,12 @@ def lock_transient(run, output, full=None, title="Narix loop at 200 MHz, typical
     import matplotlib.pyplot as plt
 
     settling = read_trace(Path(run) / "settling_trace.csv")
+    model = read_trace(Path(run) / "model_trace.csv")
     transistors = read_trace(Path(run) / "transistor_trace.csv")
     figure, axes = plt.subplots(1, 2, figsize=(9, 3.4), gridspec_kw={"width_ratios": [3, 1]}, sharey=True)
 
     axes[0].plot(settling["cycle"], settling["skew_ps"], ".-", label="settling run (behavioural cells)")
+    axes[0].plot(model["cycle"], model["skew_ps"], "--", color="C2", label="model, same step")
     if full:
         whole = read_trace(full)
         axes[0].plot(whole["cycle"], whole["skew_ps"], ".-", label="settling run (all transistors)")
@@ -43,7 +45,7 @@ def lock_transient(run, output, full=None, title="Narix loop at 200 MHz, typical
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", help="folder of a loop bench run (settling_trace.csv, transistor_trace.csv)")
+    parser.add_argument("run", help="folder of a loop bench run (settling, model and transistor traces)")
     parser.add_argument("output", help="PNG file to write")
     parser.add_argument("--full", help="trace of the whole-transistor settling run")
     arguments = parser.parse_args()

@@ -15,6 +15,7 @@ from narix.measure import (
     parse_figures,
     read_wrdata,
     require,
+    rise_times,
     skew,
     worst,
 )
@@ -168,3 +169,14 @@ def test_figures_from_meas_output():
         require(figures, ["trise", "skew_out"])
     with pytest.raises(MeasureError, match="tnever"):
         require(figures, "tnever")
+
+
+def test_rise_times_of_ramps_with_two_slopes():
+    t = np.linspace(0, 10e-9, 100001)
+    # a 100 ps ramp at 1 ns and a 300 ps ramp at 6 ns, both from 0 to 1.2 V
+    v = 1.2 * (np.clip((t - 1e-9) / 100e-12, 0, 1) - np.clip((t - 3e-9) / 100e-12, 0, 1)
+               + np.clip((t - 6e-9) / 300e-12, 0, 1))
+    assert rise_times(t, v, 0.24, 0.96) == pytest.approx([60e-12, 180e-12], abs=0.5e-12)
+    assert rise_times(t, v, 0.24, 0.96, t_from=5e-9) == pytest.approx([180e-12], abs=0.5e-12)
+    with pytest.raises(MeasureError):
+        rise_times(t, v, 0.96, 0.24)

@@ -7,7 +7,7 @@
 `ifndef CCDC_TR_PS
 `define CCDC_TR_PS 493.0
 `endif
-// input bridge 1 ps, d_cosim 1 ps and half of the 40 ps output edge
+// input bridge 1 ps, d_cosim 1 ps and half of the output ramp; the loop bench sets it from the ramp it uses
 `ifndef CCDC_LAG_PS
 `define CCDC_LAG_PS 22.0
 `endif

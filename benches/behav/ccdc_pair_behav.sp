@@ -38,5 +38,13 @@ adrive_cells [d_done_a d_overrun_a d_done_b d_overrun_b] [done_a overrun_a done_
 .model pair_sense adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)
 .model pair_cosim d_cosim(simulation="ivlng" sim_args=["narix_settle_cosim"] delay=1p)
 .model pair_logic dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=40p t_fall=40p)
-.model pair_cells dac_bridge(out_low=0 out_high={vdd} t_rise=40p t_fall=40p)
+* done ramps as long as the transistor cell's flop edge in the held-code run (done_ramp, set by the loop bench).
+.model pair_cells dac_bridge(out_low=0 out_high={vdd} t_rise={done_ramp} t_fall={done_ramp})
+* TRIGGER LOADS
+* In the transistor cell, trig clocks the start flop and the overrun flop. The receiver's clk and clk_b
+* keep that load here, or their edges and the cells' starts come early. Each stand-in flop sits in reset.
+xload_a1 load_a1 trig_a vss vss vdd vss sg13g2_dfrbpq_1
+xload_a2 load_a2 trig_a vss vss vdd vss sg13g2_dfrbpq_1
+xload_b1 load_b1 trig_b vss vss vdd vss sg13g2_dfrbpq_1
+xload_b2 load_b2 trig_b vss vss vdd vss sg13g2_dfrbpq_1
 .ends ccdc_pair

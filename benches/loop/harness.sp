@@ -10,6 +10,7 @@
 .include spice/tree_replica.sp
 .include spice/bbpd.sp
 .include spice/div4.sp
+.include spice/overrun_window.sp
 .include spice/narix_core.sp
 .include benches/loop/tree_root.sp
 

@@ -1,0 +1,96 @@
+"""The blocks bench: delay tables, coverage of the delay range and the model's lock figures."""
+
+import numpy as np
+
+from . import logic_bench, model, tables
+from .spice import PERIOD, many_block_figures, print_figure
+
+CCDC_POINTS = (1, 2, 3, 4, 5, 8, 16, 31, 32, 63)
+TABLE_BENCHES = {"coarse_line": [f"r_{code}" for code in range(32)], "fine_line": [f"r_{code}" for code in range(32)],
+                 "ccdc": [f"d_{count}" for count in CCDC_POINTS] + ["t0", "tr", "width"]}
+LOCK_FIGURES = ("cold_lock_50_cycles", "cold_lock_400_cycles", "cold_lock_25_cycles", "relock_200_cycles")
+
+
+def merged(*wanted):
+    """One {bench: figure names} from several, with the names of a bench joined."""
+    result = {}
+    for benches in wanted:
+        for bench, names in benches.items():
+            result[bench] = sorted(set(result.get(bench, [])) | set(names))
+    return result
+
+
+MODEL_BENCHES = merged(TABLE_BENCHES, model.FIGURES, model.PD_FIGURES)
+
+
+def corner_tables(corner, figures=None):
+    figures = figures or many_block_figures(corner, TABLE_BENCHES)
+    coarse, fine, ccdc = figures["coarse_line"], figures["fine_line"], figures["ccdc"]
+    table = tables.Tables.from_points([(count, ccdc[f"d_{count}"]) for count in CCDC_POINTS],
+                                      r_coarse=np.array([coarse[f"r_{code}"] for code in range(32)]),
+                                      r_fine=np.array([fine[f"r_{code}"] for code in range(32)]),
+                                      d_fix=0.0)
+    return table, ccdc
+
+
+def recovery(ccdc):
+    """A cell is idle once its done pulse has ended; a quarter ring period is kept as margin before the next trigger."""
+    return ccdc["width"] + 0.25 * ccdc["tr"]
+
+
+def coverage(table, ccdc):
+    rest = recovery(ccdc)
+    for name, frequency, mode in (("span_count_25_ns", 25e6, "count"), ("span_count_50_ns", 50e6, "count"),
+                                  ("span_count_250_ns", 250e6, "count"), ("span_bypass_250_ns", 250e6, "bypass"),
+                                  ("span_bypass_400_ns", 400e6, "bypass")):
+        print_figure(name, tables.span(table, 1 / frequency, mode, rest) * 1e9)
+    n_max = tables.count_limit(table, 1 / 50e6, rest)
+    print_figure("coarse_range_per_count_step", tables.coarse_range_per_count_step(table, n_max))
+    print_figure("fine_range_per_coarse_step", tables.fine_range_per_coarse_step(table))
+
+
+def drift_temperatures(corner):
+    return [corner.temp + step for step in logic_bench.DRIFTS[corner.name]]
+
+
+def corner_params(corner, figures, drift=None):
+    return model.params_from_figures(figures, corner.temp, drift, corner.name)
+
+
+def blocks(corner):
+    """Coverage from the transistor line benches, then the model's lock figures at the same corner."""
+    figures = many_block_figures(corner, MODEL_BENCHES)
+    drift = {temp: many_block_figures(corner, model.FIGURES, temperature=temp) for temp in drift_temperatures(corner)}
+    table, ccdc = corner_tables(corner, figures)
+    coverage(table, ccdc)
+
+    params = corner_params(corner, figures, drift)
+    found, results = logic_bench.lock_figures(params, work=corner.folder / "lock")
+    for line in logic_bench.misses(results):
+        print(f"model case {line}")
+    for name in LOCK_FIGURES:
+        print_figure(name, found[name])
+
+
+def model_skew(params, codes, temp=None):
+    """Skew of the rising fb edge against fe at held codes, wrapped into half a period either side."""
+    delay = model.loop_delay(params, codes, PERIOD, temp)
+    return (delay + PERIOD / 2) % PERIOD - PERIOD / 2
+
+
+def settle_model(corner, figures, held_codes, held_skew, start, ratios, cycles):
+    """The model, with its fixed delay set from the held-code run, tracking from the settling run's start codes.
+
+    Returns the skew of every rising fb edge from the first tracking update on.
+    """
+    params = corner_params(corner, figures)
+    codes = model.Codes(held_codes.count, held_codes.invert, 0, held_codes.coarse, held_codes.fine)
+    now = params.at().fixed[0, codes.invert, codes.invert]
+    params = params.with_fixed_delay(now + held_skew - model_skew(params, codes), invert=codes.invert)
+    run = logic_bench.settle(params, model.Codes(start.count, start.invert, 0, start.coarse, start.fine), 1 / PERIOD,
+                             cycles, ratios[0], ratios[1], work=corner.folder / "model_settle")
+    if not np.any(run.tracking):
+        raise model.ModelError("the model's settling run never started tracking")
+    t_from = run.times[int(np.argmax(run.tracking))]
+    edges = np.asarray(run.edges)
+    return edges[edges[:, 0] >= t_from, 1]

@@ -1,0 +1,571 @@
+"""The loop bench: held-code runs, the fine sweep, the settling run and the transistor run."""
+
+import dataclasses
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from . import measure, sweep, tables
+from .blocks import CCDC_POINTS, MODEL_BENCHES, TABLE_BENCHES, corner_tables, recovery, merged
+from .spice import (MAX_STEP, PERIOD, ROOT, BenchError, Report, many_block_figures, run_ngspice)
+
+STEP_LSB = 16
+SETTLE_WINDOW_LSB = 4
+SETTLE_UPDATES = 24
+TRANSISTOR_CYCLES = 10
+TRANSISTOR_START = 7
+LEAD_CYCLES = 8
+HELD_CYCLES = 8
+GUARD_COUNT = 2
+PD_OFFSET_BOUND = 15e-12
+# A cell raises done on the (code + 1)-th edge of its counter clock: the code-th edge brings the count to all
+# ones and the done flop takes the match on the next one (the cell's note, Edge count).
+COUNTER_EDGES_AHEAD = 1
+# Input bridge and d_cosim of the behavioural cells, 1 ps each, before done starts its ramp
+BRIDGE_LAG = 2e-12
+
+# The zero-skew fine code is kept this far from either end, so the sweep window fits.
+FINE_WINDOW = (sweep.SWEEP_HALF_WIDTH, 31 - sweep.SWEEP_HALF_WIDTH)
+
+STATIC_PROBES = ["v(xcore.fe)", "v(xcore.fb)", "v(clk_out)", "v(ctl_pd_late)", "i(vcore)"]
+CELL_DELAY_PROBES = ["v(xcore.clk)", "v(xcore.clk_b)", "v(xcore.done_a)", "v(xcore.done_b)", "v(xcore.fine_out)"]
+PROBES = STATIC_PROBES + ["v(ctl_locked)", "v(ctl_tracking)", "v(xcore.done_a)", "v(xcore.done_b)"]
+CELL_PROBES = ["v(xcore.xcells.xcella.ck)", "v(xcore.xcells.xcellb.ck)", "v(xcore.xcells.xcella.ckm)",
+               "v(xcore.xcells.xcellb.ckm)", "v(xcore.clk)", "v(xcore.clk_b)", "v(data_fe)"]
+
+
+@dataclasses.dataclass
+class Codes:
+    count: int
+    invert: int
+    coarse: int
+    fine: int
+
+    def levels(self, vdd, skip=()):
+        """Static code sources for a run without the controller."""
+        bits = {f"count{bit}": self.count >> bit & 1 for bit in range(6)}
+        bits |= {f"cs{bit}": int(bit < self.coarse) for bit in range(32)}
+        bits |= {f"fs{bit}": int(bit < self.fine) for bit in range(31)}
+        bits |= {"invert": self.invert, "bypass": 0, "run": 1}
+        return "\n".join(f"vcode_{node} ctl_{node} 0 {vdd * level:g}" for node, level in bits.items() if node not in skip)
+
+    def text(self):
+        return f"count {self.count} invert {self.invert} coarse {self.coarse} fine {self.fine}"
+
+
+# DECKS
+def transient(corner, name, cycles, probes, step=MAX_STEP, stop_when=None):
+    stop = cycles * PERIOD
+    return "\n".join([
+        # XSPICE sets trtol to 1, which cost 45% more time points here and gave more co-simulation
+        # time reversals, not fewer; 7 is ngspice's own default.
+        ".option method=trap xtrtol=7",
+        f".tran 1p {stop:.4g} 0 {step} uic",
+        ".control",
+        "set num_threads=1",
+        *([f"stop when {stop_when}"] if stop_when else []),
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {corner.folder}/{name}_waves.txt {' '.join(probes)}",
+        ".endc",
+    ])
+
+
+LOGIC_OUTPUTS = (["ctl_run"] + [f"ctl_count{bit}" for bit in range(5, -1, -1)] + ["ctl_invert", "ctl_bypass"]
+                 + [f"ctl_cs{bit}" for bit in range(31, -1, -1)] + [f"ctl_fs{bit}" for bit in range(30, -1, -1)]
+                 + ["ctl_locked", "ctl_tracking"])
+LOGIC_INPUTS = ["ctl_clk_div", "ctl_rst_n", "ctl_pd_late", "ctl_overrun", "ctl_boot"]
+
+
+def harness(behavioural):
+    cells = "benches/behav/ccdc_pair_behav.sp" if behavioural else "spice/ccdc.sp"
+    return f".include {cells}\n.include benches/loop/harness.sp"
+
+
+def compile_logic(corner, codes, ratios, top, extra=()):
+    """The RTL controller, compiled here with the preset codes for d_cosim."""
+    command = ["iverilog", "-g2012", "-Wno-timescale", "-s", top, "-o", str(corner.folder / top),
+               f"-DPRESET_COUNT={codes.count}", f"-DPRESET_COARSE={codes.coarse}", f"-DPRESET_FINE={codes.fine}",
+               f"-DPRESET_INVERT={codes.invert}", f"-DFINE_PER_COARSE={ratios[0]}", f"-DCOARSE_PER_COUNT={ratios[1]}",
+               *map(str, extra), str(ROOT / "benches/cosim/narix_ctrl_cosim.v"),
+               *map(str, sorted((ROOT / "rtl").glob("*.sv")))]
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode:
+        raise BenchError(f"iverilog failed: {done.stderr.strip()[:300]}")
+
+
+def reset_source():
+    """A reset pulse from 20 to 50 ps, then three boot pulses that load the preset codes before the first cycle.
+
+    The reset starts high, because a reset that is low from time zero gives Icarus no edge.
+    """
+    return "\n".join(["vrst ctl_rst_n 0 pwl(0 {vdd} 20p {vdd} 25p 0 50p 0 55p {vdd})",
+                      "vboot ctl_boot 0 pulse(0 {vdd} 100p 5p 5p 20p 50p 3)"])
+
+
+def controller(corner, codes, ratios):
+    """The controller alone in d_cosim, for runs with the transistor cells."""
+    compile_logic(corner, codes, ratios, "narix_ctrl_cosim")
+    digital_in = " ".join("d_" + name for name in LOGIC_INPUTS)
+    digital_out = " ".join("d_" + name for name in LOGIC_OUTPUTS)
+    return "\n".join([
+        reset_source(),
+        f"actrl_in [{' '.join(LOGIC_INPUTS)}] [{digital_in}] ctrl_adc",
+        ".model ctrl_adc adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p",
+        f"actrl [{digital_in}] [{digital_out}] ctrl_model",
+        '.model ctrl_model d_cosim simulation="ivlng" sim_args=["narix_ctrl_cosim"] delay=1p',
+        f"actrl_out [{digital_out}] [{' '.join(LOGIC_OUTPUTS)}] ctrl_dac",
+        ".model ctrl_dac dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=40p t_fall=40p",
+    ])
+
+
+def behavioural_logic(corner, codes, ratios, cell, report):
+    """Controller and behavioural cells in one d_cosim, since ngspice runs one co-simulation a process."""
+    compile_logic(corner, codes, ratios, "narix_settle_cosim",
+                  [f"-DCCDC_T0_PS={cell.t0 * 1e12:.2f}", f"-DCCDC_TR_PS={cell.tr * 1e12:.3f}",
+                   f"-DCCDC_LAG_PS={BRIDGE_LAG * 1e12 + cell.edge * 1e12 / 2:.2f}",
+                   ROOT / "benches/cosim/narix_settle_cosim.v", ROOT / "benches/behav/ccdc_behav.v"])
+    report.line(f"behavioural cells: t0 {cell.t0 * 1e12:.1f} ps, tr {cell.tr * 1e12:.2f} ps, "
+                f"done ramp {cell.edge * 1e12:.1f} ps")
+    return "\n".join([reset_source(), ".global " + " ".join(LOGIC_INPUTS + LOGIC_OUTPUTS),
+                      f".param done_ramp={cell.edge:.4e}"])
+
+
+def waves(corner, name, probes):
+    return measure.read_wrdata(corner.folder / f"{name}_waves.txt", probes)
+
+
+# FIGURES FROM WAVES
+def edge_skews(data, vdd, t_from, t_to):
+    """Skew of each rising fb edge against the rising fe edge, positive when fb is late, in the window."""
+    time = data["time"]
+    fe = measure.crossings(time, data["v(xcore.fe)"], vdd / 2, "rise")
+    fb = measure.crossings(time, data["v(xcore.fb)"], vdd / 2, "rise")
+    fe = fe[(fe >= t_from) & (fe <= t_to)]
+    return fe, measure.skew(fe, fb, PERIOD)
+
+
+def decisions(data, vdd, fe_edges):
+    """The retimed PD output half a period after each sampling edge, once the falling-edge flop has taken it."""
+    time = data["time"]
+    return np.interp(fe_edges + 0.75 * PERIOD, time, data["v(ctl_pd_late)"]) > vdd / 2
+
+
+def cell_delays(data, vdd, trigger, done, t_from):
+    """Trigger to done of each activation that starts after t_from."""
+    time = data["time"]
+    starts = measure.crossings(time, data[trigger], vdd / 2, "rise")
+    ends = measure.crossings(time, data[done], vdd / 2, "rise")
+    delays = []
+    for start in starts[starts >= t_from]:
+        later = ends[ends > start]
+        if later.size:
+            delays.append(later[0] - start)
+    return np.array(delays)
+
+
+def code_trace(text):
+    """The controller's own line for each update: time in ps, count, invert, coarse, fine, locked, tracking."""
+    rows = re.findall(r"narix_codes (\d+) count (\d+) invert (\d+) coarse (\d+) fine (\d+) locked (\d+) tracking (\d+)", text)
+    if not rows:
+        raise BenchError("the controller printed no code trace")
+    return np.array(rows, dtype=float)
+
+
+def start_codes(zero):
+    """The settling run starts STEP_LSB fine codes from the zero-skew code, on the side that needs no carry."""
+    fine = zero.fine + STEP_LSB if zero.fine + STEP_LSB <= 31 else zero.fine - STEP_LSB
+    return Codes(zero.count, zero.invert, zero.coarse, fine)
+
+
+def rest_fine(trace, t_from):
+    """Mean fine code of the updates from t_from (seconds) on; the last code when there are none."""
+    inside = trace[:, 0] * 1e-12 >= t_from
+    return float(np.mean(trace[inside, 4])) if np.any(inside) else float(trace[-1, 4])
+
+
+def settled_cycle(skews, window):
+    """Index of the first cycle after the last one outside the window (0 when none is outside)."""
+    outside = np.flatnonzero(np.abs(skews) > window)
+    return int(outside[-1]) + 1 if outside.size else 0
+
+
+# LOCK POINT FROM THE TABLES
+FIXED_BENCHES = {"rx_buffer": ["t_clk"], "edge_combiner": ["t_set"], "out_driver": ["t_drv", "t_rep"]}
+
+
+def fixed_delay(figures):
+    """fe to fb less the cells and lines: receiver distribution, combiner, driver and replica, from their benches."""
+    return (figures["rx_buffer"]["t_clk"] + figures["edge_combiner"]["t_set"] + figures["out_driver"]["t_drv"]
+            + figures["out_driver"]["t_rep"])
+
+
+@dataclasses.dataclass
+class Plan:
+    table: tables.Tables
+    ccdc: dict
+    figures: dict
+    lsb: float
+
+    def lock(self, d_fix):
+        return tables.lock_codes(dataclasses.replace(self.table, d_fix=d_fix % PERIOD), PERIOD,
+                                 guard_count=GUARD_COUNT, fine_window=FINE_WINDOW, recovery=recovery(self.ccdc))
+
+    def nearest(self, d_fix, lock):
+        """Codes of the lock's count, invert and period whose delay lands closest to lock with the fixed delay d_fix,
+        the fine code inside FINE_WINDOW; of codes within half a fine step of the best, the one with the coarse code
+        nearest the lock's is kept."""
+        table = dataclasses.replace(self.table, d_fix=d_fix % PERIOD)
+        candidates = [(coarse, fine) for coarse in range(32) for fine in range(FINE_WINDOW[0], FINE_WINDOW[1] + 1)]
+        errors = np.array([tables.delay(table, lock.count, lock.invert, coarse, fine, PERIOD) - lock.k * PERIOD
+                           for coarse, fine in candidates])
+        close = np.flatnonzero(np.abs(errors) <= np.min(np.abs(errors)) + tables.largest_fine_step(table) / 2)
+        best = min(close, key=lambda index: (abs(candidates[index][0] - lock.coarse), abs(errors[index])))
+        coarse, fine = candidates[best]
+        return tables.Lock(lock.count, lock.invert, coarse, fine, lock.k, float(errors[best]))
+
+    def ratios(self, count):
+        return (tables.ratio_fine_per_coarse(self.table), tables.ratio_coarse_per_count(self.table, count))
+
+
+def plan(corner, report):
+    # A mismatch sample needs only the tables that place its lock codes; a corner also fits the model.
+    figures = many_block_figures(corner, merged(TABLE_BENCHES, FIXED_BENCHES) if corner.sample
+                                 else merged(MODEL_BENCHES, FIXED_BENCHES))
+    table, ccdc = corner_tables(corner, figures)
+    table = dataclasses.replace(table, d_fix=fixed_delay(figures) % PERIOD)
+    lsb = (table.r_fine[-1] - table.r_fine[0]) / 31
+    report.line(f"fine LSB {lsb * 1e12:.2f} ps; fixed delay from the block benches {table.d_fix * 1e12:.1f} ps")
+    return Plan(table, ccdc, figures, lsb)
+
+
+def as_codes(lock):
+    return Codes(lock.count, int(lock.invert), lock.coarse, lock.fine)
+
+
+# HELD-CODE RUN
+@dataclasses.dataclass
+class Held:
+    skew: float
+    steady_cycle: int
+    cell_delay: float
+    fine_phase: float
+    done_rise: float     # 20 to 80% rise time of that cell's done
+
+
+def held_run(corner, codes, report):
+    """The whole core on transistors at static codes; the skew once the bank holds the count."""
+    probes = STATIC_PROBES + CELL_DELAY_PROBES
+    body = "\n".join([harness(False), codes.levels(corner.vdd), transient(corner, "held", HELD_CYCLES, probes)])
+    run_ngspice(corner, "held", body)
+    data = waves(corner, "held", probes)
+    vdd = corner.vdd
+    edges, skews = edge_skews(data, vdd, 0.0, data["time"][-1])
+    if skews.size < 4:
+        raise BenchError(f"the held-code run gave only {skews.size} fb edges")
+
+    # The count reaches the cells at the bank's first strobe. The skew then repeats every clk_div period
+    # (four reference cycles), so it is averaged over the last four edges, and the run fails if that mean
+    # still moves.
+    final = float(np.mean(skews[-4:]))
+    if abs(final - float(np.mean(skews[-5:-1]))) > 3e-12:
+        raise BenchError(f"the held-code skew still moves over its last edges: {np.round(skews[-5:] * 1e12, 1)} ps")
+    steady = int(np.flatnonzero(np.abs(skews - final) > 15e-12)[-1]) + 1 if np.any(np.abs(skews - final) > 15e-12) else 0
+    t_steady = edges[steady] - 3 * PERIOD
+    # The rising output edge comes from cell A, or from cell B with invert set.
+    trigger, done = ("v(xcore.clk_b)", "v(xcore.done_b)") if codes.invert else ("v(xcore.clk)", "v(xcore.done_a)")
+    delays = cell_delays(data, vdd, trigger, done, t_steady)
+    if not delays.size:
+        raise BenchError("the held-code run shows no cell activation after the bank took the count")
+    rises = measure.rise_times(data["time"], data[done], 0.2 * vdd, 0.8 * vdd, t_from=t_steady)
+    if not rises.size:
+        raise BenchError("the held-code run shows no whole done edge after the bank took the count")
+    fine_out = measure.crossings(data["time"], data["v(xcore.fine_out)"], vdd / 2, "rise")
+    phase = float(np.median(np.mod(fine_out[fine_out > t_steady], PERIOD)))
+    for cycle, (edge, value) in enumerate(zip(edges, skews)):
+        report.line(f"trace held cycle {cycle} at {edge * 1e9:.3f} ns skew {value * 1e12:+.1f} ps")
+    report.line(f"held at {codes.text()}: skew {final * 1e12:+.1f} ps from fe edge {steady}, "
+                f"cell delay {np.mean(delays) * 1e12:.1f} ps, done rise {np.mean(rises) * 1e12:.1f} ps (20 to 80%)")
+    return Held(final, steady, float(np.mean(delays)), phase, float(np.mean(rises)))
+
+
+# FINE SWEEP
+def sweep_run(corner, zero, held, lsb, report):
+    """Hold each fine code from four below to four above the zero-skew code for one reference period, up and down.
+
+    Each code is switched a quarter period after the rising edge has left the fine line, so the next rising
+    edge passes the line wholly under the new code and its fb edge, and the PD decision on it, belong to it.
+    """
+    codes = sweep.sweep_codes(zero.fine)
+    first = held.steady_cycle + 1
+    switches = [(first + slot) * PERIOD + held.fine_phase + PERIOD / 4 for slot in range(len(codes) - 1)]
+    cycles = int(np.ceil((switches[-1] + 3 * PERIOD) / PERIOD))
+    probes = STATIC_PROBES + ["v(xcore.fine_out)"]
+    body = "\n".join([harness(False), zero.levels(corner.vdd, skip=[f"fs{bit}" for bit in range(31)]),
+                      sweep.select_sources(codes, switches, corner.vdd), transient(corner, "sweep", cycles, probes)])
+    run_ngspice(corner, "sweep", body)
+    data = waves(corner, "sweep", probes)
+    time, vdd = data["time"], corner.vdd
+
+    fe, skews = edge_skews(data, vdd, switches[0] - PERIOD, time[-1] - PERIOD)
+    late = decisions(data, vdd, fe).astype(int)
+    fine_out = measure.crossings(time, data["v(xcore.fine_out)"], vdd / 2, "rise")
+    fb_times = fe + skews
+    passed = np.array([fine_out[fine_out < t][-1] if np.any(fine_out < t) else np.nan for t in fb_times])
+    if np.any(np.isnan(passed)):
+        raise BenchError("an fb edge of the sweep has no fine line edge before it")
+    nearest = np.min(np.abs(passed[:, None] - np.array(switches)[None, :]), axis=1)
+    if np.any(nearest < 0.3e-9):
+        raise BenchError("a fine select switched within 0.3 ns of a rising edge leaving the fine line")
+    slots = sweep.slot_of(passed, switches)
+
+    # last edge of each slot
+    held_codes, held_skews, held_late = [], [], []
+    for slot in range(len(codes)):
+        mine = np.flatnonzero(slots == slot)
+        if not mine.size:
+            raise BenchError(f"no fb edge passed the fine line under sweep slot {slot} (code {codes[slot]})")
+        held_codes.append(codes[slot])
+        held_skews.append(skews[mine[-1]])
+        held_late.append(late[mine[-1]])
+    half = len(codes) // 2
+    up = sweep.find_flips(held_codes[:half], held_skews[:half], held_late[:half])
+    down = sweep.find_flips(held_codes[half:], held_skews[half:], held_late[half:])
+    for code, value, decision in zip(held_codes, held_skews, held_late):
+        report.line(f"trace sweep fine {code} skew {value * 1e12:+.1f} ps late {decision}")
+    centre = sweep.band_centre(up[1], down[1])
+    report.line(f"sweep flips: up {up[1]}, down {down[1]}")
+    report.figure("static_phase_error_ps", max(up[0], down[0]) * 1e12)
+    report.figure("sweep_flip_fine", centre)
+    np.savetxt(corner.folder / "sweep_trace.csv", np.column_stack([held_codes, np.array(held_skews) * 1e12, held_late]),
+               delimiter=",", header="fine,skew_ps,late", comments="")
+    return centre
+
+
+# SETTLING RUN
+@dataclasses.dataclass
+class Settling:
+    skews: np.ndarray
+    settled_at: int
+    rest_fine: float
+    window: float
+
+
+def behavioural_cell(held, count, ccdc):
+    """Behavioural cells that give the transistor cells' delay inside the core at the lock count, and their done
+    edge: the combiner's delay depends on the slope of done, so the stand-in ramps as long as the flop's edge."""
+    tr = float(np.polyfit(np.array(CCDC_POINTS, dtype=float), [ccdc[f"d_{n}"] for n in CCDC_POINTS], 1)[0])
+    return BehaviouralCell(held.cell_delay - count * tr, tr, held.done_rise / 0.6)
+
+
+@dataclasses.dataclass
+class BehaviouralCell:
+    t0: float
+    tr: float
+    edge: float          # 0 to 100% ramp of done; a linear ramp spends 60% of it from 20 to 80%
+
+
+def settle(corner, zero, ratios, lsb, cell, report, behavioural=True, minutes=60):
+    start = start_codes(zero)
+    cycles = LEAD_CYCLES + 4 * SETTLE_UPDATES
+    logic = behavioural_logic(corner, start, ratios, cell, report) if behavioural else controller(corner, start, ratios)
+    # The run ends when lock is asserted, since every figure of the run is decided by then.
+    body = "\n".join([harness(behavioural), logic,
+                      transient(corner, "settling", cycles, PROBES, stop_when=f"v(ctl_locked) > {corner.vdd / 2:g}")])
+    run = run_ngspice(corner, "settling", body, minutes=minutes)
+    trace = code_trace(run.text)
+    data = waves(corner, "settling", PROBES)
+    time, vdd = data["time"], corner.vdd
+
+    tracking = measure.crossings(time, data["v(ctl_tracking)"], vdd / 2, "rise")
+    if not tracking.size:
+        raise BenchError("the controller never loaded the start codes in the settling run")
+    t_from = tracking[0]
+    edges, skews = edge_skews(data, vdd, t_from, time[-1])
+    if len(skews) < 10:
+        raise BenchError(f"the settling run tracked for only {len(skews)} cycles")
+    window = SETTLE_WINDOW_LSB * lsb
+    settled_at = settled_cycle(skews, window)
+    locked = measure.crossings(time, data["v(ctl_locked)"], vdd / 2, "rise")
+
+    for cycle, (edge, value) in enumerate(zip(edges, skews)):
+        report.line(f"trace settling cycle {cycle} at {edge * 1e9:.3f} ns skew {value * 1e12:+.1f} ps")
+    np.savetxt(corner.folder / "settling_trace.csv", np.column_stack([np.arange(len(skews)), skews * 1e12]),
+               delimiter=",", header="cycle,skew_ps", comments="")
+    if settled_at == len(skews):
+        raise BenchError("the settling run never came inside the window")
+    # Lock detect asserts after eight updates inside its window, so the last eight cycles must be inside ours too.
+    holds = settled_at <= len(skews) - 8 and locked.size > 0
+    rest = rest_fine(trace, edges[settled_at] if settled_at < len(edges) else np.inf)
+    report.line(f"settling run started at {start.text()}, {STEP_LSB} LSB from the zero-skew fine code "
+                f"{zero.fine}; window {window * 1e12:.1f} ps")
+    report.figure("settle_locked", int(holds))
+    report.figure("settle_cycles", settled_at)
+    report.figure("settle_skew_ps", float(np.mean(skews[settled_at:])) * 1e12)
+    report.figure("settle_rest_fine", rest)
+    if locked.size:
+        report.figure("settle_locked_cycles", (locked[0] - t_from) / PERIOD)
+    report.figure("settle_reversals", len(run.reversals))
+    report.figure("settle_reversal_max_ps", max(run.reversals, default=0.0) * 1e12)
+    return Settling(skews, settled_at, rest, window)
+
+
+def agreement(run, model_skews, step):
+    """Settling agreement in percent: the larger of the settling-cycle difference (share of the run's) and the
+    RMS difference of the skew traces over their common length (share of the step)."""
+    model_skews = np.asarray(model_skews, dtype=float)
+    if model_skews.size < 10 or not np.all(np.isfinite(model_skews)):
+        raise BenchError("the model gave no usable settling trace")
+    model_settled = settled_cycle(model_skews, run.window)
+    cycles = abs(model_settled - run.settled_at) / max(run.settled_at, 1)
+    length = min(model_skews.size, run.skews.size)
+    rms = float(np.sqrt(np.mean((run.skews[:length] - model_skews[:length]) ** 2))) / step
+    return 100 * max(cycles, rms), model_settled
+
+
+# TRANSISTOR RUN
+def counted(data, vdd, trigger, ring, sample, done, t_from, t_to):
+    """Ring cycles that each activation of a cell counted: rising edges of the counter clock from its trigger up
+    to and including the one that goes with the last edge of the done flop's clock before done rose. Both clocks
+    are buffered from one ring node, so each sample edge is paired with the counter edge nearest to it."""
+    time = data["time"]
+    starts = measure.crossings(time, data[trigger], vdd / 2, "rise")
+    ends = measure.crossings(time, data[done], vdd / 2, "rise")
+    ticks = measure.crossings(time, data[ring], vdd / 2, "rise")
+    samples = measure.crossings(time, data[sample], vdd / 2, "rise")
+    counts = []
+    for start in starts[(starts >= t_from) & (starts <= t_to)]:
+        later = ends[ends > start]
+        if not later.size:
+            continue
+        taken = samples[(samples > start) & (samples < later[0])]
+        if not taken.size or not ticks.size:
+            raise BenchError(f"no sample edge between the trigger at {start * 1e9:.3f} ns and its done")
+        paired = ticks[np.argmin(np.abs(ticks - taken[-1]))]
+        counts.append(int(np.count_nonzero((ticks > start) & (ticks <= paired))))
+    return counts
+
+
+def transistor_run(corner, codes, ratios, report):
+    cycles = TRANSISTOR_START + TRANSISTOR_CYCLES + 1
+    probes = PROBES + CELL_PROBES
+    body = "\n".join([harness(False), controller(corner, codes, ratios), transient(corner, "transistors", cycles, probes)])
+    run_ngspice(corner, "transistors", body, minutes=45)
+    data = waves(corner, "transistors", probes)
+    time, vdd = data["time"], corner.vdd
+
+    # The logic holds the start codes from time zero, and the bank takes its first strobe in the sixth cycle.
+    t_from = TRANSISTOR_START * PERIOD
+    t_to = t_from + TRANSISTOR_CYCLES * PERIOD
+    edges, skews = edge_skews(data, vdd, t_from, t_to)
+
+    # count
+    cell_a = counted(data, vdd, "v(xcore.clk)", "v(xcore.xcells.xcella.ck)", "v(xcore.xcells.xcella.ckm)",
+                     "v(xcore.done_a)", t_from, t_to)
+    cell_b = counted(data, vdd, "v(xcore.clk_b)", "v(xcore.xcells.xcellb.ck)", "v(xcore.xcells.xcellb.ckm)",
+                     "v(xcore.done_b)", t_from, t_to)
+    count_right = bool(cell_a) and bool(cell_b) and all(value == codes.count + COUNTER_EDGES_AHEAD
+                                                         for value in cell_a + cell_b)
+
+    # detector sign
+    late = decisions(data, vdd, edges)
+    judged = np.abs(skews) > PD_OFFSET_BOUND
+    sign_right = bool(np.all(late[judged] == (skews[judged] < 0)))
+
+    # output edges
+    # Every reference edge in the window must have exactly one rising clk_out edge within half a period of it.
+    out_rises = measure.crossings(time, data["v(clk_out)"], vdd / 2, "rise")
+    lag = float(np.median(out_rises[np.searchsorted(out_rises, edges).clip(0, out_rises.size - 1)] - edges))
+    one_each = all(np.count_nonzero(np.abs(out_rises - edge - lag) < PERIOD / 2) == 1 for edge in edges)
+    narrowest = measure.min_pulse(time, data["v(clk_out)"], vdd / 2, t_from, t_to)
+    edges_right = one_each and narrowest >= 0.3 * PERIOD
+
+    for cycle, (edge, value, decision) in enumerate(zip(edges, skews, late)):
+        report.line(f"trace transistors cycle {cycle} at {edge * 1e9:.3f} ns skew {value * 1e12:+.1f} ps late {int(decision)}")
+    np.savetxt(corner.folder / "transistor_trace.csv", np.column_stack([np.arange(len(skews)), skews * 1e12, late]),
+               delimiter=",", header="cycle,skew_ps,late", comments="")
+    report.line(f"counter clock edges to done: cell A {cell_a}, cell B {cell_b}, code {codes.count}; "
+                f"started at {codes.text()}")
+    report.line(f"{int(judged.sum())} of {len(late)} decisions lie beyond the detector bound of {PD_OFFSET_BOUND * 1e12:.0f} ps")
+    report.figure("transistor_count_right", int(count_right))
+    report.figure("transistor_sign_right", int(sign_right))
+    report.figure("transistor_edges_right", int(edges_right))
+    report.figure("transistor_lock_held", int(count_right and sign_right and edges_right))
+    report.figure("transistor_skew_ps", float(np.mean(skews)) * 1e12)
+    # The data receiver copy on the same pad is the data's reference point, so fe must match it.
+    data_edges = measure.crossings(time, data["v(data_fe)"], vdd / 2, "rise")
+    report.figure("data_receiver_skew_ps", float(np.mean(measure.skew(edges, data_edges, PERIOD))) * 1e12)
+    report.figure("min_pulse_pct", narrowest / PERIOD * 100)
+    report.figure("power_mw", measure.mean_power(time, data["i(vcore)"], vdd, t_from, t_to) * 1e3)
+
+
+# LOOP BENCH
+def zero_skew(corner, report):
+    """Model lock codes, the held-code run there, and the zero-skew codes from the loop's own fixed delay."""
+    table_plan = plan(corner, report)
+    model = table_plan.lock(table_plan.table.d_fix)
+    report.line(f"model lock codes: count {model.count} invert {int(model.invert)} coarse {model.coarse} "
+                f"fine {model.fine}, {model.k} periods, predicted error {model.error * 1e12:+.1f} ps")
+    held = held_run(corner, as_codes(model), report)
+    d_fix = table_plan.table.d_fix + held.skew - model.error
+    zero = table_plan.nearest(d_fix, model)
+    report.line(f"zero-skew codes: count {zero.count} invert {int(zero.invert)} coarse {zero.coarse} fine {zero.fine}, "
+                f"predicted error {zero.error * 1e12:+.1f} ps")
+    report.figure("held_skew_ps", held.skew * 1e12)
+    report.figure("fixed_delay_ps", (d_fix % PERIOD) * 1e12)
+    report.figure("model_fixed_delay_error_ps", (held.skew - model.error) * 1e12)
+    report.figure("zero_skew_fine", zero.fine)
+    return table_plan, held, d_fix, as_codes(model), as_codes(zero)
+
+
+def loop(corner, settle_model):
+    """Held-code run, then the sweep, the settling run and the transistor run side by side.
+
+    A mismatch sample runs only the tables, the held-code run and the sweep, because only the static phase
+    error is judged on samples. settle_model gives the model's skew trace on the same step as the settling run.
+    """
+    start = Report()
+    table_plan, held, d_fix, held_codes, zero = zero_skew(corner, start)
+    start.show()
+    if corner.sample:
+        report = Report()
+        sweep_run(corner, zero, held, table_plan.lsb, report)
+        report.show()
+        return
+
+    ratios = table_plan.ratios(zero.count)
+    cell = behavioural_cell(held, zero.count, table_plan.ccdc)
+    settling, sweeping, transistors = Report(), Report(), Report()
+    with ThreadPoolExecutor(3) as pool:
+        runs = [pool.submit(settle, corner, zero, ratios, table_plan.lsb, cell, settling),
+                pool.submit(sweep_run, corner, zero, held, table_plan.lsb, sweeping),
+                pool.submit(transistor_run, corner, zero, ratios, transistors)]
+        run, flip, _ = [future.result() for future in runs]
+    sweeping.show()
+    settling.show()
+    transistors.show()
+
+    model = Report()
+    step = STEP_LSB * table_plan.lsb
+    model_skews = settle_model(corner, table_plan.figures, held_codes, held.skew, start_codes(zero), ratios,
+                               LEAD_CYCLES + len(run.skews) + 8)
+    error, model_settled = agreement(run, model_skews, step)
+    np.savetxt(corner.folder / "model_trace.csv", np.column_stack([np.arange(len(model_skews)), np.asarray(model_skews) * 1e12]),
+               delimiter=",", header="cycle,skew_ps", comments="")
+    model.line(f"model on the same step settles at cycle {model_settled}, the settling run at {run.settled_at}")
+    model.figure("settle_error_pct", error)
+    model.figure("settle_rest_from_flip_lsb", run.rest_fine - flip)
+    model.show()
+
+
+def full(corner):
+    """The settling run with every cell on transistors, for the recorded run outside CI."""
+    report = Report()
+    table_plan, held, _, _, zero = zero_skew(corner, report)
+    ratios = table_plan.ratios(zero.count)
+    settle(corner, zero, ratios, table_plan.lsb, behavioural_cell(held, zero.count, table_plan.ccdc), report,
+           behavioural=False, minutes=180)
+    report.show()

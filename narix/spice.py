@@ -1,0 +1,142 @@
+"""ngspice runs of the command benches, in the folder and corner that signoff gives them."""
+
+import dataclasses
+import math
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+FREQUENCY = 200e6
+PERIOD = 1 / FREQUENCY
+MAX_STEP = "20p"
+
+# Block benches run side by side, three at a time, so a loop job stays near its share of the cores
+# while signoff runs several jobs at once.
+BENCH_PROCESSES = 3
+
+# When ngspice rejects a time step after Icarus has moved on, the d_cosim shim reports a time reversal and
+# keeps the digital side where it was, so an event of the behavioural cells can land that much late.
+REVERSAL_LIMIT = 20e-12
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    seed: str
+    folder: Path
+    header: Path
+    netlist: Path
+
+    @classmethod
+    def from_environment(cls):
+        try:
+            return cls(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]),
+                       os.environ.get("SIGNOFF_SEED", ""), Path(os.environ["SIGNOFF_DIR"]),
+                       Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]))
+        except KeyError as missing:
+            raise BenchError(f"{missing.args[0]} is not set; run this script through signoff") from None
+
+    @property
+    def sample(self):
+        """True in a mismatch sample's run, where SIGNOFF_SEED holds the sample number."""
+        return bool(self.seed)
+
+
+@dataclasses.dataclass
+class Run:
+    text: str
+    reversals: list
+
+
+def deck_body(path):
+    """A block bench without its title line and .end, so it can follow our own header."""
+    lines = Path(path).read_text().split("\n")[1:]
+    return "\n".join(line for line in lines if line.strip().lower() != ".end")
+
+
+def time_reversals(text):
+    """Sizes in seconds of the co-simulation time reversals reported in an ngspice log."""
+    return [float(start) - float(stop) for start, stop in re.findall(r"time reversal \((\S+)->(\S+)\)", text)]
+
+
+def failure_lines(text):
+    lines = [line for line in text.split("\n") if "time reversal (" not in line]
+    return [line for line in lines
+            if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
+                         r"Unable to open|no such vector|Too (few|many) parameters", line)]
+
+
+def run_ngspice(corner, name, body, minutes=45, temperature=None):
+    """One ngspice run in the corner's folder; its log text, with every time reversal checked."""
+    deck = corner.folder / f"{name}.sp"
+    log = corner.folder / f"{name}.log"
+    temp = "" if temperature is None else f".temp {temperature:g}\n"
+    deck.write_text(f"* {name} at {corner.name}\n.include {corner.header}\n{temp}.include {corner.netlist}\n{body}\n.end\n")
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{name}: ngspice ran past {minutes} minutes") from None
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    bad = failure_lines(text)
+    if done.returncode != 0 or bad:
+        raise BenchError(f"{name}: ngspice failed ({(bad or ['exit code %d' % done.returncode])[0].strip()}); see {log}")
+    reversals = time_reversals(text)
+    if reversals and max(reversals) >= REVERSAL_LIMIT:
+        raise BenchError(f"{name}: a co-simulation time reversal of {max(reversals) * 1e12:.1f} ps; see {log}")
+    return Run(text, reversals)
+
+
+def block_figures(corner, bench, names, temperature=None):
+    run = run_ngspice(corner, bench if temperature is None else f"{bench}_{temperature:g}C",
+                      deck_body(ROOT / "benches" / f"{bench}.sp"), temperature=temperature)
+    figures = measure.parse_figures(run.text)
+    measure.require(figures, names)
+    return figures
+
+
+def many_block_figures(corner, wanted, temperature=None):
+    """Block benches side by side, at most BENCH_PROCESSES at a time; {bench: figures}."""
+    with ThreadPoolExecutor(BENCH_PROCESSES) as pool:
+        futures = {bench: pool.submit(block_figures, corner, bench, names, temperature)
+                   for bench, names in wanted.items()}
+        return {bench: future.result() for bench, future in futures.items()}
+
+
+# FIGURES
+def figure_line(name, value):
+    if not math.isfinite(value):
+        raise BenchError(f"{name} came out as {value}")
+    return f"{name} = {value:.6g}"
+
+
+def print_figure(name, value):
+    print(figure_line(name, value), flush=True)
+
+
+class Report:
+    """Lines of one run, printed together once the runs that go side by side have finished."""
+
+    def __init__(self):
+        self.lines = []
+
+    def line(self, text):
+        self.lines.append(text)
+
+    def figure(self, name, value):
+        self.lines.append(figure_line(name, value))
+
+    def show(self):
+        print("\n".join(self.lines), flush=True)

@@ -1,0 +1,73 @@
+"""The held-code fine sweep: its code schedule and the flip of the detector's decisions."""
+
+import numpy as np
+
+from .spice import BenchError
+
+SWEEP_HALF_WIDTH = 4
+EDGE = 40e-12
+
+
+def sweep_codes(centre, half_width=SWEEP_HALF_WIDTH):
+    """Fine codes of the sweep: up from centre - half_width to centre + half_width, then down again."""
+    if not half_width <= centre <= 31 - half_width:
+        raise BenchError(f"fine code {centre} leaves no sweep window of {half_width} codes on each side")
+    up = list(range(centre - half_width, centre + half_width + 1))
+    return up + up[::-1]
+
+
+def select_sources(codes, switch_times, vdd, edge=EDGE):
+    """PWL sources for the 31 fine selects: codes[0] from time zero, codes[j] from switch_times[j - 1]."""
+    if len(switch_times) != len(codes) - 1:
+        raise BenchError("one switch time is needed between each pair of sweep codes")
+    lines = []
+    for bit in range(31):
+        levels = [vdd * (bit < code) for code in codes]
+        points = [(0.0, levels[0])]
+        for when, before, after in zip(switch_times, levels, levels[1:]):
+            if after != before:
+                points += [(when, before), (when + edge, after)]
+        pwl = " ".join(f"{time:.6g} {level:g}" for time, level in points)
+        lines.append(f"vsweep_fs{bit} ctl_fs{bit} 0 pwl({pwl})")
+    return "\n".join(lines)
+
+
+def slot_of(times, switch_times):
+    """Schedule slot (0 before the first switch) of each time."""
+    return np.searchsorted(np.asarray(switch_times), np.asarray(times), side="right")
+
+
+def find_flips(codes, skews, late):
+    """Pairs of neighbouring codes of one pass whose detector decisions differ.
+
+    Returns (figure, flips): figure is the larger skew magnitude of the two codes of any flip, which bounds
+    where a settled bang-bang loop dithers, and flips lists (code_before, code_after) in pass order.
+    """
+    codes = list(codes)
+    skews = np.asarray(skews, dtype=float)
+    late = np.asarray(late)
+    if not (len(codes) == skews.size == late.size) or skews.size < 2:
+        raise BenchError("a sweep pass needs a code, a skew and a decision for each of at least two holds")
+    if not np.all(np.isfinite(skews)):
+        raise BenchError("a sweep skew is not finite")
+    if not np.all(np.isin(late, [0, 1])):
+        raise BenchError("a sweep decision is neither 0 nor 1")
+    flips, figure = [], 0.0
+    for index in range(len(codes) - 1):
+        if late[index] != late[index + 1]:
+            flips.append((codes[index], codes[index + 1]))
+            figure = max(figure, abs(skews[index]), abs(skews[index + 1]))
+    if not flips:
+        raise BenchError(f"no detector flip between fine codes {codes[0]} and {codes[-1]}")
+    return figure, flips
+
+
+def band_centre(up_flips, down_flips):
+    """Middle of the detector's band in fine codes: the mean of the first flip's midpoint of each pass.
+
+    A detector with hysteresis flips at a higher code going up than coming down, and a settled loop dithers
+    across the band between the two.
+    """
+    if not up_flips or not down_flips:
+        raise BenchError("a band centre needs a flip in each direction")
+    return (sum(up_flips[0]) + sum(down_flips[0])) / 4

@@ -1,0 +1,135 @@
+import numpy as np
+import pytest
+
+from narix import loop, measure
+from narix.spice import BenchError
+
+PERIOD = loop.PERIOD
+VDD = 1.2
+
+
+def square(time, delay, period=PERIOD, high=0.5, edge=40e-12):
+    """A clock with linear edges, rising at delay + k * period."""
+    phase = np.mod(time - delay, period)
+    rise = np.clip(phase / edge, 0, 1)
+    fall = np.clip((phase - high * period) / edge, 0, 1)
+    return VDD * (rise - fall)
+
+
+def test_edge_skews_sign_and_size():
+    time = np.arange(0, 20 * PERIOD, 1e-12)
+    late = {"time": time, "v(xcore.fe)": square(time, 1e-9), "v(xcore.fb)": square(time, 1e-9 + 23e-12)}
+    early = {"time": time, "v(xcore.fe)": square(time, 1e-9), "v(xcore.fb)": square(time, 1e-9 - 23e-12)}
+    _, skews = loop.edge_skews(late, VDD, 2e-9, 18 * PERIOD)
+    assert np.allclose(skews, 23e-12, atol=0.2e-12)
+    _, skews = loop.edge_skews(early, VDD, 2e-9, 18 * PERIOD)
+    assert np.allclose(skews, -23e-12, atol=0.2e-12)
+
+
+def test_counted_finds_ring_cycles_per_activation():
+    time = np.arange(0, 20e-9, 1e-12)
+    trigger = square(time, 1e-9, period=10e-9)
+    ring = square(time, 1.3e-9, period=0.5e-9)
+    done_times = [3.35e-9, 13.35e-9]
+    done = sum(np.where((time >= at) & (time < at + 0.3e-9), VDD, 0.0) for at in done_times)
+    # the done flop's clock is a second buffer of the same ring node, a few ps after or before the counter clock
+    for lag in (8e-12, -8e-12):
+        sample = square(time, 1.3e-9 + lag, period=0.5e-9)
+        data = {"time": time, "trig": trigger, "ring": ring, "sample": sample, "done": done}
+        # counter edges at 1.3, 1.8, 2.3, 2.8 and 3.3 ns, the last paired with the sample edge that raised done
+        assert loop.counted(data, VDD, "trig", "ring", "sample", "done", 0, 20e-9) == [5, 5]
+        assert loop.counted(data, VDD, "trig", "ring", "sample", "done", 5e-9, 20e-9) == [5]
+    # a done one ring cycle later counts one more
+    late = sum(np.where((time >= at) & (time < at + 0.3e-9), VDD, 0.0) for at in (3.85e-9, 13.35e-9))
+    data = {"time": time, "trig": trigger, "ring": ring, "sample": square(time, 1.308e-9, period=0.5e-9),
+            "done": late}
+    assert loop.counted(data, VDD, "trig", "ring", "sample", "done", 0, 20e-9) == [6, 5]
+    with pytest.raises(BenchError):
+        loop.counted(data | {"sample": np.zeros_like(time)}, VDD, "trig", "ring", "sample", "done", 0, 20e-9)
+
+
+def test_decisions_read_the_retimed_level():
+    time = np.arange(0, 4 * PERIOD, 1e-12)
+    late = np.where(time > 1.5 * PERIOD, VDD, 0.0)
+    data = {"time": time, "v(ctl_pd_late)": late}
+    edges = np.array([0.2e-9, PERIOD + 0.2e-9, 2 * PERIOD + 0.2e-9])
+    assert list(loop.decisions(data, VDD, edges)) == [False, True, True]
+
+
+def test_code_trace_parses_and_refuses_an_empty_log():
+    text = ("noise\nnarix_codes 90026 count 3 invert 1 coarse 12 fine 7 locked 0 tracking 1\n"
+            "narix_codes 110026 count 3 invert 1 coarse 12 fine 8 locked 1 tracking 1\n")
+    trace = loop.code_trace(text)
+    assert trace.shape == (2, 7)
+    assert list(trace[-1][1:5]) == [3, 1, 12, 8]
+    with pytest.raises(BenchError):
+        loop.code_trace("narix_codes garbled count x\n")
+
+
+def test_rest_fine_averages_the_updates_after_settling():
+    # times in ps: updates at 90, 110, 130 and 150 ns
+    text = "".join(f"narix_codes {at} count 3 invert 0 coarse 10 fine {fine} locked 0 tracking 1\n"
+                   for at, fine in [(90000, 20), (110000, 9), (130000, 5), (150000, 6)])
+    trace = loop.code_trace(text)
+    assert loop.rest_fine(trace, 120e-9) == pytest.approx(5.5)
+    assert loop.rest_fine(trace, 100e-9) == pytest.approx(20 / 3)
+    assert loop.rest_fine(trace, 200e-9) == 6.0
+
+
+def test_start_codes_keep_sixteen_lsb_inside_the_line():
+    low = loop.start_codes(loop.Codes(2, 0, 5, 3))
+    high = loop.start_codes(loop.Codes(2, 1, 5, 27))
+    edge = loop.start_codes(loop.Codes(2, 0, 5, 15))
+    assert (low.fine, high.fine, edge.fine) == (19, 11, 31)
+    assert (low.invert, high.invert) == (0, 1)
+
+
+def test_settled_cycle_is_after_the_last_cycle_outside():
+    skews = np.array([80, 40, -20, 5, 30, 3, -2, 1]) * 1e-12
+    assert loop.settled_cycle(skews, 10e-12) == 5
+    assert loop.settled_cycle(skews[5:], 10e-12) == 0
+    assert loop.settled_cycle(skews[:5], 1e-12) == 5
+
+
+def test_agreement_takes_the_larger_of_cycles_and_rms():
+    skews = np.r_[np.linspace(160, 0, 16), np.zeros(16)] * 1e-12
+    run = loop.Settling(skews=skews, settled_at=loop.settled_cycle(skews, 35e-12), rest_fine=16, window=35e-12)
+    same = loop.agreement(run, run.skews, 160e-12)
+    assert same[0] == pytest.approx(0.0)
+    # a model that rests 16 ps late over the last half: RMS 7.1% of a 160 ps step, same settling cycle
+    late = loop.agreement(run, run.skews + np.r_[np.zeros(16), np.full(16, 16e-12)], 160e-12)
+    assert late[0] == pytest.approx(100 * 16 * np.sqrt(0.5) / 160, rel=1e-6)
+    # a model that settles in half the cycles: about 50%
+    fast = loop.agreement(run, np.r_[np.linspace(160, 0, 8), np.zeros(24)] * 1e-12, 160e-12)
+    assert fast[0] > 40
+    with pytest.raises(BenchError):
+        loop.agreement(run, [np.nan] * 20, 160e-12)
+
+
+def test_cell_delays_pair_each_trigger_with_its_done():
+    time = np.arange(0, 20e-9, 1e-12)
+    trigger = square(time, 1e-9, period=5e-9)
+    done = square(time, 3.2e-9, period=5e-9, high=0.1)
+    data = {"time": time, "trig": trigger, "done": done}
+    delays = loop.cell_delays(data, VDD, "trig", "done", 0.0)
+    assert np.allclose(delays, 2.2e-9, atol=2e-12)
+    assert loop.cell_delays(data, VDD, "done", "trig", 0.0)[0] == pytest.approx(2.8e-9, abs=2e-12)
+
+
+def test_missing_wave_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(tmp_path / "absent_waves.txt", ["v(xcore.fe)"])
+
+
+def test_nearest_codes_keep_count_and_move_the_fine_code():
+    codes = np.arange(32)
+    table = loop.tables.Tables.from_ring(1.06e-9, 0.493e-9, 110e-12 * codes, 9e-12 * codes, 0.936e-9)
+    plan = loop.Plan(table, {"width": 0.44e-9, "tr": 0.493e-9}, {}, 9e-12)
+    lock = plan.lock(0.936e-9)
+    later = plan.nearest(0.936e-9 + 36e-12, lock)
+    earlier = plan.nearest(0.936e-9 - 36e-12, lock)
+    assert (later.count, later.invert, later.coarse) == (lock.count, lock.invert, lock.coarse)
+    assert (earlier.count, earlier.invert, earlier.coarse) == (lock.count, lock.invert, lock.coarse)
+    # 36 ps of extra fixed delay takes four fine LSB off, and 36 ps less adds four
+    assert later.fine == lock.fine - 4
+    assert earlier.fine == lock.fine + 4

@@ -1,0 +1,88 @@
+import numpy as np
+import pytest
+
+from narix import sweep
+from narix.spice import BenchError
+
+LSB = 8.7e-12
+
+
+def decide(skews, threshold):
+    """A bang-bang detector that asks for more delay while fb is earlier than its threshold."""
+    return (np.asarray(skews) < threshold).astype(int)
+
+
+def test_codes_run_up_and_back_down():
+    codes = sweep.sweep_codes(11)
+    assert codes[:9] == list(range(7, 16))
+    assert codes[9:] == list(range(15, 6, -1))
+    with pytest.raises(BenchError):
+        sweep.sweep_codes(2)
+    with pytest.raises(BenchError):
+        sweep.sweep_codes(29)
+
+
+def test_flip_with_a_late_threshold():
+    # codes at -26 ... +43 ps, threshold +20 ps: the flip lies between +17.4 and +26.1 ps
+    codes = list(range(7, 16))
+    skews = (np.arange(9) - 3) * LSB
+    figure, flips = sweep.find_flips(codes, skews, decide(skews, 20e-12))
+    assert flips == [(12, 13)]
+    assert figure == pytest.approx(2 * LSB if abs(skews[5]) > abs(skews[6]) else 3 * LSB)
+
+
+def test_flip_with_an_early_threshold_takes_the_farther_code():
+    codes = list(range(7, 16))
+    skews = (np.arange(9) - 5) * LSB + 3e-12
+    figure, flips = sweep.find_flips(codes, skews, decide(skews, -28e-12))
+    assert flips == [(8, 9)]
+    assert figure == pytest.approx(abs(skews[1]))
+    assert figure > 30e-12
+
+
+def test_flip_read_downward_and_every_flip_counts():
+    codes = list(range(15, 6, -1))
+    skews = (4 - np.arange(9)) * LSB
+    late = decide(skews, 0.5e-12)
+    late[1] = 1
+    figure, flips = sweep.find_flips(codes, skews, late)
+    assert flips == [(15, 14), (14, 13), (12, 11)]
+    assert figure == pytest.approx(4 * LSB)
+
+
+def test_no_flip_or_garbled_input_fails():
+    codes = list(range(7, 16))
+    skews = (np.arange(9) - 4) * LSB
+    with pytest.raises(BenchError):
+        sweep.find_flips(codes, skews, np.ones(9, dtype=int))
+    with pytest.raises(BenchError):
+        sweep.find_flips(codes, skews[:5], decide(skews, 0))
+    with pytest.raises(BenchError):
+        sweep.find_flips(codes, np.r_[skews[:8], np.nan], decide(skews, 0))
+    with pytest.raises(BenchError):
+        sweep.find_flips(codes, skews, np.full(9, 2))
+
+
+def test_select_sources_step_the_thermometer():
+    text = sweep.select_sources([3, 4, 3], [10e-9, 15e-9], 1.2)
+    lines = text.splitlines()
+    assert len(lines) == 31
+    assert lines[2] == "vsweep_fs2 ctl_fs2 0 pwl(0 1.2)"
+    assert lines[3] == "vsweep_fs3 ctl_fs3 0 pwl(0 0 1e-08 0 1.004e-08 1.2 1.5e-08 1.2 1.504e-08 0)"
+    assert lines[4] == "vsweep_fs4 ctl_fs4 0 pwl(0 0)"
+    with pytest.raises(BenchError):
+        sweep.select_sources([3, 4], [1e-9, 2e-9], 1.2)
+
+
+def test_slots_count_switches_passed():
+    assert list(sweep.slot_of([0.5, 1.0, 1.5, 3.5], [1.0, 2.0, 3.0])) == [0, 1, 1, 3]
+
+
+def test_band_centre_lies_between_the_flips_of_both_passes():
+    from narix.sweep import band_centre
+    # up flips between 4 and 5, down between 3 and 2: the band's middle is 3.5
+    assert band_centre([(4, 5)], [(3, 2)]) == pytest.approx(3.5)
+    # no hysteresis: both passes flip between 9 and 10
+    assert band_centre([(9, 10)], [(10, 9)]) == pytest.approx(9.5)
+    with pytest.raises(BenchError):
+        band_centre([], [(3, 2)])
