@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by passes that had only the requirements and the plan. Each finding below
 is a failing case that the reviewers could show. The table keeps the case, its severity, what the design does about
 it, and the test or run that covers it. A finding whose test comes with a later part says so and stays open on the
-pending list (signoff/pending).
+pending list (signoff/pending). The logic bench is ``python3 -m narix.logic_bench``, the RTL around the
+phase-domain model in cocotb.
 
 First review
 ------------
@@ -40,10 +41,12 @@ First review
      - Standby crossed clock domains unsafely: the wake write could never pass a stopped ``clk_div``, and the gate
        could cut a runt into div4.
      - high
-     - Standby is a request that the controller acts on. The core gate closes only while the input is low, and
-       div4 and the counters are held in static reset while parked.
-     - open: the standby logic, the standby bench and the park-and-wake core bench come with the controller's
-       register block (pending ``standby_logic``)
+     - Standby is a request that the controller acts on. It parks, clears ``run`` and keeps the codes. The core
+       gate closes only while the input is low, and div4 and the counters are held in static reset while parked.
+       Wake clears the park flop asynchronously with a synchronised release, then blanks 16 reference cycles and
+       tracks without a search.
+     - logic bench case ``wake_after_drift`` (``clk_div`` stopped while parked); RTL bench ``tests/rtl/tb_cdc.sv``;
+       row ``standby_wake`` (``standby`` bench, four parks and wakes at spread input phases)
    * - 4
      - The code-change window after the receiver edge cannot be met at 400 MHz, because the flop path spreads 2.3
        times from fast to slow.
@@ -56,26 +59,32 @@ First review
      - A count carry reloaded coarse one step too far, and an edge in flight could see the new coarse with the old
        count.
      - medium
-     - The tracking logic reloads the lower code by ratio − 1 the other way, so the delay moves by one LSB. Edge
-       ordering across a count carry is open (second review, case 1).
-     - RTL bench ``tests/rtl/tb_track.sv`` (carry cases); the code-step bench is pending
+     - The tracking logic reloads the lower code by ratio − 1 the other way, so the delay moves by one LSB, and it
+       never carries into count. The ratios are learned by the search at two adjacent upper codes. Edge ordering
+       across a coarse and fine carry comes with the code-step bench.
+     - RTL bench ``tests/rtl/tb_track.sv`` (carry cases); logic bench cases ``count_held_while_locked`` and
+       ``count_drift_coarse_end``; pending ``code_step_bench``
    * - 6
      - Lock-time budgets left out lock detect and the PD pipeline, and the model could not see a 30 °C drift.
      - medium
-     - Budgets now carry the guard, ratio searches, pipeline and lock detect. The model and its drift tables come
-       next.
-     - rows ``cold_lock_50``, ``cold_lock_400``, ``relock_standby`` (pending until the model exists)
+     - Budgets carry the guard, ratio searches, pipeline and lock detect. The ``blocks`` bench runs the line, ring
+       and fixed-path benches at the corner temperature and 30 °C inward, and the model interpolates between them.
+     - rows ``cold_lock_50``, ``cold_lock_400``, ``relock_standby`` (``blocks`` bench, model around the RTL)
    * - 7
      - A lock could sit at the bottom of the delay range and then run out of range after 30 °C of drift.
      - high
-     - The loop bench chooses its lock codes with the count at or above the guard (count 2) and the fine code inside
-       a window that leaves 16 LSB on the side of the step, so tracking has room below the lock.
-     - ``narix/tables.py`` (``lock_codes``) with its tests; rows ``cover_count_50``, ``cover_bypass_250``
+     - The search starts at a guard preset (count 2, or coarse 3 in bypass), and the lock keeps count c−2 of the
+       bracket, so coarse sits 4.4 to 9 steps up. ``cal_fail`` is set only when both ``invert`` settings still read
+       alike two coarse steps up.
+     - logic bench cases ``cal_fail``, ``invert_retry``, ``warm_drift_bypass``; rows ``cover_count_50``,
+       ``cover_bypass_250``
    * - 8
      - Multi-bit register fields crossed bit by bit, so an override of count 31 to 32 could give 63 or 0.
      - medium
-     - FORCE, TRACK, the code snapshot and the state cross by toggle handshake.
-     - open: comes with the register block (pending ``register_block``)
+     - FORCE, TRACK, the code snapshot and the state cross by toggle handshake, and a write waits for the
+       acknowledge while ``clk_div`` runs.
+     - logic bench case ``override_readback`` (writes at seeded random ``pclk`` phases); RTL bench
+       ``tests/rtl/tb_cdc.sv``
 
 Second review
 -------------
@@ -95,16 +104,16 @@ A second reading of the plan, with no simulation, gave six more cases. Each was 
      - A count carry while tracking places the sampling edge about 440 ps late for two reference cycles, because
        the coarse selects act at the ``clk_div`` edge and the new count only at the bank strobe.
      - high
-     - Open. The rule is that count, coarse and fine take effect on one edge, with the new selects applied first to
-       the edge launched by the new count. The bank carries only count and modes today.
-     - pending ``code_step_bench``
+     - Tracking never carries into count, and count changes only while ``locked`` is low (finding 9). A coarse and
+       fine carry carried with the edge comes with the code-step bench.
+     - logic bench cases ``count_held_while_locked``, ``count_drift_coarse_end``; pending ``code_step_bench``
    * - 2
      - The transistor run starts at preset codes and lasts ten cycles, so it measures the preset and cannot see a
        60 ps detector offset of a mismatch sample.
      - medium
-     - Open. The transistor run starts at the model's lock codes, so the figure still measures the model's error
-       and not the detector's. Each mismatch sample must first bracket its own ``pd_late`` flip.
-     - rows ``static_phase_error`` (pending with the extracted fine line); pending ``static_error_bracket``
+     - The static phase error now comes from held-code runs: one at the model's codes gives the loop's own fixed
+       delay and its zero-skew fine code, and a sweep of four codes either side reads the detector's own flip.
+     - rows ``static_phase_error`` (5 samples) and ``static_phase_error_corners``; ``tests/test_sweep.py``
    * - 3
      - The second fine search needs up to two coarse steps of fine range, but the plan gave 1.2 to 1.6.
      - high
@@ -115,20 +124,156 @@ A second reading of the plan, with no simulation, gave six more cases. Each was 
      - A healthy part sets ``cal_fail`` when rise and fall delays differ and the guard puts a feedback edge beside
        the reference edge, since both ``invert`` settings then read alike.
      - medium
-     - Not built yet. The search must raise the guard by two coarse steps and test both settings again before it
-       sets ``cal_fail``, and the model must carry separate rise and fall delays.
-     - pending ``start_search``
+     - The search raises the guard by two coarse steps and tests both settings again before it sets ``cal_fail``.
+       The model carries separate delays for the rising and the falling input edge.
+     - logic bench case ``invert_retry``
    * - 5
      - The overrun flag alternates when every second trigger is missed, or sticks if the core holds it, so the
        search either misses it or never clears it.
      - medium
-     - Open. The cells hold ``overrun`` from a busy trigger to the next idle one. The core must instead give the OR
-       of both cells since the last ``clk_div`` edge, held for one ``clk_div`` period.
-     - pending ``overrun_window``
+     - The core's ``overrun`` is the OR of both cells since the last ``clk_div`` edge, held for one ``clk_div``
+       period (``spice/overrun_window.sp``).
+     - rows ``overrun_window`` and ``overrun_false`` (``overrun`` bench, alternate triggers missed); logic bench
+       case ``overrun_alternates``
    * - 6
      - A loop stuck at the end of its range, or a stuck detector, reports lock, and warming can take a bypass lock
        there.
      - high
      - ``locked`` needs both detector decisions inside its 8-update window and drops when tracking is blocked at
-       an end code. The bypass guard of six coarse steps belongs to the search.
-     - ``tests/rtl/tb_track.sv`` (blocked end and stuck detector cases); pending ``start_search``
+       an end code. The six-step bypass guard was not taken (finding 12).
+     - ``tests/rtl/tb_track.sv``; logic bench cases ``loss_of_lock``, ``bypass_end_blocked``,
+       ``warm_drift_bypass``
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 9
+     - At 200 MHz count 3 the cell delay passes half a period, so a count carry (coarse 31 to 28, fine −11) lets an
+       edge started under the old count meet the new coarse code and land 426 ps early.
+     - high
+     - Tracking never carries into count and count changes only while ``locked`` is low. The register pair that
+       carries a coarse and fine carry with its edge comes with the code-step bench.
+     - logic bench case ``count_drift_coarse_end`` (a drift reaches a coarse end, ``locked`` drops and a new
+       search follows); pending ``code_step_bench``
+   * - 10
+     - A sweep that steps the fine code faster than the decisions arrive, or reads a decision a code late, reports
+       the passing side of the flip.
+     - high
+     - Each code is held for one reference period, switched a quarter period after the rising edge has left the
+       fine line, so the next edge and its decision belong to that code alone. The sweep runs up and down and the
+       figure is the larger skew of the two codes either side of any flip.
+     - ``tests/test_sweep.py`` (thresholds of each sign, both directions, no flip); row ``static_phase_error``
+   * - 11
+     - A sweep window centred on the nominal lock point misses a mismatch sample's own flip.
+     - medium
+     - Each sample runs its own held-code run and sweeps four codes either side of its own zero-skew code. The run
+       fails when no flip lies in the window.
+     - row ``static_phase_error`` (5 samples)
+   * - 12
+     - A six-step bypass guard at the fast corner just above 250 MHz leaves the lock past what the second fine
+       search reaches, so a healthy part sets ``cal_fail``.
+     - medium
+     - The bypass guard is three coarse steps. A coarse search that tops out goes on to fine before ``cal_fail``.
+     - logic bench cases ``bypass_top_251_fast``, ``warm_drift_bypass``
+   * - 13
+     - ``locked`` stays high when the input clock stops, because both drop rules need ``clk_div``.
+     - medium
+     - A ``pclk``-domain monitor behind ``clock_alive`` clears ``locked`` and sets ``lost_lock``. When the clock
+       returns the controller blanks 16 reference cycles and qualifies lock again.
+     - logic bench case ``no_input_clock``; RTL bench ``tests/rtl/tb_cdc.sv``
+
+Review of the code-version scheme
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 14
+     - Switching selects while the coarse line is idle still throws a 110 ps pulse at the old turning cell, and a
+       five-cell move settles over 0.8 ns with narrow pulses.
+     - high
+     - One-cell moves keep the slow deselect. Moves of several cells happen only in the search, with ``locked``
+       low, and are to be sequenced make-before-break.
+     - pending ``code_step_bench``
+   * - 15
+     - A fine copy clocked at the coarse output reads a code that the next combiner edge has already replaced.
+     - high
+     - A register pair, one for each edge polarity, holds each edge's code for a whole period. Not built yet.
+     - pending ``code_step_bench``
+
+Review of the landed loop
+-------------------------
+
+The loop bench of the first closed loop was rerun at typical and its waveforms read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 16
+     - The static phase error read the model's start error (79 ps at typical), and the behavioural cells sat
+       about 50 ps from the transistor cells in the loop.
+     - high
+     - The held-code run gives the loop's own fixed delay, which the model takes. The behavioural cells take the
+       in-core delay of the cell that makes the rising output edge, from the same run. The settling run starts 16
+       LSB from the zero-skew code.
+     - rows ``static_phase_error_corners``, ``model_agreement``; figures ``sweep_flip_fine`` and
+       ``settle_rest_fine`` of the ``loop`` bench
+   * - 17
+     - The counter gave no done for codes 31 and 63 in two of five mismatch samples.
+     - high
+     - See doc/notes/ccdc-design.md.
+     - rows ``ccdc_count`` (10 samples) and ``ccdc_count_corners``
+   * - 18
+     - ``clk_out`` periods repeat +5, +6, −5, −6 ps every four reference cycles.
+     - low
+     - See doc/notes/clk-div-pattern.md.
+     - ``clk_pattern`` bench
+   * - 19
+     - The settling run had 101 co-simulation time reversals, the largest 12.6 ps.
+     - low
+     - Their count and size are printed beside the settling figures, and a reversal of 20 ps or more fails the run.
+     - figures ``settle_reversals`` and ``settle_reversal_max_ps`` of the ``loop`` bench
+   * - 20
+     - The two loop scripts imported each other, so a bench error escaped its handler as a traceback.
+     - medium
+     - ``narix/spice.py`` holds the runner and constants, ``narix/model.py`` the model, ``narix/blocks.py`` and
+       ``narix/loop.py`` the benches and ``narix/bench.py`` the command; no module imports one above it.
+     - pytest (``tests/test_loop.py``, ``tests/test_sweep.py``)
+   * - 21
+     - CI took 45 minutes, mostly five mismatch samples each running the whole loop bench.
+     - medium
+     - A sample runs the tables, the held-code run and the sweep only, and the settling run ends when lock is
+       asserted.
+     - doc/notes/ci-time.md
+   * - 22
+     - The ccdc bench used a 20 ps step, 25 points a ring cycle.
+     - low
+     - See doc/notes/ccdc-design.md.
+     - ``ccdc`` bench
+   * - 23
+     - ``make typ`` failed for a new user, because ``signoff sim`` exits 1 on the rows still missed.
+     - medium
+     - The main job prints each row met or missed, each miss with its pending reason, and fails only on a failed
+       run or a miss that is not on the pending list.
+     - ``tests/test_rows.py``

@@ -19,37 +19,50 @@ clk_in ─> rx_buffer ─┬─> fe ──────────────�
                                                └──── bbpd <── fb <── tree_replica
 ```
 
+## Calibration and control
+
+`narix_ctrl` (SystemVerilog, `rtl/`, described in doc/controller.md) calibrates the line itself after reset or
+enable. It holds a guard preset for 16 reference cycles and picks `invert` so that `pd_late` reads 1, raising the
+guard two coarse steps when both settings read alike. It then runs a bracketed binary search of count, a coarse
+search at count c−1 and c−2 (learning coarse steps per count step, and keeping count c−2), and a fine search at
+two coarse codes (learning fine steps per coarse step), each decision from a detector sample at least 6 reference
+cycles after the codes moved. Tracking steps fine by one LSB per `clk_div` cycle, doubling after four moves one
+way, carries between fine and coarse, and never changes count; lock detect asserts `locked` after 8 updates within
+4 LSB. Standby is a request: the core parks and wakes into tracking without a search. An APB register block
+(CTRL, STATUS, CODES, FORCE, TRACK) gives code readback and override; single bits cross on two-flop synchronisers,
+multi-bit fields by toggle handshake, and a `pclk`-domain monitor clears `locked` when the input clock stops.
+
 ## Results
 
 Every figure below is from the schematic (transistor netlists of the xschem leaf cells and the SPICE blocks, with
-the kit's junction areas and estimated wire loads). No block has a layout yet. The loop and block figures come from
-the `signoff run` of `.ci/run` on a clean clone (its output is kept in `runs/signoff_ci.txt`), the standby figure
-from `runs/standby_typ.txt`, and the whole-transistor settling run from `runs/loop_full_typ.md`.
+the kit's junction areas and estimated wire loads); no block has a layout yet. The figures come from the `signoff
+run` of `.ci/run` on a clean clone, whose output is kept in `runs/signoff_ci.txt`. The source column says whether
+a figure is simulated on the schematic, or comes from the phase-domain model (`narix/model.py`) fitted to the
+block benches of the same corner with the RTL controller closing the loop in Icarus.
 
-| Row (limit) | typ | slow | fast | Run |
-|---|---|---|---|---|
-| Count span at 50 MHz (>= 10 ns) | 21.4 ns | 21.9 ns | 21.0 ns | blocks |
-| Count span at 250 MHz (>= 2 ns) | 5.17 ns | 5.88 ns | 5.20 ns | blocks |
-| Bypass span at 250 and 400 MHz (>= 2 and 1.25 ns) | 3.69 ns | 5.16 ns | 2.73 ns | blocks |
-| Coarse range over count step (>= 1.2) | 6.92 | 6.57 | 7.13 | blocks |
-| Fine range over coarse step (>= 1.2; project row >= 2.1) | 2.45 | 2.39 | 2.60 | blocks |
-| Count span at 25 MHz (stretch, >= 20 ns) | 34.3 ns | 41.5 ns | 24.6 ns | blocks |
-| Settling run locked at 200 MHz (1) | 1 | 1 | 1 | loop, settling run |
-| Cycles to settle inside 4 LSB, to `locked` | 28, 60 | 40, 68 | 44, 72 | loop, settling run |
-| Transistor run: right count, PD sign and edges (1) | 1 | 1 | 1 | loop, transistor run |
-| Static phase error (<= 40 ps, extracted fine line) | 79 ps | 34 ps | 71 ps | loop, transistor run (not met) |
-| Core power at 200 MHz (<= 3 mW with the logic) | 1.02 mW | 0.99 mW | 1.72 mW | loop, transistor run |
-| Standby power (<= 50 uW) | 9.7 uW | | | standby |
-| Whole-transistor settling run, locked | 1 | | | `make loop-full`, runs/loop_full_typ.md |
+RESULTS_TABLE
 
-The settling run has behavioural rings and counters, fitted to the corner's CCDC bench, and transistors everywhere
-else. The transistor run has every block on transistors and starts at the model's lock codes. Both run the RTL
-controller in d_cosim. The model's fixed delay comes from the block benches and misses the loads inside the core,
-so the transistor run starts up to 80 ps from the true lock, and that shows as its static phase error. Random
-jitter, duty cycle, the start-up search, standby logic, the model's lock times, the fine line layout and the logic
-flow are not built yet; `signoff/pending` lists each with its reason.
+Mismatch samples (typical, fixed seeds): RESULTS_SAMPLES
+
+The detector's sampler holds its last decision over a band of skews (about 10 ps in its bench, 12 to 25 ps inside
+the core): the sweep flips at different codes up and down, and the static phase error includes the band.
+doc/notes/bbpd-hysteresis.md has the runs and the fix planned.
+
+Deterministic jitter: with the codes held at typical, the `clk_out` period pattern at the `clk_div` rate is
+0.02 ps peak to peak and the period spread 0.04 ps (`dj_pp_ps`), from `signoff sim signoff/narix.toml clk_pattern
+--corner typ` on the schematic with ideal supplies (doc/notes/clk-div-pattern.md). Before div4 had its own clock
+buffer the pattern was 15.9 ps peak to peak. Random jitter is not estimated yet.
+
+Not yet built, each listed with its reason in `signoff/pending`: the random jitter estimate, the layout of the
+fine line and the static phase error on it, the code-step bench, the logic flow, the datasheet, the count sweep,
+and two of the four planted faults. The whole-transistor settling run in `runs/loop_full_typ.md` is a record of an
+earlier core (commit 1e7b85b), kept for its waveform figures.
 
 ![Lock transient](doc/lock_transient.png)
+
+The plot (`python3 -m narix.plots RUN doc/lock_transient.png`, generated from the loop bench's typical run folder
+of the CI run) shows the settling run, behavioural rings and counters with every other block on transistors,
+against the phase-domain model on the same 16 LSB step.
 
 ## Using it
 
@@ -60,13 +73,15 @@ then `signoff run` ends with SIGNOFF OPEN, and every open item is listed with it
 Two commands do all the set-up on a fresh machine:
 
 ```
-make typ     # the main job: the loop bench at the typical corner
+make typ     # the main job: the loop bench at the typical corner, then which rows are met and missed
 make test    # the tests: pytest, the RTL benches, signoff run and the pending list
 ```
 
-`make test` is what `.ci/run` calls. On 8 cores it took 45 minutes, most of it in the loop bench, whose runs at the
-three corners and five mismatch samples each take 20 to 25 minutes. `make loop-full` records the whole-transistor
-settling run in `runs/`. It takes about an hour and is not part of CI.
+`make typ` fails only when a run fails or a missed row is not on the pending list. `make test` is what `.ci/run`
+calls. CI_TIME `make loop-full` records the whole-transistor settling run in `runs/`; it takes about an hour and
+is not part of CI.
+
+While working on one block: `signoff sim signoff/narix.toml BENCH --corner typ`.
 
 ## Layout of the repository
 
@@ -76,8 +91,8 @@ settling run in `runs/`. It takes about an hour and is not part of CI.
 | `spice/` | one hand-written subcircuit a block, and `narix_core.sp` above them |
 | `benches/` | block benches, the loop harness, the behavioural cells and the d_cosim wrappers |
 | `rtl/` | `narix_ctrl` in SystemVerilog |
-| `narix/` | the loop bench script, measurement code and the delay-table model |
-| `tests/` | pytest tests and the RTL benches |
+| `narix/` | the bench commands (`narix.bench`), ngspice runner, loop runs, phase-domain model, logic bench and measurement code |
+| `tests/` | pytest tests, the RTL benches, test inputs (`tests/cases/`) and the planted faults (`tests/faults/`) |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | the design review table and design notes |
-| `runs/` | recorded runs outside CI |
+| `doc/` | the controller, the design review table and design notes |
+| `runs/` | recorded runs |

@@ -1,16 +1,19 @@
 # Model's fixed delay against the loop
 
-Open. The loop bench takes the fixed part of the loop delay (receiver distribution, combiner set path, driver and
-replica) from the block benches, and the model's lock codes from that and the delay tables. On transistors the loop
-at those codes sits 79 ps late at typical, 34 ps at slow and 71 ps at fast, because each block bench loads its
-block with an estimate of the next stage and the core's own loads differ. The settling run still locks, but the
-transistor run starts that far from lock, and its static phase error shows the model's error.
+Closed by the held-code run (doc/notes/loop-held-code.md).
 
-A calibration run was tried: the settling deck with the codes held at the model's lock codes, whose skew corrected
-the fixed delay before the two main runs. It was dropped because its co-simulation time reversals reached 12 ps and
-one corner showed an unexplained 22 ps step in the held skew. The fixed delay belongs in the phase-domain model,
-fitted from a loop deck of the core itself.
+The loop bench took the fixed part of the loop delay (receiver distribution, combiner set path, driver and
+replica) from the block benches, and the model's lock codes from that and the delay tables. On transistors the
+loop at those codes sat 79 ps late at typical, 34 ps at slow and 71 ps at fast, because each block bench loads its
+block with an estimate of the next stage and the core's own loads differ. The transistor run started that far
+from lock, and its static phase error showed the model's error.
 
-A related point for the count check of the transistor run: at every code and corner run so far a `ccdc` gives done
-after code + 1 rising edges of its counter clock before the sample edge that raises it. The check takes that as the
-right count. Why the first edge does not count has not been traced through the counter.
+The loop bench now runs the whole core on transistors at the model's codes first. Its skew gives the loop's own
+fixed delay, which the model takes for the settling comparison, and the zero-skew codes, from which the sweep,
+the settling run and the transistor run start. The block-bench estimate still misses by 65 ps at typical, 61 ps
+at slow and 105 ps at fast (`model_fixed_delay_error_ps`, schematic,
+`signoff sim signoff/narix.toml loop --corner typ,slow,fast --samples 0`), and between 18 and 115 ps in the five
+mismatch samples at typical, so the held-code run is what the loop's figures stand on.
+
+The count check of the transistor run takes code + 1 counter edges as right; the reason is in the counter's
+note (doc/notes/ccdc-design.md, Edge count).

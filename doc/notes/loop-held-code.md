@@ -1,0 +1,25 @@
+# Held-code run and the fine sweep
+
+The static phase error is read from runs of the whole core on transistors with static code sources and no
+co-simulation. A first held-code run at the model's lock codes gives the loop's own fixed delay, and the codes of
+the same count and invert that put the skew nearest zero. The sweep then holds the fine codes from four below to
+four above that code, up and back down, and finds where `pd_late` flips.
+
+Three things went wrong on the way:
+
+- The first held-code run failed its own check that the skew had stopped moving. At typical the skew repeated 95,
+  102, 97 and 91 ps every four reference cycles, the pattern of the `clk_div` rate (clk-div-pattern.md). The run
+  now averages the last four edges, one `clk_div` period, and fails only if that mean still moves. The count is in
+  the cells from the third edge on, so eight reference cycles are enough.
+- The zero-skew codes were first taken from the model's lock search with the corrected fixed delay. That search
+  looks over every count and coarse code and picked count 4, coarse 2 in place of count 2, coarse 11, because both
+  landed within a picosecond. The run now keeps the lock's count and invert and moves coarse and fine only,
+  keeping the coarse code nearest the lock's among those within half a fine step of the best.
+- Holding each code for several periods would have made the sweep the longest run of the bench. Each code is held
+  for one reference period instead, switched a quarter period after the rising edge has left the fine line, so
+  the next rising edge passes the line wholly under the new code. The run fails if a switch comes within 0.3 ns of
+  a rising edge leaving the line, and pairs every fb edge with the code that was set when it left the line.
+
+At typical (first-cut ccdc, development run of the loop script) the held skew at the model's codes was +96 ps, and
+the sweep around fine 10 flipped between fine 10 and 11 going up and between 9 and 8 going down, 16.9 ps at the
+farther code. The sweep took about 7.5 minutes of CPU and the held-code run about 4.
