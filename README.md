@@ -40,9 +40,44 @@ run` of `.ci/run` on a clean clone, whose output is kept in `runs/signoff_ci.txt
 a figure is simulated on the schematic, or comes from the phase-domain model (`narix/model.py`) fitted to the
 block benches of the same corner with the RTL controller closing the loop in Icarus.
 
-RESULTS_TABLE
+| Row (limit) | typ | slow | fast | Run | Source |
+|---|---|---|---|---|---|
+| Count span at 50 MHz (>= 10 ns) | 21.5 ns | 22.1 ns | 21.4 ns | blocks | schematic |
+| Count span at 250 MHz (>= 2 ns) | 5.52 ns | 5.83 ns | 5.3 ns | blocks | schematic |
+| Bypass span at 250 and 400 MHz (>= 2 and 1.25 ns) | 3.69 ns | 5.16 ns | 2.73 ns | blocks | schematic |
+| Coarse range over count step (>= 1.2) | 7.49 | 7.06 | 7.82 | blocks | schematic |
+| Fine range over coarse step (>= 1.2; project row >= 2.1) | 2.45 | 2.39 | 2.6 | blocks | schematic |
+| Count span at 25 MHz (stretch, >= 20 ns) | 32 ns | 42.4 ns | 22.7 ns | blocks | schematic |
+| Cold lock at 50 MHz (<= 512 cycles) | 316 cycles | 296 cycles | 312 cycles | blocks | model |
+| Cold lock at 400 MHz (<= 512 cycles) | 196 cycles | 196 cycles | 196 cycles | blocks | model |
+| Cold lock at 25 MHz (stretch, <= 512 cycles) | 328 cycles | 312 cycles | 332 cycles | blocks | model |
+| Relock from standby after 30 C drift (<= 256 cycles) | 92 cycles | 72 cycles | 88 cycles | blocks | model |
+| Settling run locked at 200 MHz (1) | 1 | 1 | 1 | loop, settling run | schematic, behavioural rings |
+| Transistor run: right count, PD sign and edges (1) | 1 | 1 | 1 | loop, transistor run | schematic |
+| Static phase error (<= 40 ps) | 18.4 ps | 24.5 ps | 9.75 ps | loop, sweep | schematic |
+| Model against settling run (<= 20%) | 5.86 % | 8.02 % | 5.84 % | loop, settling run and model | schematic and model |
+| Core power at 200 MHz (<= 3 mW with the logic) | 1.07 mW |  |  | loop, transistor run | schematic |
+| clk_out duty at 200 MHz (47 to 53%) | 50.1 % | 50.2 % | 50 % | duty | schematic |
+| clk_out duty at 50 MHz (47 to 53%) | 49.9 % | 49.9 % | 50 % | duty | schematic |
+| ccdc miscounted codes (0) | 0 | 0 | 0 | ccdc | schematic |
+| Overrun missed windows (0) | 0 | 0 | 0 | overrun | schematic |
+| Overrun false windows (0) | 0 | 0 | 0 | overrun | schematic |
+| Standby power (<= 50 uW) | 10.7 uW |  |  | standby | schematic |
+| Runt pulses over four parks and wakes (0) | 0 |  |  | standby | schematic |
+| Logic bench failed required cases (0) | 0 cases |  |  | logic | RTL in Icarus with the model |
+| Logic bench required cases | 14 cases |  |  | logic | RTL in Icarus with the model |
+| Unknown outputs after reset (0) | 0 bits |  |  | logic | RTL in Icarus |
 
-Mismatch samples (typical, fixed seeds): RESULTS_SAMPLES
+Mismatch samples at typical (fixed seeds, same run): static phase error 9.9 to 19.9 ps over five samples (each
+sample runs its own held-code run and sweep), ccdc miscounted codes 0 in all ten, and `clk_out` duty 49.1 to
+51.1% at 200 MHz and 49.4 to 50.2% at 50 MHz over ten, which also meets the 48.5 to 51.5% stretch rows.
+
+The model's cold-lock figure is the worst over 16 input phases and both starting `invert` states; relock is
+lock, standby, 30 °C of drift (both ways at typical, inward at the extremes) and wake. The loop bench's settling
+run (behavioural rings and counters, every other block on transistors, the RTL controller in d_cosim) starts
+16 LSB from the zero-skew code found by a held-code run of the whole core; the model on the same step settles
+within one cycle of it at every corner. The co-simulation reported 33, 8 and 87 time reversals at typical, slow
+and fast, the largest 13.1 ps (a run fails at 20 ps).
 
 The detector's sampler holds its last decision over a band of skews (about 10 ps in its bench, 12 to 25 ps inside
 the core): the sweep flips at different codes up and down, and the static phase error includes the band.
@@ -78,7 +113,8 @@ make test    # the tests: pytest, the RTL benches, signoff run and the pending l
 ```
 
 `make typ` fails only when a run fails or a missed row is not on the pending list. `make test` is what `.ci/run`
-calls. CI_TIME `make loop-full` records the whole-transistor settling run in `runs/`; it takes about an hour and
+calls. On this machine's 8 cores the recorded run took WALL minutes and about 600 core-minutes, over the
+60-minute aim; doc/notes/ci-time.md has the time by bench and what would cut it. `make loop-full` records the whole-transistor settling run in `runs/`; it takes about an hour and
 is not part of CI.
 
 While working on one block: `signoff sim signoff/narix.toml BENCH --corner typ`.

@@ -42,7 +42,9 @@ fight, and the charge that the output already holds decides the result.
 
 The static phase error rows take the larger skew of the two codes either side of the flip, in both directions, so
 the band is inside the figure (18.4 ps at typical, worst over the five mismatch samples 19.9 ps, limit 40 ps). The
-model's detector has no band: it flips at the bench's offset.
+model's detector has no band: it flips at the bench's offset. The settling run dithers across the band, so the
+loop bench compares its rest code with the middle of the sweep's two flips (`sweep_flip_fine`), not with the
+upward flip alone.
 
 ## Next
 

@@ -23,7 +23,23 @@ held-code run), so the difference lay around them.
    started early. The behavioural pair now puts two `sg13g2_dfrbpq_1` clock pins, held in reset, on each
    trigger. Slow then started at +180.7 against +188.5 ps, rested 0.5 LSB from the flip, and gave 8.2%.
 
-Runs: `signoff sim signoff/narix.toml loop --corner typ,slow,fast --samples 0`, schematic, one run after each fix.
+3. The model's settling run drew ring jitter on every trigger, while the settling run it is set beside is a
+   noiseless transient. At typical the model's trace then came out 0.2 ps outside the 4 LSB window four cycles
+   after the run's had come inside, and the settled cycles differed by 8 (22.2%). The model's settling run now
+   has no jitter; jitter has its own row.
+
+Runs: `signoff sim signoff/narix.toml loop --corner typ,slow,fast --samples 0`, schematic, one run after each of
+the first two fixes; the third was checked by rerunning the model's settling run on the saved traces, then in CI.
+
+With all three, the CI run (runs/signoff_ci.txt) gives `settle_error_pct` 5.9% at typical, 8.0% at slow and 5.8%
+at fast, the settled cycles one apart at each corner.
+
+## The rest code against the flip
+
+The detector's band (doc/notes/bbpd-hysteresis.md) puts the sweep's upward flip one to two codes above its
+downward flip, and the settling run dithers across the band. It rested 2.07 LSB below the upward flip at typical
+and fast. The bench now compares the rest with the middle of the two flips: -1.07 LSB at typical, +1.5 at slow
+and -1.57 at fast in the CI run.
 
 ## What is left
 
