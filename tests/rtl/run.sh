@@ -5,6 +5,11 @@ root=$(cd "$(dirname "$0")/../.." && pwd)
 work=$(mktemp -d /tmp/narix_ctrl_rtl.XXXXXX)
 trap 'rm -rf "$work"' EXIT
 
+# With --figures the script exits 0 whenever it printed its figures, for the logic bench of the signoff
+# configuration, whose rows judge the figures; a bench that could not run still counts as failed in them.
+figures_only=0
+[ "${1:-}" = "--figures" ] && figures_only=1
+
 rtl=("$root"/rtl/*.sv)
 status=0
 failed=0
@@ -62,4 +67,5 @@ fi
 echo "cosim_pin_order_errors = $errors"
 [ "$errors" -eq 0 ] || status=1
 
+[ "$figures_only" -eq 1 ] && exit 0
 exit $status
