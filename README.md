@@ -38,7 +38,9 @@ Every figure below is from the schematic (transistor netlists of the xschem leaf
 the kit's junction areas and estimated wire loads); no block has a layout yet. The figures come from the `signoff
 run` of `.ci/run` on a clean clone, whose output is kept in `runs/signoff_ci.txt`. The source column says whether
 a figure is simulated on the schematic, or comes from the phase-domain model (`narix/model.py`) fitted to the
-block benches of the same corner with the RTL controller closing the loop in Icarus.
+block benches of the same corner with the RTL controller closing the loop in Icarus. That run ended SIGNOFF FAIL
+on its faults check only: the planted logic fault stopped the logic bench command before the model bench printed
+its figure. The command was fixed after it, and the faults check of the fix is in `runs/signoff_faults.txt`.
 
 | Row (limit) | typ | slow | fast | Run | Source |
 |---|---|---|---|---|---|
@@ -113,7 +115,7 @@ make test    # the tests: pytest, the RTL benches, signoff run and the pending l
 ```
 
 `make typ` fails only when a run fails or a missed row is not on the pending list. `make test` is what `.ci/run`
-calls. On this machine's 8 cores the recorded run took WALL minutes and about 600 core-minutes, over the
+calls. On this machine's 8 cores the recorded run took 100 minutes and about 640 core-minutes, over the
 60-minute aim; doc/notes/ci-time.md has the time by bench and what would cut it. `make loop-full` records the whole-transistor settling run in `runs/`; it takes about an hour and
 is not part of CI.
 

@@ -20,7 +20,7 @@ leaves out under a minute).
 | logic bench, RTL tests, set-up and pytest | | 2 |
 | total | | about 600 |
 
-The whole `.ci/run` took WALL minutes of wall time. 600 core-minutes on 8 cores would take 75 minutes if every
+The whole `.ci/run` took 100 minutes of wall time and 642 minutes of user CPU. 600 core-minutes on 8 cores would take 75 minutes if every
 core were busy throughout; the run took longer because signoff starts the jobs in the order of the rows, so the
 loop jobs at the three corners, each 35 to 40 minutes of wall time with its settling run alone taking about half,
 started 18 minutes in, behind the blocks and duty jobs, and the ccdc samples, overrun and the fault ran after
