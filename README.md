@@ -40,7 +40,7 @@ run` of `.ci/run` on a clean clone, whose output is kept in `runs/signoff_ci.txt
 a figure is simulated on the schematic, or comes from the phase-domain model (`narix/model.py`) fitted to the
 block benches of the same corner with the RTL controller closing the loop in Icarus. That run ended SIGNOFF FAIL
 on its faults check only: the planted logic fault stopped the logic bench command before the model bench printed
-its figure. The command was fixed after it, and the faults check of the fix is in `runs/signoff_faults.txt`.
+its figure. The command was fixed after it, and what the faults check of the fix printed before it was stopped is in `runs/signoff_faults.txt`.
 
 | Row (limit) | typ | slow | fast | Run | Source |
 |---|---|---|---|---|---|
