@@ -5,8 +5,10 @@ root=$(cd "$(dirname "$0")/../.." && pwd)
 work=$(mktemp -d /tmp/narix_ctrl_rtl.XXXXXX)
 trap 'rm -rf "$work"' EXIT
 
-# With --figures the script exits 0 whenever it printed its figures, for the logic bench of the signoff
-# configuration, whose rows judge the figures; a bench that could not run still counts as failed in them.
+# With --figures the script exits 0 once it has printed its figures, for the logic bench of the signoff
+# configuration. There the rows read reset_unknown_outputs (and the model bench's failed_required); the
+# unit benches' failed_cases is read by no row and is gated by make rtl-test, which runs without --figures.
+# A bench that could not run still counts as failed in the figures.
 figures_only=0
 [ "${1:-}" = "--figures" ] && figures_only=1
 
