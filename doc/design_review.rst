@@ -175,8 +175,9 @@ Review of the revised plan
    * - 11
      - A sweep window centred on the nominal lock point misses a mismatch sample's own flip.
      - medium
-     - Each sample runs its own held-code run and sweeps four codes either side of its own zero-skew code. The run
-       fails when no flip lies in the window.
+     - Each sample holds fixed codes near the middle of the fine line (the nominal typical lock moved there), runs
+       its own held-code run and fine table, and sweeps four codes either side of its own zero-skew code. The run
+       fails when no flip lies in the window, or when the sample's zero-skew code falls outside it.
      - row ``static_phase_error`` (5 samples)
    * - 12
      - A six-step bypass guard at the fast corner just above 250 MHz leaves the lock past what the second fine
@@ -263,8 +264,9 @@ The loop bench of the first closed loop was rerun at typical and its waveforms r
    * - 21
      - CI took 45 minutes, mostly five mismatch samples each running the whole loop bench.
      - medium
-     - A sample runs the tables, the held-code run and the sweep only, and the settling run ends when lock is
-       asserted.
+     - A sample runs the fine table, the held-code run and the sweep only, and the settling run ends when lock is
+       asserted. The block benches of the ``blocks`` bench run in one pool over the corner and drift temperatures,
+       the longest first.
      - doc/notes/ci-time.md
    * - 22
      - The ccdc bench used a 20 ps step, 25 points a ring cycle.

@@ -3,7 +3,7 @@
 import numpy as np
 
 from . import logic_bench, model, tables
-from .spice import PERIOD, many_block_figures, print_figure
+from .spice import PERIOD, block_figures_at, many_block_figures, print_figure
 
 CCDC_POINTS = (1, 2, 3, 4, 5, 8, 16, 31, 32, 63)
 TABLE_BENCHES = {"coarse_line": [f"r_{code}" for code in range(32)], "fine_line": [f"r_{code}" for code in range(32)],
@@ -59,8 +59,10 @@ def corner_params(corner, figures, drift=None):
 
 def blocks(corner):
     """Coverage from the transistor line benches, then the model's lock figures at the same corner."""
-    figures = many_block_figures(corner, MODEL_BENCHES)
-    drift = {temp: many_block_figures(corner, model.FIGURES, temperature=temp) for temp in drift_temperatures(corner)}
+    # The drift temperatures' benches share one pool with the corner's own.
+    found = block_figures_at(corner, {None: MODEL_BENCHES} | {temp: model.FIGURES for temp in drift_temperatures(corner)})
+    figures = found.pop(None)
+    drift = found
     table, ccdc = corner_tables(corner, figures)
     coverage(table, ccdc)
 

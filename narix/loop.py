@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from . import measure, sweep, tables
-from .blocks import CCDC_POINTS, MODEL_BENCHES, TABLE_BENCHES, corner_tables, recovery, merged
+from .blocks import CCDC_POINTS, MODEL_BENCHES, corner_tables, recovery, merged
 from .spice import (MAX_STEP, PERIOD, ROOT, BenchError, Report, many_block_figures, run_ngspice)
 
 STEP_LSB = 16
@@ -28,6 +28,7 @@ BRIDGE_LAG = 2e-12
 
 # The zero-skew fine code is kept this far from either end, so the sweep window fits.
 FINE_WINDOW = (sweep.SWEEP_HALF_WIDTH, 31 - sweep.SWEEP_HALF_WIDTH)
+FINE_CENTRE = 15
 
 STATIC_PROBES = ["v(xcore.fe)", "v(xcore.fb)", "v(clk_out)", "v(ctl_pd_late)", "i(vcore)"]
 CELL_DELAY_PROBES = ["v(xcore.clk)", "v(xcore.clk_b)", "v(xcore.done_a)", "v(xcore.done_b)", "v(xcore.fine_out)"]
@@ -214,16 +215,19 @@ class Plan:
         return tables.lock_codes(dataclasses.replace(self.table, d_fix=d_fix % PERIOD), PERIOD,
                                  guard_count=GUARD_COUNT, fine_window=FINE_WINDOW, recovery=recovery(self.ccdc))
 
-    def nearest(self, d_fix, lock):
+    def nearest(self, d_fix, lock, centred=False):
         """Codes of the lock's count, invert and period whose delay lands closest to lock with the fixed delay d_fix,
         the fine code inside FINE_WINDOW; of codes within half a fine step of the best, the one with the coarse code
-        nearest the lock's is kept."""
+        nearest the lock's is kept, or with centred the one with the fine code nearest FINE_CENTRE."""
         table = dataclasses.replace(self.table, d_fix=d_fix % PERIOD)
         candidates = [(coarse, fine) for coarse in range(32) for fine in range(FINE_WINDOW[0], FINE_WINDOW[1] + 1)]
         errors = np.array([tables.delay(table, lock.count, lock.invert, coarse, fine, PERIOD) - lock.k * PERIOD
                            for coarse, fine in candidates])
         close = np.flatnonzero(np.abs(errors) <= np.min(np.abs(errors)) + tables.largest_fine_step(table) / 2)
-        best = min(close, key=lambda index: (abs(candidates[index][0] - lock.coarse), abs(errors[index])))
+        if centred:
+            best = min(close, key=lambda index: (abs(candidates[index][1] - FINE_CENTRE), abs(errors[index])))
+        else:
+            best = min(close, key=lambda index: (abs(candidates[index][0] - lock.coarse), abs(errors[index])))
         coarse, fine = candidates[best]
         return tables.Lock(lock.count, lock.invert, coarse, fine, lock.k, float(errors[best]))
 
@@ -232,9 +236,7 @@ class Plan:
 
 
 def plan(corner, report):
-    # A mismatch sample needs only the tables that place its lock codes; a corner also fits the model.
-    figures = many_block_figures(corner, merged(TABLE_BENCHES, FIXED_BENCHES) if corner.sample
-                                 else merged(MODEL_BENCHES, FIXED_BENCHES))
+    figures = many_block_figures(corner, merged(MODEL_BENCHES, FIXED_BENCHES))
     table, ccdc = corner_tables(corner, figures)
     table = dataclasses.replace(table, d_fix=fixed_delay(figures) % PERIOD)
     lsb = (table.r_fine[-1] - table.r_fine[0]) / 31
@@ -514,6 +516,10 @@ def zero_skew(corner, report):
     zero = table_plan.nearest(d_fix, model)
     report.line(f"zero-skew codes: count {zero.count} invert {int(zero.invert)} coarse {zero.coarse} fine {zero.fine}, "
                 f"predicted error {zero.error * 1e12:+.1f} ps")
+    centred = table_plan.nearest(d_fix, model, centred=True)
+    report.line(f"codes for the mismatch samples: count {centred.count} invert {int(centred.invert)} "
+                f"coarse {centred.coarse} fine {centred.fine}, predicted error {centred.error * 1e12:+.1f} ps; "
+                f"the samples hold {SAMPLE_CODES.text()}")
     report.figure("held_skew_ps", held.skew * 1e12)
     report.figure("fixed_delay_ps", (d_fix % PERIOD) * 1e12)
     report.figure("model_fixed_delay_error_ps", (held.skew - model.error) * 1e12)
@@ -521,20 +527,51 @@ def zero_skew(corner, report):
     return table_plan, held, d_fix, as_codes(model), as_codes(zero)
 
 
-def loop(corner, settle_model):
-    """Held-code run, then the sweep, the settling run and the transistor run side by side.
+# MISMATCH SAMPLES
+# A sample holds these codes and runs only the fine table, the held-code run and the sweep, because only the
+# static phase error is judged on samples. They are the zero-skew codes of the nominal run at typical (count 3,
+# coarse 10, fine 4, as in the CI run recorded in runs/signoff_ci.txt) moved to the fine code nearest the middle
+# of the line, from that run's tables, so that a sample's own zero-skew code lies well inside the sweep window.
+# The nominal run prints the codes it would choose now beside these.
+SAMPLE_CODES = Codes(count=3, invert=0, coarse=9, fine=16)
 
-    A mismatch sample runs only the tables, the held-code run and the sweep, because only the static phase
-    error is judged on samples. settle_model gives the model's skew trace on the same step as the settling run.
-    """
+
+def sample_zero(r_fine, start, skew):
+    """The fine code, at the start's count, invert and coarse, whose delay cancels the skew measured at start."""
+    r_fine = np.asarray(r_fine, dtype=float)
+    target = r_fine[start.fine] - skew
+    window = np.arange(FINE_WINDOW[0], FINE_WINDOW[1] + 1)
+    best = int(window[np.argmin(np.abs(r_fine[window] - target))])
+    if abs(r_fine[best] - target) > float(np.max(np.diff(r_fine))) / 2:
+        raise BenchError(f"a skew of {skew * 1e12:+.1f} ps at {start.text()} needs a fine code outside the window "
+                         f"{FINE_WINDOW}; the sample codes no longer suit the nominal loop")
+    return Codes(start.count, start.invert, start.coarse, best)
+
+
+def sample(corner):
+    """Fine table, held-code run at SAMPLE_CODES and the sweep around the sample's own zero-skew fine code."""
+    report = Report()
+    fine = many_block_figures(corner, {"fine_line": [f"r_{code}" for code in range(32)]})["fine_line"]
+    r_fine = np.array([fine[f"r_{code}"] for code in range(32)])
+    lsb = (r_fine[-1] - r_fine[0]) / 31
+    held = held_run(corner, SAMPLE_CODES, report)
+    zero = sample_zero(r_fine, SAMPLE_CODES, held.skew)
+    report.line(f"fine LSB {lsb * 1e12:.2f} ps; zero-skew codes: {zero.text()}")
+    report.figure("held_skew_ps", held.skew * 1e12)
+    report.figure("zero_skew_fine", zero.fine)
+    sweep_run(corner, zero, held, lsb, report)
+    report.show()
+
+
+def loop(corner, settle_model):
+    """Held-code run, then the sweep, the settling run and the transistor run side by side; a mismatch sample
+    runs sample() alone. settle_model gives the model's skew trace on the same step as the settling run."""
+    if corner.sample:
+        sample(corner)
+        return
     start = Report()
     table_plan, held, d_fix, held_codes, zero = zero_skew(corner, start)
     start.show()
-    if corner.sample:
-        report = Report()
-        sweep_run(corner, zero, held, table_plan.lsb, report)
-        report.show()
-        return
 
     ratios = table_plan.ratios(zero.count)
     cell = behavioural_cell(held, zero.count, table_plan.ccdc)

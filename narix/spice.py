@@ -107,12 +107,34 @@ def block_figures(corner, bench, names, temperature=None):
     return figures
 
 
-def many_block_figures(corner, wanted, temperature=None):
-    """Block benches side by side, at most BENCH_PROCESSES at a time; {bench: figures}."""
+# Block benches by their run time at typical, longest first (ccdc 290 s, coarse line 150 s, then a minute or
+# less each), so that the longest starts first and a pool's wall time stays near its CPU time over its processes.
+LONGEST_FIRST = ("ccdc", "coarse_line", "fine_line", "bbpd", "edge_combiner", "out_driver", "rx_buffer")
+
+
+def block_figures_at(corner, wanted_at):
+    """Block benches at several temperatures in one pool, at most BENCH_PROCESSES at a time, the longest first.
+
+    wanted_at maps a temperature (None for the corner's own) to {bench: figure names}; returns
+    {temperature: {bench: figures}}.
+    """
+    def rank(job):
+        bench = job[1]
+        return LONGEST_FIRST.index(bench) if bench in LONGEST_FIRST else len(LONGEST_FIRST)
+
+    jobs = sorted(((temp, bench, names) for temp, wanted in wanted_at.items() for bench, names in wanted.items()),
+                  key=rank)
     with ThreadPoolExecutor(BENCH_PROCESSES) as pool:
-        futures = {bench: pool.submit(block_figures, corner, bench, names, temperature)
-                   for bench, names in wanted.items()}
-        return {bench: future.result() for bench, future in futures.items()}
+        futures = [(temp, bench, pool.submit(block_figures, corner, bench, names, temp)) for temp, bench, names in jobs]
+        found = {temp: {} for temp in wanted_at}
+        for temp, bench, future in futures:
+            found[temp][bench] = future.result()
+    return found
+
+
+def many_block_figures(corner, wanted, temperature=None):
+    """Block benches side by side at one temperature; {bench: figures}."""
+    return block_figures_at(corner, {temperature: wanted})[temperature]
 
 
 # FIGURES

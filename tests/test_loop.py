@@ -133,3 +133,21 @@ def test_nearest_codes_keep_count_and_move_the_fine_code():
     # 36 ps of extra fixed delay takes four fine LSB off, and 36 ps less adds four
     assert later.fine == lock.fine - 4
     assert earlier.fine == lock.fine + 4
+
+
+def test_sample_zero_moves_fine_against_the_skew():
+    r_fine = 8.7e-12 * np.arange(32)
+    start = loop.Codes(3, 0, 9, 16)
+    late = loop.sample_zero(r_fine, start, 65e-12)
+    early = loop.sample_zero(r_fine, start, -30e-12)
+    assert (late.count, late.invert, late.coarse, late.fine) == (3, 0, 9, 9)
+    assert early.fine == 19
+    assert loop.sample_zero(r_fine, start, 0.0).fine == 16
+
+
+def test_sample_zero_fails_outside_the_window():
+    r_fine = 8.7e-12 * np.arange(32)
+    with pytest.raises(BenchError):
+        loop.sample_zero(r_fine, loop.Codes(3, 0, 9, 16), 120e-12)
+    with pytest.raises(BenchError):
+        loop.sample_zero(r_fine, loop.Codes(3, 0, 9, 16), -120e-12)
