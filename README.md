@@ -38,9 +38,9 @@ Every figure below is from the schematic (transistor netlists of the xschem leaf
 the kit's junction areas and estimated wire loads); no block has a layout yet. The figures come from the `signoff
 run` of `.ci/run` on a clean clone, whose output is kept in `runs/signoff_ci.txt`. The source column says whether
 a figure is simulated on the schematic, or comes from the phase-domain model (`narix/model.py`) fitted to the
-block benches of the same corner with the RTL controller closing the loop in Icarus. That run ended SIGNOFF FAIL
-on its faults check only: the planted logic fault stopped the logic bench command before the model bench printed
-its figure. The command was fixed after it, and what the faults check of the fix printed before it was stopped is in `runs/signoff_faults.txt`.
+block benches of the same corner with the RTL controller closing the loop in Icarus. That run (commit 024b1f5)
+ended SIGNOFF OPEN: every row below is met, and both planted faults were caught; what stays open is listed in
+`signoff/pending`.
 
 | Row (limit) | typ | slow | fast | Run | Source |
 |---|---|---|---|---|---|
@@ -70,8 +70,9 @@ its figure. The command was fixed after it, and what the faults check of the fix
 | Logic bench required cases | 14 cases |  |  | logic | RTL in Icarus with the model |
 | Unknown outputs after reset (0) | 0 bits |  |  | logic | RTL in Icarus |
 
-Mismatch samples at typical (fixed seeds, same run): static phase error 9.9 to 19.9 ps over five samples (each
-sample runs its own held-code run and sweep), ccdc miscounted codes 0 in all ten, and `clk_out` duty 49.1 to
+Mismatch samples at typical (fixed seeds, same run): static phase error 9.1 to 17.5 ps over five samples (each
+sample holds codes near the middle of the fine line, count 3, coarse 9, fine 16, measures its own skew there and
+its own fine table, and sweeps four codes either side of its own zero-skew code, fine 15 to 20), ccdc miscounted codes 0 in all ten, and `clk_out` duty 49.1 to
 51.1% at 200 MHz and 49.4 to 50.2% at 50 MHz over ten, which also meets the 48.5 to 51.5% stretch rows.
 
 The model's cold-lock figure is the worst over 16 input phases and both starting `invert` states; relock is
@@ -115,8 +116,8 @@ make test    # the tests: pytest, the RTL benches, signoff run and the pending l
 ```
 
 `make typ` fails only when a run fails or a missed row is not on the pending list. `make test` is what `.ci/run`
-calls. On this machine's 8 cores the recorded run took 100 minutes and about 640 core-minutes, over the
-60-minute aim; doc/notes/ci-time.md has the time by bench and what would cut it. `make loop-full` records the whole-transistor settling run in `runs/`; it takes about an hour and
+calls. On this machine's 8 cores the recorded run took 74 minutes and 500 core-minutes, over the 60-minute aim;
+doc/notes/ci-time.md has the time by bench and what would cut it. `make loop-full` records the whole-transistor settling run in `runs/`; it takes about an hour and
 is not part of CI.
 
 While working on one block: `signoff sim signoff/narix.toml BENCH --corner typ`.

@@ -1,36 +1,51 @@
 # CI time by bench
 
-Measured on the `.ci/run` of a clean clone recorded in runs/signoff_ci.txt, on this machine: 8 cores (`nproc`),
-`signoff run signoff/narix.toml -j 6`. Core-minutes are the CPU time of every ngspice, vvp and bench process,
-read from /proc every 5 s during the run and summed by run folder (processes shorter than 5 s are missed, which
-leaves out under a minute).
+Measured on the `.ci/run` of a clean clone recorded in runs/signoff_ci.txt (commit 024b1f5), on this machine:
+8 cores (`nproc`), `signoff run signoff/narix.toml -j 6`. Core-minutes are the CPU time of every ngspice, vvp and
+bench process, read from /proc every 5 s during the run and summed by run folder (processes shorter than 5 s are
+missed, which leaves out under a minute).
 
 | Bench | Runs | Core-minutes |
 |---|---|---|
-| loop, nominal corners | 3 (tables, held-code run, then sweep, settling run and transistor run side by side) | 171 |
-| loop, mismatch samples | 5 at typical (tables, held-code run, sweep) | 131 |
-| blocks | 3 (block tables at the corner and the drift temperatures, model lock figures) | 78 |
-| duty, mismatch samples | 10 | 55 |
-| ccdc, mismatch samples | 10 | 54 |
-| fault bbpd_pins_swapped (blocks bench again) | 3 | 40 |
-| overrun | 3 | 22 |
-| duty, nominal corners | 3 | 16 |
-| ccdc, nominal corners | 3 | 16 |
-| standby | 1 | 14 |
-| logic bench, RTL tests, set-up and pytest | | 2 |
-| total | | about 600 |
+| loop, nominal corners | 3 (tables, held-code run, then sweep, settling run and transistor run side by side) | 149 |
+| loop, mismatch samples | 5 at typical (fine table, held-code run, sweep) | 73 |
+| fault bbpd_pins_swapped (blocks bench again) | 3 | 70 |
+| blocks | 3 (block tables at the corner and the drift temperatures, model lock figures) | 65 |
+| duty, mismatch samples | 10 | 48 |
+| ccdc, mismatch samples | 10 | 35 |
+| overrun | 3 | 17 |
+| duty, nominal corners | 3 | 14 |
+| standby | 1 | 12 |
+| ccdc, nominal corners | 3 | 10 |
+| logic bench, RTL tests, set-up and pytest | | 7 |
+| total | | 500 |
 
-The whole `.ci/run` took 100 minutes of wall time and 642 minutes of user CPU. 600 core-minutes on 8 cores would take 75 minutes if every
-core were busy throughout; the run took longer because signoff starts the jobs in the order of the rows, so the
-loop jobs at the three corners, each 35 to 40 minutes of wall time with its settling run alone taking about half,
-started 18 minutes in, behind the blocks and duty jobs, and the ccdc samples, overrun and the fault ran after
-them with cores idle. So the machine is too small for the aim of 30 minutes, and the 60 minutes that the
-landing asks is missed.
+The whole `.ci/run` took 74 minutes of wall time (the specification 63 minutes, then the faults 11) and 500
+minutes of user CPU. The run before these changes (commit 538c3af) took 100 minutes and 642.
 
-What would cut it, for the next change of the loop bench:
+What changed:
 
-- A mismatch sample of the loop bench runs every block table (about 26 core-minutes a sample); it needs only the
-  fine table, the held-code run and the sweep.
-- The blocks bench runs the ccdc, coarse and fine line benches again at each drift temperature in sequence; the
-  fault reruns all of it at three corners.
-- The duty samples take 5.5 core-minutes each at 10 samples.
+- A mismatch sample of the loop bench holds fixed codes near the middle of the fine line and runs only the fine
+  table, the held-code run and the sweep: about 15 core-minutes a sample, where every block table made it 26.
+- The blocks bench runs the benches of its corner and of its drift temperatures in one pool of three, the ccdc
+  bench first, so its wall time is near its CPU time over three; the faults check, which reruns it at three
+  corners, fell from 16 to 11 minutes.
+
+Measured run times at typical, alone or on a loaded machine (so the longer ones are upper bounds): ccdc bench
+290 s, coarse line 150 s, div4 190 s (no row runs it in CI), fine line 60 s, bbpd 56 s, code bank 55 s, combiner
+40 s, driver 25 s, receiver 11 s; in the loop bench the tables take 5.4 minutes of wall time (the ccdc bench is
+the longest), the held-code run 3.9, then the transistor run 8.6, the sweep 11 and the settling run 19 side by
+side.
+
+Job order: signoff starts the jobs in the order of the rows, so the blocks and duty jobs run first and the loop
+jobs started 15 to 18 minutes in; the ccdc samples and the overrun jobs ran last. Once the jobs left are single
+ngspice processes (the loop samples, duty, ccdc, overrun), six jobs keep six of the eight cores busy: the load
+average read 6.2 and 6.0 at 43 and 52 minutes into the run, and 2.9 at 61 minutes, with the overrun jobs alone.
+
+So this machine is too small for the aim of 30 minutes and for the 60 that the landing asks: 500 core-minutes on
+8 cores take 63 minutes with every core busy throughout. What would cut it further:
+
+- Eight jobs at a time now that most jobs are one ngspice process; the loop and blocks jobs then run three
+  processes each on shared cores, so their time-outs (75 minutes for a loop job) need checking first.
+- The ccdc bench (290 s) runs in every blocks, loop and ccdc job, 29 times in all: about 140 core-minutes.
+- The settling run (19 minutes at typical) is the longest single piece of a loop job.

@@ -15,5 +15,10 @@ at slow and 105 ps at fast (`model_fixed_delay_error_ps`, schematic,
 `signoff sim signoff/narix.toml loop --corner typ,slow,fast --samples 0`), and between 18 and 115 ps in the five
 mismatch samples at typical, so the held-code run is what the loop's figures stand on.
 
+Mismatch samples no longer place their codes with the model: each holds fixed codes near the middle of the fine
+line (count 3, coarse 9, fine 16, `SAMPLE_CODES` in narix/loop.py, from the nominal run at typical) and takes its
+zero-skew fine code from its own skew there, −32 to +14 ps over the five samples of the CI run recorded in
+runs/signoff_ci.txt (zero-skew fine 15 to 20).
+
 The count check of the transistor run takes code + 1 counter edges as right; the reason is in the counter's
 note (doc/notes/ccdc-design.md, Edge count).
