@@ -16,20 +16,25 @@ def sweep_codes(centre, half_width=SWEEP_HALF_WIDTH):
     return up + up[::-1]
 
 
-def select_sources(codes, switch_times, vdd, edge=EDGE):
-    """PWL sources for the 31 fine selects: codes[0] from time zero, codes[j] from switch_times[j - 1]."""
+def thermometer_sources(source, node, width, codes, switch_times, vdd, edge=EDGE):
+    """PWL sources for a thermometer select bus: codes[0] from time zero, codes[j] from switch_times[j - 1]."""
     if len(switch_times) != len(codes) - 1:
-        raise BenchError("one switch time is needed between each pair of sweep codes")
+        raise BenchError("one switch time is needed between each pair of codes")
     lines = []
-    for bit in range(31):
+    for bit in range(width):
         levels = [vdd * (bit < code) for code in codes]
         points = [(0.0, levels[0])]
         for when, before, after in zip(switch_times, levels, levels[1:]):
             if after != before:
                 points += [(when, before), (when + edge, after)]
         pwl = " ".join(f"{time:.6g} {level:g}" for time, level in points)
-        lines.append(f"vsweep_fs{bit} ctl_fs{bit} 0 pwl({pwl})")
+        lines.append(f"{source}{bit} {node}{bit} 0 pwl({pwl})")
     return "\n".join(lines)
+
+
+def select_sources(codes, switch_times, vdd, edge=EDGE):
+    """PWL sources for the 31 fine selects of the core."""
+    return thermometer_sources("vsweep_fs", "ctl_fs", 31, codes, switch_times, vdd, edge)
 
 
 def slot_of(times, switch_times):

@@ -1,0 +1,71 @@
+* Narix code-step harness: receiver, cells, combiner, lines and driver with static code sources
+* The including deck sets fref, count, invert_level, bypass_level and tstart.
+.param period={1/fref}
+.include spice/rx_front.sp
+.include spice/rx_buffer.sp
+.include spice/code_bank.sp
+.include spice/ccdc.sp
+.include spice/edge_combiner.sp
+.include spice/coarse_line.sp
+.include spice/fine_line.sp
+.include spice/out_driver.sp
+.include spice/tree_replica.sp
+.include benches/loop/tree_root.sp
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vbench vbench 0 {vdd}
+
+* FORWARDED CLOCK
+vclk src 0 pulse(0 {vdd} {tstart} 100p 100p {0.5*period-100p} {period})
+rsrc src pad 50
+cpad pad 0 200f
+
+* RUN AND BANK STROBE
+* The bank takes count, invert and bypass at 0.4 ns and run rises at 0.8 ns, so the cells start
+* from reset with their code held.
+vrun run_src 0 pwl(0 {vdd} 0.8n {vdd} 0.85n 0)
+xrun run_src run vbench 0 nx_inv_1
+vstrobe strobe_src 0 pwl(0 {vdd} 0.4n {vdd} 0.45n 0)
+xstrobe strobe_src strobe vbench 0 nx_inv_4
+
+* COUNT, INVERT AND BYPASS
+vcount0 count0 0 {vdd*(count - 2*floor(count/2))}
+vcount1 count1 0 {vdd*(floor(count/2) - 2*floor(count/4))}
+vcount2 count2 0 {vdd*(floor(count/4) - 2*floor(count/8))}
+vcount3 count3 0 {vdd*(floor(count/8) - 2*floor(count/16))}
+vcount4 count4 0 {vdd*(floor(count/16) - 2*floor(count/32))}
+vcount5 count5 0 {vdd*(floor(count/32) - 2*floor(count/64))}
+vinvert invert 0 {vdd*invert_level}
+vbypass bypass 0 {vdd*bypass_level}
+
+* RECEIVER AND BANK
+xrx pad run fe clk clk_b vdd 0 rx_buffer
+xpark run park vdd 0 nx_inv_1
+xbank strobe count0 count1 count2 count3 count4 count5 invert bypass
++ q0 q1 q2 q3 q4 q5 qinv qbyp vdd 0 code_bank
+
+* CELLS AND COMBINER
+xcells clk clk_b park q0 q1 q2 q3 q4 q5 done_a done_b overrun_a overrun_b vdd 0 ccdc_pair
+xovr any_overrun overrun_a overrun_b vbench 0 sg13g2_or2_1     $ overrun window input
+xcomb done_a done_b clk qinv qbyp ccdu_out vdd 0 edge_combiner
+
+* LINES
+* The select nets cs0 to cs31 and fs0 to fs30 are driven by the sources of each run.
+xcoarse ccdu_out cs0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 cs8 cs9 cs10 cs11 cs12 cs13 cs14 cs15
++ cs16 cs17 cs18 cs19 cs20 cs21 cs22 cs23 cs24 cs25 cs26 cs27 cs28 cs29 cs30 cs31
++ coarse_out vdd 0 coarse_line
+xfine coarse_out fs0 fs1 fs2 fs3 fs4 fs5 fs6 fs7 fs8 fs9 fs10 fs11 fs12 fs13 fs14 fs15
++ fs16 fs17 fs18 fs19 fs20 fs21 fs22 fs23 fs24 fs25 fs26 fs27 fs28 fs29 fs30
++ fine_out vdd 0 fine_line
+
+* DRIVER AND ITS LOAD
+xdrv fine_out clk_out vdd 0 out_driver
+xtree clk_out vbench 0 rx_tree_root
+xrep clk_out fb vbench 0 tree_replica
+xpd_data fb pd_data vbench 0 nx_inv_2        $ bbpd data input
+
+* RECEIVER LOADS OUTSIDE THE BENCH
+xpd_clk fe pd_clk vbench 0 nx_inv_2          $ bbpd clock input
+cw_fe fe 0 5f
+xdiv_clk clk div_clk vbench 0 nx_inv_1       $ div4 clock input
