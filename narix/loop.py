@@ -529,10 +529,10 @@ def zero_skew(corner, report):
 
 # MISMATCH SAMPLES
 # A sample holds these codes and runs only the fine table, the held-code run and the sweep, because only the
-# static phase error is judged on samples. They are the zero-skew codes of the nominal run at typical of commit
-# 024b1f5 (count 3, coarse 10, fine 4) moved to the fine code nearest the middle of the line, from that run's
-# tables, so that a sample's own zero-skew code lies well inside the sweep window. Without the fine line's wire
-# estimates the nominal run locks at count 5; it prints the codes it would choose now beside these.
+# static phase error is judged on samples. They are the zero-skew codes of the nominal run at typical (count 3,
+# coarse 10, fine 4, as in the CI run recorded in runs/signoff_ci.txt) moved to the fine code nearest the middle
+# of the line, from that run's tables, so that a sample's own zero-skew code lies well inside the sweep window.
+# The nominal run prints the codes it would choose now beside these.
 SAMPLE_CODES = Codes(count=3, invert=0, coarse=9, fine=16)
 
 
