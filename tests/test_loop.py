@@ -151,3 +151,16 @@ def test_sample_zero_fails_outside_the_window():
         loop.sample_zero(r_fine, loop.Codes(3, 0, 9, 16), 120e-12)
     with pytest.raises(BenchError):
         loop.sample_zero(r_fine, loop.Codes(3, 0, 9, 16), -120e-12)
+
+
+def test_nearest_centred_keeps_the_error_and_moves_fine_to_the_middle():
+    from narix import tables
+    table = tables.Tables.from_ring(1.0e-9, 0.5e-9, 110e-12 * np.arange(32), 8.7e-12 * np.arange(32), 0.0)
+    plan = loop.Plan(table, {}, {}, 8.7e-12)
+    lock = tables.Lock(3, False, 10, 4, 1, 0.0)
+    d_fix = PERIOD - tables.delay(table, 3, False, 10, 4, PERIOD)
+    kept = plan.nearest(d_fix, lock)
+    centred = plan.nearest(d_fix, lock, centred=True)
+    assert (kept.coarse, kept.fine) == (10, 4)
+    assert abs(centred.fine - loop.FINE_CENTRE) <= 7 and centred.coarse == 9
+    assert abs(centred.error) <= abs(kept.error) + 8.7e-12 / 2
