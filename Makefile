@@ -3,12 +3,15 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LYP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists rtl test pytest rtl-test signoff pending typ loop-full clean
+.PHONY: all setup netlists rtl layout layout-png test pytest rtl-test signoff pending typ loop-full clean
 all: netlists rtl
 
 setup:
@@ -33,6 +36,22 @@ build/rtl/narix_ctrl_cosim: benches/cosim/narix_ctrl_cosim.v $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -Wno-timescale -s narix_ctrl_cosim -o $@ $^
 
+# LAYOUT
+# Magic exits 0 when its script stops on an error, so the GDS is removed first and must come back.
+layout: build/layout/fine_line.gds
+
+build/layout/fine_line.gds: layout/fine_line.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/fine_line.log 2>&1
+	@test -s $@ || { echo "no $@, see $(@D)/fine_line.log"; exit 1; }
+
+layout-png: build/layout/fine_line.gds
+	$(PYTHON_EXE) -c 'import sys, klayout.lay as lay; view = lay.LayoutView(); \
+	view.load_layout(sys.argv[1], 0); view.load_layer_props(sys.argv[2]); view.max_hier(); \
+	view.set_config("background-color", "#ffffff"); view.set_config("grid-visible", "false"); \
+	view.zoom_fit(); view.save_image(sys.argv[3], 1200, 340)' $< $(LYP) doc/fine_line_layout.png
+
 # TESTS
 test: pytest rtl-test signoff pending
 
@@ -44,7 +63,8 @@ rtl-test:
 
 # Six jobs at a time on 8 cores: a loop or blocks job at a corner runs up to three ngspice processes of its
 # own, and a mismatch sample one.
-signoff: all
+signoff: all layout
+	signoff run signoff/fine_line.toml -j 3
 	signoff run signoff/narix.toml -j 6
 
 pending:

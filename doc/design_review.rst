@@ -119,7 +119,8 @@ A second reading of the plan, with no simulation, gave six more cases. Each was 
      - high
      - The fine line is sized for at least 2.1 coarse steps at every corner (2.5 typical, 2.3 slow, 2.6 fast in
        its bench).
-     - project row ``fine_over_coarse_search`` (``blocks`` bench, min 2.1)
+     - project row ``fine_over_coarse_search`` of signoff/fine_line.toml (``fine`` bench on the extracted layout,
+       min 2.1; 2.22 typical, 2.18 slow, 2.35 fast)
    * - 4
      - A healthy part sets ``cal_fail`` when rise and fall delays differ and the guard puts a feedback edge beside
        the reference edge, since both ``invert`` settings then read alike.

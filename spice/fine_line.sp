@@ -50,13 +50,4 @@ xunit27 line_b f27 vdd vss nx_fine_unit
 xunit28 line_a f28 vdd vss nx_fine_unit
 xunit29 line_b f29 vdd vss nx_fine_unit
 xunit30 line_a f30 vdd vss nx_fine_unit
-
-* WIRE ESTIMATES
-cw_in in vss 1f
-cw_line_a line_a vss 5f   $ 16 units in a row
-cw_line_b line_b vss 5f
-cw_restore_a restore_a vss 1f
-cw_drive_b drive_b vss 1f
-cw_restore_b restore_b vss 1f
-cw_out out vss 2f
 .ends

@@ -35,7 +35,8 @@ multi-bit fields by toggle handshake, and a `pclk`-domain monitor clears `locked
 ## Results
 
 Every figure below is from the schematic (transistor netlists of the xschem leaf cells and the SPICE blocks, with
-the kit's junction areas and estimated wire loads); no block has a layout yet. The figures come from the `signoff
+the kit's junction areas and estimated wire loads), except the drawn fine line's own rows below the table. The
+figures come from the `signoff
 run` of `.ci/run` on a clean clone, whose output is kept in `runs/signoff_ci.txt`. The source column says whether
 a figure is simulated on the schematic, or comes from the phase-domain model (`narix/model.py`) fitted to the
 block benches of the same corner with the RTL controller closing the loop in Icarus. That run (commit 024b1f5)
@@ -48,7 +49,7 @@ ended SIGNOFF OPEN: every row below is met, and both planted faults were caught;
 | Count span at 250 MHz (>= 2 ns) | 5.52 ns | 5.83 ns | 5.3 ns | blocks | schematic |
 | Bypass span at 250 and 400 MHz (>= 2 and 1.25 ns) | 3.69 ns | 5.16 ns | 2.73 ns | blocks | schematic |
 | Coarse range over count step (>= 1.2) | 7.49 | 7.06 | 7.82 | blocks | schematic |
-| Fine range over coarse step (>= 1.2; project row >= 2.1) | 2.45 | 2.39 | 2.6 | blocks | schematic |
+| Fine range over coarse step (>= 1.2) | 2.45 | 2.39 | 2.6 | blocks | schematic |
 | Count span at 25 MHz (stretch, >= 20 ns) | 32 ns | 42.4 ns | 22.7 ns | blocks | schematic |
 | Cold lock at 50 MHz (<= 512 cycles) | 316 cycles | 296 cycles | 312 cycles | blocks | model |
 | Cold lock at 400 MHz (<= 512 cycles) | 196 cycles | 196 cycles | 196 cycles | blocks | model |
@@ -75,6 +76,19 @@ sample holds codes near the middle of the fine line, count 3, coarse 9, fine 16,
 its own fine table, and sweeps four codes either side of its own zero-skew code, fine 15 to 20), ccdc miscounted codes 0 in all ten, and `clk_out` duty 49.1 to
 51.1% at 200 MHz and 49.4 to 50.2% at 50 MHz over ten, which also meets the 48.5 to 51.5% stretch rows.
 
+The fine line is the first drawn block (layout/fine_line.tcl, Magic with the kit's device generators,
+41.1 by 11.0 um, 450 um²). `signoff run signoff/fine_line.toml` ends SIGNOFF PASS: DRC, LVS (136 devices),
+extraction with 68 fF of wiring, and its rows on the extracted line in the `fine` bench, where the coarse line
+drives it and the output driver loads it. The other blocks' benches still simulate the fine line's schematic,
+now without its wire estimates.
+
+| Row (limit) | typ | slow | fast | Run | Source |
+|---|---|---|---|---|---|
+| Fine range over coarse step, drawn line (>= 1.2; project row >= 2.1) | 2.22 | 2.18 | 2.35 | fine | extracted layout |
+| Same bench on the schematic, for comparison | 2.43 | 2.37 | 2.6 | fine | schematic |
+
+![Fine line layout](doc/fine_line_layout.png)
+
 The model's cold-lock figure is the worst over 16 input phases and both starting `invert` states; relock is
 lock, standby, 30 °C of drift (both ways at typical, inward at the extremes) and wake. The loop bench's settling
 run (behavioural rings and counters, every other block on transistors, the RTL controller in d_cosim) starts
@@ -91,9 +105,10 @@ Deterministic jitter: with the codes held at typical, the `clk_out` period patte
 --corner typ` on the schematic with ideal supplies (doc/notes/clk-div-pattern.md). Before div4 had its own clock
 buffer the pattern was 15.9 ps peak to peak. Random jitter is not estimated yet.
 
-Not yet built, each listed with its reason in `signoff/pending`: the random jitter estimate, the layout of the
-fine line and the static phase error on it, the code-step bench, the logic flow, the datasheet, the count sweep,
-and two of the four planted faults. The whole-transistor settling run in `runs/loop_full_typ.md` is a record of an
+Not yet built, each listed with its reason in `signoff/pending`: the random jitter estimate, the extracted fine
+line in the loop benches and the static phase error on it, the carry registers and the code-step rows (the bench
+runs, doc/notes/code-step-bench.md), the logic flow, the datasheet, the count sweep, and two of the four planted
+faults. The whole-transistor settling run in `runs/loop_full_typ.md` is a record of an
 earlier core (commit 1e7b85b), kept for its waveform figures.
 
 ![Lock transient](doc/lock_transient.png)
@@ -105,7 +120,7 @@ against the phase-domain model on the same 16 LSB step.
 ## Using it
 
 The project needs `signoff`, the sign-off command installed on this machine, besides ngspice, xschem, Icarus
-Verilog and the IHP SG13G2 kit under `PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. Until
+Verilog, Magic, netgen and the IHP SG13G2 kit under `PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. Until
 then `signoff run` ends with SIGNOFF OPEN, and every open item is listed with its reason in `signoff/pending`.
 
 Two commands do all the set-up on a fresh machine:
