@@ -11,7 +11,7 @@ PYTHON_EXE ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists rtl layout layout-png test pytest rtl-test signoff pending typ loop-full clean
+.PHONY: all setup netlists rtl layout layout-png test pytest rtl-test signoff pending typ loop-full crossings clean
 all: netlists rtl
 
 setup:
@@ -61,11 +61,15 @@ pytest:
 rtl-test:
 	bash tests/rtl/run.sh
 
-# Six jobs at a time on 8 cores: a loop or blocks job at a corner runs up to three ngspice processes of its
-# own, and a mismatch sample one.
+# Six jobs at a time on 8 cores for the core: a loop or blocks job at a corner runs up to three ngspice
+# processes of its own, and a mismatch sample one. The drawn line's run goes beside it, and its log is
+# printed once both have ended.
 signoff: all layout
-	signoff run signoff/fine_line.toml -j 3
-	signoff run signoff/narix.toml -j 6
+	@mkdir -p build
+	signoff run signoff/fine_line.toml -j 2 > build/fine_line_signoff.log 2>&1 & drawn=$$!; \
+	signoff run signoff/narix.toml -j 6; core=$$?; \
+	wait $$drawn; drawn=$$?; cat build/fine_line_signoff.log; \
+	test $$core -eq 0 && test $$drawn -eq 0
 
 pending:
 	@echo "OPEN ITEMS (signoff/pending)"
@@ -84,6 +88,11 @@ loop-full: setup all
 	@mkdir -p runs
 	( time signoff sim signoff/narix.toml loop_full --corner typ --out build/loop_full ) 2>&1 | tee runs/loop_full_typ.txt
 	cp build/loop_full/spec/loop_full/typ/settling_trace.csv runs/loop_full_typ_trace.csv
+
+# Each block bench once at the crossings of the corner ranges, outside CI; about 40 minutes on three cores.
+# It exits 1 after writing runs/crossings.md when a block misses a row or gives no value.
+crossings: all layout
+	$(PYTHON) -m narix.crossings
 
 clean:
 	rm -rf build

@@ -6,6 +6,7 @@ clk_out duty cycle through the cycle-controlled unit at 200 and 50 MHz
 .include spice/edge_combiner.sp
 .include spice/coarse_line.sp
 .include spice/fine_line.sp
+.include spice/select_bank.sp
 .include spice/out_driver.sp
 .include spice/tree_replica.sp
 .include benches/loop/tree_root.sp
@@ -60,16 +61,27 @@ xcells clk clk_b park q0 q1 q2 q3 q4 q5 done_a done_b overrun_a overrun_b vdd 0 
 xovr any_overrun overrun_a overrun_b vbench 0 sg13g2_or2_1     $ overrun window input
 xcomb done_a done_b clk qinv qbyp ccdu_out vdd 0 edge_combiner
 
-* COARSE AND FINE LINES
-xcoarse ccdu_out sel_on sel_on sel_on sel_on sel_on sel_on sel_on sel_on sel_on sel_on
+* SELECT BANK AND LINES
+* Coarse 10 and fine 14, held in the bank's latches
+xselect vdd 0 ccdu_out fine_in fine_out coarse_in
++ sel_on sel_on sel_on sel_on sel_on sel_on sel_on sel_on sel_on sel_on
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ coarse_out vdd 0 coarse_line
-xfine coarse_out sel_on sel_on sel_on sel_on sel_on sel_on sel_on sel_on sel_on sel_on sel_on sel_on sel_on sel_on
++ sel_on sel_on sel_on sel_on sel_on sel_on sel_on sel_on sel_on sel_on sel_on sel_on sel_on sel_on
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ qc0 qc1 qc2 qc3 qc4 qc5 qc6 qc7 qc8 qc9 qc10 qc11 qc12 qc13 qc14 qc15
++ qc16 qc17 qc18 qc19 qc20 qc21 qc22 qc23 qc24 qc25 qc26 qc27 qc28 qc29 qc30 qc31
++ qf0 qf1 qf2 qf3 qf4 qf5 qf6 qf7 qf8 qf9 qf10 qf11 qf12 qf13 qf14 qf15
++ qf16 qf17 qf18 qf19 qf20 qf21 qf22 qf23 qf24 qf25 qf26 qf27 qf28 qf29 qf30
++ select_bank
+xfine fine_in qf0 qf1 qf2 qf3 qf4 qf5 qf6 qf7 qf8 qf9 qf10 qf11 qf12 qf13 qf14 qf15
++ qf16 qf17 qf18 qf19 qf20 qf21 qf22 qf23 qf24 qf25 qf26 qf27 qf28 qf29 qf30
 + fine_out vdd 0 fine_line
+xcoarse coarse_in qc0 qc1 qc2 qc3 qc4 qc5 qc6 qc7 qc8 qc9 qc10 qc11 qc12 qc13 qc14 qc15
++ qc16 qc17 qc18 qc19 qc20 qc21 qc22 qc23 qc24 qc25 qc26 qc27 qc28 qc29 qc30 qc31
++ coarse_out vdd 0 coarse_line
 
 * OUTPUT DRIVER AND ITS LOAD
-xdrv fine_out clk_out vdd 0 out_driver
+xdrv coarse_out clk_out vdd 0 out_driver
 xtree clk_out vbench 0 rx_tree_root
 xrep clk_out fb vbench 0 tree_replica
 xpd_data fb pd_data vbench 0 nx_inv_2        $ bbpd data input

@@ -23,9 +23,9 @@ xdrv_bypass src_bypass bypass vdd 0 nx_inv_1
 * DEVICE UNDER TEST
 xdut set_a set_b clk invert bypass out vdd 0 edge_combiner
 
-* COARSE LINE INPUT
+* SELECT BANK INPUT
 cw_out out 0 10f
-xcoarse out coarse_in vdd 0 nx_inv_4
+xsettle out settle_in vdd 0 nx_inv_1
 
 .option method=trap
 .tran 1.9p 15n

@@ -1,4 +1,4 @@
-fine line range over the largest coarse step, drawn line between the coarse line and the output driver
+fine line range over the largest coarse step, drawn line between its settling delays, ahead of the coarse line
 .include spice/fine_line.sp
 
 * FIXTURES
@@ -7,6 +7,7 @@ fine line range over the largest coarse step, drawn line between the coarse line
 .include spice/tree_replica.sp
 .include benches/loop/tree_root.sp
 .include build/xschem/nx_coarse_cell.spice
+.include build/xschem/nx_inv_1.spice
 .include build/xschem/nx_inv_2.spice
 .include build/xschem/nx_inv_4.spice
 .include build/xschem/nx_inv_8.spice
@@ -19,12 +20,19 @@ vdd vdd 0 {vdd}
 vclock clock_source 0 pulse(0 {vdd} 0.2n 50p 50p 2.45n 5n)
 xdriver clock_source in vdd 0 nx_inv_4
 
-* COARSE LINE, FINE LINE, OUTPUT DRIVER
-xcoarse in s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20
-+ s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31 coarse_out vdd 0 coarse_line
-xline coarse_out f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15
+* FINE LINE, COARSE LINE, OUTPUT DRIVER
+* The last stages of the select bank's settling delays stand around the fine line.
+xsettle_a19 in settle_a19 vdd 0 nx_inv_1
+xsettle_a20 settle_a19 fine_in vdd 0 nx_inv_2
+xline fine_in f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15
 + f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 fine_out vdd 0 fine_line
-xdrv fine_out clk_out vdd 0 out_driver
+xsettle_b1 fine_out settle_b1 vdd 0 nx_inv_2
+xsettle_b2 settle_b1 settle_b2 vdd 0 nx_inv_2
+xsettle_b3 settle_b2 settle_b3 vdd 0 nx_inv_1
+xsettle_b4 settle_b3 coarse_in vdd 0 nx_inv_4
+xcoarse coarse_in s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20
++ s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31 coarse_out vdd 0 coarse_line
+xdrv coarse_out clk_out vdd 0 out_driver
 
 * LOAD
 * clk_out carries the first level of the receiver tree and the replica, as in the loop harness
@@ -101,7 +109,7 @@ vf30 f30 0 0
 
 * The coarse line's 64 nand gates need source stepping for the operating point, as in its own bench.
 .option method=trap noopiter gminsteps=0
-.tran 2p 6n 0 10p
+.tran 2p 6.5n 0 10p
 
 * The fine range is taken at coarse code 9, all fine selects low against all high. In
 * benches/coarse_line.sp the largest rising step is 27 to 28 at typ (114.1 ps), 13 to 14 at slow
@@ -125,13 +133,13 @@ foreach code 9 10 13 14 27 28
       alter vs$k dc = 0
     end
   end
-  let stop = 4.1n + $code*0.17n
+  let stop = 4.9n + $code*0.17n
   tran 2p $&stop 0 10p
   meas tran c_$code trig v(in) val=$half rise=1 targ v(coarse_out) val=$half rise=1
   let delay = c_$code
   set c$code = "$&delay"
   if $code = 9
-    meas tran r_0 trig v(coarse_out) val=$half rise=1 targ v(fine_out) val=$half rise=1
+    meas tran r_0 trig v(fine_in) val=$half rise=1 targ v(fine_out) val=$half rise=1
     set low = "$&r_0"
   end
   destroy all
@@ -148,8 +156,8 @@ end
 foreach k $fine
   alter vf$k dc = $high
 end
-tran 2p 5.7n 0 10p
-meas tran r_31 trig v(coarse_out) val=$half rise=1 targ v(fine_out) val=$half rise=1
+tran 2p 6.5n 0 10p
+meas tran r_31 trig v(fine_in) val=$half rise=1 targ v(fine_out) val=$half rise=1
 
 * FIGURES
 let fine_range = r_31 - $low

@@ -11,8 +11,8 @@ xdriver clock_source in vdd 0 nx_inv_2
 * LINE
 xline in f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15
 + f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 out vdd_line 0 fine_line
-xload out load_out vdd 0 nx_inv_4
-xload_next load_out load_end vdd 0 nx_inv_8
+xload out load_out vdd 0 nx_inv_1                  $ coarse settling delay
+xload_next load_out load_end vdd 0 nx_inv_2
 
 * SELECTS
 vf0 f0 0 0

@@ -6,6 +6,7 @@ Narix core parked with the forwarded clock running, then woken and parked four t
 .include spice/edge_combiner.sp
 .include spice/coarse_line.sp
 .include spice/fine_line.sp
+.include spice/select_bank.sp
 .include spice/out_driver.sp
 .include spice/tree_replica.sp
 .include spice/bbpd.sp

@@ -60,10 +60,10 @@ First review
        count.
      - medium
      - The tracking logic reloads the lower code by ratio − 1 the other way, so the delay moves by one LSB, and it
-       never carries into count. The ratios are learned by the search at two adjacent upper codes. Edge ordering
-       across a coarse and fine carry comes with the code-step bench.
+       never carries into count. The ratios are learned by the search at two adjacent upper codes. The select
+       bank carries a coarse and fine carry with its edge.
      - RTL bench ``tests/rtl/tb_track.sv`` (carry cases); logic bench cases ``count_held_while_locked`` and
-       ``count_drift_coarse_end``; pending ``code_step_bench``
+       ``count_drift_coarse_end``; ``code_step`` bench, rows ``code_step_edge`` and ``code_step_pulse``
    * - 6
      - Lock-time budgets left out lock detect and the PD pipeline, and the model could not see a 30 °C drift.
      - medium
@@ -104,9 +104,10 @@ A second reading of the plan, with no simulation, gave six more cases. Each was 
      - A count carry while tracking places the sampling edge about 440 ps late for two reference cycles, because
        the coarse selects act at the ``clk_div`` edge and the new count only at the bank strobe.
      - high
-     - Tracking never carries into count, and count changes only while ``locked`` is low (finding 9). A coarse and
-       fine carry carried with the edge comes with the code-step bench.
-     - logic bench cases ``count_held_while_locked``, ``count_drift_coarse_end``; pending ``code_step_bench``
+     - Tracking never carries into count, and count changes only while ``locked`` is low (finding 9). The select
+       bank carries a coarse and fine carry with its edge.
+     - logic bench cases ``count_held_while_locked``, ``count_drift_coarse_end``; ``code_step`` bench, rows
+       ``code_step_edge`` and ``code_step_pulse``
    * - 2
      - The transistor run starts at preset codes and lasts ten cycles, so it measures the preset and cannot see a
        60 ps detector offset of a mismatch sample.
@@ -161,10 +162,11 @@ Review of the revised plan
      - At 200 MHz count 3 the cell delay passes half a period, so a count carry (coarse 31 to 28, fine −11) lets an
        edge started under the old count meet the new coarse code and land 426 ps early.
      - high
-     - Tracking never carries into count and count changes only while ``locked`` is low. The register pair that
-       carries a coarse and fine carry with its edge comes with the code-step bench.
+     - Tracking never carries into count and count changes only while ``locked`` is low. The select bank
+       (spice/select_bank.sp) puts the fine line ahead of the coarse line, loads the fine code and the coarse code
+       of the edge's polarity at the combiner edge, and loads the coarse selects as the edge leaves the fine line.
      - logic bench case ``count_drift_coarse_end`` (a drift reaches a coarse end, ``locked`` drops and a new
-       search follows); pending ``code_step_bench``
+       search follows); ``code_step`` bench at every corner, rows ``code_step_edge`` and ``code_step_pulse``
    * - 10
      - A sweep that steps the fine code faster than the decisions arrive, or reads a decision a code late, reports
        the passing side of the flip.
@@ -209,14 +211,16 @@ Review of the code-version scheme
      - Switching selects while the coarse line is idle still throws a 110 ps pulse at the old turning cell, and a
        five-cell move settles over 0.8 ns with narrow pulses.
      - high
-     - One-cell moves keep the slow deselect. Moves of several cells happen only in the search, with ``locked``
-       low, and are to be sequenced make-before-break.
-     - pending ``code_step_bench``
+     - One-cell moves keep the slow deselect, and the select bank changes the coarse selects only between edges.
+       Moves of several cells happen only in the search, with ``locked`` low. They are not sequenced yet.
+     - ``code_step`` bench (one-cell carries), rows ``code_step_edge`` and ``code_step_pulse``; pending
+       ``coarse_multi_move`` for moves of several cells
    * - 15
      - A fine copy clocked at the coarse output reads a code that the next combiner edge has already replaced.
      - high
-     - A register pair, one for each edge polarity, holds each edge's code for a whole period. Not built yet.
-     - pending ``code_step_bench``
+     - The fine line runs first, and the coarse code is held by polarity for a whole period before the edge leaves
+       the fine line and loads the coarse selects (spice/select_bank.sp, doc/notes/select-bank.md).
+     - ``code_step`` bench at 400 MHz in bypass, rows ``code_step_edge`` and ``code_step_pulse``
 
 Review of the landed loop
 -------------------------

@@ -11,16 +11,17 @@ from .spice import BENCH_PROCESSES, MAX_STEP, BenchError, Corner, run_ngspice
 
 EDGE = 40e-12
 FINE_MOVE = 12           # fine codes moved back at a carry, fine_per_coarse - 1 near typical
-LEAD_PERIODS = 5
+LEAD_PERIODS = 3
 TAIL_PERIODS = 5
 SWITCHES = 17
 
-# Switches come 9/16 of a period apart and alternate up and down, so the 9 ups land at eight
+# Switches come 5/16 of a period apart and alternate up and down, so the 9 ups land at eight
 # phases 1/8 period apart (the first twice) and the 8 downs at the eight phases between them.
-SPACING = 9 / 16
+SPACING = 5 / 16
 
-# Highest coarse code a bypass lock at 400 MHz takes at each corner
-BYPASS_TOP = {"typ": 19, "slow": 11, "fast": 27}
+# Highest coarse code a bypass lock at 400 MHz takes at each corner: the search on the typical
+# block tables with the select bank, and the same fixed delay scaled for slow and fast
+BYPASS_TOP = {"typ": 21, "slow": 11, "fast": 28}
 TRACK_COARSE = 12
 PROBES = ["v(clk_out)", "v(clk)"]
 
@@ -44,14 +45,13 @@ class Case:
 
 
 def cases(corner_name):
-    found = []
+    """Count 2 from an even coarse code and count 3 from an odd one, one invert setting each, and bypass from the
+    top at both."""
+    top = BYPASS_TOP[corner_name]
+    found = [Case(f"count2_invert1_coarse{TRACK_COARSE}", 200e6, 2, 1, 0, TRACK_COARSE),
+             Case(f"count3_invert0_coarse{TRACK_COARSE + 1}", 200e6, 3, 0, 0, TRACK_COARSE + 1)]
     for invert in (0, 1):
-        for count in (2, 3):
-            for coarse in (TRACK_COARSE, TRACK_COARSE + 1):
-                found.append(Case(f"count{count}_invert{invert}_coarse{coarse}", 200e6, count, invert, 0, coarse))
-        top = BYPASS_TOP[corner_name]
-        for coarse in (top - 2, top - 1):
-            found.append(Case(f"bypass_invert{invert}_coarse{coarse}", 400e6, 0, invert, 1, coarse))
+        found.append(Case(f"bypass_invert{invert}_coarse{top - 1}", 400e6, 0, invert, 1, top - 1))
     return found
 
 

@@ -195,13 +195,16 @@ def settled_cycle(skews, window):
 
 
 # LOCK POINT FROM THE TABLES
-FIXED_BENCHES = {"rx_buffer": ["t_clk"], "edge_combiner": ["t_set"], "out_driver": ["t_drv", "t_rep"]}
+FIXED_BENCHES = {"rx_buffer": ["t_clk"], "edge_combiner": ["t_set"], "out_driver": ["t_drv", "t_rep"],
+                 "select_bank": ["t_fine_rise", "t_coarse_rise"]}
 
 
 def fixed_delay(figures):
-    """fe to fb less the cells and lines: receiver distribution, combiner, driver and replica, from their benches."""
-    return (figures["rx_buffer"]["t_clk"] + figures["edge_combiner"]["t_set"] + figures["out_driver"]["t_drv"]
-            + figures["out_driver"]["t_rep"])
+    """fe to fb less the cells and lines: receiver distribution, combiner, select bank settling delays, driver and
+    replica, from their benches."""
+    return (figures["rx_buffer"]["t_clk"] + figures["edge_combiner"]["t_set"]
+            + figures["select_bank"]["t_fine_rise"] + figures["select_bank"]["t_coarse_rise"]
+            + figures["out_driver"]["t_drv"] + figures["out_driver"]["t_rep"])
 
 
 @dataclasses.dataclass
@@ -529,11 +532,11 @@ def zero_skew(corner, report):
 
 # MISMATCH SAMPLES
 # A sample holds these codes and runs only the fine table, the held-code run and the sweep, because only the
-# static phase error is judged on samples. They are the zero-skew codes of the nominal run at typical (count 3,
-# coarse 10, fine 4, as in the CI run recorded in runs/signoff_ci.txt) moved to the fine code nearest the middle
-# of the line, from that run's tables, so that a sample's own zero-skew code lies well inside the sweep window.
+# static phase error is judged on samples. With the select bank and the extracted fine line, the typical block
+# tables put the centred zero-skew codes at count 3, coarse 0, fine 16 to 24 (the coarse settling delay was
+# still being sized, within 65 ps), so the samples hold fine 20 and each finds its own zero-skew code from there.
 # The nominal run prints the codes it would choose now beside these.
-SAMPLE_CODES = Codes(count=3, invert=0, coarse=9, fine=16)
+SAMPLE_CODES = Codes(count=3, invert=0, coarse=0, fine=20)
 
 
 def sample_zero(r_fine, start, skew):

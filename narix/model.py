@@ -32,6 +32,7 @@ FIGURES = {
     "edge_combiner": ["t_set", "t_reset", "t_set_inv", "t_reset_inv",
                       "t_bypass_rise", "t_bypass_fall", "t_bypass_inv_rise", "t_bypass_inv_fall"],
     "out_driver": ["t_drv", "t_drv_fall", "t_rep", "t_rep_fall"],
+    "select_bank": ["t_fine_rise", "t_fine_fall", "t_coarse_rise", "t_coarse_fall"],
 }
 PD_FIGURES = {"bbpd": ["offset", "late_at_early", "late_at_late"]}
 
@@ -116,9 +117,11 @@ class Delays:
                   (1, RISE): get("edge_combiner", "t_bypass_inv_rise"),
                   (1, FALL): get("edge_combiner", "t_bypass_inv_fall")}
 
-        # driver and replica
-        out = {RISE: get("out_driver", "t_drv") + get("out_driver", "t_rep"),
-               FALL: get("out_driver", "t_drv_fall") + get("out_driver", "t_rep_fall")}
+        # settling delays ahead of each line, then the driver and replica
+        out = {RISE: get("select_bank", "t_fine_rise") + get("select_bank", "t_coarse_rise")
+               + get("out_driver", "t_drv") + get("out_driver", "t_rep"),
+               FALL: get("select_bank", "t_fine_fall") + get("select_bank", "t_coarse_fall")
+               + get("out_driver", "t_drv_fall") + get("out_driver", "t_rep_fall")}
 
         fixed = np.zeros((2, 2, 2))
         for edge in (RISE, FALL):

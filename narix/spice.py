@@ -77,8 +77,21 @@ def failure_lines(text):
                          r"Unable to open|no such vector|Too (few|many) parameters", line)]
 
 
+def drawn_cells(netlist):
+    """Subcircuits that signoff's netlist defines, which replace the project's own files of the same name."""
+    return set(re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.M | re.I))
+
+
+def without_own_copies(body, cells):
+    """The body with each `.include spice/NAME.sp` dropped whose NAME the netlist defines."""
+    kept = [line for line in body.split("\n")
+            if not (match := re.match(r"\s*\.include\s+spice/(\w+)\.sp\s*$", line, re.I)) or match.group(1) not in cells]
+    return "\n".join(kept)
+
+
 def run_ngspice(corner, name, body, minutes=45, temperature=None):
     """One ngspice run in the corner's folder; its log text, with every time reversal checked."""
+    body = without_own_copies(body, drawn_cells(corner.netlist))
     deck = corner.folder / f"{name}.sp"
     log = corner.folder / f"{name}.log"
     temp = "" if temperature is None else f".temp {temperature:g}\n"
@@ -109,7 +122,7 @@ def block_figures(corner, bench, names, temperature=None):
 
 # Block benches by their run time at typical, longest first (ccdc 290 s, coarse line 150 s, then a minute or
 # less each), so that the longest starts first and a pool's wall time stays near its CPU time over its processes.
-LONGEST_FIRST = ("ccdc", "coarse_line", "fine_line", "bbpd", "edge_combiner", "out_driver", "rx_buffer")
+LONGEST_FIRST = ("ccdc", "select_bank", "coarse_line", "fine_line", "bbpd", "edge_combiner", "out_driver", "rx_buffer")
 
 
 def block_figures_at(corner, wanted_at):

@@ -19,5 +19,5 @@ xclk_sel clk_p clk_n invert clk_sel vdd vss nx_comb_mux2
 * OUTPUT STAGE
 xgate_n set_p clk_sel bypass gate_n vdd vss nx_comb_mux2
 xgate_p reset_n clk_sel bypass gate_p vdd vss nx_comb_mux2
-xlatch gate_n gate_p out vdd vss nx_comb_latch   $ inv_4 output for the coarse line input
+xlatch gate_n gate_p out vdd vss nx_comb_latch   $ inv_4 output stage
 .ends

@@ -77,6 +77,7 @@ def test_schedule_phases_and_sources():
 
 def test_cases_cover_both_parities_and_inverts():
     names = [case.name for case in code_step.cases("slow")]
-    assert len(names) == 12
-    assert "bypass_invert1_coarse10" in names and "bypass_invert0_coarse9" in names
-    assert "count3_invert1_coarse13" in names
+    top = code_step.BYPASS_TOP["slow"]
+    assert len(names) == 4
+    assert f"bypass_invert1_coarse{top - 1}" in names and f"bypass_invert0_coarse{top - 1}" in names
+    assert "count2_invert1_coarse12" in names and "count3_invert0_coarse13" in names

@@ -40,6 +40,8 @@ def test_alike_phase_fails_without_a_rise_fall_difference():
     figures_equal["rx_buffer"] = {"t_clk": 100 * PS, "t_clkb": 100 * PS, "t_clk_fall": 100 * PS}
     figures_equal["edge_combiner"] = {name: 200 * PS for name in figures_equal["edge_combiner"]}
     figures_equal["out_driver"] = {"t_drv": 100 * PS, "t_drv_fall": 100 * PS, "t_rep": 500 * PS, "t_rep_fall": 500 * PS}
+    figures_equal["select_bank"] = {"t_fine_rise": 600 * PS, "t_fine_fall": 600 * PS, "t_coarse_rise": 440 * PS,
+                                    "t_coarse_fall": 440 * PS}
     for line in ("coarse_line", "fine_line"):
         for code in range(32):
             figures_equal[line][f"f_{code}"] = figures_equal[line][f"r_{code}"]

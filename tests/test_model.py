@@ -27,6 +27,8 @@ def figures(scale=1.0, offset=0.0, late_at_early=1, late_at_late=0):
                           "t_bypass_rise": 300 * PS, "t_bypass_fall": 310 * PS, "t_bypass_inv_rise": 320 * PS,
                           "t_bypass_inv_fall": 330 * PS},
         "out_driver": {"t_drv": 100 * PS, "t_drv_fall": 105 * PS, "t_rep": 500 * PS, "t_rep_fall": 490 * PS},
+        "select_bank": {"t_fine_rise": 600 * PS, "t_fine_fall": 610 * PS, "t_coarse_rise": 440 * PS,
+                        "t_coarse_fall": 450 * PS},
         "bbpd": {"offset": offset, "late_at_early": late_at_early, "late_at_late": late_at_late},
     }
 
@@ -41,28 +43,28 @@ def run(params, frequency, codes, cycles=8, phase=0.0):
 
 def test_rising_path_adds_every_stage():
     params = params_from_figures(figures(), 25)
-    expected = 100 * PS + 2 * NS + 200 * PS + 350 * PS + 40 * PS + 600 * PS
+    expected = 100 * PS + 2 * NS + 200 * PS + 1040 * PS + 350 * PS + 40 * PS + 600 * PS
     assert loop_delay(params, Codes(2, 0, 0, 3, 5), 5 * NS) == pytest.approx(expected, abs=1e-15)
 
 
 def test_invert_takes_the_falling_input_edge_and_cell_b():
     params = params_from_figures(figures(), 25)
-    expected = 2.5 * NS + 140 * PS + 2 * NS + 220 * PS + 350 * PS + 40 * PS + 600 * PS
+    expected = 2.5 * NS + 140 * PS + 2 * NS + 220 * PS + 1040 * PS + 350 * PS + 40 * PS + 600 * PS
     assert loop_delay(params, Codes(2, 1, 0, 3, 5), 5 * NS) == pytest.approx(expected, abs=1e-15)
 
 
 def test_falling_fb_edge_uses_the_falling_tables():
     delays = params_from_figures(figures(), 25).at()
     falling = model.edge_delay(delays, Codes(2, 0, 0, 3, 5), FALL)
-    assert falling == pytest.approx(140 * PS + 2 * NS + 210 * PS + 360 * PS + 43 * PS + 595 * PS, abs=1e-15)
+    assert falling == pytest.approx(140 * PS + 2 * NS + 210 * PS + 1060 * PS + 360 * PS + 43 * PS + 595 * PS, abs=1e-15)
 
 
 def test_bypass_leaves_out_the_cells():
     params = params_from_figures(figures(), 25)
     assert loop_delay(params, Codes(0, 0, 1, 0, 0), 2.5 * NS) == pytest.approx(
-        100 * PS + 300 * PS + 70 * PS + 600 * PS, abs=1e-15)
+        100 * PS + 300 * PS + 1040 * PS + 70 * PS + 600 * PS, abs=1e-15)
     assert loop_delay(params, Codes(0, 1, 1, 0, 0), 2.5 * NS) == pytest.approx(
-        1.25 * NS + 110 * PS + 320 * PS + 70 * PS + 600 * PS, abs=1e-15)
+        1.25 * NS + 110 * PS + 320 * PS + 1040 * PS + 70 * PS + 600 * PS, abs=1e-15)
 
 
 @pytest.mark.parametrize("error, late", [(-30 * PS, True), (30 * PS, False)])
@@ -112,7 +114,7 @@ def test_with_fixed_delay_keeps_rise_and_fall_apart():
     params = params_from_figures(figures(), 25)
     moved = params.with_fixed_delay(1.5 * NS)
     assert moved.at().fixed[0, RISE, 0] == pytest.approx(1.5 * NS)
-    assert (moved.at().fixed - params.at().fixed) == pytest.approx(np.full((2, 2, 2), 1.5 * NS - 900 * PS))
+    assert (moved.at().fixed - params.at().fixed) == pytest.approx(np.full((2, 2, 2), 1.5 * NS - 1940 * PS))
 
 
 # OVERRUN

@@ -6,8 +6,8 @@
 .include spice/code_bank.sp
 .include spice/ccdc.sp
 .include spice/edge_combiner.sp
+.include spice/select_bank.sp
 .include spice/coarse_line.sp
-.include spice/fine_line.sp
 .include spice/out_driver.sp
 .include spice/tree_replica.sp
 .include benches/loop/tree_root.sp
@@ -50,17 +50,27 @@ xcells clk clk_b park q0 q1 q2 q3 q4 q5 done_a done_b overrun_a overrun_b vdd 0 
 xovr any_overrun overrun_a overrun_b vbench 0 sg13g2_or2_1     $ overrun window input
 xcomb done_a done_b clk qinv qbyp ccdu_out vdd 0 edge_combiner
 
-* LINES
+* SELECT BANK AND LINES
 * The select nets cs0 to cs31 and fs0 to fs30 are driven by the sources of each run.
-xcoarse ccdu_out cs0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 cs8 cs9 cs10 cs11 cs12 cs13 cs14 cs15
+xselect vdd 0 ccdu_out fine_in fine_out coarse_in
++ cs0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 cs8 cs9 cs10 cs11 cs12 cs13 cs14 cs15
 + cs16 cs17 cs18 cs19 cs20 cs21 cs22 cs23 cs24 cs25 cs26 cs27 cs28 cs29 cs30 cs31
-+ coarse_out vdd 0 coarse_line
-xfine coarse_out fs0 fs1 fs2 fs3 fs4 fs5 fs6 fs7 fs8 fs9 fs10 fs11 fs12 fs13 fs14 fs15
++ fs0 fs1 fs2 fs3 fs4 fs5 fs6 fs7 fs8 fs9 fs10 fs11 fs12 fs13 fs14 fs15
 + fs16 fs17 fs18 fs19 fs20 fs21 fs22 fs23 fs24 fs25 fs26 fs27 fs28 fs29 fs30
++ qc0 qc1 qc2 qc3 qc4 qc5 qc6 qc7 qc8 qc9 qc10 qc11 qc12 qc13 qc14 qc15
++ qc16 qc17 qc18 qc19 qc20 qc21 qc22 qc23 qc24 qc25 qc26 qc27 qc28 qc29 qc30 qc31
++ qf0 qf1 qf2 qf3 qf4 qf5 qf6 qf7 qf8 qf9 qf10 qf11 qf12 qf13 qf14 qf15
++ qf16 qf17 qf18 qf19 qf20 qf21 qf22 qf23 qf24 qf25 qf26 qf27 qf28 qf29 qf30
++ select_bank
+xfine fine_in qf0 qf1 qf2 qf3 qf4 qf5 qf6 qf7 qf8 qf9 qf10 qf11 qf12 qf13 qf14 qf15
++ qf16 qf17 qf18 qf19 qf20 qf21 qf22 qf23 qf24 qf25 qf26 qf27 qf28 qf29 qf30
 + fine_out vdd 0 fine_line
+xcoarse coarse_in qc0 qc1 qc2 qc3 qc4 qc5 qc6 qc7 qc8 qc9 qc10 qc11 qc12 qc13 qc14 qc15
++ qc16 qc17 qc18 qc19 qc20 qc21 qc22 qc23 qc24 qc25 qc26 qc27 qc28 qc29 qc30 qc31
++ coarse_out vdd 0 coarse_line
 
 * DRIVER AND ITS LOAD
-xdrv fine_out clk_out vdd 0 out_driver
+xdrv coarse_out clk_out vdd 0 out_driver
 xtree clk_out vbench 0 rx_tree_root
 xrep clk_out fb vbench 0 tree_replica
 xpd_data fb pd_data vbench 0 nx_inv_2        $ bbpd data input

@@ -5,7 +5,7 @@
 .include spice/code_bank.sp
 .include spice/edge_combiner.sp
 .include spice/coarse_line.sp
-.include spice/fine_line.sp
+.include spice/select_bank.sp
 .include spice/out_driver.sp
 .include spice/tree_replica.sp
 .include spice/bbpd.sp

@@ -15,7 +15,7 @@ from narix import measure, model  # noqa: E402
 
 CORNERS = {"typ": 25.0, "slow": 125.0, "fast": -40.0}
 DRIFT_TEMPS = {"typ": (55.0, -5.0), "slow": (95.0,), "fast": (-10.0,)}
-GENERATOR = "tests/cases/make_model_cases.py from signoff sim runs of the block benches (schematic)"
+GENERATOR = "tests/cases/make_model_cases.py from signoff sim runs of the block benches (schematic, extracted fine line)"
 
 
 def run_folder(runs, bench, corner, temp):

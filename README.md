@@ -4,19 +4,21 @@ Narix is a wide-range all-digital deskew DLL for the forwarded-clock receiver of
 1.2 V, for forwarded clocks from 50 to 400 MHz. It delays the received clock so that the sampling clock, after the
 receiver clock tree, rises with the receiver front-end output, and it keeps a 50% duty cycle. The delay line starts
 with a cycle-controlled delay unit: two cells, fired by the rising and the falling input edge, each run a gated
-five-stage ring for a programmed number of cycles, and an edge combiner merges them into one 50% clock. A 32-cell
-path-selector coarse line and a 31-unit MOS-varactor fine line follow.
+five-stage ring for a programmed number of cycles, and an edge combiner merges them into one 50% clock. A 31-unit
+MOS-varactor fine line and a 32-cell path-selector coarse line follow. Their selects pass through a select bank of
+pulsed latches, which every edge loads as it passes, so an edge meets one code version in both lines across a
+carry (doc/notes/select-bank.md).
 
 ```
-clk_in ─> rx_buffer ─┬─> fe ───────────────────────────────────────────────┐
-                     ├─> clk ──> ccdc A ─┐                                  │
-                     ├─> clk_b ─> ccdc B ─┴─> edge_combiner ─> coarse_line  │
-                     │                                           │          │
-                     └─> div4 ─> clk_div ─> narix_ctrl (RTL)     fine_line  │
-                                   │  codes    ▲                 │          │
-                                   ▼           │ pd_late         out_driver ─> clk_out (receiver tree)
-                               code_bank       │                 │
-                                               └──── bbpd <── fb <── tree_replica
+clk_in ─> rx_buffer ─┬─> fe ───────────────────────────────────────────────────────────┐
+                     ├─> clk ──> ccdc A ─┐                                              │
+                     ├─> clk_b ─> ccdc B ─┴─> edge_combiner ─> select_bank <─> fine_line │
+                     │                                            │                     │
+                     └─> div4 ─> clk_div ─> narix_ctrl (RTL)      └─> coarse_line        │
+                                   │  codes   ▲    │ selects            │                │
+                                   ▼          │    └─> select_bank      out_driver ─> clk_out (receiver tree)
+                               code_bank      │                         │
+                                              └── bbpd <── fb <── tree_replica
 ```
 
 ## Calibration and control
@@ -77,10 +79,10 @@ its own fine table, and sweeps four codes either side of its own zero-skew code,
 51.1% at 200 MHz and 49.4 to 50.2% at 50 MHz over ten, which also meets the 48.5 to 51.5% stretch rows.
 
 The fine line is the first drawn block (layout/fine_line.tcl, Magic with the kit's device generators,
-41.1 by 11.0 um, 450 um²). `signoff run signoff/fine_line.toml` ends SIGNOFF PASS: DRC, LVS (136 devices),
-extraction with 68 fF of wiring, and its rows on the extracted line in the `fine` bench, where the coarse line
-drives it and the output driver loads it. The other blocks' benches still simulate the fine line's schematic,
-now without its wire estimates.
+41.1 by 11.0 um, 450 um²). `signoff run signoff/fine_line.toml` runs DRC, LVS (136 devices), extraction with
+68 fF of wiring, and its rows on the extracted line in the `fine` bench, where the select bank's last settling
+stages drive it and its coarse settling stages load it. Every bench of signoff/narix.toml simulates the extracted
+line (capacitance only) in its place.
 
 | Row (limit) | typ | slow | fast | Run | Source |
 |---|---|---|---|---|---|
@@ -133,7 +135,9 @@ make test    # the tests: pytest, the RTL benches, signoff run and the pending l
 `make typ` fails only when a run fails or a missed row is not on the pending list. `make test` is what `.ci/run`
 calls. On this machine's 8 cores the recorded run took 74 minutes and 500 core-minutes, over the 60-minute aim;
 doc/notes/ci-time.md has the time by bench and what would cut it. `make loop-full` records the whole-transistor settling run in `runs/`; it takes about an hour and
-is not part of CI.
+is not part of CI. `make crossings` runs each block bench once at the corner crossings (slow and cold, fast and
+hot at low supply, passives against transistors) and writes runs/crossings.md; it takes about 40 minutes on three
+cores and is not part of CI either.
 
 While working on one block: `signoff sim signoff/narix.toml BENCH --corner typ`.
 

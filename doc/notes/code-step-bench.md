@@ -1,16 +1,17 @@
 # Code-step bench
 
 The code-step bench (`narix/code_step.py`, harness `benches/code_step/harness.sp`) runs the receiver, both cells,
-the combiner, the lines and the output driver into the tree's first level on transistors, with the line selects
-driven by PWL sources with 40 ps edges. Each case holds a tracking carry pair, coarse c with fine 30 against coarse
-c+1 with fine 18, and switches between them 17 times, 9/16 of a period apart, so the carries up fall at eight
-phases of the input period and the carries down at the eight phases between them. The edges of `clk_out` before
+the combiner, the select bank, the lines and the output driver into the tree's first level on transistors, with
+the controller's select outputs driven by PWL sources with 40 ps edges. Each case holds a tracking carry pair,
+coarse c with fine 30 against coarse c+1 with fine 18, and switches between them 17 times, 5/16 of a period apart,
+so the carries up fall at eight phases of the input period and the carries down at the eight phases between them. The edges of `clk_out` before
 the first switch and after the last give the old and new place of each polarity, and every edge in between must
 lie within 15 ps of the span between them (`edge_outside_ps`); a missing or extra edge counts as half a period
 outside. `min_pulse_pct` is the narrowest pulse over the same stretch.
 
-Cases at each corner: count 2 and 3 at 200 MHz from coarse 12 and 13, and bypass at 400 MHz from the two codes
-below the highest one a lock there takes (19 typical, 11 slow, 27 fast), each at both `invert` settings.
+Cases at each corner: count 2 at 200 MHz from coarse 12 (even) with `invert` 1, count 3 from coarse 13 (odd,
+where the cell delay passes half a period) with `invert` 0, and bypass at 400 MHz from the code below the highest
+one a lock there takes, at both `invert` settings.
 
 ## First run, before the lines take one code version per edge
 

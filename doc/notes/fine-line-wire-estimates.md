@@ -12,7 +12,8 @@ line, and the `.ci/run` of that commit failed one row:
 - The drawn line itself passed: `signoff run signoff/fine_line.toml` ended SIGNOFF PASS, and the range over
   the largest coarse step on the extracted line was 2.22, 2.18 and 2.35.
 
-Fix, for now: the layout commit is reverted (6f5f930), so the loop runs the schematic with its estimates again.
-The layout, its configuration and the fine bench stay in b8573a8. They come back together with the extracted
-line in the loop benches, which changes the line's delay the same way. The model must then agree at the new
-typical lock. The count 5 settling gap of 11 cycles is the case to study first.
+The layout commit was reverted (6f5f930) and then brought back together with the extracted line in every bench
+of narix.toml (the fine line's layout key), the select bank ahead of the lines and the model's new fixed delay.
+The extracted line carries 68 fF of wiring against the 16 fF of the old estimates, and the bank adds about 1.1 ns
+at typical, so the typical lock moved again (count 3, coarse 0 to 1 on the typical block tables). The settling run
+and the model are compared at that lock in the next whole CI run.
