@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from . import measure, sweep
-from .spice import BENCH_PROCESSES, MAX_STEP, BenchError, Corner, run_ngspice
+from .spice import MAX_STEP, BenchError, Corner, run_ngspice
 
 EDGE = 40e-12
 FINE_MOVE = 12           # fine codes moved back at a carry, fine_per_coarse - 1 near typical
@@ -162,7 +162,8 @@ def main(argv):
             chosen = [case for case in chosen if case.name in argv[1:]]
             if not chosen:
                 raise BenchError(f"no case named {' '.join(argv[1:])}")
-        with ThreadPoolExecutor(BENCH_PROCESSES) as pool:
+        # Every case at once: the bench starts late in a signoff run, when cores are free.
+        with ThreadPoolExecutor(len(chosen)) as pool:
             futures = [pool.submit(run_case, corner, case) for case in chosen]
     except (BenchError, ValueError) as error:
         print(f"narix.code_step failed: {error}", file=sys.stderr)

@@ -36,14 +36,15 @@ multi-bit fields by toggle handshake, and a `pclk`-domain monitor clears `locked
 
 ## Results
 
-Every figure below is from the schematic (transistor netlists of the xschem leaf cells and the SPICE blocks, with
-the kit's junction areas and estimated wire loads), except the drawn fine line's own rows below the table. The
-figures come from the `signoff
-run` of `.ci/run` on a clean clone, whose output is kept in `runs/signoff_ci.txt`. The source column says whether
-a figure is simulated on the schematic, or comes from the phase-domain model (`narix/model.py`) fitted to the
-block benches of the same corner with the RTL controller closing the loop in Icarus. That run (commit 024b1f5)
-ended SIGNOFF OPEN: every row below is met, and both planted faults were caught; what stays open is listed in
-`signoff/pending`.
+The table below is from the `signoff run` of `.ci/run` on a clean clone of commit 024b1f5, kept in
+`runs/signoff_ci.txt`, before the select bank and before the extracted fine line replaced its schematic in the
+benches. That run ended SIGNOFF OPEN: every row below was met, and both planted faults of the time were caught. Its
+figures come from the schematic (transistor netlists of the xschem leaf cells and the SPICE blocks, with the
+kit's junction areas and estimated wire loads), or from the phase-domain model (`narix/model.py`) fitted to the
+block benches of the same corner with the RTL controller closing the loop in Icarus, as the source column says.
+The whole run of the present design (select bank, extracted fine line, code-step rows) takes longer than two
+hours on this machine (doc/notes/ci-time.md), and its figures replace these once it has ended; what stays open
+is listed in `signoff/pending`.
 
 | Row (limit) | typ | slow | fast | Run | Source |
 |---|---|---|---|---|---|
@@ -79,15 +80,15 @@ its own fine table, and sweeps four codes either side of its own zero-skew code,
 51.1% at 200 MHz and 49.4 to 50.2% at 50 MHz over ten, which also meets the 48.5 to 51.5% stretch rows.
 
 The fine line is the first drawn block (layout/fine_line.tcl, Magic with the kit's device generators,
-41.1 by 11.0 um, 450 um²). `signoff run signoff/fine_line.toml` runs DRC, LVS (136 devices), extraction with
-68 fF of wiring, and its rows on the extracted line in the `fine` bench, where the select bank's last settling
+41.1 by 11.0 um, 450 um²). `signoff run signoff/fine_line.toml` in the `.ci/run` of commit b09695f ended SIGNOFF PASS:
+DRC, LVS (136 devices), extraction with 68 fF of wiring, the planted layout fault caught by LVS, and its rows on
+the extracted line in the `fine` bench, where the select bank's last settling
 stages drive it and its coarse settling stages load it. Every bench of signoff/narix.toml simulates the extracted
 line (capacitance only) in its place.
 
 | Row (limit) | typ | slow | fast | Run | Source |
 |---|---|---|---|---|---|
-| Fine range over coarse step, drawn line (>= 1.2; project row >= 2.1) | 2.22 | 2.18 | 2.35 | fine | extracted layout |
-| Same bench on the schematic, for comparison | 2.43 | 2.37 | 2.6 | fine | schematic |
+| Fine range over coarse step, drawn line (>= 1.2; project row >= 2.1) | 2.21 | 2.18 | 2.35 | fine | extracted layout |
 
 ![Fine line layout](doc/fine_line_layout.png)
 
@@ -133,8 +134,9 @@ make test    # the tests: pytest, the RTL benches, signoff run and the pending l
 ```
 
 `make typ` fails only when a run fails or a missed row is not on the pending list. `make test` is what `.ci/run`
-calls. On this machine's 8 cores the recorded run took 74 minutes and 500 core-minutes, over the 60-minute aim;
-doc/notes/ci-time.md has the time by bench and what would cut it. `make loop-full` records the whole-transistor settling run in `runs/`; it takes about an hour and
+calls. On this machine's 8 cores the recorded run of 024b1f5 took 74 minutes and 500 core-minutes, over the
+60-minute aim; with the select bank and the code-step bench the run takes more than two hours. doc/notes/ci-time.md
+has the time by bench and what would cut it. `make loop-full` records the whole-transistor settling run in `runs/`; it takes about an hour and
 is not part of CI. `make crossings` runs each block bench once at the corner crossings (slow and cold, fast and
 hot at low supply, passives against transistors) and writes runs/crossings.md; it takes about 40 minutes on three
 cores and is not part of CI either.

@@ -49,3 +49,33 @@ So this machine is too small for the aim of 30 minutes and for the 60 that the l
   processes each on shared cores, so their time-outs (75 minutes for a loop job) need checking first.
 - The ccdc bench (290 s) runs in every blocks, loop and ccdc job, 29 times in all: about 140 core-minutes.
 - The settling run (19 minutes at typical) is the longest single piece of a loop job.
+
+## With the select bank and the code-step bench
+
+The whole `.ci/run` of commit b09695f on a clean clone (HOME empty, the same 8 cores, `-j 6` for the core and
+`-j 2` for the drawn line beside it) was read from /proc every 5 s in the same way. Core-minutes by bench, as far
+as the run had gone 82 minutes in:
+
+| Bench | Core-minutes | Before |
+|---|---|---|
+| loop, nominal corners (not yet ended) | 264 | 149 |
+| duty, mismatch samples | 115 | 48 |
+| blocks | 104 | 65 |
+| loop, mismatch samples (not yet ended) | 95 | 73 |
+| duty, nominal corners | 36 | 14 |
+| fine bench of the drawn line | 11 | |
+
+By then the run had used 627 core-minutes, eight cores busy all along, and the code-step, ccdc, overrun, standby
+and logic jobs and the faults had not started. The select bank's 127 latches, their pulses and the 38 inverters of
+the settling delays run in every transistor simulation of the core, and roughly double the duty and loop jobs. The
+code-step bench adds about 110 core-minutes (about 30 a case at 200 MHz, 15 in bypass, at typical).
+
+So the run now needs more than 120 minutes on this machine, the cut of the landing. The code-step jobs now start
+first among the project rows and run all their cases at once, which shortens the tail but not the CPU. What would
+bring it back under:
+
+- A leaner bank: a latch faster than `nx_ccdc_latch` shortens both settling delays (38 inverters now), and the
+  fine latches could share the pulses of the polarity latches.
+- The settling run of each loop job is now its longest piece; a shorter settling window at the extremes would
+  cut it.
+- The bbpd fault reruns the whole blocks bench at three corners (about 100 core-minutes) to fail `cold_lock_50`.
