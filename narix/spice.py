@@ -120,8 +120,8 @@ def block_figures(corner, bench, names, temperature=None):
     return figures
 
 
-# Block benches by their run time at typical, longest first (ccdc 290 s, coarse line 150 s, then a minute or
-# less each), so that the longest starts first and a pool's wall time stays near its CPU time over its processes.
+# Block benches by their run time at typical, longest first (ccdc 290 s, select bank about 200 s, coarse line
+# 150 s, then a minute or less each), so that the longest starts first and a pool's wall time stays near its CPU time over its processes.
 LONGEST_FIRST = ("ccdc", "select_bank", "coarse_line", "fine_line", "bbpd", "edge_combiner", "out_driver", "rx_buffer")
 
 
