@@ -61,13 +61,14 @@ pytest:
 rtl-test:
 	bash tests/rtl/run.sh
 
-# Six jobs at a time on 8 cores for the core: a loop or blocks job at a corner runs up to three ngspice
-# processes of its own, and a mismatch sample one. The drawn line's run goes beside it, and its log is
-# printed once both have ended.
+# Eight jobs at a time on 8 cores for the core. A loop or blocks job at a corner runs up to three ngspice
+# processes of its own and a code-step job four, so the cores are shared early on, but the many single runs
+# of the samples keep every core busy to the end. The drawn line's run goes beside it, and its log is printed
+# once both have ended.
 signoff: all layout
 	@mkdir -p build
 	signoff run signoff/fine_line.toml -j 2 > build/fine_line_signoff.log 2>&1 & drawn=$$!; \
-	signoff run signoff/narix.toml -j 6; core=$$?; \
+	signoff run signoff/narix.toml -j 8; core=$$?; \
 	wait $$drawn; drawn=$$?; cat build/fine_line_signoff.log; \
 	test $$core -eq 0 && test $$drawn -eq 0
 

@@ -24,9 +24,10 @@ xstatus overrun overrun_b vdd 0 nx_inv_1
 .control
 set num_threads=1
 
-* The maximum step is a 57th of a ring period, 8 ps at typical, where t0 and tr lie within 1 ps
-* and 0.2% of their values at 5 ps. The first run takes 8 ps and measures the period for the rest.
-set max_step = 8p
+* The maximum step is a 28th of a ring period, 16 ps at typical. There t0 lies 8 ps and tr 0.6% above
+* their values at a 57th, which took twice the CPU time. The core's own runs take 20 ps. The first run
+* takes 16 ps and measures the period for the rest.
+set max_step = 16p
 
 * The runs start from zero with rst high (uic) because the operating point of the dynamic
 * counter needs source stepping. Every figure is taken after rst falls.
@@ -126,7 +127,7 @@ foreach code $codes
   let start = start + head + 1.03*$code*step_guess + 1.4n
 end
 set step_saved = "$&step_guess"
-let ring_step = step_guess/57
+let ring_step = step_guess/28
 set max_step = "$&ring_step"
 
 alter @vsrc[pwl] = [ $src_pwl ]

@@ -21,15 +21,13 @@ vclock clock_source 0 pulse(0 {vdd} 0.2n 50p 50p 2.45n 5n)
 xdriver clock_source in vdd 0 nx_inv_4
 
 * FINE LINE, COARSE LINE, OUTPUT DRIVER
-* The last stages of the select bank's settling delays stand around the fine line.
-xsettle_a19 in settle_a19 vdd 0 nx_inv_1
-xsettle_a20 settle_a19 fine_in vdd 0 nx_inv_2
+* The select bank's last settling stages and its coarse line input stand around the fine line.
+xsettle_19 in settle_19 vdd 0 nx_inv_1
+xsettle_20 settle_19 fine_in vdd 0 nx_inv_2
 xline fine_in f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15
 + f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 fine_out vdd 0 fine_line
-xsettle_b1 fine_out settle_b1 vdd 0 nx_inv_2
-xsettle_b2 settle_b1 settle_b2 vdd 0 nx_inv_2
-xsettle_b3 settle_b2 settle_b3 vdd 0 nx_inv_1
-xsettle_b4 settle_b3 coarse_in vdd 0 nx_inv_4
+xcoarse_in_1 fine_out coarse_in_n vdd 0 nx_inv_2
+xcoarse_in_2 coarse_in_n coarse_in vdd 0 nx_inv_4
 xcoarse coarse_in s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20
 + s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31 coarse_out vdd 0 coarse_line
 xdrv coarse_out clk_out vdd 0 out_driver

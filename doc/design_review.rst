@@ -163,8 +163,8 @@ Review of the revised plan
        edge started under the old count meet the new coarse code and land 426 ps early.
      - high
      - Tracking never carries into count and count changes only while ``locked`` is low. The select bank
-       (spice/select_bank.sp) puts the fine line ahead of the coarse line, loads the fine code and the coarse code
-       of the edge's polarity at the combiner edge, and loads the coarse selects as the edge leaves the fine line.
+       (spice/select_bank.sp) puts the fine line ahead of the coarse line and loads the fine and coarse selects
+       from one bank of latches at the combiner edge, behind a settling delay.
      - logic bench case ``count_drift_coarse_end`` (a drift reaches a coarse end, ``locked`` drops and a new
        search follows); ``code_step`` bench at every corner, rows ``code_step_edge`` and ``code_step_pulse``
    * - 10
@@ -218,8 +218,10 @@ Review of the code-version scheme
    * - 15
      - A fine copy clocked at the coarse output reads a code that the next combiner edge has already replaced.
      - high
-     - The fine line runs first, and the coarse code is held by polarity for a whole period before the edge leaves
-       the fine line and loads the coarse selects (spice/select_bank.sp, doc/notes/select-bank.md).
+     - The fine line runs first, and both lines take their selects from one bank loaded at the combiner edge, so no
+       copy is made later. The edge before a carry then has half a period, less the settling delay and the fine
+       line, to pass its coarse turning cell, which fails at 400 MHz above the lower coarse codes (pending
+       ``code_step_edge``; spice/select_bank.sp, doc/notes/select-bank.md).
      - ``code_step`` bench at 400 MHz in bypass, rows ``code_step_edge`` and ``code_step_pulse``
 
 Review of the landed loop

@@ -12,16 +12,16 @@ from .spice import MAX_STEP, BenchError, Corner, run_ngspice
 EDGE = 40e-12
 FINE_MOVE = 12           # fine codes moved back at a carry, fine_per_coarse - 1 near typical
 LEAD_PERIODS = 3
-TAIL_PERIODS = 5
+TAIL_PERIODS = 4
 SWITCHES = 17
 
 # Switches come 5/16 of a period apart and alternate up and down, so the 9 ups land at eight
 # phases 1/8 period apart (the first twice) and the 8 downs at the eight phases between them.
 SPACING = 5 / 16
 
-# Highest coarse code a bypass lock at 400 MHz takes at each corner: the search on the typical
-# block tables with the select bank, and the same fixed delay scaled for slow and fast
-BYPASS_TOP = {"typ": 21, "slow": 11, "fast": 28}
+# Highest coarse code a bypass lock at 400 MHz takes at each corner: the lock on that corner's block
+# tables with the fine code free (12, 12 and 9), and three coarse steps more for a 30 C drift
+BYPASS_TOP = {"typ": 15, "slow": 15, "fast": 12}
 TRACK_COARSE = 12
 PROBES = ["v(clk_out)", "v(clk)"]
 
@@ -108,14 +108,17 @@ class Result:
 
 
 def judge(time, out, vdd, case, switches):
-    """Edges of clk_out before the first switch and after the last give the two places of each polarity."""
+    """The last edge of clk_out before the first switch and the last of the run give the two places of each
+    polarity."""
     period = case.period
     results = {}
     for polarity in ("rise", "fall"):
         edges = measure.crossings(time, out, vdd / 2, polarity)
-        before = edges[edges < switches[0]][-2:]
-        after = edges[edges > switches[-1] + 2 * period][-2:]
-        if before.size < 2 or after.size < 2:
+        # One edge each: at count 3 the edge before the last one ahead of the first switch is still the
+        # combiner's start-up edge.
+        before = edges[edges < switches[0]][-1:]
+        after = edges[edges > switches[-1] + 2 * period][-1:]
+        if before.size < 1 or after.size < 1:
             raise BenchError(f"{case.name}: clk_out has too few {polarity} edges before the steps or after them")
         t_from = before[-1] + period / 2
         t_to = after[0] - period / 2

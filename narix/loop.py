@@ -265,7 +265,7 @@ def held_run(corner, codes, report):
     """The whole core on transistors at static codes; the skew once the bank holds the count."""
     probes = STATIC_PROBES + CELL_DELAY_PROBES
     body = "\n".join([harness(False), codes.levels(corner.vdd), transient(corner, "held", HELD_CYCLES, probes)])
-    run_ngspice(corner, "held", body)
+    run_ngspice(corner, "held", body, minutes=60)
     data = waves(corner, "held", probes)
     vdd = corner.vdd
     edges, skews = edge_skews(data, vdd, 0.0, data["time"][-1])
@@ -311,7 +311,7 @@ def sweep_run(corner, zero, held, lsb, report):
     probes = STATIC_PROBES + ["v(xcore.fine_out)"]
     body = "\n".join([harness(False), zero.levels(corner.vdd, skip=[f"fs{bit}" for bit in range(31)]),
                       sweep.select_sources(codes, switches, corner.vdd), transient(corner, "sweep", cycles, probes)])
-    run_ngspice(corner, "sweep", body)
+    run_ngspice(corner, "sweep", body, minutes=75)
     data = waves(corner, "sweep", probes)
     time, vdd = data["time"], corner.vdd
 
@@ -373,7 +373,7 @@ class BehaviouralCell:
     edge: float          # 0 to 100% ramp of done; a linear ramp spends 60% of it from 20 to 80%
 
 
-def settle(corner, zero, ratios, lsb, cell, report, behavioural=True, minutes=60):
+def settle(corner, zero, ratios, lsb, cell, report, behavioural=True, minutes=80):
     start = start_codes(zero)
     cycles = LEAD_CYCLES + 4 * SETTLE_UPDATES
     logic = behavioural_logic(corner, start, ratios, cell, report) if behavioural else controller(corner, start, ratios)
@@ -458,7 +458,7 @@ def transistor_run(corner, codes, ratios, report):
     cycles = TRANSISTOR_START + TRANSISTOR_CYCLES + 1
     probes = PROBES + CELL_PROBES
     body = "\n".join([harness(False), controller(corner, codes, ratios), transient(corner, "transistors", cycles, probes)])
-    run_ngspice(corner, "transistors", body, minutes=45)
+    run_ngspice(corner, "transistors", body, minutes=75)
     data = waves(corner, "transistors", probes)
     time, vdd = data["time"], corner.vdd
 
@@ -532,11 +532,10 @@ def zero_skew(corner, report):
 
 # MISMATCH SAMPLES
 # A sample holds these codes and runs only the fine table, the held-code run and the sweep, because only the
-# static phase error is judged on samples. With the select bank and the extracted fine line, the typical block
-# tables put the centred zero-skew codes at count 3, coarse 0, fine 16 to 24 (the coarse settling delay was
-# still being sized, within 65 ps), so the samples hold fine 20 and each finds its own zero-skew code from there.
-# The nominal run prints the codes it would choose now beside these.
-SAMPLE_CODES = Codes(count=3, invert=0, coarse=0, fine=20)
+# static phase error is judged on samples. The nominal typical run with the single-bank select bank and the
+# extracted fine line put its centred zero-skew codes here, so each sample finds its own zero-skew fine code near
+# the middle of the line. The nominal run prints the codes it would choose now beside these.
+SAMPLE_CODES = Codes(count=2, invert=0, coarse=8, fine=16)
 
 
 def sample_zero(r_fine, start, skew):

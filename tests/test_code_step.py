@@ -53,6 +53,18 @@ def test_judge_reads_a_late_edge_and_a_runt():
     assert result.narrowest == pytest.approx((PERIOD / 2 - 60e-12) / PERIOD, abs=1e-3)
 
 
+def test_judge_ignores_a_start_up_edge():
+    case = code_step.Case("test", 200e6, 3, 0, 0, 13)
+    switches = code_step.switch_times(case, 1.2e-9)
+    rises = 12.0e-9 + PERIOD * np.arange(10)
+    rises = np.concatenate([[3.1e-9], rises])            # the combiner's first edge, off its place
+    rises[3] += 20e-12                                      # one edge late between the steps
+    falls = rises + PERIOD / 2
+    time = np.arange(0, rises[-1] + PERIOD, 1e-12)
+    result = code_step.judge(time, clock(time, rises, falls), VDD, case, switches)
+    assert result.rise_outside == pytest.approx(20e-12, abs=2e-12)
+
+
 def test_judge_fails_without_edges():
     case = code_step.Case("test", 200e6, 2, 0, 0, 12)
     switches = code_step.switch_times(case, 1.2e-9)

@@ -6,8 +6,8 @@ receiver clock tree, rises with the receiver front-end output, and it keeps a 50
 with a cycle-controlled delay unit: two cells, fired by the rising and the falling input edge, each run a gated
 five-stage ring for a programmed number of cycles, and an edge combiner merges them into one 50% clock. A 31-unit
 MOS-varactor fine line and a 32-cell path-selector coarse line follow. Their selects pass through a select bank of
-pulsed latches, which every edge loads as it passes, so an edge meets one code version in both lines across a
-carry (doc/notes/select-bank.md).
+63 pulsed latches, which every combiner edge loads ahead of a settling delay, so an edge meets one code version in
+both lines across a carry (doc/notes/select-bank.md).
 
 ```
 clk_in ─> rx_buffer ─┬─> fe ───────────────────────────────────────────────────────────┐
@@ -83,7 +83,7 @@ The fine line is the first drawn block (layout/fine_line.tcl, Magic with the kit
 41.1 by 11.0 um, 450 um²). `signoff run signoff/fine_line.toml` in the `.ci/run` of commit b09695f ended SIGNOFF PASS:
 DRC, LVS (136 devices), extraction with 68 fF of wiring, the planted layout fault caught by LVS, and its rows on
 the extracted line in the `fine` bench, where the select bank's last settling
-stages drive it and its coarse settling stages load it. Every bench of signoff/narix.toml simulates the extracted
+stages drive it and its coarse line buffer loads it. Every bench of signoff/narix.toml simulates the extracted
 line (capacitance only) in its place.
 
 | Row (limit) | typ | slow | fast | Run | Source |

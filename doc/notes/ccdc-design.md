@@ -67,6 +67,13 @@ The bench ran at typical with maximum steps of 20, 10, 8, 7.5 and 5 ps. t0 and t
 
 8 ps is the largest step that holds both within 1 ps and 0.2% of the 5 ps figures, so the bench uses a 57th of the ring period: 8 ps for the first run at every corner, and for the code sequence a 57th of the period measured in the first run (about 8 ps typical, 12 ps slow, 5.7 ps fast). The old 20 ps step made tr 1.2% long. CPU times are user seconds of ngspice on a machine shared with other runs.
 
+The bench now takes a 28th of the ring period (16 ps at typical), because it runs about 30 times in CI (in the
+blocks bench at every corner and drift temperature, in the loop bench's tables and in the ccdc rows) and CI had
+outgrown its two hours. At typical that gave t0 8.3 ps and tr 0.64% above the 57th (d_1 1.3358 against 1.3275 ns,
+d_63 29.777 against 29.587 ns) for 175 s of CPU against about 290 s on the same loaded machine. The core's own runs
+take 20 ps, which makes their rings 1.2% slow against 5 ps, so the tables now sit nearer the core runs they
+predict. The count rows allow half a ring period and do not move.
+
 ## Results (benches/ccdc.sp, schematic)
 
 Run with `signoff sim signoff/narix.toml ccdc --corner typ,slow,fast --samples 0`.

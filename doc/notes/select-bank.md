@@ -1,30 +1,41 @@
 # Select bank
 
 The coarse and fine selects reach the lines through spice/select_bank.sp, so that an edge meets one code version
-in both lines across a carry. The fine line now runs ahead of the coarse line:
+in both lines across a carry. The fine line runs ahead of the coarse line:
 
-- Every combiner edge loads the fine code into 31 latches and the coarse code into the 32 latches of its own
-  polarity, through pulses made from `comb_out` by the rising and falling pulse generators.
-- The fine settling delay (22 inverters) holds the edge back until the fine selects have settled, even when the
-  controller's code moves during the pulse. The fine latches and the latches of each polarity close through the
-  same gates, so they take the same code version.
-- As the edge leaves the fine line, a second pulse loads the 32 coarse select latches from the latches of its
-  polarity, through a mux that follows `fine_out`. Those hold the edge's code for a whole period, so the next
-  edge of the other polarity cannot replace it first (finding 15).
-- The coarse settling delay (16 inverters) holds the edge back until the coarse selects have settled.
+- Every combiner edge loads the fine code into 31 latches and the coarse code into 32 more, through one pulse
+  made from `comb_out` by a rising and a falling pulse generator. All 63 latches close at the same gate, so they
+  take the same code version.
+- The settling delay (20 inverters) holds the edge back until the fine selects have settled, even when the
+  controller's code moves during the pulse.
+- The coarse selects have settled long before the edge leaves the fine line. Two inverters buffer `fine_out`
+  into the coarse line.
 
-The edge before the one that loads a carry has half a period, less the coarse settling delay, to pass its turning
-cell, which is the architecture's limit for a register pair.
+The edge before the one that loads a carry has half a period, less the settling delay and the fine line, to pass
+its turning cell in the coarse line. That is the limit the architecture gives for one bank: every code at
+200 MHz, and at 400 MHz only the lower coarse codes.
 
-The bank has 127 latches (`nx_ccdc_latch`) and 32 muxes (`nx_comb_mux2`). It adds its two settling delays to the
-fixed delay, and the model takes them from the `select_bank` bench (`t_fine_rise` and the like).
+The bank has 63 latches (`nx_ccdc_latch`), 567 transistors in all. It adds its settling delay and the coarse
+line buffer to the fixed delay, and the model takes them from the `select_bank` bench (`t_fine_rise`,
+`t_coarse_rise` and the like).
+
+## The first bank, with a register pair
+
+The first bank kept the coarse code by polarity: 32 latches loaded at rising combiner edges, 32 at falling ones,
+and 32 select latches loaded through 32 muxes by a second pulse as the edge left the fine line, behind a second
+settling delay of 16 inverters. It had 127 latches and 32 muxes, 1366 transistors, and added 1.1 ns to the fixed
+delay at typical. It made the core's transistor runs about twice as long (the settling run by more, since its
+cells are behavioural) and pushed CI past two hours on this machine (doc/notes/ci-time.md). It still missed the
+code-step row in bypass at 400 MHz, so we went to the single bank that the architecture names as the cheaper
+candidate.
 
 ## Failures on the way
 
 - A single bank loaded by the combiner edge, with the coarse copy loaded at the fine output, passed 200 MHz.
   At 400 MHz the coarse copy read a code that the next combiner edge had already replaced, because the fine
   settling delay, the fine line and the second pulse together pass half a period. That is finding 15 again,
-  turned round. The coarse code is now kept by polarity.
+  turned round. The first bank then kept the coarse code by polarity. The present bank has no copy: the coarse
+  selects load straight from the controller's code at the combiner edge.
 - The first pulse generator (five inverters into a kit XNOR, then inv_4 and inv_8 into 63 latches) gave a runt of
   0.6 V that opened no latch, so the code never moved. An XNOR of `comb_out` against a copy four stages later was
   no wider. Separate rising and falling pulses from nx_nor2_1, each into inv_2 and inv_8, swing fully; the fine
@@ -38,38 +49,44 @@ fixed delay, and the model takes them from the `select_bank` bench (`t_fine_rise
 - Each polarity's pulse closed two gates earlier than the fine latches' pulse, so a code that moved between the
   two closings reached the fine line and not the coarse latches. Each polarity's pulse now passes a NAND and an
   inverter matching those of the fine pulse.
+- With the single bank, pulse generators three inverters wide gave the 63 latch gates a runt of 0.27 V, and no
+  code moved. Five inverters, as before, give a pulse of 133 ps that swings fully, 265 ps after the combiner edge
+  at typical. The settling delay grew from 16 to 20 inverters to outlast it and the latch.
 - Inside a long subcircuit call, ngspice read the node vdd as the parameter vdd once the deck held any other
   `.param`, and the bank ran at about 0.75 V from its inputs. The bank takes its supplies first.
 
 ## Results
 
-The `select_bank` bench (blocks bench at typical, schematic with the extracted fine line) gives settling delays of
-0.63 ns ahead of the fine line and 0.44 ns ahead of the coarse line, before the coarse chain grew by two stages,
-and shows the code moving across a carry. A scratch deck of the bank alone with inverter loads, at the three
-corners, put the fine selects 71 to 141 ps and the coarse selects 19 to 25 ps ahead of their edges.
+The `select_bank` bench (`signoff sim signoff/narix.toml select_bank --corner typ,slow,fast`, schematic with the
+extracted fine line) gives a settling delay of 580, 819 and 422 ps at typical, slow and fast, 60, 84 and 44 ps
+through the coarse line buffer, and shows the code moving across a carry at every corner. The pulse opens the
+latches 265 ps after the combiner edge at typical and lasts 133 ps.
 
-The code-step bench at typical (`python3 -m narix.code_step` with signoff's typical header, extracted fine line)
-gave, as the first attempt with the bank:
+The code-step bench at typical (`signoff sim signoff/narix.toml code_step --corner typ`, schematic with the
+extracted fine line, bypass carry at coarse 14 to 15), against the first attempt with the register pair:
 
-| Case | Rise outside | Fall outside | Narrowest pulse |
+| Case | Single bank: rise, fall outside | Narrowest pulse | Register pair: rise, fall outside |
 |---|---|---|---|
-| count 2, invert 1, coarse 12 | 11.4 ps | 4.9 ps | 49.2% |
-| count 3, invert 0, coarse 13 | 35.1 ps | 8.0 ps | 49.3% |
-| bypass, invert 0, coarse 20 | 72.2 ps | 27.8 ps | 46.7% |
+| count 2, invert 1, coarse 12 | 21.8, 13.5 ps | 49.0% | 11.4, 4.9 ps |
+| count 3, invert 0, coarse 13 | 25.0, 1.2 ps | 49.1% | 35.1, 8.0 ps |
+| bypass, invert 0 | 96.7, 100.3 ps | 44.8% | 72.2, 27.8 ps (coarse 20) |
+| bypass, invert 1 | 97.4, 99.1 ps | 45.3% | |
 
-Without the bank the same lines put edges 103 to 111 ps outside (doc/notes/code-step-bench.md). What is left:
+The figures of the single bank are judged from one edge before the first switch and one after the last. With two,
+the count 3 case took the combiner's start-up edge as a place and put the old rising place 570 ps off.
 
-- At count 3 the edges scatter about ±16 ps round their places, which is the coarse cell's own figure for an edge
-  that meets a move inside the moving cell. The slow deselect of the old turning cell is still falling when the
-  next edge reaches it, because the bank changes the coarse selects only about 0.7 ns ahead of that edge at
-  coarse 13.
-- In bypass at coarse 20 the edge before a carry reaches its turning cell only about 80 ps before the coarse
-  selects change, which leaves no room for the cell's own make-before-break.
+- In bypass at 400 MHz the edge before a carry enters the coarse line about 0.9 ns after the combiner edge before
+  it and is still ahead of its turning cell at coarse 14 when the bank moves the selects, 365 ps after the next
+  combiner edge. This is the single bank's limit in the architecture, and it is worse than the register pair's,
+  whose second copy moved the coarse selects later.
+- At 200 MHz edges land up to about 20 ps off their places after a carry, with the coarse selects moving more than
+  1 ns ahead of the edge. The cause is not found yet. A switch that meets the latch pulse can leave the fine and
+  coarse latches with different versions, and the coarse cell's slow deselect is still a candidate.
 
-The next steps are a faster latch (about 100 ps from pulse to select at typical now), which shortens both settling
-delays, and a deselect that settles within the coarse settling delay.
+`code_step_edge` stays pending with both attempts.
 
 ## Cost
 
-The bank adds about 1.1 ns to the fixed delay at typical, 127 latches and their pulses to every transistor run,
-and its share of the core power.
+The bank has 567 transistors against 1366, and adds 0.64 ns to the fixed delay at typical against 1.1 ns. The duty
+bench at typical took 477 s of CPU against 609 s with the register pair, and the settling run of the loop bench at
+typical about 30 minutes of CPU (against more than 60, where it stopped at its limit in CI).
