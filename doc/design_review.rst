@@ -211,8 +211,9 @@ Review of the code-version scheme
      - Switching selects while the coarse line is idle still throws a 110 ps pulse at the old turning cell, and a
        five-cell move settles over 0.8 ns with narrow pulses.
      - high
-     - One-cell moves keep the slow deselect, and the select bank changes the coarse selects only between edges.
-       Moves of several cells happen only in the search, with ``locked`` low. They are not sequenced yet.
+     - One-cell moves keep the slow deselect, and the select bank moves the coarse selects about 0.4 ns after a
+       combiner edge, well ahead of that edge in the coarse line. Moves of several cells happen only in the
+       search, with ``locked`` low. They are not sequenced yet.
      - ``code_step`` bench (one-cell carries), rows ``code_step_edge`` and ``code_step_pulse``; pending
        ``coarse_multi_move`` for moves of several cells
    * - 15

@@ -532,9 +532,9 @@ def zero_skew(corner, report):
 
 # MISMATCH SAMPLES
 # A sample holds these codes and runs only the fine table, the held-code run and the sweep, because only the
-# static phase error is judged on samples. The nominal typical run with the single-bank select bank and the
-# extracted fine line put its centred zero-skew codes here, so each sample finds its own zero-skew fine code near
-# the middle of the line. The nominal run prints the codes it would choose now beside these.
+# static phase error is judged on samples. A typical loop run with the single-bank select bank put its centred
+# zero-skew codes here, before the ccdc bench took its present step, after which it chose count 3, coarse 4,
+# fine 14. Each sample finds its own zero-skew fine code from these, and the nominal run prints its own beside.
 SAMPLE_CODES = Codes(count=2, invert=0, coarse=8, fine=16)
 
 
