@@ -36,35 +36,33 @@ multi-bit fields by toggle handshake, and a `pclk`-domain monitor clears `locked
 
 ## Results
 
-The table below is from the `signoff run` of `.ci/run` on a clean clone of commit 024b1f5, kept in
-`runs/signoff_ci.txt`, before the select bank and before the extracted fine line replaced its schematic in the
-benches. That run ended SIGNOFF OPEN: every row below was met, and both planted faults of the time were caught. Its
-figures come from the schematic (transistor netlists of the xschem leaf cells and the SPICE blocks, with the
-kit's junction areas and estimated wire loads), or from the phase-domain model (`narix/model.py`) fitted to the
-block benches of the same corner with the RTL controller closing the loop in Icarus, as the source column says.
-The whole run of the present design (select bank, extracted fine line, code-step rows) takes longer than two
-hours on this machine (doc/notes/ci-time.md), and its figures replace these once it has ended; what stays open
-is listed in `signoff/pending`.
+The table below is from the `signoff run` of `.ci/run` on a clean clone of commit f4237d9 (select bank of one
+bank, extracted fine line), kept in `runs/signoff_ci.txt`. Its specification check ended with every row met
+except those listed in `signoff/pending` and the model agreement at slow, which is listed there now (see below).
+The figures come from the schematic (transistor netlists of the xschem leaf cells and the SPICE blocks, with the
+kit's junction areas and estimated wire loads, and the extracted fine line in its place), or from the
+phase-domain model (`narix/model.py`) fitted to the block benches of the same corner with the RTL controller
+closing the loop in Icarus, as the source column says. What stays open is listed in `signoff/pending`.
 
 | Row (limit) | typ | slow | fast | Run | Source |
 |---|---|---|---|---|---|
-| Count span at 50 MHz (>= 10 ns) | 21.5 ns | 22.1 ns | 21.4 ns | blocks | schematic |
-| Count span at 250 MHz (>= 2 ns) | 5.52 ns | 5.83 ns | 5.3 ns | blocks | schematic |
-| Bypass span at 250 and 400 MHz (>= 2 and 1.25 ns) | 3.69 ns | 5.16 ns | 2.73 ns | blocks | schematic |
-| Coarse range over count step (>= 1.2) | 7.49 | 7.06 | 7.82 | blocks | schematic |
-| Fine range over coarse step (>= 1.2) | 2.45 | 2.39 | 2.6 | blocks | schematic |
-| Count span at 25 MHz (stretch, >= 20 ns) | 32 ns | 42.4 ns | 22.7 ns | blocks | schematic |
-| Cold lock at 50 MHz (<= 512 cycles) | 316 cycles | 296 cycles | 312 cycles | blocks | model |
-| Cold lock at 400 MHz (<= 512 cycles) | 196 cycles | 196 cycles | 196 cycles | blocks | model |
-| Cold lock at 25 MHz (stretch, <= 512 cycles) | 328 cycles | 312 cycles | 332 cycles | blocks | model |
-| Relock from standby after 30 C drift (<= 256 cycles) | 92 cycles | 72 cycles | 88 cycles | blocks | model |
+| Count span at 50 MHz (>= 10 ns) | 21.6 ns | 22.1 ns | 21.2 ns | blocks | schematic |
+| Count span at 250 MHz (>= 2 ns) | 5.5 ns | 5.8 ns | 5.3 ns | blocks | schematic |
+| Bypass span at 250 and 400 MHz (>= 2 and 1.25 ns) | 3.66 ns | 5.12 ns | 2.71 ns | blocks | schematic |
+| Coarse range over count step (>= 1.2) | 7.44 | 7.01 | 7.76 | blocks | schematic |
+| Fine range over coarse step (>= 1.2) | 2.19 | 2.16 | 2.31 | blocks | schematic |
+| Count span at 25 MHz (stretch, >= 20 ns) | 32.1 ns | 41.9 ns | 22.8 ns | blocks | schematic |
+| Cold lock at 50 MHz (<= 512 cycles) | 312 cycles | 296 cycles | 312 cycles | blocks | model |
+| Cold lock at 400 MHz (<= 512 cycles) | 196 cycles | 212 cycles | 212 cycles | blocks | model |
+| Cold lock at 25 MHz (stretch, <= 512 cycles) | 328 cycles | 312 cycles | 328 cycles | blocks | model |
+| Relock from standby after 30 C drift (<= 256 cycles) | 96 cycles | 68 cycles | 92 cycles | blocks | model |
 | Settling run locked at 200 MHz (1) | 1 | 1 | 1 | loop, settling run | schematic, behavioural rings |
 | Transistor run: right count, PD sign and edges (1) | 1 | 1 | 1 | loop, transistor run | schematic |
-| Static phase error (<= 40 ps) | 18.4 ps | 24.5 ps | 9.75 ps | loop, sweep | schematic |
-| Model against settling run (<= 20%) | 5.86 % | 8.02 % | 5.84 % | loop, settling run and model | schematic and model |
-| Core power at 200 MHz (<= 3 mW with the logic) | 1.07 mW |  |  | loop, transistor run | schematic |
-| clk_out duty at 200 MHz (47 to 53%) | 50.1 % | 50.2 % | 50 % | duty | schematic |
-| clk_out duty at 50 MHz (47 to 53%) | 49.9 % | 49.9 % | 50 % | duty | schematic |
+| Static phase error (<= 40 ps) | 16.7 ps | 25.2 ps | 9.4 ps | loop, sweep | schematic |
+| Model against settling run (<= 20%) | 9.8 % | 25 % (pending) | 6.5 % | loop, settling run and model | schematic and model |
+| Core power at 200 MHz (<= 3 mW with the logic) | 1.18 mW |  |  | loop, transistor run | schematic |
+| clk_out duty at 200 MHz (47 to 53%) | 50.2 % | 50.2 % | 50.0 % | duty | schematic |
+| clk_out duty at 50 MHz (47 to 53%) | 49.9 % | 49.9 % | 50.0 % | duty | schematic |
 | ccdc miscounted codes (0) | 0 | 0 | 0 | ccdc | schematic |
 | Overrun missed windows (0) | 0 | 0 | 0 | overrun | schematic |
 | Overrun false windows (0) | 0 | 0 | 0 | overrun | schematic |
@@ -73,14 +71,21 @@ is listed in `signoff/pending`.
 | Logic bench failed required cases (0) | 0 cases |  |  | logic | RTL in Icarus with the model |
 | Logic bench required cases | 14 cases |  |  | logic | RTL in Icarus with the model |
 | Unknown outputs after reset (0) | 0 bits |  |  | logic | RTL in Icarus |
+| Code step, edge outside its span (<= 15 ps, project row) | 100 ps (pending) | 137 ps (pending) | 22.7 ps (pending) | code_step | schematic |
+| Code step, narrowest pulse (>= 30%, project row) | 44.8 % | 42.6 % | 48.8 % | code_step | schematic |
 
-Mismatch samples at typical (fixed seeds, same run): static phase error 9.1 to 17.5 ps over five samples (each
-sample holds codes near the middle of the fine line, count 3, coarse 9, fine 16, measures its own skew there and
-its own fine table, and sweeps four codes either side of its own zero-skew code, fine 15 to 20), ccdc miscounted codes 0 in all ten, and `clk_out` duty 49.1 to
-51.1% at 200 MHz and 49.4 to 50.2% at 50 MHz over ten, which also meets the 48.5 to 51.5% stretch rows.
+Mismatch samples at typical (fixed seeds, same run): static phase error 11.2 to 18.9 ps over five samples (each
+sample holds count 2, coarse 8, fine 16, measures its own skew there and its own fine table, and sweeps four codes
+either side of its own zero-skew code, fine 17 to 21), ccdc miscounted codes 0 in all ten, and `clk_out` duty 49.7
+to 51.1% at 200 MHz and 49.4 to 50.4% at 50 MHz over ten, which also meets the 48.5 to 51.5% stretch rows.
+
+The model agreement at slow was missed in this run (25%: the settling run took one more 4 LSB step near zero than
+the model, doc/notes/model-agreement-slow.md) and is listed in `signoff/pending` in commit 6576b7a. The code-step
+rows are judged in bypass at 400 MHz at coarse 14 to 15 (typical and slow) and 11 to 12 (fast), where the single
+bank's limit shows (doc/notes/select-bank.md).
 
 The fine line is the first drawn block (layout/fine_line.tcl, Magic with the kit's device generators,
-41.1 by 11.0 um, 450 um²). `signoff run signoff/fine_line.toml` in the `.ci/run` of commit b09695f ended SIGNOFF PASS:
+41.1 by 11.0 um, 450 um²). `signoff run signoff/fine_line.toml` in the `.ci/run` of commit f4237d9 ended SIGNOFF PASS:
 DRC, LVS (136 devices), extraction with 68 fF of wiring, the planted layout fault caught by LVS, and its rows on
 the extracted line in the `fine` bench, where the select bank's last settling
 stages drive it and its coarse line buffer loads it. Every bench of signoff/narix.toml simulates the extracted
@@ -88,16 +93,16 @@ line (capacitance only) in its place.
 
 | Row (limit) | typ | slow | fast | Run | Source |
 |---|---|---|---|---|---|
-| Fine range over coarse step, drawn line (>= 1.2; project row >= 2.1) | 2.21 | 2.18 | 2.35 | fine | extracted layout |
+| Fine range over coarse step, drawn line (>= 1.2; project row >= 2.1) | 2.20 | 2.18 | 2.36 | fine | extracted layout |
 
 ![Fine line layout](doc/fine_line_layout.png)
 
 The model's cold-lock figure is the worst over 16 input phases and both starting `invert` states; relock is
 lock, standby, 30 °C of drift (both ways at typical, inward at the extremes) and wake. The loop bench's settling
 run (behavioural rings and counters, every other block on transistors, the RTL controller in d_cosim) starts
-16 LSB from the zero-skew code found by a held-code run of the whole core; the model on the same step settles
-within one cycle of it at every corner. The co-simulation reported 33, 8 and 87 time reversals at typical, slow
-and fast, the largest 13.1 ps (a run fails at 20 ps).
+16 LSB from the zero-skew code found by a held-code run of the whole core. In the run of f4237d9 the model on
+the same step settled at cycle 33 at every corner, and the settling run at 36, 44 and 32 at typical, slow and
+fast. The co-simulation reported 46, 68 and 37 time reversals, the largest 15.6 ps (a run fails at 20 ps).
 
 The detector's sampler holds its last decision over a band of skews (about 10 ps in its bench, 12 to 25 ps inside
 the core): the sweep flips at different codes up and down, and the static phase error includes the band.
@@ -134,8 +139,9 @@ make test    # the tests: pytest, the RTL benches, signoff run and the pending l
 ```
 
 `make typ` fails only when a run fails or a missed row is not on the pending list. `make test` is what `.ci/run`
-calls. On this machine's 8 cores the recorded run of 024b1f5 took 74 minutes and 500 core-minutes, over the
-60-minute aim; with the select bank and the code-step bench the run takes more than two hours. doc/notes/ci-time.md
+calls. On this machine's 8 cores the specification check of the recorded run of f4237d9 took 84 minutes and
+about 637 core-minutes. The faults check after it was stopped in that run; by the benches it reruns it takes about
+15 minutes more, so the whole run is well over the 60-minute aim. doc/notes/ci-time.md
 has the time by bench and what would cut it. `make loop-full` records the whole-transistor settling run in `runs/`; it takes about an hour and
 is not part of CI. `make crossings` runs each block bench once at the corner crossings (slow and cold, fast and
 hot at low supply, passives against transistors) and writes runs/crossings.md; it takes about 40 minutes on three

@@ -79,3 +79,46 @@ bring it back under:
 - The settling run of each loop job is now its longest piece; a shorter settling window at the extremes would
   cut it.
 - The bbpd fault reruns the whole blocks bench at three corners (about 100 core-minutes) to fail `cold_lock_50`.
+
+## With the single bank
+
+The `.ci/run` of commit f4237d9 on a clean clone (HOME empty, 8 cores, `-j 8` for the core and `-j 2` for the drawn
+line beside it) was read from /proc every 5 s in the same way. Its specification check took 5016 s (84 minutes,
+starting about a minute into the run):
+
+| Bench | Runs | Core-minutes |
+|---|---|---|
+| loop, nominal corners | 3 (tables, held-code run, then sweep, settling run and transistor run side by side) | 218 |
+| loop, mismatch samples | 5 (fine table, held-code run, sweep) | 108 |
+| duty, mismatch samples | 10 | 73 |
+| blocks | 3 (block tables at the corner and the drift temperatures, model lock figures) | 71 |
+| code_step | 3 (four cases each, side by side) | 62 |
+| ccdc, mismatch samples | 10 | 25 |
+| duty, nominal corners | 3 | 21 |
+| overrun | 3 | 20 |
+| standby | 1 | 17 |
+| fine bench of the drawn line | 3 | 10 |
+| ccdc, nominal corners | 3 | 8 |
+| logic bench, RTL tests, set-up, pytest, DRC and LVS | | 4 |
+| total of the specification check | | 637 |
+
+The faults check (the blocks bench again at three corners for the bbpd fault, the duty bench at three corners for
+the ccdc pair fault, the logic fault) ran about 20 minutes, most of it beside the next `.ci/run`, and was stopped,
+so its time here is not measured. From the benches it reruns it is about 110 core-minutes, which eight cores take in
+about 15 minutes.
+
+What changed since the run of b09695f:
+
+- The select bank has one bank of 63 latches (567 transistors against 1366), so every transistor run of the core
+  is shorter: the duty bench at typical took 477 s of CPU against 609 s, and the settling run about 36 minutes
+  of CPU at typical, where it had passed its 60-minute limit.
+- The ccdc bench takes a 28th of the ring period in place of a 57th (doc/notes/ccdc-design.md): 175 s against
+  about 290 s at typical on a loaded machine, in about 30 runs.
+- The code-step bench ends four periods after its last switch in place of five.
+- The core runs eight jobs at a time, and the internal limits of the loop's runs were raised (held-code run 60
+  minutes, sweep and transistor run 75, settling run 80), since jobs now share the cores early on.
+
+The loop jobs start about 22 minutes in, after the blocks and duty jobs that come before them in the rows, and
+the settling runs end the specification check. So this machine runs the whole `.ci/run` in about 100 minutes,
+under the two-hour cut but well over the 60-minute aim; it is too small for that aim. The next cuts are the
+sweep (about 17 CPU-minutes each, eight in all) and the settling run (about 36).

@@ -83,10 +83,14 @@ the count 3 case took the combiner's start-up edge as a place and put the old ri
   1 ns ahead of the edge. The cause is not found yet. A switch that meets the latch pulse can leave the fine and
   coarse latches with different versions, and the coarse cell's slow deselect is still a candidate.
 
+In the `.ci/run` of f4237d9 the bench gave, as its worst case at each corner, 100 ps at typical and 137 ps at slow
+(bypass at coarse 14 to 15) and 22.7 ps at fast (bypass at coarse 11 to 12), with the narrowest pulse 42.6% at
+slow. At slow the count 3 case also put a falling edge 89.5 ps out.
+
 `code_step_edge` stays pending with both attempts.
 
 ## Cost
 
 The bank has 567 transistors against 1366, and adds 0.64 ns to the fixed delay at typical against 1.1 ns. The duty
 bench at typical took 477 s of CPU against 609 s with the register pair, and the settling run of the loop bench at
-typical about 30 minutes of CPU (against more than 60, where it stopped at its limit in CI).
+typical about 36 minutes of CPU; with the register pair it ran past its 60-minute limit in the CI run of b09695f.
