@@ -24,7 +24,7 @@ xstatus overrun overrun_b vdd 0 nx_inv_1
 .control
 set num_threads=1
 
-* The maximum step is a 28th of a ring period, 16 ps at typical. There t0 lies 8 ps and tr 0.6% above
+* The maximum step is a 28th of a ring period, 16 ps at typical. There t0 lies 5 ps and tr 0.6% above
 * their values at a 57th, which took twice the CPU time. The core's own runs take 20 ps. The first run
 * takes 16 ps and measures the period for the rest.
 set max_step = 16p

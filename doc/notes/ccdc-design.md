@@ -69,8 +69,8 @@ The bench ran at typical with maximum steps of 20, 10, 8, 7.5 and 5 ps. t0 and t
 
 The bench now takes a 28th of the ring period (16 ps at typical), because it runs about 30 times in CI (in the
 blocks bench at every corner and drift temperature, in the loop bench's tables and in the ccdc rows) and CI had
-outgrown its two hours. At typical that gave t0 8.3 ps and tr 0.64% above the 57th (d_1 1.3358 against 1.3275 ns,
-d_63 29.777 against 29.587 ns) for 175 s of CPU against about 290 s on the same loaded machine. The core's own runs
+outgrown its two hours. At typical that gave t0 5.3 ps and tr 0.65% above the 57th (t0 877.1 against 871.7 ps, tr
+458.7 against 455.8 ps) for 175 s of CPU against about 290 s on the same loaded machine. The core's own runs
 take 20 ps, which makes their rings 1.2% slow against 5 ps, so the tables now sit nearer the core runs they
 predict. The count rows allow half a ring period and do not move.
 
