@@ -20,7 +20,7 @@
 * because the settling delay outlasts the pulse and the latch.
 
 * SETTLING DELAY
-* Twenty stages outlast the end of the pulse and the latch, about 500 ps at typical.
+* Twenty stages take 580 ps at typical, where the pulse ends and the latch follows in about 500 ps.
 xsettle_1 comb_out settle_1 vdd vss nx_inv_2
 xsettle_2 settle_1 settle_2 vdd vss nx_inv_2
 xsettle_3 settle_2 settle_3 vdd vss nx_inv_1
