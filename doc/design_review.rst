@@ -212,10 +212,17 @@ Review of the code-version scheme
        five-cell move settles over 0.8 ns with narrow pulses.
      - high
      - One-cell moves keep the slow deselect, and the select bank moves the coarse selects about 0.4 ns after a
-       combiner edge, well ahead of that edge in the coarse line. Moves of several cells happen only in the
-       search, with ``locked`` low. They are not sequenced yet.
-     - ``code_step`` bench (one-cell carries), rows ``code_step_edge`` and ``code_step_pulse``; pending
-       ``coarse_multi_move`` for moves of several cells
+       combiner edge, well ahead of that edge in the coarse line. Moves of several cells (in the search, and on a
+       restart, override or load) go out as two words on consecutive ``clk_div`` edges. Going up, the first word
+       opens the pass selects of the new cells and the second passes the old turning cell. Going down, the first
+       turns the new cell and the second idles the cells beyond it. Each word is built from the selects in force,
+       so a move one edge later cannot jump, and a search decision waits one more edge for the second word
+       (doc/notes/coarse-multi-move.md).
+     - ``code_step`` bench (one-cell carries), rows ``code_step_edge`` and ``code_step_pulse``; ``tb_search`` in
+       ``make rtl-test``, which checks at every ``clk_div`` edge that a change of
+       ``coarse_sel`` alters at most one select at or below the higher of the two turning cells and that the word
+       settles to the thermometer of the code (cases ``coarse_moves_sequenced_in_search``,
+       ``restart_during_coarse_move``, ``coarse_moves_back_to_back``). No transistor run steps a two-word move.
    * - 15
      - A fine copy clocked at the coarse output reads a code that the next combiner edge has already replaced.
      - high

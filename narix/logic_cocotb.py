@@ -45,6 +45,16 @@ def thermometer(handle, width):
     return code
 
 
+def turning_cell(handle, width):
+    # The edge turns in the lowest coarse cell with its select low, also while a move of
+    # several cells is half way out and the word is no thermometer code.
+    word = level(handle)
+    code = next(cell for cell in range(width + 1) if not word >> cell & 1)
+    if code >= width:
+        raise BenchFault(f"{handle._name} turns in no cell ({word:#x})")
+    return code
+
+
 def field_codes(word):
     return Codes(word & 0x3F, word >> 24 & 1, 0, word >> 8 & 0x1F, word >> 16 & 0x1F)
 
@@ -93,7 +103,7 @@ class Core:
 
     def codes(self):
         dut = self.dut
-        return Codes(level(dut.count), level(dut.invert), level(dut.bypass), thermometer(dut.coarse_sel, 32),
+        return Codes(level(dut.count), level(dut.invert), level(dut.bypass), turning_cell(dut.coarse_sel, 32),
                      thermometer(dut.fine_sel, 31))
 
     def running(self):

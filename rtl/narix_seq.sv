@@ -198,6 +198,17 @@ module narix_seq (
 
   assign cal_fail = failed;
 
+  // SEARCH WAIT
+  // The count holds while a coarse move of several cells is half way out, so the decision
+  // keeps its 8 reference cycles from the second select word.
+  logic       coarse_moving;
+  logic       settling;
+  logic [1:0] wait_less;
+
+  assign coarse_moving = coarse_sel != thermometer(coarse);
+  assign settling      = wait_count != 0 || coarse_moving;
+  assign wait_less     = coarse_moving ? wait_count : wait_count - 2'd1;
+
   // NEXT STATE
   logic [3:0] state_d;
   logic [5:0] count_d;
@@ -318,8 +329,8 @@ module narix_seq (
           state_d = S_TRACK;
 
         S_GUARD:
-          if (wait_count != 0) begin
-            wait_d = wait_count - 2'd1;
+          if (settling) begin
+            wait_d = wait_less;
           end else if (!invert) begin
             first_late_d = late;
             invert_d     = 1'b1;
@@ -341,8 +352,8 @@ module narix_seq (
           end
 
         S_COUNT:
-          if (wait_count != 0) begin
-            wait_d = wait_count - 2'd1;
+          if (settling) begin
+            wait_d = wait_less;
           end else if (doubling && late) begin
             low_d = {1'b0, count};
             if (count == 6'd63) begin
@@ -366,8 +377,8 @@ module narix_seq (
           end
 
         S_COARSE:
-          if (wait_count != 0) begin
-            wait_d = wait_count - 2'd1;
+          if (settling) begin
+            wait_d = wait_less;
           end else begin
             low_d  = low_new;
             high_d = high_new;
@@ -394,8 +405,8 @@ module narix_seq (
           end
 
         S_FINE:
-          if (wait_count != 0) begin
-            wait_d = wait_count - 2'd1;
+          if (settling) begin
+            wait_d = wait_less;
           end else begin
             low_d  = low_new;
             high_d = high_new;
@@ -520,6 +531,29 @@ module narix_seq (
     distance_to_middle = code > 5'd15 ? {code, 1'b0} - 6'd31 : 6'd31 - {code, 1'b0};
   endfunction
 
+  // COARSE SELECT SEQUENCE
+  // A move of two or more cells goes out as two words, make-before-break like the slow
+  // deselect of a one-cell move. Going up, the first word opens the pass selects beyond
+  // the turning cell and the second passes the old turning cell. Going down, the first
+  // word turns the new cell and the second idles the cells beyond it. Each word is built
+  // from the selects in force, not from coarse, because a restart, override or load can
+  // move coarse again while the first word is out.
+  logic [4:0]  select_turn;                    // lowest cell with its select low
+  logic [4:0]  turn_low, turn_high;
+  logic [31:0] select_opened, coarse_sel_d;
+
+  always_comb begin
+    select_turn = 5'd31;
+    for (int i = 31; i >= 0; i--)
+      if (!coarse_sel[i])
+        select_turn = 5'(i);
+  end
+
+  assign turn_low      = coarse_d < select_turn ? coarse_d : select_turn;
+  assign turn_high     = coarse_d < select_turn ? select_turn : coarse_d;
+  assign select_opened = thermometer(turn_high) & ~(32'd1 << turn_low);
+  assign coarse_sel_d  = select_opened == coarse_sel ? thermometer(coarse_d) : select_opened;
+
   // REGISTERS
   always_ff @(posedge clk_div or negedge core_rst_n)
     if (!core_rst_n) begin
@@ -559,7 +593,7 @@ module narix_seq (
       fine             <= fine_d;
       invert           <= invert_d;
       bypass           <= bypass_mode;
-      coarse_sel       <= thermometer(coarse_d);
+      coarse_sel       <= coarse_sel_d;
       fine_sel         <= fine_thermometer(fine_d);
       wait_count       <= wait_d;
       low              <= low_d;

@@ -65,10 +65,13 @@ module tb_regs;
     return p >= period / 2.0;
   endfunction
 
+  // The edge turns in the lowest cell with its select low, also while a coarse move is
+  // half way out.
   function int coarse_code();
-    coarse_code = 0;
     for (int i = 0; i < 32; i++)
-      coarse_code += coarse_sel[i];
+      if (!coarse_sel[i])
+        return i;
+    return 32;
   endfunction
 
   function int fine_code();

@@ -10,6 +10,9 @@ module tb_search;
   logic        overrun = 1'b0;
   logic        bypass_mode = 1'b0;
   logic        auto_relock = 1'b0;
+  logic        restart = 1'b0;
+  logic        override = 1'b0;
+  logic [4:0]  force_coarse = 5'd0;
 
   logic        run;
   logic [5:0]  count;
@@ -30,8 +33,8 @@ module tb_search;
 
   narix_seq dut (
     .clk_div, .rst_n, .standby(1'b0), .clock_ok(1'b1), .wake(1'b0), .pd_late, .overrun,
-    .bypass_mode, .auto_relock, .override(1'b0), .restart(1'b0), .load_track(1'b0),
-    .force_count(6'd2), .force_coarse(5'd0), .force_fine(5'd0), .force_invert(1'b0),
+    .bypass_mode, .auto_relock, .override, .restart, .load_track(1'b0),
+    .force_count(6'd2), .force_coarse, .force_fine(5'd0), .force_invert(1'b0),
     .ratio_load(1'b0), .ratio_fine_per_coarse(6'd0), .ratio_coarse_per_count(6'd0),
     .run, .count, .invert, .bypass, .coarse_sel, .fine_sel, .locked, .state, .coarse, .fine,
     .fine_per_coarse, .coarse_per_count, .lost_lock, .cal_fail, .overrun_seen, .heartbeat
@@ -91,6 +94,36 @@ module tb_search;
   // Two-edge latency: the decision read at an edge belongs to the codes set two edges before.
   logic pd_pipe, overrun_pipe;
 
+  // COARSE SELECTS
+  // The edge turns in the lowest cell whose select is low, so that cell is the code the
+  // line gives, whatever the selects above it hold.
+  function int turning_cell(input logic [31:0] word);
+    for (int i = 0; i < 32; i++)
+      if (!word[i])
+        return i;
+    return 32;
+  endfunction
+
+  function logic [31:0] thermometer(input int code);
+    return (32'd1 << code) - 32'd1;
+  endfunction
+
+  function logic [31:0] opened_word(input int from, input int to);
+    int lower, upper;
+    lower = from < to ? from : to;
+    upper = from < to ? to : from;
+    return thermometer(upper) & ~(32'd1 << lower);
+  endfunction
+
+  function int lines_changed(input logic [31:0] old_word, input logic [31:0] new_word, input int top);
+    int n;
+    n = 0;
+    for (int i = 0; i <= top && i < 32; i++)
+      if (old_word[i] != new_word[i])
+        n++;
+    return n;
+  endfunction
+
   // BOOKKEEPING
   int cases = 0;
   int failed_cases = 0;
@@ -103,6 +136,8 @@ module tb_search;
   int worst_lock_50 = 0, worst_lock_400 = 0;
   bit fail_seen, guard_raised_seen;
   int coarse_entry_count;
+  int moves_up, moves_down;                    // coarse moves of two or more cells
+  logic [31:0] previous_coarse_sel;
   logic [3:0] previous_state;
   logic [5:0] previous_count;
   logic [4:0] previous_coarse, previous_fine;
@@ -131,6 +166,8 @@ module tb_search;
 
   task tick();
     bit search, moved;
+    int upper, step;
+    previous_coarse_sel = coarse_sel;
     previous_state  = state;
     previous_count  = count;
     previous_coarse = coarse;
@@ -142,7 +179,7 @@ module tb_search;
     edges++;
     pd_late      = pd_pipe;
     overrun      = overrun_pipe;
-    pd_pipe      = plant_late(count, coarse, fine, invert, bypass);
+    pd_pipe      = plant_late(count, turning_cell(coarse_sel), fine, invert, bypass);
     overrun_pipe = plant_overrun(count, bypass);
     if (cal_fail)
       fail_seen = 1'b1;
@@ -156,7 +193,7 @@ module tb_search;
       guard_entry = edges;
     if (search && state == S_GUARD && coarse == previous_coarse + 2)
       guard_raised_seen = 1'b1;
-    if (search && moved && state != S_PARK) begin
+    if (search && moved && state != S_PARK && !restart) begin
       check(edges - last_move >= 2, "codes moved again before the second edge");
       if (previous_state == S_GUARD && previous_invert == 1'b0 && invert == 1'b1)
         check(edges - guard_entry >= 4 || guard_raised_seen, "guard held under 16 reference cycles");
@@ -168,7 +205,28 @@ module tb_search;
     check(count == previous_count || !previous_locked, "count moved with locked high");
     check(bypass || count != 0, "count 0 with the count active");
     check(!bypass || count == 0, "count not 0 in bypass");
-    check(coarse_sel == (32'd1 << coarse) - 32'd1, "coarse_sel is not the thermometer of coarse");
+
+    // coarse select sequence
+    if (coarse_sel != previous_coarse_sel) begin
+      upper = turning_cell(coarse_sel);
+      if (turning_cell(previous_coarse_sel) > upper)
+        upper = turning_cell(previous_coarse_sel);
+      check(lines_changed(previous_coarse_sel, coarse_sel, upper) <= 1,
+            $sformatf("coarse selects %h to %h change more than one line up to the turning cell",
+                      previous_coarse_sel, coarse_sel));
+    end
+    step = int'(coarse) - int'(previous_coarse);
+    if (step >= 2 || step <= -2) begin
+      if (step > 0) moves_up++;
+      else moves_down++;
+      if (previous_coarse_sel == thermometer(previous_coarse))
+        check(coarse_sel == opened_word(previous_coarse, coarse),
+              $sformatf("coarse %0d to %0d took selects %h", previous_coarse, coarse, coarse_sel));
+    end else if (step != 0 && previous_coarse_sel == thermometer(previous_coarse)) begin
+      check(coarse_sel == thermometer(coarse), "a one-cell coarse move took more than one edge");
+    end
+    if (coarse == previous_coarse)
+      check(coarse_sel == thermometer(coarse), "coarse_sel did not settle to the thermometer of coarse");
     check({1'b0, fine_sel} == (32'd1 << fine) - 32'd1, "fine_sel is not the thermometer of fine");
   endtask
 
@@ -240,6 +298,24 @@ module tb_search;
 
   real phase;
   int  lock_cycles;
+  int  seed = 5113;
+
+  // Restart from the present lock and run until the new search locks.
+  task relock(input int limit);
+    bit searching;
+    restart = 1'b1;
+    tick();
+    restart = 1'b0;
+    searching = 1'b0;
+    lock_edge = -1;
+    for (int k = 0; k < limit && lock_edge < 0; k++) begin
+      tick();
+      if (state == S_GUARD)
+        searching = 1'b1;
+      if (searching && locked)
+        lock_edge = edges;
+    end
+  endtask
 
   initial begin
     reset_plant();
@@ -388,6 +464,66 @@ module tb_search;
     end
     check(lock_edge > 0, "no lock after the new search");
     auto_relock = 1'b0;
+    end_case();
+
+    // MULTI-CELL COARSE MOVES
+    // Searches from the guard and restarts from locks across the coarse range move coarse
+    // by up to 16 cells both ways. tick checks every change of the selects.
+    begin_case("coarse_moves_sequenced_in_search");
+    moves_up = 0;
+    moves_down = 0;
+    typical(200.0);
+    for (int i = 0; i < 8; i++) begin
+      fixed_delay = 1500.0 + i * period / 8.0;
+      cold_start(400);
+      check_lock($sformatf("200 MHz phase %0d", i));
+      relock(400);
+      check(lock_edge > 0, $sformatf("200 MHz phase %0d: no lock after restart", i));
+    end
+    typical(400.0);
+    bypass_mode = 1'b1;
+    for (int i = 0; i < 8; i++) begin
+      fixed_delay = 1500.0 + i * period / 8.0;
+      cold_start(400);
+      check_lock($sformatf("400 MHz bypass phase %0d", i));
+      relock(400);
+      check(lock_edge > 0, $sformatf("400 MHz bypass phase %0d: no lock after restart", i));
+    end
+    bypass_mode = 1'b0;
+    check(moves_up >= 32 && moves_down >= 32,
+          $sformatf("only %0d moves up and %0d down of two or more cells", moves_up, moves_down));
+    $display("  coarse moves of two or more cells: %0d up, %0d down", moves_up, moves_down);
+    end_case();
+
+    // A restart can land on the edge after a large coarse move, while the selects are
+    // still on their way.
+    begin_case("restart_during_coarse_move");
+    typical(200.0);
+    for (int i = 0; i < 4; i++) begin
+      fixed_delay = 1500.0 + i * period / 4.0;
+      cold_start(0);
+      moves_down = 0;
+      for (int k = 0; k < 400 && moves_down == 0; k++)
+        tick();
+      check(moves_down > 0, "no coarse move down in the search");
+      relock(400);
+      check(lock_edge > 0, $sformatf("phase %0d: no lock after the restart", i));
+    end
+    end_case();
+
+    // Override takes a new coarse code at every edge, so moves follow one another with no wait.
+    begin_case("coarse_moves_back_to_back");
+    override = 1'b1;
+    cold_start(0);
+    for (int k = 0; k < 600; k++) begin
+      if (k % 7 != 6)
+        force_coarse = $random(seed);
+      tick();
+    end
+    override = 1'b0;
+    repeat (2) tick();
+    check(coarse_sel == thermometer(coarse), "coarse_sel not settled after override");
+    force_coarse = 5'd0;
     end_case();
 
     $display("failed_cases = %0d", failed_cases);
