@@ -1,13 +1,20 @@
-bbpd offset and power at 200 MHz
+bbpd offset, band and power at 200 MHz
 .include spice/bbpd.sp
 
-.param skew=0
+.param skew=0 lead=0
 vdd vdd 0 {vdd}
 vpd vdd_pd 0 {vdd}
 
 * CLOCK AND DATA DRIVERS
 vclk src_clk 0 pulse({vdd} 0 1n 50p 50p 2.45n 5n)
-vfb src_d 0 pulse({vdd} 0 {1n+skew} 50p 50p 2.45n 5n)
+* fb makes four edges at lead and a fifth at skew. The offset runs set both alike and stop after
+* the second edge.
+vfb src_d 0 pwl(0 {vdd}
++ {1n+lead} {vdd} {1.05n+lead} 0 {3.5n+lead} 0 {3.55n+lead} {vdd}
++ {6n+lead} {vdd} {6.05n+lead} 0 {8.5n+lead} 0 {8.55n+lead} {vdd}
++ {11n+lead} {vdd} {11.05n+lead} 0 {13.5n+lead} 0 {13.55n+lead} {vdd}
++ {16n+lead} {vdd} {16.05n+lead} 0 {18.5n+lead} 0 {18.55n+lead} {vdd}
++ {21n+skew} {vdd} {21.05n+skew} 0 {23.5n+skew} 0 {23.55n+skew} {vdd})
 xdrv_clk src_clk clk vdd 0 nx_inv_2
 xdrv_d src_d d vdd 0 nx_inv_2
 
@@ -28,6 +35,7 @@ set num_threads=1
 * falling edge that retimes it. Values carried between runs live in shell variables because
 * every tran opens a new plot.
 alterparam skew = -40e-12
+alterparam lead = -40e-12
 reset
 tran 1.9p 10n
 let supply = -i(vpd) * v(vdd_pd)
@@ -35,6 +43,7 @@ meas tran p_200 avg supply from=5n to=10n
 let decision = v(late)[length(v(late))-1] gt v(vdd)[0] / 2
 set late_early = $&decision
 alterparam skew = 40e-12
+alterparam lead = 40e-12
 reset
 tran 1.9p 10n
 let decision = v(late)[length(v(late))-1] gt v(vdd)[0] / 2
@@ -47,6 +56,7 @@ set high = 40e-12
 repeat 10
   let middle = ($low + $high) / 2
   alterparam skew = $&middle
+  alterparam lead = $&middle
   reset
   tran 1.9p 10n
   let middle = ($low + $high) / 2
@@ -69,5 +79,50 @@ let late_at_late = $late_late
 print offset
 print late_at_early
 print late_at_late
+
+* RUN-UP FROM EACH END
+* Four edges at one end of the window leave the sampler holding that end's decision, and the fifth
+* edge is bisected as above. The sampler's output stage keeps its charge from the cycle before, so
+* the flip moves with the last decision (doc/notes/bbpd-hysteresis.md). These runs take a 5 ps
+* maximum step, which moved the flips by less than 0.2 ps against 1.9 ps at half the CPU time.
+foreach side -40e-12 40e-12
+  set low = -40e-12
+  set high = 40e-12
+  repeat 10
+    let middle = ($low + $high) / 2
+    alterparam skew = $&middle
+    alterparam lead = $side
+    reset
+    tran 1.9p 25n 0 5p
+    let middle = ($low + $high) / 2
+    let decision = v(late)[length(v(late))-1] gt v(vdd)[0] / 2
+    if decision eq $late_early
+      set low = $&middle
+    else
+      set high = $&middle
+    end
+  end
+  let flip = ($low + $high) / 2
+  if $late_early eq $late_late
+    let flip = 42e-12
+  end
+  if $side lt 0
+    set flip_below = $&flip
+  else
+    set flip_above = $&flip
+  end
+end
+
+* Each flip is named by the decision that the four edges before it read, so a detector that reads
+* the wrong way round keeps its names. flip_below follows four edges at -40 ps.
+if $late_early eq 1
+  let offset_after_late = $flip_below
+  let offset_after_early = $flip_above
+else
+  let offset_after_late = $flip_above
+  let offset_after_early = $flip_below
+end
+print offset_after_late
+print offset_after_early
 .endc
 .end

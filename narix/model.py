@@ -34,7 +34,7 @@ FIGURES = {
     "out_driver": ["t_drv", "t_drv_fall", "t_rep", "t_rep_fall"],
     "select_bank": ["t_fine_rise", "t_fine_fall", "t_coarse_rise", "t_coarse_fall"],
 }
-PD_FIGURES = {"bbpd": ["offset", "late_at_early", "late_at_late"]}
+PD_FIGURES = {"bbpd": ["offset", "offset_after_early", "offset_after_late", "late_at_early", "late_at_late"]}
 
 
 class ModelError(ValueError):
@@ -152,7 +152,8 @@ class Params:
     corner: str
     temp: float
     tables: tuple             # Delays sorted by temperature
-    pd_offset: float          # fb minus fe skew at which the PD flips; pd_late below it
+    pd_offset: float          # fb minus fe skew at which the PD flips from reset; pd_late below it
+    pd_after: tuple           # the same after a decision of pd_late low, and after one of pd_late high
     jitter_per_cycle: float   # ring jitter of one counted cycle, rms
     fixed_shift: float = 0.0  # added to every fixed delay
     source: dict = None       # block figures by temperature, kept for save_params
@@ -186,7 +187,7 @@ def params_from_figures(figures, temp, drift=None, corner=""):
     """Model parameters of a corner from its block-bench figures.
 
     figures holds {bench: {figure: value}} at the corner temperature and drift the same at other
-    temperatures, as {temp: figures}. The detector offset is read from the corner's own figures.
+    temperatures, as {temp: figures}. The detector's flips are read from the corner's own figures.
     """
     tables = [Delays.from_figures(figures, temp)]
     for other, other_figures in (drift or {}).items():
@@ -195,11 +196,12 @@ def params_from_figures(figures, temp, drift=None, corner=""):
     if len({table.temp for table in tables}) != len(tables):
         raise ModelError("two tables share a temperature")
     offset = figure(figures, "bbpd", "offset")
+    after = (figure(figures, "bbpd", "offset_after_early"), figure(figures, "bbpd", "offset_after_late"))
     levels = tuple(level(figures, "bbpd", name) for name in ("late_at_early", "late_at_late"))
     nominal = next(table for table in tables if table.temp == float(temp))
     jitter = BUDGET_JITTER * math.sqrt(nominal.tr / BUDGET_JITTER_SPAN)
     source = {float(temp): figures} | {float(other): values for other, values in (drift or {}).items()}
-    return Params(corner, float(temp), tuple(tables), offset, jitter, source=source, pd_levels=levels)
+    return Params(corner, float(temp), tuple(tables), offset, after, jitter, source=source, pd_levels=levels)
 
 
 # DELAY OF ONE EDGE
@@ -272,6 +274,7 @@ class Loop:
         self.missed = []             # trigger times that met a busy cell
         self.rising = []             # (time, skew) of every rising fb edge
         self.cycles = 0              # clk_div edges answered
+        self.late = None             # the PD's last decision, none before its first fe edge
 
     # codes in force
 
@@ -320,14 +323,9 @@ class Loop:
         self.pending = waiting
         self.fb.sort()
 
-        # PD on the fe edge one period before the next clk_div edge, retimed on the falling edge
-        sample = horizon - self.period + self.params.pd_offset
-        # fb high at the sample is a skew below the offset; the levels are those the bbpd bench read
-        level = [rise for time, rise in self.fb if time <= sample]
-        early, late_side = self.params.pd_levels
-        late = early if (level and level[-1]) else late_side
-        if level:
-            self.fb = self.fb[len(level) - 1:]
+        # PD on every fe edge up to the one a period before the next clk_div edge, which the logic reads
+        for edge in range(DIVIDE):
+            late = self.detect(now + edge * self.period)
 
         # overrun since this clk_div edge, held for the next one
         overrun = any(now < time <= horizon for time in self.missed)
@@ -340,6 +338,25 @@ class Loop:
         self.edge_time = horizon
         self.cycles += 1
         return late, overrun
+
+    def detect(self, fe):
+        """pd_late of the fe edge at this time.
+
+        The sampler flips at a skew that depends on its last decision (the bbpd bench's offset_after_*
+        figures), and at the bench's offset before its first one. fb high at the sample is a skew below
+        the flip, and the levels are those the bbpd bench read.
+        """
+        if self.late is None:
+            flip = self.params.pd_offset
+        else:
+            flip = self.params.pd_after[int(self.late)]
+        sample = fe + flip
+        level = [rise for time, rise in self.fb if time <= sample]
+        early, late_side = self.params.pd_levels
+        self.late = early if (level and level[-1]) else late_side
+        if level:
+            self.fb = self.fb[len(level) - 1:]
+        return self.late
 
     def launch(self, launch, edge):
         codes = self.codes_at(launch - BANK_LATENCY * self.period)

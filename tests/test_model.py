@@ -13,7 +13,7 @@ NS = 1e-9
 CASES = Path(__file__).parent / "cases"
 
 
-def figures(scale=1.0, offset=0.0, late_at_early=1, late_at_late=0):
+def figures(scale=1.0, offset=0.0, late_at_early=1, late_at_late=0, after_early=None, after_late=None):
     """Block figures with round numbers; every rising and falling path differs so a swap shows."""
     lines = lambda step, rise0, fall0: ({f"r_{code}": scale * (rise0 + step * code) for code in range(32)}
                                         | {f"f_{code}": scale * (fall0 + step * code) for code in range(32)})
@@ -29,7 +29,9 @@ def figures(scale=1.0, offset=0.0, late_at_early=1, late_at_late=0):
         "out_driver": {"t_drv": 100 * PS, "t_drv_fall": 105 * PS, "t_rep": 500 * PS, "t_rep_fall": 490 * PS},
         "select_bank": {"t_fine_rise": 600 * PS, "t_fine_fall": 610 * PS, "t_coarse_rise": 440 * PS,
                         "t_coarse_fall": 450 * PS},
-        "bbpd": {"offset": offset, "late_at_early": late_at_early, "late_at_late": late_at_late},
+        "bbpd": {"offset": offset, "late_at_early": late_at_early, "late_at_late": late_at_late,
+                 "offset_after_early": offset if after_early is None else after_early,
+                 "offset_after_late": offset if after_late is None else after_late},
     }
 
 
@@ -101,6 +103,30 @@ def test_pd_levels_follow_the_bbpd_bench():
     broken["bbpd"]["late_at_late"] = 0.5
     with pytest.raises(ModelError, match="late_at_late"):
         params_from_figures(broken, 25)
+
+
+def held_decisions(params, fines, cycles=6):
+    """Last pd_late of each fine code held in turn; fine 5 is 30 ps early and each code adds 4 ps."""
+    period = loop_delay(params, Codes(2, 0, 0, 3, 5), 1.0) + 30 * PS
+    loop = Loop(params, 1 / period, jitter=False)
+    return [[loop.clock(Codes(2, 0, 0, 3, fine))[0] for _ in range(cycles)][-1] for fine in fines]
+
+
+@pytest.mark.parametrize("fines, expected", [
+    ((5, 13, 15), [True, True, False]),      # -30 ps, then +2 ps inside the band, then +10 ps past +8 ps
+    ((20, 12, 10), [False, False, True]),    # +30 ps, then -2 ps inside the band, then -10 ps past -6 ps
+])
+def test_pd_band_keeps_the_last_decision(fines, expected):
+    params = params_from_figures(figures(offset=1 * PS, after_early=-6 * PS, after_late=8 * PS), 25)
+    assert held_decisions(params, fines) == expected
+
+
+def test_pd_band_follows_the_levels_of_an_inverted_detector():
+    # decisions of pd_late low now come from early fb, so the flip after them is the upper one
+    params = params_from_figures(figures(offset=1 * PS, late_at_early=0, late_at_late=1,
+                                         after_early=8 * PS, after_late=-6 * PS), 25)
+    assert held_decisions(params, (5, 13, 15)) == [False, False, True]
+    assert held_decisions(params, (20, 12, 10)) == [True, True, False]
 
 
 def test_phase_shifts_the_fixed_delay():
@@ -206,6 +232,8 @@ def test_committed_tables_slow_down_when_hot():
     ("out_driver", "t_drv_fall", math.nan),
     ("bbpd", "offset", None),
     ("bbpd", "late_at_early", None),
+    ("bbpd", "offset_after_early", None),
+    ("bbpd", "offset_after_late", "n/a"),
 ])
 def test_missing_or_garbled_figure_fails(bench, name, value):
     broken = figures()

@@ -1,8 +1,11 @@
 # bbpd: the sampler holds its last decision over a band of skews
 
-Open. Found in the loop bench at typical and checked with a short deck of the bbpd bench.
+`nx_pd_sample` is a TSPC flop. Its output stage is dynamic and keeps its charge from the cycle before, so when an
+fb edge close to the clock leaves the second stage near mid-rail, the output stage's pull-up and pull-down fight
+and the charge that the output already holds decides the result. The detector therefore flips at a skew that
+depends on its last decision, and a skew between the two flips keeps whatever it read last.
 
-## What was seen
+## How it was found
 
 In the sweep of the loop bench at typical (schematic, `signoff sim signoff/narix.toml loop --corner typ`), the
 decision flipped between fine 4 and 5 on the way up and between fine 3 and 2 on the way down:
@@ -16,38 +19,51 @@ decision flipped between fine 4 and 5 on the way up and between fine 3 and 2 on 
 | down | 2 | -18.4 ps | 1 |
 
 The retimed output changes within 0.2 ns of the falling fe edge that follows each sample, so every decision
-belongs to its own edge; the two directions differ because the detector's threshold depends on its last decision.
-The transistor run shows the same: -12.1 ps read 0 after a run of decisions of 0, and -9.7 ps read 1 one edge
-later.
+belongs to its own edge. The transistor run of the same bench showed the same: -12.1 ps read 0 after a run of
+decisions of 0, and -9.7 ps read 1 one edge later.
 
-A copy of the bbpd bench deck whose fb input holds four cycles at -40 or +40 ps and then steps to a test skew
-(typical, same drivers as the bench) gave:
+## The band in the bbpd bench
 
-| Last decisions | Test skews that still read the old decision | Flips at |
+The bbpd bench now prints the two flips beside `offset`. fb makes four edges at one end of the window (-40 or
++40 ps) and a fifth at the test skew, and the fifth decision is bisected ten times over -40 to +40 ps, as for
+`offset`. Each flip is named by the decisions that came before it:
+
+| Figure | Edges before the test edge | Decisions before it |
 |---|---|---|
-| 1 (fb 40 ps early) | -20 to +6 ps | between +6 and +9 ps |
-| 0 (fb 40 ps late) | -3 to +6 ps | between -6 and -3 ps |
+| `offset_after_late` | fb 40 ps early | `late` high |
+| `offset_after_early` | fb 40 ps late | `late` low |
 
-So the sampler's threshold moves by 9 to 15 ps with its state. The bbpd bench itself starts each skew from a reset
-and reports the middle of the band (+1.1 ps at typical). With the slower fb edges of the replica inside the core
-the band is wider, 12 to 25 ps by the sweep.
+`offset` is unchanged: a fresh start with two edges at the test skew. Results with
+`signoff sim signoff/narix.toml bbpd --corner CORNER --samples 0` (schematic):
 
-## Cause (by reading the cell)
+| Corner | `offset` | `offset_after_late` | `offset_after_early` | Band |
+|---|---|---|---|---|
+| typ | +1.05 ps | +7.46 ps | -4.49 ps | 11.9 ps |
+| slow | +0.51 ps | +9.57 ps | -5.90 ps | 15.5 ps |
+| fast | +1.29 ps | +5.98 ps | -3.55 ps | 9.5 ps |
 
-`nx_pd_sample` is a TSPC flop. Its output stage is dynamic and keeps its charge from the cycle before: when the
-second stage is left near mid-rail by an fb edge close to the clock, the output stage's pull-up and pull-down
-fight, and the charge that the output already holds decides the result.
+The bench took 65 s of CPU at each corner, against 31 s (typ and slow) and 26 s (fast) with `offset` alone.
+
+The run-up runs are 25 ns long, so they take a 5 ps maximum step where the `offset` runs take 1.9 ps. With 1.9 ps
+they gave +7.30 and -4.57 ps at typical and +9.49 and -5.98 ps at slow, at twice the CPU time. Steps of 10 and
+20 ps moved a flip by up to 1 ps, so they were not used.
+
+The flips inside the core are farther apart than in the bench, 12 to 25 ps by the loop's sweep at typical,
+because the replica drives fb with slower edges than the bench's inverter.
 
 ## Effect and what stands
 
-The static phase error rows take the larger skew of the two codes either side of the flip, in both directions, so
-the band is inside the figure (18.4 ps at typical, worst over the five mismatch samples 19.9 ps, limit 40 ps). The
-model's detector has no band: it flips at the bench's offset. The settling run dithers across the band, so the
-loop bench compares its rest code with the middle of the sweep's two flips (`sweep_flip_fine`), not with the
-upward flip alone.
+- The static phase error rows take the larger skew of the two codes either side of the flip, in both
+  directions, so the band is inside the figure (18.4 ps at typical, worst over the five mismatch samples
+  19.9 ps, limit 40 ps).
+- The settling run dithers across the band, so the loop bench compares its rest code with the middle of the
+  sweep's two flips (`sweep_flip_fine`), not with the upward flip alone.
+- The model's detector (`narix/model.py`) decides at every fe edge. It flips at `offset_after_late` after a
+  decision of `late` high, at `offset_after_early` after one of `late` low, and at `offset` before its first
+  decision. A bbpd run without either figure fails the model (doc/notes/model-agreement-slow.md gives the
+  effect on settling).
 
 ## Next
 
 A sampler whose evaluation starts from a reset state each cycle (a sense-amplifier flop, or a precharged output
-stage), and a bbpd bench case that approaches the flip from both sides and prints the band, so the model can take
-it as well.
+stage) would remove the band.
