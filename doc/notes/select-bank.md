@@ -79,15 +79,51 @@ the count 3 case took the combiner's start-up edge as a place and put the old ri
   it and is still ahead of its turning cell at coarse 14 when the bank moves the selects, 365 ps after the next
   combiner edge. This is the single bank's limit in the architecture, and it is worse than the register pair's,
   whose second copy moved the coarse selects later.
-- At 200 MHz edges land up to about 20 ps off their places after a carry, with the coarse selects moving more than
-  1 ns ahead of the edge. The cause is not found yet. A switch that meets the latch pulse can leave the fine and
-  coarse latches with different versions, and the coarse cell's slow deselect is still a candidate.
+- At 200 MHz edges land up to about 20 ps off their places after a carry. The fine selects are still settling when
+  the first edge after a switch enters the fine line (third attempt, below).
 
 In the `.ci/run` of f4237d9 the bench gave, as its worst case at each corner, 100 ps at typical and 137 ps at slow
 (bypass at coarse 14 to 15) and 22.7 ps at fast (bypass at coarse 11 to 12), with the narrowest pulse 42.6% at
 slow. At slow the count 3 case also put a falling edge 89.5 ps out.
 
-`code_step_edge` stays pending with both attempts.
+`code_step_edge` stays pending with three attempts (see below).
+
+## Third attempt: the timing of the selects
+
+We probed the code-step bench at typical (copies of its decks with more nodes written, schematic with the extracted
+fine line) and then varied the pulse and the settling delay.
+
+- **Bypass at 400 MHz, coarse 14.** An edge enters the coarse line 1.38 ns after its combiner edge: 0.59 ns of
+  settling delay, 0.73 ns of fine line at fine 30 and 65 ps of buffer. It reaches the forward node of cell 14 0.85 ns
+  later. That is 0.99 ns after the next combiner edge, whose latches move the selects about 0.48 ns after it. The
+  edge before a carry is therefore 0.5 ns short of its turning cell.
+- **Count 2 at 200 MHz.** The scatter of about 20 ps is the fine selects settling late. A select latch output
+  crosses mid-rail 164 ps after the pulse opens and only 158 ps before its edge enters the fine line. The first edge
+  after a switch then takes 703 ps in the fine line where the settled code gives 725 ps, or 642 ps where it gives
+  630 ps. Later edges are on their places.
+
+A later select helps the first case and hurts the second. We tried a longer settling delay, and a pulse made of two
+NAND gates straight from `comb_out` that opens the latches two gates sooner:
+
+| Variant | Count 2, typical | Fast: count 2, count 3 | Fast: bypass, invert 0 and 1 |
+|---|---|---|---|
+| present bank (20 stages, NOR pulse) | 21.8 ps | 22.0, 18.5 ps | 17.3, 22.7 ps |
+| 24 stages | 9.4 ps | | |
+| 28 stages | 4.5 ps | | |
+| NAND pulse, 20 stages | 16.0 ps | 14.5, 20.8 ps | 37.6, 38.5 ps |
+| NAND pulse, 22 stages | 10.5 ps | | 3.8 to 43.8 ps |
+| NAND pulse, 24 stages | 6.3 ps | | 3.7 to 38.0 ps |
+
+Each figure is the largest distance of an edge outside its span, from the bench's own judge. Every variant that
+settles the fine selects in time puts the bypass at fast past the limit, because the selects then move before the
+edge ahead has passed its turning cell. At 400 MHz the window between that edge and the settling of the next one's
+selects is closed at the codes the bypass needs, at every corner. We kept the present bank.
+
+A bank that meets both would time each coarse select by the edge itself. Each cell's select would be loaded as the
+edge passes a cell or two ahead of it, from a code kept for each edge polarity, so that it moves after the edge
+ahead has turned and before the next edge arrives. That is 32 more latches with their pulse generators in the
+coarse line and 64 latches for the two codes, about three times the present bank. Every core run would carry it,
+on a machine where CI already takes 96 minutes of its 120.
 
 ## Cost
 
