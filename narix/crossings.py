@@ -26,8 +26,8 @@ REPORT = Path("runs/crossings.md")
 PROCESSES = 3
 
 # Longest first at typical (ccdc 290 s, div4 190 s, coarse_line 150 s, the rest a minute or less)
-BLOCKS = ("ccdc", "div4", "coarse_line", "fine_line", "bbpd", "edge_combiner", "out_driver", "rx_buffer",
-          "ccdc_overrun", "code_bank", "overrun")
+BLOCKS = ("ccdc", "div4", "coarse_line", "fine_line", "select_bank", "bbpd", "edge_combiner", "out_driver",
+          "rx_buffer", "ccdc_overrun", "code_bank", "overrun")
 RANGE = "delay range"
 
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(,-?0\.0*e\+00)?")
