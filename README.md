@@ -28,7 +28,8 @@ enable. It holds a guard preset for 16 reference cycles and picks `invert` so th
 guard two coarse steps when both settings read alike. It then runs a bracketed binary search of count, a coarse
 search at count c−1 and c−2 (learning coarse steps per count step, and keeping count c−2), and a fine search at
 two coarse codes (learning fine steps per coarse step), each decision from a detector sample at least 6 reference
-cycles after the codes moved. Tracking steps fine by one LSB per `clk_div` cycle, doubling after four moves one
+cycles after the codes moved. A coarse move of several cells goes out as two select words on consecutive
+`clk_div` edges, make-before-break, and the search waits for the second. Tracking steps fine by one LSB per `clk_div` cycle, doubling after four moves one
 way, carries between fine and coarse, and never changes count; lock detect asserts `locked` after 8 updates within
 4 LSB. Standby is a request: the core parks and wakes into tracking without a search. An APB register block
 (CTRL, STATUS, CODES, FORCE, TRACK) gives code readback and override; single bits cross on two-flop synchronisers,
@@ -104,19 +105,21 @@ run (behavioural rings and counters, every other block on transistors, the RTL c
 the same step settled at cycle 33 at every corner, and the settling run at 36, 44 and 32 at typical, slow and
 fast. The co-simulation reported 46, 68 and 37 time reversals, the largest 15.6 ps (a run fails at 20 ps).
 
-The detector's sampler holds its last decision over a band of skews (about 10 ps in its bench, 12 to 25 ps inside
-the core): the sweep flips at different codes up and down, and the static phase error includes the band.
-doc/notes/bbpd-hysteresis.md has the runs and the fix planned.
+The detector's sampler holds its last decision over a band of skews: the sweep flips at different codes up and down,
+and the static phase error includes the band. The bbpd bench bisects the flip after four decisions of each sign as
+well as from reset (at typical +7.5 ps after decisions of `late` high and -4.5 ps after decisions of `late` low,
+against +1.1 ps from reset; schematic), and the model's detector flips where its last decision puts it
+(doc/notes/bbpd-hysteresis.md).
 
 Deterministic jitter: with the codes held at typical, the `clk_out` period pattern at the `clk_div` rate is
 0.02 ps peak to peak and the period spread 0.04 ps (`dj_pp_ps`), from `signoff sim signoff/narix.toml clk_pattern
 --corner typ` on the schematic with ideal supplies (doc/notes/clk-div-pattern.md). Before div4 had its own clock
 buffer the pattern was 15.9 ps peak to peak. Random jitter is not estimated yet.
 
-Not yet built, each listed with its reason in `signoff/pending`: the random jitter estimate, the extracted fine
-line in the loop benches and the static phase error on it, the carry registers and the code-step rows (the bench
-runs, doc/notes/code-step-bench.md), the logic flow, the datasheet, the count sweep, and two of the four planted
-faults. The whole-transistor settling run in `runs/loop_full_typ.md` is a record of an
+Not yet built, each listed with its reason in `signoff/pending`: the random jitter estimate, the logic flow, the
+datasheet and the count sweep. The code-step edge row stays open after three attempts: with one select bank the
+window between the edge ahead passing its turning cell and the next edge's selects settling is closed in bypass at
+400 MHz (doc/notes/select-bank.md). The whole-transistor settling run in `runs/loop_full_typ.md` is a record of an
 earlier core (commit 1e7b85b), kept for its waveform figures.
 
 ![Lock transient](doc/lock_transient.png)

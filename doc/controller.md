@@ -26,7 +26,7 @@
 | `count` | out | 6 | count code, 0 in bypass |
 | `invert` | out | 1 | edge combiner inversion |
 | `bypass` | out | 1 | count path bypassed |
-| `coarse_sel` | out | 32 | thermometer, `coarse_sel[i] = (i < coarse)` |
+| `coarse_sel` | out | 32 | thermometer, `coarse_sel[i] = (i < coarse)`, with one word between for a move of several cells |
 | `fine_sel` | out | 31 | thermometer, `fine_sel[i] = (i < fine)` |
 | `locked` | out | 1 | lock flag for the lanes |
 | `pclk`, `presetn` | in | 1 | APB clock and asynchronous reset |
@@ -56,7 +56,7 @@ The sequencer takes these, highest first, at every edge: a lost clock (BLANK, co
 
 ## Search
 
-Every search step moves the codes at one edge and decides at the second edge after it, from the `pd_late` and `overrun` sampled there, which is 8 reference cycles after the move. The core needs 6. An overrun counts as an early decision (too much delay) everywhere.
+Every search step moves the codes at one edge and decides at the second edge after it, from the `pd_late` and `overrun` sampled there, which is 8 reference cycles after the move. The core needs 6. A coarse move of several cells goes out as two select words on consecutive edges (thermometer of the higher code with the lower code's bit cleared, then the new thermometer), so the old or new turning cell turns while the section between is opened or idled, and the decision waits one more edge for the second word (doc/notes/coarse-multi-move.md). An overrun counts as an early decision (too much delay) everywhere.
 
 - **Guard.** Codes go to count 2, coarse 0 and fine 0 (in bypass count 0 and coarse 3) with `invert` 0 and are held for 4 edges (16 reference cycles). The PD is read with `invert` 0, then with `invert` 1 two edges later, and the setting that read late is kept. When both read alike the guard is raised by two coarse steps and both are tested again. If they still agree, `cal_fail` is set and the controller parks.
 - **Count.** With the count active, the code above the guard doubles (3, 4, 6, 10, 18, 34, then 63) until a code reads early, and the bracket between the last late and the first early code is then bisected. The first early count is c. A count of 63 that still reads late gives c = 64.
@@ -64,7 +64,7 @@ Every search step moves the codes at one edge and decides at the second edge aft
 - **Fine.** A bisection of 0 to 31 at coarse L2 gives F1, and a second at L2 − 1 gives F2. F2 − F1 is `fine_per_coarse`, kept when neither topped out. The pair whose fine code is nearer the middle of the range is kept. At L2 = 0 only the first search runs.
 - **Top out.** A coarse search that ends with the PD late at 31 goes on to the fine searches at coarse 31 and 30. If fine then also ends late at 31, `cal_fail` is set and the controller parks.
 
-The lock keeps count c−2, which is at least 1 because the guard count 2 read late. In `tests/rtl/tb_search.sv` the worst cold lock over 16 input phases is 308 reference cycles at 50 MHz and 188 in bypass at 400 MHz, against the 512 allowed.
+The lock keeps count c−2, which is at least 1 because the guard count 2 read late. In `tests/rtl/tb_search.sv` the worst cold lock over 16 input phases is 340 reference cycles at 50 MHz and 208 in bypass at 400 MHz, against the 512 allowed.
 
 ## Tracking and lock
 
@@ -121,7 +121,7 @@ lost_lock, cal_fail and overrun are sticky and clear on a write of 1. A set in t
 | Bench | Cases |
 |---|---|
 | `tb_track.sv` | convergence both ways, step doubling, fine and coarse carries, coarse ends with count held, run-away, bypass ends, stuck PD, overrun, load while locked, block with `auto_relock` |
-| `tb_search.sv` | cold lock over 16 phases at 200 and 50 MHz with the count active and at 400 MHz in bypass, 32 phases at 251 MHz with fast lines in bypass, the `invert` retry, `cal_fail` with the PD stuck either way and beyond the line range, overrun ending the count search, a drift to a coarse end with `auto_relock` |
+| `tb_search.sv` | cold lock over 16 phases at 200 and 50 MHz with the count active and at 400 MHz in bypass, 32 phases at 251 MHz with fast lines in bypass, the `invert` retry, `cal_fail` with the PD stuck either way and beyond the line range, overrun ending the count search, a drift to a coarse end with `auto_relock`, and at every edge of every case that a change of `coarse_sel` alters at most one select at or below the higher of the two turning cells and settles to the thermometer of the code (moves of several cells in the search, a restart after a move, overrides at almost every edge) |
 | `tb_cdc.sv` | synchroniser latency, handshake word order with either clock faster and with the destination stopped, command hold after a destination reset, monitor at the slowest `clk_div`, stop, standby and unlocked stop |
 | `tb_regs.sv` | reset values, cold lock and CODES readback, CTRL fields, override with FORCE writes at random `pclk` phases, load_track, TRACK readback, restart, standby with a FORCE write while stopped, clock loss with and without `auto_relock`, cal_fail park and restart, overrun |
 | `tb_reset.sv` | every output bit known after reset of both sides, together and alone |

@@ -36,8 +36,8 @@ against a bang-bang plant, with `locked` high throughout.
 
 - The paths from the tracking registers through the step, window and history compares into the lock detect run
   about 60 levels, 13.45 ns after routing at the slow corner against about 10.2 ns. Repair cannot recover 3 ns,
-  so the RTL must register the lock detect's inputs or its decision one edge later. `coarse_sel` misses by 0.75 ns
-  behind the new turning-cell logic.
+  so the RTL must register the lock detect's inputs or its decision one edge later. The paths into
+  `coarse_sel` miss by 0.75 ns.
 - The `pclk` tree's root drives 16 sinks against the Liberty fanout limit of 8.
 - Synthesis maps at the typical corner, so it does not see the slow cells; `ABC_CLOCK_PERIOD_IN_PS` changed
   nothing.
