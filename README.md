@@ -37,9 +37,9 @@ multi-bit fields by toggle handshake, and a `pclk`-domain monitor clears `locked
 
 ## Results
 
-The table below is from the `signoff run` of `.ci/run` on a clean clone of commit f4237d9 (select bank of one
-bank, extracted fine line), kept in `runs/signoff_ci.txt`. Its specification check ended with every row met
-except those listed in `signoff/pending` and the model agreement at slow, which is listed there now (see below).
+The table below is from the `signoff run` of `.ci/run` on a clean clone of commit 868c8f8 (select bank of one
+bank, extracted fine line), kept in `runs/signoff_ci.txt`. It ended SIGNOFF OPEN: every row was met except those
+listed in `signoff/pending`.
 The figures come from the schematic (transistor netlists of the xschem leaf cells and the SPICE blocks, with the
 kit's junction areas and estimated wire loads, and the extracted fine line in its place), or from the
 phase-domain model (`narix/model.py`) fitted to the block benches of the same corner with the RTL controller
@@ -53,14 +53,14 @@ closing the loop in Icarus, as the source column says. What stays open is listed
 | Coarse range over count step (>= 1.2) | 7.44 | 7.01 | 7.76 | blocks | schematic |
 | Fine range over coarse step (>= 1.2) | 2.19 | 2.16 | 2.31 | blocks | schematic |
 | Count span at 25 MHz (stretch, >= 20 ns) | 32.1 ns | 41.9 ns | 22.8 ns | blocks | schematic |
-| Cold lock at 50 MHz (<= 512 cycles) | 312 cycles | 296 cycles | 312 cycles | blocks | model |
-| Cold lock at 400 MHz (<= 512 cycles) | 196 cycles | 212 cycles | 212 cycles | blocks | model |
-| Cold lock at 25 MHz (stretch, <= 512 cycles) | 328 cycles | 312 cycles | 328 cycles | blocks | model |
-| Relock from standby after 30 C drift (<= 256 cycles) | 96 cycles | 68 cycles | 92 cycles | blocks | model |
+| Cold lock at 50 MHz (<= 512 cycles) | 344 cycles | 332 cycles | 344 cycles | blocks | model |
+| Cold lock at 400 MHz (<= 512 cycles) | 212 cycles | 228 cycles | 232 cycles | blocks | model |
+| Cold lock at 25 MHz (stretch, <= 512 cycles) | 360 cycles | 344 cycles | 360 cycles | blocks | model |
+| Relock from standby after 30 C drift (<= 256 cycles) | 100 cycles | 72 cycles | 104 cycles | blocks | model |
 | Settling run locked at 200 MHz (1) | 1 | 1 | 1 | loop, settling run | schematic, behavioural rings |
 | Transistor run: right count, PD sign and edges (1) | 1 | 1 | 1 | loop, transistor run | schematic |
 | Static phase error (<= 40 ps) | 16.7 ps | 25.2 ps | 9.4 ps | loop, sweep | schematic |
-| Model against settling run (<= 20%) | 9.8 % | 25 % (pending) | 6.5 % | loop, settling run and model | schematic and model |
+| Model against settling run (<= 20%) | 25 % (pending) | 10.0 % | 7.4 % | loop, settling run and model | schematic and model |
 | Core power at 200 MHz (<= 3 mW with the logic) | 1.18 mW |  |  | loop, transistor run | schematic |
 | clk_out duty at 200 MHz (47 to 53%) | 50.2 % | 50.2 % | 50.0 % | duty | schematic |
 | clk_out duty at 50 MHz (47 to 53%) | 49.9 % | 49.9 % | 50.0 % | duty | schematic |
@@ -80,13 +80,14 @@ sample holds count 2, coarse 8, fine 16, measures its own skew there and its own
 either side of its own zero-skew code, fine 17 to 21), ccdc miscounted codes 0 in all ten, and `clk_out` duty 49.7
 to 51.1% at 200 MHz and 49.4 to 50.4% at 50 MHz over ten, which also meets the 48.5 to 51.5% stretch rows.
 
-The model agreement at slow was missed in this run (25%: the settling run took one more 4 LSB step near zero than
-the model, doc/notes/model-agreement-slow.md) and is listed in `signoff/pending` in commit 6576b7a. The code-step
-rows are judged in bypass at 400 MHz at coarse 14 to 15 (typical and slow) and 11 to 12 (fast), where the single
-bank's limit shows (doc/notes/select-bank.md).
+The model agreement is missed at typical (doc/notes/model-agreement-slow.md). The model now takes the detector's
+flip after decisions of each sign, and it settles at cycle 45, 45 and 33 against the settling run's 36, 44 and 32.
+At typical both traces take one more 4 LSB step near zero. The model's lands at −33.4 ps, just outside the 4 LSB
+window of 33 ps, and the run's at −28.1 ps, inside it. The code-step rows are judged in bypass at 400 MHz at coarse
+14 to 15 (typical and slow) and 11 to 12 (fast), where the single bank's limit shows (doc/notes/select-bank.md).
 
 The fine line is the first drawn block (layout/fine_line.tcl, Magic with the kit's device generators,
-41.1 by 11.0 um, 450 um²). `signoff run signoff/fine_line.toml` in the `.ci/run` of commit f4237d9 ended SIGNOFF PASS:
+41.1 by 11.0 um, 450 um²). `signoff run signoff/fine_line.toml` in the `.ci/run` of commit 868c8f8 ended SIGNOFF PASS:
 DRC, LVS (136 devices), extraction with 68 fF of wiring, the planted layout fault caught by LVS, and its rows on
 the extracted line in the `fine` bench, where the select bank's last settling
 stages drive it and its coarse line buffer loads it. Every bench of signoff/narix.toml simulates the extracted
@@ -101,9 +102,9 @@ line (capacitance only) in its place.
 The model's cold-lock figure is the worst over 16 input phases and both starting `invert` states; relock is
 lock, standby, 30 °C of drift (both ways at typical, inward at the extremes) and wake. The loop bench's settling
 run (behavioural rings and counters, every other block on transistors, the RTL controller in d_cosim) starts
-16 LSB from the zero-skew code found by a held-code run of the whole core. In the run of f4237d9 the model on
-the same step settled at cycle 33 at every corner, and the settling run at 36, 44 and 32 at typical, slow and
-fast. The co-simulation reported 46, 68 and 37 time reversals, the largest 15.6 ps (a run fails at 20 ps).
+16 LSB from the zero-skew code found by a held-code run of the whole core. In the run of 868c8f8 the
+co-simulation reported 43, 73 and 37 time reversals at typical, slow and fast, the largest 17.4 ps (a run fails at
+20 ps).
 
 The detector's sampler holds its last decision over a band of skews: the sweep flips at different codes up and down,
 and the static phase error includes the band. The bbpd bench bisects the flip after four decisions of each sign as
@@ -142,9 +143,8 @@ make test    # the tests: pytest, the RTL benches, signoff run and the pending l
 ```
 
 `make typ` fails only when a run fails or a missed row is not on the pending list. `make test` is what `.ci/run`
-calls. On this machine's 8 cores the specification check of the recorded run of f4237d9 took 84 minutes and
-about 637 core-minutes. The faults check after it was stopped in that run; by the benches it reruns it takes about
-15 minutes more, so the whole run is well over the 60-minute aim. doc/notes/ci-time.md
+calls. On this machine's 8 cores the recorded run of 868c8f8 took 67 minutes: 58 minutes of specification check
+and 9 of faults, about 463 core-minutes, over the 60-minute aim. doc/notes/ci-time.md
 has the time by bench and what would cut it. `make loop-full` records the whole-transistor settling run in `runs/`; it takes about an hour and
 is not part of CI. `make crossings` runs each block bench once at the corner crossings (slow and cold, fast and
 hot at low supply, passives against transistors) and writes runs/crossings.md; it takes about 40 minutes on three

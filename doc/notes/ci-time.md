@@ -122,3 +122,33 @@ The loop jobs start about 22 minutes in, after the blocks and duty jobs that com
 the settling runs end the specification check. So this machine runs the whole `.ci/run` in about 100 minutes,
 under the two-hour cut but well over the 60-minute aim; it is too small for that aim. The next cuts are the
 sweep (about 17 CPU-minutes each, eight in all) and the settling run (about 36).
+
+## With two-word coarse moves and the detector's band
+
+The `.ci/run` of commit 868c8f8 on a clean clone (HOME empty, 8 cores) ended in 67 minutes and 463 minutes of user
+CPU: 3488 s of specification check and 518 s of faults, with SIGNOFF OPEN for the core and SIGNOFF PASS for the
+drawn line. A `make crossings` run and a trial of the logic flow shared the cores at nice 19 for its first half hour.
+Read from /proc every 5 s as before:
+
+| Bench | Runs | Core-minutes |
+|---|---|---|
+| loop, nominal corners | 3 | 144 |
+| loop, mismatch samples | 5 | 72 |
+| duty, mismatch samples | 10 | 48 |
+| code_step | 3 | 42 |
+| blocks | 3 | 42 |
+| faults: bbpd fault (blocks bench at three corners) | 3 | 35 |
+| duty, nominal corners | 3 | 15 |
+| overrun | 3 | 13 |
+| faults: ccdc pair fault (duty bench at three corners) | 3 | 13 |
+| ccdc, mismatch samples | 10 | 13 |
+| standby | 1 | 12 |
+| fine bench of the drawn line | 3 | 6 |
+| ccdc, nominal corners | 3 | 4 |
+| logic bench, RTL tests, set-up, pytest, DRC and LVS | | 1 |
+| total | | 457 |
+
+The loop, duty and blocks benches took about a third less CPU than in the run of f4237d9 (loop at the nominal
+corners 144 against 218 core-minutes) with the same decks apart from the bbpd run-ups, which add about 35 s a
+corner. We have not found the cause, so the figures of both runs stand as measured. The whole run is 7 minutes
+over the 60-minute aim on this machine.

@@ -62,3 +62,23 @@ the model's held skew in 1 ps steps gave:
 Typical is the risk. The run of f4237d9 settled there by cycle 36, so its trace turned near zero where the model
 with two thresholds does not, and the row would read at least 25% at typical if the settling run repeats. The
 row stays on the pending list until a CI run with the new bench.
+
+## Result of the second attempt
+
+In the `.ci/run` of commit 868c8f8 the model settled at cycle 45, 45 and 33 at typical, slow and fast, and the
+settling run at 36, 44 and 32, so the row read 25%, 10.0% and 7.4%. Slow is mended and typical is now missed, as
+predicted above.
+
+At typical both traces take the extra 4 LSB step near zero, the run from +2.4 to −28.1 ps and the model from −0.7
+to −33.4 ps, and come back in single steps. The 4 LSB window of the settling run is 33.2 ps there, so the model's
+overshoot falls 0.2 ps outside it and the run's inside, and the settling cycles part by 9. The model's trace lies
+3 to 5 ps below the run's from cycle 36 on, and its 4 LSB step is 32.7 ps against the run's 30.5 ps. The fine
+table comes from the fine_line block bench, whose LSB near fine 21 is 8.2 ps; inside the core the line's step near
+the lock code is smaller.
+
+- The fine_line block bench still loads the line with the inverter of the old coarse settling delay. A copy loaded
+  with the present coarse line buffer (nx_inv_2, nx_inv_4 and the first coarse cell) and driven through the last
+  settling stages changed the LSB by less than 0.5% and moved code 0 by 6.6 ps at typical (`signoff sim` of the
+  copy at every corner, schematic with the extracted line). That does not explain the smaller step in the core.
+- A third attempt should take the line's step where the core uses it, with the selects driven by the bank's latches,
+  and it stays open.
