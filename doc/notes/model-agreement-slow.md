@@ -79,6 +79,9 @@ the lock code is smaller.
 - The fine_line block bench still loads the line with the inverter of the old coarse settling delay. A copy loaded
   with the present coarse line buffer (nx_inv_2, nx_inv_4 and the first coarse cell) and driven through the last
   settling stages changed the LSB by less than 0.5% and moved code 0 by 6.6 ps at typical (`signoff sim` of the
-  copy at every corner, schematic with the extracted line). That does not explain the smaller step in the core.
-- A third attempt should take the line's step where the core uses it, with the selects driven by the bank's latches,
-  and it stays open.
+  copy at every corner, schematic with the extracted line). With its selects also driven through `nx_ccdc_latch`
+  outputs, as the bank drives them, the LSB fell by 1.3% at every corner. Neither explains the smaller step in the
+  core, where the held-code sweep alternates between about 5 and 11 ps a code near fine 12 at typical against 7 and
+  9 ps in the bench.
+- The third attempt is still open. The bench's load is corrected in the same change that regenerates the model's
+  tables, since it moves every fine table.
