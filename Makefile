@@ -90,7 +90,7 @@ loop-full: setup all
 	( time signoff sim signoff/narix.toml loop_full --corner typ --out build/loop_full ) 2>&1 | tee runs/loop_full_typ.txt
 	cp build/loop_full/spec/loop_full/typ/settling_trace.csv runs/loop_full_typ_trace.csv
 
-# Each block bench once at the crossings of the corner ranges, outside CI; about 40 minutes on three cores.
+# Each block bench once at the crossings of the corner ranges, outside CI; about 20 minutes on three cores.
 # It exits 1 after writing runs/crossings.md when a block misses a row or gives no value.
 crossings: all layout
 	$(PYTHON) -m narix.crossings

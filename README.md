@@ -147,7 +147,7 @@ calls. On this machine's 8 cores the recorded run of 868c8f8 took 67 minutes: 58
 and 9 of faults, about 463 core-minutes, over the 60-minute aim. doc/notes/ci-time.md
 has the time by bench and what would cut it. `make loop-full` records the whole-transistor settling run in `runs/`; it takes about an hour and
 is not part of CI. `make crossings` runs each block bench once at the corner crossings (slow and cold, fast and
-hot at low supply, passives against transistors) and writes runs/crossings.md; it takes about 40 minutes on three
+hot at low supply, passives against transistors) and writes runs/crossings.md; it took 17 minutes on three
 cores and is not part of CI either.
 
 While working on one block: `signoff sim signoff/narix.toml BENCH --corner typ`.

@@ -1,6 +1,6 @@
 # Block benches at the corner crossings
 
-Made by `make crossings` at commit ce36b6d50a6896ef73f53aedf9065d8ee291b935 (tree dirty: Makefile, benches/code_step/harness.sp, benches/duty.sp, benches/edge_combiner.sp, benches/fine.sp, benches/fine_line.sp, benches/loop/harness.sp, benches/standby.sp, narix/code_step.py, narix/model.py, narix/spice.py, signoff/fine_line.toml, signoff/narix.toml, spice/edge_combiner.sp, spice/narix_core.sp, tests/test_code_step.py, tests/test_logic_bench.py, tests/test_model.py, benches/select_bank.sp, doc/notes/select-bank.md, narix/crossings.py, runs/crossings.md, signoff/crossings.toml, spice/select_bank.sp, tests/faults/ccdc_pair_code_swapped.patch, tests/faults/fine_line_f30_off_line.patch, tests/test_crossings.py; the tree changed during the run, and at its end these differed from HEAD: Makefile, README.md, benches/code_step/harness.sp, benches/duty.sp, benches/edge_combiner.sp, benches/fine.sp, benches/fine_line.sp, benches/loop/harness.sp, benches/standby.sp, doc/design_review.rst, doc/notes/code-step-bench.md, narix/code_step.py, narix/model.py, narix/spice.py, signoff/fine_line.toml, signoff/narix.toml, spice/edge_combiner.sp, spice/narix_core.sp, tests/test_code_step.py, tests/test_logic_bench.py, tests/test_model.py, benches/select_bank.sp, doc/notes/select-bank.md, narix/crossings.py, runs/crossings.md, signoff/crossings.toml, spice/select_bank.sp, tests/faults/ccdc_pair_code_swapped.patch, tests/faults/fine_line_f30_off_line.patch, tests/test_crossings.py). Each block bench ran once at each crossing through `signoff sim` on build/crossings/run.toml, which holds the corners of signoff/crossings.toml and the cells and block benches of signoff/narix.toml. The netlists are the schematics, except fine_line, which is the extracted layout.
+Made by `make crossings` at commit 1e911284b3636eecaab66d01519e84aaaf226c69 (tree clean). Each block bench ran once at each crossing through `signoff sim` on build/crossings/run.toml, which holds the corners of signoff/crossings.toml and the cells and block benches of signoff/narix.toml. The netlists are the schematics, except fine_line, which is the extracted layout.
 
 Not run: standby, duty, clk_pattern, blocks, loop, code_step, loop_full, logic.
 
@@ -17,72 +17,75 @@ Limits are the rows of signoff/narix.toml and its include that hold at every cor
 
 | Crossing | Block | Bench | Figures | Limit (row) | Result |
 |---|---|---|---|---|---|
-| slow_cold | ccdc | ccdc | supply_200 = -0.000322, ring_3 = 1.718e-09, ring_60 = 3.438e-08, done_late = -1.862e-06, width_4 = 5.082e-10, start_4 = 3.443e-09, begin_63..begin_32 (13 values), delay_code_63..delay_code_32 (13 values), d_63..d_32 (13 values), tr = 5.731e-10, t0 = 1.147e-09, width = 5.082e-10, count_err = 0, miscounted_codes = 0, p_200 = 0.0003671 | ccdc_count_corners: miscounted_codes ≤ 0; read by blocks | pass |
+| slow_cold | ccdc | ccdc | supply_200 = -0.0003219, ring_3 = 1.724e-09, ring_60 = 3.456e-08, done_late = -1.511e-05, width_4 = 5.1e-10, start_4 = 3.454e-09, begin_63..begin_32 (13 values), delay_code_63..delay_code_32 (13 values), d_63..d_32 (13 values), tr = 5.76e-10, t0 = 1.153e-09, width = 5.1e-10, count_err = 0, miscounted_codes = 0, p_200 = 0.000367 | ccdc_count_corners: miscounted_codes ≤ 0; read by blocks | pass |
 | slow_cold | div4 | div4 | period_400 = 1e-08, period_50 = 8e-08, period_25 = 1.6e-07, high_400 = 5.018e-09, high_50 = 4.002e-08, high_25 = 8.002e-08, div_reset_max = 4.255e-06, div_b_reset_min = 1.14, first_rise = 1.097e-08, duty_400 = 50.18, duty_50 = 50.02, duty_25 = 50.01, reset_ok = 1 | none | no row |
 | slow_cold | coarse_line | coarse_line | r_0..r_31 (32 values), f_0..f_31 (32 values), line_current = -0.0001163, p_200 = 0.0001325, step_max = 1.543e-10, step_min = 1.405e-10, range = 4.609e-09 | read by blocks | no row |
 | slow_cold | fine_line | fine_line | r_0..r_31 (32 values), f_0..f_31 (32 values), line_current = -3.519e-05, p_200 = 4.011e-05, range = 2.77e-10, lsb_max = 1.034e-11, lsb_min = 7.622e-12, skew_max = 2.558e-12 | read by blocks | no row |
-| slow_cold | bbpd | bbpd | p_200 = 3.232e-06, offset = 7.305e-12, late_at_early = 1, late_at_late = 0 | read by blocks | no row |
+| slow_cold | select_bank | select_bank | t_fine_rise = 7.925e-10, t_fine_fall = 7.894e-10, t_coarse_rise = 7.94e-11, t_coarse_fall = 8.236e-11, old_coarse_10 = 0.01366, old_fine_2 = 1.15, new_coarse_10 = 1.14, new_fine_2 = -0.006711, code_moved = 1 | read by blocks | no row |
+| slow_cold | bbpd | bbpd | p_200 = 3.232e-06, offset = 7.305e-12, late_at_early = 1, late_at_late = 0, offset_after_late = 1.09e-11, offset_after_early = -3.555e-12 | read by blocks | no row |
 | slow_cold | edge_combiner | edge_combiner | t_set = 2.599e-10, t_reset = 2.628e-10, rise_norm = 6.317e-09, fall_norm = 8.82e-09, next_norm = 1.132e-08, duty_norm = 50.06, t_set_inv = 2.624e-10, t_reset_inv = 2.639e-10, rise_inv = 8.82e-09, fall_inv = 1.132e-08, next_inv = 1.382e-08, duty_inv = 50.03, t_bypass_rise = 4.182e-10, t_bypass_fall = 4.372e-10, rise_bypass = 6.468e-09, fall_bypass = 8.988e-09, next_bypass = 1.147e-08, duty_bypass = 50.4, t_bypass_inv_rise = 3.913e-10, t_bypass_inv_fall = 4.14e-10 | read by blocks | no row |
 | slow_cold | out_driver | out_driver | t_drv = 1.407e-10, t_drv_fall = 1.464e-10, t_leaf = 6.677e-10, t_rep = 6.841e-10, rep_err = 1.641e-11, t_leaf_fall = 6.481e-10, t_rep_fall = 6.634e-10, leaf_high = 2.487e-09, leaf_period = 5e-09, duty_leaf = 49.75, i_drv = -2.986e-05, i_rep = -7.535e-05, p_drv = 3.404e-05, p_rep = 8.59e-05, p_200 = 0.0001199 | read by blocks | no row |
 | slow_cold | rx_buffer | rx_buffer | t_fe = 1.232e-10, t_clk = 1.807e-10, t_clk_fall = 1.968e-10, t_clkb = 1.841e-10, skew_clk = -3.395e-12, clk_high = 2.517e-09, clk_period = 5e-09, duty_clk = 50.35, i_rx = -1.762e-05, p_200 = 2.009e-05, min_pulse = 2.48e-09, gated_edges = 0 | read by blocks | no row |
 | slow_cold | ccdc_overrun | ccdc_overrun | overrun_hi = 1, overrun_lo = 0.000414 | none | no row |
 | slow_cold | code_bank | code_bank | t_cq = 4.01e-10, q_ok = 1 | none | no row |
 | slow_cold | overrun | overrun | overrun_missed_edges = 0, overrun_false_edges = 0, overrun_windows_high = 3, overrun_windows_low = 3 | overrun_window: overrun_missed_edges ≤ 0; overrun_false: overrun_false_edges ≤ 0 | pass |
-| slow_cold | delay range | coarse_line + fine_line + ccdc | span_count_25_ns = 40.42, span_count_50_ns = 22.08, span_count_250_ns = 6.032, span_bypass_250_ns = 4.886, span_bypass_400_ns = 4.886, coarse_range_per_count_step = 8.004, fine_range_per_coarse_step = 1.795 | cover_count_50: span_count_50_ns ≥ 10 ns; cover_count_250: span_count_250_ns ≥ 2 ns; cover_bypass_250: span_bypass_250_ns ≥ 2 ns; cover_bypass_400: span_bypass_400_ns ≥ 1.25 ns; coarse_over_count: coarse_range_per_count_step ≥ 1.2; fine_over_coarse: fine_range_per_coarse_step ≥ 1.2; cover_count_25: span_count_25_ns ≥ 20 ns (stretch) | pass |
-| fast_hot_low | ccdc | ccdc | supply_200 = -0.000347, ring_3 = 1.396e-09, ring_60 = 2.792e-08, done_late = 2.046e-05, width_4 = 4.18e-10, start_4 = 2.696e-09, begin_63..begin_32 (13 values), delay_code_63..delay_code_32 (13 values), d_63..d_32 (13 values), tr = 4.653e-10, t0 = 8.358e-10, width = 4.18e-10, count_err = 0, miscounted_codes = 0, p_200 = 0.0003956 | ccdc_count_corners: miscounted_codes ≤ 0; read by blocks | pass |
+| slow_cold | delay range | coarse_line + fine_line + ccdc | span_count_25_ns = 40.6, span_count_50_ns = 22.17, span_count_250_ns = 6.037, span_bypass_250_ns = 4.886, span_bypass_400_ns = 4.886, coarse_range_per_count_step = 7.973, fine_range_per_coarse_step = 1.795 | cover_count_50: span_count_50_ns ≥ 10 ns; cover_count_250: span_count_250_ns ≥ 2 ns; cover_bypass_250: span_bypass_250_ns ≥ 2 ns; cover_bypass_400: span_bypass_400_ns ≥ 1.25 ns; coarse_over_count: coarse_range_per_count_step ≥ 1.2; fine_over_coarse: fine_range_per_coarse_step ≥ 1.2; cover_count_25: span_count_25_ns ≥ 20 ns (stretch) | pass |
+| fast_hot_low | ccdc | ccdc | supply_200 = -0.0003481, ring_3 = 1.404e-09, ring_60 = 2.812e-08, done_late = 1.69e-05, width_4 = 4.21e-10, start_4 = 2.713e-09, begin_63..begin_32 (13 values), delay_code_63..delay_code_32 (13 values), d_63..d_32 (13 values), tr = 4.687e-10, t0 = 8.41e-10, width = 4.21e-10, count_err = 0, miscounted_codes = 0, p_200 = 0.0003968 | ccdc_count_corners: miscounted_codes ≤ 0; read by blocks | pass |
 | fast_hot_low | div4 | div4 | period_400 = 1e-08, period_50 = 8e-08, period_25 = 1.6e-07, high_400 = 5.007e-09, high_50 = 4.001e-08, high_25 = 8.001e-08, div_reset_max = 2.793e-05, div_b_reset_min = 1.14, first_rise = 1.083e-08, duty_400 = 50.07, duty_50 = 50.01, duty_25 = 50, reset_ok = 1 | none | no row |
 | fast_hot_low | coarse_line | coarse_line | r_0..r_31 (32 values), f_0..f_31 (32 values), line_current = -0.0001246, p_200 = 0.0001421, step_max = 1.045e-10, step_min = 1.004e-10, range = 3.195e-09 | read by blocks | no row |
 | fast_hot_low | fine_line | fine_line | r_0..r_31 (32 values), f_0..f_31 (32 values), line_current = -4.178e-05, p_200 = 4.763e-05, range = 2.816e-10, lsb_max = 1.005e-11, lsb_min = 8.351e-12, skew_max = 2.574e-12 | read by blocks | no row |
-| fast_hot_low | bbpd | bbpd | p_200 = 3.797e-06, offset = -2.93e-12, late_at_early = 1, late_at_late = 0 | read by blocks | no row |
+| fast_hot_low | select_bank | select_bank | t_fine_rise = 5.345e-10, t_fine_fall = 5.302e-10, t_coarse_rise = 5.742e-11, t_coarse_fall = 5.707e-11, old_coarse_10 = -0.0001454, old_fine_2 = 1.136, new_coarse_10 = 1.14, new_fine_2 = -0.0009723, code_moved = 1 | read by blocks | no row |
+| fast_hot_low | bbpd | bbpd | p_200 = 3.797e-06, offset = -2.93e-12, late_at_early = 1, late_at_late = 0, offset_after_late = 5.508e-12, offset_after_early = -6.289e-12 | read by blocks | no row |
 | fast_hot_low | edge_combiner | edge_combiner | t_set = 1.585e-10, t_reset = 1.601e-10, rise_norm = 6.207e-09, fall_norm = 8.709e-09, next_norm = 1.121e-08, duty_norm = 50.03, t_set_inv = 1.607e-10, t_reset_inv = 1.618e-10, rise_inv = 8.709e-09, fall_inv = 1.121e-08, next_inv = 1.371e-08, duty_inv = 50.02, t_bypass_rise = 2.59e-10, t_bypass_fall = 2.702e-10, rise_bypass = 6.3e-09, fall_bypass = 8.814e-09, next_bypass = 1.13e-08, duty_bypass = 50.28, t_bypass_inv_rise = 2.369e-10, t_bypass_inv_fall = 2.551e-10 | read by blocks | no row |
 | fast_hot_low | out_driver | out_driver | t_drv = 1.003e-10, t_drv_fall = 1.032e-10, t_leaf = 4.524e-10, t_rep = 4.409e-10, rep_err = -1.157e-11, t_leaf_fall = 4.302e-10, t_rep_fall = 4.193e-10, leaf_high = 2.483e-09, leaf_period = 5e-09, duty_leaf = 49.67, i_drv = -3.149e-05, i_rep = -8.598e-05, p_drv = 3.59e-05, p_rep = 9.802e-05, p_200 = 0.0001339 | read by blocks | no row |
 | fast_hot_low | rx_buffer | rx_buffer | t_fe = 8.926e-11, t_clk = 1.258e-10, t_clk_fall = 1.382e-10, t_clkb = 1.228e-10, skew_clk = 3.039e-12, clk_high = 2.512e-09, clk_period = 5e-09, duty_clk = 50.23, i_rx = -1.86e-05, p_200 = 2.12e-05, min_pulse = 2.49e-09, gated_edges = 0 | read by blocks | no row |
 | fast_hot_low | ccdc_overrun | ccdc_overrun | overrun_hi = 1, overrun_lo = 0.0008088 | none | no row |
 | fast_hot_low | code_bank | code_bank | t_cq = 1.543e-10, q_ok = 1 | none | no row |
 | fast_hot_low | overrun | overrun | overrun_missed_edges = 0, overrun_false_edges = 0, overrun_windows_high = 3, overrun_windows_low = 3 | overrun_window: overrun_missed_edges ≤ 0; overrun_false: overrun_false_edges ≤ 0 | pass |
-| fast_hot_low | delay range | coarse_line + fine_line + ccdc | span_count_25_ns = 32.33, span_count_50_ns = 21.62, span_count_250_ns = 5.338, span_bypass_250_ns = 3.476, span_bypass_400_ns = 3.476, coarse_range_per_count_step = 6.861, fine_range_per_coarse_step = 2.695 | cover_count_50: span_count_50_ns ≥ 10 ns; cover_count_250: span_count_250_ns ≥ 2 ns; cover_bypass_250: span_bypass_250_ns ≥ 2 ns; cover_bypass_400: span_bypass_400_ns ≥ 1.25 ns; coarse_over_count: coarse_range_per_count_step ≥ 1.2; fine_over_coarse: fine_range_per_coarse_step ≥ 1.2; cover_count_25: span_count_25_ns ≥ 20 ns (stretch) | pass |
-| ss_bcs | ccdc | ccdc | supply_200 = -0.0003209, ring_3 = 2.027e-09, ring_60 = 4.058e-08, done_late = 0.00599, width_4 = 6.065e-10, start_4 = 3.961e-09, begin_63..begin_32 (13 values), delay_code_63..delay_code_32 (13 values), d_63..d_32 (13 values), tr = 6.763e-10, t0 = 1.256e-09, width = 6.065e-10, count_err = 0, miscounted_codes = 0, p_200 = 0.0003658 | ccdc_count_corners: miscounted_codes ≤ 0; read by blocks | pass |
+| fast_hot_low | delay range | coarse_line + fine_line + ccdc | span_count_25_ns = 32.53, span_count_50_ns = 21.29, span_count_250_ns = 5.351, span_bypass_250_ns = 3.476, span_bypass_400_ns = 3.476, coarse_range_per_count_step = 6.81, fine_range_per_coarse_step = 2.695 | cover_count_50: span_count_50_ns ≥ 10 ns; cover_count_250: span_count_250_ns ≥ 2 ns; cover_bypass_250: span_bypass_250_ns ≥ 2 ns; cover_bypass_400: span_bypass_400_ns ≥ 1.25 ns; coarse_over_count: coarse_range_per_count_step ≥ 1.2; fine_over_coarse: fine_range_per_coarse_step ≥ 1.2; cover_count_25: span_count_25_ns ≥ 20 ns (stretch) | pass |
+| ss_bcs | ccdc | ccdc | supply_200 = -0.000321, ring_3 = 2.032e-09, ring_60 = 4.084e-08, done_late = 0.00569, width_4 = 6.08e-10, start_4 = 3.972e-09, begin_63..begin_32 (13 values), delay_code_63..delay_code_32 (13 values), d_63..d_32 (13 values), tr = 6.806e-10, t0 = 1.263e-09, width = 6.08e-10, count_err = 0, miscounted_codes = 0, p_200 = 0.0003659 | ccdc_count_corners: miscounted_codes ≤ 0; read by blocks | pass |
 | ss_bcs | div4 | div4 | period_400 = 1e-08, period_50 = 8e-08, period_25 = 1.6e-07, high_400 = 5.017e-09, high_50 = 4.002e-08, high_25 = 8.002e-08, div_reset_max = 4.613e-06, div_b_reset_min = 1.14, first_rise = 1.098e-08, duty_400 = 50.17, duty_50 = 50.02, duty_25 = 50.01, reset_ok = 1 | none | no row |
 | ss_bcs | coarse_line | coarse_line | r_0..r_31 (32 values), f_0..f_31 (32 values), line_current = -0.0001166, p_200 = 0.0001329, step_max = 1.582e-10, step_min = 1.479e-10, range = 4.777e-09 | read by blocks | no row |
 | ss_bcs | fine_line | fine_line | r_0..r_31 (32 values), f_0..f_31 (32 values), line_current = -3.672e-05, p_200 = 4.186e-05, range = 3.409e-10, lsb_max = 1.243e-11, lsb_min = 9.829e-12, skew_max = 1.95e-12 | read by blocks | no row |
-| ss_bcs | bbpd | bbpd | p_200 = 3.393e-06, offset = 5.078e-13, late_at_early = 1, late_at_late = 0 | read by blocks | no row |
+| ss_bcs | select_bank | select_bank | t_fine_rise = 8.188e-10, t_fine_fall = 8.134e-10, t_coarse_rise = 8.359e-11, t_coarse_fall = 8.554e-11, old_coarse_10 = 0.01407, old_fine_2 = 1.155, new_coarse_10 = 1.141, new_fine_2 = -0.005174, code_moved = 1 | read by blocks | no row |
+| ss_bcs | bbpd | bbpd | p_200 = 3.393e-06, offset = 5.078e-13, late_at_early = 1, late_at_late = 0, offset_after_late = 9.57e-12, offset_after_early = -5.898e-12 | read by blocks | no row |
 | ss_bcs | edge_combiner | edge_combiner | t_set = 2.587e-10, t_reset = 2.602e-10, rise_norm = 6.316e-09, fall_norm = 8.818e-09, next_norm = 1.132e-08, duty_norm = 50.03, t_set_inv = 2.615e-10, t_reset_inv = 2.622e-10, rise_inv = 8.818e-09, fall_inv = 1.132e-08, next_inv = 1.382e-08, duty_inv = 50.01, t_bypass_rise = 4.103e-10, t_bypass_fall = 4.308e-10, rise_bypass = 6.459e-09, fall_bypass = 8.981e-09, next_bypass = 1.146e-08, duty_bypass = 50.44, t_bypass_inv_rise = 3.813e-10, t_bypass_inv_fall = 4.08e-10 | read by blocks | no row |
 | ss_bcs | out_driver | out_driver | t_drv = 1.486e-10, t_drv_fall = 1.538e-10, t_leaf = 5.983e-10, t_rep = 5.825e-10, rep_err = -1.576e-11, t_leaf_fall = 5.796e-10, t_rep_fall = 5.645e-10, leaf_high = 2.488e-09, leaf_period = 5e-09, duty_leaf = 49.76, i_drv = -2.975e-05, i_rep = -7.301e-05, p_drv = 3.392e-05, p_rep = 8.323e-05, p_200 = 0.0001171 | read by blocks | no row |
 | ss_bcs | rx_buffer | rx_buffer | t_fe = 1.247e-10, t_clk = 1.885e-10, t_clk_fall = 2.081e-10, t_clkb = 1.901e-10, skew_clk = -1.619e-12, clk_high = 2.521e-09, clk_period = 5e-09, duty_clk = 50.41, i_rx = -1.755e-05, p_200 = 2.001e-05, min_pulse = 2.48e-09, gated_edges = 0 | read by blocks | no row |
 | ss_bcs | ccdc_overrun | ccdc_overrun | overrun_hi = 1, overrun_lo = 0.0004999 | none | no row |
 | ss_bcs | code_bank | code_bank | t_cq = 2.591e-10, q_ok = 1 | none | no row |
 | ss_bcs | overrun | overrun | overrun_missed_edges = 0, overrun_false_edges = 0, overrun_windows_high = 3, overrun_windows_low = 3 | overrun_window: overrun_missed_edges ≤ 0; overrun_false: overrun_false_edges ≤ 0 | pass |
-| ss_bcs | delay range | coarse_line + fine_line + ccdc | span_count_25_ns = 42.32, span_count_50_ns = 22.03, span_count_250_ns = 5.793, span_bypass_250_ns = 5.118, span_bypass_400_ns = 5.118, coarse_range_per_count_step = 7.059, fine_range_per_coarse_step = 2.155 | cover_count_50: span_count_50_ns ≥ 10 ns; cover_count_250: span_count_250_ns ≥ 2 ns; cover_bypass_250: span_bypass_250_ns ≥ 2 ns; cover_bypass_400: span_bypass_400_ns ≥ 1.25 ns; coarse_over_count: coarse_range_per_count_step ≥ 1.2; fine_over_coarse: fine_range_per_coarse_step ≥ 1.2; cover_count_25: span_count_25_ns ≥ 20 ns (stretch) | pass |
-| ff_wcs | ccdc | ccdc | supply_200 = -0.0003738, ring_3 = 9.665e-10, ring_60 = 1.929e-08, done_late = 1.026e-07, width_4 = 2.88e-10, start_4 = 1.911e-09, begin_63..begin_32 (13 values), delay_code_63..delay_code_32 (13 values), d_63..d_32 (13 values), tr = 3.215e-10, t0 = 6.214e-10, width = 2.88e-10, count_err = 0, miscounted_codes = 0, p_200 = 0.0004709 | ccdc_count_corners: miscounted_codes ≤ 0; read by blocks | pass |
+| ss_bcs | delay range | coarse_line + fine_line + ccdc | span_count_25_ns = 41.87, span_count_50_ns = 22.13, span_count_250_ns = 5.798, span_bypass_250_ns = 5.118, span_bypass_400_ns = 5.118, coarse_range_per_count_step = 7.014, fine_range_per_coarse_step = 2.155 | cover_count_50: span_count_50_ns ≥ 10 ns; cover_count_250: span_count_250_ns ≥ 2 ns; cover_bypass_250: span_bypass_250_ns ≥ 2 ns; cover_bypass_400: span_bypass_400_ns ≥ 1.25 ns; coarse_over_count: coarse_range_per_count_step ≥ 1.2; fine_over_coarse: fine_range_per_coarse_step ≥ 1.2; cover_count_25: span_count_25_ns ≥ 20 ns (stretch) | pass |
+| ff_wcs | ccdc | ccdc | supply_200 = -0.0003749, ring_3 = 9.79e-10, ring_60 = 1.943e-08, done_late = 1.407e-07, width_4 = 2.918e-10, start_4 = 1.935e-09, begin_63..begin_32 (13 values), delay_code_63..delay_code_32 (13 values), d_63..d_32 (13 values), tr = 3.238e-10, t0 = 6.252e-10, width = 2.918e-10, count_err = 0, miscounted_codes = 0, p_200 = 0.0004723 | ccdc_count_corners: miscounted_codes ≤ 0; read by blocks | pass |
 | ff_wcs | div4 | div4 | period_400 = 1e-08, period_50 = 8e-08, period_25 = 1.6e-07, high_400 = 5.009e-09, high_50 = 4.001e-08, high_25 = 8.001e-08, div_reset_max = 5.974e-06, div_b_reset_min = 1.26, first_rise = 1.077e-08, duty_400 = 50.09, duty_50 = 50.01, duty_25 = 50.01, reset_ok = 1 | none | no row |
 | ff_wcs | coarse_line | coarse_line | r_0..r_31 (32 values), f_0..f_31 (32 values), line_current = -0.0001345, p_200 = 0.0001694, step_max = 8.298e-11, step_min = 7.846e-11, range = 2.515e-09 | read by blocks | no row |
 | ff_wcs | fine_line | fine_line | r_0..r_31 (32 values), f_0..f_31 (32 values), line_current = -4.404e-05, p_200 = 5.549e-05, range = 1.913e-10, lsb_max = 7.37e-12, lsb_min = 5.155e-12, skew_max = 1.261e-12 | read by blocks | no row |
-| ff_wcs | bbpd | bbpd | p_200 = 4.377e-06, offset = 1.289e-12, late_at_early = 1, late_at_late = 0 | read by blocks | no row |
+| ff_wcs | select_bank | select_bank | t_fine_rise = 4.219e-10, t_fine_fall = 4.208e-10, t_coarse_rise = 4.44e-11, t_coarse_fall = 4.53e-11, old_coarse_10 = 0.002065, old_fine_2 = 1.263, new_coarse_10 = 1.26, new_fine_2 = -3.807e-06, code_moved = 1 | read by blocks | no row |
+| ff_wcs | bbpd | bbpd | p_200 = 4.377e-06, offset = 1.289e-12, late_at_early = 1, late_at_late = 0, offset_after_late = 5.977e-12, offset_after_early = -3.555e-12 | read by blocks | no row |
 | ff_wcs | edge_combiner | edge_combiner | t_set = 1.284e-10, t_reset = 1.295e-10, rise_norm = 6.175e-09, fall_norm = 8.676e-09, next_norm = 1.118e-08, duty_norm = 50.02, t_set_inv = 1.3e-10, t_reset_inv = 1.304e-10, rise_inv = 8.677e-09, fall_inv = 1.118e-08, next_inv = 1.368e-08, duty_inv = 50.01, t_bypass_rise = 2.09e-10, t_bypass_fall = 2.178e-10, rise_bypass = 6.249e-09, fall_bypass = 8.76e-09, next_bypass = 1.125e-08, duty_bypass = 50.22, t_bypass_inv_rise = 1.929e-10, t_bypass_inv_fall = 2.045e-10 | read by blocks | no row |
 | ff_wcs | out_driver | out_driver | t_drv = 7.852e-11, t_drv_fall = 8.123e-11, t_leaf = 4.463e-10, t_rep = 4.588e-10, rep_err = 1.251e-11, t_leaf_fall = 4.266e-10, t_rep_fall = 4.384e-10, leaf_high = 2.485e-09, leaf_period = 5e-09, duty_leaf = 49.69, i_drv = -3.493e-05, i_rep = -9.32e-05, p_drv = 4.401e-05, p_rep = 0.0001174, p_200 = 0.0001614 | read by blocks | no row |
 | ff_wcs | rx_buffer | rx_buffer | t_fe = 7.641e-11, t_clk = 9.885e-11, t_clk_fall = 1.061e-10, t_clkb = 9.721e-11, skew_clk = 1.639e-12, clk_high = 2.507e-09, clk_period = 5e-09, duty_clk = 50.14, i_rx = -2.044e-05, p_200 = 2.575e-05, min_pulse = 2.495e-09, gated_edges = 0 | read by blocks | no row |
 | ff_wcs | ccdc_overrun | ccdc_overrun | overrun_hi = 0.9999, overrun_lo = 0.0007406 | none | no row |
 | ff_wcs | code_bank | code_bank | t_cq = 1.694e-10, q_ok = 1 | none | no row |
 | ff_wcs | overrun | overrun | overrun_missed_edges = 0, overrun_false_edges = 0, overrun_windows_high = 3, overrun_windows_low = 3 | overrun_window: overrun_missed_edges ≤ 0; overrun_false: overrun_false_edges ≤ 0 | pass |
-| ff_wcs | delay range | coarse_line + fine_line + ccdc | span_count_25_ns = 22.64, span_count_50_ns = 21.35, span_count_250_ns = 5.279, span_bypass_250_ns = 2.707, span_bypass_400_ns = 2.707, coarse_range_per_count_step = 7.818, fine_range_per_coarse_step = 2.305 | cover_count_50: span_count_50_ns ≥ 10 ns; cover_count_250: span_count_250_ns ≥ 2 ns; cover_bypass_250: span_bypass_250_ns ≥ 2 ns; cover_bypass_400: span_bypass_400_ns ≥ 1.25 ns; coarse_over_count: coarse_range_per_count_step ≥ 1.2; fine_over_coarse: fine_range_per_coarse_step ≥ 1.2; cover_count_25: span_count_25_ns ≥ 20 ns (stretch) | pass |
+| ff_wcs | delay range | coarse_line + fine_line + ccdc | span_count_25_ns = 22.78, span_count_50_ns = 21.16, span_count_250_ns = 5.297, span_bypass_250_ns = 2.707, span_bypass_400_ns = 2.707, coarse_range_per_count_step = 7.76, fine_range_per_coarse_step = 2.305 | cover_count_50: span_count_50_ns ≥ 10 ns; cover_count_250: span_count_250_ns ≥ 2 ns; cover_bypass_250: span_bypass_250_ns ≥ 2 ns; cover_bypass_400: span_bypass_400_ns ≥ 1.25 ns; coarse_over_count: coarse_range_per_count_step ≥ 1.2; fine_over_coarse: fine_range_per_coarse_step ≥ 1.2; cover_count_25: span_count_25_ns ≥ 20 ns (stretch) | pass |
 
-CPU time of the runs: 103.1 min.
+CPU time of the runs: 44.7 min.
 
 ## Printed figures
 
 slow_cold ccdc:
 ```
-supply_200 = -0.000322, ring_3 = 1.718e-09, done_late = -1.862e-06, width_4 = 5.082e-10, start_4 = 3.443e-09,
-begin_63 = 6.593e-10, begin_1 = 4.038e-08, begin_2 = 4.352e-08, begin_3 = 4.725e-08, begin_4 = 5.157e-08,
-begin_5 = 5.649e-08, begin_6 = 6.199e-08, begin_7 = 6.808e-08, begin_8 = 7.476e-08, begin_15 = 8.203e-08,
-begin_16 = 9.344e-08, begin_31 = 1.054e-07, begin_32 = 1.263e-07, delay_code_63 = 3.725e-08, d_63 = 3.725e-08,
-delay_code_1 = 1.72e-09, d_1 = 1.72e-09, delay_code_2 = 2.296e-09, d_2 = 2.296e-09, delay_code_3 = 2.866e-09,
-d_3 = 2.866e-09, delay_code_4 = 3.442e-09, d_4 = 3.442e-09, delay_code_5 = 4.012e-09, d_5 = 4.012e-09,
-delay_code_6 = 4.588e-09, d_6 = 4.588e-09, delay_code_7 = 5.159e-09, d_7 = 5.159e-09, delay_code_8 =
-5.734e-09, d_8 = 5.734e-09, delay_code_15 = 9.744e-09, d_15 = 9.744e-09, delay_code_16 = 1.032e-08, d_16 =
-1.032e-08, delay_code_31 = 1.891e-08, d_31 = 1.891e-08, delay_code_32 = 1.949e-08, d_32 = 1.949e-08, ring_60 =
-3.438e-08, tr = 5.731e-10, t0 = 1.147e-09, width = 5.082e-10, count_err = 0, miscounted_codes = 0, p_200 =
-0.0003671
+supply_200 = -0.0003219, ring_3 = 1.724e-09, done_late = -1.511e-05, width_4 = 5.1e-10, start_4 = 3.454e-09,
+begin_63 = 6.583e-10, begin_1 = 4.05e-08, begin_2 = 4.365e-08, begin_3 = 4.739e-08, begin_4 = 5.172e-08,
+begin_5 = 5.664e-08, begin_6 = 6.216e-08, begin_7 = 6.826e-08, begin_8 = 7.496e-08, begin_15 = 8.225e-08,
+begin_16 = 9.368e-08, begin_31 = 1.057e-07, begin_32 = 1.266e-07, delay_code_63 = 3.744e-08, d_63 = 3.744e-08,
+delay_code_1 = 1.729e-09, d_1 = 1.729e-09, delay_code_2 = 2.307e-09, d_2 = 2.307e-09, delay_code_3 = 2.88e-09,
+d_3 = 2.88e-09, delay_code_4 = 3.458e-09, d_4 = 3.458e-09, delay_code_5 = 4.031e-09, d_5 = 4.031e-09,
+delay_code_6 = 4.61e-09, d_6 = 4.61e-09, delay_code_7 = 5.183e-09, d_7 = 5.183e-09, delay_code_8 = 5.762e-09,
+d_8 = 5.762e-09, delay_code_15 = 9.794e-09, d_15 = 9.794e-09, delay_code_16 = 1.037e-08, d_16 = 1.037e-08,
+delay_code_31 = 1.901e-08, d_31 = 1.901e-08, delay_code_32 = 1.959e-08, d_32 = 1.959e-08, ring_60 = 3.456e-08,
+tr = 5.76e-10, t0 = 1.153e-09, width = 5.1e-10, count_err = 0, miscounted_codes = 0, p_200 = 0.000367
 ```
 
 slow_cold div4:
@@ -124,9 +127,16 @@ r_20 = 7.722e-10, f_20 = 7.7e-10, r_21 = 7.8e-10, f_21 = 7.795e-10, r_22 = 7.899
 2.77e-10, lsb_max = 1.034e-11, lsb_min = 7.622e-12, skew_max = 2.558e-12
 ```
 
+slow_cold select_bank:
+```
+t_fine_rise = 7.925e-10, t_fine_fall = 7.894e-10, t_coarse_rise = 7.94e-11, t_coarse_fall = 8.236e-11,
+old_coarse_10 = 0.01366, old_fine_2 = 1.15, new_coarse_10 = 1.14, new_fine_2 = -0.006711, code_moved = 1
+```
+
 slow_cold bbpd:
 ```
-p_200 = 3.232e-06, offset = 7.305e-12, late_at_early = 1, late_at_late = 0
+p_200 = 3.232e-06, offset = 7.305e-12, late_at_early = 1, late_at_late = 0, offset_after_late = 1.09e-11,
+offset_after_early = -3.555e-12
 ```
 
 slow_cold edge_combiner:
@@ -169,17 +179,16 @@ overrun_missed_edges = 0, overrun_false_edges = 0, overrun_windows_high = 3, ove
 
 fast_hot_low ccdc:
 ```
-supply_200 = -0.000347, ring_3 = 1.396e-09, done_late = 2.046e-05, width_4 = 4.18e-10, start_4 = 2.696e-09,
-begin_63 = 6.501e-10, begin_1 = 3.308e-08, begin_2 = 3.579e-08, begin_3 = 3.899e-08, begin_4 = 4.266e-08,
-begin_5 = 4.681e-08, begin_6 = 5.144e-08, begin_7 = 5.655e-08, begin_8 = 6.214e-08, begin_15 = 6.821e-08,
-begin_16 = 7.764e-08, begin_31 = 8.754e-08, begin_32 = 1.046e-07, delay_code_63 = 3.015e-08, d_63 = 3.015e-08,
-delay_code_1 = 1.301e-09, d_1 = 1.301e-09, delay_code_2 = 1.766e-09, d_2 = 1.766e-09, delay_code_3 =
-2.232e-09, d_3 = 2.232e-09, delay_code_4 = 2.697e-09, d_4 = 2.697e-09, delay_code_5 = 3.162e-09, d_5 =
-3.162e-09, delay_code_6 = 3.628e-09, d_6 = 3.628e-09, delay_code_7 = 4.093e-09, d_7 = 4.093e-09, delay_code_8
-= 4.558e-09, d_8 = 4.558e-09, delay_code_15 = 7.816e-09, d_15 = 7.816e-09, delay_code_16 = 8.281e-09, d_16 =
-8.281e-09, delay_code_31 = 1.526e-08, d_31 = 1.526e-08, delay_code_32 = 1.573e-08, d_32 = 1.573e-08, ring_60 =
-2.792e-08, tr = 4.653e-10, t0 = 8.358e-10, width = 4.18e-10, count_err = 0, miscounted_codes = 0, p_200 =
-0.0003956
+supply_200 = -0.0003481, ring_3 = 1.404e-09, done_late = 1.69e-05, width_4 = 4.21e-10, start_4 = 2.713e-09,
+begin_63 = 6.498e-10, begin_1 = 3.326e-08, begin_2 = 3.599e-08, begin_3 = 3.919e-08, begin_4 = 4.288e-08,
+begin_5 = 4.705e-08, begin_6 = 5.17e-08, begin_7 = 5.683e-08, begin_8 = 6.245e-08, begin_15 = 6.855e-08,
+begin_16 = 7.802e-08, begin_31 = 8.798e-08, begin_32 = 1.052e-07, delay_code_63 = 3.037e-08, d_63 = 3.037e-08,
+delay_code_1 = 1.31e-09, d_1 = 1.31e-09, delay_code_2 = 1.778e-09, d_2 = 1.778e-09, delay_code_3 = 2.247e-09,
+d_3 = 2.247e-09, delay_code_4 = 2.715e-09, d_4 = 2.715e-09, delay_code_5 = 3.185e-09, d_5 = 3.185e-09,
+delay_code_6 = 3.653e-09, d_6 = 3.653e-09, delay_code_7 = 4.122e-09, d_7 = 4.122e-09, delay_code_8 = 4.59e-09,
+d_8 = 4.59e-09, delay_code_15 = 7.872e-09, d_15 = 7.872e-09, delay_code_16 = 8.34e-09, d_16 = 8.34e-09,
+delay_code_31 = 1.537e-08, d_31 = 1.537e-08, delay_code_32 = 1.584e-08, d_32 = 1.584e-08, ring_60 = 2.812e-08,
+tr = 4.687e-10, t0 = 8.41e-10, width = 4.21e-10, count_err = 0, miscounted_codes = 0, p_200 = 0.0003968
 ```
 
 fast_hot_low div4:
@@ -221,9 +230,16 @@ f_29 = 7.566e-10, r_30 = 7.671e-10, f_30 = 7.651e-10, r_31 = 7.754e-10, f_31 = 7
 lsb_max = 1.005e-11, lsb_min = 8.351e-12, skew_max = 2.574e-12
 ```
 
+fast_hot_low select_bank:
+```
+t_fine_rise = 5.345e-10, t_fine_fall = 5.302e-10, t_coarse_rise = 5.742e-11, t_coarse_fall = 5.707e-11,
+old_coarse_10 = -0.0001454, old_fine_2 = 1.136, new_coarse_10 = 1.14, new_fine_2 = -0.0009723, code_moved = 1
+```
+
 fast_hot_low bbpd:
 ```
-p_200 = 3.797e-06, offset = -2.93e-12, late_at_early = 1, late_at_late = 0
+p_200 = 3.797e-06, offset = -2.93e-12, late_at_early = 1, late_at_late = 0, offset_after_late = 5.508e-12,
+offset_after_early = -6.289e-12
 ```
 
 fast_hot_low edge_combiner:
@@ -266,17 +282,17 @@ overrun_missed_edges = 0, overrun_false_edges = 0, overrun_windows_high = 3, ove
 
 ss_bcs ccdc:
 ```
-supply_200 = -0.0003209, ring_3 = 2.027e-09, done_late = 0.00599, width_4 = 6.065e-10, start_4 = 3.961e-09,
-begin_63 = 6.588e-10, begin_1 = 4.716e-08, begin_2 = 5.051e-08, begin_3 = 5.456e-08, begin_4 = 5.931e-08,
-begin_5 = 6.475e-08, begin_6 = 7.089e-08, begin_7 = 7.773e-08, begin_8 = 8.526e-08, begin_15 = 9.348e-08,
-begin_16 = 1.066e-07, begin_31 = 1.204e-07, begin_32 = 1.446e-07, delay_code_63 = 4.387e-08, d_63 = 4.387e-08,
-delay_code_1 = 1.932e-09, d_1 = 1.932e-09, delay_code_2 = 2.608e-09, d_2 = 2.608e-09, delay_code_3 =
-3.284e-09, d_3 = 3.284e-09, delay_code_4 = 3.961e-09, d_4 = 3.961e-09, delay_code_5 = 4.637e-09, d_5 =
-4.637e-09, delay_code_6 = 5.314e-09, d_6 = 5.314e-09, delay_code_7 = 5.99e-09, d_7 = 5.99e-09, delay_code_8 =
-6.666e-09, d_8 = 6.666e-09, delay_code_15 = 1.14e-08, d_15 = 1.14e-08, delay_code_16 = 1.208e-08, d_16 =
-1.208e-08, delay_code_31 = 2.222e-08, d_31 = 2.222e-08, delay_code_32 = 2.29e-08, d_32 = 2.29e-08, ring_60 =
-4.058e-08, tr = 6.763e-10, t0 = 1.256e-09, width = 6.065e-10, count_err = 0, miscounted_codes = 0, p_200 =
-0.0003658
+supply_200 = -0.000321, ring_3 = 2.032e-09, done_late = 0.00569, width_4 = 6.08e-10, start_4 = 3.972e-09,
+begin_63 = 6.582e-10, begin_1 = 4.728e-08, begin_2 = 5.064e-08, begin_3 = 5.47e-08, begin_4 = 5.945e-08,
+begin_5 = 6.49e-08, begin_6 = 7.106e-08, begin_7 = 7.79e-08, begin_8 = 8.545e-08, begin_15 = 9.369e-08,
+begin_16 = 1.068e-07, begin_31 = 1.206e-07, begin_32 = 1.449e-07, delay_code_63 = 4.414e-08, d_63 = 4.414e-08,
+delay_code_1 = 1.943e-09, d_1 = 1.943e-09, delay_code_2 = 2.623e-09, d_2 = 2.623e-09, delay_code_3 =
+3.304e-09, d_3 = 3.304e-09, delay_code_4 = 3.985e-09, d_4 = 3.985e-09, delay_code_5 = 4.666e-09, d_5 =
+4.666e-09, delay_code_6 = 5.347e-09, d_6 = 5.347e-09, delay_code_7 = 6.027e-09, d_7 = 6.027e-09, delay_code_8
+= 6.707e-09, d_8 = 6.707e-09, delay_code_15 = 1.147e-08, d_15 = 1.147e-08, delay_code_16 = 1.215e-08, d_16 =
+1.215e-08, delay_code_31 = 2.236e-08, d_31 = 2.236e-08, delay_code_32 = 2.304e-08, d_32 = 2.304e-08, ring_60 =
+4.084e-08, tr = 6.806e-10, t0 = 1.263e-09, width = 6.08e-10, count_err = 0, miscounted_codes = 0, p_200 =
+0.0003659
 ```
 
 ss_bcs div4:
@@ -318,9 +334,16 @@ f_20 = 9.156e-10, r_21 = 9.273e-10, f_21 = 9.27e-10, r_22 = 9.39e-10, f_22 = 9.3
 = 1.243e-11, lsb_min = 9.829e-12, skew_max = 1.95e-12
 ```
 
+ss_bcs select_bank:
+```
+t_fine_rise = 8.188e-10, t_fine_fall = 8.134e-10, t_coarse_rise = 8.359e-11, t_coarse_fall = 8.554e-11,
+old_coarse_10 = 0.01407, old_fine_2 = 1.155, new_coarse_10 = 1.141, new_fine_2 = -0.005174, code_moved = 1
+```
+
 ss_bcs bbpd:
 ```
-p_200 = 3.393e-06, offset = 5.078e-13, late_at_early = 1, late_at_late = 0
+p_200 = 3.393e-06, offset = 5.078e-13, late_at_early = 1, late_at_late = 0, offset_after_late = 9.57e-12,
+offset_after_early = -5.898e-12
 ```
 
 ss_bcs edge_combiner:
@@ -363,17 +386,17 @@ overrun_missed_edges = 0, overrun_false_edges = 0, overrun_windows_high = 3, ove
 
 ff_wcs ccdc:
 ```
-supply_200 = -0.0003738, ring_3 = 9.665e-10, done_late = 1.026e-07, width_4 = 2.88e-10, start_4 = 1.911e-09,
-begin_63 = 6.481e-10, begin_1 = 2.358e-08, begin_2 = 2.593e-08, begin_3 = 2.862e-08, begin_4 = 3.164e-08,
-begin_5 = 3.499e-08, begin_6 = 3.867e-08, begin_7 = 4.268e-08, begin_8 = 4.703e-08, begin_15 = 5.17e-08,
-begin_16 = 5.87e-08, begin_31 = 6.604e-08, begin_32 = 7.835e-08, delay_code_63 = 2.087e-08, d_63 = 2.087e-08,
-delay_code_1 = 9.428e-10, d_1 = 9.428e-10, delay_code_2 = 1.265e-09, d_2 = 1.265e-09, delay_code_3 =
-1.586e-09, d_3 = 1.586e-09, delay_code_4 = 1.908e-09, d_4 = 1.908e-09, delay_code_5 = 2.229e-09, d_5 =
-2.229e-09, delay_code_6 = 2.551e-09, d_6 = 2.551e-09, delay_code_7 = 2.872e-09, d_7 = 2.872e-09, delay_code_8
-= 3.194e-09, d_8 = 3.194e-09, delay_code_15 = 5.444e-09, d_15 = 5.444e-09, delay_code_16 = 5.765e-09, d_16 =
-5.765e-09, delay_code_31 = 1.059e-08, d_31 = 1.059e-08, delay_code_32 = 1.091e-08, d_32 = 1.091e-08, ring_60 =
-1.929e-08, tr = 3.215e-10, t0 = 6.214e-10, width = 2.88e-10, count_err = 0, miscounted_codes = 0, p_200 =
-0.0004709
+supply_200 = -0.0003749, ring_3 = 9.79e-10, done_late = 1.407e-07, width_4 = 2.918e-10, start_4 = 1.935e-09,
+begin_63 = 6.479e-10, begin_1 = 2.385e-08, begin_2 = 2.622e-08, begin_3 = 2.892e-08, begin_4 = 3.196e-08,
+begin_5 = 3.534e-08, begin_6 = 3.905e-08, begin_7 = 4.309e-08, begin_8 = 4.748e-08, begin_15 = 5.219e-08,
+begin_16 = 5.927e-08, begin_31 = 6.667e-08, begin_32 = 7.912e-08, delay_code_63 = 2.102e-08, d_63 = 2.102e-08,
+delay_code_1 = 9.489e-10, d_1 = 9.489e-10, delay_code_2 = 1.273e-09, d_2 = 1.273e-09, delay_code_3 =
+1.597e-09, d_3 = 1.597e-09, delay_code_4 = 1.921e-09, d_4 = 1.921e-09, delay_code_5 = 2.244e-09, d_5 =
+2.244e-09, delay_code_6 = 2.568e-09, d_6 = 2.568e-09, delay_code_7 = 2.892e-09, d_7 = 2.892e-09, delay_code_8
+= 3.216e-09, d_8 = 3.216e-09, delay_code_15 = 5.482e-09, d_15 = 5.482e-09, delay_code_16 = 5.806e-09, d_16 =
+5.806e-09, delay_code_31 = 1.066e-08, d_31 = 1.066e-08, delay_code_32 = 1.099e-08, d_32 = 1.099e-08, ring_60 =
+1.943e-08, tr = 3.238e-10, t0 = 6.252e-10, width = 2.918e-10, count_err = 0, miscounted_codes = 0, p_200 =
+0.0004723
 ```
 
 ff_wcs div4:
@@ -415,9 +438,16 @@ f_23 = 4.845e-10, r_24 = 4.904e-10, f_24 = 4.9e-10, r_25 = 4.956e-10, f_25 = 4.9
 = 7.37e-12, lsb_min = 5.155e-12, skew_max = 1.261e-12
 ```
 
+ff_wcs select_bank:
+```
+t_fine_rise = 4.219e-10, t_fine_fall = 4.208e-10, t_coarse_rise = 4.44e-11, t_coarse_fall = 4.53e-11,
+old_coarse_10 = 0.002065, old_fine_2 = 1.263, new_coarse_10 = 1.26, new_fine_2 = -3.807e-06, code_moved = 1
+```
+
 ff_wcs bbpd:
 ```
-p_200 = 4.377e-06, offset = 1.289e-12, late_at_early = 1, late_at_late = 0
+p_200 = 4.377e-06, offset = 1.289e-12, late_at_early = 1, late_at_late = 0, offset_after_late = 5.977e-12,
+offset_after_early = -3.555e-12
 ```
 
 ff_wcs edge_combiner:

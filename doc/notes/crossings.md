@@ -110,8 +110,20 @@ which was not run at the crossings. At ss_bcs, slow transistors meet a replica 1
 - The `fine` bench gives no value at slow_cold because of its first operating point. Until it converges there,
   fine_over_coarse_search at slow_cold is unmeasured, and the line benches predict a miss.
 - The model, loop and duty rows were not run at the crossings.
-- The run was made on a dirty tree that changed during the run. It must be repeated at a clean commit before the
-  corners count as closed.
+- The first run was made on a dirty tree that changed during the run, before the select bank was built. It was
+  repeated at commit 1e91128 on a clean tree (below).
 
 `make crossings` took 103 CPU minutes (39 minutes on three processes). The hand runs took 4.2 minutes (fine at
 slow_cold), 3.8 minutes (fine at slow) and 4.4 minutes (fine_line and coarse_line at slow).
+
+## Rerun at a clean commit
+
+`make crossings` at commit 1e91128 (tree clean, the single select bank, the ccdc bench at a 28th of the ring period,
+the bbpd run-ups) ran every block bench including `select_bank` at the four crossings in 17 minutes on three
+processes and 44.7 CPU minutes, on an otherwise idle machine. Every row it reads passed, and the select bank moved
+its code across a carry at every crossing (`code_moved` 1, settling delay 792 ps at slow_cold and 534 ps at
+fast_hot_low). The fine range over the largest coarse step is 1.80 at slow_cold, 2.70 at fast_hot_low, 2.16 at
+ss_bcs and 2.31 at ff_wcs, so the two open items above stand.
+
+An earlier run at commit 728e89c, before the crossings took the select bank bench, ran at nice 19 beside a `.ci/run`. Its overrun bench gave no value at slow_cold
+and fast_hot_low, because ngspice had not finished within signoff's time-out, and that record was discarded.
