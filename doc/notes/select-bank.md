@@ -114,9 +114,10 @@ NAND gates straight from `comb_out` that opens the latches two gates sooner:
 | NAND pulse, 22 stages | 10.5 ps | | 3.8 to 43.8 ps |
 | NAND pulse, 24 stages | 6.3 ps | | 3.7 to 38.0 ps |
 
-Each figure is the largest distance of an edge outside its span, from the bench's own judge. Every variant that
-settles the fine selects in time puts the bypass at fast past the limit, because the selects then move before the
-edge ahead has passed its turning cell. At 400 MHz the window between that edge and the settling of the next one's
+Each figure is the largest distance of an edge outside its span, from the bench's own judge. The NAND-pulse
+variants, the only ones run at fast, put the bypass there past the limit, because the selects then move before the
+edge ahead has passed its turning cell. The longer settling delays alone were not run at fast; they hold the edge
+back by 28 ps a stage at typical, which takes the edge ahead further into the same window. At 400 MHz the window between that edge and the settling of the next one's
 selects is closed at the codes the bypass needs, at every corner. We kept the present bank.
 
 A bank that meets both would time each coarse select by the edge itself. Each cell's select would be loaded as the
