@@ -300,6 +300,17 @@ module tb_search;
   int  lock_cycles;
   int  seed = 5113;
 
+  // Cold lock and a restart from that lock at eight input phases.
+  task lock_and_relock(input string label);
+    for (int i = 0; i < 8; i++) begin
+      fixed_delay = 1500.0 + i * period / 8.0;
+      cold_start(400);
+      check_lock($sformatf("%s phase %0d", label, i));
+      relock(400);
+      check(lock_edge > 0, $sformatf("%s phase %0d: no lock after restart", label, i));
+    end
+  endtask
+
   // Restart from the present lock and run until the new search locks.
   task relock(input int limit);
     bit searching;
@@ -473,22 +484,10 @@ module tb_search;
     moves_up = 0;
     moves_down = 0;
     typical(200.0);
-    for (int i = 0; i < 8; i++) begin
-      fixed_delay = 1500.0 + i * period / 8.0;
-      cold_start(400);
-      check_lock($sformatf("200 MHz phase %0d", i));
-      relock(400);
-      check(lock_edge > 0, $sformatf("200 MHz phase %0d: no lock after restart", i));
-    end
+    lock_and_relock("200 MHz");
     typical(400.0);
     bypass_mode = 1'b1;
-    for (int i = 0; i < 8; i++) begin
-      fixed_delay = 1500.0 + i * period / 8.0;
-      cold_start(400);
-      check_lock($sformatf("400 MHz bypass phase %0d", i));
-      relock(400);
-      check(lock_edge > 0, $sformatf("400 MHz bypass phase %0d: no lock after restart", i));
-    end
+    lock_and_relock("400 MHz bypass");
     bypass_mode = 1'b0;
     check(moves_up >= 32 && moves_down >= 32,
           $sformatf("only %0d moves up and %0d down of two or more cells", moves_up, moves_down));

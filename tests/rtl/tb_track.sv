@@ -140,9 +140,13 @@ module tb_track;
     delta = total - previous_total;
 
     check(fine_sel == ((32'd1 << fine) - 1), "fine_sel is not the thermometer of fine");
-    // A load of several coarse cells settles one update later, and every other move at once.
+    // A load of several coarse cells shows the opened word first and settles one update later.
     if (int'(coarse) - int'(previous_coarse) <= 1 && int'(previous_coarse) - int'(coarse) <= 1)
       check(coarse_sel == ((32'd1 << coarse) - 1), "coarse_sel is not the thermometer of coarse");
+    else
+      check(coarse_sel == (((32'd1 << (coarse > previous_coarse ? coarse : previous_coarse)) - 1)
+                           & ~(32'd1 << (coarse > previous_coarse ? previous_coarse : coarse))),
+            "a load of several coarse cells did not open the cells between first");
     check(bypass_mode || count != 0, "count 0 with the count active");
     check(!bypass_mode || count == 0, "count not 0 in bypass");
     check(run, "run low");

@@ -109,7 +109,7 @@ co-simulation reported 43, 73 and 37 time reversals at typical, slow and fast, t
 The detector's sampler holds its last decision over a band of skews: the sweep flips at different codes up and down,
 and the static phase error includes the band. The bbpd bench bisects the flip after four decisions of each sign as
 well as from reset (at typical +7.5 ps after decisions of `late` high and -4.5 ps after decisions of `late` low,
-against +1.1 ps from reset; schematic), and the model's detector flips where its last decision puts it
+against +1.1 ps from reset; `signoff sim signoff/narix.toml bbpd --corner typ`, schematic), and the model's detector flips where its last decision puts it
 (doc/notes/bbpd-hysteresis.md).
 
 Deterministic jitter: with the codes held at typical, the `clk_out` period pattern at the `clk_div` rate is
