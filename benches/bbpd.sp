@@ -85,6 +85,7 @@ print late_at_late
 * edge is bisected as above. The sampler's output stage keeps its charge from the cycle before, so
 * the flip moves with the last decision (doc/notes/bbpd-hysteresis.md). These runs take a 5 ps
 * maximum step, which moved the flips by less than 0.2 ps against 1.9 ps at half the CPU time.
+set off_rail = 0
 foreach side -40e-12 40e-12
   set low = -40e-12
   set high = 40e-12
@@ -106,10 +107,33 @@ foreach side -40e-12 40e-12
   if $late_early eq $late_late
     let flip = 42e-12
   end
+
   if $side lt 0
     set flip_below = $&flip
   else
     set flip_above = $&flip
+  end
+
+  * Across the flip in 0.05 ps steps, late is read where the earliest clk_div edge at 400 MHz can
+  * take it, 1.25 ns after the retiming edge, and must have left mid-rail for a rail.
+  set centre = $&flip
+  set step_index = -5
+  repeat 11
+    let stepped = $centre + $step_index * 0.05e-12
+    alterparam skew = $&stepped
+    alterparam lead = $side
+    reset
+    tran 1.9p 25n 0 5p
+    let half = v(vdd)[0] / 2
+    meas tran retime_edge when v(clk)=$&half fall=5
+    let read_time = retime_edge + 1.25e-9
+    meas tran late_read find v(late) at=$&read_time
+    let from_rail = 100 * ((late_read lt half) * late_read + (late_read ge half) * (v(vdd)[0] - late_read)) / v(vdd)[0]
+    if from_rail gt $off_rail
+      set off_rail = $&from_rail
+    end
+    let next_index = $step_index + 1
+    set step_index = $&next_index
   end
 end
 
@@ -124,5 +148,7 @@ else
 end
 print offset_after_late
 print offset_after_early
+let late_off_rail_pct = $off_rail
+print late_off_rail_pct
 .endc
 .end

@@ -29,5 +29,5 @@ With mismatch (`--samples 2`, typ) the offset was -0.35 and -0.04 ps. The offset
 
 ## Limits
 
-- The sampler has no regeneration. Inside a window of about a picosecond, `y` stops part way and `late` can settle to an intermediate level for one period, which the logic's synchroniser must absorb.
+- The sampler has no regeneration. Inside a window of about a picosecond, `y` stops part way, and the static retiming flop must resolve it. The bbpd bench steps the skew by 0.05 ps over 0.5 ps across each flip (after four decisions of each sign) and reads `late` 1.25 ns after the retiming edge, the earliest a `clk_div` edge at 400 MHz can take it. At slow (`signoff sim signoff/narix.toml bbpd --corner slow`, schematic) the worst of the 22 runs was 0.0007% of the supply from a rail, so `pd_late` can drive the logic's last 2:1 selects without a synchroniser. The row `bbpd_rail` holds it under 10% at every corner.
 - The offset was measured with identical drivers on both inputs. A stronger or weaker `fe` driver in the core moves it by the difference of the two edge delays.
