@@ -294,3 +294,27 @@ The loop bench of the first closed loop was rerun at typical and its waveforms r
      - The main job prints each row met or missed, each miss with its pending reason, and fails only on a failed
        run or a miss that is not on the pending list.
      - ``tests/test_rows.py``
+
+Review of the plan revised after the fine line landed
+-----------------------------------------------------
+
+The numbers follow that review. Its findings 27 to 30, and findings 16 to 25 of the review of the landed fine
+line, are not covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 26
+     - ``pd_late`` fans out to tens of flops, and near the flip a sampler without regeneration can leave an
+       intermediate level, so flops with different thresholds could take a bitwise mix of two next states.
+     - medium
+     - The retiming flop (``nx_tspc_dffk``) is static and regenerative and has half a reference period to resolve.
+       Stepped 0.05 ps across both flips, ``late`` was within 0.0007% of a rail 1.25 ns after the retiming edge
+       at slow, 0.0002% at typical and 0.00001% at fast.
+     - row ``bbpd_rail`` of the ``bbpd`` bench
