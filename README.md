@@ -110,7 +110,9 @@ The detector's sampler holds its last decision over a band of skews: the sweep f
 and the static phase error includes the band. The bbpd bench bisects the flip after four decisions of each sign as
 well as from reset (at typical +7.5 ps after decisions of `late` high and -4.5 ps after decisions of `late` low,
 against +1.1 ps from reset; `signoff sim signoff/narix.toml bbpd --corner typ`, schematic), and the model's detector flips where its last decision puts it
-(doc/notes/bbpd-hysteresis.md).
+(doc/notes/bbpd-hysteresis.md). Stepped 0.05 ps across both flips, `late` was within 0.0007%, 0.0002% and 0.00001% of a rail 1.25 ns after
+the retiming edge at slow, typical and fast (project row `bbpd_rail`, `signoff sim signoff/narix.toml bbpd --corner
+C` at commit 8e9a15c, schematic).
 
 Deterministic jitter: with the codes held at typical, the `clk_out` period pattern at the `clk_div` rate is
 0.02 ps peak to peak and the period spread 0.04 ps (`dj_pp_ps`), from `signoff sim signoff/narix.toml clk_pattern
