@@ -1,65 +1,129 @@
 // Lock and loss-of-lock detect on the tracking updates of the Narix DLL.
 module narix_lock (
-  input  logic              clk,
-  input  logic              rst_n,
-  input  logic              restart,
-  input  logic              update,
-  input  logic              late,
-  input  logic              blocked,
-  input  logic signed [4:0] delta,
-  output logic              locked,
-  output logic              run_away           // this update makes 32 or more one way
+  input  logic            clk,
+  input  logic            rst_n,
+  input  logic            restart,
+  input  logic            update,
+  input  logic            late,
+  input  logic [1:0][4:0] delta,               // signed move in LSB, indexed by the decision
+  input  logic [1:0]      blocked,
+  output logic            locked,
+  output logic [1:0]      run_away             // this update makes 32 or more one way
 );
 
   localparam int WINDOW_LSB     = 4;
   localparam int WINDOW_UPDATES = 8;
   localparam int RUN_LIMIT      = 32;
 
+  // Positions of the codes before the present one, relative to it, in LSB. A position
+  // further than the window is kept as FAR and stays so, because the window can no
+  // longer hold while it is in the history.
+  localparam logic signed [3:0] FAR = 4'sb1000;
+
   // UPDATE HISTORY
-  // The last moves are kept instead of the codes, so the total delay code (a triple
-  // product) is never formed. Positions are taken relative to the newest code.
-  logic signed [4:0] delta_history [WINDOW_UPDATES-1];
-  logic [WINDOW_UPDATES-2:0] late_history;
+  logic signed [3:0]         position [WINDOW_UPDATES-1];
+  logic [WINDOW_UPDATES-1:0] late_history;
   logic [3:0]                valid_updates;    // since restart or block, saturating
 
-  logic signed [7:0] position [WINDOW_UPDATES];
-  logic signed [7:0] lowest, highest;
+  // WINDOW
+  // Decided from the registered history, one update after the last code of the window.
+  logic signed [3:0] rank_high [WINDOW_UPDATES];
+  logic signed [3:0] rank_low  [WINDOW_UPDATES];
+  logic signed [3:0] pair_high [4];
+  logic signed [3:0] pair_low  [4];
+  logic signed [3:0] quad_high [2];
+  logic signed [3:0] quad_low  [2];
+  logic signed [3:0] highest, lowest;
+  logic              far;
   logic              window_held;
-  logic              both_decisions;
 
   always_comb begin
-    position[0] = '0;
-    position[1] = -delta;
-    for (int i = 2; i < WINDOW_UPDATES; i++)
-      position[i] = position[i-1] - delta_history[i-2];
+    far = 1'b0;
+    for (int i = 0; i < WINDOW_UPDATES - 1; i++)
+      if (position[i] == FAR)
+        far = 1'b1;
 
-    lowest  = position[0];
-    highest = position[0];
+    rank_high[0] = '0;
+    rank_low[0]  = '0;
     for (int i = 1; i < WINDOW_UPDATES; i++) begin
-      if (position[i] < lowest)  lowest  = position[i];
-      if (position[i] > highest) highest = position[i];
+      rank_high[i] = position[i-1];
+      rank_low[i]  = position[i-1];
     end
 
-    both_decisions = (late || |late_history) && (!late || !(&late_history));
-    window_held    = valid_updates >= WINDOW_UPDATES - 1
-                  && highest - lowest <= WINDOW_LSB
-                  && both_decisions;
+    // min and max tree, 8 to 1 in three ranks
+    for (int i = 0; i < 4; i++) begin
+      pair_high[i] = higher(rank_high[2*i], rank_high[2*i+1]);
+      pair_low[i]  = lower(rank_low[2*i], rank_low[2*i+1]);
+    end
+    for (int i = 0; i < 2; i++) begin
+      quad_high[i] = higher(pair_high[2*i], pair_high[2*i+1]);
+      quad_low[i]  = lower(pair_low[2*i], pair_low[2*i+1]);
+    end
+    highest = higher(quad_high[0], quad_high[1]);
+    lowest  = lower(quad_low[0], quad_low[1]);
+
+    window_held = valid_updates >= WINDOW_UPDATES && !far
+               && highest - lowest <= WINDOW_LSB
+               && |late_history && !(&late_history);
   end
 
   // DIRECTION RUN
   logic [5:0] same_run;
   logic       last_late;
-  logic [5:0] run_next;
 
-  assign run_next = (same_run != 0 && late == last_late)
-                  ? (same_run == RUN_LIMIT ? same_run : same_run + 6'd1)
-                  : 6'd1;
-  assign run_away = run_next == RUN_LIMIT;
+  // CANDIDATES
+  logic signed [3:0]         position_next [2][WINDOW_UPDATES-1];
+  logic [1:0][5:0]           same_run_next;
+  logic [1:0][3:0]           valid_next;
+  logic [1:0]                locked_next;
 
+  for (genvar decision = 0; decision < 2; decision++) begin : candidate
+    always_comb begin
+      // the code left behind, then the older ones, all seen from the new code
+      position_next[decision][0] = shift(4'sd0, $signed(delta[decision]));
+      for (int i = 1; i < WINDOW_UPDATES - 1; i++)
+        position_next[decision][i] = shift(position[i-1], $signed(delta[decision]));
+
+      same_run_next[decision] = same_run != 0 && (decision != 0) == last_late
+                              ? (same_run == RUN_LIMIT ? same_run : same_run + 6'd1)
+                              : 6'd1;
+      run_away[decision]      = same_run_next[decision] == RUN_LIMIT;
+
+      valid_next[decision] = blocked[decision]              ? 4'd0
+                           : valid_updates == WINDOW_UPDATES ? valid_updates
+                                                             : valid_updates + 4'd1;
+
+      if (blocked[decision] || run_away[decision])
+        locked_next[decision] = 1'b0;
+      else if (window_held)
+        locked_next[decision] = 1'b1;
+      else
+        locked_next[decision] = locked;
+    end
+  end
+
+  function automatic logic signed [3:0] higher(input logic signed [3:0] a, input logic signed [3:0] b);
+    higher = a > b ? a : b;
+  endfunction
+
+  function automatic logic signed [3:0] lower(input logic signed [3:0] a, input logic signed [3:0] b);
+    lower = a < b ? a : b;
+  endfunction
+
+  function automatic logic signed [3:0] shift(input logic signed [3:0] from, input logic signed [4:0] delta);
+    logic signed [5:0] moved_position;
+    moved_position = from - delta;
+    if (from == FAR || moved_position > WINDOW_LSB || moved_position < -WINDOW_LSB)
+      shift = FAR;
+    else
+      shift = moved_position[3:0];
+  endfunction
+
+  // REGISTERS
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       for (int i = 0; i < WINDOW_UPDATES - 1; i++)
-        delta_history[i] <= '0;
+        position[i] <= '0;
       late_history  <= '0;
       valid_updates <= '0;
       same_run      <= '0;
@@ -70,24 +134,13 @@ module narix_lock (
       same_run      <= '0;
       locked        <= 1'b0;
     end else if (update) begin
-      same_run  <= run_next;
-      last_late <= late;
-
-      // history
-      delta_history[0] <= delta;
-      for (int i = 1; i < WINDOW_UPDATES - 1; i++)
-        delta_history[i] <= delta_history[i-1];
-      late_history <= {late_history[WINDOW_UPDATES-3:0], late};
-      if (blocked)
-        valid_updates <= '0;
-      else if (valid_updates != WINDOW_UPDATES)
-        valid_updates <= valid_updates + 4'd1;
-
-      // lock flags
-      if (blocked || run_away)
-        locked <= 1'b0;
-      else if (window_held)
-        locked <= 1'b1;
+      for (int i = 0; i < WINDOW_UPDATES - 1; i++)
+        position[i] <= position_next[late][i];
+      late_history  <= {late_history[WINDOW_UPDATES-2:0], late};
+      valid_updates <= valid_next[late];
+      same_run      <= same_run_next[late];
+      last_late     <= late;
+      locked        <= locked_next[late];
     end
   end
 

@@ -61,6 +61,8 @@ module narix_seq (
   localparam logic [1:0] HOLD_WAIT   = 2'd3;
 
   // RESET SYNCHRONISER
+  // The mode synchroniser in narix_ctrl has the same two flops on rst_n, so the first
+  // state after reset already sees the mode that CTRL asks for.
   logic [1:0] reset_pipe;
   logic       core_rst_n;
 
@@ -109,41 +111,79 @@ module narix_seq (
     else
       clock_pipe <= {clock_pipe[0], 1'b1};
 
-  // FAIL PARK
-  logic fail_clear_n;
-  logic fail_park;
-  logic fail_now;
-
-  assign fail_clear_n = rst_n && !wake;
-
-  always_ff @(posedge clk_div or negedge fail_clear_n)
-    if (!fail_clear_n)
-      fail_park <= 1'b0;
-    else if (fail_now)
-      fail_park <= 1'b1;
-
-  assign run = !(standby_park || fail_park);
-
   // DECISION
   // An overrun means a cell ran past half a period, so it counts as too much delay.
+  // pd_late and overrun arrive late in the clk_div cycle. Every next state is built
+  // for both decisions from registered values, and late only picks one at the flops.
   logic late;
 
   assign late = pd_late && !overrun;
+
+  // REGISTERED STATE
+  typedef struct packed {
+    logic [3:0]  state;
+    logic [5:0]  count;
+    logic [4:0]  coarse;
+    logic [4:0]  fine;
+    logic        invert;
+    logic        bypass;
+    logic [31:0] coarse_sel;
+    logic [30:0] fine_sel;
+    logic [4:0]  select_turn;                  // lowest cell with its select low
+    logic [4:0]  select_high;                  // top of the opened section
+    logic        select_settled;               // coarse_sel is a thermometer code
+    logic [1:0]  wait_count;
+    logic        codes_valid;                  // a search or load finished since the last start
+    logic        failed;
+    logic        clock_returned;
+    logic [5:0]  fine_per_coarse;
+    logic [5:0]  coarse_per_count;
+    logic        lost_lock;
+  } control_t;
+
+  // Bracket, bisection and learning state, clocked only while a search can run.
+  typedef struct packed {
+    logic [6:0] low;                           // last late code of the bracket
+    logic [6:0] high;                          // first early code
+    logic [6:0] step;                          // count doubling step above the guard
+    logic       doubling;
+    logic       second_pass;
+    logic       guard_raised;
+    logic       first_late;                    // PD decision with invert 0 at the guard
+    logic [4:0] first_coarse;                  // coarse result at count c-1
+    logic       first_coarse_top;
+    logic       coarse_top;                    // coarse search ended with the PD late
+    logic [4:0] first_fine;                    // fine result at the lock coarse code
+    logic       first_fine_top;
+  } search_t;
+
+  control_t now;
+  search_t  search;
+
+  assign state            = now.state;
+  assign count            = now.count;
+  assign coarse           = now.coarse;
+  assign fine             = now.fine;
+  assign invert           = now.invert;
+  assign bypass           = now.bypass;
+  assign coarse_sel       = now.coarse_sel;
+  assign fine_sel         = now.fine_sel;
+  assign fine_per_coarse  = now.fine_per_coarse;
+  assign coarse_per_count = now.coarse_per_count;
+  assign lost_lock        = now.lost_lock;
+  assign cal_fail         = now.failed;
 
   // PREEMPTION
   logic preempt;
   logic tracking;
 
   assign preempt  = !clock_seen || standby_seen || override || load_track || restart
-                 || bypass != bypass_mode;
-  assign tracking = state == S_TRACK && !preempt;
+                 || now.bypass != bypass_mode;
+  assign tracking = now.state == S_TRACK && !preempt && now.select_settled;
 
   // TRACKING FILTER
-  logic [4:0]        track_coarse;
-  logic [4:0]        track_fine;
-  logic              moved;
-  logic              blocked;
-  logic signed [4:0] delta;
+  logic [1:0][4:0] track_coarse, track_fine, track_delta;
+  logic [1:0]      track_carry, track_blocked, track_moved;
 
   narix_track track (
     .clk             (clk_div),
@@ -151,19 +191,20 @@ module narix_seq (
     .restart         (!tracking),
     .update          (tracking),
     .late            (late),
-    .fine_per_coarse (fine_per_coarse),
-    .coarse          (coarse),
-    .fine            (fine),
+    .fine_per_coarse (now.fine_per_coarse),
+    .coarse          (now.coarse),
+    .fine            (now.fine),
     .coarse_next     (track_coarse),
     .fine_next       (track_fine),
-    .moved           (moved),
-    .blocked         (blocked),
-    .delta           (delta)
+    .carry           (track_carry),
+    .blocked         (track_blocked),
+    .moved           (track_moved),
+    .delta           (track_delta)
   );
 
   // LOCK DETECT
-  logic lock_held;
-  logic run_away;
+  logic       lock_held;
+  logic [1:0] run_away;
 
   narix_lock lock (
     .clk      (clk_div),
@@ -171,32 +212,13 @@ module narix_seq (
     .restart  (!tracking),
     .update   (tracking),
     .late     (late),
-    .blocked  (blocked),
-    .delta    (delta),
+    .delta    (track_delta),
+    .blocked  (track_blocked),
     .locked   (lock_held),
     .run_away (run_away)
   );
 
   assign locked = lock_held && clock_seen;
-
-  // SEARCH REGISTERS
-  logic [1:0] wait_count;
-  logic [6:0] low, high;                       // last late and first early code of the bracket
-  logic [6:0] step;                            // count doubling step above the guard
-  logic       doubling;
-  logic       second_pass;
-  logic       guard_raised;
-  logic       first_late;                      // PD decision with invert 0 at the guard
-  logic [4:0] first_coarse;                    // coarse result at count c-1
-  logic       first_coarse_top;
-  logic       coarse_top;                      // coarse search ended with the PD late
-  logic [4:0] first_fine;                      // fine result at the lock coarse code
-  logic       first_fine_top;
-  logic       codes_valid;                     // a search or load finished since the last start
-  logic       failed;
-  logic       clock_returned;
-
-  assign cal_fail = failed;
 
   // SEARCH WAIT
   // The count holds while a coarse move of several cells is half way out, so the decision
@@ -205,428 +227,437 @@ module narix_seq (
   logic       settling;
   logic [1:0] wait_less;
 
-  assign coarse_moving = coarse_sel != thermometer(coarse);
-  assign settling      = wait_count != 0 || coarse_moving;
-  assign wait_less     = coarse_moving ? wait_count : wait_count - 2'd1;
+  assign coarse_moving = !(now.select_settled && now.select_turn == now.coarse);
+  assign settling      = now.wait_count != 0 || coarse_moving;
+  assign wait_less     = coarse_moving ? now.wait_count : now.wait_count - 2'd1;
+
+  // SEARCH PROBE
+  logic [6:0] probe;
+
+  always_comb
+    case (now.state)
+      S_COUNT:  probe = {1'b0, now.count};
+      S_COARSE: probe = {2'b0, now.coarse};
+      default:  probe = {2'b0, now.fine};
+    endcase
+
+  // TRACKING SELECT MOVES
+  // A tracking carry moves coarse by one cell, which sets the select of the turning cell
+  // or clears the one below it. Both words come from the registered selects bit by bit.
+  logic [31:0] select_added, select_removed;
+
+  always_comb
+    for (int i = 0; i < 32; i++) begin
+      select_added[i]   = coarse_sel[i] || (i == 0 ? 1'b1 : coarse_sel[i-1]);
+      select_removed[i] = coarse_sel[i] && (i == 31 ? 1'b0 : coarse_sel[i+1]);
+    end
 
   // NEXT STATE
-  logic [3:0] state_d;
-  logic [5:0] count_d;
-  logic [4:0] coarse_d, fine_d;
-  logic       invert_d;
-  logic [1:0] wait_d;
-  logic [6:0] low_d, high_d, step_d;
-  logic       doubling_d, second_pass_d, guard_raised_d, first_late_d;
-  logic [4:0] first_coarse_d, first_fine_d;
-  logic       first_coarse_top_d, coarse_top_d, first_fine_top_d;
-  logic       codes_valid_d, failed_d, clock_returned_d;
-  logic [5:0] fine_per_coarse_d, coarse_per_count_d;
-  logic       lost_now;
+  control_t [1:0] now_next;
+  search_t  [1:0] search_next;
+  logic     [1:0] fail_next;
 
-  // bracket after this decision
-  logic [6:0] low_new, high_new, middle_new;
-  logic       bracket_open;
-  logic       high_top;                        // no early code found, the PD is late at the top
-  logic [4:0] low_code, middle_code;
-  logic [5:0] middle_count, count_below_early;
-  logic [6:0] early_less_one;
-  logic [6:0] step_next, count_doubled;
-  logic [5:0] count_probe;
+  for (genvar decision = 0; decision < 2; decision++) begin : candidate
+    logic     late_read;
+    control_t next;
+    search_t  search_d;
+    logic     fail_now;
 
-  assign high_top          = high_new == 7'd32;
-  assign low_code          = low_new[4:0];
-  assign middle_code       = middle_new[4:0];
-  assign middle_count      = middle_new[5:0];
-  assign early_less_one    = high_new - 7'd1;
-  assign count_below_early = early_less_one[5:0];
-  assign step_next         = step << 1;
-  assign count_doubled     = {1'b0, GUARD_COUNT} + step_next;
-  assign count_probe       = count_doubled > 7'd63 ? 6'd63 : count_doubled[5:0];
+    assign late_read = decision != 0;
 
-  always_comb begin
-    logic [6:0] probe;
-    case (state)
-      S_COUNT:  probe = {1'b0, count};
-      S_COARSE: probe = {2'b0, coarse};
-      default:  probe = {2'b0, fine};
-    endcase
-    low_new      = late ? probe : low;
-    high_new     = late ? high : probe;
-    middle_new   = (low_new + high_new) >> 1;
-    bracket_open = high_new - low_new > 7'd1;
-  end
+    // bracket after this decision
+    logic [6:0] low_new, high_new, middle_new;
+    logic       bracket_open;
+    logic       high_top;                      // no early code found, the PD is late at the top
+    logic [4:0] low_code, middle_code;
+    logic [6:0] early_less_one;
+    logic [6:0] step_next, count_doubled;
+    logic [5:0] count_probe;
 
-  always_comb begin
-    state_d            = state;
-    count_d            = count;
-    coarse_d           = coarse;
-    fine_d             = fine;
-    invert_d           = invert;
-    wait_d             = wait_count;
-    low_d              = low;
-    high_d             = high;
-    step_d             = step;
-    doubling_d         = doubling;
-    second_pass_d      = second_pass;
-    guard_raised_d     = guard_raised;
-    first_late_d       = first_late;
-    first_coarse_d     = first_coarse;
-    first_coarse_top_d = first_coarse_top;
-    coarse_top_d       = coarse_top;
-    first_fine_d       = first_fine;
-    first_fine_top_d   = first_fine_top;
-    codes_valid_d      = codes_valid;
-    failed_d           = failed;
-    clock_returned_d   = clock_returned;
-    fine_per_coarse_d  = fine_per_coarse;
-    coarse_per_count_d = coarse_per_count;
-    fail_now           = 1'b0;
-    lost_now           = 1'b0;
+    assign low_new        = late_read ? probe : search.low;
+    assign high_new       = late_read ? search.high : probe;
+    assign middle_new     = (low_new + high_new) >> 1;
+    assign bracket_open   = high_new - low_new > 7'd1;
+    assign high_top       = high_new == 7'd32;
+    assign low_code       = low_new[4:0];
+    assign middle_code    = middle_new[4:0];
+    assign early_less_one = high_new - 7'd1;
+    assign step_next      = search.step << 1;
+    assign count_doubled  = {1'b0, GUARD_COUNT} + step_next;
+    assign count_probe    = count_doubled > 7'd63 ? 6'd63 : count_doubled[5:0];
 
-    if (ratio_load) begin
-      fine_per_coarse_d  = ratio_fine_per_coarse;
-      coarse_per_count_d = ratio_coarse_per_count;
-    end
+    always_comb begin
+      next          = now;
+      search_d      = search;
+      fail_now      = 1'b0;
+      next.lost_lock = 1'b0;
 
-    if (!clock_seen) begin
-      state_d          = S_BLANK;
-      wait_d           = HOLD_WAIT;
-      clock_returned_d = 1'b1;
-    end else if (standby_seen) begin
-      state_d = S_PARK;
-    end else if (override || load_track) begin
-      state_d       = override ? S_OVERRIDE : S_TRACK;
-      count_d       = force_count;
-      coarse_d      = force_coarse;
-      fine_d        = force_fine;
-      invert_d      = force_invert;
-      codes_valid_d = 1'b1;
-      failed_d      = 1'b0;
-    end else if (restart || bypass != bypass_mode) begin
-      start_search();
-    end else begin
-      case (state)
-        S_RESET:
-          start_search();
+      if (ratio_load) begin
+        next.fine_per_coarse  = ratio_fine_per_coarse;
+        next.coarse_per_count = ratio_coarse_per_count;
+      end
 
-        S_PARK:
-          if (!failed) begin
-            state_d = S_BLANK;
-            wait_d  = HOLD_WAIT;
-          end
-
-        S_BLANK:
-          if (wait_count != 0) begin
-            wait_d = wait_count - 2'd1;
-          end else if (codes_valid && !(clock_returned && auto_relock)) begin
-            state_d          = S_TRACK;
-            clock_returned_d = 1'b0;
-          end else begin
+      if (!clock_seen) begin
+        next.state          = S_BLANK;
+        next.wait_count     = HOLD_WAIT;
+        next.clock_returned = 1'b1;
+      end else if (standby_seen) begin
+        next.state = S_PARK;
+      end else if (override || load_track) begin
+        next.state       = override ? S_OVERRIDE : S_TRACK;
+        next.count       = force_count;
+        next.coarse      = force_coarse;
+        next.fine        = force_fine;
+        next.invert      = force_invert;
+        next.bypass      = bypass_mode;
+        next.codes_valid = 1'b1;
+        next.failed      = 1'b0;
+      end else if (restart || now.bypass != bypass_mode) begin
+        start_search();
+      end else begin
+        case (now.state)
+          S_RESET:
             start_search();
-          end
 
-        S_OVERRIDE:
-          state_d = S_TRACK;
-
-        S_GUARD:
-          if (settling) begin
-            wait_d = wait_less;
-          end else if (!invert) begin
-            first_late_d = late;
-            invert_d     = 1'b1;
-            wait_d       = SETTLE_WAIT;
-          end else if (first_late != late) begin
-            // keep the setting that read late
-            invert_d = !first_late;
-            if (bypass_mode)
-              start_coarse({2'b0, coarse});
-            else
-              start_count();
-          end else if (!guard_raised) begin
-            guard_raised_d = 1'b1;
-            coarse_d       = coarse + GUARD_RAISE;
-            invert_d       = 1'b0;
-            wait_d         = HOLD_WAIT;
-          end else begin
-            fail();
-          end
-
-        S_COUNT:
-          if (settling) begin
-            wait_d = wait_less;
-          end else if (doubling && late) begin
-            low_d = {1'b0, count};
-            if (count == 6'd63) begin
-              start_coarse_at(count, 7'd0);
-            end else begin
-              step_d  = step_next;
-              count_d = count_probe;
-              wait_d  = SETTLE_WAIT;
+          S_PARK:
+            if (!now.failed) begin
+              next.state      = S_BLANK;
+              next.wait_count = HOLD_WAIT;
             end
-          end else begin
-            doubling_d = 1'b0;
-            low_d      = low_new;
-            high_d     = high_new;
-            if (bracket_open) begin
-              count_d = middle_count;
-              wait_d  = SETTLE_WAIT;
-            end else begin
-              // the first early count c is high_new, and the coarse search starts at c-1
-              start_coarse_at(count_below_early, 7'd0);
-            end
-          end
 
-        S_COARSE:
-          if (settling) begin
-            wait_d = wait_less;
-          end else begin
-            low_d  = low_new;
-            high_d = high_new;
-            if (bracket_open) begin
-              coarse_d = middle_code;
-              wait_d   = SETTLE_WAIT;
-            end else if (!bypass_mode && !second_pass) begin
-              first_coarse_d     = low_code;
-              first_coarse_top_d = high_top;
-              second_pass_d      = 1'b1;
-              count_d            = count - 6'd1;
-              low_d              = 7'd0;
-              high_d             = 7'd32;
-              coarse_d           = 5'd16;
-              wait_d             = SETTLE_WAIT;
+          S_BLANK:
+            if (now.wait_count != 0) begin
+              next.wait_count = now.wait_count - 2'd1;
+            end else if (now.codes_valid && !(now.clock_returned && auto_relock)) begin
+              next.state          = S_TRACK;
+              next.clock_returned = 1'b0;
             end else begin
-              coarse_top_d = high_top;
-              if (!bypass_mode && !first_coarse_top && !high_top
-                  && low_code > first_coarse)
-                coarse_per_count_d = {1'b0, low_code - first_coarse};
-              start_fine(low_code);
-              second_pass_d = 1'b0;
+              start_search();
             end
-          end
 
-        S_FINE:
-          if (settling) begin
-            wait_d = wait_less;
-          end else begin
-            low_d  = low_new;
-            high_d = high_new;
-            if (bracket_open) begin
-              fine_d = middle_code;
-              wait_d = SETTLE_WAIT;
-            end else if (!second_pass) begin
-              if (coarse_top && high_top) begin
-                fail();
-              end else if (coarse == 5'd0) begin
-                finish_search(coarse, low_code);
+          S_OVERRIDE:
+            next.state = S_TRACK;
+
+          S_GUARD:
+            if (settling) begin
+              next.wait_count = wait_less;
+            end else if (!now.invert) begin
+              search_d.first_late = late_read;
+              next.invert         = 1'b1;
+              next.wait_count     = SETTLE_WAIT;
+            end else if (search.first_late != late_read) begin
+              // keep the setting that read late
+              next.invert = !search.first_late;
+              if (bypass_mode)
+                start_coarse({2'b0, now.coarse});
+              else
+                start_count();
+            end else if (!search.guard_raised) begin
+              search_d.guard_raised = 1'b1;
+              next.coarse           = now.coarse + GUARD_RAISE;
+              next.invert           = 1'b0;
+              next.wait_count       = HOLD_WAIT;
+            end else begin
+              fail();
+            end
+
+          S_COUNT:
+            if (settling) begin
+              next.wait_count = wait_less;
+            end else if (search.doubling && late_read) begin
+              search_d.low = {1'b0, now.count};
+              if (now.count == 6'd63) begin
+                start_coarse_at(now.count, 7'd0);
               end else begin
-                first_fine_d     = low_code;
-                first_fine_top_d = high_top;
-                second_pass_d    = 1'b1;
-                start_fine(coarse - 5'd1);
+                search_d.step   = step_next;
+                next.count      = count_probe;
+                next.wait_count = SETTLE_WAIT;
               end
             end else begin
-              if (!first_fine_top && !high_top && low_code > first_fine)
-                fine_per_coarse_d = {1'b0, low_code - first_fine};
-              if (distance_to_middle(low_code) < distance_to_middle(first_fine)
-                  && !high_top)
-                finish_search(coarse, low_code);
-              else
-                finish_search(coarse + 5'd1, first_fine);
+              search_d.doubling = 1'b0;
+              search_d.low      = low_new;
+              search_d.high     = high_new;
+              if (bracket_open) begin
+                next.count      = middle_new[5:0];
+                next.wait_count = SETTLE_WAIT;
+              end else begin
+                // the first early count c is high_new, and the coarse search starts at c-1
+                start_coarse_at(early_less_one[5:0], 7'd0);
+              end
             end
-          end
 
-        S_TRACK: begin
-          coarse_d = track_coarse;
-          fine_d   = track_fine;
-          lost_now = blocked || (run_away && lock_held);
-          if (lost_now && auto_relock)
+          S_COARSE:
+            if (settling) begin
+              next.wait_count = wait_less;
+            end else begin
+              search_d.low  = low_new;
+              search_d.high = high_new;
+              if (bracket_open) begin
+                next.coarse     = middle_code;
+                next.wait_count = SETTLE_WAIT;
+              end else if (!bypass_mode && !search.second_pass) begin
+                search_d.first_coarse     = low_code;
+                search_d.first_coarse_top = high_top;
+                search_d.second_pass      = 1'b1;
+                search_d.low              = 7'd0;
+                search_d.high             = 7'd32;
+                next.count                = now.count - 6'd1;
+                next.coarse               = 5'd16;
+                next.wait_count           = SETTLE_WAIT;
+              end else begin
+                search_d.coarse_top = high_top;
+                if (!bypass_mode && !search.first_coarse_top && !high_top
+                    && low_code > search.first_coarse)
+                  next.coarse_per_count = {1'b0, low_code - search.first_coarse};
+                start_fine(low_code);
+                search_d.second_pass = 1'b0;
+              end
+            end
+
+          S_FINE:
+            if (settling) begin
+              next.wait_count = wait_less;
+            end else begin
+              search_d.low  = low_new;
+              search_d.high = high_new;
+              if (bracket_open) begin
+                next.fine       = middle_code;
+                next.wait_count = SETTLE_WAIT;
+              end else if (!search.second_pass) begin
+                if (search.coarse_top && high_top) begin
+                  fail();
+                end else if (now.coarse == 5'd0) begin
+                  finish_search(now.coarse, low_code);
+                end else begin
+                  search_d.first_fine     = low_code;
+                  search_d.first_fine_top = high_top;
+                  search_d.second_pass    = 1'b1;
+                  start_fine(now.coarse - 5'd1);
+                end
+              end else begin
+                if (!search.first_fine_top && !high_top && low_code > search.first_fine)
+                  next.fine_per_coarse = {1'b0, low_code - search.first_fine};
+                if (distance_to_middle(low_code) < distance_to_middle(search.first_fine) && !high_top)
+                  finish_search(now.coarse, low_code);
+                else
+                  finish_search(now.coarse + 5'd1, search.first_fine);
+              end
+            end
+
+          // A word still half way out after a load is finished before tracking resumes.
+          S_TRACK:
+            if (tracking) begin
+              next.lost_lock = track_blocked[decision] || (run_away[decision] && lock_held);
+              if (next.lost_lock && auto_relock)
+                start_search();
+            end
+
+          default:
             start_search();
-        end
+        endcase
+      end
 
-        default:
-          start_search();
-      endcase
+      if (next.bypass)
+        next.count = 6'd0;
+
+      next.fine_sel = fine_thermometer(next.fine);
+      select_sequence();
+
+      // Tracking codes bypass the select sequence, so a carry is one bit of the registered word.
+      if (tracking && next.state == S_TRACK) begin
+        next.coarse = track_coarse[decision];
+        next.fine   = track_fine[decision];
+        next.fine_sel = fine_thermometer(track_fine[decision]);
+        next.coarse_sel = !track_carry[decision] ? now.coarse_sel
+                        : decision != 0          ? select_added
+                                                 : select_removed;
+        next.select_turn    = track_coarse[decision];
+        next.select_high    = track_coarse[decision];
+        next.select_settled = 1'b1;
+      end
     end
 
-    if (bypass_mode)
-      count_d = 6'd0;
+    // COARSE SELECT SEQUENCE
+    // A move of two or more cells goes out as two words, make-before-break like the slow
+    // deselect of a one-cell move. Going up, the first word opens the pass selects beyond
+    // the turning cell and the second passes the old turning cell. Going down, the first
+    // word turns the new cell and the second idles the cells beyond it. Each word is built
+    // from the word in force (turning cell and top of the opened section), not from coarse,
+    // because a restart, override or load can move coarse again while the first word is out.
+    task automatic select_sequence();
+      logic [4:0]  target, turn_low, turn_high;
+      logic        same_word;
+      logic [31:0] opened;
+
+      target    = next.coarse;
+      same_word = target >= now.select_turn
+               && (target == now.select_high || (now.select_settled && target <= now.select_turn + 5'd1));
+      turn_low  = target < now.select_turn ? target : now.select_turn;
+      turn_high = target < now.select_turn ? now.select_turn : target;
+
+      if (same_word) begin
+        next.coarse_sel     = thermometer(target);
+        next.select_turn    = target;
+        next.select_high    = target;
+        next.select_settled = 1'b1;
+      end else begin
+        for (int i = 0; i < 32; i++)
+          opened[i] = i < turn_high && i != turn_low;
+        next.coarse_sel     = opened;
+        next.select_turn    = turn_low;
+        next.select_high    = turn_high;
+        next.select_settled = {1'b0, turn_high} <= {1'b0, turn_low} + 6'd1;
+      end
+    endtask
+
+    // SEARCH STEPS
+    // A search that would start under a lock passes one blanking edge first, so locked
+    // is low before count and bypass move.
+    task automatic start_search();
+      if (lock_held) begin
+        next.state       = S_BLANK;
+        next.wait_count  = 2'd0;
+        next.codes_valid = 1'b0;
+      end else begin
+        start_guard();
+      end
+    endtask
+
+    task automatic start_guard();
+      next.state              = S_GUARD;
+      next.bypass             = bypass_mode;
+      next.count              = GUARD_COUNT;
+      next.coarse             = bypass_mode ? GUARD_COARSE_BYPASS : 5'd0;
+      next.fine               = 5'd0;
+      next.invert             = 1'b0;
+      next.wait_count         = HOLD_WAIT;
+      next.codes_valid        = 1'b0;
+      next.failed             = 1'b0;
+      next.clock_returned     = 1'b0;
+      search_d.guard_raised   = 1'b0;
+      search_d.second_pass    = 1'b0;
+    endtask
+
+    task automatic start_count();
+      next.state        = S_COUNT;
+      search_d.doubling = 1'b1;
+      search_d.step     = 7'd1;
+      search_d.low      = {1'b0, GUARD_COUNT};
+      search_d.high     = 7'd64;
+      next.count        = GUARD_COUNT + 6'd1;
+      next.wait_count   = SETTLE_WAIT;
+    endtask
+
+    task automatic start_coarse(input logic [6:0] floor);
+      next.state           = S_COARSE;
+      search_d.second_pass = 1'b0;
+      search_d.low         = floor;
+      search_d.high        = 7'd32;
+      next.coarse          = 5'((floor + 7'd32) >> 1);
+      next.fine            = 5'd0;
+      next.wait_count      = SETTLE_WAIT;
+    endtask
+
+    task automatic start_coarse_at(input logic [5:0] at_count, input logic [6:0] floor);
+      next.count = at_count;
+      start_coarse(floor);
+    endtask
+
+    task automatic start_fine(input logic [4:0] at_coarse);
+      next.state      = S_FINE;
+      next.coarse     = at_coarse;
+      search_d.low    = 7'd0;
+      search_d.high   = 7'd32;
+      next.fine       = 5'd16;
+      next.wait_count = SETTLE_WAIT;
+    endtask
+
+    task automatic finish_search(input logic [4:0] lock_coarse, input logic [4:0] lock_fine);
+      next.state           = S_TRACK;
+      next.coarse          = lock_coarse;
+      next.fine            = lock_fine;
+      search_d.second_pass = 1'b0;
+      next.codes_valid     = 1'b1;
+    endtask
+
+    task automatic fail();
+      next.state  = S_PARK;
+      next.failed = 1'b1;
+      fail_now    = 1'b1;
+    endtask
+
+    assign now_next[decision]    = next;
+    assign search_next[decision] = search_d;
+    assign fail_next[decision]   = fail_now;
   end
-
-  // SEARCH STEPS
-  // A search that would start under a lock passes one blanking edge first, so locked
-  // is low before count moves.
-  task automatic start_search();
-    if (lock_held) begin
-      state_d       = S_BLANK;
-      wait_d        = 2'd0;
-      codes_valid_d = 1'b0;
-    end else begin
-      start_guard();
-    end
-  endtask
-
-  task automatic start_guard();
-    state_d          = S_GUARD;
-    count_d          = GUARD_COUNT;
-    coarse_d         = bypass_mode ? GUARD_COARSE_BYPASS : 5'd0;
-    fine_d           = 5'd0;
-    invert_d         = 1'b0;
-    wait_d           = HOLD_WAIT;
-    guard_raised_d   = 1'b0;
-    second_pass_d    = 1'b0;
-    codes_valid_d    = 1'b0;
-    failed_d         = 1'b0;
-    clock_returned_d = 1'b0;
-  endtask
-
-  task automatic start_count();
-    state_d    = S_COUNT;
-    doubling_d = 1'b1;
-    step_d     = 7'd1;
-    low_d      = {1'b0, GUARD_COUNT};
-    high_d     = 7'd64;
-    count_d    = GUARD_COUNT + 6'd1;
-    wait_d     = SETTLE_WAIT;
-  endtask
-
-  task automatic start_coarse(input logic [6:0] floor);
-    state_d       = S_COARSE;
-    second_pass_d = 1'b0;
-    low_d         = floor;
-    high_d        = 7'd32;
-    coarse_d      = 5'((floor + 7'd32) >> 1);
-    fine_d        = 5'd0;
-    wait_d        = SETTLE_WAIT;
-  endtask
-
-  task automatic start_coarse_at(input logic [5:0] at_count, input logic [6:0] floor);
-    count_d = at_count;
-    start_coarse(floor);
-  endtask
-
-  task automatic start_fine(input logic [4:0] at_coarse);
-    state_d  = S_FINE;
-    coarse_d = at_coarse;
-    low_d    = 7'd0;
-    high_d   = 7'd32;
-    fine_d   = 5'd16;
-    wait_d   = SETTLE_WAIT;
-  endtask
-
-  task automatic finish_search(input logic [4:0] lock_coarse, input logic [4:0] lock_fine);
-    state_d       = S_TRACK;
-    coarse_d      = lock_coarse;
-    fine_d        = lock_fine;
-    second_pass_d = 1'b0;
-    codes_valid_d = 1'b1;
-  endtask
-
-  task automatic fail();
-    state_d  = S_PARK;
-    failed_d = 1'b1;
-    fail_now = 1'b1;
-  endtask
 
   function automatic logic [5:0] distance_to_middle(input logic [4:0] code);
     distance_to_middle = code > 5'd15 ? {code, 1'b0} - 6'd31 : 6'd31 - {code, 1'b0};
   endfunction
 
-  // COARSE SELECT SEQUENCE
-  // A move of two or more cells goes out as two words, make-before-break like the slow
-  // deselect of a one-cell move. Going up, the first word opens the pass selects beyond
-  // the turning cell and the second passes the old turning cell. Going down, the first
-  // word turns the new cell and the second idles the cells beyond it. Each word is built
-  // from the selects in force, not from coarse, because a restart, override or load can
-  // move coarse again while the first word is out.
-  logic [4:0]  select_turn;                    // lowest cell with its select low
-  logic [4:0]  turn_low, turn_high;
-  logic [31:0] select_opened, coarse_sel_d;
-
-  always_comb begin
-    select_turn = 5'd31;
-    for (int i = 31; i >= 0; i--)
-      if (!coarse_sel[i])
-        select_turn = 5'(i);
-  end
-
-  assign turn_low      = coarse_d < select_turn ? coarse_d : select_turn;
-  assign turn_high     = coarse_d < select_turn ? select_turn : coarse_d;
-  assign select_opened = thermometer(turn_high) & ~(32'd1 << turn_low);
-  assign coarse_sel_d  = select_opened == coarse_sel ? thermometer(coarse_d) : select_opened;
-
-  // REGISTERS
-  always_ff @(posedge clk_div or negedge core_rst_n)
-    if (!core_rst_n) begin
-      state            <= S_RESET;
-      count            <= GUARD_COUNT;
-      coarse           <= 5'd0;
-      fine             <= 5'd0;
-      invert           <= 1'b0;
-      bypass           <= 1'b0;
-      coarse_sel       <= '0;
-      fine_sel         <= '0;
-      wait_count       <= '0;
-      low              <= '0;
-      high             <= '0;
-      step             <= '0;
-      doubling         <= 1'b0;
-      second_pass      <= 1'b0;
-      guard_raised     <= 1'b0;
-      first_late       <= 1'b0;
-      first_coarse     <= '0;
-      first_coarse_top <= 1'b0;
-      coarse_top       <= 1'b0;
-      first_fine       <= '0;
-      first_fine_top   <= 1'b0;
-      codes_valid      <= 1'b0;
-      failed           <= 1'b0;
-      clock_returned   <= 1'b0;
-      fine_per_coarse  <= RESET_FINE_PER_COARSE;
-      coarse_per_count <= RESET_COARSE_PER_COUNT;
-      lost_lock        <= 1'b0;
-      overrun_seen     <= 1'b0;
-      heartbeat        <= 1'b0;
-    end else begin
-      state            <= state_d;
-      count            <= count_d;
-      coarse           <= coarse_d;
-      fine             <= fine_d;
-      invert           <= invert_d;
-      bypass           <= bypass_mode;
-      coarse_sel       <= coarse_sel_d;
-      fine_sel         <= fine_thermometer(fine_d);
-      wait_count       <= wait_d;
-      low              <= low_d;
-      high             <= high_d;
-      step             <= step_d;
-      doubling         <= doubling_d;
-      second_pass      <= second_pass_d;
-      guard_raised     <= guard_raised_d;
-      first_late       <= first_late_d;
-      first_coarse     <= first_coarse_d;
-      first_coarse_top <= first_coarse_top_d;
-      coarse_top       <= coarse_top_d;
-      first_fine       <= first_fine_d;
-      first_fine_top   <= first_fine_top_d;
-      codes_valid      <= codes_valid_d;
-      failed           <= failed_d;
-      clock_returned   <= clock_returned_d;
-      fine_per_coarse  <= fine_per_coarse_d;
-      coarse_per_count <= coarse_per_count_d;
-      lost_lock        <= lost_now;
-      overrun_seen     <= overrun;
-      heartbeat        <= !heartbeat;
-    end
-
-  // THERMOMETER DECODE
+  // THERMOMETER CODES
   function automatic logic [31:0] thermometer(input logic [4:0] code);
-    thermometer = (32'd1 << code) - 32'd1;
+    for (int i = 0; i < 32; i++)
+      thermometer[i] = i < code;
   endfunction
 
   function automatic logic [30:0] fine_thermometer(input logic [4:0] code);
-    logic [31:0] word;
-    word             = thermometer(code);
-    fine_thermometer = word[30:0];
+    for (int i = 0; i < 31; i++)
+      fine_thermometer[i] = i < code;
   endfunction
+
+  // FAIL PARK
+  logic fail_clear_n;
+  logic fail_park;
+
+  assign fail_clear_n = rst_n && !wake;
+
+  always_ff @(posedge clk_div or negedge fail_clear_n)
+    if (!fail_clear_n)
+      fail_park <= 1'b0;
+    else if (fail_next[late])
+      fail_park <= 1'b1;
+
+  assign run = !(standby_park || fail_park);
+
+  // REGISTERS
+  // Reset codes idle both cells in bypass, so no overrun is made before the first guard.
+  always_ff @(posedge clk_div or negedge core_rst_n)
+    if (!core_rst_n) begin
+      now                  <= '0;
+      now.state            <= S_RESET;
+      now.bypass           <= 1'b1;
+      now.select_settled   <= 1'b1;
+      now.fine_per_coarse  <= RESET_FINE_PER_COARSE;
+      now.coarse_per_count <= RESET_COARSE_PER_COUNT;
+      overrun_seen         <= 1'b0;
+      heartbeat    <= 1'b0;
+    end else begin
+      now          <= now_next[late];
+      overrun_seen <= overrun && now.state != S_RESET;
+      heartbeat    <= !heartbeat;
+    end
+
+  // SEARCH REGISTERS
+  // Tracking leaves these alone, so their clock runs only where a search can start or go on.
+  // A blocked update can start one under auto_relock, so both decisions' blocks open it.
+  logic search_enable;
+  logic search_clk;
+
+  assign search_enable = preempt
+                      || !(now.state == S_TRACK || now.state == S_PARK || now.state == S_OVERRIDE)
+                      || (now.state == S_TRACK && auto_relock && !lock_held && |track_blocked);
+
+  narix_clock_gate search_gate (
+    .clk       (clk_div),
+    .enable    (search_enable),
+    .gated_clk (search_clk)
+  );
+
+  always_ff @(posedge search_clk or negedge core_rst_n)
+    if (!core_rst_n)
+      search <= '0;
+    else
+      search <= search_next[late];
 
 endmodule

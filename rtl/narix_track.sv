@@ -1,18 +1,19 @@
 // Tracking filter of the Narix DLL: one signed fine step per clk_div update, never into count.
 module narix_track (
-  input  logic              clk,
-  input  logic              rst_n,
-  input  logic              restart,           // forget the step history
-  input  logic              update,
-  input  logic              late,              // 1 adds delay
-  input  logic [5:0]        fine_per_coarse,
-  input  logic [4:0]        coarse,
-  input  logic [4:0]        fine,
-  output logic [4:0]        coarse_next,
-  output logic [4:0]        fine_next,
-  output logic              moved,
-  output logic              blocked,
-  output logic signed [4:0] delta              // LSB moved by this update
+  input  logic                   clk,
+  input  logic                   rst_n,
+  input  logic                   restart,      // forget the step history
+  input  logic                   update,
+  input  logic                   late,         // 1 adds delay
+  input  logic [5:0]             fine_per_coarse,
+  input  logic [4:0]             coarse,
+  input  logic [4:0]             fine,
+  output logic [1:0][4:0]        coarse_next,  // indexed by the decision
+  output logic [1:0][4:0]        fine_next,
+  output logic [1:0]             carry,        // coarse moves one cell
+  output logic [1:0]             blocked,
+  output logic [1:0]             moved,
+  output logic [1:0][4:0]        delta         // signed LSB moved by this update
 );
 
   localparam int FINE_MAX   = 31;
@@ -23,86 +24,105 @@ module narix_track (
   logic [1:0] move_run;                        // moves taken at this step
   logic       last_late;
   logic       have_last;
+  logic [3:0] step;                            // size of a move that keeps the last direction
 
-  logic       reversal;
-  logic [3:0] step;
+  assign step = 4'd1 << step_log;
 
-  assign reversal = !have_last || (late != last_late);
-  assign step     = reversal ? 4'd1 : (4'd1 << step_log);
+  // CANDIDATES
+  // Every code is computed for both decisions from registered values, so late only
+  // selects between them at the flops.
+  logic [1:0][1:0] step_log_next, move_run_next;
+  logic [1:0]      last_late_next, have_last_next;
 
-  // CANDIDATE CODES
-  logic signed [7:0] fine_sum, fine_carry, coarse_sum;
-  logic              fine_fits, fine_carry_fits, coarse_fits;
+  for (genvar decision = 0; decision < 2; decision++) begin : candidate
+    logic              reversal;
+    logic [3:0]        size;
+    logic signed [7:0] fine_sum, fine_carry;
+    logic signed [6:0] coarse_sum;
+    logic              fine_fits, carry_fits, coarse_fits;
 
-  always_comb begin
-    fine_sum   = late ? $signed({3'b0, fine}) + $signed({4'b0, step})
-                      : $signed({3'b0, fine}) - $signed({4'b0, step});
-    fine_carry = late ? fine_sum - $signed({2'b0, fine_per_coarse})
-                      : fine_sum + $signed({2'b0, fine_per_coarse});
-    coarse_sum = late ? $signed({3'b0, coarse}) + 8'sd1
-                      : $signed({3'b0, coarse}) - 8'sd1;
+    assign reversal = !have_last || (decision != 0) != last_late;
+    assign size     = reversal ? 4'd1 : step;
 
-    fine_fits       = fine_sum >= 0 && fine_sum <= FINE_MAX;
-    fine_carry_fits = fine_carry >= 0 && fine_carry <= FINE_MAX;
-    coarse_fits     = coarse_sum >= 0 && coarse_sum <= COARSE_MAX;
-  end
-
-  // NEXT CODES
-  logic [4:0] fine_plain, fine_reload, coarse_moved;
-
-  assign fine_plain   = fine_sum[4:0];
-  assign fine_reload  = fine_carry[4:0];
-  assign coarse_moved = coarse_sum[4:0];
-
-  // A coarse end blocks the update. Count is left to the search, because a count
-  // carry under running edges moves some of them by a whole ring period.
-  always_comb begin
-    coarse_next = coarse;
-    fine_next   = fine;
-    blocked     = 1'b0;
-
-    if (update) begin
-      if (fine_fits) begin
-        fine_next = fine_plain;
-      end else if (fine_carry_fits && coarse_fits) begin
-        fine_next   = fine_reload;
-        coarse_next = coarse_moved;
+    always_comb begin
+      if (decision != 0) begin
+        fine_sum   = $signed({3'b0, fine}) + $signed({4'b0, size});
+        fine_carry = $signed({3'b0, fine}) + $signed({4'b0, size}) - $signed({2'b0, fine_per_coarse});
+        coarse_sum = $signed({2'b0, coarse}) + 7'sd1;
       end else begin
-        blocked = 1'b1;
+        fine_sum   = $signed({3'b0, fine}) - $signed({4'b0, size});
+        fine_carry = $signed({3'b0, fine}) - $signed({4'b0, size}) + $signed({2'b0, fine_per_coarse});
+        coarse_sum = $signed({2'b0, coarse}) - 7'sd1;
       end
+
+      fine_fits   = fine_sum >= 0 && fine_sum <= FINE_MAX;
+      carry_fits  = fine_carry >= 0 && fine_carry <= FINE_MAX;
+      coarse_fits = coarse_sum >= 0 && coarse_sum <= COARSE_MAX;
     end
 
-    moved = update && !blocked;
-    delta = !moved ? 5'sd0
-          : late   ? $signed({1'b0, step})
-                   : -$signed({1'b0, step});
+    // A coarse end blocks the update. Count is left to the search, because a count
+    // carry under running edges moves some of them by a whole ring period.
+    always_comb begin
+      coarse_next[decision] = coarse;
+      fine_next[decision]   = fine;
+      carry[decision]       = 1'b0;
+      blocked[decision]     = 1'b0;
+
+      if (update) begin
+        if (fine_fits) begin
+          fine_next[decision] = fine_sum[4:0];
+        end else if (carry_fits && coarse_fits) begin
+          fine_next[decision]   = fine_carry[4:0];
+          coarse_next[decision] = coarse_sum[4:0];
+          carry[decision]       = 1'b1;
+        end else begin
+          blocked[decision] = 1'b1;
+        end
+      end
+
+      moved[decision] = update && !blocked[decision];
+      delta[decision] = !moved[decision] ? 5'd0 : decision != 0 ? {1'b0, size} : 5'd0 - {1'b0, size};
+    end
+
+    // step doubling
+    always_comb begin
+      step_log_next[decision]  = step_log;
+      move_run_next[decision]  = move_run;
+      last_late_next[decision] = last_late;
+      have_last_next[decision] = have_last;
+      if (restart || (update && blocked[decision])) begin
+        step_log_next[decision]  = 2'd0;
+        move_run_next[decision]  = 2'd0;
+        have_last_next[decision] = 1'b0;
+      end else if (moved[decision]) begin
+        last_late_next[decision] = decision != 0;
+        have_last_next[decision] = 1'b1;
+        if (reversal) begin
+          step_log_next[decision] = 2'd0;
+          move_run_next[decision] = 2'd1;
+        end else if (move_run == 2'd3) begin
+          move_run_next[decision] = 2'd0;
+          if (step_log != 2'd3)
+            step_log_next[decision] = step_log + 2'd1;
+        end else begin
+          move_run_next[decision] = move_run + 2'd1;
+        end
+      end
+    end
   end
 
   // STEP CONTROL
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       step_log  <= 2'd0;
       move_run  <= 2'd0;
       last_late <= 1'b0;
       have_last <= 1'b0;
-    end else if (restart || (update && blocked)) begin
-      step_log  <= 2'd0;
-      move_run  <= 2'd0;
-      have_last <= 1'b0;
-    end else if (moved) begin
-      last_late <= late;
-      have_last <= 1'b1;
-      if (reversal) begin
-        step_log <= 2'd0;
-        move_run <= 2'd1;
-      end else if (move_run == 2'd3) begin
-        move_run <= 2'd0;
-        if (step_log != 2'd3)
-          step_log <= step_log + 2'd1;
-      end else begin
-        move_run <= move_run + 2'd1;
-      end
+    end else begin
+      step_log  <= step_log_next[late];
+      move_run  <= move_run_next[late];
+      last_late <= last_late_next[late];
+      have_last <= have_last_next[late];
     end
-  end
 
 endmodule
