@@ -21,9 +21,9 @@ module narix_lock (
   localparam logic signed [3:0] FAR = 4'sb1000;
 
   // UPDATE HISTORY
-  logic signed [3:0]         position [WINDOW_UPDATES-1];
-  logic [WINDOW_UPDATES-1:0] late_history;
-  logic [3:0]                valid_updates;    // since restart or block, saturating
+  logic [WINDOW_UPDATES-2:0][3:0] position;    // signed, newest first
+  logic [WINDOW_UPDATES-1:0]      late_history;
+  logic [3:0]                     valid_updates; // since restart or block, saturating
 
   // WINDOW
   // Decided from the registered history, one update after the last code of the window.
@@ -40,14 +40,14 @@ module narix_lock (
   always_comb begin
     far = 1'b0;
     for (int i = 0; i < WINDOW_UPDATES - 1; i++)
-      if (position[i] == FAR)
+      if ($signed(position[i]) == FAR)
         far = 1'b1;
 
     rank_high[0] = '0;
     rank_low[0]  = '0;
     for (int i = 1; i < WINDOW_UPDATES; i++) begin
-      rank_high[i] = position[i-1];
-      rank_low[i]  = position[i-1];
+      rank_high[i] = $signed(position[i-1]);
+      rank_low[i]  = $signed(position[i-1]);
     end
 
     // min and max tree, 8 to 1 in three ranks
@@ -72,33 +72,50 @@ module narix_lock (
   logic       last_late;
 
   // CANDIDATES
-  logic signed [3:0]         position_next [2][WINDOW_UPDATES-1];
-  logic [1:0][5:0]           same_run_next;
-  logic [1:0][3:0]           valid_next;
-  logic [1:0]                locked_next;
+  // Every register's next value for both decisions, so late only selects at the flops.
+  localparam int STATE_BITS = 4 * (WINDOW_UPDATES - 1) + WINDOW_UPDATES + 4 + 6 + 1 + 1;
+
+  logic [STATE_BITS-1:0]  held;
+  logic [1:0][STATE_BITS-1:0] next;
+  logic [STATE_BITS-1:0]  chosen;
+
+  assign held = {position, late_history, valid_updates, same_run, last_late, locked};
 
   for (genvar decision = 0; decision < 2; decision++) begin : candidate
+    logic [WINDOW_UPDATES-2:0][3:0] position_next;
+    logic [5:0]                     same_run_next;
+    logic [3:0]                     valid_next;
+    logic                           locked_next;
+
     always_comb begin
       // the code left behind, then the older ones, all seen from the new code
-      position_next[decision][0] = shift(4'sd0, $signed(delta[decision]));
+      position_next[0] = shift(4'sd0, $signed(delta[decision]));
       for (int i = 1; i < WINDOW_UPDATES - 1; i++)
-        position_next[decision][i] = shift(position[i-1], $signed(delta[decision]));
+        position_next[i] = shift($signed(position[i-1]), $signed(delta[decision]));
 
-      same_run_next[decision] = same_run != 0 && (decision != 0) == last_late
-                              ? (same_run == RUN_LIMIT ? same_run : same_run + 6'd1)
-                              : 6'd1;
-      run_away[decision]      = same_run_next[decision] == RUN_LIMIT;
+      same_run_next = same_run != 0 && (decision != 0) == last_late
+                    ? (same_run == RUN_LIMIT ? same_run : same_run + 6'd1)
+                    : 6'd1;
+      run_away[decision] = same_run_next == RUN_LIMIT;
 
-      valid_next[decision] = blocked[decision]              ? 4'd0
-                           : valid_updates == WINDOW_UPDATES ? valid_updates
-                                                             : valid_updates + 4'd1;
+      valid_next = blocked[decision]               ? 4'd0
+                 : valid_updates == WINDOW_UPDATES ? valid_updates
+                                                   : valid_updates + 4'd1;
 
       if (blocked[decision] || run_away[decision])
-        locked_next[decision] = 1'b0;
+        locked_next = 1'b0;
       else if (window_held)
-        locked_next[decision] = 1'b1;
+        locked_next = 1'b1;
       else
-        locked_next[decision] = locked;
+        locked_next = locked;
+
+      if (restart)
+        next[decision] = {position, late_history, 4'd0, 6'd0, last_late, 1'b0};
+      else if (update)
+        next[decision] = {position_next, late_history[WINDOW_UPDATES-2:0], decision != 0,
+                          valid_next, same_run_next, decision != 0, locked_next};
+      else
+        next[decision] = held;
     end
   end
 
@@ -120,28 +137,17 @@ module narix_lock (
   endfunction
 
   // REGISTERS
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      for (int i = 0; i < WINDOW_UPDATES - 1; i++)
-        position[i] <= '0;
-      late_history  <= '0;
-      valid_updates <= '0;
-      same_run      <= '0;
-      last_late     <= 1'b0;
-      locked        <= 1'b0;
-    end else if (restart) begin
-      valid_updates <= '0;
-      same_run      <= '0;
-      locked        <= 1'b0;
-    end else if (update) begin
-      for (int i = 0; i < WINDOW_UPDATES - 1; i++)
-        position[i] <= position_next[late][i];
-      late_history  <= {late_history[WINDOW_UPDATES-2:0], late};
-      valid_updates <= valid_next[late];
-      same_run      <= same_run_next[late];
-      last_late     <= late;
-      locked        <= locked_next[late];
-    end
-  end
+  narix_decision #(.WIDTH(STATE_BITS)) decision (
+    .late     (late),
+    .if_early (next[0]),
+    .if_late  (next[1]),
+    .chosen   (chosen)
+  );
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      {position, late_history, valid_updates, same_run, last_late, locked} <= '0;
+    else
+      {position, late_history, valid_updates, same_run, last_late, locked} <= chosen;
 
 endmodule

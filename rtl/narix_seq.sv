@@ -606,6 +606,32 @@ module narix_seq (
       fine_thermometer[i] = i < code;
   endfunction
 
+  // DECISION SELECT
+  control_t now_chosen;
+  search_t  search_chosen;
+  logic     fail_chosen;
+
+  narix_decision #(.WIDTH($bits(control_t))) control_decision (
+    .late     (late),
+    .if_early (now_next[0]),
+    .if_late  (now_next[1]),
+    .chosen   (now_chosen)
+  );
+
+  narix_decision #(.WIDTH($bits(search_t))) search_decision (
+    .late     (late),
+    .if_early (search_next[0]),
+    .if_late  (search_next[1]),
+    .chosen   (search_chosen)
+  );
+
+  narix_decision fail_decision (
+    .late     (late),
+    .if_early (fail_next[0]),
+    .if_late  (fail_next[1]),
+    .chosen   (fail_chosen)
+  );
+
   // FAIL PARK
   logic fail_clear_n;
   logic fail_park;
@@ -615,7 +641,7 @@ module narix_seq (
   always_ff @(posedge clk_div or negedge fail_clear_n)
     if (!fail_clear_n)
       fail_park <= 1'b0;
-    else if (fail_next[late])
+    else if (fail_chosen)
       fail_park <= 1'b1;
 
   assign run = !(standby_park || fail_park);
@@ -633,7 +659,7 @@ module narix_seq (
       overrun_seen         <= 1'b0;
       heartbeat    <= 1'b0;
     end else begin
-      now          <= now_next[late];
+      now          <= now_chosen;
       overrun_seen <= overrun && now.state != S_RESET;
       heartbeat    <= !heartbeat;
     end
@@ -658,6 +684,6 @@ module narix_seq (
     if (!core_rst_n)
       search <= '0;
     else
-      search <= search_next[late];
+      search <= search_chosen;
 
 endmodule

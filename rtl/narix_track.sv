@@ -112,17 +112,19 @@ module narix_track (
   end
 
   // STEP CONTROL
+  logic [5:0] step_chosen;
+
+  narix_decision #(.WIDTH(6)) decision (
+    .late     (late),
+    .if_early ({step_log_next[0], move_run_next[0], last_late_next[0], have_last_next[0]}),
+    .if_late  ({step_log_next[1], move_run_next[1], last_late_next[1], have_last_next[1]}),
+    .chosen   (step_chosen)
+  );
+
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      step_log  <= 2'd0;
-      move_run  <= 2'd0;
-      last_late <= 1'b0;
-      have_last <= 1'b0;
-    end else begin
-      step_log  <= step_log_next[late];
-      move_run  <= move_run_next[late];
-      last_late <= last_late_next[late];
-      have_last <= have_last_next[late];
-    end
+    if (!rst_n)
+      {step_log, move_run, last_late, have_last} <= '0;
+    else
+      {step_log, move_run, last_late, have_last} <= step_chosen;
 
 endmodule
