@@ -22,7 +22,7 @@ RELOCK_LIMIT = 256
 # 30 C of drift, both ways at typical and inward at the extremes
 DRIFTS = {"typ": (30.0, -30.0), "slow": (-30.0,), "fast": (30.0,)}
 AUTO_RELOCK = 1 << 2                     # CTRL
-LOST_LOCK, CAL_FAIL, OVERRUN = 1 << 5, 1 << 6, 1 << 7   # STATUS
+LOCKED, LOST_LOCK, CAL_FAIL, OVERRUN = 1 << 4, 1 << 5, 1 << 6, 1 << 7   # STATUS
 
 
 class LogicBenchError(RuntimeError):
@@ -273,11 +273,13 @@ def near_guard_phase(params, frequency, margin=40e-12):
 
 
 def logic_cases():
-    typ, fast = corner_params("typ"), corner_params("fast")
-    params = {"typ": typ, "fast": fast, "alike": alike_params(typ)}
+    typ, slow, fast = corner_params("typ"), corner_params("slow"), corner_params("fast")
+    params = {"typ": typ, "slow": slow, "fast": fast, "alike": alike_params(typ)}
     groups = {
         "cold_lock_50": cold_cases("cold50", 50e6, params="typ"),
         "cold_lock_400": cold_cases("cold400", 400e6, params="typ"),
+        "cold_bypass_status": [case for case in cold_cases("status400", 400e6, phases=4, params="slow")
+                               if case["start_invert"] == 0],
         "wake_after_drift": [case for case in relock_cases("typ", 200e6, 4, BOUND, "typ")],
         "cal_fail": [{"kind": "cal_fail", "name": "cal_fail_25_bypass", "params": "typ", "frequency": 25e6}],
         "invert_retry": [{"kind": "invert_retry", "name": "invert_retry", "params": "alike", "frequency": 200e6,
@@ -311,6 +313,15 @@ def judge(group, results):
         limit = COLD_LIMIT
         return not bad and cycles() <= limit, f"worst {cycles():.0f} cycles, limit {limit}" + (
             f", not locked right: {' '.join(bad)}" if bad else "")
+    if group == "cold_bypass_status":
+        # CTRL.bypass is written before rst_n rises, so the guard and the search run in bypass
+        # from the first edge and nothing may leave a sticky flag behind.
+        bad = [result["name"] for result in results
+               if not (result.get("right") and result.get("status", 0) & LOCKED)
+               or result.get("status", 0) & (OVERRUN | CAL_FAIL)]
+        statuses = " ".join(f"{result.get('status', 0):#x}" for result in results)
+        return not bad, f"worst {cycles():.0f} cycles, status {statuses}" + (
+            f", locked with a sticky flag or not right: {' '.join(bad)}" if bad else "")
     if group == "wake_after_drift":
         bad = [result["name"] for result in results
                if not (result.get("right") and result.get("stopped") and result.get("asleep")

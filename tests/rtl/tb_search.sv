@@ -141,7 +141,8 @@ module tb_search;
   logic [3:0] previous_state;
   logic [5:0] previous_count;
   logic [4:0] previous_coarse, previous_fine;
-  logic       previous_invert, previous_locked;
+  logic       previous_invert, previous_locked, previous_bypass;
+  int         drop_edge, mode_edge;
 
   task check(input bit condition, input string what);
     if (!condition) begin
@@ -174,6 +175,7 @@ module tb_search;
     previous_fine   = fine;
     previous_invert = invert;
     previous_locked = locked;
+    previous_bypass = bypass;
     @(posedge clk_div);
     #1;
     edges++;
@@ -203,6 +205,7 @@ module tb_search;
     if (state == S_COARSE && previous_state == S_COUNT)
       coarse_entry_count = count;
     check(count == previous_count || !previous_locked, "count moved with locked high");
+    check(bypass == previous_bypass || !previous_locked, "bypass moved with locked high");
     check(bypass || count != 0, "count 0 with the count active");
     check(!bypass || count == 0, "count not 0 in bypass");
 
@@ -475,6 +478,32 @@ module tb_search;
     end
     check(lock_edge > 0, "no lock after the new search");
     auto_relock = 1'b0;
+    end_case();
+
+    // BYPASS WRITE UNDER A LOCK
+    // locked must be low at least one edge before count and bypass move, both ways.
+    begin_case("bypass_change_drops_locked_first");
+    for (int to_bypass = 1; to_bypass >= 0; to_bypass--) begin
+      typical(to_bypass ? 200.0 : 400.0);
+      bypass_mode = !to_bypass;
+      fixed_delay = 1500.0;
+      cold_start(400);
+      check(lock_edge > 0, "no first lock");
+      bypass_mode = to_bypass;
+      drop_edge = -1;
+      mode_edge = -1;
+      for (int k = 0; k < 8; k++) begin
+        tick();
+        if (drop_edge < 0 && !locked)
+          drop_edge = edges;
+        if (mode_edge < 0 && bypass == to_bypass)
+          mode_edge = edges;
+      end
+      check(drop_edge > 0 && mode_edge > drop_edge,
+            $sformatf("locked fell at edge %0d and bypass moved at edge %0d", drop_edge, mode_edge));
+      check(mode_edge < 0 || (to_bypass ? count == 0 : count == 2), "guard count not in the new mode");
+    end
+    bypass_mode = 1'b0;
     end_case();
 
     // MULTI-CELL COARSE MOVES
