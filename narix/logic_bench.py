@@ -241,11 +241,19 @@ def alike_params(params, skew=50e-12):
     return model.params_from_figures(nominal, params.temp, figures, params.corner)
 
 
-def guard_reads(params, frequency, phase, guard):
+def guard_reads(params, frequency, phase, guard, before=Codes(0, 0, 1, 0, 0), edges_before=8):
+    """pd_late read with invert 0 and then with invert 1, as the controller reads them at the guard.
+
+    The detector holds its last decision inside its band, so the loop first runs the codes that
+    the controller holds in reset (bypass, every code 0) and then the guard: four edges with
+    invert 0, the read, then two edges with invert 1 and the second read.
+    """
+    loop = model.Loop(params, frequency, phase=phase, jitter=False)
+    for _ in range(edges_before):
+        loop.clock(before)
     reads = []
-    for invert in (0, 1):
-        loop = model.Loop(params, frequency, phase=phase, jitter=False)
-        answers = [loop.clock(guard._replace(invert=invert))[0] for _ in range(4)]
+    for invert, edges in ((0, 4), (1, 2)):
+        answers = [loop.clock(guard._replace(invert=invert))[0] for _ in range(edges)]
         reads.append(answers[-1])
     return reads
 

@@ -355,7 +355,10 @@ class Bench:
                 and not status & LOCKED and status & 0xF == 6}
 
     async def invert_retry(self, params, frequency, phase, bound=4096, seed=1):
-        result = await self.cold(params, frequency, phase, bound=bound, seed=seed)
+        # The phase is chosen from noiseless guard reads, and the phases at which both settings read
+        # alike span only about 25 ps, so ring jitter would decide whether the retry is needed at all.
+        loop = Loop(params, frequency, phase=phase, seed=seed, jitter=False)
+        result = await self.cold(params, frequency, phase, bound=bound, seed=seed, loop=loop)
         raised = [entry for entry in self.core.trace if entry[3] == 1 and entry[1].coarse == 2]
         result["raised"] = bool(raised)
         result["pass"] = bool(raised) and result["right"] and not result["status"] & CAL_FAIL and result["cycles"] <= 512
