@@ -63,3 +63,22 @@ def test_misses_name_each_case_that_did_not_lock_right():
                                 {"name": "good", "locked": True, "right": True}])
     assert lines == ["slow: not locked within 4096 reference cycles", "wrong: locked wrong (skew 80.0 ps)",
                      "broken: run is unknown"]
+
+
+def test_cold_bypass_status_takes_a_sticky_flag_from_any_case():
+    clean = {"name": "clean", "cycles": 200, "right": True, "status": logic_bench.LOCKED | 0x205}
+    flagged = {"name": "flagged", "cycles": 220, "right": True,
+               "status": logic_bench.LOCKED | logic_bench.OVERRUN | 0x205}
+    good, reason = logic_bench.judge("cold_bypass_status", [clean, dict(clean, name="second")])
+    assert good and "worst 200 cycles" in reason
+    for results in ([clean, flagged], [flagged, clean]):
+        good, reason = logic_bench.judge("cold_bypass_status", results)
+        assert not good and "flagged" in reason and "clean" not in reason.split(":")[-1]
+    failed = dict(clean, status=logic_bench.LOCKED | logic_bench.CAL_FAIL)
+    assert not logic_bench.judge("cold_bypass_status", [clean, failed])[0]
+
+
+def test_cold_bypass_status_needs_locked_in_status_and_a_status_at_all():
+    clean = {"name": "clean", "cycles": 200, "right": True, "status": logic_bench.LOCKED}
+    assert not logic_bench.judge("cold_bypass_status", [clean, dict(clean, status=0x205)])[0]
+    assert not logic_bench.judge("cold_bypass_status", [clean, {"name": "lost", "cycles": 4096, "right": False}])[0]
