@@ -72,7 +72,8 @@ module narix_lock (
   logic       last_late;
 
   // CANDIDATES
-  // Every register's next value for both decisions, so late only selects at the flops.
+  // Every register's next value for both decisions, so late only selects at the flops. The
+  // block uses always @*, because Icarus reports every constant select read in always_comb.
   localparam int STATE_BITS = 4 * (WINDOW_UPDATES - 1) + WINDOW_UPDATES + 4 + 6 + 1 + 1;
 
   logic [STATE_BITS-1:0]  held;
@@ -87,7 +88,7 @@ module narix_lock (
     logic [3:0]                     valid_next;
     logic                           locked_next;
 
-    always_comb begin
+    always @* begin
       // the code left behind, then the older ones, all seen from the new code
       position_next[0] = shift(4'sd0, $signed(delta[decision]));
       for (int i = 1; i < WINDOW_UPDATES - 1; i++)

@@ -232,9 +232,11 @@ module narix_seq (
   assign wait_less     = coarse_moving ? now.wait_count : now.wait_count - 2'd1;
 
   // SEARCH PROBE
+  // Combinational blocks of this file use always @*, because Icarus reports every field
+  // select of a struct read in always_comb.
   logic [6:0] probe;
 
-  always_comb
+  always @*
     case (now.state)
       S_COUNT:  probe = {1'b0, now.count};
       S_COARSE: probe = {2'b0, now.coarse};
@@ -246,7 +248,7 @@ module narix_seq (
   // or clears the one below it. Both words come from the registered selects bit by bit.
   logic [31:0] select_added, select_removed;
 
-  always_comb
+  always @*
     for (int i = 0; i < 32; i++) begin
       select_added[i]   = coarse_sel[i] || (i == 0 ? 1'b1 : coarse_sel[i-1]);
       select_removed[i] = coarse_sel[i] && (i == 31 ? 1'b0 : coarse_sel[i+1]);
@@ -286,7 +288,7 @@ module narix_seq (
     assign count_doubled  = {1'b0, GUARD_COUNT} + step_next;
     assign count_probe    = count_doubled > 7'd63 ? 6'd63 : count_doubled[5:0];
 
-    always_comb begin
+    always @* begin
       next          = now;
       search_d      = search;
       fail_now      = 1'b0;

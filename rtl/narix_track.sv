@@ -30,7 +30,8 @@ module narix_track (
 
   // CANDIDATES
   // Every code is computed for both decisions from registered values, so late only
-  // selects between them at the flops.
+  // selects between them at the flops. The blocks use always @*, because Icarus reports
+  // every constant select of a vector read in always_comb.
   logic [1:0][1:0] step_log_next, move_run_next;
   logic [1:0]      last_late_next, have_last_next;
 
@@ -44,7 +45,7 @@ module narix_track (
     assign reversal = !have_last || (decision != 0) != last_late;
     assign size     = reversal ? 4'd1 : step;
 
-    always_comb begin
+    always @* begin
       if (decision != 0) begin
         fine_sum   = $signed({3'b0, fine}) + $signed({4'b0, size});
         fine_carry = $signed({3'b0, fine}) + $signed({4'b0, size}) - $signed({2'b0, fine_per_coarse});
@@ -62,7 +63,7 @@ module narix_track (
 
     // A coarse end blocks the update. Count is left to the search, because a count
     // carry under running edges moves some of them by a whole ring period.
-    always_comb begin
+    always @* begin
       coarse_next[decision] = coarse;
       fine_next[decision]   = fine;
       carry[decision]       = 1'b0;
@@ -85,7 +86,7 @@ module narix_track (
     end
 
     // step doubling
-    always_comb begin
+    always @* begin
       step_log_next[decision]  = step_log;
       move_run_next[decision]  = move_run;
       last_late_next[decision] = last_late;
