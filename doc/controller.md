@@ -8,6 +8,7 @@
 | `rtl/narix_seq.sv` | reset, park and clock-return flops, start-up, search, code registers | `clk_div` |
 | `rtl/narix_track.sv` | tracking step, fine and coarse carry, end-code block | `clk_div` |
 | `rtl/narix_lock.sv` | `locked` window and run-away detect | `clk_div` |
+| `rtl/narix_decision.sv` | last 2:1 selection by the PD decision before the `clk_div` flops | `clk_div` |
 | `rtl/narix_report.sv` | status snapshot and event gathering for the crossing | `clk_div` |
 | `rtl/narix_regs.sv` | APB decode, registers, channel bookkeeping, `pready` | `pclk` |
 | `rtl/narix_clock_monitor.sv` | `clock_alive` watchdog | `pclk` |
@@ -38,6 +39,12 @@
 
 `pd_late` and `overrun` are taken at the `clk_div` edge without a synchroniser, because both are retimed in the core on the reference clock that `clk_div` is divided from.
 
+## Decision path
+
+`pd_late` and `overrun` change on the falling front-end edge, so at 400 MHz and the slow corner a decision has about 2 ns before the `clk_div` flops capture it. The sequencer, tracking and lock detect therefore build every next state twice, once for each value of `late = pd_late && !overrun`, from registered values only, and `late` picks one of the two just before the flops. The selection is made of the kit's `sg13g2_mux2_1` in synthesis (`narix_decision`), because ABC otherwise folds `late` back into the candidate cones. The path from either input to a flop is then an AND gate and a multiplexer, and the flow can buffer `late` as a tree. `pd_late` is never registered first, because one more update of loop latency doubles the dither and two turn the step doubling into a limit cycle.
+
+The price is area: the two candidate cones take the mapped `narix_ctrl` from 3,035 to 4,189 cells (doc/notes/logic-depth.md).
+
 ## States
 
 | Code | State | Meaning |
@@ -54,6 +61,8 @@
 
 The sequencer takes these, highest first, at every edge: a lost clock (BLANK, codes kept), standby (PARK), override (OVERRIDE, FORCE codes), load_track (TRACK from FORCE), restart or a change of the bypass bit (new search), and then the state's own step.
 
+In reset the outputs are neutral: `bypass` 1 and every code 0, so both cells idle and no overrun can be made before the mode is known. The reset synchroniser of the sequencer has the same two flops on `rst_n` as the mode synchroniser in `narix_ctrl`, so the RESET state already sees the synchronised CTRL.bypass, and the guard preset goes out in that mode from its first edge. `overrun` is not passed on to the sticky STATUS bit in the RESET state. The `bypass` output moves only where the guard preset or the FORCE codes are loaded. A change of CTRL.bypass under a lock first spends one edge in BLANK, so `locked` is low at least one edge before `count` and `bypass` move.
+
 ## Search
 
 Every search step moves the codes at one edge and decides at the second edge after it, from the `pd_late` and `overrun` sampled there, which is 8 reference cycles after the move. The core needs 6. A coarse move of several cells goes out as two select words on consecutive edges (thermometer of the higher code with the lower code's bit cleared, then the new thermometer), so the old or new turning cell turns while the section between is opened or idled, and the decision waits one more edge for the second word (doc/notes/coarse-multi-move.md). An overrun counts as an early decision (too much delay) everywhere.
@@ -64,13 +73,17 @@ Every search step moves the codes at one edge and decides at the second edge aft
 - **Fine.** A bisection of 0 to 31 at coarse L2 gives F1, and a second at L2 − 1 gives F2. F2 − F1 is `fine_per_coarse`, kept when neither topped out. The pair whose fine code is nearer the middle of the range is kept. At L2 = 0 only the first search runs.
 - **Top out.** A coarse search that ends with the PD late at 31 goes on to the fine searches at coarse 31 and 30. If fine then also ends late at 31, `cal_fail` is set and the controller parks.
 
-The lock keeps count c−2, which is at least 1 because the guard count 2 read late. In `tests/rtl/tb_search.sv` the worst cold lock over 16 input phases is 340 reference cycles at 50 MHz and 208 in bypass at 400 MHz, against the 512 allowed.
+The lock keeps count c−2, which is at least 1 because the guard count 2 read late. In `tests/rtl/tb_search.sv` the worst cold lock over 16 input phases is 344 reference cycles at 50 MHz and 212 in bypass at 400 MHz, against the 512 allowed (commit 24ca2fc, `bash tests/rtl/run.sh`, RTL simulation).
+
+The coarse sequence is built from registers rather than from the selects themselves: the turning cell of the word in force, the top of the opened section and a flag that the word is a thermometer code. Every thermometer is a per-bit compare of its code. The bracket, bisection and learning registers (37 flops after synthesis) sit on a branch of `clk_div` gated by `narix_clock_gate`, which is open in every state that can search or start one and closed while tracking, except on an edge where a blocked update with `auto_relock` could start a search.
 
 ## Tracking and lock
 
 Tracking moves fine by one step per edge from that edge's `pd_late`. The step starts at 1 LSB and doubles after four moves one way, up to 8 LSB, and returns to 1 on a sign change or after a load. When fine would leave 0 to 31, coarse moves one step and fine is reloaded by `fine_per_coarse` the other way, so the delay moves by exactly the step. Tracking never carries into count. When coarse would leave 0 to 31 the update is blocked, the codes stay, `locked` drops and `lost_lock` is raised. With `auto_relock` set a blocked update, or a lock lost by run-away, starts a new search, which may choose the other `invert`. A search that starts under a lock first spends one edge in BLANK, so `locked` is low before count moves.
 
-`locked` is asserted when the last 8 updates were not blocked, their codes lie within 4 LSB and both PD decisions occurred among them. It drops after 32 updates one way or on a blocked update.
+A tracking carry changes one bit of the registered `coarse_sel`: the select of the turning cell is set on the way up, and the one below it is cleared on the way down, each found from the neighbouring bits. After a load of several cells the first tracking update waits one edge for the second select word.
+
+Lock detect keeps the seven codes before the present one as positions relative to it, 4 bits each. A position further than 4 LSB is kept as far and stays so until it leaves the history. An update shifts the positions by its own move, and `locked` is decided at the next update from a three-rank min and max tree over the registered positions and the present code. `locked` is asserted when the last 8 updates were not blocked, their codes lie within 4 LSB and both PD decisions occurred among them. It drops after 32 updates one way or on a blocked update, in both cases at the update itself. Deciding one update later costs one `clk_div` period of lock time: in `tb_track.sv` the convergence cases lock at update 17 and 20, against 16 and 19 before.
 
 ## Standby and clock loss
 
@@ -121,7 +134,7 @@ lost_lock, cal_fail and overrun are sticky and clear on a write of 1. A set in t
 | Bench | Cases |
 |---|---|
 | `tb_track.sv` | convergence both ways, step doubling, fine and coarse carries, coarse ends with count held, run-away, bypass ends, stuck PD, overrun, load while locked, block with `auto_relock` |
-| `tb_search.sv` | cold lock over 16 phases at 200 and 50 MHz with the count active and at 400 MHz in bypass, 32 phases at 251 MHz with fast lines in bypass, the `invert` retry, `cal_fail` with the PD stuck either way and beyond the line range, overrun ending the count search, a drift to a coarse end with `auto_relock`, and at every edge of every case that a change of `coarse_sel` alters at most one select at or below the higher of the two turning cells and settles to the thermometer of the code (moves of several cells in the search, a restart after a move, overrides at almost every edge) |
+| `tb_search.sv` | cold lock over 16 phases at 200 and 50 MHz with the count active and at 400 MHz in bypass, 32 phases at 251 MHz with fast lines in bypass, the `invert` retry, `cal_fail` with the PD stuck either way and beyond the line range, overrun ending the count search, a drift to a coarse end with `auto_relock`, a bypass write under a lock both ways (`locked` low before `count` and `bypass` move, checked at every edge of every case), and at every edge of every case that a change of `coarse_sel` alters at most one select at or below the higher of the two turning cells and settles to the thermometer of the code (moves of several cells in the search, a restart after a move, overrides at almost every edge) |
 | `tb_cdc.sv` | synchroniser latency, handshake word order with either clock faster and with the destination stopped, command hold after a destination reset, monitor at the slowest `clk_div`, stop, standby and unlocked stop |
 | `tb_regs.sv` | reset values, cold lock and CODES readback, CTRL fields, override with FORCE writes at random `pclk` phases, load_track, TRACK readback, restart, standby with a FORCE write while stopped, clock loss with and without `auto_relock`, cal_fail park and restart, overrun |
 | `tb_reset.sv` | every output bit known after reset of both sides, together and alone |
@@ -130,7 +143,9 @@ The search plant in `tb_search.sv` answers with two edges of latency, so a decis
 
 | Result (Icarus 13.0, ngspice-45) | Value |
 |---|---|
-| failed_cases | 0 of 43 |
+| failed_cases | 0 of 47 |
 | reset_unknown_outputs | 0 |
 | cosim_pin_order_errors | 0 |
-| Yosys `synth` cells (generic) | 2763, 452 flops |
+| Yosys cells mapped to the slow Liberty (doc/notes/logic-depth.md) | 4,189, 466 flops (304 on `clk_div`, 37 of them gated) |
+
+The table is from `bash tests/rtl/run.sh` at commit 24ca2fc.
