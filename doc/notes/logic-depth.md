@@ -1,0 +1,63 @@
+# Logic depth and flops of narix_ctrl
+
+We measure the depth of the controller with Yosys on the whole `narix_ctrl`, mapped to the slow Liberty of the
+kit (`sg13g2_stdcell_slow_1p08V_125C.lib`), before the flow buffers or sizes anything. The figures below are
+synthesis figures, not the routed flow. The RTL of commit f0f0d9a is "before" and that of commit 24ca2fc is
+"after".
+
+## Results
+
+| Figure | Before (f0f0d9a) | After (24ca2fc) |
+|---|---|---|
+| Longest path into a flop, levels (`ltp -noff`) | 56, `pd_late` to `seq.lock.locked` | 24, `seq.track.step_log` to a `coarse_sel` flop |
+| Longest path from `pd_late` or `overrun` into a flop, levels | 56 | 2 (AND gate, `sg13g2_mux2_1`) |
+| Worst `clk_div` flop-to-flop slack in OpenSTA at 10 ns, 5% derate, ideal clocks, no wires, no buffering | −6.12 ns, 49 cells | −0.88 ns, 22 cells |
+| Cells after mapping | 3,035 | 4,189 |
+| Cell area | 48,883 um² | 60,971 um² |
+| Flops in `narix_ctrl` | 453 | 466 |
+| Flops on `clk_div` | 291 | 304 (267 on `clk_div`, 37 behind the search clock gate) |
+| Flops clocked while tracking | 291 | 267 |
+| Flops on `pclk` | 162 | 162 |
+
+The lock detect was the longest path before (the serial subtracts and compares of the window on the update's
+own move). After the change the longest paths are the search and tracking paths into `coarse_sel`, which end in
+the kit multiplexer of the decision. The OpenSTA figure only ranks the two netlists: the unbuffered high-fanout
+nets of the abc mapping carry most of the delay (a `nor3_1` of 2.4 ns on the worst path after the change), and
+the flow repairs those. The flow's own synthesis gave 98 levels on the old RTL (doc/notes/logic-flow-trial.md),
+because it maps with a different abc script.
+
+The two candidate cones of every next state cost 1,154 cells. The added flops are the turning cell, the top of
+the opened section and the thermometer flag of the coarse select word (11), and the eighth decision of the
+lock window, less the narrower positions of lock detect (7 fewer than the old move history).
+
+## Commands
+
+From the worktree root, with `L=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib`:
+
+```
+mkdir -p build/depth
+sed 's/ cell (/ gate (/' rtl/narix_clock_gate.sv > build/depth/narix_clock_gate.sv
+yosys -p "read_liberty -lib $L; \
+  read_slang $(ls rtl/*.sv | grep -v clock_gate) build/depth/narix_clock_gate.sv --top narix_ctrl -DSYNTHESIS; \
+  synth -top narix_ctrl -flatten; abc -liberty $L; ltp -noff; \
+  select -set inputs w:pd_late w:overrun; \
+  ltp -noff @inputs %co*:-\$_DFF_PN0_,\$_DFF_PN1_,\$_DFFE_PN0P_,\$_DFFE_PN1P_,\$_DFFE_PN0N_,\$_DFFE_PN1N_[Q]; \
+  dfflibmap -liberty $L; abc -liberty $L; opt_clean; stat -liberty $L; \
+  write_verilog -noattr build/depth/narix_ctrl.v"
+yosys -p "read_liberty -lib $L; read_verilog build/depth/narix_ctrl.v; hierarchy -top narix_ctrl; \
+  select -count w:clk_div %x:+[CLK] t:sg13g2_dfrbpq_1 %i; \
+  select -count t:sg13g2_lgcp_1 %x:+[GCLK] w:* %i %x:+[CLK] t:sg13g2_dfrbpq_1 %i; \
+  select -count w:pclk %x:+[CLK] t:sg13g2_dfrbpq_1 %i"
+```
+
+The RTL of f0f0d9a has no clock gate instance, so its run reads the files without the copy.
+
+- `ltp -noff` runs before `dfflibmap`, because it recognises only Yosys's own flop cells. After `dfflibmap` the
+  kit flops are part of the graph and `ltp` reports loops. A flop with an enable counts as one cell, and
+  `dfflibmap` adds its feedback multiplexer as one more level.
+- The second `ltp` takes the output cone of `pd_late` and `overrun` and stops at the flops.
+- `read_slang` refuses `rtl/narix_clock_gate.sv` under `SYNTHESIS`, because the kit instance is named `cell`,
+  a keyword of SystemVerilog (doc/notes/clock-gate-keyword.md). The copy renames only the instance.
+- OpenSTA read the mapped netlist with the same Liberty, `create_clock` of 10 ns on `clk_div` and `pclk` as
+  asynchronous groups and `set_timing_derate -early 0.95 -late 1.05`, and gave the worst
+  `report_checks -from [all_registers -clock_pins] -to [all_registers -data_pins]` path.
