@@ -26,9 +26,10 @@ nets of the abc mapping carry most of the delay (a `nor3_1` of 2.4 ns on the wor
 the flow repairs those. The flow's own synthesis gave 98 levels on the old RTL (doc/notes/logic-flow-trial.md),
 because it maps with a different abc script.
 
-The two candidate cones of every next state cost 1,154 cells. The added flops are the turning cell, the top of
-the opened section and the thermometer flag of the coarse select word (11), and the eighth decision of the
-lock window, less the narrower positions of lock detect (7 fewer than the old move history).
+The change costs 1,154 cells, most of them in the second candidate cone of every next state, and 13 flops on
+`clk_div`, mostly the registers of the coarse select word (turning cell, top of the opened section and
+thermometer flag, 11 flops). The search clock gate takes 37 flops off the clock while tracking, so 24 fewer
+flops are clocked in lock than before.
 
 ## Commands
 
