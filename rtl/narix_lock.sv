@@ -5,7 +5,7 @@ module narix_lock (
   input  logic            restart,
   input  logic            update,
   input  logic            late,
-  input  logic [1:0][4:0] delta,               // signed move in LSB, indexed by the decision
+  input  logic [1:0][4:0] delta,               // signed LSB of the move, indexed by the decision
   input  logic [1:0]      blocked,
   output logic            locked,
   output logic [1:0]      run_away             // this update makes 32 or more one way
@@ -88,6 +88,8 @@ module narix_lock (
     logic [3:0]                     valid_next;
     logic                           locked_next;
 
+    // A blocked update clears valid_updates, and every position is replaced before the window
+    // counts again, so the positions move by the step whether or not the update is blocked.
     always @* begin
       // the code left behind, then the older ones, all seen from the new code
       position_next[0] = shift(4'sd0, $signed(delta[decision]));

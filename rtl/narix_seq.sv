@@ -183,7 +183,7 @@ module narix_seq (
 
   // TRACKING FILTER
   logic [1:0][4:0] track_coarse, track_fine, track_delta;
-  logic [1:0]      track_carry, track_blocked, track_moved;
+  logic [1:0]      track_carry, track_blocked;
 
   narix_track track (
     .clk             (clk_div),
@@ -198,7 +198,6 @@ module narix_seq (
     .fine_next       (track_fine),
     .carry           (track_carry),
     .blocked         (track_blocked),
-    .moved           (track_moved),
     .delta           (track_delta)
   );
 
@@ -446,12 +445,17 @@ module narix_seq (
               end
             end
 
-          // A word still half way out after a load is finished before tracking resumes.
+          // A word still half way out after a load is finished before tracking resumes. A lost
+          // lock with auto_relock always passes one BLANK edge, so no tracking decision reaches
+          // the guard codes and the select sequence in the same cycle.
           S_TRACK:
             if (tracking) begin
               next.lost_lock = track_blocked[decision] || (run_away[decision] && lock_held);
-              if (next.lost_lock && auto_relock)
-                start_search();
+              if (next.lost_lock && auto_relock) begin
+                next.state       = S_BLANK;
+                next.wait_count  = 2'd0;
+                next.codes_valid = 1'b0;
+              end
             end
 
           default:
@@ -668,13 +672,11 @@ module narix_seq (
 
   // SEARCH REGISTERS
   // Tracking leaves these alone, so their clock runs only where a search can start or go on.
-  // A blocked update can start one under auto_relock, so both decisions' blocks open it.
   logic search_enable;
   logic search_clk;
 
   assign search_enable = preempt
-                      || !(now.state == S_TRACK || now.state == S_PARK || now.state == S_OVERRIDE)
-                      || (now.state == S_TRACK && auto_relock && !lock_held && |track_blocked);
+                      || !(now.state == S_TRACK || now.state == S_PARK || now.state == S_OVERRIDE);
 
   narix_clock_gate search_gate (
     .clk       (clk_div),

@@ -12,8 +12,7 @@ module narix_track (
   output logic [1:0][4:0]        fine_next,
   output logic [1:0]             carry,        // coarse moves one cell
   output logic [1:0]             blocked,
-  output logic [1:0]             moved,
-  output logic [1:0][4:0]        delta         // signed LSB moved by this update
+  output logic [1:0][4:0]        delta         // signed LSB of the move, blocked or not
 );
 
   localparam int FINE_MAX   = 31;
@@ -34,6 +33,7 @@ module narix_track (
   // every constant select of a vector read in always_comb.
   logic [1:0][1:0] step_log_next, move_run_next;
   logic [1:0]      last_late_next, have_last_next;
+  logic [1:0]      moved;
 
   for (genvar decision = 0; decision < 2; decision++) begin : candidate
     logic              reversal;
@@ -82,7 +82,7 @@ module narix_track (
       end
 
       moved[decision] = update && !blocked[decision];
-      delta[decision] = !moved[decision] ? 5'd0 : decision != 0 ? {1'b0, size} : 5'd0 - {1'b0, size};
+      delta[decision] = decision != 0 ? {1'b0, size} : 5'd0 - {1'b0, size};
     end
 
     // step doubling
