@@ -2,31 +2,33 @@
 
 We measure the depth of the controller with Yosys on the whole `narix_ctrl`, mapped to the slow Liberty of the
 kit (`sg13g2_stdcell_slow_1p08V_125C.lib`), before the flow buffers or sizes anything. The figures below are
-synthesis figures, not the routed flow. The RTL of commit f0f0d9a is "before" and that of commit 24ca2fc is
+synthesis figures, not the routed flow. The RTL of commit f0f0d9a is "before" and that of commit 5ca4dc6 is
 "after".
 
 ## Results
 
-| Figure | Before (f0f0d9a) | After (24ca2fc) |
+| Figure | Before (f0f0d9a) | After (5ca4dc6) |
 |---|---|---|
-| Longest path into a flop, levels (`ltp -noff`) | 56, `pd_late` to `seq.lock.locked` | 24, `seq.track.step_log` to a `coarse_sel` flop |
+| Longest path into a flop, levels (`ltp -noff`) | 56, `pd_late` to `seq.lock.locked` | 22, `seq.track.step_log` to a `fine_sel` flop |
 | Longest path from `pd_late` or `overrun` into a flop, levels | 56 | 2 (AND gate, `sg13g2_mux2_1`) |
-| Worst `clk_div` flop-to-flop slack in OpenSTA at 10 ns, 5% derate, ideal clocks, no wires, no buffering | −6.12 ns, 49 cells | −0.88 ns, 22 cells |
-| Cells after mapping | 3,035 | 4,189 |
-| Cell area | 48,883 um² | 60,971 um² |
+| Cells after mapping | 3,035 | 4,134 |
+| Cell area | 48,883 um² | 60,424 um² |
 | Flops in `narix_ctrl` | 453 | 466 |
 | Flops on `clk_div` | 291 | 304 (267 on `clk_div`, 37 behind the search clock gate) |
 | Flops clocked while tracking | 291 | 267 |
 | Flops on `pclk` | 162 | 162 |
 
 The lock detect was the longest path before (the serial subtracts and compares of the window on the update's
-own move). After the change the longest paths are the search and tracking paths into `coarse_sel`, which end in
-the kit multiplexer of the decision. The OpenSTA figure only ranks the two netlists: the unbuffered high-fanout
-nets of the abc mapping carry most of the delay (a `nor3_1` of 2.4 ns on the worst path after the change), and
-the flow repairs those. The flow's own synthesis gave 98 levels on the old RTL (doc/notes/logic-flow-trial.md),
-because it maps with a different abc script.
+own move). After the change the longest paths are the tracking paths from the step through the fine adders into
+`fine_sel` and `coarse_sel`, which end in the kit multiplexer of the decision. The flow trial found about 60
+levels on the lock detect paths of the old RTL after its own synthesis (doc/notes/logic-flow-trial.md), which
+maps with another abc script.
 
-The change costs 1,154 cells, most of them in the second candidate cone of every next state, and 13 flops on
+We took no slack figure from these netlists. OpenSTA on them (10 ns, 5% derate, ideal clocks, no wires) is
+ruled by nets that abc leaves unbuffered, for example 3.4 ns in one `nand3_1`, so it ranks neither netlist.
+The slack comes from the routed flow.
+
+The change costs 1,099 cells, most of them in the second candidate cone of every next state, and 13 flops on
 `clk_div`, mostly the registers of the coarse select word (turning cell, top of the opened section and
 thermometer flag, 11 flops). The search clock gate takes 37 flops off the clock while tracking, so 24 fewer
 flops are clocked in lock than before.
@@ -59,6 +61,3 @@ The RTL of f0f0d9a has no clock gate instance, so its run reads the files withou
 - The second `ltp` takes the output cone of `pd_late` and `overrun` and stops at the flops.
 - `read_slang` refuses `rtl/narix_clock_gate.sv` under `SYNTHESIS`, because the kit instance is named `cell`,
   a keyword of SystemVerilog (doc/notes/clock-gate-keyword.md). The copy renames only the instance.
-- OpenSTA read the mapped netlist with the same Liberty, `create_clock` of 10 ns on `clk_div` and `pclk` as
-  asynchronous groups and `set_timing_derate -early 0.95 -late 1.05`, and gave the worst
-  `report_checks -from [all_registers -clock_pins] -to [all_registers -data_pins]` path.
