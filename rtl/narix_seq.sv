@@ -288,9 +288,9 @@ module narix_seq (
     assign count_probe    = count_doubled > 7'd63 ? 6'd63 : count_doubled[5:0];
 
     always @* begin
-      next          = now;
-      search_d      = search;
-      fail_now      = 1'b0;
+      next           = now;
+      search_d       = search;
+      fail_now       = 1'b0;
       next.lost_lock = 1'b0;
 
       if (ratio_load) begin
@@ -471,12 +471,12 @@ module narix_seq (
 
       // Tracking codes bypass the select sequence, so a carry is one bit of the registered word.
       if (tracking && next.state == S_TRACK) begin
-        next.coarse = track_coarse[decision];
-        next.fine   = track_fine[decision];
-        next.fine_sel = fine_thermometer(track_fine[decision]);
-        next.coarse_sel = !track_carry[decision] ? now.coarse_sel
-                        : decision != 0          ? select_added
-                                                 : select_removed;
+        next.coarse         = track_coarse[decision];
+        next.fine           = track_fine[decision];
+        next.fine_sel       = fine_thermometer(track_fine[decision]);
+        next.coarse_sel     = !track_carry[decision] ? now.coarse_sel
+                            : decision != 0          ? select_added
+                                                     : select_removed;
         next.select_turn    = track_coarse[decision];
         next.select_high    = track_coarse[decision];
         next.select_settled = 1'b1;
@@ -497,7 +497,7 @@ module narix_seq (
 
       target    = next.coarse;
       same_word = target >= now.select_turn
-               && (target == now.select_high || (now.select_settled && target <= now.select_turn + 5'd1));
+               && (target == now.select_high || (now.select_settled && {1'b0, target} <= {1'b0, now.select_turn} + 6'd1));
       turn_low  = target < now.select_turn ? target : now.select_turn;
       turn_high = target < now.select_turn ? now.select_turn : target;
 
@@ -530,18 +530,18 @@ module narix_seq (
     endtask
 
     task automatic start_guard();
-      next.state              = S_GUARD;
-      next.bypass             = bypass_mode;
-      next.count              = GUARD_COUNT;
-      next.coarse             = bypass_mode ? GUARD_COARSE_BYPASS : 5'd0;
-      next.fine               = 5'd0;
-      next.invert             = 1'b0;
-      next.wait_count         = HOLD_WAIT;
-      next.codes_valid        = 1'b0;
-      next.failed             = 1'b0;
-      next.clock_returned     = 1'b0;
-      search_d.guard_raised   = 1'b0;
-      search_d.second_pass    = 1'b0;
+      next.state            = S_GUARD;
+      next.bypass           = bypass_mode;
+      next.count            = GUARD_COUNT;
+      next.coarse           = bypass_mode ? GUARD_COARSE_BYPASS : 5'd0;
+      next.fine             = 5'd0;
+      next.invert           = 1'b0;
+      next.wait_count       = HOLD_WAIT;
+      next.codes_valid      = 1'b0;
+      next.failed           = 1'b0;
+      next.clock_returned   = 1'b0;
+      search_d.guard_raised = 1'b0;
+      search_d.second_pass  = 1'b0;
     endtask
 
     task automatic start_count();
@@ -663,11 +663,11 @@ module narix_seq (
       now.fine_per_coarse  <= RESET_FINE_PER_COARSE;
       now.coarse_per_count <= RESET_COARSE_PER_COUNT;
       overrun_seen         <= 1'b0;
-      heartbeat    <= 1'b0;
+      heartbeat            <= 1'b0;
     end else begin
-      now          <= now_chosen;
-      overrun_seen <= overrun && now.state != S_RESET;
-      heartbeat    <= !heartbeat;
+      now                  <= now_chosen;
+      overrun_seen         <= overrun && now.state != S_RESET;
+      heartbeat            <= !heartbeat;
     end
 
   // SEARCH REGISTERS
