@@ -43,7 +43,7 @@
 
 `pd_late` and `overrun` change on the falling front-end edge, so at 400 MHz and the slow corner a decision has about 2 ns before the `clk_div` flops capture it. The sequencer, tracking and lock detect therefore build every next state twice, once for each value of `late = pd_late && !overrun`, from registered values only, and `late` picks one of the two just before the flops. The selection is made of the kit's `sg13g2_mux2_1` in synthesis (`narix_decision`), because ABC otherwise folds `late` back into the candidate cones. The path from either input to a flop is then an AND gate and a multiplexer, and the flow can buffer `late` as a tree. `pd_late` is never registered first, because one more update of loop latency doubles the dither and two turn the step doubling into a limit cycle.
 
-The price is area: the two candidate cones take the mapped `narix_ctrl` from 3,035 to 4,134 cells (doc/notes/logic-depth.md).
+The price is area: the two candidate cones take the mapped `narix_ctrl` from 3,035 to 4,103 cells (doc/notes/logic-depth.md).
 
 ## States
 
@@ -73,7 +73,7 @@ Every search step moves the codes at one edge and decides at the second edge aft
 - **Fine.** A bisection of 0 to 31 at coarse L2 gives F1, and a second at L2 − 1 gives F2. F2 − F1 is `fine_per_coarse`, kept when neither topped out. The pair whose fine code is nearer the middle of the range is kept. At L2 = 0 only the first search runs.
 - **Top out.** A coarse search that ends with the PD late at 31 goes on to the fine searches at coarse 31 and 30. If fine then also ends late at 31, `cal_fail` is set and the controller parks.
 
-The lock keeps count c−2, which is at least 1 because the guard count 2 read late. In `tests/rtl/tb_search.sv` the worst cold lock over 16 input phases is 344 reference cycles at 50 MHz and 212 in bypass at 400 MHz, against the 512 allowed (commit 5ca4dc6, `bash tests/rtl/run.sh`, RTL simulation).
+The lock keeps count c−2, which is at least 1 because the guard count 2 read late. In `tests/rtl/tb_search.sv` the worst cold lock over 16 input phases is 344 reference cycles at 50 MHz and 212 in bypass at 400 MHz, against the 512 allowed (commit 7304317, `bash tests/rtl/run.sh`, RTL simulation).
 
 The coarse sequence is built from registers rather than from the selects themselves: the turning cell of the word in force, the top of the opened section and a flag that the word is a thermometer code. Every thermometer is a per-bit compare of its code. The bracket, bisection and learning registers (37 flops after synthesis) sit on a branch of `clk_div` gated by `narix_clock_gate`, which is open in every state that can search or start one and closed while tracking and parked.
 
@@ -146,6 +146,6 @@ The search plant in `tb_search.sv` answers with two edges of latency, so a decis
 | failed_cases | 0 of 47 |
 | reset_unknown_outputs | 0 |
 | cosim_pin_order_errors | 0 |
-| Yosys cells mapped to the slow Liberty (doc/notes/logic-depth.md) | 4,134, 466 flops (304 on `clk_div`, 37 of them gated) |
+| Yosys cells mapped to the slow Liberty (doc/notes/logic-depth.md) | 4,103, 466 flops (304 on `clk_div`, 37 of them gated) |
 
-The table is from `bash tests/rtl/run.sh` and the Yosys run of doc/notes/logic-depth.md at commit 5ca4dc6.
+The table is from `bash tests/rtl/run.sh` and the Yosys run of doc/notes/logic-depth.md at commit 7304317.

@@ -2,17 +2,17 @@
 
 We measure the depth of the controller with Yosys on the whole `narix_ctrl`, mapped to the slow Liberty of the
 kit (`sg13g2_stdcell_slow_1p08V_125C.lib`), before the flow buffers or sizes anything. The figures below are
-synthesis figures, not the routed flow. The RTL of commit f0f0d9a is "before" and that of commit 5ca4dc6 is
+synthesis figures, not the routed flow. The RTL of commit f0f0d9a is "before" and that of commit 7304317 is
 "after".
 
 ## Results
 
-| Figure | Before (f0f0d9a) | After (5ca4dc6) |
+| Figure | Before (f0f0d9a) | After (7304317) |
 |---|---|---|
-| Longest path into a flop, levels (`ltp -noff`) | 56, `pd_late` to `seq.lock.locked` | 22, `seq.track.step_log` to a `fine_sel` flop |
+| Longest path into a flop, levels (`ltp -noff`) | 56, `pd_late` to `seq.lock.locked` | 24, `seq.track.step_log` to a `fine_sel` flop |
 | Longest path from `pd_late` or `overrun` into a flop, levels | 56 | 2 (AND gate, `sg13g2_mux2_1`) |
-| Cells after mapping | 3,035 | 4,134 |
-| Cell area | 48,883 um² | 60,424 um² |
+| Cells after mapping | 3,035 | 4,103 |
+| Cell area | 48,883 um² | 60,122 um² |
 | Flops in `narix_ctrl` | 453 | 466 |
 | Flops on `clk_div` | 291 | 304 (267 on `clk_div`, 37 behind the search clock gate) |
 | Flops clocked while tracking | 291 | 267 |
@@ -28,7 +28,7 @@ We took no slack figure from these netlists. OpenSTA on them (10 ns, 5% derate, 
 ruled by nets that abc leaves unbuffered, for example 3.4 ns in one `nand3_1`, so it ranks neither netlist.
 The slack comes from the routed flow.
 
-The change costs 1,099 cells, most of them in the second candidate cone of every next state, and 13 flops on
+The change costs 1,068 cells, most of them in the second candidate cone of every next state, and 13 flops on
 `clk_div`, mostly the registers of the coarse select word (turning cell, top of the opened section and
 thermometer flag, 11 flops). The search clock gate takes 37 flops off the clock while tracking, so 24 fewer
 flops are clocked in lock than before.
