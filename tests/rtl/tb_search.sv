@@ -142,7 +142,7 @@ module tb_search;
   logic [5:0] previous_count;
   logic [4:0] previous_coarse, previous_fine;
   logic       previous_invert, previous_locked, previous_bypass;
-  int         drop_edge, mode_edge;
+  int         drop_edge, mode_edge, mode_count;
 
   task check(input bit condition, input string what);
     if (!condition) begin
@@ -496,12 +496,15 @@ module tb_search;
         tick();
         if (drop_edge < 0 && !locked)
           drop_edge = edges;
-        if (mode_edge < 0 && bypass == to_bypass)
-          mode_edge = edges;
+        if (mode_edge < 0 && bypass == to_bypass) begin
+          mode_edge  = edges;
+          mode_count = count;
+        end
       end
       check(drop_edge > 0 && mode_edge > drop_edge,
             $sformatf("locked fell at edge %0d and bypass moved at edge %0d", drop_edge, mode_edge));
-      check(mode_edge < 0 || (to_bypass ? count == 0 : count == 2), "guard count not in the new mode");
+      check(mode_edge < 0 || mode_count == (to_bypass ? 0 : 2),
+            $sformatf("guard count %0d in the new mode", mode_count));
     end
     bypass_mode = 1'b0;
     end_case();
