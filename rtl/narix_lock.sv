@@ -83,7 +83,7 @@ module narix_lock (
   assign held = {position, late_history, valid_updates, same_run, last_late, locked};
 
   for (genvar decision = 0; decision < 2; decision++) begin : candidate
-    logic [WINDOW_UPDATES-2:0][3:0] position_next;
+    logic [4*(WINDOW_UPDATES-1)-1:0] position_next;
     logic [5:0]                     same_run_next;
     logic [3:0]                     valid_next;
     logic                           locked_next;
@@ -92,9 +92,9 @@ module narix_lock (
     // counts again, so the positions move by the step whether or not the update is blocked.
     always @* begin
       // the code left behind, then the older ones, all seen from the new code
-      position_next[0] = shift(4'sd0, $signed(delta[decision]));
+      position_next[3:0] = shift(4'sd0, $signed(delta[decision]));
       for (int i = 1; i < WINDOW_UPDATES - 1; i++)
-        position_next[i] = shift($signed(position[i-1]), $signed(delta[decision]));
+        position_next[4*i +: 4] = shift($signed(position[i-1]), $signed(delta[decision]));
 
       same_run_next = same_run != 0 && (decision != 0) == last_late
                     ? (same_run == RUN_LIMIT ? same_run : same_run + 6'd1)

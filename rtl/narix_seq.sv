@@ -617,14 +617,14 @@ module narix_seq (
   search_t  search_chosen;
   logic     fail_chosen;
 
-  narix_decision #(.WIDTH($bits(control_t))) control_decision (
+  narix_decision #(.WIDTH($bits(now))) control_decision (
     .late     (late),
     .if_early (now_next[0]),
     .if_late  (now_next[1]),
     .chosen   (now_chosen)
   );
 
-  narix_decision #(.WIDTH($bits(search_t))) search_decision (
+  narix_decision #(.WIDTH($bits(search))) search_decision (
     .late     (late),
     .if_early (search_next[0]),
     .if_late  (search_next[1]),
