@@ -61,3 +61,11 @@ The RTL of f0f0d9a has no clock gate instance, so its run reads the files withou
 - The second `ltp` takes the output cone of `pd_late` and `overrun` and stops at the flops.
 - `read_slang` refuses `rtl/narix_clock_gate.sv` under `SYNTHESIS`, because the kit instance is named `cell`,
   a keyword of SystemVerilog (doc/notes/clock-gate-keyword.md). The copy renames only the instance.
+
+## Frontend
+
+The sequencer needs the slang frontend (`read_slang`, `SYNTH_HDL_FRONTEND = slang` in the flow). Yosys's own
+`read_verilog -sv` reads the files without an error, but the same run then maps 372 flops in place of 466: in
+`narix_seq` alone it keeps 136 flops where slang keeps the whole registered state and the 37 search registers.
+It does not elaborate the struct state written by the tasks of the candidate blocks correctly, and no
+netlist from it may be used.
