@@ -254,9 +254,9 @@ module narix_seq (
     end
 
   // NEXT STATE
-  control_t [1:0] now_next;
-  search_t  [1:0] search_next;
-  logic     [1:0] fail_next;
+  control_t now_if_early, now_if_late;
+  search_t  search_if_early, search_if_late;
+  logic     fail_if_early, fail_if_late;
 
   for (genvar decision = 0; decision < 2; decision++) begin : candidate
     logic     late_read;
@@ -592,9 +592,15 @@ module narix_seq (
       fail_now    = 1'b1;
     endtask
 
-    assign now_next[decision]    = next;
-    assign search_next[decision] = search_d;
-    assign fail_next[decision]   = fail_now;
+    if (decision == 0) begin : early
+      assign now_if_early    = next;
+      assign search_if_early = search_d;
+      assign fail_if_early   = fail_now;
+    end else begin : late
+      assign now_if_late    = next;
+      assign search_if_late = search_d;
+      assign fail_if_late   = fail_now;
+    end
   end
 
   function automatic logic [5:0] distance_to_middle(input logic [4:0] code);
@@ -619,22 +625,22 @@ module narix_seq (
 
   narix_decision #(.WIDTH($bits(now))) control_decision (
     .late     (late),
-    .if_early (now_next[0]),
-    .if_late  (now_next[1]),
+    .if_early (now_if_early),
+    .if_late  (now_if_late),
     .chosen   (now_chosen)
   );
 
   narix_decision #(.WIDTH($bits(search))) search_decision (
     .late     (late),
-    .if_early (search_next[0]),
-    .if_late  (search_next[1]),
+    .if_early (search_if_early),
+    .if_late  (search_if_late),
     .chosen   (search_chosen)
   );
 
   narix_decision fail_decision (
     .late     (late),
-    .if_early (fail_next[0]),
-    .if_late  (fail_next[1]),
+    .if_early (fail_if_early),
+    .if_late  (fail_if_late),
     .chosen   (fail_chosen)
   );
 

@@ -64,8 +64,9 @@ The RTL of f0f0d9a has no clock gate instance, so its run reads the files withou
 
 ## Frontend
 
-The sequencer needs the slang frontend (`read_slang`, `SYNTH_HDL_FRONTEND = slang` in the flow). Yosys's own
-`read_verilog -sv` reads the files without an error, but the same run then maps 372 flops in place of 466: in
-`narix_seq` alone it keeps 136 flops where slang keeps the whole registered state and the 37 search registers.
-It does not elaborate the struct state written by the tasks of the candidate blocks correctly, and no
-netlist from it may be used.
+The figures above come from `read_slang`, the flow's `SYNTH_HDL_FRONTEND = slang`. Yosys's own `read_verilog
+-sv` first took the candidates, a packed array of two packed structs, as one bit each (a warning "Resizing cell
+port ... from 1 bits to 114 bits"), and the run mapped 372 flops in place of 466 without an error. The
+candidates are now separate signals for the two decisions and the lock candidates a flat vector. Both frontends
+then map 466 flops (59,926 um² with `read_verilog -sv`, 22 levels), and `read_verilog -sv` warns only of latches
+on the loop indices of functions, which leave no latch in the netlist.
