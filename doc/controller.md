@@ -73,7 +73,7 @@ Every search step moves the codes at one edge and decides at the second edge aft
 - **Fine.** A bisection of 0 to 31 at coarse L2 gives F1, and a second at L2 − 1 gives F2. F2 − F1 is `fine_per_coarse`, kept when neither topped out. The pair whose fine code is nearer the middle of the range is kept. At L2 = 0 only the first search runs.
 - **Top out.** A coarse search that ends with the PD late at 31 goes on to the fine searches at coarse 31 and 30. If fine then also ends late at 31, `cal_fail` is set and the controller parks.
 
-The lock keeps count c−2, which is at least 1 because the guard count 2 read late. In `tests/rtl/tb_search.sv` the worst cold lock over 16 input phases is 344 reference cycles at 50 MHz and 212 in bypass at 400 MHz, against the 512 allowed (commit 7304317, `bash tests/rtl/run.sh`, RTL simulation).
+The lock keeps count c−2, which is at least 1 because the guard count 2 read late. In `tests/rtl/tb_search.sv` the worst cold lock over 16 input phases is 344 reference cycles at 50 MHz and 212 in bypass at 400 MHz, against the 512 allowed (commit 62836ba, `bash tests/rtl/run.sh`, RTL simulation).
 
 The coarse sequence is built from registers rather than from the selects themselves: the turning cell of the word in force, the top of the opened section and a flag that the word is a thermometer code. Every thermometer is a per-bit compare of its code. The bracket, bisection and learning registers (37 flops after synthesis) sit on a branch of `clk_div` gated by `narix_clock_gate`, which is open in every state that can search or start one and closed while tracking and parked.
 
@@ -148,4 +148,4 @@ The search plant in `tb_search.sv` answers with two edges of latency, so a decis
 | cosim_pin_order_errors | 0 |
 | Yosys cells mapped to the slow Liberty (doc/notes/logic-depth.md) | 4,103, 466 flops (304 on `clk_div`, 37 of them gated) |
 
-The table is from `bash tests/rtl/run.sh` and the Yosys run of doc/notes/logic-depth.md at commit 7304317.
+The table is from `bash tests/rtl/run.sh` and the Yosys run of doc/notes/logic-depth.md at commit 62836ba.

@@ -2,12 +2,12 @@
 
 We measure the depth of the controller with Yosys on the whole `narix_ctrl`, mapped to the slow Liberty of the
 kit (`sg13g2_stdcell_slow_1p08V_125C.lib`), before the flow buffers or sizes anything. The figures below are
-synthesis figures, not the routed flow. The RTL of commit f0f0d9a is "before" and that of commit 7304317 is
+synthesis figures, not the routed flow. The RTL of commit f0f0d9a is "before" and that of commit 62836ba is
 "after".
 
 ## Results
 
-| Figure | Before (f0f0d9a) | After (7304317) |
+| Figure | Before (f0f0d9a) | After (62836ba) |
 |---|---|---|
 | Longest path into a flop, levels (`ltp -noff`) | 56, `pd_late` to `seq.lock.locked` | 24, `seq.track.step_log` to a `fine_sel` flop |
 | Longest path from `pd_late` or `overrun` into a flop, levels | 56 | 2 (AND gate, `sg13g2_mux2_1`) |

@@ -17,4 +17,4 @@ bit, although the guard itself then went out in bypass.
 The reset codes are neutral: `bypass` 1 and every code 0, so both cells idle. The sequencer's reset synchroniser
 has the same two flops as the mode synchroniser, so the RESET state sees the synchronised mode and the guard goes
 out in it. `overrun` is not passed to the sticky bit in the RESET state. The same case reads 0x215 (locked, no
-sticky flag) on commit 7304317 (`python3 -m narix.logic_bench`, RTL simulation with the model).
+sticky flag) on commit 62836ba (`python3 -m narix.logic_bench`, RTL simulation with the model).
