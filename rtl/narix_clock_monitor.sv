@@ -1,8 +1,9 @@
-// Watchdog on clk_div, run on pclk from the heartbeat toggle.
+// Clock monitor that times the echo of a pclk probe through clk_div.
 module narix_clock_monitor (
   input  logic pclk,
-  input  logic presetn,
-  input  logic heartbeat,        // toggles on every clk_div edge, asynchronous here
+  input  logic pclk_rst_n,       // synchronised rst_n
+  input  logic clk_div,
+  input  logic rst_n,
   input  logic standby,          // CTRL.standby
   input  logic asleep,           // park seen on pclk
   input  logic locked,           // locked seen on pclk
@@ -11,36 +12,52 @@ module narix_clock_monitor (
   output logic lost_lock         // one cycle, the clock stopped under a lock
 );
 
-  localparam int IDLE_LIMIT = 63;
+  // The slowest clk_div (6.25 MHz, a 25 MHz input) returns the probe within three of its
+  // periods and four pclk cycles, which is 100 cycles at the fastest pclk (200 MHz) when a
+  // synchroniser flop on each side resolves late. The limit leaves 28 cycles above that.
+  localparam int LIMIT = 128;
 
-  logic       beat;
-  logic       last_beat;
-  logic [5:0] idle;
+  // ECHO ON CLK_DIV
+  logic       probe;
+  logic [1:0] echo;
 
-  narix_sync beat_sync (.clk(pclk), .rst_n(presetn), .in(heartbeat), .out(beat));
+  always_ff @(posedge clk_div or negedge rst_n)
+    if (!rst_n)
+      echo <= 2'b00;
+    else
+      echo <= {echo[0], probe};
 
-  always_ff @(posedge pclk or negedge presetn)
-    if (!presetn) begin
-      last_beat   <= 1'b0;
+  // PROBE AND TIMER
+  // The probe resets to the opposite of the echo, so clock_alive rises only after clk_div
+  // has returned it once.
+  logic [1:0] returned;
+  logic       echoed;
+  logic [6:0] idle;
+
+  assign echoed = returned[1] == probe;
+
+  always_ff @(posedge pclk or negedge pclk_rst_n)
+    if (!pclk_rst_n) begin
+      returned    <= 2'b00;
+      probe       <= 1'b1;
       idle        <= '0;
       clock_alive <= 1'b0;
       clock_lost  <= 1'b0;
       lost_lock   <= 1'b0;
     end else begin
-      last_beat <= beat;
+      returned  <= {returned[0], echo[1]};
       lost_lock <= 1'b0;
-      if (beat != last_beat) begin
+      if (echoed) begin
+        probe       <= !probe;
         idle        <= '0;
         clock_alive <= 1'b1;
         clock_lost  <= 1'b0;
+      end else if (idle != 7'(LIMIT - 1)) begin
+        idle <= idle + 7'd1;
       end else if (clock_alive) begin
-        if (idle == IDLE_LIMIT) begin
-          clock_alive <= 1'b0;
-          clock_lost  <= !standby && !asleep;
-          lost_lock   <= locked;
-        end else begin
-          idle <= idle + 6'd1;
-        end
+        clock_alive <= 1'b0;
+        clock_lost  <= !standby && !asleep;
+        lost_lock   <= locked;
       end
     end
 

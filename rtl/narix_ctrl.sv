@@ -22,6 +22,19 @@ module narix_ctrl (
   output logic        pready
 );
 
+  // LINK RESET
+  // Both ends of every crossing and the clock monitor share rst_n, which reaches pclk
+  // through a reset synchroniser. A reset of presetn alone then leaves no toggle out of
+  // step with its clk_div end.
+  logic link_rst_n;
+
+  narix_sync link_reset (.clk(pclk), .rst_n(rst_n), .in(1'b1), .out(link_rst_n));
+
+  // REGISTER CLOCK
+  logic register_clock, register_enable;
+
+  narix_clock_gate register_gate (.clk(pclk), .enable(register_enable), .gated_clk(register_clock));
+
   // REGISTER BLOCK
   logic        standby, bypass_request, auto_relock_request, override_request, wake;
   logic        command_send, command_busy, force_send, force_busy;
@@ -29,15 +42,15 @@ module narix_ctrl (
   logic [1:0]  command_word;
   logic [16:0] force_word;
   logic [11:0] track_word;
-  logic        snapshot_valid;
-  logic [35:0] snapshot;
+  logic        snapshot_ask, snapshot_busy;
+  logic [35:0] snapshot, live_word;
   logic        locked_seen, asleep_seen, failed_seen;
   logic        clock_alive, clock_lost, clock_lost_lock;
   logic        heartbeat;
   logic        cal_fail;
 
   narix_regs regs (
-    .pclk            (pclk),
+    .pclk            (register_clock),
     .presetn         (presetn),
     .psel            (psel),
     .penable         (penable),
@@ -46,6 +59,7 @@ module narix_ctrl (
     .pwdata          (pwdata),
     .prdata          (prdata),
     .pready          (pready),
+    .clock_enable    (register_enable),
     .standby         (standby),
     .bypass_mode     (bypass_request),
     .auto_relock     (auto_relock_request),
@@ -61,8 +75,10 @@ module narix_ctrl (
     .track_word      (track_word),
     .track_busy      (track_busy),
     .track_request   (track_request),
-    .snapshot_valid  (snapshot_valid),
+    .snapshot_ask    (snapshot_ask),
+    .snapshot_busy   (snapshot_busy),
     .snapshot        (snapshot),
+    .live            (live_word),
     .locked          (locked_seen),
     .asleep          (asleep_seen),
     .failed          (failed_seen),
@@ -70,6 +86,7 @@ module narix_ctrl (
     .clock_lost_lock (clock_lost_lock)
   );
 
+  // UNGATED PCLK
   narix_sync #(.WIDTH(3)) status_sync (
     .clk   (pclk),
     .rst_n (presetn),
@@ -79,8 +96,9 @@ module narix_ctrl (
 
   narix_clock_monitor monitor (
     .pclk        (pclk),
-    .presetn     (presetn),
-    .heartbeat   (heartbeat),
+    .pclk_rst_n  (link_rst_n),
+    .clk_div     (clk_div),
+    .rst_n       (rst_n),
     .standby     (standby),
     .asleep      (asleep_seen),
     .locked      (locked_seen),
@@ -104,11 +122,11 @@ module narix_ctrl (
     .out   ({bypass_mode, auto_relock, override})
   );
 
-  // The command hold is cleared after each transfer, so a reset of the clk_div side
-  // alone cannot deliver the last restart or load_track a second time.
-  narix_handshake #(.WIDTH(2), .CLEAR_HOLD(1'b1)) command_channel (
-    .src_clk   (pclk),
-    .src_rst_n (presetn),
+  // The sequencer takes a command and the ratios at the edge of arrival, straight from
+  // the source hold. FORCE is read at every edge of override, so it keeps its register.
+  narix_handshake #(.WIDTH(2), .DATA_REGISTER(1'b0)) command_channel (
+    .src_clk   (register_clock),
+    .src_rst_n (link_rst_n),
     .send      (command_send),
     .send_data (command_word),
     .busy      (command_busy),
@@ -121,8 +139,8 @@ module narix_ctrl (
   );
 
   narix_handshake #(.WIDTH(17), .RESET(17'h00002)) force_channel (
-    .src_clk   (pclk),
-    .src_rst_n (presetn),
+    .src_clk   (register_clock),
+    .src_rst_n (link_rst_n),
     .send      (force_send),
     .send_data (force_word),
     .busy      (force_busy),
@@ -134,9 +152,9 @@ module narix_ctrl (
     .seen      ()
   );
 
-  narix_handshake #(.WIDTH(12), .RESET({6'd7, 6'd13})) track_channel (
-    .src_clk   (pclk),
-    .src_rst_n (presetn),
+  narix_handshake #(.WIDTH(12), .RESET({6'd7, 6'd13}), .DATA_REGISTER(1'b0)) track_channel (
+    .src_clk   (register_clock),
+    .src_rst_n (link_rst_n),
     .send      (track_send),
     .send_data (track_word),
     .busy      (track_busy),
@@ -192,13 +210,15 @@ module narix_ctrl (
     .heartbeat              (heartbeat)
   );
 
-  // CROSSING TO PCLK
-  logic        snapshot_send, snapshot_busy;
-  logic [35:0] snapshot_word;
-
+  // SNAPSHOT TO PCLK
   narix_report report (
-    .clk              (clk_div),
+    .pclk             (register_clock),
+    .pclk_rst_n       (link_rst_n),
+    .ask              (snapshot_ask),
+    .busy             (snapshot_busy),
+    .clk_div          (clk_div),
     .rst_n            (rst_n),
+    .clock_alive      (clock_alive),
     .state            (state),
     .count            (count),
     .coarse           (coarse),
@@ -209,23 +229,8 @@ module narix_ctrl (
     .track_seen       (track_seen),
     .lost_lock        (lost_lock),
     .overrun          (overrun_seen),
-    .busy             (snapshot_busy),
-    .send             (snapshot_send),
-    .snapshot         (snapshot_word)
-  );
-
-  narix_handshake #(.WIDTH(36)) snapshot_channel (
-    .src_clk   (clk_div),
-    .src_rst_n (rst_n),
-    .send      (snapshot_send),
-    .send_data (snapshot_word),
-    .busy      (snapshot_busy),
-    .request   (),
-    .dst_clk   (pclk),
-    .dst_rst_n (presetn),
-    .data      (snapshot),
-    .valid     (snapshot_valid),
-    .seen      ()
+    .snapshot         (snapshot),
+    .live             (live_word)
   );
 
 endmodule

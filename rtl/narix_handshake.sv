@@ -1,13 +1,13 @@
 // Toggle handshake that carries one multi-bit word from one clock domain to another.
 module narix_handshake #(
-  parameter int               WIDTH      = 8,
-  parameter logic [WIDTH-1:0] RESET      = '0,
-  parameter bit               CLEAR_HOLD = 1'b0   // hold returns to RESET once acknowledged
+  parameter int               WIDTH         = 8,
+  parameter logic [WIDTH-1:0] RESET         = '0,
+  parameter bit               DATA_REGISTER = 1'b1  // 0: data is the source hold, read only with valid
 ) (
   // SOURCE SIDE
   input  logic             src_clk,
   input  logic             src_rst_n,
-  input  logic             send,                  // taken only while not busy
+  input  logic             send,                   // taken only while not busy
   input  logic [WIDTH-1:0] send_data,
   output logic             busy,
   output logic             request,
@@ -16,15 +16,16 @@ module narix_handshake #(
   input  logic             dst_clk,
   input  logic             dst_rst_n,
   output logic [WIDTH-1:0] data,
-  output logic             valid,                 // one cycle, with the new data
-  output logic             seen                   // request level last taken
+  output logic             valid,                  // one cycle, with the new data
+  output logic             seen                    // request level last taken
 );
 
   // SOURCE
+  // src_rst_n is a synchronised reset, so busy can hold off a send until it is released.
   logic [WIDTH-1:0] hold;
   logic [1:0]       ack_pipe;
 
-  assign busy = request != ack_pipe[1];
+  assign busy = request != ack_pipe[1] || !src_rst_n;
 
   always_ff @(posedge src_clk or negedge src_rst_n)
     if (!src_rst_n) begin
@@ -36,8 +37,6 @@ module narix_handshake #(
       if (send && !busy) begin
         hold    <= send_data;
         request <= !request;
-      end else if (CLEAR_HOLD && !busy) begin
-        hold    <= RESET;
       end
     end
 
@@ -52,15 +51,26 @@ module narix_handshake #(
     if (!dst_rst_n) begin
       request_pipe <= 2'b00;
       seen         <= 1'b0;
-      data         <= RESET;
-      valid        <= 1'b0;
     end else begin
       request_pipe <= {request_pipe[0], request};
-      valid        <= arrived;
-      if (arrived) begin
-        data <= hold;
+      if (arrived)
         seen <= request_pipe[1];
-      end
     end
+
+  if (DATA_REGISTER) begin : registered
+    always_ff @(posedge dst_clk or negedge dst_rst_n)
+      if (!dst_rst_n) begin
+        data  <= RESET;
+        valid <= 1'b0;
+      end else begin
+        valid <= arrived;
+        if (arrived)
+          data <= hold;
+      end
+  end else begin : direct
+    // The receiver must take data at the edge that valid is high.
+    assign data  = hold;
+    assign valid = arrived;
+  end
 
 endmodule

@@ -1,6 +1,6 @@
-// APB register block of the Narix DLL, clocked by pclk.
+// APB register block of the Narix DLL, on the gated register clock.
 module narix_regs (
-  input  logic        pclk,
+  input  logic        pclk,              // register clock, gated by clock_enable
   input  logic        presetn,
   input  logic        psel,
   input  logic        penable,
@@ -9,6 +9,7 @@ module narix_regs (
   input  logic [31:0] pwdata,
   output logic [31:0] prdata,
   output logic        pready,
+  output logic        clock_enable,
 
   // CONTROL
   output logic        standby,
@@ -29,9 +30,13 @@ module narix_regs (
   input  logic        track_busy,
   input  logic        track_request,
 
-  // FROM CLK_DIV
-  input  logic        snapshot_valid,
+  // SNAPSHOT FROM CLK_DIV
+  output logic        snapshot_ask,
+  input  logic        snapshot_busy,
   input  logic [35:0] snapshot,
+  input  logic [35:0] live,              // clk_div word itself, stable while parked
+
+  // LEVELS ON PCLK
   input  logic        locked,            // synchronised
   input  logic        asleep,            // synchronised
   input  logic        failed,            // synchronised, parked by a failed search
@@ -48,40 +53,49 @@ module narix_regs (
 
   localparam logic [16:0] RESET_FORCE = 17'h00002;            // count 2, the guard
   localparam logic [11:0] RESET_TRACK = {6'd7, 6'd13};
+  localparam logic [3:0]  STATE_PARK  = 4'd6;
 
   // SNAPSHOT FIELDS
+  // While the sequencer is parked its own registers cannot change before this block
+  // releases it, so they are read in place of the snapshot. Events are taken from the
+  // snapshot alone, once for each request.
+  logic        parked;
+  logic [35:0] view;
   logic [3:0]  snap_state;
   logic [16:0] snap_codes;
   logic [11:0] snap_track;
   logic        snap_track_seen;
-  logic [1:0]  snap_events;
+  logic [1:0]  snap_events;              // {lost_lock, overrun}
 
-  assign snap_state      = snapshot[3:0];
-  assign snap_codes      = snapshot[20:4];
-  assign snap_track      = snapshot[32:21];
-  assign snap_track_seen = snapshot[33];
+  assign view            = parked ? live : snapshot;
+  assign snap_state      = view[3:0];
+  assign snap_codes      = view[20:4];
+  assign snap_track      = view[32:21];
+  assign snap_track_seen = view[33];
   assign snap_events     = snapshot[35:34];
 
   // REGISTERS
-  logic [16:0] codes;
-  logic [3:0]  state;
-  logic        lost_lock, cal_fail, overrun;
-  logic [1:0]  command_dirty;
-  logic        force_dirty, track_dirty;
-  logic        failed_before;
+  logic       lost_lock, cal_fail, overrun;
+  logic [1:0] command_dirty;
+  logic       force_dirty, track_dirty;
+  logic       failed_before;
+  logic       fresh;                     // a requested snapshot whose events are not yet taken
+  logic       wake_next;
 
   // APB ACCESS
   // A write is taken on the first access cycle. A write to FORCE or TRACK then waits
   // for its acknowledge, but only while clk_div runs, so a stopped clock never hangs the bus.
-  logic access, write_taken, write_now, done;
-  logic force_pending, track_pending, clock_present, wait_write;
+  logic setup, access, write_taken, write_now, done;
+  logic force_pending, track_pending, clock_present, wait_write, wait_read, snapshot_read, fold;
 
+  assign setup         = psel && !penable;
   assign access        = psel && penable;
   assign write_now     = access && pwrite && !write_taken;
   assign done          = access && pready;
   assign force_pending = force_dirty || force_busy;
   assign track_pending = track_dirty || track_busy;
   assign clock_present = clock_alive && !asleep;
+  assign snapshot_read = !pwrite && (paddr == ADDR_STATUS || paddr == ADDR_CODES || paddr == ADDR_TRACK);
 
   always_comb begin
     wait_write = 1'b0;
@@ -93,7 +107,14 @@ module narix_regs (
     end
   end
 
-  assign pready = !wait_write;
+  // A read of STATUS, CODES or TRACK asks clk_div for a snapshot at the end of its setup
+  // cycle and waits for it. The wait ends when the monitor drops clock_alive, and the read
+  // then returns the held snapshot, which cannot change until clock_alive is back.
+  assign snapshot_ask = setup && snapshot_read && clock_present && !snapshot_busy;
+  assign wait_read    = access && snapshot_read && snapshot_busy && clock_alive;
+  assign fold         = fresh && !snapshot_busy;
+
+  assign pready = !wait_write && !wait_read;
 
   // CHANNEL SENDS
   // A command waits for both data channels, so load_track always sees the FORCE written before it.
@@ -101,6 +122,16 @@ module narix_regs (
   assign track_send   = track_dirty && !track_busy;
   assign command_send = |command_dirty && !command_busy && !force_pending && !track_pending;
   assign command      = command_dirty;
+  assign wake_next    = |command_dirty || command_busy || override;
+  assign parked       = asleep && (standby || (failed && !wake_next));
+
+  // CLOCK ENABLE
+  // Open for a transfer, for a channel in flight while clk_div runs, and for one edge of
+  // any pending step. A channel that waits on a stopped clk_div keeps the clock closed.
+  assign clock_enable = psel
+                     || ((command_busy || force_busy || track_busy || snapshot_busy) && clock_alive)
+                     || command_send || force_send || track_send || fold
+                     || failed != failed_before || clock_lost_lock || wake != wake_next;
 
   always_ff @(posedge pclk or negedge presetn)
     if (!presetn) begin
@@ -112,8 +143,6 @@ module narix_regs (
       wake          <= 1'b0;
       force_word    <= RESET_FORCE;
       track_word    <= RESET_TRACK;
-      codes         <= RESET_FORCE;
-      state         <= '0;
       lost_lock     <= 1'b0;
       cal_fail      <= 1'b0;
       overrun       <= 1'b0;
@@ -121,10 +150,11 @@ module narix_regs (
       force_dirty   <= 1'b0;
       track_dirty   <= 1'b0;
       failed_before <= 1'b0;
+      fresh         <= 1'b0;
     end else begin
       failed_before <= failed;
-      write_taken <= write_now ? !done : (done ? 1'b0 : write_taken);
-      wake        <= |command_dirty || command_busy || override;
+      write_taken   <= write_now ? !done : (done ? 1'b0 : write_taken);
+      wake          <= wake_next;
 
       // channel bookkeeping
       if (command_send)
@@ -134,12 +164,12 @@ module narix_regs (
       if (track_send)
         track_dirty <= 1'b0;
 
-      // snapshot from clk_div
-      if (snapshot_valid) begin
-        state <= snap_state;
-        codes <= snap_codes;
-        if (!track_pending && snap_track_seen == track_request)
-          track_word <= snap_track;
+      // events of each snapshot, taken once
+      if (snapshot_ask)
+        fresh <= 1'b1;
+      else if (fold)
+        fresh <= 1'b0;
+      if (fold) begin
         lost_lock <= lost_lock || snap_events[1];
         overrun   <= overrun   || snap_events[0];
       end
@@ -156,11 +186,11 @@ module narix_regs (
             command_dirty <= (command_send ? 2'b00 : command_dirty) | {pwdata[4], pwdata[5]};
           end
           ADDR_STATUS: begin
-            if (pwdata[5] && !(snapshot_valid && snap_events[1]) && !clock_lost_lock)
+            if (pwdata[5] && !(fold && snap_events[1]) && !clock_lost_lock)
               lost_lock <= 1'b0;
             if (pwdata[6] && !(failed && !failed_before))
               cal_fail <= 1'b0;
-            if (pwdata[7] && !(snapshot_valid && snap_events[0]))
+            if (pwdata[7] && !(fold && snap_events[0]))
               overrun <= 1'b0;
           end
           ADDR_FORCE: begin
@@ -177,24 +207,30 @@ module narix_regs (
     end
 
   // READ BACK
-  // The core stops clk_div soon after run falls, often before the PARK state has crossed,
-  // so the state reads PARK from asleep.
-  localparam logic [3:0] STATE_PARK = 4'd6;
-
+  // The core stops clk_div soon after run falls, often before the PARK state is captured,
+  // so the state reads PARK from asleep. TRACK reads the written word until a snapshot
+  // taken after that write reached clk_div.
   logic [31:0] codes_read, force_read, track_read;
   logic [3:0]  status_state;
+  logic        lost_lock_read, overrun_read;
+  logic [11:0] track_value;
 
-  assign status_state = asleep ? STATE_PARK : state;
+  assign status_state   = asleep ? STATE_PARK : snap_state;
+  assign lost_lock_read = lost_lock || (fold && snap_events[1]);
+  assign overrun_read   = overrun || (fold && snap_events[0]);
+  assign track_value    = track_pending || snap_track_seen != track_request ? track_word : snap_track;
 
-  assign codes_read = {7'd0, codes[16], 3'd0, codes[15:11], 3'd0, codes[10:6], 2'd0, codes[5:0]};
+  assign codes_read = {7'd0, snap_codes[16], 3'd0, snap_codes[15:11], 3'd0, snap_codes[10:6], 2'd0,
+                       snap_codes[5:0]};
   assign force_read = {7'd0, force_word[16], 3'd0, force_word[15:11], 3'd0, force_word[10:6],
                        2'd0, force_word[5:0]};
-  assign track_read = {18'd0, track_word[11:6], 2'd0, track_word[5:0]};
+  assign track_read = {18'd0, track_value[11:6], 2'd0, track_value[5:0]};
 
   always_comb
     case (paddr)
       ADDR_CTRL:   prdata = {28'd0, override, auto_relock, bypass_mode, standby};
-      ADDR_STATUS: prdata = {22'd0, clock_alive, asleep, overrun, cal_fail, lost_lock, locked, status_state};
+      ADDR_STATUS: prdata = {22'd0, clock_alive, asleep, overrun_read, cal_fail, lost_lock_read, locked,
+                             status_state};
       ADDR_CODES:  prdata = codes_read;
       ADDR_FORCE:  prdata = force_read;
       ADDR_TRACK:  prdata = track_read;

@@ -1,4 +1,4 @@
-// Self-checking testbench of the Narix synchroniser, toggle handshake and clock monitor.
+// Self-checking testbench of the Narix synchroniser, toggle handshake and echo clock monitor.
 `timescale 1ns/1ps
 
 module tb_cdc;
@@ -31,25 +31,37 @@ module tb_cdc;
     .dst_clk, .dst_rst_n, .data, .valid, .seen
   );
 
-  logic       clear_send = 1'b0;
-  logic [1:0] clear_data;
-  logic       clear_busy, clear_valid;
-  logic [1:0] clear_out;
+  // Without a destination register the word is read at the edge of arrival.
+  logic        direct_send = 1'b0;
+  logic [15:0] direct_data;
+  logic        direct_busy, direct_valid;
+  logic [15:0] direct_out;
 
-  narix_handshake #(.WIDTH(2), .CLEAR_HOLD(1'b1)) command_channel (
-    .src_clk, .src_rst_n, .send(clear_send), .send_data(clear_data), .busy(clear_busy),
-    .request(), .dst_clk, .dst_rst_n, .data(clear_out), .valid(clear_valid), .seen()
+  narix_handshake #(.WIDTH(16), .DATA_REGISTER(1'b0)) direct_channel (
+    .src_clk, .src_rst_n, .send(direct_send), .send_data(direct_data), .busy(direct_busy),
+    .request(), .dst_clk, .dst_rst_n, .data(direct_out), .valid(direct_valid), .seen()
   );
 
   // CLOCK MONITOR
-  logic pclk = 1'b0, presetn = 1'b0;
-  logic heartbeat = 1'b0, standby = 1'b0, asleep = 1'b0, locked = 1'b0;
+  // Each point starts clk_div at a random phase against pclk, and clk_div stops low.
+  localparam int LIMIT = 128;                  // the monitor's echo limit in pclk cycles
+
+  real  pclk_half = 2.5, div_half = 80.0;
+  bit   div_running = 1'b0;
+  logic pclk = 1'b0, clk_div = 1'b0, presetn = 1'b0, div_rst_n = 1'b0;
+  logic standby = 1'b0, asleep = 1'b0, locked = 1'b0;
   logic clock_alive, clock_lost, lost_lock;
 
-  always #5 pclk = !pclk;                      // 100 MHz, the fastest pclk
+  always #(pclk_half) pclk = !pclk;
 
-  narix_clock_monitor monitor (.pclk, .presetn, .heartbeat, .standby, .asleep, .locked,
-                               .clock_alive, .clock_lost, .lost_lock);
+  always begin
+    #(div_half);
+    clk_div = div_running ? !clk_div : 1'b0;
+  end
+
+  narix_clock_monitor monitor (.pclk, .pclk_rst_n(presetn), .clk_div, .rst_n(div_rst_n), .standby,
+                               .asleep, .locked, .clock_alive, .clock_lost, .lost_lock);
+
 
   // BOOKKEEPING
   int cases = 0;
@@ -87,14 +99,15 @@ module tb_cdc;
       valid_cycles++;
     end
 
-  int clear_arrivals;
-  logic [1:0] clear_last;
+  logic [15:0] direct_received [$];
+  int          direct_arrivals;
 
   always @(posedge dst_clk)
-    if (clear_valid) begin
-      clear_arrivals++;
-      clear_last = clear_out;
+    if (direct_valid) begin
+      direct_received.push_back(direct_out);
+      direct_arrivals++;
     end
+
 
   // Send n random words as fast as busy allows, then wait for the last acknowledge.
   logic [15:0] sent [$];
@@ -128,17 +141,71 @@ module tb_cdc;
     check(valid_cycles == sent.size(), $sformatf("%s: valid high %0d cycles", label, valid_cycles));
   endtask
 
-  int edges_seen;
-  int lost_pulses;
 
-  always @(posedge pclk)
+  // MONITOR WATCH
+  // Drops of clock_alive, the longest echo, and pclk cycles from the last clk_div edge to the loss.
+  int lost_pulses;
+  int alive_drops;
+  int worst_echo;
+  int cycles_since_edge;
+  int loss_cycles;
+  bit watch = 1'b0;
+
+  always @(posedge pclk) begin
     if (lost_lock)
       lost_pulses++;
+    if (watch && monitor.echoed && monitor.idle > worst_echo)
+      worst_echo = monitor.idle;
+    cycles_since_edge++;
+  end
 
-  task beat(input int n, input real half);
-    repeat (n) begin
-      #(half) heartbeat = !heartbeat;
-    end
+  always @(posedge clk_div)
+    cycles_since_edge = 0;
+
+  always @(negedge clock_alive)
+    if (watch)
+      alive_drops++;
+
+  always @(posedge clock_lost)
+    loss_cycles = cycles_since_edge;
+
+  // One point: clk_div runs for a number of its periods, then stops. The monitor must never
+  // drop clock_alive while it runs and must report the loss within the limit after it stops.
+  int points;
+  int worst_loss;
+  int errors_before;
+
+  // 32 pclk frequencies in MHz, with clk_div/2k of a 50 MHz clk_div, its multiples and points beside them
+  real sweep_mhz [0:31] = '{10.0, 12.47, 12.5, 12.53, 14.3, 16.67, 20.0, 24.9, 24.94, 25.0, 25.06,
+                            30.0, 33.3, 40.0, 49.9, 50.0, 50.1, 60.0, 66.67, 75.0, 87.5, 99.8,
+                            100.0, 100.2, 125.0, 133.3, 149.9, 150.0, 166.7, 175.0, 199.5, 200.0};
+  int point_seed = 2024;
+
+  task monitor_point(input real pclk_ns, input real div_ns, input int periods);
+    real limit_ns;
+    pclk_half = pclk_ns / 2.0;
+    div_half  = div_ns / 2.0;
+    limit_ns  = (LIMIT + 6) * pclk_ns;
+    #(($urandom(point_seed) % 1000) * div_ns / 1000.0);
+    div_running = 1'b1;
+    #(4 * div_ns + 8 * pclk_ns + limit_ns);
+    check(clock_alive && !clock_lost,
+          $sformatf("pclk %.3f ns, clk_div %.3f ns: clock not seen after its start", pclk_ns, div_ns));
+    watch       = 1'b1;
+    alive_drops = 0;
+    #(periods * div_ns);
+    watch = 1'b0;
+    check(alive_drops == 0 && clock_alive && !clock_lost,
+          $sformatf("pclk %.3f ns, clk_div %.3f ns: %0d drops of clock_alive with clk_div running",
+                    pclk_ns, div_ns, alive_drops));
+    loss_cycles = -1;
+    div_running = 1'b0;
+    #(div_ns + limit_ns);
+    check(!clock_alive && clock_lost,
+          $sformatf("pclk %.3f ns, clk_div %.3f ns: no loss %.0f ns after the stop", pclk_ns, div_ns, limit_ns));
+    if (loss_cycles > worst_loss)
+      worst_loss = loss_cycles;
+    points++;
   endtask
 
   initial begin
@@ -147,6 +214,7 @@ module tb_cdc;
     src_rst_n = 1'b1;
     dst_rst_n = 1'b1;
     presetn   = 1'b1;
+    div_rst_n = 1'b1;
 
     // SYNCHRONISER
     begin_case("sync_reset_and_latency");
@@ -201,68 +269,152 @@ module tb_cdc;
     compare_words("stopped");
     end_case();
 
-    // HANDSHAKE AFTER A DESTINATION RESET
-    begin_case("cleared_hold_after_destination_reset");
-    clear_arrivals = 0;
+
+    // HANDSHAKE WITHOUT A DESTINATION REGISTER
+    begin_case("handshake_word_at_arrival");
+    direct_received.delete();
+    sent.delete();
+    direct_arrivals = 0;
+    for (int i = 0; i < 30; i++) begin
+      @(negedge src_clk);
+      while (direct_busy) @(negedge src_clk);
+      direct_data = $random(seed);
+      direct_send = 1'b1;
+      sent.push_back(direct_data);
+      @(negedge src_clk);
+      direct_send = 1'b0;
+      direct_data = ~direct_data;            // the hold must keep the word sent
+    end
+    while (direct_busy) @(negedge src_clk);
+    repeat (4) @(negedge dst_clk);
+    check(direct_arrivals == sent.size(), $sformatf("%0d arrivals for %0d words", direct_arrivals, sent.size()));
+    for (int i = 0; i < sent.size() && i < direct_received.size(); i++)
+      check(direct_received[i] == sent[i], $sformatf("word %0d is %h, %h sent", i, direct_received[i], sent[i]));
+    end_case();
+
+    // HANDSHAKE AFTER A RESET OF BOTH ENDS
+    begin_case("no_transfer_after_shared_reset");
+    direct_arrivals = 0;
     @(negedge src_clk);
-    clear_data = 2'b10;
-    clear_send = 1'b1;
+    direct_data = 16'h0bad;
+    direct_send = 1'b1;
     @(negedge src_clk);
-    clear_send = 1'b0;
-    while (clear_busy) @(negedge src_clk);
-    check(clear_arrivals == 1 && clear_last == 2'b10, "command not delivered once");
+    direct_send = 1'b0;
+    while (direct_busy) @(negedge src_clk);
+    repeat (4) @(negedge dst_clk);
+    check(direct_arrivals == 1, "an odd transfer not delivered once");
+    direct_arrivals = 0;
+    src_rst_n = 1'b0;
     dst_rst_n = 1'b0;
-    #3 dst_rst_n = 1'b1;
+    #3;
+    check(direct_busy, "busy low while the source is in reset");
+    src_rst_n = 1'b1;
+    dst_rst_n = 1'b1;
     repeat (10) @(negedge dst_clk);
-    check(clear_last == 2'b00 || clear_arrivals == 1, "command delivered again after a reset");
-    check(clear_out == 2'b00, "command word left set after a reset");
+    check(direct_arrivals == 0, "a word delivered after a reset of both ends");
     end_case();
 
     // CLOCK MONITOR
-    begin_case("monitor_slowest_clock_alive");
-    // clk_div at 6.25 MHz toggles the heartbeat every 160 ns, 16 pclk cycles
-    beat(40, 160.0);
-    check(clock_alive, "clock_alive low at 6.25 MHz");
-    check(!clock_lost, "clock_lost set with the clock running");
+    begin_case("monitor_slowest_clock_fastest_pclk");
+    // 25 MHz input, so clk_div at 6.25 MHz, and pclk at 200 MHz
+    worst_echo = 0;
+    monitor_point(5.0, 160.0, 400);
+    check(worst_echo < LIMIT, $sformatf("echo took %0d pclk cycles", worst_echo));
+    $display("  longest echo %0d pclk cycles, limit %0d", worst_echo, LIMIT);
     end_case();
+
+    begin_case("monitor_pclk_half_clk_div_exactly");
+    // 200 MHz input, so clk_div at 50 MHz, and pclk at 25 MHz, started at eight fixed phases
+    for (int phase = 0; phase < 8; phase++) begin
+      pclk_half = 20.0;
+      @(posedge pclk);
+      #(phase * 5.0 + 0.25);
+      div_half    = 10.0;
+      div_running = 1'b1;
+      #(6000.0);
+      watch       = 1'b1;
+      alive_drops = 0;
+      #(2000 * 20.0);
+      watch = 1'b0;
+      check(alive_drops == 0 && clock_alive && !clock_lost,
+            $sformatf("phase %0d: %0d drops of clock_alive", phase, alive_drops));
+      div_running = 1'b0;
+      #(20.0 + (LIMIT + 6) * 40.0);
+      check(!clock_alive && clock_lost, $sformatf("phase %0d: no loss after the stop", phase));
+    end
+    end_case();
+
+    begin_case("monitor_pclk_24_94_mhz");
+    monitor_point(1000.0 / 24.94, 20.0, 20000);
+    end_case();
+
+    begin_case("monitor_pclk_sweep_10_to_200_mhz");
+    // every sweep point against clk_div at 50 MHz (200 MHz input) and at 6.25 MHz (25 MHz input)
+    begin
+      worst_echo = 0;
+      worst_loss = 0;
+      points = 0;
+      foreach (sweep_mhz[i]) begin
+        errors_before = case_errors;
+        monitor_point(1000.0 / sweep_mhz[i], 20.0, 400);
+        monitor_point(1000.0 / sweep_mhz[i], 160.0, 60);
+        if (case_errors != errors_before)
+          $display("  miss at pclk %.2f MHz", sweep_mhz[i]);
+      end
+      check(worst_loss <= LIMIT + 6, $sformatf("loss %0d pclk cycles after the last clk_div edge", worst_loss));
+      $display("  %0d points, longest echo %0d pclk cycles, loss at most %0d pclk cycles after the last clk_div edge",
+               points, worst_echo, worst_loss);
+    end
+    end_case();
+
+    // pclk at 100 MHz and clk_div at 6.25 MHz for the remaining cases
+    pclk_half   = 5.0;
+    div_half    = 80.0;
+    div_running = 1'b1;
+    #2000;
 
     begin_case("monitor_stop_drops_and_returns");
     locked = 1'b1;
     lost_pulses = 0;
-    #600;
-    check(clock_alive, "clock_alive dropped before 64 pclk cycles");
-    #200;
-    check(!clock_alive, "clock_alive high after 80 idle pclk cycles");
+    div_running = 1'b0;
+    #1000;
+    check(clock_alive, "clock_alive dropped before the limit");
+    #500;
+    check(!clock_alive, "clock_alive high 150 pclk cycles after the stop");
     check(clock_lost, "clock_lost not set on a stop");
     check(lost_pulses == 1, $sformatf("%0d lost_lock pulses, 1 expected", lost_pulses));
     locked = 1'b0;
-    beat(6, 10.0);
-    #40;
+    div_running = 1'b1;
+    #600;
     check(clock_alive && !clock_lost, "clock return not seen");
     end_case();
 
     begin_case("monitor_stop_in_standby");
-    beat(10, 20.0);
     standby = 1'b1;
     lost_pulses = 0;
-    #1000;
+    div_running = 1'b0;
+    #2000;
     check(!clock_alive, "clock_alive high with the clock stopped");
     check(!clock_lost, "clock_lost set on a stop in standby");
     check(lost_pulses == 0, "lost_lock pulse in standby");
     standby = 1'b0;
     #200;
     check(!clock_lost, "clock_lost set by leaving standby");
-    beat(6, 10.0);
+    div_running = 1'b1;
+    #600;
     asleep = 1'b1;
-    #1000;
+    div_running = 1'b0;
+    #2000;
     check(!clock_lost, "clock_lost set on a stop while asleep");
     asleep = 1'b0;
     end_case();
 
     begin_case("monitor_stop_unlocked_no_lost_lock");
-    beat(6, 10.0);
+    div_running = 1'b1;
+    #600;
     lost_pulses = 0;
-    #1000;
+    div_running = 1'b0;
+    #2000;
     check(clock_lost, "clock_lost not set");
     check(lost_pulses == 0, "lost_lock pulse without a lock");
     end_case();

@@ -33,7 +33,8 @@ module tb_regs;
 
   // CLOCKS
   // clk_div is the reference over 4 at 200 MHz and stops while run is low or the input
-  // clock is absent, like the core's divider. pclk runs at 33 MHz.
+  // clock is absent, like the core's divider. The cases run once for each pclk of
+  // pclk_halves: 33.3 MHz, 25 MHz (clk_div/2 exactly) and 24.94 MHz.
   bit input_clock = 1'b1;
 
   always begin
@@ -44,7 +45,12 @@ module tb_regs;
       clk_div = 1'b0;
   end
 
-  always #15 pclk = !pclk;
+  localparam int MONITOR_LIMIT = 128;          // echo limit of the clock monitor in pclk cycles
+
+  real pclk_halves [0:2] = '{15.0, 20.0, 1000.0 / 24.94 / 2.0};
+  real pclk_half = 15.0;
+
+  always #(pclk_half) pclk = !pclk;
 
   // PLANT
   // A phase-domain loop at 200 MHz with typical steps, answered with two edges of latency.
@@ -112,6 +118,8 @@ module tb_regs;
     pwrite  = 1'b0;
   endtask
 
+  int read_wait_cycles;
+
   task apb_read(input logic [4:0] address, output logic [31:0] value);
     @(posedge pclk);
     #($urandom(seed) % 13 + 1);
@@ -120,8 +128,12 @@ module tb_regs;
     paddr  = address;
     @(posedge pclk);
     #1 penable = 1'b1;
+    read_wait_cycles = 0;
     @(negedge pclk);
-    while (!pready) @(negedge pclk);
+    while (!pready) begin
+      read_wait_cycles++;
+      @(negedge pclk);
+    end
     value = prdata;
     @(posedge pclk);
     #1;
@@ -143,8 +155,10 @@ module tb_regs;
     end
   endtask
 
+  string suite;
+
   task begin_case(input string name);
-    case_name   = name;
+    case_name   = {suite, name};
     case_errors = 0;
   endtask
 
@@ -152,7 +166,7 @@ module tb_regs;
     cases++;
     if (case_errors != 0)
       failed_cases++;
-    $display("case %-34s %s", case_name, case_errors == 0 ? "pass" : "FAIL");
+    $display("case %-40s %s", case_name, case_errors == 0 ? "pass" : "FAIL");
   endtask
 
   logic [31:0] value;
@@ -181,8 +195,24 @@ module tb_regs;
   int   writes_waited;
   time  stop_time;
 
-  // A reset that starts low gives no edge, so both resets start high.
-  initial begin
+  logic [5:0]  learned_fine_per_coarse, learned_coarse_per_count;
+  int          alive_drops, locked_drops;
+  bit          watch_quiet = 1'b0;
+
+  always @(negedge dut.clock_alive)
+    if (watch_quiet)
+      alive_drops++;
+
+  always @(negedge locked)
+    if (watch_quiet)
+      locked_drops++;
+
+  task run_suite();
+    // both resets with the plant at its start
+    stuck       = 1'b0;
+    fixed_delay = 1900.0;
+    input_clock = 1'b1;
+    overrun     = 1'b0;
     #2;
     rst_n   = 1'b0;
     presetn = 1'b0;
@@ -210,6 +240,7 @@ module tb_regs;
     check(state_of(value) == S_TRACK && value[4], $sformatf("STATUS reads %h in lock", value));
     #300;
     apb_read(CODES, value);
+    check(read_wait_cycles > 0, "CODES read in lock did not wait for its snapshot");
     check(value[5:0] == count && value[24] == invert,
           $sformatf("CODES %h against count %0d invert %0d", value, count, invert));
     check(value[12:8] >= coarse_code() - 1 && value[12:8] <= coarse_code() + 1,
@@ -286,6 +317,44 @@ module tb_regs;
     check(reached, "no lock after restart");
     end_case();
 
+    // PRESETN ALONE
+    // One TRACK write was made, so the TRACK toggle is odd when presetn falls.
+    begin_case("presetn_alone_keeps_learned_ratios");
+    wait_locked(10, reached);
+    learned_fine_per_coarse  = dut.seq.fine_per_coarse;
+    learned_coarse_per_count = dut.seq.coarse_per_count;
+    check(dut.track_channel.request == 1'b1, "TRACK toggle not odd before the reset");
+    check(learned_fine_per_coarse != 6'h11, "ratios not learned again after the restart");
+    @(posedge pclk);
+    #3 presetn = 1'b0;
+    #40 presetn = 1'b1;
+    #3000;
+    check(dut.seq.fine_per_coarse == learned_fine_per_coarse
+          && dut.seq.coarse_per_count == learned_coarse_per_count,
+          $sformatf("ratios %0d and %0d after presetn alone, %0d and %0d learned", dut.seq.fine_per_coarse,
+                    dut.seq.coarse_per_count, learned_fine_per_coarse, learned_coarse_per_count));
+    apb_read(TRACK, value);
+    check(value == {18'd0, learned_coarse_per_count, 2'd0, learned_fine_per_coarse},
+          $sformatf("TRACK reads %h after presetn alone", value));
+    apb_read(FORCE, value);
+    check(value == 32'h2, $sformatf("FORCE reads %h after presetn alone", value));
+    check(locked, "lock lost over a reset of presetn alone");
+    end_case();
+
+    // QUIET MONITOR
+    begin_case("monitor_quiet_while_locked");
+    wait_locked(10, reached);
+    alive_drops  = 0;
+    locked_drops = 0;
+    watch_quiet  = 1'b1;
+    #40000;
+    watch_quiet  = 1'b0;
+    apb_read(STATUS, value);
+    check(alive_drops == 0 && locked_drops == 0,
+          $sformatf("%0d drops of clock_alive and %0d of locked in 40 us of lock", alive_drops, locked_drops));
+    check(value[9] && value[4] && !value[5], $sformatf("STATUS %h after 40 us of lock", value));
+    end_case();
+
     // STANDBY
     begin_case("standby_park_and_wake");
     wait_locked(10, reached);
@@ -298,6 +367,10 @@ module tb_regs;
     held_coarse = coarse_code();
     held_fine   = fine_code();
     held_invert = invert;
+    apb_read(CODES, value);
+    check(read_wait_cycles == 0, $sformatf("CODES read waited %0d cycles in standby", read_wait_cycles));
+    check(value[5:0] == held_count && value[12:8] == held_coarse && value[20:16] == held_fine
+          && value[24] == held_invert, $sformatf("CODES %h in standby, not the held codes", value));
     // FORCE write with the clock stopped must not hang the bus
     apb_write(FORCE, 32'h2);
     check(wait_cycles <= 2, $sformatf("FORCE write waited %0d cycles in standby", wait_cycles));
@@ -320,7 +393,8 @@ module tb_regs;
     input_clock = 1'b0;
     stop_time = $time;
     wait (!locked);
-    check($time - stop_time < 3000, $sformatf("locked dropped %0t after the clock stopped", $time - stop_time));
+    check($time - stop_time < (MONITOR_LIMIT + 6) * 2.0 * pclk_half,
+          $sformatf("locked dropped %0t after the clock stopped", $time - stop_time));
     check(clk_div == 1'b0, "clk_div running");
     apb_read(STATUS, value);
     check(!value[9] && value[5] && !value[4], $sformatf("STATUS %h with the clock stopped", value));
@@ -337,7 +411,7 @@ module tb_regs;
     begin_case("clock_loss_with_auto_relock");
     apb_write(CTRL, 32'h4);
     input_clock = 1'b0;
-    #3000;
+    #((MONITOR_LIMIT + 40) * 2.0 * pclk_half);
     guard_seen = 1'b0;
     input_clock = 1'b1;
     #2000;
@@ -382,6 +456,14 @@ module tb_regs;
     apb_read(STATUS, value);
     check(!value[7], "overrun not cleared");
     end_case();
+  endtask
+
+  initial begin
+    foreach (pclk_halves[i]) begin
+      pclk_half = pclk_halves[i];
+      suite = $sformatf("%.2fMHz_", 500.0 / pclk_half);
+      run_suite();
+    end
 
     $display("failed_cases = %0d", failed_cases);
     $display("cases = %0d", cases);
@@ -391,7 +473,7 @@ module tb_regs;
   end
 
   initial begin
-    #2ms;
+    #20ms;
     $display("failed_cases = 99");
     $display("tb_regs: time limit");
     $finish;
