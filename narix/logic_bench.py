@@ -291,6 +291,9 @@ def logic_cases():
         "override_readback": [{"kind": "override", "name": "override", "params": "typ", "frequency": 200e6}],
         "no_input_clock": [{"kind": "no_clock", "name": "no_clock", "params": "typ", "frequency": 200e6,
                             "phase": 0.3}],
+        # pclk at clk_div/2 (25 MHz against a 200 MHz input), where a sampled heartbeat aliases
+        "lock_with_pclk_25": [{"kind": "slow_pclk", "name": "pclk_25", "params": "typ", "frequency": 200e6,
+                               "phase": 0.3, "pclk_ps": 40_000}],
         "bypass_top_251_fast": cold_cases("top251", 251e6, params="fast"),
         "warm_drift_bypass": [{"kind": "ramp", "name": "warm_bypass", "params": "fast", "frequency": 400e6,
                                "phase": near_guard_phase(fast, 400e6), "step": 0.0, "edges": 240, "bypass": True,

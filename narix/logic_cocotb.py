@@ -167,6 +167,7 @@ class Apb:
     def __init__(self, dut, seed=1):
         self.dut = dut
         self.random = random.Random(seed)
+        self.pclk_ps = PCLK_PS
         dut.psel.value = 0
         dut.penable.value = 0
         dut.pwrite.value = 0
@@ -177,7 +178,7 @@ class Apb:
         dut = self.dut
         await RisingEdge(dut.pclk)
         # A random wait of whole and part pclk periods moves each transfer against clk_div.
-        await Timer(self.random.randrange(0, 3 * PCLK_PS), "ps")
+        await Timer(self.random.randrange(0, 3 * self.pclk_ps), "ps")
         await RisingEdge(dut.pclk)
         dut.psel.value = 1
         dut.pwrite.value = int(data is not None)
@@ -226,12 +227,14 @@ class Bench:
         cocotb.start_soon(self.core.run())
 
     async def pclk(self):
+        # The period is read every cycle, so a case can change it.
         await Timer(1 + self.core.random.randrange(PCLK_PS), "ps")
         while True:
+            period = self.apb.pclk_ps
             self.dut.pclk.value = 1
-            await Timer(PCLK_PS // 2, "ps")
+            await Timer(period // 2, "ps")
             self.dut.pclk.value = 0
-            await Timer(PCLK_PS - PCLK_PS // 2, "ps")
+            await Timer(period - period // 2, "ps")
 
     @staticmethod
     def now():
@@ -249,10 +252,10 @@ class Bench:
         self.core.clock_present = True
         self.core.use(loop)
         self.core.after_edge = None
-        await Timer(8 * self.core.half_ps + 2 * PCLK_PS, "ps")
+        await Timer(8 * self.core.half_ps + 2 * self.apb.pclk_ps, "ps")
         self.core.trace.clear()
         dut.presetn.value = 1
-        await Timer(2 * PCLK_PS, "ps")
+        await Timer(2 * self.apb.pclk_ps, "ps")
         if ctrl:
             await self.apb.write(CTRL, ctrl)
         dut.rst_n.value = 1
@@ -447,6 +450,34 @@ class Bench:
             misses += [f"{index}:{name}" for name, good in checks.items() if not good]
         await self.apb.write(CTRL, RESTART)
         return {"writes": writes, "misses": misses, "pass": not misses}
+
+    async def slow_pclk(self, params, frequency, phase, pclk_ps, edges=2000, seed=1):
+        """Lock with pclk at pclk_ps, then hold it; locked and clock_alive must never drop."""
+        self.apb.pclk_ps = pclk_ps
+        try:
+            loop = Loop(params, frequency, phase=phase, seed=seed)
+            first = await self.cold(params, frequency, phase, loop=loop)
+            if not first["locked"]:
+                return {"pass": False, "why": "no first lock", "pclk_ps": pclk_ps}
+            drops = {"locked": 0, "clock_alive": 0}
+
+            def watch(core):
+                drops["locked"] += level(core.dut.locked) == 0
+                drops["clock_alive"] += level(core.dut.clock_alive) == 0
+
+            self.core.after_edge = watch
+            await self.core.wait_edges(edges)
+            self.core.after_edge = None
+            status = await self.status()
+        finally:
+            self.apb.pclk_ps = PCLK_PS
+        result = {"pclk_ps": pclk_ps, "edges": edges, "edges_unlocked": drops["locked"],
+                  "edges_without_clock_alive": drops["clock_alive"], "status": status,
+                  "clock_alive": bool(status & CLOCK_ALIVE), "lost_lock": bool(status & LOST_LOCK),
+                  "locked": bool(status & LOCKED)}
+        result["pass"] = (not drops["locked"] and not drops["clock_alive"] and result["clock_alive"]
+                          and result["locked"] and not result["lost_lock"])
+        return result
 
     async def no_clock(self, params, frequency, phase, gap_cycles=400, bound=4096, seed=1):
         """Lock, stop the input clock, bring it back; locked must drop at once and return after blanking."""

@@ -196,8 +196,12 @@ module tb_regs;
   time  stop_time;
 
   logic [5:0]  learned_fine_per_coarse, learned_coarse_per_count;
-  int          alive_drops, locked_drops;
+  int          alive_drops, locked_drops, register_edges;
   bit          watch_quiet = 1'b0;
+
+  always @(posedge dut.register_clock)
+    if (watch_quiet)
+      register_edges++;
 
   always @(negedge dut.clock_alive)
     if (watch_quiet)
@@ -344,14 +348,16 @@ module tb_regs;
     // QUIET MONITOR
     begin_case("monitor_quiet_while_locked");
     wait_locked(10, reached);
-    alive_drops  = 0;
-    locked_drops = 0;
-    watch_quiet  = 1'b1;
+    alive_drops    = 0;
+    locked_drops   = 0;
+    register_edges = 0;
+    watch_quiet    = 1'b1;
     #40000;
     watch_quiet  = 1'b0;
     apb_read(STATUS, value);
     check(alive_drops == 0 && locked_drops == 0,
           $sformatf("%0d drops of clock_alive and %0d of locked in 40 us of lock", alive_drops, locked_drops));
+    check(register_edges == 0, $sformatf("register clock ran %0d edges in 40 us without a transfer", register_edges));
     check(value[9] && value[4] && !value[5], $sformatf("STATUS %h after 40 us of lock", value));
     end_case();
 
