@@ -109,9 +109,10 @@ module narix_regs (
 
   // A read of STATUS, CODES or TRACK asks clk_div for a snapshot at the end of its setup
   // cycle and waits for it. The wait ends when the monitor drops clock_alive, and the read
-  // then returns the held snapshot, which cannot change until clock_alive is back.
+  // then returns the held snapshot, which cannot change until clock_alive is back. A parked
+  // sequencer is read in place and never waits.
   assign snapshot_ask = setup && snapshot_read && clock_present && !snapshot_busy;
-  assign wait_read    = access && snapshot_read && snapshot_busy && clock_alive;
+  assign wait_read    = access && snapshot_read && snapshot_busy && clock_alive && !parked;
   assign fold         = fresh && !snapshot_busy;
 
   assign pready = !wait_write && !wait_read;
