@@ -1,6 +1,8 @@
 # Narix controller
 
-`narix_ctrl` finds and holds the delay codes of the Narix core. Its sequencer (`narix_seq`) runs on `clk_div`, the reference over 4, and its register block (`narix_regs`) runs on the APB clock `pclk`. `clk_div` stops in standby and whenever the input clock is missing, so nothing on the APB side may depend on it to make progress, and the sequencer must come back to life from levels set on `pclk` alone.
+`narix_ctrl` finds and holds the delay codes of the Narix core. Its sequencer (`narix_seq`) runs on `clk_div`, the reference over 4, and its register block (`narix_regs`) runs on a gated branch of the APB clock `pclk`. `clk_div` stops in standby and whenever the input clock is missing, so nothing on the APB side may depend on it to make progress, and the sequencer must come back to life from levels set on `pclk` alone.
+
+`pclk` may run at any frequency from 10 to 200 MHz, with no relation to `clk_div`. The flow times it at 200 MHz.
 
 | File | Module | Clock |
 |---|---|---|
@@ -8,9 +10,10 @@
 | `rtl/narix_seq.sv` | reset, park and clock-return flops, start-up, search, code registers | `clk_div` |
 | `rtl/narix_track.sv` | tracking step, fine and coarse carry, end-code block | `clk_div` |
 | `rtl/narix_lock.sv` | `locked` window and run-away detect | `clk_div` |
-| `rtl/narix_report.sv` | status snapshot and event gathering for the crossing | `clk_div` |
-| `rtl/narix_regs.sv` | APB decode, registers, channel bookkeeping, `pready` | `pclk` |
-| `rtl/narix_clock_monitor.sv` | `clock_alive` watchdog | `pclk` |
+| `rtl/narix_report.sv` | snapshot request, capture and event gathering | both |
+| `rtl/narix_regs.sv` | APB decode, registers, channel bookkeeping, `pready`, register clock enable | gated `pclk` |
+| `rtl/narix_clock_monitor.sv` | `clock_alive` from the echo of a probe | both |
+| `rtl/narix_clock_gate.sv` | latch clock gate (the kit's `sg13g2_lgcp_1` in synthesis) | either |
 | `rtl/narix_sync.sv` | two-flop synchroniser | either |
 | `rtl/narix_handshake.sv` | toggle handshake for one multi-bit word | both |
 
@@ -34,7 +37,7 @@
 | `paddr` | in | 5 | byte address |
 | `pwdata` | in | 32 | |
 | `prdata` | out | 32 | |
-| `pready` | out | 1 | low while a FORCE or TRACK write waits for its acknowledge |
+| `pready` | out | 1 | low while a FORCE or TRACK write waits for its acknowledge or a STATUS, CODES or TRACK read waits for its snapshot |
 
 `pd_late` and `overrun` are taken at the `clk_div` edge without a synchroniser, because both are retimed in the core on the reference clock that `clk_div` is divided from.
 
@@ -78,7 +81,9 @@ CTRL.standby is a request. Two flops on `clk_div` synchronise it, the sequencer 
 
 A failed search parks through a second flop, which is cleared asynchronously while a restart or load_track command waits to cross or override is set, so a command written while `clk_div` is stopped wakes the core.
 
-The clock monitor on `pclk` watches a heartbeat flop that toggles on every `clk_div` edge. No toggle for 64 `pclk` cycles drops `clock_alive`. At 6.25 MHz `clk_div` and 100 MHz `pclk` a toggle comes every 16 cycles. A stop outside standby and park sets `clock_lost`, and a stop under a lock sets `lost_lock`. `clock_lost` clears two flops on `clk_div` asynchronously, which gate `locked` low at once, and their release on the returning clock puts the sequencer into BLANK for 4 edges, after which it tracks (and qualifies lock again) or, with `auto_relock`, searches.
+The clock monitor on `pclk` sends a probe level through two flops on `clk_div` and back through two flops on `pclk`. When the probe returns, it is toggled again at once, so a probe is always in flight while `clk_div` runs. No return within 128 `pclk` cycles drops `clock_alive`. The slowest `clk_div` (6.25 MHz, from a 25 MHz input) returns the probe within three of its periods and four `pclk` cycles, counting one late-resolving synchroniser flop on each side, which is 100 cycles at the fastest `pclk` (200 MHz). A lost clock is therefore reported between 128 and 131 `pclk` cycles after the last `clk_div` edge (12.8 µs at 10 MHz). The probe is a handshake, so no ratio of `pclk` to `clk_div` can alias it (doc/notes/clock-monitor-echo.md).
+
+A stop outside standby and park sets `clock_lost`, and a stop under a lock sets `lost_lock`. `clock_lost` clears two flops on `clk_div` asynchronously, which gate `locked` low at once, and their release on the returning clock puts the sequencer into BLANK for 4 edges, after which it tracks (and qualifies lock again) or, with `auto_relock`, searches.
 
 ## Crossings
 
@@ -86,17 +91,23 @@ The clock monitor on `pclk` watches a heartbeat flop that toggles on every `clk_
 |---|---|---|
 | standby | `pclk` to `clk_div` | asynchronous clear, synchronised release |
 | bypass, auto_relock, override | `pclk` to `clk_div` | two-flop synchroniser |
-| restart, load_track | `pclk` to `clk_div` | toggle handshake (2 bits), hold cleared after each transfer |
-| FORCE | `pclk` to `clk_div` | toggle handshake (17 bits) |
-| TRACK | `pclk` to `clk_div` | toggle handshake (12 bits) |
+| restart, load_track | `pclk` to `clk_div` | toggle handshake (2 bits), taken from the hold at arrival |
+| FORCE | `pclk` to `clk_div` | toggle handshake (17 bits) into a register |
+| TRACK | `pclk` to `clk_div` | toggle handshake (12 bits), taken from the hold at arrival |
 | clock_lost | `pclk` to `clk_div` | asynchronous clear, synchronised release |
+| clock_alive | `pclk` to `clk_div` | asynchronous clear of the capture enable, synchronised release |
 | locked, run, cal_fail | `clk_div` to `pclk` | two-flop synchroniser |
-| state, codes, ratios, events | `clk_div` to `pclk` | toggle handshake (36 bits), sent whenever idle |
-| heartbeat | `clk_div` to `pclk` | two-flop synchroniser |
+| state, codes, ratios, events | `clk_div` to `pclk` | snapshot on request, read in place |
+| probe | `pclk` to `clk_div` and back | two-flop synchroniser each way |
+| rst_n | to `pclk` | reset synchroniser |
 
-A handshake holds its word in a source register that changes only while the channel is idle, so the destination reads it after the request has passed two flops. The hold to destination paths and every synchroniser input are false paths for timing.
+A handshake holds its word in a source register that changes only while the channel is idle, so the destination reads it after the request has passed two flops. The sequencer takes a command and the TRACK ratios from the hold at the edge of arrival, and FORCE goes into a register on `clk_div` because override reads it at every edge. Both ends of every channel, the snapshot request and the clock monitor are reset by `rst_n`, which reaches `pclk` through a reset synchroniser. `presetn` resets only the register contents, so a reset of `presetn` alone leaves every toggle in step with its `clk_div` end and the learned ratios stay (doc/notes/presetn-track-ratios.md).
 
-A write to FORCE or TRACK is taken on the first access cycle, and `pready` stays low until the word has been acknowledged, but only while `clk_div` runs (`clock_alive` high and not asleep). With the clock stopped the write completes at once and the word crosses when the clock returns. A restart or load_track command waits in the register block until both data channels are idle, so load_track always sees a FORCE written before it. STATUS reads PARK whenever the core is asleep, because `clk_div` usually stops before the PARK state can cross. `cal_fail` crosses as a level for the same reason.
+The snapshot crosses only when STATUS, CODES or TRACK is read. The read toggles a request at the end of its setup cycle, `clk_div` captures state, codes, ratios and the events gathered since the last capture into one register behind its own clock gate, and returns the toggle. `pclk` reads that register in place once the toggle is back, because it cannot change before the next request, and holds `pready` low until then (about two `clk_div` periods and three `pclk` cycles). With `clk_div` stopped the read does not wait and returns the held snapshot. A request left in flight when the clock stopped cannot be captured under a read of the held copy, because the monitor's `clock_alive` clears the capture enable asynchronously and it is set again only two `clk_div` edges after `clock_alive` returns, when reads wait again. While the sequencer is parked (standby, or a failed search with no command waiting) the register block reads the sequencer's own registers in place, since they cannot change before the register block releases the park, so CODES reads the retained codes (doc/notes/codes-in-standby.md).
+
+The hold to destination paths, the snapshot register and the parked sequencer registers to `prdata`, and every synchroniser input are false paths for timing.
+
+A write to FORCE or TRACK is taken on the first access cycle, and `pready` stays low until the word has been acknowledged, but only while `clk_div` runs (`clock_alive` high and not asleep). With the clock stopped the write completes at once and the word crosses when the clock returns. A restart or load_track command waits in the register block until both data channels are idle, so load_track always sees a FORCE written before it. STATUS reads PARK whenever the core is asleep, because `clk_div` usually stops before the PARK state can be captured. `cal_fail` crosses as a level for the same reason.
 
 ## Registers
 
@@ -108,7 +119,13 @@ A write to FORCE or TRACK is taken on the first access cycle, and `pready` stays
 | 0x0C | FORCE (rw) | [5:0] count, [12:8] coarse, [20:16] fine, [24] invert | 0x2 |
 | 0x10 | TRACK (rw) | [5:0] fine_per_coarse, [13:8] coarse_per_count | 0x70D |
 
-lost_lock, cal_fail and overrun are sticky and clear on a write of 1. A set in the same cycle wins. TRACK reads back the written value at once and the learned values after a search. Readback ignores snapshots taken before the last TRACK write reached `clk_div`. Override holds the FORCE codes, count forced to 0 in bypass. Leaving override starts tracking from those codes without a search.
+A read of STATUS, CODES or TRACK waits for a new snapshot while `clk_div` runs (see Crossings). lost_lock, cal_fail and overrun are sticky and clear on a write of 1. A set in the same cycle wins. The lost_lock and overrun events of a snapshot are taken once, when it arrives, so they show in the read that asked for it. TRACK reads back the written value at once and the learned values after a search. Readback ignores snapshots taken before the last TRACK write reached `clk_div`. Override holds the FORCE codes, count forced to 0 in bypass. Leaving override starts tracking from those codes without a search.
+
+`presetn` returns CTRL, FORCE, TRACK and the sticky bits to their reset values and leaves the sequencer alone, so TRACK then reads the ratios that the sequencer holds. A reset of `rst_n` alone restarts the sequencer with the FORCE and TRACK words of the `clk_div` side at their reset values, while the register block keeps what was written, so FORCE and TRACK must be written again before override or load_track.
+
+## Register clock
+
+The register block, the source end of every channel and the snapshot request run on a branch of `pclk` gated by `narix_clock_gate`. Its enable is high during a transfer (`psel`), while a channel or the snapshot request is in flight and `clock_alive` is high, and for one edge of any step that is pending (a send, the events of a returned snapshot, a new `cal_fail`, a `lost_lock` from the monitor, a change of `wake`). A channel that waits on a stopped `clk_div` keeps the branch closed until the clock returns. The two status synchronisers, the reset synchroniser and the clock monitor stay on the ungated branch, 21 flops and the clock gate on the `pclk` root. The snapshot register is the only clocked store of the snapshot on `clk_div`, behind a second clock gate. Counts before and after are in doc/notes/register-power.md.
 
 ## Loop co-simulation
 
@@ -122,15 +139,19 @@ lost_lock, cal_fail and overrun are sticky and clear on a write of 1. A set in t
 |---|---|
 | `tb_track.sv` | convergence both ways, step doubling, fine and coarse carries, coarse ends with count held, run-away, bypass ends, stuck PD, overrun, load while locked, block with `auto_relock` |
 | `tb_search.sv` | cold lock over 16 phases at 200 and 50 MHz with the count active and at 400 MHz in bypass, 32 phases at 251 MHz with fast lines in bypass, the `invert` retry, `cal_fail` with the PD stuck either way and beyond the line range, overrun ending the count search, a drift to a coarse end with `auto_relock`, and at every edge of every case that a change of `coarse_sel` alters at most one select at or below the higher of the two turning cells and settles to the thermometer of the code (moves of several cells in the search, a restart after a move, overrides at almost every edge) |
-| `tb_cdc.sv` | synchroniser latency, handshake word order with either clock faster and with the destination stopped, command hold after a destination reset, monitor at the slowest `clk_div`, stop, standby and unlocked stop |
-| `tb_regs.sv` | reset values, cold lock and CODES readback, CTRL fields, override with FORCE writes at random `pclk` phases, load_track, TRACK readback, restart, standby with a FORCE write while stopped, clock loss with and without `auto_relock`, cal_fail park and restart, overrun |
+| `tb_cdc.sv` | synchroniser latency, handshake word order with either clock faster, with the destination stopped and with the word taken at arrival, no transfer after a reset of both ends, the monitor with `clk_div` at 6.25 MHz and `pclk` at 200 MHz, with `pclk` at exactly `clk_div`/2 from eight phases, at 24.94 MHz, and swept over 32 frequencies from 10 to 200 MHz against `clk_div` at 50 and 6.25 MHz (never a loss while `clk_div` runs, a loss within 134 `pclk` cycles after it stops), stop, standby and unlocked stop |
+| `tb_regs.sv` | once with `pclk` at 33.3 MHz, once at 25 MHz (`clk_div`/2 exactly) and once at 24.94 MHz, with a 200 MHz input: reset values, cold lock and CODES readback with wait states, CTRL fields, override with FORCE writes at random `pclk` phases, load_track, TRACK readback, restart, a reset of `presetn` alone after an odd number of TRACK writes, 40 µs of lock with no drop of `clock_alive` or `locked` and the register clock closed, standby with CODES read from the parked sequencer and a FORCE write while stopped, clock loss with and without `auto_relock`, cal_fail park and restart, overrun |
 | `tb_reset.sv` | every output bit known after reset of both sides, together and alone |
 
-The search plant in `tb_search.sv` answers with two edges of latency, so a decision taken one edge early fails the cold-lock cases. Each bench was also run against edited copies of the RTL (decision at the first edge, a 12-cycle guard, the wrong `invert`, overrun ignored, no blanking edge before a relock, a 32 or 128 cycle watchdog, a handshake without busy, no `pready` wait, `locked` not gated, no coarse-end block), and each edit failed at least one case.
+The search plant in `tb_search.sv` answers with two edges of latency, so a decision taken one edge early fails the cold-lock cases. Each bench was also run against edited copies of the RTL (decision at the first edge, a 12-cycle guard, the wrong `invert`, overrun ignored, no blanking edge before a relock, a handshake without busy, no `pready` wait, `locked` not gated, no coarse-end block), and each edit failed at least one case. For the register side, the TRACK channel's source reset on `presetn` fails the `presetn` case at every `pclk`, an echo limit of 64 fails the monitor stop case, and the RTL of commit f0f0d9a (heartbeat monitor, snapshot on every change) fails 9 cases of `tb_regs` and then hangs until its time limit.
 
-| Result (Icarus 13.0, ngspice-45) | Value |
+The logic bench (`python3 -m narix.logic_bench`) adds a case `lock_with_pclk_25`: a cold lock at 200 MHz with `pclk` at 25 MHz, then 2,000 `clk_div` edges in which `locked` and `clock_alive` must stay high, and STATUS must then read locked, `clock_alive` and no `lost_lock`.
+
+| Result (Icarus 13.0, ngspice-45), `bash tests/rtl/run.sh` at commit 53c520d | Value |
 |---|---|
-| failed_cases | 0 of 43 |
+| failed_cases | 0 of 80 |
 | reset_unknown_outputs | 0 |
 | cosim_pin_order_errors | 0 |
-| Yosys `synth` cells (generic) | 2763, 452 flops |
+| longest echo, `pclk` 200 MHz, `clk_div` 6.25 MHz (`tb_cdc`) | 63 `pclk` cycles (limit 128) |
+| latest loss after the last `clk_div` edge over the sweep (`tb_cdc`) | 131 `pclk` cycles |
+| Yosys `synth` cells (generic, doc/notes/register-power.md) | 3344, 386 flops |
