@@ -105,7 +105,7 @@ A handshake holds its word in a source register that changes only while the chan
 
 The snapshot crosses only when STATUS, CODES or TRACK is read. The read toggles a request at the end of its setup cycle, `clk_div` captures state, codes, ratios and the events gathered since the last capture into one register behind its own clock gate, and returns the toggle. `pclk` reads that register in place once the toggle is back, because it cannot change before the next request, and holds `pready` low until then (about two `clk_div` periods and three `pclk` cycles). With `clk_div` stopped the read does not wait and returns the held snapshot. A request left in flight when the clock stopped cannot be captured under a read of the held copy, because the monitor's `clock_alive` clears the capture enable asynchronously and it is set again only two `clk_div` edges after `clock_alive` returns, when reads wait again. While the sequencer is parked (standby, or a failed search with no command waiting) the register block reads the sequencer's own registers in place, since they cannot change before the register block releases the park, so CODES reads the retained codes (doc/notes/codes-in-standby.md).
 
-The hold to destination paths, the snapshot register and the parked sequencer registers to `prdata`, and every synchroniser input are false paths for timing.
+The hold to destination paths, the paths from the snapshot register and the parked sequencer registers to `prdata`, every synchroniser input and the asynchronous clears that cross from `pclk` (`clock_lost`, `clock_alive`) are false paths for timing.
 
 A write to FORCE or TRACK is taken on the first access cycle, and `pready` stays low until the word has been acknowledged, but only while `clk_div` runs (`clock_alive` high and not asleep). With the clock stopped the write completes at once and the word crosses when the clock returns. A restart or load_track command waits in the register block until both data channels are idle, so load_track always sees a FORCE written before it. STATUS reads PARK whenever the core is asleep, because `clk_div` usually stops before the PARK state can be captured. `cal_fail` crosses as a level for the same reason.
 
@@ -125,7 +125,7 @@ A read of STATUS, CODES or TRACK waits for a new snapshot while `clk_div` runs (
 
 ## Register clock
 
-The register block, the source end of every channel and the snapshot request run on a branch of `pclk` gated by `narix_clock_gate`. Its enable is high during a transfer (`psel`), while a channel or the snapshot request is in flight and `clock_alive` is high, and for one edge of any step that is pending (a send, the events of a returned snapshot, a new `cal_fail`, a `lost_lock` from the monitor, a change of `wake`). A channel that waits on a stopped `clk_div` keeps the branch closed until the clock returns. The two status synchronisers, the reset synchroniser and the clock monitor stay on the ungated branch, 21 flops and the clock gate on the `pclk` root. The snapshot register is the only clocked store of the snapshot on `clk_div`, behind a second clock gate. Counts before and after are in doc/notes/register-power.md.
+The register block, the source end of every channel and the snapshot request run on a branch of `pclk` gated by `narix_clock_gate`. Its enable is high during a transfer (`psel`), while a channel or the snapshot request is in flight and `clock_alive` is high, and for one edge of any step that is pending (a send, the events of a returned snapshot, a new `cal_fail`, a `lost_lock` from the monitor, a change of `wake`). A channel that waits on a stopped `clk_div` keeps the branch closed until the clock returns. The status synchroniser (three bits), the reset synchroniser and the clock monitor stay on the ungated branch, so the `pclk` root drives 21 flops and the clock gate, and the tree builder buffers it. The snapshot register is the only clocked store of the snapshot on `clk_div`, behind a second clock gate. Counts before and after are in doc/notes/register-power.md.
 
 ## Loop co-simulation
 

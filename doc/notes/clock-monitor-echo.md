@@ -4,7 +4,7 @@ The first monitor sampled a heartbeat flop, which toggled on every `clk_div` edg
 
 ## What was seen
 
-The register testbench run at three `pclk` frequencies against the RTL of commit f0f0d9a (200 MHz input, so `clk_div` at 50 MHz) passed at 33.3 MHz, but at 25 MHz it failed seven cases (FORCE, load_track, TRACK, restart and the quiet-lock case among them) and then hung in the standby case until the bench's time limit. `clock_lost` was set after 64 cycles and held the sequencer in BLANK. The logic bench's new `lock_with_pclk_25` case against the same RTL had `locked` and `clock_alive` low on 1962 of its 2000 edges after the first lock.
+The register testbench run at three `pclk` frequencies against the RTL of commit f0f0d9a (200 MHz input, so `clk_div` at 50 MHz) failed at 33.3 MHz only the two cases of the snapshot wait states and the `presetn` reset, but at 25 MHz it failed seven cases (FORCE, load_track, TRACK, restart and the quiet-lock case among them) and then hung in the standby case until the bench's time limit. `clock_lost` was set after 64 cycles and held the sequencer in BLANK. The logic bench's new `lock_with_pclk_25` case against the same RTL had `locked` and `clock_alive` low on 1962 of its 2000 edges after the first lock.
 
 ## Fix
 
