@@ -34,7 +34,8 @@ module tb_regs;
   // CLOCKS
   // clk_div is the reference over 4 at 200 MHz and stops while run is low or the input
   // clock is absent, like the core's divider. The cases run once for each pclk of
-  // pclk_halves: 33.3 MHz, 25 MHz (clk_div/2 exactly) and 24.94 MHz.
+  // pclk_halves: 33.3 MHz, 25 MHz (clk_div/2 exactly), 24.94 MHz, and the ends of the
+  // range, 200 and 10 MHz.
   bit input_clock = 1'b1;
 
   always begin
@@ -47,7 +48,7 @@ module tb_regs;
 
   localparam int MONITOR_LIMIT = 128;          // echo limit of the clock monitor in pclk cycles
 
-  real pclk_halves [0:2] = '{15.0, 20.0, 1000.0 / 24.94 / 2.0};
+  real pclk_halves [0:4] = '{15.0, 20.0, 1000.0 / 24.94 / 2.0, 2.5, 50.0};
   real pclk_half = 15.0;
 
   always #(pclk_half) pclk = !pclk;
