@@ -54,7 +54,12 @@ module tb_cdc;
 
   always #(pclk_half) pclk = !pclk;
 
+  // clk_div starts half a period after div_running rises, so each start sets its phase.
   always begin
+    if (!div_running) begin
+      clk_div = 1'b0;
+      wait (div_running);
+    end
     #(div_half);
     clk_div = div_running ? !clk_div : 1'b0;
   end
