@@ -24,7 +24,17 @@ Yosys 0.69 generic synthesis of `narix_ctrl`, flattened. Flops are counted by th
 | Clock gates | 0 | 2 |
 | Cells (generic) | 3303 | 3344 |
 
-The 21 ungated `pclk` flops are the reset synchroniser (2), the status synchroniser (6) and the clock monitor (13). The `pclk` root drives them and the clock gate, so the flow's tree builder must still buffer that net to meet the fanout limit of 8. In lock with no transfer the gated branch receives no edge, which `tb_regs` checks over 40 µs at each `pclk`. No power figure of the changed RTL has been made yet, which needs the flow.
+The 21 ungated `pclk` flops are the reset synchroniser (2), the status synchroniser (6) and the clock monitor (13). The `pclk` root drives them and the clock gate, so the flow's tree builder must still buffer that net to meet the fanout limit of 8. In lock with no transfer the gated branch receives no edge, which `tb_regs` checks over 40 µs at each `pclk`.
+
+## Power estimate
+
+The flow gives the power that counts. Before it ran on the changed RTL, we made a rough estimate with OpenSTA on the synthesised netlists (typical library, no clock tree and no wires, vectorless activity). The power with `pclk` at 100 MHz less the power with `pclk` at 1 kHz, both with `clk_div` at 50 MHz, is what the `pclk` flops cost. APB was held idle, and for the new netlist both clock gates were held closed, as in lock with no transfer.
+
+| Netlist | Commit f0f0d9a | Commit 53c520d |
+|---|---|---|
+| Power clocked by `pclk` at 100 MHz (estimate) | 2.17 mW | 0.19 mW |
+
+The ungated branch costs about 9 µW a flop at 100 MHz, so at 200 MHz it is about 0.38 mW, most of it the clock monitor. Vectorless activity overstates the data power of the old netlist, so only the new figure is a fair guide.
 
 ## Commands
 
@@ -43,3 +53,18 @@ select -count @flops w:report.snapshot_clock %co1:+[C] %i
 ```
 
 The gated register branch is the third count less the fourth.
+
+The netlists for the estimate were mapped with `dfflibmap -liberty` and `abc -liberty` after `synth`, and written with `write_verilog -noattr`. OpenSTA (`sta`) then ran:
+
+```
+read_liberty $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+read_verilog NETLIST
+link_design narix_ctrl
+create_clock -name pclk -period 10 [get_ports pclk]          ;# and -period 1e6
+create_clock -name clk_div -period 20 [get_ports clk_div]
+set_power_activity -input -activity 0.0
+set_power_activity -input_ports {pd_late overrun} -activity 0.5
+set_power_activity -input_ports {psel penable pwrite} -activity 0 -duty 0
+set_power_activity -pins [get_pins -hierarchical */GCLK] -activity 0 -duty 0   ;# new netlist only
+report_power
+```
