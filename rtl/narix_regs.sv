@@ -80,15 +80,15 @@ module narix_regs (
   logic       force_dirty, track_dirty;
   logic       failed_before;
   logic       fresh;                     // a requested snapshot whose events are not yet taken
+  logic       asked;                     // this read has asked for its snapshot
   logic       wake_next;
 
   // APB ACCESS
   // A write is taken on the first access cycle. A write to FORCE or TRACK then waits
   // for its acknowledge, but only while clk_div runs, so a stopped clock never hangs the bus.
-  logic setup, access, write_taken, write_now, done;
+  logic access, write_taken, write_now, done;
   logic force_pending, track_pending, clock_present, wait_write, wait_read, snapshot_read, fold;
 
-  assign setup         = psel && !penable;
   assign access        = psel && penable;
   assign write_now     = access && pwrite && !write_taken;
   assign done          = access && pready;
@@ -107,12 +107,13 @@ module narix_regs (
     end
   end
 
-  // A read of STATUS, CODES or TRACK asks clk_div for a snapshot at the end of its setup
-  // cycle and waits for it. The wait ends when the monitor drops clock_alive, and the read
-  // then returns the held snapshot, which cannot change until clock_alive is back. A parked
-  // sequencer is read in place and never waits.
-  assign snapshot_ask = setup && snapshot_read && clock_present && !snapshot_busy;
-  assign wait_read    = access && snapshot_read && snapshot_busy && clock_alive && !parked;
+  // A read of STATUS, CODES or TRACK asks clk_div for a snapshot, normally at the end of its
+  // setup cycle, and waits for it. The wait ends when the monitor drops clock_alive, and the
+  // read then returns the held snapshot, which cannot change until clock_alive is back. A
+  // parked sequencer is read in place and never waits.
+  assign snapshot_ask = psel && snapshot_read && !asked && clock_present && !snapshot_busy;
+  assign wait_read    = access && snapshot_read && !parked
+                     && ((!asked && clock_present) || (snapshot_busy && clock_alive));
   assign fold         = fresh && !snapshot_busy;
 
   assign pready = !wait_write && !wait_read;
@@ -137,6 +138,7 @@ module narix_regs (
   always_ff @(posedge pclk or negedge presetn)
     if (!presetn) begin
       write_taken   <= 1'b0;
+      asked         <= 1'b0;
       standby       <= 1'b0;
       bypass_mode   <= 1'b0;
       auto_relock   <= 1'b0;
@@ -155,6 +157,7 @@ module narix_regs (
     end else begin
       failed_before <= failed;
       write_taken   <= write_now ? !done : (done ? 1'b0 : write_taken);
+      asked         <= done ? 1'b0 : (asked || snapshot_ask);
       wake          <= wake_next;
 
       // channel bookkeeping

@@ -194,6 +194,14 @@ module tb_regs;
   logic [4:0] held_coarse, held_fine;
   logic       held_invert;
   int   writes_waited;
+  logic [35:0] held_snapshot;
+
+  // The snapshot register may change only while pclk waits for it with clock_alive high.
+  int   snapshot_races = 0;
+
+  always @(dut.snapshot)
+    if (rst_n && !(dut.snapshot_busy && dut.clock_alive))
+      snapshot_races++;
   time  stop_time;
 
   logic [5:0]  learned_fine_per_coarse, learned_coarse_per_count;
@@ -426,6 +434,39 @@ module tb_regs;
     wait_locked(10, reached);
     check(reached, "no lock after the new search");
     apb_write(CTRL, 32'h0);
+    end_case();
+
+    // READ ACROSS A CLOCK LOSS
+    // The clock stops just after a CODES read has asked for its snapshot. The read must end
+    // once the monitor drops clock_alive, and the snapshot must not move until the clock is back.
+    begin_case("read_across_clock_loss");
+    wait_locked(10, reached);
+    fork
+      apb_read(CODES, value);
+      begin
+        @(posedge psel);
+        @(posedge pclk);
+        #2 input_clock = 1'b0;
+      end
+    join
+    check(read_wait_cycles <= MONITOR_LIMIT + 10, $sformatf("CODES read waited %0d cycles with the clock stopped",
+                                                            read_wait_cycles));
+    check(dut.snapshot_busy, "snapshot taken although the clock stopped before it");
+    check(!dut.clock_alive, "read ended with clock_alive high");
+    held_snapshot = dut.snapshot;
+    apb_read(CODES, pwdata);
+    check(read_wait_cycles == 0 && pwdata == value, "second read with the clock stopped differs or waits");
+    #((MONITOR_LIMIT + 40) * 2.0 * pclk_half);
+    check(dut.snapshot == held_snapshot, "snapshot moved while the clock was stopped");
+    input_clock = 1'b1;
+    apb_read(CODES, pwdata);                   // while the monitor still holds the clock lost
+    wait_locked(10, reached);
+    check(reached, "no lock after the clock returned");
+    check(!dut.snapshot_busy, "the request left in flight was not answered");
+    check(snapshot_races == 0, $sformatf("snapshot changed %0d times with no read waiting for it", snapshot_races));
+    apb_read(CODES, value);
+    check(read_wait_cycles > 0, "CODES read after the return did not wait");
+    check(value[5:0] == count && value[24] == invert, $sformatf("CODES %h after the return", value));
     end_case();
 
     // CAL FAIL

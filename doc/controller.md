@@ -103,7 +103,7 @@ A stop outside standby and park sets `clock_lost`, and a stop under a lock sets 
 
 A handshake holds its word in a source register that changes only while the channel is idle, so the destination reads it after the request has passed two flops. The sequencer takes a command and the TRACK ratios from the hold at the edge of arrival, and FORCE goes into a register on `clk_div` because override reads it at every edge. Both ends of every channel, the snapshot request and the clock monitor are reset by `rst_n`, which reaches `pclk` through a reset synchroniser. `presetn` resets only the register contents, so a reset of `presetn` alone leaves every toggle in step with its `clk_div` end and the learned ratios stay (doc/notes/presetn-track-ratios.md).
 
-The snapshot crosses only when STATUS, CODES or TRACK is read. The read toggles a request at the end of its setup cycle, `clk_div` captures state, codes, ratios and the events gathered since the last capture into one register behind its own clock gate, and returns the toggle. `pclk` reads that register in place once the toggle is back, because it cannot change before the next request, and holds `pready` low until then (about two `clk_div` periods and three `pclk` cycles). With `clk_div` stopped the read does not wait and returns the held snapshot. A request left in flight when the clock stopped cannot be captured under a read of the held copy, because the monitor's `clock_alive` clears the capture enable asynchronously and it is set again only two `clk_div` edges after `clock_alive` returns, when reads wait again. While the sequencer is parked (standby, or a failed search with no command waiting) the register block reads the sequencer's own registers in place, since they cannot change before the register block releases the park, so CODES reads the retained codes (doc/notes/codes-in-standby.md).
+The snapshot crosses only when STATUS, CODES or TRACK is read. The read toggles a request at the end of its setup cycle (or in the first cycle that the register clock reaches, doc/notes/snapshot-read-setup-edge.md), `clk_div` captures state, codes, ratios and the events gathered since the last capture into one register behind its own clock gate, and returns the toggle. `pclk` reads that register in place once the toggle is back, because it cannot change before the next request, and holds `pready` low until then (about two `clk_div` periods and three `pclk` cycles). With `clk_div` stopped the read does not wait and returns the held snapshot. A request left in flight when the clock stopped cannot be captured under a read of the held copy, because the monitor's `clock_alive` clears the capture enable asynchronously and it is set again only two `clk_div` edges after `clock_alive` returns, when reads wait again. While the sequencer is parked (standby, or a failed search with no command waiting) the register block reads the sequencer's own registers in place, since they cannot change before the register block releases the park, so CODES reads the retained codes (doc/notes/codes-in-standby.md).
 
 The hold to destination paths, the paths from the snapshot register and the parked sequencer registers to `prdata`, every synchroniser input and the asynchronous clears that cross from `pclk` (`clock_lost`, `clock_alive`) are false paths for timing.
 
@@ -140,7 +140,7 @@ The register block, the source end of every channel and the snapshot request run
 | `tb_track.sv` | convergence both ways, step doubling, fine and coarse carries, coarse ends with count held, run-away, bypass ends, stuck PD, overrun, load while locked, block with `auto_relock` |
 | `tb_search.sv` | cold lock over 16 phases at 200 and 50 MHz with the count active and at 400 MHz in bypass, 32 phases at 251 MHz with fast lines in bypass, the `invert` retry, `cal_fail` with the PD stuck either way and beyond the line range, overrun ending the count search, a drift to a coarse end with `auto_relock`, and at every edge of every case that a change of `coarse_sel` alters at most one select at or below the higher of the two turning cells and settles to the thermometer of the code (moves of several cells in the search, a restart after a move, overrides at almost every edge) |
 | `tb_cdc.sv` | synchroniser latency, handshake word order with either clock faster, with the destination stopped and with the word taken at arrival, no transfer after a reset of both ends, the monitor with `clk_div` at 6.25 MHz and `pclk` at 200 MHz, with `pclk` at exactly `clk_div`/2 from eight phases, at 24.94 MHz, and swept over 32 frequencies from 10 to 200 MHz against `clk_div` at 50 and 6.25 MHz (never a loss while `clk_div` runs, a loss within 134 `pclk` cycles after it stops), stop, standby and unlocked stop |
-| `tb_regs.sv` | once for each `pclk` of 33.3 MHz, 25 MHz (`clk_div`/2 exactly), 24.94 MHz, 200 MHz and 10 MHz, with a 200 MHz input: reset values, cold lock and CODES readback with wait states, CTRL fields, override with FORCE writes at random `pclk` phases, load_track, TRACK readback, restart, a reset of `presetn` alone after an odd number of TRACK writes, 40 µs of lock with no drop of `clock_alive` or `locked` and the register clock closed, standby with CODES read from the parked sequencer and a FORCE write while stopped, clock loss with and without `auto_relock`, cal_fail park and restart, overrun |
+| `tb_regs.sv` | once for each `pclk` of 33.3 MHz, 25 MHz (`clk_div`/2 exactly), 24.94 MHz, 200 MHz and 10 MHz, with a 200 MHz input: reset values, cold lock and CODES readback with wait states, CTRL fields, override with FORCE writes at random `pclk` phases, load_track, TRACK readback, restart, a reset of `presetn` alone after an odd number of TRACK writes, 40 µs of lock with no drop of `clock_alive` or `locked` and the register clock closed, standby with CODES read from the parked sequencer and a FORCE write while stopped, clock loss with and without `auto_relock`, a CODES read across a clock loss (the read ends, the request is answered after the return, and the snapshot register changes only while a read waits for it with `clock_alive` high), cal_fail park and restart, overrun |
 | `tb_reset.sv` | every output bit known after reset of both sides, together and alone |
 
 The search plant in `tb_search.sv` answers with two edges of latency, so a decision taken one edge early fails the cold-lock cases. Each bench was also run against edited copies of the RTL (decision at the first edge, a 12-cycle guard, the wrong `invert`, overrun ignored, no blanking edge before a relock, a handshake without busy, no `pready` wait, `locked` not gated, no coarse-end block), and each edit failed at least one case. For the register side, the TRACK channel's source reset on `presetn` fails the `presetn` case at every `pclk`, an echo limit of 64 fails the monitor stop case, and the RTL of commit f0f0d9a (heartbeat monitor, snapshot on every change) fails 9 cases of `tb_regs` and then hangs until its time limit.
@@ -149,7 +149,7 @@ The logic bench (`python3 -m narix.logic_bench`) adds a case `lock_with_pclk_25`
 
 | Result (Icarus 13.0, ngspice-45), `bash tests/rtl/run.sh` at commit 160eb7d | Value |
 |---|---|
-| failed_cases | 0 of 108 |
+| failed_cases | 0 of 113 |
 | reset_unknown_outputs | 0 |
 | cosim_pin_order_errors | 0 |
 | longest echo, `pclk` 200 MHz, `clk_div` 6.25 MHz (`tb_cdc`) | 63 `pclk` cycles (limit 128) |
