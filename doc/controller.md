@@ -147,12 +147,12 @@ The search plant in `tb_search.sv` answers with two edges of latency, so a decis
 
 The logic bench (`python3 -m narix.logic_bench`) adds a case `lock_with_pclk_25`: a cold lock at 200 MHz with `pclk` at 25 MHz, then 2,000 `clk_div` edges in which `locked` and `clock_alive` must stay high, and STATUS must then read locked, `clock_alive` and no `lost_lock`.
 
-| Result (Icarus 13.0, ngspice-45), `bash tests/rtl/run.sh` at commit 160eb7d | Value |
+| Result (Icarus 13.0, ngspice-45), `bash tests/rtl/run.sh` at commit e3d305d | Value |
 |---|---|
 | failed_cases | 0 of 113 |
 | reset_unknown_outputs | 0 |
 | cosim_pin_order_errors | 0 |
 | longest echo, `pclk` 200 MHz, `clk_div` 6.25 MHz (`tb_cdc`) | 63 `pclk` cycles (limit 128) |
 | latest loss after the last `clk_div` edge over the sweep (`tb_cdc`) | 131 `pclk` cycles |
-| Yosys `synth` cells (generic, doc/notes/register-power.md) | 3344, 386 flops |
-| logic bench failed_required (`python3 -m narix.logic_bench`, commit 160eb7d, cocotb 2.1) | 0 of 15 |
+| Yosys `synth` cells (generic, doc/notes/register-power.md) | 3324, 387 flops |
+| logic bench failed_required (`python3 -m narix.logic_bench`, commit e3d305d, cocotb 2.1) | 0 of 15 |

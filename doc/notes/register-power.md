@@ -14,15 +14,15 @@ The first trial of the stock flow put 1.88 mW of the logic's 4.06 mW in the `pcl
 
 Yosys 0.69 generic synthesis of `narix_ctrl`, flattened. Flops are counted by the net on their clock pin. The counts include the sequencer, which was not changed between the two commits.
 
-| Clock | Commit f0f0d9a | Commit 53c520d |
+| Clock | Commit f0f0d9a | Commit e3d305d |
 |---|---|---|
 | `pclk`, ungated | 162 | 21 |
-| `pclk`, gated register branch | 0 | 87 |
+| `pclk`, gated register branch | 0 | 88 |
 | `clk_div`, ungated | 291 | 242 |
 | `clk_div`, gated snapshot register | 0 | 36 |
-| All flops | 453 | 386 |
+| All flops | 453 | 387 |
 | Clock gates | 0 | 2 |
-| Cells (generic) | 3303 | 3344 |
+| Cells (generic) | 3303 | 3324 |
 
 The 21 ungated `pclk` flops are the reset synchroniser (2), the status synchroniser (6) and the clock monitor (13). The `pclk` root drives them and the clock gate, so the flow's tree builder must still buffer that net to meet the fanout limit of 8. In lock with no transfer the gated branch receives no edge, which `tb_regs` checks over 40 µs at each `pclk`.
 
@@ -30,11 +30,11 @@ The 21 ungated `pclk` flops are the reset synchroniser (2), the status synchroni
 
 The flow gives the power that counts. Before it ran on the changed RTL, we made a rough estimate with OpenSTA on the synthesised netlists (typical library, no clock tree and no wires, vectorless activity). The power with `pclk` at 100 MHz less the power with `pclk` at 1 kHz, both with `clk_div` at 50 MHz, is what the `pclk` flops cost. APB was held idle, and for the new netlist both clock gates were held closed, as in lock with no transfer.
 
-| Netlist | Commit f0f0d9a | Commit 53c520d |
+| Netlist | Commit f0f0d9a | Commit e3d305d |
 |---|---|---|
-| Power clocked by `pclk` at 100 MHz (estimate) | 2.17 mW | 0.19 mW |
+| Power clocked by `pclk` at 100 MHz (estimate) | 2.17 mW | 0.18 mW |
 
-The ungated branch costs about 9 µW a flop at 100 MHz, so at 200 MHz it is about 0.38 mW, most of it the clock monitor. Vectorless activity overstates the data power of the old netlist, so only the new figure is a fair guide.
+The ungated branch costs about 8 µW a flop at 100 MHz, so at 200 MHz it is about 0.35 mW, most of it the clock monitor. Vectorless activity overstates the data power of the old netlist, so only the new figure is a fair guide.
 
 ## Commands
 
