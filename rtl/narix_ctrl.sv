@@ -60,6 +60,7 @@ module narix_ctrl (
     .prdata          (prdata),
     .pready          (pready),
     .clock_enable    (register_enable),
+    .link_ready      (link_rst_n),
     .standby         (standby),
     .bypass_mode     (bypass_request),
     .auto_relock     (auto_relock_request),

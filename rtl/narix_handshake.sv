@@ -21,11 +21,10 @@ module narix_handshake #(
 );
 
   // SOURCE
-  // src_rst_n is a synchronised reset, so busy can hold off a send until it is released.
   logic [WIDTH-1:0] hold;
   logic [1:0]       ack_pipe;
 
-  assign busy = request != ack_pipe[1] || !src_rst_n;
+  assign busy = request != ack_pipe[1];
 
   always_ff @(posedge src_clk or negedge src_rst_n)
     if (!src_rst_n) begin

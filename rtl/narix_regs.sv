@@ -10,6 +10,7 @@ module narix_regs (
   output logic [31:0] prdata,
   output logic        pready,
   output logic        clock_enable,
+  input  logic        link_ready,        // the channels' synchronised reset is released
 
   // CONTROL
   output logic        standby,
@@ -120,9 +121,10 @@ module narix_regs (
 
   // CHANNEL SENDS
   // A command waits for both data channels, so load_track always sees the FORCE written before it.
-  assign force_send   = force_dirty && !force_busy;
-  assign track_send   = track_dirty && !track_busy;
-  assign command_send = |command_dirty && !command_busy && !force_pending && !track_pending;
+  // A send also waits while the channels are held in reset, so a word written then is not lost.
+  assign force_send   = force_dirty && !force_busy && link_ready;
+  assign track_send   = track_dirty && !track_busy && link_ready;
+  assign command_send = |command_dirty && !command_busy && !force_pending && !track_pending && link_ready;
   assign command      = command_dirty;
   assign wake_next    = |command_dirty || command_busy || override;
   assign parked       = asleep && (standby || (failed && !wake_next));

@@ -31,7 +31,7 @@ module narix_report (
   logic [1:0] ack_pipe;
   logic       seen;
 
-  assign busy = request != ack_pipe[1] || !pclk_rst_n;
+  assign busy = request != ack_pipe[1];
 
   always_ff @(posedge pclk or negedge pclk_rst_n)
     if (!pclk_rst_n) begin

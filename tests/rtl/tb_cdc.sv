@@ -312,7 +312,6 @@ module tb_cdc;
     src_rst_n = 1'b0;
     dst_rst_n = 1'b0;
     #3;
-    check(direct_busy, "busy low while the source is in reset");
     src_rst_n = 1'b1;
     dst_rst_n = 1'b1;
     repeat (10) @(negedge dst_clk);

@@ -195,6 +195,12 @@ module tb_regs;
   logic       held_invert;
   int   writes_waited;
   logic [35:0] held_snapshot;
+  logic [11:0] delivered_ratios;
+
+  // the search learns its own ratios soon after, so the delivery is caught as it happens
+  always @(posedge clk_div)
+    if (dut.track_valid)
+      delivered_ratios = dut.track_ratios;
 
   // The snapshot register may change only while pclk waits for it with clock_alive high.
   int   snapshot_races = 0;
@@ -467,6 +473,21 @@ module tb_regs;
     apb_read(CODES, value);
     check(read_wait_cycles > 0, "CODES read after the return did not wait");
     check(value[5:0] == count && value[24] == invert, $sformatf("CODES %h after the return", value));
+    end_case();
+
+    // WRITE DURING A RESET OF RST_N
+    // FORCE and TRACK written while only the clk_div side is held in reset must cross after it.
+    begin_case("writes_during_rst_n_cross_after_it");
+    @(posedge pclk);
+    #3 rst_n = 1'b0;
+    apb_write(FORCE, {7'd0, 1'b1, 3'd0, 5'd17, 3'd0, 5'd4, 2'd0, 6'd3});
+    apb_write(TRACK, 32'h0000_0a15);
+    #200 rst_n = 1'b1;
+    #2000;
+    check(dut.force_codes == {1'b1, 5'd17, 5'd4, 6'd3}, $sformatf("FORCE on clk_div %h after the reset", dut.force_codes));
+    check(delivered_ratios == {6'h0a, 6'h15}, $sformatf("ratios %h delivered after the reset", delivered_ratios));
+    wait_locked(10, reached);
+    check(reached, "no lock after the reset");
     end_case();
 
     // CAL FAIL
