@@ -125,7 +125,7 @@ A read of STATUS, CODES or TRACK waits for a new snapshot while `clk_div` runs (
 
 ## Register clock
 
-The register block, the source end of every channel and the snapshot request run on a branch of `pclk` gated by `narix_clock_gate`. Its enable is high during a transfer (`psel`), while a channel or the snapshot request is in flight and `clock_alive` is high, and for one edge of any step that is pending (a send, the events of a returned snapshot, a new `cal_fail`, a `lost_lock` from the monitor, a change of `wake`). A channel that waits on a stopped `clk_div` keeps the branch closed until the clock returns. The status synchroniser (three bits), the reset synchroniser and the clock monitor stay on the ungated branch, so the `pclk` root drives 21 flops and the clock gate, and the tree builder buffers it. The snapshot register is the only clocked store of the snapshot on `clk_div`, behind a second clock gate. Counts before and after are in doc/notes/register-power.md.
+The register block, the source end of every channel and the snapshot request run on a branch of `pclk` gated by `narix_clock_gate`. Its enable is high during a transfer (`psel`), while a channel or the snapshot request is in flight and `clock_alive` is high, and for one edge of any step that is pending (a send, the events of a returned snapshot, a new `cal_fail`, a `lost_lock` from the monitor, a change of `wake`). A channel that waits on a stopped `clk_div` keeps the branch closed until the clock returns. The status synchroniser (three bits), the reset synchroniser and the clock monitor stay on the ungated branch, so the `pclk` root drives 21 flops and the clock gate, and the tree builder buffers it. The snapshot register is the only clocked store of the snapshot on `clk_div`, behind a second clock gate. Counts before and after, an estimate of the clock cost and the slack of the register paths at 200 MHz from synthesis are in doc/notes/register-power.md.
 
 ## Loop co-simulation
 
@@ -140,19 +140,19 @@ The register block, the source end of every channel and the snapshot request run
 | `tb_track.sv` | convergence both ways, step doubling, fine and coarse carries, coarse ends with count held, run-away, bypass ends, stuck PD, overrun, load while locked, block with `auto_relock` |
 | `tb_search.sv` | cold lock over 16 phases at 200 and 50 MHz with the count active and at 400 MHz in bypass, 32 phases at 251 MHz with fast lines in bypass, the `invert` retry, `cal_fail` with the PD stuck either way and beyond the line range, overrun ending the count search, a drift to a coarse end with `auto_relock`, and at every edge of every case that a change of `coarse_sel` alters at most one select at or below the higher of the two turning cells and settles to the thermometer of the code (moves of several cells in the search, a restart after a move, overrides at almost every edge) |
 | `tb_cdc.sv` | synchroniser latency, handshake word order with either clock faster, with the destination stopped and with the word taken at arrival, no transfer after a reset of both ends, the monitor with `clk_div` at 6.25 MHz and `pclk` at 200 MHz, with `pclk` at exactly `clk_div`/2 from eight phases, at 24.94 MHz, and swept over 32 frequencies from 10 to 200 MHz against `clk_div` at 50 and 6.25 MHz (never a loss while `clk_div` runs, a loss within 134 `pclk` cycles after it stops), stop, standby and unlocked stop |
-| `tb_regs.sv` | once for each `pclk` of 33.3 MHz, 25 MHz (`clk_div`/2 exactly), 24.94 MHz, 200 MHz and 10 MHz, with a 200 MHz input: reset values, cold lock and CODES readback with wait states, CTRL fields, override with FORCE writes at random `pclk` phases, load_track, TRACK readback, restart, a reset of `presetn` alone after an odd number of TRACK writes, 40 µs of lock with no drop of `clock_alive` or `locked` and the register clock closed, standby with CODES read from the parked sequencer and a FORCE write while stopped, clock loss with and without `auto_relock`, a CODES read across a clock loss (the read ends, the request is answered after the return, and the snapshot register changes only while a read waits for it with `clock_alive` high), cal_fail park and restart, overrun |
+| `tb_regs.sv` | once for each `pclk` of 33.3 MHz, 25 MHz (`clk_div`/2 exactly), 24.94 MHz, 200 MHz and 10 MHz, with a 200 MHz input: reset values, cold lock and CODES readback with wait states, CTRL fields, override with FORCE writes at random `pclk` phases, load_track, TRACK readback, restart, a reset of `presetn` alone after an odd number of TRACK writes, 40 µs of lock with no drop of `clock_alive` or `locked` and the register clock closed, standby with CODES read from the parked sequencer and a FORCE write while stopped, clock loss with and without `auto_relock`, a CODES read across a clock loss (the read ends, the request is answered after the return, and the snapshot register changes only while a read waits for it with `clock_alive` high), FORCE and TRACK written during a reset of `rst_n` alone and delivered after it, cal_fail park and restart, overrun |
 | `tb_reset.sv` | every output bit known after reset of both sides, together and alone |
 
 The search plant in `tb_search.sv` answers with two edges of latency, so a decision taken one edge early fails the cold-lock cases. Each bench was also run against edited copies of the RTL (decision at the first edge, a 12-cycle guard, the wrong `invert`, overrun ignored, no blanking edge before a relock, a handshake without busy, no `pready` wait, `locked` not gated, no coarse-end block), and each edit failed at least one case. For the register side, the TRACK channel's source reset on `presetn` fails the `presetn` case at every `pclk`, an echo limit of 64 fails the monitor stop case, and the RTL of commit f0f0d9a (heartbeat monitor, snapshot on every change) fails 9 cases of `tb_regs` and then hangs until its time limit.
 
 The logic bench (`python3 -m narix.logic_bench`) adds a case `lock_with_pclk_25`: a cold lock at 200 MHz with `pclk` at 25 MHz, then 2,000 `clk_div` edges in which `locked` and `clock_alive` must stay high, and STATUS must then read locked, `clock_alive` and no `lost_lock`.
 
-| Result (Icarus 13.0, ngspice-45), `bash tests/rtl/run.sh` at commit e3d305d | Value |
+| Result (Icarus 13.0, ngspice-45), `bash tests/rtl/run.sh` at commit 3a01bbe | Value |
 |---|---|
-| failed_cases | 0 of 113 |
+| failed_cases | 0 of 118 |
 | reset_unknown_outputs | 0 |
 | cosim_pin_order_errors | 0 |
 | longest echo, `pclk` 200 MHz, `clk_div` 6.25 MHz (`tb_cdc`) | 63 `pclk` cycles (limit 128) |
 | latest loss after the last `clk_div` edge over the sweep (`tb_cdc`) | 131 `pclk` cycles |
-| Yosys `synth` cells (generic, doc/notes/register-power.md) | 3324, 387 flops |
-| logic bench failed_required (`python3 -m narix.logic_bench`, commit e3d305d, cocotb 2.1) | 0 of 15 |
+| Yosys `synth` cells (generic, doc/notes/register-power.md) | 3301, 387 flops |
+| logic bench failed_required (`python3 -m narix.logic_bench`, commit 3a01bbe, cocotb 2.1) | 0 of 15 |
