@@ -46,7 +46,6 @@ module narix_ctrl (
   logic [35:0] snapshot, live_word;
   logic        locked_seen, asleep_seen, failed_seen;
   logic        clock_alive, clock_lost, clock_lost_lock;
-  logic        heartbeat;
   logic        cal_fail;
 
   narix_regs regs (
@@ -207,8 +206,7 @@ module narix_ctrl (
     .coarse_per_count       (coarse_per_count),
     .lost_lock              (lost_lock),
     .cal_fail               (cal_fail),
-    .overrun_seen           (overrun_seen),
-    .heartbeat              (heartbeat)
+    .overrun_seen           (overrun_seen)
   );
 
   // SNAPSHOT TO PCLK

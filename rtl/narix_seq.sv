@@ -33,8 +33,7 @@ module narix_seq (
   output logic [5:0]  coarse_per_count,
   output logic        lost_lock,            // one cycle
   output logic        cal_fail,             // held while parked by a failed search
-  output logic        overrun_seen,         // one cycle
-  output logic        heartbeat
+  output logic        overrun_seen          // one cycle
 );
 
   // STATE CODES
@@ -669,11 +668,9 @@ module narix_seq (
       now.fine_per_coarse  <= RESET_FINE_PER_COARSE;
       now.coarse_per_count <= RESET_COARSE_PER_COUNT;
       overrun_seen         <= 1'b0;
-      heartbeat            <= 1'b0;
     end else begin
       now                  <= now_chosen;
       overrun_seen         <= overrun && now.state != S_RESET;
-      heartbeat            <= !heartbeat;
     end
 
   // SEARCH REGISTERS

@@ -78,7 +78,6 @@ module narix_ctrl_cosim (
   wire       lost_lock;
   wire       cal_fail;
   wire       overrun_seen;
-  wire       heartbeat;
 
   narix_seq ctrl (
     .clk_div                (logic_clock),
@@ -114,8 +113,7 @@ module narix_ctrl_cosim (
     .coarse_per_count       (coarse_per_count),
     .lost_lock              (lost_lock),
     .cal_fail               (cal_fail),
-    .overrun_seen           (overrun_seen),
-    .heartbeat              (heartbeat)
+    .overrun_seen           (overrun_seen)
   );
 
   // CODE TRACE

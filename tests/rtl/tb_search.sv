@@ -29,7 +29,6 @@ module tb_search;
   logic        lost_lock;
   logic        cal_fail;
   logic        overrun_seen;
-  logic        heartbeat;
 
   narix_seq dut (
     .clk_div, .rst_n, .standby(1'b0), .clock_ok(1'b1), .wake(1'b0), .pd_late, .overrun,
@@ -37,7 +36,7 @@ module tb_search;
     .force_count(6'd2), .force_coarse, .force_fine(5'd0), .force_invert(1'b0),
     .ratio_load(1'b0), .ratio_fine_per_coarse(6'd0), .ratio_coarse_per_count(6'd0),
     .run, .count, .invert, .bypass, .coarse_sel, .fine_sel, .locked, .state, .coarse, .fine,
-    .fine_per_coarse, .coarse_per_count, .lost_lock, .cal_fail, .overrun_seen, .heartbeat
+    .fine_per_coarse, .coarse_per_count, .lost_lock, .cal_fail, .overrun_seen
   );
 
   always #5 clk_div = !clk_div;

@@ -33,7 +33,6 @@ module tb_track;
   logic        lost_lock;
   logic        cal_fail;
   logic        overrun_seen;
-  logic        heartbeat;
 
   narix_seq dut (
     .clk_div, .rst_n, .standby(1'b0), .clock_ok(1'b1), .wake(1'b0), .pd_late, .overrun,
@@ -41,7 +40,7 @@ module tb_track;
     .force_count, .force_coarse, .force_fine, .force_invert,
     .ratio_load(load_track), .ratio_fine_per_coarse, .ratio_coarse_per_count,
     .run, .count, .invert, .bypass, .coarse_sel, .fine_sel, .locked, .state, .coarse, .fine,
-    .fine_per_coarse, .coarse_per_count, .lost_lock, .cal_fail, .overrun_seen, .heartbeat
+    .fine_per_coarse, .coarse_per_count, .lost_lock, .cal_fail, .overrun_seen
   );
 
   localparam logic [3:0] S_GUARD = 4'd1;
