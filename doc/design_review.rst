@@ -295,11 +295,70 @@ The loop bench of the first closed loop was rerun at typical and its waveforms r
        run or a miss that is not on the pending list.
      - ``tests/test_rows.py``
 
+Review after the drawn fine line landed
+---------------------------------------
+
+The numbers follow that review. Here are the findings on the logic; findings 16 to 21 and 25 (wire loads, bench
+loads, the replica, the model's anchor, the select word's stimulus, the supply, and the project's own verdicts)
+are not covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 22
+     - The clock monitor sampled a heartbeat with ``pclk`` and aliased: with a 200 MHz input and ``pclk`` at
+       25 MHz every sample saw the same level, so ``clock_lost`` set with the clock running and pinned the
+       sequencer in BLANK.
+     - high
+     - Echo monitor: ``pclk`` toggles a probe that ``clk_div`` returns through two flops, and a lost clock is
+       no echo within 128 ``pclk`` cycles. The longest echo is 100 cycles by count of the flops (``clk_div`` at
+       6.25 MHz, ``pclk`` at 200 MHz) and 63 in the ``tb_cdc`` sweep. See doc/notes/clock-monitor-echo.md.
+     - ``tb_regs`` at ``pclk`` of 33.3, 25 (``clk_div``/2 exactly), 24.94, 200 and 10 MHz; ``tb_cdc`` at
+       ``clk_div``/2 from eight phases and over 32 ``pclk`` frequencies from 10 to 200 MHz against two
+       ``clk_div`` rates; logic bench case ``lock_with_pclk_25``
+   * - 23
+     - The ``pd_late`` and ``overrun`` cone into the sequencer was 98 levels deep, while the decision arrives
+       about half a reference period before the ``clk_div`` edge.
+     - high
+     - Both candidate next states are computed from registered values, and ``pd_late`` drives only the last
+       2:1 selection, a kit multiplexer before each flop (``rtl/narix_decision.sv``): two cell levels from
+       ``pd_late`` or ``overrun`` to a flop in synthesis. ``pd_late`` is not registered. See
+       doc/notes/logic-depth.md.
+     - rows ``flow_setup_slack`` and ``flow_hold_slack`` of the ``flow`` bench
+   * - 24
+     - The logic missed its budgets: 453 flops, −3.26 ns of setup slack at slow (lock detect alone 74 levels),
+       4.06 mW at a 50 MHz ``clk_div``, ``pclk`` root fanout 16.
+     - high
+     - Lock detect keeps relative positions in registers and decides one update later (cold lock 352 and 216
+       cycles, relock 104); thermometers by per-bit compares; the register block on a gated ``pclk`` branch;
+       the code snapshot crosses only on a read, with wait states; the search registers behind their own
+       clock gate. See doc/notes/logic-depth.md and doc/notes/register-power.md.
+     - rows ``flow_setup_slack``, ``flow_power`` and the goal ``total_power_200_mw``; rows ``cold_lock_50``,
+       ``cold_lock_400`` and ``relock_standby``
+   * - —
+     - Lesser points: a write of ``bypass`` moved count and ``bypass`` on the edge where ``locked`` fell, and a
+       reset of ``presetn`` alone delivered the reset TRACK ratios after an odd number of TRACK writes. A cold
+       lock in bypass with CTRL.bypass written before reset ended with the sticky overrun set, because the
+       guard preset first went out with the count active.
+     - low
+     - ``locked`` falls one edge before count and ``bypass`` move; every crossing is reset by ``rst_n`` at both
+       ends, so ``presetn`` resets only the register contents; the codes leave reset neutral (bypass, every code
+       0) and the guard goes out in the mode the register asks for. See doc/notes/logic-bypass-write.md,
+       doc/notes/presetn-track-ratios.md and doc/notes/logic-reset-mode.md.
+     - ``tb_search`` (bypass write under a lock), ``tb_regs`` (``presetn`` alone), logic bench case
+       ``cold_bypass_status``
+
 Review of the plan revised after the fine line landed
 -----------------------------------------------------
 
-The numbers follow that review. Its findings 27 to 30, and findings 16 to 25 of the review of the landed fine
-line, are not covered yet.
+The numbers follow that review. Its finding 27 (the select word against the bank's load pulses) is not covered
+yet.
 
 .. list-table::
    :header-rows: 1
@@ -318,3 +377,24 @@ line, are not covered yet.
        Stepped 0.05 ps across both flips, ``late`` was within 0.0007% of a rail 1.25 ns after the retiming edge
        at slow, 0.0002% at typical and 0.00001% at fast.
      - row ``bbpd_rail`` of the ``bbpd`` bench
+   * - 28
+     - The plan's ``pd_late`` budget put the clock tree's insertion on the wrong side. Setup has half a reference
+       period plus the insertion, hold half a period less it, and a max-delay bound never checks hold.
+     - medium
+     - The flow's SDC launches ``pd_late`` and ``overrun`` from a virtual clock on the falling reference edge and
+       gives ``clk_div`` the latency of div4, so OpenSTA checks both setup and hold; the tree's insertion delay
+       at slow is printed and bounded. See doc/notes/logic-flow.md.
+     - rows ``flow_setup_slack`` and ``flow_hold_slack`` of the ``flow`` bench
+   * - 29
+     - The register clock would never gate in lock, because the codes change at every update while one
+       toggle handshake takes 70 to 90 ns.
+     - medium
+     - The snapshot crosses only on a read, with wait states while ``clk_div`` runs and the held copy when it has
+       stopped; synchronisers and the monitor are on the ungated branch.
+     - ``tb_regs`` (40 µs of lock with no edge of the gated register clock); row ``flow_power``
+   * - 30
+     - A logic ceiling of 1.8 mW left almost nothing of the 3 mW for the core's wire loads and later steered
+       selects.
+     - medium
+     - The logic must stay under 1.6 mW, and 0.6 mW is its stretch row.
+     - row ``flow_power`` and the goal ``total_power_200_mw``
