@@ -6,7 +6,7 @@ module narix_clock_gate (
 );
 
 `ifdef SYNTHESIS
-  sg13g2_lgcp_1 cell (.CLK(clk), .GATE(enable), .GCLK(gated_clk));
+  sg13g2_lgcp_1 latch (.CLK(clk), .GATE(enable), .GCLK(gated_clk));
 `else
   // The enable passes while the clock is low, so it can change only between pulses.
   logic enable_held;
