@@ -11,7 +11,7 @@ PYTHON_EXE ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists rtl layout layout-png test pytest rtl-test signoff pending typ loop-full crossings clean
+.PHONY: all setup netlists rtl flow layout layout-png test pytest rtl-test signoff pending typ loop-full crossings clean
 all: netlists rtl
 
 setup:
@@ -35,6 +35,10 @@ rtl: build/rtl/narix_ctrl_cosim
 build/rtl/narix_ctrl_cosim: benches/cosim/narix_ctrl_cosim.v $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -Wno-timescale -s narix_ctrl_cosim -o $@ $^
+
+# Stock OpenROAD flow in build/flow, with NUM_CORES threads (4 unless set)
+flow:
+	$(PYTHON) -m narix.flow
 
 # LAYOUT
 # Magic exits 0 when its script stops on an error, so the GDS is removed first and must come back.
