@@ -94,6 +94,18 @@ def power_groups(text):
     return groups
 
 
+def untimed_models(text):
+    """The kit's cell models without specify blocks, which Icarus cannot elaborate; the timing checks'
+    delayed copies of the inputs become the inputs themselves."""
+    if "endspecify" not in text or "module" not in text:
+        raise FlowError("cell models unreadable")
+    text = re.sub(r"^\s*specify\b.*?^\s*endspecify\b[^\n]*\n", "", text, flags=re.MULTILINE | re.DOTALL)
+    text = re.sub(r"^\s*wire\s+delayed_\w+(?:\s*,\s*delayed_\w+)*\s*;[^\n]*\n", "", text, flags=re.MULTILINE)
+    if "specify" in text or re.search(r"\bwire\s+delayed_", text):
+        raise FlowError("cell models left with timing after stripping")
+    return re.sub(r"\bdelayed_(\w+)", r"\1", text)
+
+
 def worst(values):
     values = list(values)
     if not values:
@@ -156,8 +168,10 @@ def simulate(pdk_root, netlist):
     build = RUN / "power"
     build.mkdir(exist_ok=True)
     program = build / "tb_power.vvp"
+    cells = build / "sg13g2_stdcell_untimed.v"
+    cells.write_text(untimed_models((models / "sg13g2_stdcell.v").read_text()))
     run(["iverilog", "-g2012", "-o", str(program), "-s", "tb_power", str(ROOT / "flow" / "tb_power.v"),
-         str(netlist), str(models / "sg13g2_stdcell.v")], build / "iverilog.log")
+         str(netlist), str(cells), str(models / "sg13g2_udp.v")], build / "iverilog.log")
     log = run(["vvp", "-n", str(program), f"+vcd={build / 'tb_power.vcd'}"], build / "vvp.log")
     if "tb_power done" not in log:
         raise FlowError(f"the power testbench did not finish, see {build / 'vvp.log'}")
@@ -192,7 +206,10 @@ def main():
             insertion = clock_insertion(text, "clk_div")
 
     unrouted = int(max(count["unrouted_nets"] for count in counts.values()))
-    vcd, _ = simulate(pdk_root, netlist)
+    vcd, log = simulate(pdk_root, netlist)
+    reads = figures(log, ("status_reads", "track_reads", "locked_reads"))
+    if reads["status_reads"] < 1 or reads["track_reads"] != reads["status_reads"]:
+        raise FlowError(f"the power testbench left tracking: {reads}")
     text = openroad("power.tcl", RUN / "power.log", lib=lib / LIBERTY["typ"], vcd=vcd, **common)
     power = power_groups(text)
     domains = figures(text, ("clk_div_domain_mw", "pclk_domain_mw"))
@@ -214,6 +231,8 @@ def main():
         print(f"power_{name}_mw = {power[name]:.4f}")
     print(f"power_clk_div_domain_mw = {domains['clk_div_domain_mw']:.4f}")
     print(f"power_pclk_domain_mw = {domains['pclk_domain_mw']:.4f}")
+    print(f"power_status_reads = {int(reads['status_reads'])}")
+    print(f"power_locked_reads = {int(reads['locked_reads'])}")
     print(f"flow_wall_minutes = {minutes:.1f}")
     print(f"flow_cpu_minutes = {cpu_minutes:.1f}")
     print(f"flow_cores = {cores}")

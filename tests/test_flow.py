@@ -2,8 +2,8 @@
 
 import pytest
 
-from narix.flow import (FlowError, clock_insertion, figures, power_groups, route_violations, worst,
-                        worst_slacks)
+from narix.flow import (FlowError, clock_insertion, figures, power_groups, route_violations, untimed_models,
+                        worst, worst_slacks)
 
 ROUTE_LOG = """\
 [INFO DRT-0195] Start 1st optimization iteration.
@@ -185,3 +185,36 @@ def test_figures_missing_or_garbled():
         figures("flops = 301\n", ("cells",))
     with pytest.raises(FlowError):
         figures("cells = many\n", ("cells",))
+
+
+# CELL MODELS
+
+MODEL = """\
+module sg13g2_dfrbpq_1 (Q, CLK, D, RESET_B);
+	output Q;
+	input CLK, D, RESET_B;
+	reg notifier;
+	wire delayed_D, delayed_RESET_B, delayed_CLK;
+	not (int_fwire_r, delayed_RESET_B);
+	ihp_dff_r (int_fwire_IQ, notifier, delayed_CLK, delayed_D, int_fwire_r, xcr_0);
+	buf (Q, int_fwire_IQ);
+	specify
+		(posedge CLK => (Q : D)) = (0.0,0.0);
+		$setuphold (posedge CLK, posedge D, 0.0, 0.0, notifier,,, delayed_CLK, delayed_D);
+	endspecify
+endmodule
+"""
+
+
+def test_untimed_models_connect_the_inputs():
+    text = untimed_models(MODEL)
+    assert "specify" not in text and "delayed_" not in text
+    assert "ihp_dff_r (int_fwire_IQ, notifier, CLK, D, int_fwire_r, xcr_0);" in text
+    assert "not (int_fwire_r, RESET_B);" in text
+
+
+def test_untimed_models_garbled():
+    with pytest.raises(FlowError):
+        untimed_models("")
+    with pytest.raises(FlowError):
+        untimed_models(MODEL.replace("\tendspecify\n", ""))
