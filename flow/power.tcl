@@ -8,7 +8,7 @@ create_clock -name clk_div -period 20 -waveform {0 10} [get_ports clk_div]
 create_clock -name pclk -period 10 -waveform {0 5} [get_ports pclk]
 set_clock_groups -asynchronous -group clk_div -group pclk
 set_propagated_clock [all_clocks]
-estimate_parasitics -global_routing
+read_spef $::env(NARIX_SPEF)
 
 read_vcd -scope tb_power/dut $::env(NARIX_VCD)
 report_power -digits 8
@@ -24,11 +24,35 @@ foreach clock {clk_div pclk} {
   }
 }
 foreach clock {clk_div pclk} {
-  set ends [concat [all_registers -clock $clock -data_pins] [all_registers -clock $clock -clock_pins]]
-  foreach cell [concat [all_fanin -flat -only_cells -to $ends] [all_fanin -flat -only_cells -to $outputs($clock)]] {
+  set ends [concat [all_registers -clock $clock -data_pins] $outputs($clock)]
+  foreach cell [sta::get_fanin -flat -only_cells -to $ends] {
     set name [get_full_name $cell]
     if {![info exists domain($name)]} {
       set domain($name) $clock
+    }
+  }
+}
+
+# Tree cells are found from the clock port forward, up to the registers. The database escapes
+# brackets in flat names, and OpenSTA does not.
+set block [ord::get_db_block]
+foreach clock {clk_div pclk} {
+  set nets [list [[$block findBTerm $clock] getNet]]
+  while {[llength $nets] > 0} {
+    set net [lindex $nets 0]
+    set nets [lrange $nets 1 end]
+    foreach iterm [$net getITerms] {
+      set inst [$iterm getInst]
+      set name [string map {\\ {}} [$inst getName]]
+      if {![$iterm isInputSignal] || [info exists domain($name)]} {
+        continue
+      }
+      set domain($name) $clock
+      foreach output [$inst getITerms] {
+        if {[$output isOutputSignal] && [$output getNet] ne "NULL"} {
+          lappend nets [$output getNet]
+        }
+      }
     }
   }
 }

@@ -5,7 +5,7 @@ source $::env(NARIX_RC)
 
 set ::clock_tree_built 1
 read_sdc $::env(NARIX_SDC)
-estimate_parasitics -global_routing
+read_spef $::env(NARIX_SPEF)
 
 # SLACK
 report_worst_slack -max -digits 4

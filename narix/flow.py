@@ -188,13 +188,13 @@ def main():
     results = RUN / "results" / PLATFORM / DESIGN / "base"
     logs = RUN / "logs" / PLATFORM / DESIGN / "base"
     reports = RUN / "reports" / PLATFORM / DESIGN / "base"
-    odb, netlist = results / "6_final.odb", results / "6_final.v"
-    for path in (odb, netlist, logs / "5_2_route.log", reports / "5_route_drc.rpt"):
+    odb, netlist, spef = results / "6_final.odb", results / "6_final.v", results / "6_final.spef"
+    for path in (odb, netlist, spef, logs / "5_2_route.log", reports / "5_route_drc.rpt"):
         if not path.is_file():
             raise FlowError(f"the flow left no {path}")
 
     drc = route_violations((logs / "5_2_route.log").read_text(), (reports / "5_route_drc.rpt").read_text())
-    common = dict(odb=odb, sdc=design / "narix_ctrl.sdc",
+    common = dict(odb=odb, spef=spef, sdc=design / "narix_ctrl.sdc",
                   rc=flow_home / "platforms" / PLATFORM / "setRC.tcl")
 
     setup, hold, counts = {}, {}, {}
@@ -212,7 +212,7 @@ def main():
         raise FlowError(f"the power testbench left tracking: {reads}")
     text = openroad("power.tcl", RUN / "power.log", lib=lib / LIBERTY["typ"], vcd=vcd, **common)
     power = power_groups(text)
-    domains = figures(text, ("clk_div_domain_mw", "pclk_domain_mw"))
+    domains = figures(text, ("clk_div_domain_mw", "pclk_domain_mw", "other_cells_mw"))
 
     print(f"route_violations = {drc + unrouted}")
     print(f"setup_slack_ns = {worst([*setup.values(), INSERTION_LIMIT_NS - insertion]):.4f}")
@@ -231,6 +231,7 @@ def main():
         print(f"power_{name}_mw = {power[name]:.4f}")
     print(f"power_clk_div_domain_mw = {domains['clk_div_domain_mw']:.4f}")
     print(f"power_pclk_domain_mw = {domains['pclk_domain_mw']:.4f}")
+    print(f"power_other_cells_mw = {domains['other_cells_mw']:.4f}")
     print(f"power_status_reads = {int(reads['status_reads'])}")
     print(f"power_locked_reads = {int(reads['locked_reads'])}")
     print(f"flow_wall_minutes = {minutes:.1f}")
