@@ -60,7 +60,7 @@ The RTL of f0f0d9a has no clock gate instance, so its run reads the files withou
   `dfflibmap` adds its feedback multiplexer as one more level.
 - The second `ltp` takes the output cone of `pd_late` and `overrun` and stops at the flops.
 - `read_slang` refuses `rtl/narix_clock_gate.sv` under `SYNTHESIS`, because the kit instance is named `cell`,
-  a keyword of SystemVerilog (doc/notes/clock-gate-keyword.md). The copy renames only the instance.
+  a keyword of SystemVerilog (doc/notes/logic-clock-gate-keyword.md). The copy renames only the instance.
 
 ## Frontend
 

@@ -51,7 +51,7 @@ The longest `prdata` path runs from the channel state through the choice of TRAC
 
 ## Commands
 
-`narix_clock_gate.sv` does not parse in `read_slang` as it stands (doc/notes/clock-gate-slang.md), so the counts were made on a copy of `rtl/` in which the gate's instance was renamed, with this script (RTL standing for the copy):
+`narix_clock_gate.sv` did not parse in `read_slang` before its instance was renamed (doc/notes/logic-clock-gate-keyword.md), so the counts were made on a copy of `rtl/` in which the gate's instance was renamed, with this script (RTL standing for the copy):
 
 ```
 read_liberty -lib $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
