@@ -59,8 +59,9 @@ The RTL of f0f0d9a has no clock gate instance, so its run reads the files withou
   kit flops are part of the graph and `ltp` reports loops. A flop with an enable counts as one cell, and
   `dfflibmap` adds its feedback multiplexer as one more level.
 - The second `ltp` takes the output cone of `pd_late` and `overrun` and stops at the flops.
-- `read_slang` refuses `rtl/narix_clock_gate.sv` under `SYNTHESIS`, because the kit instance is named `cell`,
-  a keyword of SystemVerilog (doc/notes/logic-clock-gate-keyword.md). The copy renames only the instance.
+- `read_slang` refused `rtl/narix_clock_gate.sv` under `SYNTHESIS` while the kit instance was named `cell`,
+  a keyword of SystemVerilog (doc/notes/logic-clock-gate-keyword.md). These runs read a copy that renamed only
+  the instance, as the file now does.
 
 ## Frontend
 
