@@ -34,6 +34,9 @@ export FASTROUTE_TCL = $(DESIGN_DIR)/fastroute.tcl
 # Liberty's fanout limit of 8 binds the clock tree too.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+# Left to itself the tree builder takes buf_16 for every clock buffer, which cost 0.89 mW at a 50 MHz
+# clk_div; a leaf drives at most eight flops.
+export CTS_BUF_LIST = sg13g2_buf_2 sg13g2_buf_4
 
 # Timing is repaired in the hook, with the SDC read against the built tree.
 export SKIP_CTS_REPAIR_TIMING = 1
