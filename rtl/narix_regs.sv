@@ -117,7 +117,11 @@ module narix_regs (
                      && ((!asked && clock_present) || (snapshot_busy && clock_alive));
   assign fold         = fresh && !snapshot_busy;
 
-  assign pready = !wait_write && !wait_read;
+  // prdata leaves a flop, so a read ends one cycle after it stops waiting. The read mux
+  // then has a whole pclk cycle, and the bus sees only the flop and the output buffer.
+  logic read_ready;
+
+  assign pready = pwrite ? !wait_write : read_ready;
 
   // CHANNEL SENDS
   // A command waits for both data channels, so load_track always sees the FORCE written before it.
@@ -232,15 +236,28 @@ module narix_regs (
                        2'd0, force_word[5:0]};
   assign track_read = {18'd0, track_value[11:6], 2'd0, track_value[5:0]};
 
+  logic [31:0] read_word;
+
   always_comb
     case (paddr)
-      ADDR_CTRL:   prdata = {28'd0, override, auto_relock, bypass_mode, standby};
-      ADDR_STATUS: prdata = {22'd0, clock_alive, asleep, overrun_read, cal_fail, lost_lock_read, locked,
-                             status_state};
-      ADDR_CODES:  prdata = codes_read;
-      ADDR_FORCE:  prdata = force_read;
-      ADDR_TRACK:  prdata = track_read;
-      default:     prdata = '0;
+      ADDR_CTRL:   read_word = {28'd0, override, auto_relock, bypass_mode, standby};
+      ADDR_STATUS: read_word = {22'd0, clock_alive, asleep, overrun_read, cal_fail, lost_lock_read, locked,
+                                status_state};
+      ADDR_CODES:  read_word = codes_read;
+      ADDR_FORCE:  read_word = force_read;
+      ADDR_TRACK:  read_word = track_read;
+      default:     read_word = '0;
     endcase
+
+  // READ DATA REGISTER
+  always_ff @(posedge pclk or negedge presetn)
+    if (!presetn) begin
+      prdata     <= '0;
+      read_ready <= 1'b0;
+    end else begin
+      read_ready <= access && !pwrite && !wait_read && !read_ready;
+      if (psel && !pwrite && !read_ready)
+        prdata <= read_word;
+    end
 
 endmodule

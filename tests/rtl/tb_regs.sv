@@ -120,6 +120,7 @@ module tb_regs;
   endtask
 
   int read_wait_cycles;
+  localparam int READ_WAIT = 1;          // prdata comes from a flop
 
   task apb_read(input logic [4:0] address, output logic [31:0] value);
     @(posedge pclk);
@@ -241,9 +242,11 @@ module tb_regs;
 
     // RESET VALUES
     begin_case("reset_values");
+    // TRACK first: the search learns new ratios about a microsecond after reset, inside three
+    // reads at 10 MHz.
+    apb_read(TRACK, value);  check(value == 32'h0000_070d, $sformatf("TRACK reads %h", value));
     apb_read(CTRL, value);   check(value == 32'h0, $sformatf("CTRL reads %h", value));
     apb_read(FORCE, value);  check(value == 32'h2, $sformatf("FORCE reads %h", value));
-    apb_read(TRACK, value);  check(value == 32'h0000_070d, $sformatf("TRACK reads %h", value));
     apb_read(5'h14, value);  check(value == 32'h0, "unmapped address reads non-zero");
     #500;
     apb_read(STATUS, value);
@@ -389,7 +392,7 @@ module tb_regs;
     held_fine   = fine_code();
     held_invert = invert;
     apb_read(CODES, value);
-    check(read_wait_cycles == 0, $sformatf("CODES read waited %0d cycles in standby", read_wait_cycles));
+    check(read_wait_cycles == READ_WAIT, $sformatf("CODES read waited %0d cycles in standby", read_wait_cycles));
     check(value[5:0] == held_count && value[12:8] == held_coarse && value[20:16] == held_fine
           && value[24] == held_invert, $sformatf("CODES %h in standby, not the held codes", value));
     // FORCE write with the clock stopped must not hang the bus
@@ -461,7 +464,7 @@ module tb_regs;
     check(!dut.clock_alive, "read ended with clock_alive high");
     held_snapshot = dut.snapshot;
     apb_read(CODES, pwdata);
-    check(read_wait_cycles == 0 && pwdata == value, "second read with the clock stopped differs or waits");
+    check(read_wait_cycles == READ_WAIT && pwdata == value, "second read with the clock stopped differs or waits");
     #((MONITOR_LIMIT + 40) * 2.0 * pclk_half);
     check(dut.snapshot == held_snapshot, "snapshot moved while the clock was stopped");
     input_clock = 1'b1;
