@@ -37,8 +37,8 @@
 | `psel`, `penable`, `pwrite` | in | 1 | APB |
 | `paddr` | in | 5 | byte address |
 | `pwdata` | in | 32 | |
-| `prdata` | out | 32 | |
-| `pready` | out | 1 | low while a FORCE or TRACK write waits for its acknowledge or a STATUS, CODES or TRACK read waits for its snapshot |
+| `prdata` | out | 32 | from a flop, valid while `pready` is high in the access phase of a read |
+| `pready` | out | 1 | low for one cycle of every read, and while a FORCE or TRACK write waits for its acknowledge or a STATUS, CODES or TRACK read waits for its snapshot |
 
 `pd_late` and `overrun` are taken at the `clk_div` edge without a synchroniser, because both are retimed in the core on the reference clock that `clk_div` is divided from.
 
@@ -119,6 +119,8 @@ A handshake holds its word in a source register that changes only while the chan
 The snapshot crosses only when STATUS, CODES or TRACK is read. The read toggles a request at the end of its setup cycle (or in the first cycle that the register clock reaches, doc/notes/snapshot-read-setup-edge.md), `clk_div` captures state, codes, ratios and the events gathered since the last capture into one register behind its own clock gate, and returns the toggle. `pclk` reads that register in place once the toggle is back, because it cannot change before the next request, and holds `pready` low until then (about two `clk_div` periods and three `pclk` cycles). With `clk_div` stopped the read does not wait and returns the held snapshot. A request left in flight when the clock stopped cannot be captured under a read of the held copy, because the monitor's `clock_alive` clears the capture enable asynchronously and it is set again only two `clk_div` edges after `clock_alive` returns, when reads wait again. While the sequencer is parked (standby, or a failed search with no command waiting) the register block reads the sequencer's own registers in place, since they cannot change before the register block releases the park, so CODES reads the retained codes (doc/notes/codes-in-standby.md).
 
 The hold to destination paths, the paths from the snapshot register and the parked sequencer registers to `prdata`, every synchroniser input and the asynchronous clears that cross from `pclk` (`clock_lost`, `clock_alive`) are false paths for timing.
+
+Every read takes one wait state. The read mux is registered into `prdata` at the edge that ends the last waiting cycle, and `pready` rises in the next cycle, so the bus sees only that flop and the output buffer. Combinational read data missed the 200 MHz `pclk` by 0.65 ns at slow in the flow, through the park decode and the snapshot select (doc/notes/logic-flow.md).
 
 A write to FORCE or TRACK is taken on the first access cycle, and `pready` stays low until the word has been acknowledged, but only while `clk_div` runs (`clock_alive` high and not asleep). With the clock stopped the write completes at once and the word crosses when the clock returns. A restart or load_track command waits in the register block until both data channels are idle, so load_track always sees a FORCE written before it. STATUS reads PARK whenever the core is asleep, because `clk_div` usually stops before the PARK state can be captured. `cal_fail` crosses as a level for the same reason.
 
