@@ -1,0 +1,129 @@
+# Logic flow
+
+The `flow` bench takes `narix_ctrl` (every file under rtl/) through the stock OpenROAD flow for ihp-sg13g2 and
+reads timing, routing and power from the final database. `python3 -m narix.flow` (also `make flow`) copies
+flow/ and rtl/ into build/flow/design, runs the flow there with `NUM_CORES` threads (4 unless set), and then
+runs OpenSTA once at each corner and a gate-level Icarus run for the activity. It prints one figure a line. The
+rows `flow_violations`, `flow_setup_slack`, `flow_hold_slack` and `flow_power` read the first four.
+
+| Figure | Source |
+|---|---|
+| `route_violations` | last DRC count of the detailed router (5_2_route.log), which must agree with 5_route_drc.rpt, plus the signal nets of 6_final.odb with two or more pins and no wire |
+| `setup_slack_ns` | worst of the setup slack at slow, at fast, and the clock-tree bound below |
+| `hold_slack_ns` | worst of the hold slack at slow and at fast |
+| `power_mw` | total power at typical with the activity of the gate-level run |
+
+Slack comes from `openroad` on 6_final.odb with one Liberty corner loaded, the flow's extracted 6_final.spef
+and flow/narix_ctrl.sdc with its derate (flow/timing.tcl). Power uses the typical Liberty
+(`sg13g2_stdcell_typ_1p20V_25C.lib`) with clocks of 50 MHz on `clk_div` and 100 MHz on `pclk`, the same SPEF,
+and the VCD of flow/tb_power.v read with `read_vcd -scope tb_power/dut` (flow/power.tcl). A missing file or
+report, a count that does not parse or a testbench that leaves tracking stops the bench with an error.
+
+## Flow settings
+
+| Setting | Value | Reason |
+|---|---|---|
+| `SYNTH_HDL_FRONTEND` | slang | defines `SYNTHESIS`, so `narix_clock_gate` maps to `sg13g2_lgcp_1` |
+| `ABC_CLOCK_PERIOD_IN_PS` | 10000 | the platform would take the first period in the SDC (2.5 ns of the virtual clock) |
+| `CORNERS` | slow fast | the flow repairs one corner unless both are named |
+| `HOLD_SLACK_MARGIN` | 0.05 ns | |
+| `CORE_UTILIZATION`, `PLACE_DENSITY` | 40%, 0.65 | |
+| `MAKE_TRACKS` | 0.48 by 0.42 um on Metal1 to Metal5 | the platform's tracks miss the cell grid |
+| `FASTROUTE_TCL` | layer adjustment 0.3 | |
+| `CTS_CLUSTER_SIZE`, `CTS_BUF_DISTANCE` | 8, 100 um | the Liberty fanout limit of 8 binds the tree |
+| `SKIP_CTS_REPAIR_TIMING` | 1 | |
+| `POST_CTS_TCL` | flow/post_cts.tcl | sets `::clock_tree_built`, reads the SDC from `NARIX_SDC`, repairs timing and legalises |
+| `FILL_CELLS` | fill 1, 2, 4 and 8 | no decap cells |
+
+## Constraints
+
+`ref` is a virtual 2.5 ns clock, the receiver clock at 400 MHz that clocks div4 and the detector's retiming
+flop. `clk_div` is created on its port at 10 ns with a source latency of 0.23 ns (early) to 0.44 ns (late),
+which is div4 with its own clock buffer from `clk` to `clk_div` at fast and at slow. The tree's insertion is
+added on top once it is built. The detector's outputs are launched from the falling `ref` edge with an input
+delay of 0.14 to 0.27 ns, the retiming flop's clock to output at fast and at slow. Setup therefore has half a
+`ref` period plus the `clk_div` insertion less the clock to output, and hold has the clock to output less the
+insertion past half a period. Because one SDC serves both corners, the hold check pairs the fast clock to output
+with the slow divider.
+
+| Ports | Constraint |
+|---|---|
+| `pd_late`, `overrun` | input delay 0.14 to 0.27 ns after the falling `ref` edge |
+| `count`, `invert`, `bypass`, `coarse_sel`, `fine_sel`, `run` | output delay 0.2 ns (bank flop setup and route) to `ref`, multicycle 2 for setup and 1 for hold, so the codes have two `ref` periods after the `clk_div` edge |
+| `locked` | output delay 5 ns to `clk_div` |
+| APB inputs and outputs | 1.5 ns to `pclk` (5 ns, 200 MHz) |
+| `rst_n`, `presetn` | false paths, released through synchronisers |
+| `pclk` against `ref` and `clk_div` | asynchronous groups, every crossing has a synchroniser or a toggle handshake |
+| every path | `set_timing_derate -early 0.95 -late 1.05` |
+
+The two latencies come from flow/div4_latency.sp and flow/bbpd_clock_to_output.sp, copies of the div4 and bbpd
+benches with their own measurements, run on the schematics at commit 1ecc09c with
+`signoff sim flow/latency.toml div4_latency --corner CORNER` and the same for `bbpd_clock_to_output`:
+
+| Corner | div4, `clk` to `clk_div` | Retiming flop, falling `clk` to `late` |
+|---|---|---|
+| slow | 0.433 ns | 0.270 ns |
+| typ | 0.309 ns | 0.195 ns |
+| fast | 0.228 ns | 0.143 ns |
+
+The bench bounds the insertion of the `clk_div` tree at slow to 1.0 ns, the insertion at which the review of the
+plan found 0.45 ns of hold margin on `pd_late` at 400 MHz. It prints the insertion and takes the limit less the
+insertion into `setup_slack_ns`.
+
+## Activity
+
+flow/tb_power.v drives only the ports and the register map. It resets both sides, writes FORCE (count 2,
+coarse 10, fine 16) and CTRL.load_track, and then dumps 2,000 `clk_div` edges of tracking against a bang-bang
+plant. The plant counts the delay in fine steps (13 fine steps to a coarse step, 7 coarse steps to a count step,
+the TRACK reset values) and drifts its target 20 fine steps each way in a triangle, one step every 25 edges, so
+tracking carries between fine and coarse. STATUS is read every 100 edges, and every read must show TRACK. The
+kit's cell models are compiled without their specify blocks, because Icarus cannot elaborate them, so the run
+has no delays.
+
+## Results
+The run below is `NUM_CORES=2 taskset -c 6,7 signoff sim signoff/narix.toml flow` at commit 1ecc09c, on the RTL
+of commit f0f0d9a with the clock gate's instance renamed (logic-clock-gate-keyword.md). Every figure comes from
+the routed flow.
+
+| Figure | Value |
+|---|---|
+| Routing violations (DRC and unrouted nets) | 0 |
+| Setup slack, slow and fast | −9.754 ns, −3.306 ns |
+| Hold slack, slow and fast | +0.225 ns, +0.091 ns |
+| `clk_div` tree insertion at slow | 1.119 ns (bound 1.0 ns) |
+| Power at typical, `clk_div` 50 MHz and `pclk` 100 MHz | 4.42 mW |
+| by group: sequential, combinational, clock | 1.83, 1.14, 1.45 mW |
+| by domain: `clk_div`, `pclk` | 2.71, 1.71 mW |
+| Flops, cells (without fill and taps) | 453, 5,543 |
+| Cell area, die area, utilisation | 75,702 um², 181,395 um², 50% |
+| STATUS reads in TRACK, locked, during the activity run | 20 of 20, 20 of 20 |
+| Flow run time, two threads | 33.3 minutes of wall time, 58.5 minutes of CPU |
+
+The rows read `flow_violations` met, `flow_hold_slack` met, `flow_setup_slack` missed and `flow_power` (stretch)
+missed. The total-power goal adds `power_200` (1.18 mW) and 4.42 mW, far over 3 mW, and the logic alone is over
+its ceiling of 1.6 mW.
+
+## Failures found
+
+- Setup at slow misses by 9.75 ns. Every failing path starts at `pd_late`, and the worst ends at `locked` through
+  the lock detect. The paths into `coarse_sel` miss by 7.3 ns at slow and 2.3 ns at fast. The RTL must compute
+  both candidate next states from registered values and apply `pd_late` at the last 2:1 select, with the lock
+  detect decided one update later (design review, finding 23).
+- The `clk_div` tree (291 sinks) has 1.12 ns of insertion at slow, over the 1.0 ns bound, so
+  `setup_slack_ns` would read −0.12 ns even with the paths met. Fewer `clk_div` flops or a shallower tree
+  can bring it under.
+- Power is 4.42 mW against 0.6 mW (stretch) and a ceiling of 1.6 mW. The clock group alone is 1.45 mW, and the
+  `pclk` domain takes 1.71 mW at 100 MHz because its 162 flops are clocked at every cycle. The register clock
+  must be gated, with the snapshot sent only on a read.
+- Timing repair in floorplan, global routing and after the tree cannot recover the `pd_late` paths, and it takes
+  most of the run time (18 minutes of global routing, 7 of the tree step).
+- The fastest hold paths are the second stages of the synchronisers at fast (+0.09 ns), with the 0.05 ns margin
+  of the flow's hold repair.
+
+## Not done
+
+- The activity run has no cell delays, so glitch power is not in the figure.
+- The hold check of `pd_late` takes the fast clock to output against the slow divider latency, which is
+  pessimistic. Per-corner values would need a second SDC.
+- OpenROAD ran with `-threads 2` but used up to 2.5 cores in the tree and global routing steps, so our runs were
+  held to two cores with `taskset`. CI gives the bench 4 threads by default.
