@@ -116,7 +116,7 @@ its ceiling of 1.6 mW.
   `pclk` domain takes 1.71 mW at 100 MHz because its 162 flops are clocked at every cycle. The register clock
   must be gated, with the snapshot sent only on a read.
 - Timing repair in floorplan, global routing and after the tree cannot recover the `pd_late` paths, and it takes
-  most of the run time (18 minutes of global routing, 7 of the tree step).
+  most of the run time (10 minutes of global routing and 8 of the tree step, against 11 of detailed routing).
 - The fastest hold paths are the second stages of the synchronisers at fast (+0.09 ns), with the 0.05 ns margin
   of the flow's hold repair.
 
