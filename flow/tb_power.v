@@ -5,11 +5,11 @@ module tb_power;
 
   localparam CTRL = 5'h00, STATUS = 5'h04, FORCE = 5'h0C;
   localparam LOAD_TRACK = 32'h10;
-  localparam TRACK_STATE = 4'd5;
   localparam FINE_PER_COARSE = 13;     // TRACK reset value
   localparam COARSE_PER_COUNT = 7;
   localparam EDGES = 2000;
   localparam READ_EVERY = 100;
+  localparam TRACK_LIMIT = 8;          // fine steps, the largest tracking step
 
   reg clk_div = 1'b0, pclk = 1'b0;
   reg rst_n = 1'b0, presetn = 1'b0;
@@ -84,9 +84,11 @@ module tb_power;
   endtask
 
   // SEQUENCE
+  // Tracking is judged on the ports: at every read the codes must lie within the largest tracking
+  // step of the plant's target.
   reg [1023:0] vcd;
   reg [31:0] word;
-  integer reads = 0, tracking = 0, locked_reads = 0, i;
+  integer reads = 0, misses = 0, locked_reads = 0, error, i;
 
   initial begin
     if (!$value$plusargs("vcd=%s", vcd))
@@ -105,15 +107,16 @@ module tb_power;
     $dumpvars(0, dut);
     for (i = 0; i < EDGES / READ_EVERY; i = i + 1) begin
       repeat (READ_EVERY) @(posedge clk_div);
+      error = 2 * delay(0) - target2 - 2 * drift;
+      misses = misses + (error > 2 * TRACK_LIMIT || error < -2 * TRACK_LIMIT);
       apb(1'b0, STATUS, 32'd0, word);
       reads = reads + 1;
-      tracking = tracking + (word[3:0] == TRACK_STATE);
       locked_reads = locked_reads + word[4];
     end
     $dumpflush;
 
     $display("status_reads = %0d", reads);
-    $display("track_reads = %0d", tracking);
+    $display("track_misses = %0d", misses);
     $display("locked_reads = %0d", locked_reads);
     $display("tb_power done");
     $finish;

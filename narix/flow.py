@@ -132,7 +132,7 @@ def run(command, log, env=None):
     return Path(log).read_text(errors="replace")
 
 
-def prepare(flow_home):
+def prepare():
     if RUN.exists():
         shutil.rmtree(RUN)
     design = RUN / "design"
@@ -182,7 +182,7 @@ def main():
     flow_home, pdk_root = environment()
     cores = os.environ.get("NUM_CORES", "4")
     lib = flow_home / "platforms" / PLATFORM / "lib"
-    design = prepare(flow_home)
+    design = prepare()
     minutes, cpu_minutes = flow(flow_home, design, cores)
 
     results = RUN / "results" / PLATFORM / DESIGN / "base"
@@ -207,8 +207,8 @@ def main():
 
     unrouted = int(max(count["unrouted_nets"] for count in counts.values()))
     vcd, log = simulate(pdk_root, netlist)
-    reads = figures(log, ("status_reads", "track_reads", "locked_reads"))
-    if reads["status_reads"] < 1 or reads["track_reads"] != reads["status_reads"]:
+    reads = figures(log, ("status_reads", "track_misses", "locked_reads"))
+    if reads["status_reads"] < 1 or reads["track_misses"] != 0:
         raise FlowError(f"the power testbench left tracking: {reads}")
     text = openroad("power.tcl", RUN / "power.log", lib=lib / LIBERTY["typ"], vcd=vcd, **common)
     power = power_groups(text)

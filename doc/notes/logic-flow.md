@@ -76,8 +76,8 @@ flow/tb_power.v drives only the ports and the register map. It resets both sides
 coarse 10, fine 16) and CTRL.load_track, and then dumps 2,000 `clk_div` edges of tracking against a bang-bang
 plant. The plant counts the delay in fine steps (13 fine steps to a coarse step, 7 coarse steps to a count step,
 the TRACK reset values) and drifts its target 20 fine steps each way in a triangle, one step every 25 edges, so
-tracking carries between fine and coarse. STATUS is read every 100 edges, and every read must show TRACK. The
-kit's cell models are compiled without their specify blocks, because Icarus cannot elaborate them, so the run
+tracking carries between fine and coarse. STATUS is read every 100 edges, and at every read the codes on the
+ports must lie within 8 fine steps (the largest tracking step) of the target. The kit's cell models are compiled without their specify blocks, because Icarus cannot elaborate them, so the run
 has no delays.
 
 ## Results
@@ -96,7 +96,7 @@ the routed flow.
 | by domain: `clk_div`, `pclk` | 2.71, 1.71 mW |
 | Flops, cells (without fill and taps) | 453, 5,543 |
 | Cell area, die area, utilisation | 75,702 um², 181,395 um², 50% |
-| STATUS reads in TRACK, locked, during the activity run | 20 of 20, 20 of 20 |
+| Reads with the codes within 8 fine steps of the target, and with STATUS.locked | 20 of 20, 20 of 20 |
 | Flow run time, two threads | 33.3 minutes of wall time, 58.5 minutes of CPU |
 
 The rows read `flow_violations` met, `flow_hold_slack` met, `flow_setup_slack` missed and `flow_power` (stretch)
