@@ -77,13 +77,14 @@ coarse 10, fine 16) and CTRL.load_track, and then dumps 2,000 `clk_div` edges of
 plant. The plant counts the delay in fine steps (13 fine steps to a coarse step, 7 coarse steps to a count step,
 the TRACK reset values) and drifts its target 20 fine steps each way in a triangle, one step every 25 edges, so
 tracking carries between fine and coarse. STATUS is read every 100 edges, and at every read the codes on the
-ports must lie within 8 fine steps (the largest tracking step) of the target. The kit's cell models are compiled without their specify blocks, because Icarus cannot elaborate them, so the run
-has no delays.
+ports must lie within 8 fine steps (the largest tracking step) of the target. The kit's cell models are
+compiled without their specify blocks, because Icarus cannot elaborate them, so the run has no delays.
 
 ## Results
 The run below is `NUM_CORES=2 taskset -c 6,7 signoff sim signoff/narix.toml flow` at commit 1ecc09c, on the RTL
 of commit f0f0d9a with the clock gate's instance renamed (logic-clock-gate-keyword.md). Every figure comes from
-the routed flow.
+the routed flow. The testbench's tracking check was moved to the ports at commit e59e6e5, and the steps
+after the flow, rerun with it on the same database, gave the same figures.
 
 | Figure | Value |
 |---|---|
