@@ -23,8 +23,10 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.05
 
 # FLOORPLAN
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.65
+# A smaller die shortens the clock tree: 40% gave 1.57 ns of clk_div insertion at slow and 1.66 mW,
+# 55% gave 1.48 ns and 1.59 mW on the same RTL.
+export CORE_UTILIZATION = 55
+export PLACE_DENSITY = 0.70
 
 # The platform's tracks miss the cell grid, which slows detailed routing.
 export MAKE_TRACKS = $(DESIGN_DIR)/make_tracks.tcl
@@ -33,7 +35,7 @@ export FASTROUTE_TCL = $(DESIGN_DIR)/fastroute.tcl
 # CLOCK TREE
 # Liberty's fanout limit of 8 binds the clock tree too.
 export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+export CTS_BUF_DISTANCE = 150
 # Left to itself the tree builder takes buf_16 for every clock buffer, which cost 0.89 mW at a 50 MHz
 # clk_div; a leaf drives at most eight flops.
 export CTS_BUF_LIST = sg13g2_buf_2 sg13g2_buf_4
