@@ -8,7 +8,8 @@ module narix_lock (
   input  logic [1:0][4:0] delta,               // signed LSB of the move, indexed by the decision
   input  logic [1:0]      blocked,
   output logic            locked,
-  output logic [1:0]      run_away             // this update makes 32 or more one way
+  output logic [1:0]      run_away,            // this update makes 32 or more one way
+  output logic            run_near             // the next update can run away, registered
 );
 
   localparam int WINDOW_LSB     = 4;
@@ -70,6 +71,8 @@ module narix_lock (
   // DIRECTION RUN
   logic [5:0] same_run;
   logic       last_late;
+
+  assign run_near = same_run >= RUN_LIMIT - 1;
 
   // CANDIDATES
   // Every register's next value for both decisions, so late only selects at the flops. The

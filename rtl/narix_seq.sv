@@ -183,6 +183,7 @@ module narix_seq (
   // TRACKING FILTER
   logic [1:0][4:0] track_coarse, track_fine, track_delta;
   logic [1:0]      track_carry, track_blocked;
+  logic [3:0]      track_step;
 
   narix_track track (
     .clk             (clk_div),
@@ -197,12 +198,14 @@ module narix_seq (
     .fine_next       (track_fine),
     .carry           (track_carry),
     .blocked         (track_blocked),
-    .delta           (track_delta)
+    .delta           (track_delta),
+    .step_size       (track_step)
   );
 
   // LOCK DETECT
   logic       lock_held;
   logic [1:0] run_away;
+  logic       run_near;
 
   narix_lock lock (
     .clk      (clk_div),
@@ -213,7 +216,8 @@ module narix_seq (
     .delta    (track_delta),
     .blocked  (track_blocked),
     .locked   (lock_held),
-    .run_away (run_away)
+    .run_away (run_away),
+    .run_near (run_near)
   );
 
   assign locked = lock_held && clock_seen;
@@ -657,21 +661,132 @@ module narix_seq (
 
   assign run = !(standby_park || fail_park);
 
-  // REGISTERS
+  // CLOCK GATE ENABLES
+  // Tracking moves fine by at most one step, and only a fine code within a step of an end can
+  // carry into coarse or block. Every enable comes from registered values and keeps one LSB of
+  // margin, because the PD decision arrives about 2 ns before the edge, too late for a gate.
+  localparam int FINE_GROUPS = 4;
+
+  logic end_near;
+  logic settings_enable, state_enable, coarse_select_enable;
+
+  assign end_near = {1'b0, now.fine} <= {2'b0, track_step}
+                 || {1'b0, now.fine} + {2'b0, track_step} >= 6'd31;
+
+  assign settings_enable      = !tracking || ratio_load;
+  assign state_enable         = !tracking || end_near || run_near || now.lost_lock;
+  assign coarse_select_enable = !tracking || end_near;
+
+  // UNGATED REGISTERS
   // Reset codes idle both cells in bypass, so no overrun is made before the first guard.
   always_ff @(posedge clk_div or negedge core_rst_n)
     if (!core_rst_n) begin
-      now                  <= '0;
-      now.state            <= S_RESET;
+      now.fine     <= '0;
+      overrun_seen <= 1'b0;
+    end else begin
+      now.fine     <= now_chosen.fine;
+      overrun_seen <= overrun && now.state != S_RESET;
+    end
+
+  // SETTINGS
+  logic settings_clk;
+
+  narix_clock_gate settings_gate (
+    .clk       (clk_div),
+    .enable    (settings_enable),
+    .gated_clk (settings_clk)
+  );
+
+  always_ff @(posedge settings_clk or negedge core_rst_n)
+    if (!core_rst_n) begin
+      now.count            <= '0;
+      now.invert           <= 1'b0;
       now.bypass           <= 1'b1;
-      now.select_settled   <= 1'b1;
+      now.failed           <= 1'b0;
+      now.clock_returned   <= 1'b0;
       now.fine_per_coarse  <= RESET_FINE_PER_COARSE;
       now.coarse_per_count <= RESET_COARSE_PER_COUNT;
-      overrun_seen         <= 1'b0;
     end else begin
-      now                  <= now_chosen;
-      overrun_seen         <= overrun && now.state != S_RESET;
+      now.count            <= now_chosen.count;
+      now.invert           <= now_chosen.invert;
+      now.bypass           <= now_chosen.bypass;
+      now.failed           <= now_chosen.failed;
+      now.clock_returned   <= now_chosen.clock_returned;
+      now.fine_per_coarse  <= now_chosen.fine_per_coarse;
+      now.coarse_per_count <= now_chosen.coarse_per_count;
     end
+
+  // STATE AND COARSE CODE
+  logic state_clk;
+
+  narix_clock_gate state_gate (
+    .clk       (clk_div),
+    .enable    (state_enable),
+    .gated_clk (state_clk)
+  );
+
+  always_ff @(posedge state_clk or negedge core_rst_n)
+    if (!core_rst_n) begin
+      now.state          <= S_RESET;
+      now.wait_count     <= '0;
+      now.codes_valid    <= 1'b0;
+      now.lost_lock      <= 1'b0;
+      now.coarse         <= '0;
+      now.select_turn    <= '0;
+      now.select_high    <= '0;
+      now.select_settled <= 1'b1;
+    end else begin
+      now.state          <= now_chosen.state;
+      now.wait_count     <= now_chosen.wait_count;
+      now.codes_valid    <= now_chosen.codes_valid;
+      now.lost_lock      <= now_chosen.lost_lock;
+      now.coarse         <= now_chosen.coarse;
+      now.select_turn    <= now_chosen.select_turn;
+      now.select_high    <= now_chosen.select_high;
+      now.select_settled <= now_chosen.select_settled;
+    end
+
+  // COARSE SELECTS
+  logic coarse_select_clk;
+
+  narix_clock_gate coarse_select_gate (
+    .clk       (clk_div),
+    .enable    (coarse_select_enable),
+    .gated_clk (coarse_select_clk)
+  );
+
+  always_ff @(posedge coarse_select_clk or negedge core_rst_n)
+    if (!core_rst_n)
+      now.coarse_sel <= '0;
+    else
+      now.coarse_sel <= now_chosen.coarse_sel;
+
+  // FINE SELECTS
+  // A group of fine_sel bits is clocked while the fine code is within a step and one LSB of it.
+  logic [FINE_GROUPS-1:0] fine_select_enable;
+
+  for (genvar group = 0; group < FINE_GROUPS; group++) begin : fine_select
+    localparam int LOW  = 8 * group;
+    localparam int HIGH = group == FINE_GROUPS - 1 ? 30 : LOW + 7;
+
+    logic clock;
+
+    assign fine_select_enable[group] = !tracking || end_near
+                                    || ({1'b0, now.fine} + {2'b0, track_step} >= 6'(LOW)
+                                        && {1'b0, now.fine} <= 6'(HIGH + 1) + {2'b0, track_step});
+
+    narix_clock_gate gate (
+      .clk       (clk_div),
+      .enable    (fine_select_enable[group]),
+      .gated_clk (clock)
+    );
+
+    always_ff @(posedge clock or negedge core_rst_n)
+      if (!core_rst_n)
+        now.fine_sel[HIGH:LOW] <= '0;
+      else
+        now.fine_sel[HIGH:LOW] <= now_chosen.fine_sel[HIGH:LOW];
+  end
 
   // SEARCH REGISTERS
   // Tracking leaves these alone, so their clock runs only where a search can start or go on.

@@ -12,7 +12,8 @@ module narix_track (
   output logic [1:0][4:0]        fine_next,
   output logic [1:0]             carry,        // coarse moves one cell
   output logic [1:0]             blocked,
-  output logic [1:0][4:0]        delta         // signed LSB of the move, blocked or not
+  output logic [1:0][4:0]        delta,        // signed LSB of the move, blocked or not
+  output logic [3:0]             step_size     // largest move of the next update, registered
 );
 
   localparam int FINE_MAX   = 31;
@@ -25,7 +26,8 @@ module narix_track (
   logic       have_last;
   logic [3:0] step;                            // size of a move that keeps the last direction
 
-  assign step = 4'd1 << step_log;
+  assign step      = 4'd1 << step_log;
+  assign step_size = step;
 
   // CANDIDATES
   // Every code is computed for both decisions from registered values, so late only
