@@ -57,15 +57,22 @@ module narix_handshake #(
     end
 
   if (DATA_REGISTER) begin : registered
+    // The word register is clocked only at the edge of arrival.
+    logic data_clk;
+
+    narix_clock_gate data_gate (.clk(dst_clk), .enable(arrived), .gated_clk(data_clk));
+
     always_ff @(posedge dst_clk or negedge dst_rst_n)
-      if (!dst_rst_n) begin
-        data  <= RESET;
+      if (!dst_rst_n)
         valid <= 1'b0;
-      end else begin
+      else
         valid <= arrived;
-        if (arrived)
-          data <= hold;
-      end
+
+    always_ff @(posedge data_clk or negedge dst_rst_n)
+      if (!dst_rst_n)
+        data <= RESET;
+      else
+        data <= hold;
   end else begin : direct
     // The receiver must take data at the edge that valid is high.
     assign data  = hold;
