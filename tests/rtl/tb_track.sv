@@ -11,6 +11,7 @@ module tb_track;
   logic        bypass_mode = 1'b0;
   logic        auto_relock = 1'b0;
   logic        load_track = 1'b0;
+  logic        ratio_write = 1'b0;
   logic [5:0]  force_count = 6'd2;
   logic [4:0]  force_coarse = 5'd0;
   logic [4:0]  force_fine = 5'd0;
@@ -38,7 +39,7 @@ module tb_track;
     .clk_div, .rst_n, .standby(1'b0), .clock_ok(1'b1), .wake(1'b0), .pd_late, .overrun,
     .bypass_mode, .auto_relock, .override(1'b0), .restart(1'b0), .load_track,
     .force_count, .force_coarse, .force_fine, .force_invert,
-    .ratio_load(load_track), .ratio_fine_per_coarse, .ratio_coarse_per_count,
+    .ratio_load(load_track || ratio_write), .ratio_fine_per_coarse, .ratio_coarse_per_count,
     .run, .count, .invert, .bypass, .coarse_sel, .fine_sel, .locked, .state, .coarse, .fine,
     .fine_per_coarse, .coarse_per_count, .lost_lock, .cal_fail, .overrun_seen
   );
@@ -173,6 +174,88 @@ module tb_track;
     lost_seen    = 1'b0;
     total        = total_code();
     pd_late      = plant_late();
+  endtask
+
+  // CLOCK GATE COVER
+  // A register behind a closed gate keeps its value, so at every edge each gated register
+  // whose next value differs from its present one must see its gate open.
+  localparam int FINE_GROUPS = 4;
+
+  function logic [30:0] fine_group_mask(input int group);
+    for (int i = 0; i < 31; i++)
+      fine_group_mask[i] = i / 8 == group;
+  endfunction
+
+  always @(negedge clk_div)
+    if (dut.core_rst_n) begin
+      if (!dut.settings_enable)
+        check({dut.now_chosen.count, dut.now_chosen.invert, dut.now_chosen.bypass, dut.now_chosen.failed,
+               dut.now_chosen.clock_returned, dut.now_chosen.fine_per_coarse, dut.now_chosen.coarse_per_count}
+              === {dut.now.count, dut.now.invert, dut.now.bypass, dut.now.failed,
+                   dut.now.clock_returned, dut.now.fine_per_coarse, dut.now.coarse_per_count},
+              "settings gate closed at a change");
+      if (!dut.state_enable)
+        check({dut.now_chosen.state, dut.now_chosen.wait_count, dut.now_chosen.codes_valid, dut.now_chosen.lost_lock,
+               dut.now_chosen.coarse, dut.now_chosen.select_turn, dut.now_chosen.select_high,
+               dut.now_chosen.select_settled}
+              === {dut.now.state, dut.now.wait_count, dut.now.codes_valid, dut.now.lost_lock,
+                   dut.now.coarse, dut.now.select_turn, dut.now.select_high, dut.now.select_settled},
+              "state gate closed at a change");
+      if (!dut.coarse_select_enable)
+        check(dut.now_chosen.coarse_sel === dut.now.coarse_sel, "coarse select gate closed at a change");
+      for (int group = 0; group < FINE_GROUPS; group++)
+        if (!dut.fine_select_enable[group])
+          check(((dut.now_chosen.fine_sel ^ dut.now.fine_sel) & fine_group_mask(group)) === '0,
+                $sformatf("fine select gate %0d closed at a change", group));
+      if (!dut.search_enable)
+        check(dut.search_chosen === dut.search, "search gate closed at a change");
+    end
+
+  // GATED CLOCK EDGES
+  int settings_edges, state_edges, coarse_select_edges, search_edges;
+  int fine_select_edges [FINE_GROUPS];
+  int closed_fine_edges;
+
+  always @(posedge dut.settings_clk) settings_edges++;
+  always @(posedge dut.state_clk) state_edges++;
+  always @(posedge dut.coarse_select_clk) coarse_select_edges++;
+  always @(posedge dut.search_clk) search_edges++;
+  always @(posedge dut.fine_select[0].clock) fine_select_edges[0]++;
+  always @(posedge dut.fine_select[1].clock) fine_select_edges[1]++;
+  always @(posedge dut.fine_select[2].clock) fine_select_edges[2]++;
+  always @(posedge dut.fine_select[3].clock) fine_select_edges[3]++;
+
+  always @(posedge clk_div)
+    for (int group = 0; group < FINE_GROUPS; group++)
+      if (!dut.fine_select_enable[group])
+        closed_fine_edges++;
+
+  task clear_edges();
+    settings_edges      = 0;
+    state_edges         = 0;
+    coarse_select_edges = 0;
+    search_edges        = 0;
+    closed_fine_edges   = 0;
+    for (int group = 0; group < FINE_GROUPS; group++)
+      fine_select_edges[group] = 0;
+  endtask
+
+  // Flops of narix_seq on each gated clock and on clk_div itself, counted in the RTL.
+  localparam int SETTINGS_FLOPS = 22, STATE_FLOPS = 24, COARSE_SELECT_FLOPS = 32, SEARCH_FLOPS = 37;
+  int fine_group_flops [FINE_GROUPS] = '{8, 8, 8, 7};
+  localparam int UNGATED_FLOPS = 68;
+
+  task report_edges(input string label, input int edges);
+    int flop_edges;
+    flop_edges = UNGATED_FLOPS * edges + SETTINGS_FLOPS * settings_edges + STATE_FLOPS * state_edges
+               + COARSE_SELECT_FLOPS * coarse_select_edges + SEARCH_FLOPS * search_edges;
+    for (int group = 0; group < FINE_GROUPS; group++)
+      flop_edges += fine_group_flops[group] * fine_select_edges[group];
+    $display("  %s, %0d edges: settings %0d, state %0d, coarse_sel %0d, fine_sel %0d %0d %0d %0d, search %0d",
+             label, edges, settings_edges, state_edges, coarse_select_edges, fine_select_edges[0],
+             fine_select_edges[1], fine_select_edges[2], fine_select_edges[3], search_edges);
+    $display("  %s: narix_seq flops clocked per edge %0.2f of %0d", label, real'(flop_edges) / edges,
+             UNGATED_FLOPS + SETTINGS_FLOPS + STATE_FLOPS + COARSE_SELECT_FLOPS + SEARCH_FLOPS + 31);
   endtask
 
   int max_total;
@@ -468,6 +551,73 @@ module tb_track;
     check(lost_seen, "lost_lock not raised");
     check(!locked, "locked held into the search");
     auto_relock = 1'b0;
+    end_case();
+
+    // GATES OVER BOTH CARRIES
+    // Step doubling up through two coarse carries and back down through two more, with the
+    // gate cover above checking every edge.
+    begin_case("gates_over_carries");
+    dither = 0;
+    load(4, 10, 20);
+    clear_edges();
+    target = total + 80;
+    pd_late = plant_late();
+    carries = 0;
+    for (int k = 0; k < 40; k++) begin
+      tick();
+      if (coarse != previous_coarse)
+        carries++;
+    end
+    check(carries >= 2, "fewer than two carries up");
+    check(total >= target - 2 && total <= target + 2, "error above 2 LSB after the climb");
+    target = total - 160;
+    pd_late = plant_late();
+    carries = 0;
+    for (int k = 0; k < 60; k++) begin
+      tick();
+      if (coarse != previous_coarse)
+        carries++;
+    end
+    check(carries >= 2, "fewer than two carries down");
+    check(total >= target - 2 && total <= target + 2, "error above 2 LSB after the descent");
+    // A ratio write under tracking changes the total code, so these edges skip the step checks.
+    ratio_fine_per_coarse = 6'd18;
+    ratio_write = 1'b1;
+    @(posedge clk_div);
+    #1 ratio_write = 1'b0;
+    check(fine_per_coarse == 18 && state == S_TRACK, "ratio written while tracking not taken");
+    ratio_fine_per_coarse = 6'd19;
+    ratio_write = 1'b1;
+    @(posedge clk_div);
+    #1 ratio_write = 1'b0;
+    check(fine_per_coarse == 19, "ratio written while tracking not taken");
+    total = total_code();
+    pd_late = plant_late();
+    check(closed_fine_edges > 0, "no fine select gate ever closed");
+    check(coarse_select_edges < 100, "coarse select gate never closed");
+    end_case();
+
+    // GATED CLOCK ACTIVITY
+    // 2,000 updates held on one target, then 2,000 with the target drifting 1 LSB every 20 updates.
+    begin_case("gate_activity");
+    dither = 1;
+    load(4, 10, 12);
+    target = total;
+    pd_late = plant_late();
+    ticks(40);
+    check(locked, "not locked before the count");
+    clear_edges();
+    ticks(2000);
+    report_edges("held", 2000);
+    check(locked, "lock lost on a held target");
+    clear_edges();
+    for (int k = 0; k < 2000; k++) begin
+      if (k % 20 == 0)
+        target++;
+      tick();
+    end
+    report_edges("drift", 2000);
+    check(total >= target - 4 && total <= target + 4, "drift not followed within 4 LSB");
     end_case();
 
     $display("failed_cases = %0d", failed_cases);
