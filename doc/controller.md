@@ -80,6 +80,10 @@ The lock keeps count c−2, which is at least 1 because the guard count 2 read l
 
 The coarse sequence is built from registers rather than from the selects themselves: the turning cell of the word in force, the top of the opened section and a flag that the word is a thermometer code. Every thermometer is a per-bit compare of its code. The bracket, bisection and learning registers (37 flops after synthesis) sit on a branch of `clk_div` gated by `narix_clock_gate`, which is open in every state that can search or start one and closed while tracking and parked.
 
+## Clock gates
+
+While tracking, most of the sequencer's registers hold still, so they sit on branches of `clk_div` gated by `narix_clock_gate`. The settings (count, `invert`, `bypass`, the learned ratios and a few flags) are clocked only outside tracking or when a TRACK word arrives. The state and coarse code registers and `coarse_sel` are clocked outside tracking and while the fine code is within one step of an end, where a carry or a block can happen (the state group also while a run-away is possible). `fine_sel` is split into four groups of 8 bits, each clocked while the fine code is within the present step and one LSB of it. The FORCE word on `clk_div` is clocked only at the edge it arrives. Every enable comes from registered values, because `pd_late` arrives too late to set up a gate, so the decision multiplexer still sits in front of every flop. The lock detect and step registers change at almost every update and stay on `clk_div`. In tracking about 100 of the 291 `clk_div` flops are clocked at an edge, against 218 before (doc/notes/clk-div-gating.md).
+
 ## Tracking and lock
 
 Tracking moves fine by one step per edge from that edge's `pd_late`. The step starts at 1 LSB and doubles after four moves one way, up to 8 LSB, and returns to 1 on a sign change or after a load. When fine would leave 0 to 31, coarse moves one step and fine is reloaded by `fine_per_coarse` the other way, so the delay moves by exactly the step. Tracking never carries into count. When coarse would leave 0 to 31 the update is blocked, the codes stay, `locked` drops and `lost_lock` is raised. With `auto_relock` set a blocked update, or a lock lost by run-away, starts a new search, which may choose the other `invert`. A lost lock always passes one edge in BLANK first, so `locked` is low before count moves and no tracking decision reaches the guard codes in the same cycle.
@@ -150,7 +154,7 @@ The register block, the source end of every channel and the snapshot request run
 
 | Bench | Cases |
 |---|---|
-| `tb_track.sv` | convergence both ways, step doubling, fine and coarse carries, coarse ends with count held, run-away, bypass ends, stuck PD, overrun, load while locked, block with `auto_relock` |
+| `tb_track.sv` | convergence both ways, step doubling, fine and coarse carries, coarse ends with count held, run-away, bypass ends, stuck PD, overrun, load while locked, block with `auto_relock`, tracking over two carries each way with a ratio write, gated clock edges over 2,000 updates, and at every edge of every case that no gated register would change while its gate is closed |
 | `tb_search.sv` | cold lock over 16 phases at 200 and 50 MHz with the count active and at 400 MHz in bypass, 32 phases at 251 MHz with fast lines in bypass, the `invert` retry, `cal_fail` with the PD stuck either way and beyond the line range, overrun ending the count search, a drift to a coarse end with `auto_relock`, a bypass write under a lock both ways (`locked` low before `count` and `bypass` move, checked at every edge of every case), and at every edge of every case that a change of `coarse_sel` alters at most one select at or below the higher of the two turning cells and settles to the thermometer of the code (moves of several cells in the search, a restart after a move, overrides at almost every edge) |
 | `tb_cdc.sv` | synchroniser latency, handshake word order with either clock faster, with the destination stopped and with the word taken at arrival, no transfer after a reset of both ends, the monitor with `clk_div` at 6.25 MHz and `pclk` at 200 MHz, with `pclk` at exactly `clk_div`/2 from eight phases, at 24.94 MHz, and swept over 32 frequencies from 10 to 200 MHz against `clk_div` at 50 and 6.25 MHz (never a loss while `clk_div` runs, a loss within 134 `pclk` cycles after it stops), stop, standby and unlocked stop |
 | `tb_regs.sv` | once for each `pclk` of 33.3 MHz, 25 MHz (`clk_div`/2 exactly), 24.94 MHz, 200 MHz and 10 MHz, with a 200 MHz input: reset values, cold lock and CODES readback with wait states, CTRL fields, override with FORCE writes at random `pclk` phases, load_track, TRACK readback, restart, a reset of `presetn` alone after an odd number of TRACK writes, 40 µs of lock with no drop of `clock_alive` or `locked` and the register clock closed, standby with CODES read from the parked sequencer and a FORCE write while stopped, clock loss with and without `auto_relock`, a CODES read across a clock loss (the read ends, the request is answered after the return, and the snapshot register changes only while a read waits for it with `clock_alive` high), FORCE and TRACK written during a reset of `rst_n` alone and delivered after it, cal_fail park and restart, overrun |

@@ -24,6 +24,9 @@ own move). After the change the longest paths are the tracking paths from the st
 levels on the lock detect paths of the old RTL after its own synthesis (doc/notes/logic-flow-trial.md), which
 maps with another abc script.
 
+The clock gates added later on the settings, state, coarse and fine select registers take the flops on
+`clk_div` itself from 218 (commit f4eb25e) to 92, with the counts and commands in doc/notes/clk-div-gating.md.
+
 We took no slack figure from these netlists. OpenSTA on them (10 ns, 5% derate, ideal clocks, no wires) is
 ruled by nets that abc leaves unbuffered, for example 3.4 ns in one `nand3_1`, so it ranks neither netlist.
 The slack comes from the routed flow.
