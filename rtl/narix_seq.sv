@@ -678,7 +678,6 @@ module narix_seq (
   assign coarse_select_enable = !tracking || end_near;
 
   // UNGATED REGISTERS
-  // Reset codes idle both cells in bypass, so no overrun is made before the first guard.
   always_ff @(posedge clk_div or negedge core_rst_n)
     if (!core_rst_n) begin
       now.fine     <= '0;
@@ -689,6 +688,7 @@ module narix_seq (
     end
 
   // SETTINGS
+  // Reset codes idle both cells in bypass, so no overrun is made before the first guard.
   logic settings_clk;
 
   narix_clock_gate settings_gate (
