@@ -38,7 +38,8 @@ well.
 
 ## Results
 
-Synthesis counts (Yosys, commands below) at commit f4eb25e (before) and at the commit of this note (after):
+Synthesis counts (Yosys, commands below) at commit f4eb25e (before) and commit dba2a95 (after; the
+later commits change only a comment in the RTL), Yosys 0.69:
 
 | Figure | Before | After |
 |---|---|---|
@@ -50,12 +51,13 @@ Synthesis counts (Yosys, commands below) at commit f4eb25e (before) and at the c
 | Cell area | 55,814 µm² | 56,613 µm² |
 | Longest path from `pd_late` or `overrun` into a flop, levels | 2 | 2 |
 
-The 267 flops named for the routed run before this change come from the count at commit 62836ba in
-logic-depth.md. The same commands read 218 at f4eb25e.
+The figure of 267 ungated flops in logic-depth.md is the count at commit 62836ba. The same commands read 218
+at f4eb25e, after the later changes on the `clk_div` side.
 
-RTL simulation, case `gate_activity` of `tests/rtl/tb_track.sv` (`bash tests/rtl/run.sh`, Icarus 13), counts
-the rising edges of every gated clock of `narix_seq` over 2,000 tracking updates after lock, once with the
-target held and once with the target drifting 1 LSB every 20 updates (100 LSB in all, about five coarse steps at 19 LSB a step):
+RTL simulation, case `gate_activity` of `tests/rtl/tb_track.sv` (`bash tests/rtl/run.sh` at commit 930ba8c,
+Icarus 13), counts the rising edges of every gated clock of `narix_seq` over 2,000 tracking updates after
+lock, once with the target held and once with the target drifting 1 LSB every 20 updates (100 LSB in all,
+about five coarse steps at 19 LSB a step):
 
 | Run | settings | state | coarse_sel | fine_sel groups | search | `narix_seq` flops clocked per edge |
 |---|---|---|---|---|---|---|
