@@ -52,8 +52,8 @@ later commits change only a comment in the RTL), Yosys 0.69:
 | Longest path from `pd_late` or `overrun` into a flop, levels | 2 | 2 |
 
 The figure of 267 ungated flops in logic-depth.md is the count at commit 62836ba. The same commands read 218
-at f4eb25e, after the snapshot register went behind its own gate and the heartbeat gave way to the echo
-monitor (commit 74668ed).
+at f4eb25e. Between the two lies commit 74668ed, which put the snapshot register behind its own gate and
+replaced the heartbeat monitor; we did not count the commits between one by one.
 
 RTL simulation, case `gate_activity` of `tests/rtl/tb_track.sv` (`bash tests/rtl/run.sh` at commit 930ba8c,
 Icarus 13), counts the rising edges of every gated clock of `narix_seq` over 2,000 tracking updates after
