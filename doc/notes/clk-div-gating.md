@@ -70,9 +70,26 @@ about five coarse steps at 19 LSB a step):
 100 (held) to 107 (drift) `clk_div` flops are clocked at a tracking edge, against 218 before. The FORCE and
 snapshot gates stay closed unless FORCE is written or a register is read, which this bench does not do.
 
-At the routed run's 54 fJ of internal power per flop and clock edge, 118 fewer flops clocked at a 50 MHz
-`clk_div` would save about 0.3 mW, less the eight new gates, which see every edge. This is an estimate from the
-synthesis and simulation counts, not a flow figure.
+The stock flow was run once on the gated RTL (`NUM_CORES=2 python3 -m narix.flow` at commit 4ec7d4e, routed,
+power at typical with a 50 MHz `clk_div` and `pclk` at 100 MHz from the flow's own tracking testbench). Its
+synthesis maps the same split (92 flops on `clk_div` itself, 11 gates).
+
+| Routed figure | Value |
+|---|---|
+| power_mw | 1.2266 |
+| power_sequential_mw | 0.5282 |
+| power_combinational_mw | 0.4571 |
+| power_clock_mw | 0.2413 |
+| power_clk_div_domain_mw | 1.0008 |
+| route_violations, hold_slack_ns | 0, 0.0838 |
+| setup_slack_slow_ns, setup_slack_fast_ns | −0.4683, 0.8708 |
+| clk_div_insertion_slow_ns (limit 1.0) | 1.6998 |
+
+The logic is under the 1.6 mW limit and above the 0.6 mW aim. The earlier figure of 2.22 mW (0.84 mW
+sequential, 0.89 mW clock) was taken before both this change and the flow's buf_2 and buf_4 clock tree of commit
+f4eb25e, and the flow was not run at f4eb25e alone, so the share of each change is not measured. The setup
+slack at slow is a `pclk` path (`command_channel.request` to `prdata`) that this change does not touch. The
+insertion row fails (doc/notes/clk-div-gate-insertion.md).
 
 ## Checks
 
