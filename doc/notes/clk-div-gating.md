@@ -85,9 +85,9 @@ synthesis maps the same split (92 flops on `clk_div` itself, 11 gates).
 | setup_slack_slow_ns, setup_slack_fast_ns | −0.4683, 0.8708 |
 | clk_div_insertion_slow_ns (limit 1.0) | 1.6998 |
 
-The logic is under the 1.6 mW limit and above the 0.6 mW aim. The earlier figure of 2.22 mW (0.84 mW
-sequential, 0.89 mW clock) was taken before both this change and the flow's buf_2 and buf_4 clock tree of commit
-f4eb25e, and the flow was not run at f4eb25e alone, so the share of each change is not measured. The setup
+The logic is under the 1.6 mW limit and above the 0.6 mW aim. The earlier routed figure of 2.22 mW (0.84 mW
+sequential, 0.89 mW clock) does not name its commit here. Commit f4eb25e also changed the flow's clock tree
+(buf_2 and buf_4), and the flow was not run at f4eb25e alone, so the share of each change is not measured. The setup
 slack at slow is a `pclk` path (`command_channel.request` to `prdata`) that this change does not touch. The
 insertion row fails (doc/notes/clk-div-gate-insertion.md).
 
