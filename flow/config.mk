@@ -38,7 +38,7 @@ export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 150
 # Left to itself the tree builder takes buf_16 for every clock buffer, which cost 0.89 mW at a 50 MHz
 # clk_div; a leaf drives at most eight flops.
-export CTS_BUF_LIST = sg13g2_buf_2 sg13g2_buf_4
+export CTS_BUF_LIST = sg13g2_buf_4 sg13g2_buf_8
 
 # Timing is repaired in the hook, with the SDC read against the built tree.
 export SKIP_CTS_REPAIR_TIMING = 1

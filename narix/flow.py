@@ -68,16 +68,21 @@ def worst_slacks(text):
 
 
 def clock_insertion(text, clock):
-    """Largest network latency of a clock in ns (latency less source latency) from report_clock_latency."""
+    """Largest insertion of a clock's tree in ns, from report_clock_latency.
+
+    OpenSTA's max network latency line already holds the source latency: on the routed narix_ctrl at slow it
+    equals the clock arrival of a full-clock path report at the same sink, source latency included. So the
+    source latency of the same edge is taken off it once."""
     match = re.search(rf"^Clock {re.escape(clock)}\s*$(.*?)(?=^Clock |\Z)", text, re.MULTILINE | re.DOTALL)
     if not match:
         raise FlowError(f"no latency of {clock} in the report")
-    pair = rf"^\s*({NUMBER})\s+({NUMBER})\s+"
-    sources = re.findall(pair + r"source latency\s*$", match.group(1), re.MULTILINE)
-    totals = re.findall(pair + r"latency\s*$", match.group(1), re.MULTILINE)
-    if not sources or len(sources) != len(totals):
+    sources = re.findall(rf"^\s*{NUMBER}\s+({NUMBER})\s+source latency\s*$", match.group(1), re.MULTILINE)
+    # The max line has its figure in the second column, one space before the label.
+    networks = re.findall(rf"^\s{{2,}}({NUMBER}) network latency\s+\S+\s*$", match.group(1), re.MULTILINE)
+    lines = re.findall(r"network latency", match.group(1))
+    if not sources or len(networks) != len(sources) or len(lines) != 2 * len(sources):
         raise FlowError(f"latency of {clock} unreadable")
-    return max(float(total[1]) - float(source[1]) for source, total in zip(sources, totals))
+    return max(float(network) - float(source) for source, network in zip(sources, networks))
 
 
 def power_groups(text):

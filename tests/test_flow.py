@@ -34,19 +34,19 @@ Clock clk_div
 rise -> rise
     min     max
  0.2500  0.6000 source latency
- 0.4100         network latency seq/state[0]/CLK
-         0.5230 network latency seq/fine[3]/CLK
+ 0.6600         network latency seq/state[0]/CLK
+         1.1230 network latency seq/fine[3]/CLK
 ---------------
- 0.6600  1.1230 latency
+ 0.9100  1.7230 latency
          0.1130 skew
 
 fall -> fall
     min     max
  0.2500  0.6000 source latency
- 0.3900         network latency seq/state[0]/CLK
-         0.4710 network latency seq/fine[3]/CLK
+ 0.6400         network latency seq/state[0]/CLK
+         1.0710 network latency seq/fine[3]/CLK
 ---------------
- 0.6400  1.0710 latency
+ 0.8900  1.6710 latency
          0.0810 skew
 
 
@@ -128,14 +128,14 @@ def test_worst_of_nothing():
 
 # CLOCK TREE
 
-def test_insertion_is_network_latency_of_the_later_edge():
+def test_insertion_is_network_latency_less_source_of_the_later_edge():
     assert clock_insertion(LATENCY, "clk_div") == pytest.approx(0.523)
     assert clock_insertion(LATENCY, "pclk") == pytest.approx(0.742)
 
 
 def test_insertion_later_edge_in_either_order():
     swapped = LATENCY.replace("rise -> rise", "swap").replace("fall -> fall", "rise -> rise").replace("swap", "fall -> fall")
-    lower_rise = LATENCY.replace(" 0.6600  1.1230 latency", " 0.6600  1.0000 latency")
+    lower_rise = LATENCY.replace("         1.1230 network latency", "         1.0000 network latency")
     assert clock_insertion(swapped, "clk_div") == pytest.approx(0.523)
     assert clock_insertion(lower_rise, "clk_div") == pytest.approx(0.471)
 
@@ -147,7 +147,7 @@ def test_insertion_missing_clock():
 
 def test_insertion_garbled():
     with pytest.raises(FlowError):
-        clock_insertion(LATENCY.replace(" 0.6600  1.1230 latency", " 0.6600  n/a latency"), "clk_div")
+        clock_insertion(LATENCY.replace("         1.1230 network latency", "         n/a network latency"), "clk_div")
 
 
 # POWER
