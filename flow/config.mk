@@ -23,8 +23,8 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.05
 
 # FLOORPLAN
-# A smaller die shortens the clock tree: 40% gave 1.57 ns of clk_div insertion at slow and 1.66 mW,
-# 55% gave 1.48 ns and 1.59 mW on the same RTL.
+# A smaller die shortens the clock tree: 40% gave 1.13 ns of clk_div insertion at slow and 1.66 mW,
+# 55% gave 1.04 ns and 1.59 mW on the same RTL.
 export CORE_UTILIZATION = 55
 export PLACE_DENSITY = 0.70
 
@@ -37,7 +37,8 @@ export FASTROUTE_TCL = $(DESIGN_DIR)/fastroute.tcl
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 150
 # Left to itself the tree builder takes buf_16 for every clock buffer, which cost 0.89 mW at a 50 MHz
-# clk_div; a leaf drives at most eight flops.
+# clk_div. buf_2 and buf_4 alone gave 1.04 ns of clk_div insertion at slow, over its 1.0 ns bound;
+# buf_4 and buf_8 gave 0.96 ns (doc/notes/logic-flow.md).
 export CTS_BUF_LIST = sg13g2_buf_4 sg13g2_buf_8
 
 # Timing is repaired in the hook, with the SDC read against the built tree.

@@ -166,12 +166,14 @@ The search plant in `tb_search.sv` answers with two edges of latency, so a decis
 
 The logic bench (`python3 -m narix.logic_bench`) adds a case `lock_with_pclk_25`: a cold lock at 200 MHz with `pclk` at 25 MHz, then 2,000 `clk_div` edges in which `locked` and `clock_alive` must stay high, and STATUS must then read locked, `clock_alive` and no `lost_lock`.
 
-| Result (Icarus 13.0, ngspice-45), `bash tests/rtl/run.sh` at commit 3a01bbe | Value |
+| Result (Icarus 13.0, ngspice-45) at commit dad2011 | Value |
 |---|---|
-| failed_cases | MERGED |
+| failed_cases (`bash tests/rtl/run.sh`) | 0 of 121 |
 | reset_unknown_outputs | 0 |
 | cosim_pin_order_errors | 0 |
 | longest echo, `pclk` 200 MHz, `clk_div` 6.25 MHz (`tb_cdc`) | 63 `pclk` cycles (limit 128) |
 | latest loss after the last `clk_div` edge over the sweep (`tb_cdc`) | 131 `pclk` cycles |
-| Yosys `synth` cells (generic, doc/notes/register-power.md) | 3301, 387 flops |
-| logic bench failed_required (`python3 -m narix.logic_bench`, commit 3a01bbe, cocotb 2.1) | 0 of 15 |
+| logic bench failed_required (`python3 -m narix.logic_bench`, cocotb 2.1) | 0 of 16 |
+| logic bench cold lock at 50 and 400 MHz, relock after drift | 348, 212 and 104 cycles |
+
+The routed figures of the logic (timing at slow and fast, routing and power) are in doc/notes/logic-flow.md.
