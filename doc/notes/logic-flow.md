@@ -27,10 +27,11 @@ report, a count that does not parse or a testbench that leaves tracking stops th
 | `ABC_CLOCK_PERIOD_IN_PS` | 10000 | the platform would take the first period in the SDC (2.5 ns of the virtual clock) |
 | `CORNERS` | slow fast | the flow repairs one corner unless both are named |
 | `HOLD_SLACK_MARGIN` | 0.05 ns | |
-| `CORE_UTILIZATION`, `PLACE_DENSITY` | 40%, 0.65 | |
+| `CORE_UTILIZATION`, `PLACE_DENSITY` | 55%, 0.70 | a smaller die shortens the clock tree |
 | `MAKE_TRACKS` | 0.48 by 0.42 um on Metal1 to Metal5 | the platform's tracks miss the cell grid |
 | `FASTROUTE_TCL` | layer adjustment 0.3 | |
-| `CTS_CLUSTER_SIZE`, `CTS_BUF_DISTANCE` | 8, 100 um | the Liberty fanout limit of 8 binds the tree |
+| `CTS_CLUSTER_SIZE`, `CTS_BUF_DISTANCE` | 8, 150 um | the Liberty fanout limit of 8 binds the tree |
+| `CTS_BUF_LIST` | buf_4, buf_8 | left to itself the tree builder takes buf_16 everywhere (0.89 mW of clock buffers) |
 | `SKIP_CTS_REPAIR_TIMING` | 1 | |
 | `POST_CTS_TCL` | flow/post_cts.tcl | sets `::clock_tree_built`, reads the SDC from `NARIX_SDC`, repairs timing and legalises |
 | `FILL_CELLS` | fill 1, 2, 4 and 8 | no decap cells |
@@ -68,7 +69,8 @@ benches with their own measurements, run on the schematics at commit 1ecc09c wit
 
 The bench bounds the insertion of the `clk_div` tree at slow to 1.0 ns, the insertion at which the review of the
 plan found 0.45 ns of hold margin on `pd_late` at 400 MHz. It prints the insertion and takes the limit less the
-insertion into `setup_slack_ns`.
+insertion into `setup_slack_ns`. The insertion is the max network latency of `report_clock_latency` less the
+source latency, because OpenSTA's network line already holds the source latency (doc/notes/clk-div-gate-insertion.md).
 
 ## Activity
 
@@ -81,45 +83,64 @@ ports must lie within 8 fine steps (the largest tracking step) of the target. Th
 compiled without their specify blocks, because Icarus cannot elaborate them, so the run has no delays.
 
 ## Results
-The run below is `NUM_CORES=2 taskset -c 6,7 signoff sim signoff/narix.toml flow` at commit 1ecc09c, on the RTL
-of commit f0f0d9a with the clock gate's instance renamed (logic-clock-gate-keyword.md). Every figure comes from
-the routed flow. The testbench's tracking check was moved to the ports at commit e59e6e5, and the steps
-after the flow, rerun with it on the same database, gave the same figures.
+
+The run below is `python3 -m narix.flow` (4 threads, the default) on the merged RTL of commit dad2011 with the
+flow settings above. Every figure comes from the routed flow. A run with 6 threads gave the same figures.
 
 | Figure | Value |
 |---|---|
 | Routing violations (DRC and unrouted nets) | 0 |
-| Setup slack, slow and fast | −9.754 ns, −3.306 ns |
-| Hold slack, slow and fast | +0.225 ns, +0.091 ns |
-| `clk_div` tree insertion at slow | 1.119 ns (bound 1.0 ns) |
-| Power at typical, `clk_div` 50 MHz and `pclk` 100 MHz | 4.42 mW |
-| by group: sequential, combinational, clock | 1.83, 1.14, 1.45 mW |
-| by domain: `clk_div`, `pclk` | 2.71, 1.71 mW |
-| Flops, cells (without fill and taps) | 453, 5,543 |
-| Cell area, die area, utilisation | 75,702 um², 181,395 um², 50% |
+| Setup slack, slow and fast | +0.557 ns, +0.940 ns |
+| Hold slack, slow and fast | +0.259 ns, +0.108 ns |
+| `clk_div` tree insertion at slow | 0.958 ns (bound 1.0 ns) |
+| `setup_slack_ns`, the worst of the three margins | +0.042 ns |
+| Power at typical, `clk_div` 50 MHz and `pclk` 100 MHz | 1.362 mW |
+| by group: sequential, combinational, clock | 0.534, 0.474, 0.354 mW |
+| by domain: `clk_div`, `pclk` | 1.068, 0.293 mW |
+| Flops, cells (without fill and taps) | 421, 5,426 |
 | Reads with the codes within 8 fine steps of the target, and with STATUS.locked | 20 of 20, 20 of 20 |
-| Flow run time, two threads | 33.3 minutes of wall time, 58.5 minutes of CPU |
+| Flow run time, four threads | 11.6 minutes of wall time, 36.3 minutes of CPU |
 
-The rows read `flow_violations` met, `flow_hold_slack` met, `flow_setup_slack` missed and `flow_power` (stretch)
-missed. The total-power goal adds `power_200` (1.18 mW) and 4.42 mW, far over 3 mW, and the logic alone is over
-its ceiling of 1.6 mW.
+The rows `flow_violations`, `flow_setup_slack` and `flow_hold_slack` are met. `flow_power` is a stretch row and
+is missed: 1.36 mW against 0.6 mW. The logic is under its ceiling of 1.6 mW, and with the core's 1.18 mW the
+total-power goal reads 2.54 mW against 3 mW.
+
+How the figures moved on the way, each from one run of the bench:
+
+| RTL and settings | Setup slack at slow | Insertion at slow | Power |
+|---|---|---|---|
+| commit f0f0d9a (before), 40%, tree from buf_16 | −9.754 ns | 0.68 ns | 4.42 mW |
+| shallow next state, gated register clock, snapshot on read; 40%, buf_16 | −0.648 ns (`prdata`) | 0.93 ns | 2.22 mW |
+| the same, tree from buf_2 and buf_4, `prdata` from a flop | +0.314 ns | 1.13 ns | 1.66 mW |
+| the same at 55% and 150 um | +0.311 ns | 1.04 ns | 1.59 mW |
+| clock gates on the `clk_div` registers that tracking leaves alone, tree from buf_4 and buf_8 | +0.557 ns | 0.96 ns | 1.36 mW |
+
+The insertions in this table are the corrected ones (network less source latency). The power of the gated RTL on
+the buf_2 and buf_4 tree at 40% was 1.23 mW, but with 1.70 ns of insertion as then read (1.26 ns corrected).
 
 ## Failures found
+
+The failures below were met on the way to the run above.
 
 - Setup at slow misses by 9.75 ns. Every failing path starts at `pd_late`, and the worst ends at `locked` through
   the lock detect. The paths into `coarse_sel` miss by 7.3 ns at slow and 2.3 ns at fast. The RTL must compute
   both candidate next states from registered values and apply `pd_late` at the last 2:1 select, with the lock
   detect decided one update later (design review, finding 23).
-- The `clk_div` tree (291 sinks) has 1.12 ns of insertion at slow, over the 1.0 ns bound, so
-  `setup_slack_ns` would read −0.12 ns even with the paths met. Fewer `clk_div` flops or a shallower tree
-  can bring it under.
+- The `clk_div` tree (291 sinks) read 1.12 ns of insertion at slow, over the 1.0 ns bound. That reading held
+  the source latency twice (0.68 ns corrected). On the reworked RTL with a tree of buf_2 and buf_4 the corrected
+  insertion reached 1.13 ns, and a smaller die and buf_4 and buf_8 brought it to 0.96 ns
+  (doc/notes/clk-div-gate-insertion.md).
 - Power is 4.42 mW against 0.6 mW (stretch) and a ceiling of 1.6 mW. The clock group alone is 1.45 mW, and the
   `pclk` domain takes 1.71 mW at 100 MHz because its 162 flops are clocked at every cycle. The register clock
   must be gated, with the snapshot sent only on a read.
 - Timing repair in floorplan, global routing and after the tree cannot recover the `pd_late` paths, and it takes
   most of the run time (10 minutes of global routing and 8 of the tree step, against 11 of detailed routing).
-- The fastest hold paths are the second stages of the synchronisers at fast (+0.09 ns), with the 0.05 ns margin
-  of the flow's hold repair.
+- The fastest hold paths are the second stages of the synchronisers at fast (+0.09 ns in the first run), with the
+  0.05 ns margin of the flow's hold repair.
+- Combinational read data missed the 200 MHz `pclk` by 0.65 ns at slow, from `command_channel.request` through
+  the park decode and the snapshot select to `prdata`. `prdata` now leaves a flop, one wait state on every read.
+- The tree builder took buf_16 for every clock buffer, 0.89 mW of the 2.22 mW. The buffer list now holds buf_4
+  and buf_8.
 
 ## Not done
 
