@@ -155,10 +155,9 @@ over the 60-minute aim on this machine.
 
 ## The logic flow bench
 
-The `flow` bench (doc/notes/logic-flow.md) ran alone with `NUM_CORES=2 taskset -c 6,7 signoff sim
-signoff/narix.toml flow` at commit 1ecc09c. The stock flow took 33.3 minutes of wall time and 58.5 minutes of
-CPU (the script reads both from the flow's child processes), and the timing at two corners, the gate-level run
-and the power about one minute more. Global routing with its timing repair took 10 minutes, the tree step with the
-hook's repair 8, detailed routing 11 and the floorplan 2. So the bench adds about 60 core-minutes to a CI run. With the default of 4 threads its wall time should
-fall to about 20 minutes, which was not measured. Most of the time goes to timing repair of paths that miss by
-up to 9.8 ns, so RTL that meets timing should run faster.
+The `flow` bench (doc/notes/logic-flow.md) ran alone with `python3 -m narix.flow` and its default of 4 threads
+on the merged RTL of commit dad2011. The stock flow took 11.6 minutes of wall time and 36.3 minutes of CPU (the
+script reads both from the flow's child processes), and the timing at two corners, the gate-level run and the
+power about one minute more. So the bench adds about 37 core-minutes to a CI run, beside the 457 of the table
+above. An earlier run on the RTL of commit f0f0d9a took 33.3 minutes on two threads and 58.5 of CPU, most of it in
+timing repair of paths that missed by up to 9.8 ns. How this changes the whole `.ci/run` was not measured here.
