@@ -33,7 +33,10 @@ cycles after the codes moved. A coarse move of several cells goes out as two sel
 way, carries between fine and coarse, and never changes count; lock detect asserts `locked` after 8 updates within
 4 LSB. Standby is a request: the core parks and wakes into tracking without a search. An APB register block
 (CTRL, STATUS, CODES, FORCE, TRACK) gives code readback and override; single bits cross on two-flop synchronisers,
-multi-bit fields by toggle handshake, and a `pclk`-domain monitor clears `locked` when the input clock stops.
+multi-bit fields by toggle handshake, and a `pclk`-domain monitor clears `locked` when the input clock stops: `pclk`
+toggles a probe that `clk_div` echoes back, so it works at any `pclk` from 10 to 200 MHz. The register block runs
+on a gated clock, the code snapshot crosses only when it is read, and `pd_late` drives only the last 2:1 select
+before each `clk_div` flop.
 
 ## Results
 
@@ -99,6 +102,20 @@ line (capacitance only) in its place.
 
 ![Fine line layout](doc/fine_line_layout.png)
 
+The logic was taken through the stock OpenROAD flow for ihp-sg13g2 by the `flow` bench (`python3 -m narix.flow`,
+also `make flow`), with `clk_div` at 10 ns, `pclk` at 5 ns, `pd_late` and `overrun` launched from the falling
+400 MHz reference edge, and a 5% derate. The figures below are from the routed layout of that run at commit
+dad2011 (doc/notes/logic-flow.md); the power uses the activity of a gate-level Icarus run of 2,000 `clk_div`
+edges of tracking at 50 MHz.
+
+| Row (limit) | Value | Run | Source |
+|---|---|---|---|
+| Routing violations of the logic (0) | 0 | flow | routed layout |
+| Setup slack, slow and fast, 5% derate (>= 0) | +0.042 ns (slow +0.557, fast +0.940, tree insertion 0.958 ns against a 1.0 ns bound) | flow | routed layout |
+| Hold slack, slow and fast, 5% derate (>= 0) | +0.108 ns (slow +0.259) | flow | routed layout |
+| Logic power at a 50 MHz `clk_div` (stretch, <= 0.6 mW) | 1.36 mW (missed; under the 1.6 mW ceiling) | flow | routed layout, gate-level activity |
+| Core and logic at 200 MHz (goal, <= 3 mW) | 2.54 mW (1.18 + 1.36) | loop and flow | schematic and routed layout |
+
 The model's cold-lock figure is the worst over 16 input phases and both starting `invert` states; relock is
 lock, standby, 30 °C of drift (both ways at typical, inward at the extremes) and wake. The loop bench's settling
 run (behavioural rings and counters, every other block on transistors, the RTL controller in d_cosim) starts
@@ -119,8 +136,8 @@ Deterministic jitter: with the codes held at typical, the `clk_out` period patte
 --corner typ` on the schematic with ideal supplies (doc/notes/clk-div-pattern.md). Before div4 had its own clock
 buffer the pattern was 15.9 ps peak to peak. Random jitter is not estimated yet.
 
-Not yet built, each listed with its reason in `signoff/pending`: the random jitter estimate, the logic flow, the
-datasheet and the count sweep. The code-step edge row stays open after three attempts: with one select bank the
+Not yet built, each listed with its reason in `signoff/pending`: the random jitter estimate, the datasheet and the
+count sweep. The stretch row of the logic's power is missed and listed there too. The code-step edge row stays open after three attempts: with one select bank the
 window between the edge ahead passing its turning cell and the next edge's selects settling is closed in bypass at
 400 MHz (doc/notes/select-bank.md). The whole-transistor settling run in `runs/loop_full_typ.md` is a record of an
 earlier core (commit 1e7b85b), kept for its waveform figures.
@@ -134,7 +151,8 @@ against the phase-domain model on the same 16 LSB step.
 ## Using it
 
 The project needs `signoff`, the sign-off command installed on this machine, besides ngspice, xschem, Icarus
-Verilog, Magic, netgen and the IHP SG13G2 kit under `PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. Until
+Verilog, Magic, netgen, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, Yosys and the IHP SG13G2 kit under
+`PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. Until
 then `signoff run` ends with SIGNOFF OPEN, and every open item is listed with its reason in `signoff/pending`.
 
 Two commands do all the set-up on a fresh machine:
