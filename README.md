@@ -40,7 +40,7 @@ before each `clk_div` flop.
 
 ## Results
 
-The table below is from the `signoff run` of `.ci/run` on a clean clone of commit 868c8f8 (select bank of one
+The table below is from the `signoff run` of `.ci/run` on a clean clone of commit 5a056c2 (select bank of one
 bank, extracted fine line), kept in `runs/signoff_ci.txt`. It ended SIGNOFF OPEN: every row was met except those
 listed in `signoff/pending`.
 The figures come from the schematic (transistor netlists of the xschem leaf cells and the SPICE blocks, with the
@@ -56,14 +56,14 @@ closing the loop in Icarus, as the source column says. What stays open is listed
 | Coarse range over count step (>= 1.2) | 7.44 | 7.01 | 7.76 | blocks | schematic |
 | Fine range over coarse step (>= 1.2) | 2.19 | 2.16 | 2.31 | blocks | schematic |
 | Count span at 25 MHz (stretch, >= 20 ns) | 32.1 ns | 41.9 ns | 22.8 ns | blocks | schematic |
-| Cold lock at 50 MHz (<= 512 cycles) | 344 cycles | 332 cycles | 344 cycles | blocks | model |
-| Cold lock at 400 MHz (<= 512 cycles) | 212 cycles | 228 cycles | 232 cycles | blocks | model |
-| Cold lock at 25 MHz (stretch, <= 512 cycles) | 360 cycles | 344 cycles | 360 cycles | blocks | model |
-| Relock from standby after 30 C drift (<= 256 cycles) | 100 cycles | 72 cycles | 104 cycles | blocks | model |
+| Cold lock at 50 MHz (<= 512 cycles) | 348 cycles | 332 cycles | 348 cycles | blocks | model |
+| Cold lock at 400 MHz (<= 512 cycles) | 212 cycles | 232 cycles | 232 cycles | blocks | model |
+| Cold lock at 25 MHz (stretch, <= 512 cycles) | 360 cycles | 348 cycles | 364 cycles | blocks | model |
+| Relock from standby after 30 C drift (<= 256 cycles) | 104 cycles | 76 cycles | 96 cycles | blocks | model |
 | Settling run locked at 200 MHz (1) | 1 | 1 | 1 | loop, settling run | schematic, behavioural rings |
 | Transistor run: right count, PD sign and edges (1) | 1 | 1 | 1 | loop, transistor run | schematic |
 | Static phase error (<= 40 ps) | 16.7 ps | 25.2 ps | 9.4 ps | loop, sweep | schematic |
-| Model against settling run (<= 20%) | 25 % (pending) | 10.0 % | 7.4 % | loop, settling run and model | schematic and model |
+| Model against settling run (<= 20%) | 25 % (pending) | 9.9 % | 8.1 % | loop, settling run and model | schematic and model |
 | Core power at 200 MHz (<= 3 mW with the logic) | 1.18 mW |  |  | loop, transistor run | schematic |
 | clk_out duty at 200 MHz (47 to 53%) | 50.2 % | 50.2 % | 50.0 % | duty | schematic |
 | clk_out duty at 50 MHz (47 to 53%) | 49.9 % | 49.9 % | 50.0 % | duty | schematic |
@@ -73,7 +73,7 @@ closing the loop in Icarus, as the source column says. What stays open is listed
 | Standby power (<= 50 uW) | 10.7 uW |  |  | standby | schematic |
 | Runt pulses over four parks and wakes (0) | 0 |  |  | standby | schematic |
 | Logic bench failed required cases (0) | 0 cases |  |  | logic | RTL in Icarus with the model |
-| Logic bench required cases | 14 cases |  |  | logic | RTL in Icarus with the model |
+| Logic bench required cases | 16 cases |  |  | logic | RTL in Icarus with the model |
 | Unknown outputs after reset (0) | 0 bits |  |  | logic | RTL in Icarus |
 | Code step, edge outside its span (<= 15 ps, project row) | 100 ps (pending) | 137 ps (pending) | 22.7 ps (pending) | code_step | schematic |
 | Code step, narrowest pulse (>= 30%, project row) | 44.8 % | 42.6 % | 48.8 % | code_step | schematic |
@@ -90,7 +90,7 @@ window of 33 ps, and the run's at −28.1 ps, inside it. The code-step rows are 
 14 to 15 (typical and slow) and 11 to 12 (fast), where the single bank's limit shows (doc/notes/select-bank.md).
 
 The fine line is the first drawn block (layout/fine_line.tcl, Magic with the kit's device generators,
-41.1 by 11.0 um, 450 um²). `signoff run signoff/fine_line.toml` in the `.ci/run` of commit 868c8f8 ended SIGNOFF PASS:
+41.1 by 11.0 um, 450 um²). `signoff run signoff/fine_line.toml` in the `.ci/run` of commit 5a056c2 ended SIGNOFF PASS:
 DRC, LVS (136 devices), extraction with 68 fF of wiring, the planted layout fault caught by LVS, and its rows on
 the extracted line in the `fine` bench, where the select bank's last settling
 stages drive it and its coarse line buffer loads it. Every bench of signoff/narix.toml simulates the extracted
@@ -105,7 +105,7 @@ line (capacitance only) in its place.
 The logic was taken through the stock OpenROAD flow for ihp-sg13g2 by the `flow` bench (`python3 -m narix.flow`,
 also `make flow`), with `clk_div` at 10 ns, `pclk` at 5 ns, `pd_late` and `overrun` launched from the falling
 400 MHz reference edge, and a 5% derate. The figures below are from the routed layout of that run at commit
-dad2011 (doc/notes/logic-flow.md); the power uses the activity of a gate-level Icarus run of 2,000 `clk_div`
+dad2011 (doc/notes/logic-flow.md), and the `.ci/run` of 5a056c2 printed the same; the power uses the activity of a gate-level Icarus run of 2,000 `clk_div`
 edges of tracking at 50 MHz.
 
 | Row (limit) | Value | Run | Source |
@@ -119,8 +119,8 @@ edges of tracking at 50 MHz.
 The model's cold-lock figure is the worst over 16 input phases and both starting `invert` states; relock is
 lock, standby, 30 °C of drift (both ways at typical, inward at the extremes) and wake. The loop bench's settling
 run (behavioural rings and counters, every other block on transistors, the RTL controller in d_cosim) starts
-16 LSB from the zero-skew code found by a held-code run of the whole core. In the run of 868c8f8 the
-co-simulation reported 43, 73 and 37 time reversals at typical, slow and fast, the largest 17.4 ps (a run fails at
+16 LSB from the zero-skew code found by a held-code run of the whole core. In the run of 5a056c2 the
+co-simulation reported 46, 71 and 42 time reversals at typical, slow and fast, the largest 15.4 ps (a run fails at
 20 ps).
 
 The detector's sampler holds its last decision over a band of skews: the sweep flips at different codes up and down,
@@ -163,8 +163,8 @@ make test    # the tests: pytest, the RTL benches, signoff run and the pending l
 ```
 
 `make typ` fails only when a run fails or a missed row is not on the pending list. `make test` is what `.ci/run`
-calls. On this machine's 8 cores the recorded run of 868c8f8 took 67 minutes: 58 minutes of specification check
-and 9 of faults, about 463 core-minutes, over the 60-minute aim. doc/notes/ci-time.md
+calls. On this machine's 8 cores the recorded run of 5a056c2 took 59 minutes: 49 minutes of specification check
+and 9 of faults, about 430 core-minutes of user CPU, with the logic flow inside it. doc/notes/ci-time.md
 has the time by bench and what would cut it. `make loop-full` records the whole-transistor settling run in `runs/`; it takes about an hour and
 is not part of CI. `make crossings` runs each block bench once at the corner crossings (slow and cold, fast and
 hot at low supply, passives against transistors) and writes runs/crossings.md; it took 17 minutes on three

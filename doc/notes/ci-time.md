@@ -161,3 +161,18 @@ script reads both from the flow's child processes), and the timing at two corner
 power about one minute more. So the bench adds about 37 core-minutes to a CI run, beside the 457 of the table
 above. An earlier run on the RTL of commit f0f0d9a took 33.3 minutes on two threads and 58.5 of CPU, most of it in
 timing repair of paths that missed by up to 9.8 ns. How this changes the whole `.ci/run` was not measured here.
+
+## With the logic flow bench
+
+The `.ci/run` of commit 5a056c2 on a clean clone (HOME empty, 8 cores) ended in 58.8 minutes of wall time and 429
+minutes of user CPU: 2934 s of specification check and 560 s of faults, SIGNOFF OPEN for the core and SIGNOFF
+PASS for the drawn line (runs/signoff_ci.txt). Nothing else ran on the machine. The CPU was not read by bench this
+time. The flow bench printed its own figures:
+
+| Bench | Wall time in the run | Core-minutes |
+|---|---|---|
+| flow (4 threads, beside the other jobs) | 18.7 minutes | 36.6 (the flow's child processes), about 1 more for timing, the gate-level run and power |
+
+The flow bench starts after the blocks, duty and loop jobs of the rows above it, and it ended before the loop
+jobs did, so it did not lengthen the run. The run is 9 minutes shorter than the one of 868c8f8, with the same
+analog decks; we have not split that difference by bench.
