@@ -173,6 +173,6 @@ time. The flow bench printed its own figures:
 |---|---|---|
 | flow (4 threads, beside the other jobs) | 18.7 minutes | 36.6 (the flow's child processes), about 1 more for timing, the gate-level run and power |
 
-The flow bench starts after the blocks, duty and loop jobs of the rows above it, and it ended before the loop
-jobs did, so it did not lengthen the run. The run is 9 minutes shorter than the one of 868c8f8, with the same
+The flow bench starts after the jobs of the rows above it, 29 minutes into this run, and it was the last job of
+the specification check to end, 51 s after the last loop job (file times in the run folder). The run is 9 minutes shorter than the one of 868c8f8, with the same
 analog decks; we have not split that difference by bench.
