@@ -335,8 +335,9 @@ are not covered yet.
      - The logic missed its budgets: 453 flops, −3.26 ns of setup slack at slow (lock detect alone 74 levels),
        4.06 mW at a 50 MHz ``clk_div``, ``pclk`` root fanout 16.
      - high
-     - Lock detect keeps relative positions in registers and decides one update later (cold lock 352 and 216
-       cycles, relock 104); thermometers by per-bit compares; the register block on a gated ``pclk`` branch;
+     - Lock detect keeps relative positions in registers and decides one update later (worst over the corners
+       in the ``.ci/run`` of 5a056c2, model: cold lock 348 cycles at 50 MHz and 232 at 400 MHz, relock 104);
+       thermometers by per-bit compares; the register block on a gated ``pclk`` branch;
        the code snapshot crosses only on a read, with wait states; the search registers behind their own
        clock gate. See doc/notes/logic-depth.md and doc/notes/register-power.md.
      - rows ``flow_setup_slack``, ``flow_power`` and the goal ``total_power_200_mw``; rows ``cold_lock_50``,
