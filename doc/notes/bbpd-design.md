@@ -17,7 +17,7 @@ The detector samples `d` (the replica output `fb`) on the rising edge of `clk` (
 
 ## Results
 
-Run with `signoff sim signoff/narix.toml bbpd --corner CORNER`. The testbench drives both inputs from 200 MHz pulse sources through nx_inv_2 stages and bisects the skew ten times over -40 to +40 ps, so the offset is resolved to 0.08 ps.
+Run with `signoff sim signoff/narix.toml bbpd --corner CORNER`. The testbench drives both inputs from 200 MHz pulse sources through nx_inv_2 stages and bisects the skew ten times over -40 to +40 ps, so the offset is resolved to 0.08 ps. The figures below are from the bbpd bench of the `.ci/run` of 5a056c2 (schematic).
 
 | Corner | offset (ps) | p_200 (uW) |
 |---|---|---|
@@ -25,7 +25,7 @@ Run with `signoff sim signoff/narix.toml bbpd --corner CORNER`. The testbench dr
 | slow | 0.5 | 3.4 |
 | fast | 1.3 | 4.4 |
 
-With mismatch (`--samples 2`, typ) the offset was -0.35 and -0.04 ps. The offset is the `d` minus `clk` skew at which `late` flips, positive when a slightly late `fb` still reads as early. `p_200` is the mean supply power of the block alone with a steady decision, so it leaves out the toggling of `late` in lock, which was not simulated.
+With mismatch (`--samples 2`, typ, first cut at commit 1e7b85b) the offset was -0.35 and -0.04 ps. The offset is the `d` minus `clk` skew at which `late` flips, positive when a slightly late `fb` still reads as early. `p_200` is the mean supply power of the block alone with a steady decision, so it leaves out the toggling of `late` in lock, which was not simulated.
 
 ## Limits
 

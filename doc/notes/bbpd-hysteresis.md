@@ -34,7 +34,8 @@ The bbpd bench now prints the two flips beside `offset`. fb makes four edges at 
 | `offset_after_early` | fb 40 ps late | `late` low |
 
 `offset` is unchanged: a fresh start with two edges at the test skew. Results with
-`signoff sim signoff/narix.toml bbpd --corner CORNER --samples 0` (schematic):
+`signoff sim signoff/narix.toml bbpd --corner CORNER --samples 0` (schematic), the same in the bbpd bench of the
+`.ci/run` of 5a056c2:
 
 | Corner | `offset` | `offset_after_late` | `offset_after_early` | Band |
 |---|---|---|---|---|
@@ -48,14 +49,17 @@ The run-up runs are 25 ns long, so they take a 5 ps maximum step where the `offs
 they gave +7.30 and -4.57 ps at typical and +9.49 and -5.98 ps at slow, at twice the CPU time. Steps of 10 and
 20 ps moved a flip by up to 1 ps, so they were not used.
 
-The flips inside the core are farther apart than in the bench, 12 to 25 ps by the loop's sweep at typical,
-because the replica drives fb with slower edges than the bench's inverter.
+Inside the core the sweep places each flip only between two fine codes. In the loop bench of the `.ci/run` of
+5a056c2 at typical the flips lie 10 to 22 ps apart (up between -1.6 and +5.3 ps, down between -11.7 and -16.7 ps,
+schematic), which brackets the bench's 11.9 ps. The earlier sweep recorded at commit 980e564 gave 12 to 25 ps. The
+replica drives fb with slower edges than the bench's inverter, which can widen the band.
 
 ## Effect and what stands
 
 - The static phase error rows take the larger skew of the two codes either side of the flip, in both
-  directions, so the band is inside the figure (18.4 ps at typical, worst over the five mismatch samples
-  19.9 ps, limit 40 ps).
+  directions, so the band is inside the figure. The `.ci/run` of 5a056c2 gives 16.7 ps at typical and 18.9 ps
+  at worst over the five mismatch samples (schematic, limit 40 ps), where the `.ci/run` recorded at commit 24dba51
+  gave 18.4 and 19.9 ps.
 - The settling run dithers across the band, so the loop bench compares its rest code with the middle of the
   sweep's two flips (`sweep_flip_fine`), not with the upward flip alone.
 - The model's detector (`narix/model.py`) decides at every fe edge. It flips at `offset_after_late` after a

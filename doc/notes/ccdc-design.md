@@ -11,7 +11,7 @@ The six TSPC flops of the counter clear to zero while the cell is idle. Their ou
 - The match is `miss = nand(v0, rest)`, where `rest` combines v1 to v5 a full ring period ahead of the last step. v1 comes from its own mux so that it carries no other load.
 - The done flop samples `miss` on the next edge of `ckm`. `done` resets the start flop through a NOR2 with `rst`, `run` falls, the ring stops, and the counter and the done flop are cleared. `done` falls about 410 ps after it rose (typical) and the cell is idle.
 
-The done flop has its own clock buffer because the clock load of bit 0 depends on its state. With the done flop on `ck`, odd and even codes differed by 10 ps and the count steps alternated between 462 and 453 ps at typical (doc/notes/ccdc-parity-step.md). With `ckm` the steps from code 1 to 8 lie within 0.4 ps of each other.
+The done flop has its own clock buffer because the clock load of bit 0 depends on its state. With the done flop on `ck`, odd and even codes differed by 10 ps and the count steps alternated between 462 and 453 ps at typical (doc/notes/ccdc-parity-step.md). With `ckm` the steps from code 1 to 8 lay within 0.4 ps of each other at typical with an 8 ps step. In the ccdc bench of the `.ci/run` of 5a056c2, at a 28th of the ring period, they lie within 0.5 ps at typical and 1.2 ps at slow and fast.
 
 | Port | Direction | Use |
 |---|---|---|
@@ -76,7 +76,22 @@ predict. The count rows allow half a ring period and do not move.
 
 ## Results (benches/ccdc.sp, schematic)
 
-Run with `signoff sim signoff/narix.toml ccdc --corner typ,slow,fast --samples 0`.
+Run with `signoff sim signoff/narix.toml ccdc --corner typ,slow,fast --samples 0`. The ccdc bench of the `.ci/run`
+of 5a056c2, at a 28th of the ring period, gave:
+
+| Figure | slow | typ | fast |
+|---|---|---|---|
+| tr | 680.6 ps | 458.7 ps | 323.8 ps |
+| t0 | 1.263 ns | 0.877 ns | 0.625 ns |
+| d_1 | 1.943 ns | 1.336 ns | 0.949 ns |
+| d_4 | 3.985 ns | 2.713 ns | 1.921 ns |
+| d_63 | 44.14 ns | 29.78 ns | 21.02 ns |
+| width (code 4) | 608 ps | 411 ps | 292 ps |
+| count_err | 0 | 0 | 0 |
+| miscounted_codes | 0 | 0 | 0 |
+| p_200 (code 4) | 0.366 mW | 0.415 mW | 0.472 mW |
+
+At a 57th of the ring period (8 ps at typical), before commit f4237d9, the same bench gave:
 
 | Figure | slow | typ | fast |
 |---|---|---|---|
@@ -91,11 +106,13 @@ Run with `signoff sim signoff/narix.toml ccdc --corner typ,slow,fast --samples 0
 | p_200 (code 4) | 0.366 mW | 0.415 mW | 0.471 mW |
 
 Ten mismatch samples at typical, run with `signoff sim signoff/narix.toml ccdc --corner typ --samples 10`
-(schematic): `miscounted_codes` and `count_err` are 0 in every sample, over codes 1 to 8, 15, 16, 31, 32 and 63.
-tr lies between 448.2 and 462.2 ps (nominal 455.8 ps), t0 between 863.9 and 885.6 ps, and d_63 between 29.11 and
-30.00 ns.
+(schematic): `miscounted_codes` and `count_err` are 0 in every sample, over codes 1 to 8, 15, 16, 31, 32 and 63. In
+the `.ci/run` of 5a056c2 tr lies between 451.0 and 465.2 ps (nominal 458.7 ps), t0 between 869.2 and 890.0 ps, and
+d_63 between 29.30 and 30.19 ns. At a 57th of the ring period the samples gave tr from 448.2 to 462.2 ps (nominal
+455.8 ps), t0 from 863.9 to 885.6 ps and d_63 from 29.11 to 30.00 ns.
 
-The bench takes 130 ns of simulated time and about 140 CPU seconds a run on a shared machine.
+The bench takes 130 ns of simulated time. A run took about 140 CPU seconds at a 57th of the ring period on a shared
+machine, and takes about 175 s at a 28th on a loaded one (Time step above).
 
 ## Power
 

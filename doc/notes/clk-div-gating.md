@@ -86,10 +86,13 @@ synthesis maps the same split (92 flops on `clk_div` itself, 11 gates).
 | clk_div_insertion_slow_ns (limit 1.0) | 1.6998 |
 
 The logic is under the 1.6 mW limit and above the 0.6 mW aim. The earlier routed figure of 2.22 mW (0.84 mW
-sequential, 0.89 mW clock) does not name its commit here. Commit f4eb25e also changed the flow's clock tree
-(buf_2 and buf_4), and the flow was not run at f4eb25e alone, so the share of each change is not measured. The setup
-slack at slow is a `pclk` path (`command_channel.request` to `prdata`) that this change does not touch. The
-insertion row fails (doc/notes/clk-div-gate-insertion.md).
+sequential, 0.89 mW clock) does not name its commit here. Commit f4eb25e also changed the flow's clock tree (buf_2
+and buf_4), and the flow was not run at f4eb25e alone, so the share of each change is not measured. The setup slack
+at slow is a `pclk` path (`command_channel.request` to `prdata`) that this change does not touch. The insertion row
+failed in that run. Its 1.70 ns held the source latency twice (1.26 ns corrected), and on a tree of buf_4 and buf_8
+on a die at 55% the routed flow of commit dad2011 reads 0.958 ns, +0.557 ns of setup slack at slow and 1.362 mW, the
+same as the `.ci/run` of 5a056c2 printed (note "clk_div insertion of the routed tree", and note "Logic flow",
+section "Results").
 
 ## Checks
 

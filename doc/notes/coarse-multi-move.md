@@ -78,6 +78,7 @@ which also builds with `make rtl`.
 
 ## Logic bench harness
 
-The logic bench stops before its first case: `narix/logic_cocotb.py` reads `coarse_sel` as a thermometer code
-and raises a bench fault on the first word of a move (`0xfffe`). It must read the coarse code as the turning
-cell of `coarse_sel` instead.
+The logic bench stopped before its first case: `narix/logic_cocotb.py` read `coarse_sel` as a thermometer code and
+raised a bench fault on the first word of a move (`0xfffe`). It now reads the coarse code as the turning cell of
+`coarse_sel` (`turning_cell`), and the logic bench of the `.ci/run` of 5a056c2 passed all 16 required cases (RTL in
+Icarus with the model).

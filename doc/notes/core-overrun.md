@@ -25,7 +25,7 @@ Every deck that includes spice/narix_core.sp must also include spice/overrun_win
 
 ## Bench
 
-benches/overrun.sp runs the receiver, the code bank, both cells, the window, div4 and the edge combiner at 250 MHz, with a `sg13g2_buf_4` and a `sg13g2_buf_1` as the logic's clock and overrun pins. The count steps from 1 to 11 and back through the bank. Count 11 gives a cell delay near 6.5 ns at typical, between one and two periods, so each cell misses every other trigger. No single count stays between one and two periods at both the slow and the fast corner, so the slow corner misses two triggers in three instead.
+benches/overrun.sp runs the receiver, the code bank, both cells, the window, div4 and the edge combiner at 250 MHz, with a `sg13g2_buf_4` and a `sg13g2_buf_1` as the logic's clock and overrun pins. The count steps from 1 to 11 and back through the bank. Count 11 gives a cell delay of about 5.9 ns at typical (t0 + 11 tr from the ccdc bench of the `.ci/run` of 5a056c2, schematic), between one and two periods, so each cell misses every other trigger. No single count stays between one and two periods at both the slow and the fast corner, so the slow corner misses two triggers in three instead.
 
 `python3 -m narix.core_bench overrun` reads the waveforms and judges the port at each rising `clk_div` edge against the flags over the window between the two falling edges before it. A window in which a flag is high at least 15% of a reference period from both ends must read 1, and a window with no flag high within that margin must read 0. Windows where a flag only touches an end are not judged. The script fails when fewer than two windows of each kind are seen.
 
@@ -36,7 +36,7 @@ benches/overrun.sp runs the receiver, the code bank, both cells, the window, div
 
 ## Results
 
-Schematic, one run of `signoff sim signoff/narix.toml overrun --corner CORNER` at each corner, 127 ns each:
+Schematic, one run of `signoff sim signoff/narix.toml overrun --corner CORNER` at each corner, 127 ns each, at commit cc55ee0. The overrun bench of the `.ci/run` of 5a056c2 gave the same window counts, with no missed or false window.
 
 | Corner | Flag pattern at count 11 | Windows with an overrun | Windows without | Missed | False | CPU |
 |---|---|---|---|---|---|---|

@@ -2,6 +2,15 @@
 
 The controller parks the core by clearing `run` and wakes it by setting `run` again. The codes stay in the logic, so nothing in the core needs to be kept across standby.
 
+## Failure found: park cut a count and clk_div
+
+The core used to reset the cells and div4 straight from `park`, the inverse of `run`. A partial core deck (receiver, bank, cells, window, combiner, div4) parked and woken four times at typical showed:
+
+- cell A was reset 0.64 ns before the end of its count at the second park, so that count never gave `done`;
+- `clk_div` fell 0.44 ns after `park` rose, while it was high. The controller clears `run` one flop delay after a rising `clk_div` edge, so at its own timing the old reset would leave a `clk_div` high pulse of well under 30% of the period. This is inferred from the delays and was not simulated with the old reset.
+
+We moved the reset behind the gate with two flops on the falling `fe` edge (Park sequence below). The partial deck with the fix, run with the schedule of the standby bench, gave no runt on any of the nets below, every count of both cells ran its full 1.92 ns, and `clk_div` stayed high for 7.85 ns or more at every park.
+
 ## Park sequence
 
 1. `run` falls. The receiver's gate latch follows `run` only while `fe` is low, so the gate closes with `clk` low and `clk_b` high and never cuts a receiver pulse. The falling `fe` edge that closes the gate still raises `clk_b`, so cell B starts one last count, which ends the last `clk_out` period.
@@ -24,15 +33,6 @@ The front end keeps running in standby, as the data receivers need it. The flops
 | `clk`, `clk_b` | low, high | gated receiver outputs |
 | `clk_div`, `clk_div_b` | low, high | div4 in reset |
 
-## Failure found: park cut a count and clk_div
-
-The core used to reset the cells and div4 straight from `park`, the inverse of `run`. A partial core deck (receiver, bank, cells, window, combiner, div4) parked and woken four times at typical showed:
-
-- cell A was reset 0.64 ns before the end of its count at the second park, so that count never gave `done`;
-- `clk_div` fell 0.44 ns after `park` rose, while it was high. The controller clears `run` one flop delay after a rising `clk_div` edge, so at its own timing the old reset would leave a `clk_div` high pulse of well under 30% of the period. This is inferred from the delays and was not simulated with the old reset.
-
-We moved the reset behind the gate with the two flops above. The partial deck with the fix, run with the bench's schedule below, gave no runt on any of the nets below, every count of both cells ran its full 1.92 ns, and `clk_div` stayed high for 7.85 ns or more at every park.
-
 ## Bench
 
 benches/standby.sp runs the whole core at 200 MHz with codes near lock (count 2, coarse 10, fine 16), the receiver tree on `clk_out` and the logic's input pins on `clk_div`, `pd_late` and `overrun`. `run` comes through a `sg13g2_buf_1`. The core is parked for the first 41 ns, and `power_uw` is the mean supply power from 20 to 40 ns. It is then woken and parked four times. The wakes are at 1/8, 3/8, 5/8 and 7/8 of the clock period. The parks follow the first rising `clk_div` edge by 0.5, 3.25, 6.25 and 9 ns, so the first is at the controller's own timing.
@@ -53,14 +53,14 @@ The counter clocks use the ring period because a normal `ck` pulse is about 10% 
 
 ## Results
 
-Whole core, schematic, typical corner, one run of `signoff sim signoff/narix.toml standby --corner typ` (185 ns, 518 s of CPU):
+Whole core, schematic, typical corner. The standby bench of the `.ci/run` of 5a056c2 gave `power_uw` 10.73 µW and no runt pulse on any net. The pulse widths come from one run of `signoff sim signoff/narix.toml standby --corner typ` at commit cc55ee0, before the select bank (185 ns, 518 s of CPU), which gave 10.71 µW.
 
 | Figure | Value |
 |---|---|
-| `power_uw` | 10.71 µW |
+| `power_uw` | 10.73 µW |
 | `wake_runt_pulses` | 0 on every net |
-| narrowest `clk_div` pulse | 7.89 ns |
-| narrowest `clk`, `clk_b` pulse | 2.49 ns |
-| narrowest counter clock pulse | 229 ps, as in free running |
+| narrowest `clk_div` pulse (cc55ee0) | 7.89 ns |
+| narrowest `clk`, `clk_b` pulse (cc55ee0) | 2.49 ns |
+| narrowest counter clock pulse (cc55ee0) | 229 ps, as in free running |
 
 Standby power was 9.75 µW with the old reset. A first version of the sleep flops clocked straight from `fe` raised it to 21.15 µW, which is why their clock is now stopped by `sleep`.

@@ -7,7 +7,7 @@ The combiner turns the `done` pulses of the two ccdc cells into the delayed cloc
 | `set_a`, `set_b` | in | ccdc pulses, 150 ps to 1 ns wide, never overlapping |
 | `clk` | in | distributed receiver clock |
 | `invert`, `bypass` | in | from the code bank |
-| `out` | out | coarse line input, an nx_inv_4 gate and 10 fF |
+| `out` | out | select bank input, one nx_inv_2 gate in the core |
 | `vdd`, `vss` | supply | |
 
 ## Circuit
@@ -19,13 +19,15 @@ The combiner turns the `done` pulses of the two ccdc cells into the delayed cloc
 
 ## Results
 
-Run with `signoff sim signoff/narix.toml edge_combiner --corner CORNER`. The 200 ps pulses are 2.5 ns apart at 200 MHz and come through nx_inv_2 stages. `clk` comes through an nx_inv_4 and the selects through nx_inv_1 stages.
+Run with `signoff sim signoff/narix.toml edge_combiner --corner CORNER`. The 200 ps pulses are 2.5 ns apart at 200 MHz and come through nx_inv_2 stages. `clk` comes through an nx_inv_4 and the selects through nx_inv_1 stages. `out` carries 10 fF and an nx_inv_1 that stands for the select bank's input. The figures below are from the blocks bench of the `.ci/run` of 5a056c2 (schematic).
 
 | Corner | t_set (ps) | t_reset (ps) | duty_norm (%) | duty_inv (%) | duty_bypass (%) |
 |---|---|---|---|---|---|
-| typ | 187.0 | 186.3 | 49.99 | 49.97 | 50.16 |
-| slow | 265.0 | 267.1 | 50.04 | 50.03 | 50.44 |
-| fast | 131.9 | 133.3 | 50.03 | 50.01 | 50.22 |
+| typ | 182.2 | 181.5 | 49.98 | 49.97 | 50.16 |
+| slow | 258.7 | 260.2 | 50.03 | 50.01 | 50.44 |
+| fast | 128.4 | 129.5 | 50.02 | 50.01 | 50.22 |
+
+In the first cut (commit 1e7b85b) `out` drove the coarse line's nx_inv_4, and t_set and t_reset were 187.0 and 186.3 ps at typical, 265.0 and 267.1 ps at slow, and 131.9 and 133.3 ps at fast, with `duty_norm` and `duty_inv` of 49.99 and 49.97%, 50.04 and 50.03%, and 50.03 and 50.01%. `duty_bypass` was the same as now.
 
 ## Limits
 

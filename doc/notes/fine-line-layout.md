@@ -29,9 +29,9 @@ The `cw_*` wire estimates have left spice/fine_line.sp, since the extracted capa
 
 signoff/fine_line.toml holds the cell, its layout and its schematic (spice/fine_line.sp with the four leaf netlists from `make netlists`). The line keeps `parasitics = "c"`, because Magic's resistance extraction can fail on the MOS varactors.
 
-The bench `fine` (benches/fine.sp) drives the line from the coarse line at code 9 and loads it with the output driver, the tree replica with its bbpd input and the first level of the receiver tree, as in the loop harness. The coarse line, output driver and replica have no layout yet. A configuration of kind analog fails a row while any cell of its bench has no layout, so only the fine line is a cell of the configuration, and the deck includes the other blocks and their leaf netlists as fixtures. signoff notes that the deck holds 28 kit devices that are in no layout.
+The bench `fine` (benches/fine.sp) places the line as it sits in the core, ahead of the coarse line. The select bank's last two settling stages (nx_inv_1, nx_inv_2) drive it, and it is loaded by the coarse line's input buffer (nx_inv_2, nx_inv_4), the coarse line, the output driver, the tree replica with its bbpd input and the first level of the receiver tree, as in the loop harness. The coarse line, output driver and replica have no layout yet. A configuration of kind analog fails a row while any cell of its bench has no layout, so only the fine line is a cell of the configuration, and the deck includes the other blocks and their leaf netlists as fixtures. In the `.ci/run` of 5a056c2 signoff noted that the deck holds 30 kit devices that are in no layout.
 
-`in` falls at 0.2 ns and rises at 2.7 ns, half a 200 MHz period later, and the rise is measured. The fine range is r_31 - r_0 from coarse_out to the fine line's output. In benches/coarse_line.sp the largest rising step is 27 to 28 at typ (114.1 ps), 13 to 14 at slow (158.2 ps) and 9 to 10 at fast (83.0 ps), and every odd to even step lies within 2% of these. The bench measures all three steps at every corner and divides by the largest.
+`in` falls at 0.2 ns and rises at 2.7 ns, half a 200 MHz period later, and the rise is measured. The fine range is r_31 - r_0 from the fine line's input to its output, at coarse code 9. The coarse steps are measured in the same deck, from `in` to the coarse line's output. In benches/coarse_line.sp the largest rising step is 27 to 28 at typ (114.1 ps), 13 to 14 at slow (158.2 ps) and 9 to 10 at fast (83.0 ps), and every odd to even step lies within 2% of these. The bench measures all three steps at every corner and divides by the largest.
 
 We tried two shorter stimuli first:
 - A rise straight from the operating point gave coarse steps 2 to 3 ps shorter (111.0 against 113.3 ps at typ, 154.8 against 157.5 ps at slow).
@@ -39,15 +39,23 @@ We tried two shorter stimuli first:
 
 ## Results
 
-`signoff run signoff/fine_line.toml -j 2` passes DRC, LVS (136 devices and 35 ports), extraction and the row. The block is 41.12 by 10.95 um (450.26 um²), with 68.2 fF of extracted wiring.
+In the `.ci/run` of 5a056c2, `signoff run signoff/fine_line.toml -j 2` passed DRC, LVS (136 devices and 35 ports), extraction and the rows. The block is 41.12 by 10.95 um (450.26 um²), with 68.2 fF of extracted wiring. The `fine` bench of that run gave, on the extracted line:
+
+| Corner | r_0 | r_31 | Fine range | Coarse step | Range over step |
+|---|---|---|---|---|---|
+| typ | 483.5 ps | 734.2 ps | 250.7 ps | 113.7 ps | 2.205 |
+| slow | 703.1 ps | 1045.2 ps | 342.2 ps | 157.3 ps | 2.175 |
+| fast | 345.1 ps | 537.4 ps | 192.3 ps | 81.6 ps | 2.355 |
+
+The row needs at least 1.2, and the project row `fine_over_coarse_search` at least 2.1.
+
+Until commit b09695f the bench drove the line from the coarse line's output, and r_0 and r_31 were taken from there. The run of the drawn line at commit b8573a8 gave the figures below. The schematic column comes from `signoff sim signoff/fine_line.toml fine --corner typ,slow,fast --schematic` at that commit, without the old wire estimates, and the extracted range was 8 to 9% below the schematic's at every corner.
 
 | Corner | r_0 | r_31 | Fine range | Coarse step | Range over step | Schematic |
 |---|---|---|---|---|---|---|
 | typ | 499.4 ps | 750.4 ps | 251.0 ps | 113.3 ps | 2.215 | 2.432 |
 | slow | 725.5 ps | 1068.0 ps | 342.5 ps | 157.5 ps | 2.175 | 2.371 |
 | fast | 355.6 ps | 547.9 ps | 192.3 ps | 81.7 ps | 2.354 | 2.600 |
-
-The row needs at least 1.2. The schematic column comes from `signoff sim signoff/fine_line.toml fine --corner typ,slow,fast --schematic`, without the old wire estimates. The extracted range is 8 to 9% below the schematic's at every corner.
 
 ## Failures on the way
 

@@ -84,8 +84,10 @@ compiled without their specify blocks, because Icarus cannot elaborate them, so 
 
 ## Results
 
-The run below is `python3 -m narix.flow` (4 threads, the default) on the merged RTL of commit dad2011 with the
-flow settings above. Every figure comes from the routed flow. A run with 6 threads gave the same figures.
+The run below is `python3 -m narix.flow` (4 threads, the default) on the merged RTL of commit dad2011 with the flow
+settings above. Every figure comes from the routed flow. A run with 6 threads gave the same figures, and so did the
+flow bench of the `.ci/run` of 5a056c2, which took 18.7 minutes of wall time and 36.6 minutes of CPU beside the
+other jobs.
 
 | Figure | Value |
 |---|---|
@@ -99,7 +101,7 @@ flow settings above. Every figure comes from the routed flow. A run with 6 threa
 | by domain: `clk_div`, `pclk` | 1.068, 0.293 mW |
 | Flops, cells (without fill and taps) | 421, 5,426 |
 | Reads with the codes within 8 fine steps of the target, and with STATUS.locked | 20 of 20, 20 of 20 |
-| Flow run time, four threads | 11.6 minutes of wall time, 36.3 minutes of CPU |
+| Flow run time, four threads, run alone | 11.6 minutes of wall time, 36.3 minutes of CPU |
 
 The rows `flow_violations`, `flow_setup_slack` and `flow_hold_slack` are met. `flow_power` is a stretch row and
 is missed: 1.36 mW against 0.6 mW. The logic is under its ceiling of 1.6 mW, and with the core's 1.18 mW the

@@ -15,5 +15,6 @@ Read once on every edge after the drop, STATUS showed `lost_lock` from the third
 ## Fix
 
 The case polls STATUS on each `clk_div` edge for up to 16 edges and prints the edge at which the flag showed
-(`shown_after_edges`, 3 at this run). It then checks that the flag is still set after the relock, which is what
-sticky means, and that a write of 1 clears it. The controller was not changed.
+(`shown_after_edges`, 3 in the run of the fix, and 1 in the logic bench of the `.ci/run` of 5a056c2, RTL in Icarus
+with the model). It then checks that the flag is still set after the relock, which is what sticky means, and that a
+write of 1 clears it. The controller was not changed.

@@ -31,19 +31,24 @@ held-code run), so the difference lay around them.
 Runs: `signoff sim signoff/narix.toml loop --corner typ,slow,fast --samples 0`, schematic, one run after each of
 the first two fixes; the third was checked by rerunning the model's settling run on the saved traces, then in CI.
 
-With all three, the CI run (runs/signoff_ci.txt) gives `settle_error_pct` 5.9% at typical, 8.0% at slow and 5.8%
-at fast, the settled cycles one apart at each corner.
+With all three, the `.ci/run` recorded at commit 24dba51 gave `settle_error_pct` 5.9% at typical, 8.0% at slow and
+5.8% at fast, the settled cycles one apart at each corner. With the select bank, the extracted fine line and the
+detector's band in the model, the `.ci/run` of 5a056c2 gives 25% at typical, 9.9% at slow and 8.1% at fast
+(schematic and model, the model settling at cycle 45, 45 and 33 against the run's 36, 44 and 32), so the typical
+corner is open again (note "Model agreement at slow").
 
 ## The rest code against the flip
 
-The detector's band (doc/notes/bbpd-hysteresis.md) puts the sweep's upward flip one to two codes above its
-downward flip, and the settling run dithers across the band. It rested 2.07 LSB below the upward flip at typical
-and fast. The bench now compares the rest with the middle of the two flips: -1.07 LSB at typical, +1.5 at slow
-and -1.57 at fast in the CI run.
+The detector's band (doc/notes/bbpd-hysteresis.md) puts the sweep's upward flip one to two codes above its downward
+flip, and the settling run dithers across the band. It rested 2.07 LSB below the upward flip at typical and fast.
+The bench now compares the rest with the middle of the two flips: -1.07 LSB at typical, +1.5 at slow and -1.57 at
+fast in the `.ci/run` recorded at commit 24dba51, and -1.125, -0.67 and +0.875 LSB in the `.ci/run` of 5a056c2
+(schematic, behavioural cells).
 
 ## What is left
 
-The model still moves one update later than the settling run on most steps: it takes the line selects when the
-edge leaves the cell, while the transistor lines take them when the edge reaches them, after the combiner and
-the coarse line, and the codes change a few hundred picoseconds after the `clk_div` edge. Its detector has no
-hysteresis (doc/notes/bbpd-hysteresis.md).
+The model still moves one update later than the settling run on most steps: it takes the line selects when the edge
+leaves the cell, while the transistor lines take them when the edge reaches them, after the combiner and the coarse
+line, and the codes change a few hundred picoseconds after the `clk_div` edge. Its detector has taken the band since
+commit 728e89c: it flips where the bbpd bench flips after its last decision (note "bbpd: the sampler holds its last
+decision over a band of skews").

@@ -24,8 +24,10 @@ At typical (first-cut ccdc, development run of the loop script) the held skew at
 the sweep around fine 10 flipped between fine 10 and 11 going up and between 9 and 8 going down, 16.9 ps at the
 farther code. The sweep took about 7.5 minutes of CPU and the held-code run about 4.
 
-With the current counter and div4 (`signoff sim signoff/narix.toml loop --corner typ,slow,fast --samples 0`,
-schematic), the held skew at the model's codes was +65.3 ps at typical, +60.9 ps at slow and +105.2 ps at fast.
-The sweeps flip at different codes going up and coming down, because the detector's sampler holds its last
-decision over a band (doc/notes/bbpd-hysteresis.md), so `sweep_flip_fine` is the middle of the two flips and
-`static_phase_error_ps` the largest skew of the four codes beside them.
+With the rebuilt counter and div4's own clock buffer (`signoff sim signoff/narix.toml loop --corner typ,slow,fast
+--samples 0`, schematic, recorded at commit 24dba51), the held skew at the model's codes was +65.3 ps at typical,
++60.9 ps at slow and +105.2 ps at fast. With the select bank and the extracted fine line, the loop bench of the
+`.ci/run` of 5a056c2 gives +54.3 ps, +63.3 ps and +83.5 ps (schematic). The sweeps flip at different codes going up
+and coming down, because the detector's sampler holds its last decision over a band (doc/notes/bbpd-hysteresis.md),
+so `sweep_flip_fine` is the middle of the two flips and `static_phase_error_ps` the largest skew of the four codes
+beside them.

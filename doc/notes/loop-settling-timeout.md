@@ -9,5 +9,8 @@ settled and locked, with a static phase error of 26.7 ps and a settle error agai
   jobs. Before the bank, the typical settling run took 19 minutes.
 - Effect: the loop rows at typical and fast (settling lock, model agreement, static phase error at the corners,
   transistor lock and power) have no value in that run, so it cannot end better than SIGNOFF FAIL.
-- Fix, not made yet: a leaner bank (a faster latch and shorter settling chains) is needed for CI time in any case.
-  A longer limit alone would push the whole run further past the 120 minutes that CI allows on this machine.
+- Fix: the bank became one bank of 63 latches, 567 transistors against 1366 (commit f4237d9), and the limit of
+  the settling run went to 80 minutes, since eight jobs now share the cores early in the run. In
+  the `.ci/run` of f4237d9 the typical settling run took about 36 minutes of CPU. Every loop job of the `.ci/run`
+  of 5a056c2 finished, and that whole run took 59 minutes. A faster latch and shorter settling chains would cut
+  the settling run further.

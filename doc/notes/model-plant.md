@@ -16,12 +16,14 @@ delay is built from the receiver, combiner, driver and replica figures of each p
 settings differ as the benches say (rising and falling paths up to about 50 ps apart). `Params.with_fixed_delay`
 moves every entry by one amount, which is how a fixed delay measured on the whole core replaces the block sum.
 
-The PD reads the fb level at the fe rising edge one reference period before the next `clk_div` edge, moved by
-the detector offset of the bbpd bench. When the last fb edge before that instant was rising, it reads the level
-that the bbpd bench read with fb 40 ps early (`late_at_early`), otherwise the level read with fb 40 ps late
-(`late_at_late`), so an fb duty cycle away from 50% and a cell that misses triggers both show in the decision,
-and a detector wired the wrong way round is modelled as one. The bench bisects for the flip whichever way the
-detector reads, and reports an offset of 42 ps only when both ends read alike.
+The PD decides at every rising fe edge, and the logic reads the decision of the edge one reference period before the
+next `clk_div` edge. Each sample is moved by the flip that the bbpd bench gives after the detector's last decision
+(`offset_after_late` or `offset_after_early`), and by `offset` before its first decision (note "bbpd: the sampler
+holds its last decision over a band of skews"). When the last fb edge before the sample was rising, it reads the
+level that the bbpd bench read with fb 40 ps early (`late_at_early`), otherwise the level read with fb 40 ps late
+(`late_at_late`), so an fb duty cycle away from 50% and a cell that misses triggers both show in the decision, and a
+detector wired the wrong way round is modelled as one. The bench bisects for the flip whichever way the detector
+reads, and reports an offset of 42 ps only when both ends read alike.
 
 ## Timing
 
@@ -29,7 +31,7 @@ detector reads, and reports an offset of 42 ps only when both ends read alike.
 |---|---|
 | count, invert, bypass | taken by a cell at its trigger, from the codes of two reference periods earlier |
 | coarse and fine selects | taken when the edge leaves the cell (trigger plus cell delay), so a select change acts at once |
-| PD decision | fe edge one period before the `clk_div` edge that samples it |
+| PD decision | every rising fe edge, and the logic takes the one a period before its `clk_div` edge |
 | overrun | a trigger that meets a busy cell is missed and flagged; the flag covers the triggers since the last `clk_div` edge |
 | busy time | cell delay plus recovery (done width plus a quarter ring period) |
 

@@ -8,7 +8,7 @@ The first distribution drove `clk` with an nx_inv_2 and `clk_b` with two nx_inv_
 
 ## Fix
 
-We added nx_rx_driver (Wp 1.15 um, Wn 0.58 um), a single slow stage sized between nx_inv_1 and nx_inv_2, so that it matches the two fast stages of `clk_b`. The driver also loads `gate_n`, which moves both edges, so the size was set by simulation of the whole buffer.
+We added nx_rx_driver (Wp 1.15 um, Wn 0.58 um), a single slow stage sized between nx_inv_1 and nx_inv_2, so that it matches the two fast stages of `clk_b`. The driver also loads `gate_n`, which moves both edges, so the size was set by simulation of the whole buffer. The blocks bench of the `.ci/run` of 5a056c2 gives the figures below (schematic).
 
 | corner | t_clk (ps) | t_clkb (ps) | skew_clk (ps) |
 |---|---|---|---|
@@ -16,4 +16,4 @@ We added nx_rx_driver (Wp 1.15 um, Wn 0.58 um), a single slow stage sized betwee
 | slow | 188.5 | 190.1 | -1.6 |
 | fast | 98.8 | 97.2 | 1.6 |
 
-Two mismatch samples at typical gave a skew between -2.5 ps and 0 ps.
+Two mismatch samples at typical (first cut, commit 1e7b85b) gave a skew between -2.5 ps and 0 ps.
