@@ -81,12 +81,11 @@ pending:
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
 
 # MAIN JOB
-# signoff sim exits 1 on any missed row, so the rows are read back and only a failed run or a miss that is
-# not on the pending list fails the job.
+# signoff sim exits 1 while a row it prints is missed or unmeasured, pending or not, and that status is the job's.
 typ: setup all
 	@mkdir -p build
-	signoff sim signoff/narix.toml loop --corner typ --samples 0 2>&1 | tee build/typ.log
-	$(PYTHON) -m narix.rows build/typ.log signoff/pending
+	signoff sim signoff/narix.toml loop --corner typ --samples 0 2>&1 | tee build/typ.log; status=$${PIPESTATUS[0]}; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 # Whole-transistor settling run at typical, outside CI; about an hour of CPU
 loop-full: setup all
@@ -94,10 +93,25 @@ loop-full: setup all
 	( time signoff sim signoff/narix.toml loop_full --corner typ --out build/loop_full ) 2>&1 | tee runs/loop_full_typ.txt
 	cp build/loop_full/spec/loop_full/typ/settling_trace.csv runs/loop_full_typ_trace.csv
 
-# Each block bench once at the crossings of the corner ranges, outside CI; about 20 minutes on three cores.
-# It exits 1 after writing runs/crossings.md when a block misses a row or gives no value.
+# CORNER CROSSINGS
+# Every block bench once at each crossing of signoff/crossings.toml, outside CI; about 20 minutes on three cores.
+# runs/crossings.md is written from what signoff printed before its status is passed on. A subset, for a trial:
+# make crossings CROSSINGS=slow_cold CROSSING_BENCHES="overrun bbpd" CROSSING_JOBS=1
+CROSSINGS ?= slow_cold,fast_hot_low,ss_bcs,ff_wcs
+CROSSING_BENCHES ?= ccdc div4 coarse_line fine_line select_bank bbpd edge_combiner out_driver rx_buffer \
+	ccdc_overrun code_bank overrun blocks
+CROSSING_JOBS ?= 3
+
 crossings: all layout
-	$(PYTHON) -m narix.crossings
+	@mkdir -p build
+	@command="signoff sim signoff/crossings.toml $(strip $(CROSSING_BENCHES)) --corner $(CROSSINGS) --samples 0 \
+	-j $(CROSSING_JOBS) --out build/crossings"; \
+	commit=$$(git rev-parse --short HEAD); test -z "$$(git status --porcelain)" || commit="$$commit, with uncommitted changes"; \
+	echo "$$command"; $$command 2>&1 | tee build/crossings.log; status=$${PIPESTATUS[0]}; \
+	{ echo "# Block benches at the corner crossings"; echo; \
+	  echo "Printed by \`$$command\` at commit $$commit (exit status $$status)."; echo; \
+	  echo '```'; cat build/crossings.log; echo '```'; } > runs/crossings.md; \
+	exit $$status
 
 clean:
 	rm -rf build
