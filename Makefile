@@ -94,24 +94,29 @@ loop-full: setup all
 	cp build/loop_full/spec/loop_full/typ/settling_trace.csv runs/loop_full_typ_trace.csv
 
 # CORNER CROSSINGS
-# Every block bench once at each crossing of signoff/crossings.toml, outside CI; about 20 minutes on three cores.
-# runs/crossings.md is written from what signoff printed before its status is passed on. A subset, for a trial:
+# Every block bench at the crossings of signoff/crossings.toml, outside CI; about 20 minutes on three cores.
+# One signoff sim a crossing, so that each row's verdict is printed for each crossing rather than its worst.
+# runs/crossings.md takes what signoff printed, and the job fails if any run did. A trial on fewer:
 # make crossings CROSSINGS=slow_cold CROSSING_BENCHES="overrun bbpd" CROSSING_JOBS=1
-CROSSINGS ?= slow_cold,fast_hot_low,ss_bcs,ff_wcs
+CROSSINGS ?= slow_cold fast_hot_low ss_bcs ff_wcs
 CROSSING_BENCHES ?= ccdc div4 coarse_line fine_line select_bank bbpd edge_combiner out_driver rx_buffer \
 	ccdc_overrun code_bank overrun blocks
 CROSSING_JOBS ?= 3
 
 crossings: all layout
-	@mkdir -p build
-	@command="signoff sim signoff/crossings.toml $(strip $(CROSSING_BENCHES)) --corner $(CROSSINGS) --samples 0 \
-	-j $(CROSSING_JOBS) --out build/crossings"; \
-	commit=$$(git rev-parse --short HEAD); test -z "$$(git status --porcelain)" || commit="$$commit, with uncommitted changes"; \
-	echo "$$command"; $$command 2>&1 | tee build/crossings.log; status=$${PIPESTATUS[0]}; \
+	@mkdir -p build/crossings
+	@commit=$$(git rev-parse --short HEAD); test -z "$$(git status --porcelain)" || commit="$$commit, with uncommitted changes"; \
 	{ echo "# Block benches at the corner crossings"; echo; \
-	  echo "Printed by \`$$command\` at commit $$commit (exit status $$status)."; echo; \
-	  echo '```'; cat build/crossings.log; echo '```'; } > runs/crossings.md; \
-	exit $$status
+	  echo "Printed by \`make crossings\` at commit $$commit, one \`signoff sim\` for each crossing."; } > build/crossings/record.md; \
+	worst=0; for crossing in $(CROSSINGS); do \
+	  command="signoff sim signoff/crossings.toml $(strip $(CROSSING_BENCHES)) --corner $$crossing --samples 0"; \
+	  command="$$command -j $(CROSSING_JOBS) --out build/crossings/$$crossing"; \
+	  echo "$$command"; $$command 2>&1 | tee build/crossings/$$crossing.log; status=$${PIPESTATUS[0]}; \
+	  test $$status -le $$worst || worst=$$status; \
+	  { echo; echo "## $$crossing"; echo; echo "\`$$command\` exited with $$status."; echo; \
+	    echo '```'; cat build/crossings/$$crossing.log; echo '```'; } >> build/crossings/record.md; \
+	done; \
+	mv build/crossings/record.md runs/crossings.md; exit $$worst
 
 clean:
 	rm -rf build

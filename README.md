@@ -158,17 +158,19 @@ then `signoff run` ends with SIGNOFF OPEN, and every open item is listed with it
 Two commands do all the set-up on a fresh machine:
 
 ```
-make typ     # the main job: the loop bench at the typical corner, then which rows are met and missed
+make typ     # the main job: the loop bench at the typical corner, then the open items
 make test    # the tests: pytest, the RTL benches, signoff run and the pending list
 ```
 
-`make typ` fails only when a run fails or a missed row is not on the pending list. `make test` is what `.ci/run`
+`make typ` exits non-zero while a row it prints is missed or unmeasured, even one that is open, and then prints
+the list of open rows with their reasons, `signoff/pending`. `make test` is what `.ci/run`
 calls. On this machine's 8 cores the recorded run of 5a056c2 took 59 minutes: 49 minutes of specification check
 and 9 of faults, about 430 core-minutes of user CPU, with the logic flow inside it. doc/notes/ci-time.md
 has the time by bench and what would cut it. `make loop-full` records the whole-transistor settling run in `runs/`; it takes about an hour and
-is not part of CI. `make crossings` runs each block bench once at the corner crossings (slow and cold, fast and
-hot at low supply, passives against transistors) and writes runs/crossings.md; it took 17 minutes on three
-cores and is not part of CI either.
+is not part of CI. `make crossings` runs each block bench and the blocks bench once at the corner crossings (slow
+and cold, fast and hot at low supply, passives against transistors) through `signoff sim` on
+`signoff/crossings.toml`, so signoff prints every row's verdict there, and keeps what it printed in
+runs/crossings.md. It should take about 20 minutes on three cores and is not part of CI either.
 
 While working on one block: `signoff sim signoff/narix.toml BENCH --corner typ`.
 
