@@ -85,7 +85,7 @@ pending:
 typ: setup all
 	@mkdir -p build
 	signoff sim signoff/narix.toml loop --corner typ --samples 0 2>&1 | tee build/typ.log; status=$${PIPESTATUS[0]}; \
-	$(MAKE) --no-print-directory pending; exit $$status
+	echo "OPEN ITEMS (signoff/pending)"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'; exit $$status
 
 # Whole-transistor settling run at typical, outside CI; about an hour of CPU
 loop-full: setup all

@@ -1,8 +1,8 @@
 # Block benches at the corner crossings
 
 The three corners pair slow transistors with a hot die and worst-case passives, and fast transistors with a cold
-die and best-case passives. The specification's ranges also allow the crossings below. We ran each block's own
-bench once at each of them, outside CI, with `make crossings`.
+die and best-case passives. The specification's ranges also allow the crossings below. We run every block bench
+once at each of them, outside CI, with `make crossings`.
 
 | Crossing | Transistors | Supply | Temperature | Res and cap | HBT |
 |---|---|---|---|---|---|
@@ -13,117 +13,92 @@ bench once at each of them, outside CI, with `make crossings`.
 
 ## How the crossings are run
 
-`signoff sim` can move the supply and temperature of a corner (`--corner slow --at temp=-40`), but res and cap
-are set only by a corner, and the corners of narix.toml come from its locked include. So signoff/crossings.toml
-holds the four crossings as corners and nothing else. `python3 -m narix.crossings` writes build/crossings/run.toml,
-which includes it and copies the cells and the block benches of narix.toml as they stand, checks it with
-`signoff validate` and runs `signoff sim build/crossings/run.toml BENCH --corner CROSSING` for every block bench
-and crossing, three at a time.
+Res and cap are set only by a corner, and the locked limits hold the three corners, so the crossings have a
+configuration of their own. signoff/crossings.toml includes signoff/narix.toml, and with it the locked limits,
+the cells and the benches, and adds the four crossings as corners. It is never given to `signoff run`.
 
-The figures are judged against the rows of narix.toml and its include that hold at every corner without
-mismatch samples:
+`make crossings` calls, once for each crossing:
 
-- ccdc_count_corners reads the ccdc bench, and overrun_window and overrun_false read the overrun bench.
-- The delay range rows (cover_count_50, cover_count_250, cover_bypass_250, cover_bypass_400, coarse_over_count,
-  fine_over_coarse and the stretch row cover_count_25) are computed from the ccdc, coarse_line and fine_line
-  figures by the blocks bench's own functions (`blocks.corner_tables` and `blocks.coverage`).
-- A bench that crashes, or lacks a figure that a row or the blocks bench reads, is "no value".
-- "no row" marks a bench whose figures no such row reads on their own. Its functional figures are reported
-  below.
+```
+signoff sim signoff/crossings.toml BENCHES --corner CROSSING --samples 0 -j 3 --out build/crossings/CROSSING
+```
 
-The other benches were not run. duty, clk_pattern and standby are whole-core or long benches rather than single
-blocks, and blocks, loop, code_step, loop_full and logic are command benches. The model rows (cold_lock_50,
-cold_lock_400, relock_standby), the loop rows (lock, static phase error, model agreement) and the duty rows are
-therefore not judged at the crossings.
+signoff prints the figures of every run and the verdict of every row that reads one of the benches, and
+runs/crossings.md keeps that text under the commit and the command. No project code reads the figures or the
+verdicts. The job fails when any of the runs exits non-zero. Note that:
 
-## Outcome
+- There is one run a crossing because a row's line gives the worst over all the corners of its run.
+- `--corner` replaces each row's own corners, so a row given at typ only (random_jitter) is printed at the
+  crossing as well.
+- `--samples 0` leaves out the mismatch rows (ccdc_count).
 
-The run (`make crossings`, runs/crossings.md) was made at commit ce36b6d on a working tree with uncommitted
-changes to benches, spice and narix.toml, which runs/crossings.md lists. In that tree narix.toml gives the fine
-line its layout, so the fine_line figures come from the extracted line (capacitance only) and every other block
-is simulated from its schematic. All 44 runs printed their figures, every judged line passed, and no block
-stopped working.
+The benches are the twelve block benches (ccdc, div4, coarse_line, fine_line, select_bank, bbpd, edge_combiner,
+out_driver, rx_buffer, ccdc_overrun, code_bank, overrun) and the blocks bench, which turns the line and ccdc
+figures into the delay range rows and the model's lock rows. Not run: standby, duty and clk_pattern (whole core
+or long benches), loop, code_step and loop_full (command benches of the whole core), logic and flow (no
+corners). The fine line is simulated from its extracted layout (capacitance only), every other block from its
+schematic.
+
+## The blocks bench at the crossings
+
+The blocks bench stops at once at every crossing. `blocks.drift_temperatures` looks the corner's name up in
+`logic_bench.DRIFTS`, which holds typ, slow and fast, and raises KeyError. signoff then prints the delay range
+rows (cover_count_50, cover_count_250, cover_bypass_250, cover_bypass_400, coarse_over_count, fine_over_coarse,
+cover_count_25) and the model rows as not measured, and `make crossings` fails until the bench knows the
+crossings (crossing_blocks in signoff/pending). A drift inward from the crossing's temperature, as at slow and
+fast, would be +30 C at slow_cold and ff_wcs and -30 C at fast_hot_low and ss_bcs.
+
+Once it runs there, each blocks job will add about 7.5 minutes (the blocks job at slow in the `.ci/run` of
+5a056c2). It runs up to three ngspice processes of its own, so a crossing can briefly hold five beside two other
+jobs at `-j 3`.
+
+## Trial at two crossings
+
+We tried the job on five benches at two crossings, at commit 99cb4b0 on a machine shared with other runs:
+
+```
+make crossings CROSSINGS="slow_cold ff_wcs" CROSSING_BENCHES="ccdc overrun bbpd code_bank blocks" CROSSING_JOBS=1
+```
+
+runs/crossings.md holds what it printed. The rows of these benches, as signoff judged them (schematic):
+
+| Row (limit) | slow_cold | ff_wcs |
+|---|---|---|
+| ccdc_count_corners (at most 0) | met, 0 | met, 0 |
+| overrun_window (at most 0) | met, 0 | met, 0 |
+| overrun_false (at most 0) | met, 0 | met, 0 |
+| bbpd_rail (at most 10%) | met, 0.00035% | met, 1.06e-5% |
+| delay range and model rows of blocks | not measured | not measured |
+
+code_bank has no row and printed q_ok = 1 at both. The trial took 13 minutes on one process. The whole set,
+`make crossings`, should take about 20 minutes on three cores of an idle machine while the blocks bench stops at
+once (the twelve block benches took 17 minutes and 45 CPU minutes at commit 1e91128), and longer on a loaded one.
+
+## Figures of the former method
+
+Up to commit 1e91128 a project script ran the block benches at the crossings, judged their figures itself and
+computed the delay range from the ccdc and line figures with the blocks bench's own functions. Its last record
+(`make crossings` at 1e91128, clean tree, the fine line extracted, every other block from its schematic) is in
+the history of runs/crossings.md. These figures were not judged by signoff:
 
 | Figure (row, limit) | slow_cold | fast_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|
-| miscounted_codes (ccdc_count_corners, 0) | 0 | 0 | 0 | 0 |
-| overrun missed and false edges (overrun_window, overrun_false, 0) | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
-| span_count_50_ns (cover_count_50, at least 10) | 22.08 | 21.62 | 22.03 | 21.35 |
-| span_count_250_ns (cover_count_250, at least 2) | 6.03 | 5.34 | 5.79 | 5.28 |
+| span_count_50_ns (cover_count_50, at least 10) | 22.17 | 21.29 | 22.13 | 21.16 |
+| span_count_250_ns (cover_count_250, at least 2) | 6.04 | 5.35 | 5.80 | 5.30 |
 | span_bypass_250_ns and span_bypass_400_ns (at least 2 and 1.25) | 4.89 | 3.48 | 5.12 | 2.71 |
-| coarse_range_per_count_step (coarse_over_count, at least 1.2) | 8.00 | 6.86 | 7.06 | 7.82 |
+| coarse_range_per_count_step (coarse_over_count, at least 1.2) | 7.97 | 6.81 | 7.01 | 7.76 |
 | fine_range_per_coarse_step (fine_over_coarse, at least 1.2) | 1.80 | 2.70 | 2.16 | 2.31 |
-| span_count_25_ns (cover_count_25, stretch, at least 20) | 40.4 | 32.3 | 42.3 | 22.6 |
+| span_count_25_ns (cover_count_25, stretch, at least 20) | 40.6 | 32.5 | 41.9 | 22.8 |
+| rep_err of out_driver (no row of its own) | 16.4 ps | -11.6 ps | -15.8 ps | 12.5 ps |
 
-The benches without a row read as at the corners at every crossing: code_bank gives q_ok = 1, div4 gives
-reset_ok = 1 and duty figures from 50.0 to 50.2%, bbpd reads late_at_early = 1 and late_at_late = 0
-with an offset from -2.9 to 7.3 ps, ccdc_overrun gives overrun_hi above 0.999 and overrun_lo under 0.001, and the
-receiver passes no edge while gated (gated_edges = 0).
+At slow_cold the fine range over the largest coarse step, 1.80, meets fine_over_coarse but is under the 2.1 that
+the second fine search needs (fine_over_coarse_search of signoff/fine_line.toml). Going from 125 C to -40 C at ss
+and 1.14 V, the fine range shrank by 19% (340.9 to 277.0 ps) while the largest coarse step moved by 2%
+(`signoff sim signoff/narix.toml fine_line coarse_line --corner slow` against the slow_cold run, on the tree of
+commit ce36b6d with uncommitted changes). The `fine` bench of signoff/fine_line.toml fails its first operating
+point at slow and -40 C, so that row itself has no value there. Both stay open in signoff/pending
+(crossing_fine_slow_cold, crossing_fine_bench).
 
-## Fine range at slow and cold
-
-No row of narix.toml is missed, but the fine line comes close to a row of signoff/fine_line.toml. At slow_cold,
-fine_range_per_coarse_step is 1.80. That meets fine_over_coarse (at least 1.2), but it is under the 2.1 that
-the second fine search needs (fine_over_coarse_search, judged on the extracted line in the `fine` bench). For
-comparison we ran the same fine_line and coarse_line benches at the slow corner itself, on the same tree
-(`signoff sim signoff/narix.toml fine_line coarse_line --corner slow`):
-
-| Figure | slow (125 C) | slow_cold (-40 C) |
-|---|---|---|
-| fine_line range | 340.9 ps | 277.0 ps |
-| fine_line lsb_max | 12.4 ps | 10.3 ps |
-| coarse_line step_max | 158.2 ps | 154.3 ps |
-| fine_range_per_coarse_step | 2.16 | 1.80 |
-
-Going from 125 C to -40 C at ss and 1.14 V, the fine range shrinks by 19% while the largest coarse step moves by
-only 2%, so the ratio falls. The figures do not show the mechanism. A likely one is the higher threshold at
--40 C, which shrinks the inversion region of the MOS varactors as a lower supply does (fine-line-range.md).
-
-The `fine` bench of signoff/fine_line.toml is not part of `make crossings`. We ran it once by hand at
-`signoff sim signoff/fine_line.toml fine --corner slow --at temp=-40`. Its first transient (code 9 with the fine
-selects low) failed its operating point ("source stepping failed", then "Timestep too small; initial timepoint:
-trouble with node in"), so r_0 is missing and the bench gave no value for fine_over_coarse_drawn and
-fine_over_coarse_search. The later transients of the same run converged. The same deck at `--corner slow` met
-both rows with 2.176. Once that bench converges at slow_cold, the line figures above point to a miss of
-fine_over_coarse_search (about 1.8 against 2.1). The fine search would then lose its reach of two coarse steps
-at a cold slow die.
-
-## Passives against transistors
-
-The passives crossings leave the line benches exactly where the transistors' own corner puts them. ss_bcs gave
-the same coarse_line and fine_line figures as the slow corner to every printed digit, because the lines hold no
-kit resistor or capacitor. The replica of the output driver uses rppd and cap_cmim, and its error follows the
-passives rather than the transistors:
-
-| Crossing | Res and cap | rep_err |
-|---|---|---|
-| slow_cold | wcs | 16.4 ps |
-| ff_wcs | wcs | 12.5 ps |
-| fast_hot_low | bcs | -11.6 ps |
-| ss_bcs | bcs | -15.8 ps |
-
-No row reads rep_err on its own. It enters static_phase_error_corners (at most 40 ps) through the loop bench,
-which was not run at the crossings. At ss_bcs, slow transistors meet a replica 15.8 ps early.
-
-## Open items
-
-- The `fine` bench gives no value at slow_cold because of its first operating point. Until it converges there,
-  fine_over_coarse_search at slow_cold is unmeasured, and the line benches predict a miss.
-- The model, loop and duty rows were not run at the crossings.
-- The first run was made on a dirty tree that changed during the run, before the select bank was built. It was
-  repeated at commit 1e91128 on a clean tree (below).
-
-`make crossings` took 103 CPU minutes (39 minutes on three processes). The hand runs took 4.2 minutes (fine at
-slow_cold), 3.8 minutes (fine at slow) and 4.4 minutes (fine_line and coarse_line at slow).
-
-## Rerun at a clean commit
-
-`make crossings` at commit 1e91128 (tree clean, the single select bank, the ccdc bench at a 28th of the ring period,
-the bbpd run-ups) ran every block bench including `select_bank` at the four crossings in 17 minutes on three
-processes and 44.7 CPU minutes, on an otherwise idle machine. Every row it reads passed, and the select bank moved
-its code across a carry at every crossing (`code_moved` 1, settling delay 792 ps at slow_cold and 534 ps at
-fast_hot_low). The fine range over the largest coarse step is 1.80 at slow_cold, 2.70 at fast_hot_low, 2.16 at
-ss_bcs and 2.31 at ff_wcs, so the two open items above stand.
-
-An earlier run at commit 728e89c, before the crossings took the select bank bench, ran at nice 19 beside a `.ci/run`. Its overrun bench gave no value at slow_cold
-and fast_hot_low, because ngspice had not finished within signoff's time-out, and that record was discarded.
+rep_err follows the passives rather than the transistors, because the replica of the output driver uses rppd
+and cap_cmim. At ss_bcs slow transistors meet a replica 15.8 ps early. It enters static_phase_error_corners
+through the loop bench, which is not run at the crossings.
