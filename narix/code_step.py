@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from . import measure, sweep
-from .spice import MAX_STEP, BenchError, Corner, run_ngspice
+from .spice import MAX_STEP, BenchError, Corner, read_waves, run_ngspice
 
 EDGE = 40e-12
 FINE_MOVE = 12           # fine codes moved back at a carry, fine_per_coarse - 1 near typical
@@ -153,7 +153,7 @@ def deck(corner, case):
 def run_case(corner, case):
     body, switches = deck(corner, case)
     run_ngspice(corner, case.name, body, minutes=60)
-    data = measure.read_wrdata(corner.folder / f"{case.name}_waves.txt", PROBES)
+    data = read_waves(corner.folder, case.name, PROBES)
     return judge(data["time"], data["v(clk_out)"], corner.vdd, case, switches)
 
 

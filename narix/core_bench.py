@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from narix.measure import MeasureError, crossings, read_wrdata
+from narix.spice import run_stop
 
 LOW, MID, HIGH = 0.25, 0.5, 0.75   # share of the swing
 
@@ -56,9 +57,9 @@ def window_reads(t, clk_div, port, flags, vdd, guard):
     return missed, false, expect_high, expect_low
 
 
-def overrun_figures(path):
+def overrun_figures(path, stop):
     columns = ["v(clk_div)", "v(overrun)", "v(overrun_a)", "v(overrun_b)"]
-    waves = read_wrdata(path, columns)
+    waves = read_wrdata(path, columns, stop)
     t = waves["time"]
     clk_div = waves["v(clk_div)"]
     vdd = float(np.max(clk_div))
@@ -141,11 +142,11 @@ CLOCKS = ["v(clk_div)", "v(xcore.clk)", "v(xcore.clk_b)"]
 COUNTER_CLOCKS = ["v(xcore.xcells.xcella.ck)", "v(xcore.xcells.xcellb.ck)"]
 
 
-def standby_figures(path):
+def standby_figures(path, stop):
     """Runt pulses over every park and wake: 30% of the reference period on the clocks
     at reference rate and below, and 30% of the ring period at each cell's counter clock.
     The first two reference periods hold the start from zero volts and are left out."""
-    waves = read_wrdata(path, ["v(xcore.fe)"] + CLOCKS + COUNTER_CLOCKS)
+    waves = read_wrdata(path, ["v(xcore.fe)"] + CLOCKS + COUNTER_CLOCKS, stop)
     t = waves["time"]
     fe = waves["v(xcore.fe)"]
     vdd = float(np.max(fe))
@@ -183,8 +184,10 @@ def main(argv=None):
         parser.error("no run folder given and SIGNOFF_DIR is not set")
 
     name, figures = BENCHES[args.bench]
+    folder = Path(folder)
     try:
-        result = figures(Path(folder) / name)
+        stop = run_stop(folder / "run.sp", folder / "run.log", name)
+        result = figures(folder / name, stop)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

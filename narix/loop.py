@@ -9,7 +9,7 @@ import numpy as np
 
 from . import measure, sweep, tables
 from .blocks import CCDC_POINTS, MODEL_BENCHES, corner_tables, recovery, merged
-from .spice import (MAX_STEP, PERIOD, ROOT, BenchError, Report, many_block_figures, run_ngspice)
+from .spice import (MAX_STEP, PERIOD, ROOT, BenchError, Report, many_block_figures, read_waves, run_ngspice)
 
 STEP_LSB = 16
 SETTLE_WINDOW_LSB = 4
@@ -136,7 +136,7 @@ def behavioural_logic(corner, codes, ratios, cell, report):
 
 
 def waves(corner, name, probes):
-    return measure.read_wrdata(corner.folder / f"{name}_waves.txt", probes)
+    return read_waves(corner.folder, name, probes)
 
 
 # FIGURES FROM WAVES

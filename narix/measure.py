@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import re
 from pathlib import Path
@@ -13,7 +14,23 @@ class MeasureError(ValueError):
 
 # WRDATA FILES
 
-def read_wrdata(path, names=None):
+# wrdata writes every value as "% .Ne" with one N for the whole file, and ends each row with a newline.
+_WRDATA_VALUE = re.compile(r"-?\d\.(\d+)e[+-]\d{2,3}")
+
+
+@dataclasses.dataclass(frozen=True)
+class Stop:
+    """Where the transient behind a wrdata file ended.
+
+    A run ends at its stop time, or earlier on a `stop when` condition, which is given only when the
+    log reports it met. rows is the count of data rows that ngspice reports in its log, where known.
+    """
+    time: float
+    condition: str = ""
+    rows: int | None = None
+
+
+def read_wrdata(path, names=None, stop=None):
     """Read a table written by ngspice `wrdata` with wr_singlescale and wr_vecnames set.
 
     The header holds the vector names as ngspice prints them, lowercase and
@@ -21,31 +38,48 @@ def read_wrdata(path, names=None):
     Names are matched without regard to case. Returns a dict of arrays keyed
     by 'time' and by each requested name as given, or by every column when
     names is None.
+
+    stop is the run's stop time in seconds or a Stop. The file must be whole:
+    its last row ends its line, every value has the form wrdata prints, and
+    the last row lies at the stop time (or meets the stop condition).
     """
     path = Path(path)
     try:
-        lines = path.read_text().splitlines()
+        text = path.read_text()
     except OSError as error:
         raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
-
-    rows = [line.split() for line in lines if line.strip()]
-    if not rows:
+    except UnicodeDecodeError:
+        raise MeasureError(f"{path}: not a text file") from None
+    if not text.strip():
         raise MeasureError(f"{path}: empty file")
-    header = [name.lower() for name in rows[0]]
-    if header[0] != "time":
-        raise MeasureError(f"{path}: first column is {rows[0][0]!r}, not time (is wr_vecnames set?)")
+    if not text.endswith("\n"):
+        raise MeasureError(f"{path}: cut short, its last row does not end its line")
+    if stop is None:
+        raise MeasureError(f"{path}: no stop time to check the run against")
+    if not isinstance(stop, Stop):
+        stop = Stop(float(stop))
+
+    lines = text[:-1].split("\n")
+    header = [name.lower() for name in lines[0].split()]
+    if not header or header[0] != "time":
+        raise MeasureError(f"{path}: first column is {lines[0].split()[:1]}, not time (is wr_vecnames set?)")
     if len(set(header)) != len(header):
         raise MeasureError(f"{path}: repeated column names (is wr_singlescale set?)")
 
     # data rows
+    digits = None
     data = []
-    for number, fields in enumerate(rows[1:], start=2):
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
         if len(fields) != len(header):
             raise MeasureError(f"{path}: row {number} has {len(fields)} fields, header has {len(header)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise MeasureError(f"{path}: row {number} is not numeric") from None
+        for column, field in zip(header, fields):
+            match = _WRDATA_VALUE.fullmatch(field)
+            if not match or len(match[1]) != (digits or len(match[1])):
+                raise MeasureError(f"{path}: row {number}, {column}: {field!r} is not a value as wrdata writes it "
+                                   "(cut or garbled)")
+            digits = len(match[1])
+        values = [float(field) for field in fields]
         if not all(math.isfinite(value) for value in values):
             raise MeasureError(f"{path}: row {number} is not finite")
         data.append(values)
@@ -54,6 +88,7 @@ def read_wrdata(path, names=None):
     table = np.array(data)
     if np.any(np.diff(table[:, 0]) <= 0):
         raise MeasureError(f"{path}: time does not increase")
+    _check_end(path, header, table, stop, digits)
 
     # column selection
     if names is None:
@@ -67,6 +102,85 @@ def read_wrdata(path, names=None):
         except ValueError:
             raise MeasureError(f"{path}: no column {name!r} (columns: {' '.join(header)})") from None
         result[name] = table[:, index]
+    return result
+
+
+_CONDITION = re.compile(r"\s*(\S+)\s*(>=|<=|>|<|ge|le|gt|lt)\s*(\S+)\s*", re.I)
+_COMPARE = {">": np.greater, "gt": np.greater, "<": np.less, "lt": np.less,
+            ">=": np.greater_equal, "ge": np.greater_equal, "<=": np.less_equal, "le": np.less_equal}
+
+
+def _check_end(path, header, table, stop, digits):
+    if stop.rows is not None and len(table) != stop.rows:
+        raise MeasureError(f"{path}: {len(table)} data rows where the log reports {stop.rows} (cut short)")
+
+    # The last time must match the stop time to the last digit that wrdata printed.
+    last = table[-1, 0]
+    if not stop.time > 0:
+        raise MeasureError(f"{path}: stop time {stop.time!r} is not positive")
+    resolution = 10.0 ** (math.floor(math.log10(stop.time)) - digits)
+    if not stop.condition:
+        if abs(last - stop.time) > resolution:
+            raise MeasureError(f"{path}: ends at {last:.6g} s, not at the stop time {stop.time:.6g} s (cut short)")
+        return
+
+    # stopped on its condition, which the last row must meet
+    match = _CONDITION.fullmatch(stop.condition)
+    if not match:
+        raise MeasureError(f"{path}: cannot read the stop condition {stop.condition!r}")
+    vector, operator, level = match.groups()
+    if vector.lower() not in header:
+        raise MeasureError(f"{path}: no column {vector!r} to check the stop condition {stop.condition!r}")
+    try:
+        level = float(level)
+    except ValueError:
+        raise MeasureError(f"{path}: cannot read the stop condition {stop.condition!r}") from None
+    if last > stop.time + resolution:
+        raise MeasureError(f"{path}: ends at {last:.6g} s, past the stop time {stop.time:.6g} s")
+    if not _COMPARE[operator.lower()](table[-1, header.index(vector.lower())], level):
+        raise MeasureError(f"{path}: ends at {last:.6g} s before its stop condition {stop.condition!r} is met "
+                           "(cut short)")
+
+
+# CSV TRACES
+
+# np.savetxt writes "%.18e" values, or nan, comma-separated, under a header of names.
+_TRACE_VALUE = re.compile(r"-?\d\.\d{18}e[+-]\d{2,3}|nan")
+
+
+def read_trace(path, names):
+    """Read a comma-separated trace written by np.savetxt, with a header line of column names.
+
+    The file must be whole: its last row ends its line and every value has the
+    form np.savetxt prints. Returns a dict of arrays keyed by the given names.
+    """
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+    if not text.strip():
+        raise MeasureError(f"{path}: empty file")
+    if not text.endswith("\n"):
+        raise MeasureError(f"{path}: cut short, its last row does not end its line")
+    lines = text[:-1].split("\n")
+    header = lines[0].split(",")
+    data = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split(",")
+        if len(fields) != len(header):
+            raise MeasureError(f"{path}: row {number} has {len(fields)} fields, header has {len(header)}")
+        if not all(_TRACE_VALUE.fullmatch(field) for field in fields):
+            raise MeasureError(f"{path}: row {number} holds a value that np.savetxt does not write (cut or garbled)")
+        data.append([float(field) for field in fields])
+    if len(data) < 2:
+        raise MeasureError(f"{path}: {len(data)} data rows, at least 2 needed")
+    table = np.array(data)
+    result = {}
+    for name in names:
+        if name not in header:
+            raise MeasureError(f"{path}: no column {name!r} (columns: {' '.join(header)})")
+        result[name] = table[:, header.index(name)]
     return result
 
 
@@ -236,25 +350,31 @@ def worst(values, low=None, high=None):
 
 _FIGURE = re.compile(r"^\s*([^\s=]+)\s*=\s*(\S*)")
 
+# Values as ngspice prints them: "%e" from meas and print, "%G" from echo of $&name
+_PRINTED = re.compile(r"-?(\d\.\d+e[+-]\d{2,3}|\d(\.\d*[1-9])?E[+-]\d{2,3}|\d+(\.\d*[1-9])?)")
+
 
 def parse_figures(text):
     """Collect `name = number` lines, such as ngspice .meas results.
 
     Only the first field after the equals sign is read, so trailing
-    `targ= ... trig= ...` fields are ignored. A value that is not a number is
-    kept as its text, and require() raises on it. A later line with the same
-    name wins.
+    `targ= ... trig= ...` fields are ignored. A value that is not a number as
+    ngspice prints it is kept as its text, and require() raises on it. A later
+    line with the same name wins.
+
+    A log that was cut short can end inside a value, so its last line must end
+    with a newline.
     """
+    if text and not text.endswith("\n"):
+        last = text.rsplit("\n", 1)[-1]
+        raise MeasureError(f"the log is cut short inside its last line {last[-60:]!r}")
     figures = {}
     for line in text.splitlines():
         match = _FIGURE.match(line)
         if not match:
             continue
         name, field = match.groups()
-        try:
-            figures[name] = float(field)
-        except ValueError:
-            figures[name] = field
+        figures[name] = float(field) if _PRINTED.fullmatch(field) else field
     return figures
 
 

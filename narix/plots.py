@@ -3,14 +3,9 @@
 import argparse
 from pathlib import Path
 
-import numpy as np
+from narix.measure import read_trace
 
-
-def read_trace(path):
-    data = np.genfromtxt(path, delimiter=",", names=True)
-    if data.size < 2 or "skew_ps" not in data.dtype.names:
-        raise ValueError(f"{path} holds no skew trace")
-    return data
+COLUMNS = ["cycle", "skew_ps"]
 
 
 def lock_transient(run, output, full=None, title="Narix loop at 200 MHz, typical"):
@@ -18,15 +13,15 @@ def lock_transient(run, output, full=None, title="Narix loop at 200 MHz, typical
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    settling = read_trace(Path(run) / "settling_trace.csv")
-    model = read_trace(Path(run) / "model_trace.csv")
-    transistors = read_trace(Path(run) / "transistor_trace.csv")
+    settling = read_trace(Path(run) / "settling_trace.csv", COLUMNS)
+    model = read_trace(Path(run) / "model_trace.csv", COLUMNS)
+    transistors = read_trace(Path(run) / "transistor_trace.csv", COLUMNS)
     figure, axes = plt.subplots(1, 2, figsize=(9, 3.4), gridspec_kw={"width_ratios": [3, 1]}, sharey=True)
 
     axes[0].plot(settling["cycle"], settling["skew_ps"], ".-", label="settling run (behavioural cells)")
     axes[0].plot(model["cycle"], model["skew_ps"], "--", color="C2", label="model, same step")
     if full:
-        whole = read_trace(full)
+        whole = read_trace(full, COLUMNS)
         axes[0].plot(whole["cycle"], whole["skew_ps"], ".-", label="settling run (all transistors)")
     axes[0].set_xlabel("reference cycles after the start codes")
     axes[0].set_ylabel("fb - fe skew (ps)")

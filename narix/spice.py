@@ -101,15 +101,90 @@ def run_ngspice(corner, name, body, minutes=45, temperature=None):
                               timeout=minutes * 60)
     except subprocess.TimeoutExpired:
         raise BenchError(f"{name}: ngspice ran past {minutes} minutes") from None
-    text = done.stdout + done.stderr
+    text = done.stdout + ("\n" if done.stdout and not done.stdout.endswith("\n") else "") + done.stderr
     log.write_text(text)
     bad = failure_lines(text)
     if done.returncode != 0 or bad:
         raise BenchError(f"{name}: ngspice failed ({(bad or ['exit code %d' % done.returncode])[0].strip()}); see {log}")
+    if done.stdout and not done.stdout.endswith("\n"):
+        raise BenchError(f"{name}: the ngspice output is cut short inside its last line; see {log}")
     reversals = time_reversals(text)
     if reversals and max(reversals) >= REVERSAL_LIMIT:
         raise BenchError(f"{name}: a co-simulation time reversal of {max(reversals) * 1e12:.1f} ps; see {log}")
     return Run(text, reversals)
+
+
+# RUN ENDS
+_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+           "f": 1e-15, "a": 1e-18}
+_NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?[a-z]*", re.I)
+
+
+def spice_number(word):
+    """A SPICE number such as 127n, 5.2e-07 or 1.5meg, in base units."""
+    match = _NUMBER.fullmatch(word)
+    if not match:
+        raise measure.MeasureError(f"cannot read {word!r} as a number")
+    return float(match[1]) * _SUFFIX.get((match[2] or "").lower(), 1.0)
+
+
+def deck_stop(text, waves):
+    """Stop time of the transient whose vectors a deck writes to the file named waves, and the `stop when`
+    condition that was set before it (empty when there is none)."""
+    card = command = None
+    condition = ""
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head in (".tran", "tran"):
+            if len(words) < 3:
+                raise measure.MeasureError(f"cannot read the stop time of {line.strip()!r}")
+            stop = spice_number(words[2])
+            if head == ".tran":
+                card = stop
+            else:
+                command = stop
+        elif head == "run":
+            command = card
+        elif head == "stop" and len(words) > 2 and words[1].lower() == "when":
+            condition = " ".join(words[2:])
+        elif head == "wrdata" and len(words) > 1 and Path(words[1]).name == waves:
+            stop = command if command is not None else card
+            if stop is None:
+                raise measure.MeasureError(f"the deck runs no transient before it writes {waves}")
+            return stop, condition
+    raise measure.MeasureError(f"the deck writes no {waves}")
+
+
+def run_stop(deck, log, waves):
+    """Where the transient behind a wrdata file ended, from the run's deck and its log.
+
+    A run that a `stop when` condition ended is judged on that condition. Any other run must have finished,
+    so its log must report its data rows.
+    """
+    try:
+        deck_text, log_text = Path(deck).read_text(), Path(log).read_text(errors="replace")
+    except OSError as error:
+        raise measure.MeasureError(f"{error.filename}: cannot read ({error.strerror})") from None
+    stop, condition = deck_stop(deck_text, waves)
+    met = re.search(r"condition met: stop\s+when", log_text)
+    if met and not condition:
+        raise measure.MeasureError(f"{log}: a stop condition was met, but {deck} sets none before {waves}")
+    if met:
+        return measure.Stop(stop, condition)
+    rows = [int(count) for count in re.findall(r"No\. of Data Rows : (\d+)", log_text)]
+    if not rows:
+        raise measure.MeasureError(f"{log}: reports no data rows, so the run did not finish")
+    return measure.Stop(stop, rows=rows[0] if len(rows) == 1 else None)
+
+
+def read_waves(folder, name, probes):
+    """The vectors that run_ngspice's run `name` wrote to NAME_waves.txt, checked to reach the end of the run."""
+    folder = Path(folder)
+    stop = run_stop(folder / f"{name}.sp", folder / f"{name}.log", f"{name}_waves.txt")
+    return measure.read_wrdata(folder / f"{name}_waves.txt", probes, stop)
 
 
 def block_figures(corner, bench, names, temperature=None):

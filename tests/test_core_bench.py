@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -24,10 +26,15 @@ def clock(t, period, delay=0.0):
 
 
 def write_waves(path, t, columns):
+    """The waves as wrdata writes them, with the deck and log of a run that stops at the last time."""
     with open(path, "w") as out:
         out.write(" time " + " ".join(columns) + "\n")
         for row in zip(t, *columns.values()):
-            out.write(" ".join(f"{value:.6e}" for value in row) + "\n")
+            out.write("".join(f"{value: .10e} " for value in row) + "\n")
+    folder = Path(path).parent
+    (folder / "run.sp").write_text(f"* run\n.control\ntran 1p {t[-1]:.10e} 0 5p\nwrdata {Path(path).name} v(a)\n.endc\n")
+    (folder / "run.log").write_text(f"No. of Data Rows : {len(t)}\n")
+    return t[-1]
 
 
 # OVERRUN WINDOW
@@ -98,17 +105,19 @@ def test_overrun_figures_from_file(tmp_path, windows):
     t, clk_div, flag_a, flag_b = windows
     port = levels(t, [(0, 0), (40 * NS, 1), (72 * NS, 0)])
     path = tmp_path / "overrun_waves.txt"
-    write_waves(path, t, {"v(clk_div)": clk_div, "v(overrun)": port, "v(overrun_a)": flag_a, "v(overrun_b)": flag_b})
-    assert overrun_figures(path) == {"overrun_missed_edges": 0, "overrun_false_edges": 0,
+    stop = write_waves(path, t, {"v(clk_div)": clk_div, "v(overrun)": port, "v(overrun_a)": flag_a,
+                                 "v(overrun_b)": flag_b})
+    assert overrun_figures(path, stop) == {"overrun_missed_edges": 0, "overrun_false_edges": 0,
                                      "overrun_windows_high": 2, "overrun_windows_low": 4}
 
 
 def test_overrun_figures_need_both_cases(tmp_path, windows):
     t, clk_div, _, flag_b = windows
     path = tmp_path / "overrun_waves.txt"
-    write_waves(path, t, {"v(clk_div)": clk_div, "v(overrun)": flag_b, "v(overrun_a)": flag_b, "v(overrun_b)": flag_b})
+    stop = write_waves(path, t, {"v(clk_div)": clk_div, "v(overrun)": flag_b, "v(overrun_a)": flag_b,
+                                 "v(overrun_b)": flag_b})
     with pytest.raises(MeasureError, match="0 windows with an overrun"):
-        overrun_figures(path)
+        overrun_figures(path, stop)
 
 
 def test_overrun_missing_or_garbled(tmp_path, capsys):
@@ -117,6 +126,51 @@ def test_overrun_missing_or_garbled(tmp_path, capsys):
     path.write_text(" time v(clk_div) v(overrun)\n 0 0 0\n 1e-9 nan 0\n")
     assert main(["overrun", str(tmp_path)]) == 1
     assert "error" in capsys.readouterr().err
+
+
+def overrun_run(folder, windows):
+    t, clk_div, flag_a, flag_b = windows
+    port = levels(t, [(0, 0), (40 * NS, 1), (72 * NS, 0)])
+    write_waves(folder / "overrun_waves.txt", t, {"v(clk_div)": clk_div, "v(overrun)": port, "v(overrun_a)": flag_a,
+                                                  "v(overrun_b)": flag_b})
+    return (folder / "overrun_waves.txt").read_text()
+
+
+def test_overrun_run_reads_whole(tmp_path, windows, capsys):
+    overrun_run(tmp_path, windows)
+    assert main(["overrun", str(tmp_path)]) == 0
+    assert "overrun_windows_low = 4" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("cut", ["row", "mantissa", "exponent", "newline"])
+def test_overrun_run_cut_short_fails(tmp_path, windows, capsys, cut):
+    text = overrun_run(tmp_path, windows)
+    rows = text.splitlines(keepends=True)
+    if cut == "row":
+        # 90 ns of the 120 still hold two windows of each kind, so only the end of the run tells
+        text = "".join(rows[:18001])
+    elif cut == "mantissa":
+        text = text[:-10]
+    elif cut == "exponent":
+        text = text[:-6]
+    else:
+        text = text[:-1]
+    (tmp_path / "overrun_waves.txt").write_text(text)
+    assert main(["overrun", str(tmp_path)]) == 1
+    assert "cut" in capsys.readouterr().err
+    if cut == "row":
+        # read as a run that stopped there, the same rows give figures
+        assert overrun_figures(tmp_path / "overrun_waves.txt", 90 * NS - STEP)["overrun_windows_low"] == 2
+
+
+def test_overrun_run_needs_its_deck_and_log(tmp_path, windows, capsys):
+    overrun_run(tmp_path, windows)
+    (tmp_path / "run.log").write_text("Using SPARSE 1.3 as Direct Linear Solver\n")
+    assert main(["overrun", str(tmp_path)]) == 1
+    assert "did not finish" in capsys.readouterr().err
+    (tmp_path / "run.sp").unlink()
+    assert main(["overrun", str(tmp_path)]) == 1
+    assert "run.sp" in capsys.readouterr().err
 
 
 # RUNT PULSES
@@ -173,7 +227,7 @@ def test_standby_figures(tmp_path):
     ring = levels(t, [(0, 0)] + ring_edges)
     path = tmp_path / "standby_waves.txt"
     write_standby(path, t, fe, clk_div, clk, clk_b, ck_a, ring)
-    figures = standby_figures(path)
+    figures = standby_figures(path, t[-1])
     assert figures["wake_runts_clk_div"] == 1
     assert figures["wake_runts_xcella_ck"] == 1
     assert figures["wake_runts_xcellb_ck"] == 0
