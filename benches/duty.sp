@@ -98,18 +98,24 @@ set num_threads=1
 save clk_out clk clk_b done_a done_b ccdu_out vdd
 
 * 200 MHZ
-* The run stops once the third receiver edge has reached clk_out at the slow corner, and the
-* last whole output period is measured.
-tran 1p 19n 0 20p uic
+* The run stops once the fifth receiver edge has reached clk_out at the slow corner. The duty is read
+* over the last whole output period. It is printed only when that period and the one before it are
+* each within 0.2% of the input period, so an output still settling from the start gives no duty.
+tran 1p 29n 0 20p uic
 let half = v(vdd)[0] / 2
 let cycle = 5n
+let tolerance = 0.002
 meas tran last_200 when v(clk_out)=$&half rise=last
 let from = last_200 - 1.1*cycle
 meas tran rise_200 when v(clk_out)=$&half rise=1 td=$&from
 meas tran fall_200 when v(clk_out)=$&half fall=1 td=$&rise_200
 meas tran next_200 when v(clk_out)=$&half rise=1 td=$&fall_200
+let from = rise_200 - 1.1*cycle
+meas tran before_200 when v(clk_out)=$&half rise=1 td=$&from
 let duty_200_pct = 100 * (fall_200 - rise_200) / (next_200 - rise_200)
 let period_200_ns = 1e9 * (next_200 - rise_200)
+let period_before_200_ns = 1e9 * (rise_200 - before_200)
+let settled_200 = (abs(next_200 - rise_200 - cycle) le tolerance*cycle) * (abs(rise_200 - before_200 - cycle) le tolerance*cycle)
 
 * high time parts
 * Each clk_out edge is traced back through the combiner and its cell to the receiver edge.
@@ -131,26 +137,36 @@ let lines_200_ps = 1e12 * ((fall_200 - rise_200) - (ccdu_fall_200 - ccdu_rise_20
 let cell_200_ns = 1e9 * (set_200 - rx_rise_200)
 let latency_200_ns = 1e9 * (rise_200 - rx_rise_200)
 let input_cycle_200 = floor((rx_rise_200 - first_clk_200) / cycle + 0.25)
-print duty_200_pct period_200_ns rx_200_ps cells_200_ps combiner_200_ps lines_200_ps cell_200_ns latency_200_ns input_cycle_200
+print period_200_ns period_before_200_ns rx_200_ps cells_200_ps combiner_200_ps lines_200_ps cell_200_ns latency_200_ns input_cycle_200
+if settled_200
+  print duty_200_pct
+else
+  echo "duty_200: clk_out is off the 5 ns input period, so no duty is given"
+end
 
 * 50 MHZ
 * Under uic the combiner can come up set, which hides the first rise with invert 0. With invert 1
-* the rise comes from cell B, so the first whole period ends half a cycle earlier. A cell is idle
-* and cleared between activations, and period_50_ns shows that its first two activations agree.
+* the rise comes from cell B on the falling receiver edges. The run stops once the fourth of them
+* has reached clk_out at the slow corner, and the duty is read and checked as at 200 MHz.
 alterparam fref=50e6
 alterparam count=12
 alterparam invert_level=1
 reset
-tran 1p 47n 0 20p uic
+tran 1p 87n 0 20p uic
 let half = v(vdd)[0] / 2
 let cycle = 20n
+let tolerance = 0.002
 meas tran last_50 when v(clk_out)=$&half rise=last
 let from = last_50 - 1.1*cycle
 meas tran rise_50 when v(clk_out)=$&half rise=1 td=$&from
 meas tran fall_50 when v(clk_out)=$&half fall=1 td=$&rise_50
 meas tran next_50 when v(clk_out)=$&half rise=1 td=$&fall_50
+let from = rise_50 - 1.1*cycle
+meas tran before_50 when v(clk_out)=$&half rise=1 td=$&from
 let duty_50_pct = 100 * (fall_50 - rise_50) / (next_50 - rise_50)
 let period_50_ns = 1e9 * (next_50 - rise_50)
+let period_before_50_ns = 1e9 * (rise_50 - before_50)
+let settled_50 = (abs(next_50 - rise_50 - cycle) le tolerance*cycle) * (abs(rise_50 - before_50 - cycle) le tolerance*cycle)
 
 * high time parts
 * Each clk_out edge is traced back through the combiner and its cell to the receiver edge.
@@ -172,6 +188,11 @@ let lines_50_ps = 1e12 * ((fall_50 - rise_50) - (ccdu_fall_50 - ccdu_rise_50))
 let cell_50_ns = 1e9 * (set_50 - rx_rise_50)
 let latency_50_ns = 1e9 * (rise_50 - rx_rise_50)
 let input_cycle_50 = floor((rx_rise_50 - first_clk_50) / cycle + 0.25)
-print duty_50_pct period_50_ns rx_50_ps cells_50_ps combiner_50_ps lines_50_ps cell_50_ns latency_50_ns input_cycle_50
+print period_50_ns period_before_50_ns rx_50_ps cells_50_ps combiner_50_ps lines_50_ps cell_50_ns latency_50_ns input_cycle_50
+if settled_50
+  print duty_50_pct
+else
+  echo "duty_50: clk_out is off the 20 ns input period, so no duty is given"
+end
 .endc
 .end
