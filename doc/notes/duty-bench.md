@@ -4,16 +4,18 @@ The `duty` bench (benches/duty.sp) holds the signal path of the core from the pa
 
 | Run | Input | count | invert | coarse | fine | Simulated |
 |---|---|---|---|---|---|---|
-| 200 MHz | 5 ns period | 2 | 0 | 10 | 14 | 19 ns |
-| 50 MHz | 20 ns period | 12 | 1 | 10 | 14 | 47 ns |
+| 200 MHz | 5 ns period | 2 | 0 | 10 | 14 | 29 ns |
+| 50 MHz | 20 ns period | 12 | 1 | 10 | 14 | 87 ns |
 
 Count 2 with coarse and fine near the middle of their range is held at 200 MHz at every corner. The loop bench locks at count 2 at slow, 3 at typical and 8 at fast (its held-code runs in `signoff sim signoff/narix.toml loop --corner typ,slow,fast --samples 0`), so at typical and fast the 200 MHz run counts fewer ring cycles than the lock; the cell part grows with the count, and the 50 MHz run at count 12 is the bench's case for a long count. Count 12 at 50 MHz keeps the cell delay between 4.6 ns (fast) and 9.4 ns (slow), well inside the period.
 
 ## Measurement
 
-The duty cycle is read at vdd/2 on `clk_out` over the last whole period of each run, from a rising edge to the next rising edge. Each run ends as soon as that period is complete at the slow corner, which keeps a run near 3 minutes of CPU. At 200 MHz the period is the output of the second and third receiver cycles. At 50 MHz it starts at the first falling receiver edge, so it holds the first activation of cell B and the second of cell A.
+The duty cycle is read at vdd/2 on `clk_out` over the last whole period of each run, from a rising edge to the next rising edge. Each run ends as soon as that period is complete at the slow corner. At 200 MHz the period is the output of the fourth and fifth receiver cycles (`input_cycle_200` is 3). At 50 MHz it is the third whole output period, from the third and fourth falling receiver edges.
 
-The combiner latch can come up set under `uic` (it did at typical and not at slow). With `invert` 0 the first rise from cell A is then lost and a 50 MHz run would need another 10 ns. The 50 MHz run therefore uses `invert` 1, whose rise comes from cell B. A cell is idle and cleared between activations, and `period_50_ns` came out within 0.2 ps of 20 ns in every run, so the first activations match the later ones.
+The first output periods after the start are not settled everywhere. In a copy of the 200 MHz run at 100 MHz, slow, count 4, the period that held the start was 15.61 ns long with a duty of 68.0%, and the periods from the second receiver cycle on were 10.000 ns and 50.1% (doc/notes/duty-settled-period.md). The bench therefore gives a duty only from a settled period: the measured period (`period_F_ns`) and the one before it (`period_before_F_ns`) must each lie within 0.2% of the input period, which is 10 ps at 200 MHz and 40 ps at 50 MHz. Otherwise the run prints no `duty_F_pct` and echoes the reason, so the row fails with no value. In the typical run and the 100 MHz copy both periods came out within 0.1 ps of the input period.
+
+The combiner latch can come up set under `uic` (it did at typical and not at slow). With `invert` 0 the first rise from cell A is then lost. The 50 MHz run therefore uses `invert` 1, whose rise comes from cell B.
 
 The bench also splits the high time less half a period into four parts that add up exactly. Each `clk_out` edge is traced back through `ccdu_out` and the `done` pulse of its cell to the `clk` or `clk_b` edge that started it.
 
@@ -28,7 +30,16 @@ F is 200 or 50. `cell_F_ns`, `latency_F_ns` and `input_cycle_F` give the cell de
 
 ## Results
 
-All figures are from the schematic netlists (no layout), run with `signoff sim signoff/narix.toml duty --corner CORNER --samples 0` for the corners and `--corner typ --samples 10` for the mismatch samples. The parts are in ps.
+The bench with the later periods has been run at typical only, on the schematic netlists (no layout), with `signoff sim signoff/narix.toml duty --corner typ --samples 0` at commit e82344f.
+
+| Run | duty_F_pct | period_F_ns | period_before_F_ns | input_cycle_F | rx | cells | combiner | lines |
+|---|---|---|---|---|---|---|---|---|
+| typ, 200 MHz | 50.16 | 4.99998 | 4.99997 | 3 | 22.3 | -13.8 | -3.4 | 2.6 |
+| typ, 50 MHz | 49.94 | 19.99997 | 19.99996 | 2 | -22.3 | 13.8 | -5.9 | 2.6 |
+
+These match the recorded CI run of commit 5a056c2 at typical, which read 50.16% over the second whole period at 200 MHz and 49.94% over the first at 50 MHz, so at typical the earlier periods were already settled.
+
+The table below is from the earlier bench, which ran for 19 and 47 ns and read the second whole output period at 200 MHz and the first at 50 MHz, with no check of the period. Its figures are from the schematic netlists (no layout), run with `signoff sim signoff/narix.toml duty --corner CORNER --samples 0` for the corners and `--corner typ --samples 10` for the mismatch samples. The parts are in ps. The slow and fast corners and the mismatch samples have not been rerun with the later periods.
 
 | Run | duty_200_pct | rx | cells | combiner | lines | duty_50_pct | rx | cells | combiner | lines |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -58,4 +69,4 @@ The transistor loop runs at typical, slow and fast gave 49.0, 51.2 and 49.3% on 
 
 ## Run time
 
-The wall time of each duty run in CI is in doc/notes/ci-time.md.
+The wall time of each duty run in CI with the earlier 19 and 47 ns runs is in doc/notes/ci-time.md. The later periods lengthen the simulated time from 66 to 116 ns, and the typical run above took 6.2 minutes of wall time on a shared machine.
