@@ -1,6 +1,7 @@
 out_driver into the receiver tree and the tree replica at 200 MHz
 .include spice/out_driver.sp
 .include spice/tree_replica.sp
+.include spice/bbpd.sp
 .include benches/rx_tree.sp
 
 * SUPPLIES
@@ -17,7 +18,12 @@ xline clk_n in vsource 0 nx_inv_2
 xdut in clk_out vdd 0 out_driver
 xtree clk_out leaf vtree 0 rx_tree
 xrep clk_out fb vrep 0 tree_replica
-xpd fb pd_d vsource 0 nx_inv_2          $ bbpd data input
+
+* DETECTOR
+* The replica output drives the bbpd data input, clocked near the rising fb edge as in lock.
+vref ref_n 0 pulse(0 {vdd} 1.58n 50p 50p 2.45n 5n)
+xref ref_n fe vsource 0 nx_inv_2
+xpd fe fb late vsource 0 bbpd
 
 .option method=trap
 .tran 10p 12n

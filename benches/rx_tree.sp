@@ -1,3 +1,5 @@
+* The tree_wire element comes in with spice/tree_replica.sp, which every deck with a tree includes.
+
 * LANE
 .subckt rx_tree_lane in vdd vss
 xbuf clock in vdd vss sg13g2_buf_4
@@ -29,38 +31,29 @@ xflop7 q7 qb7 clock vss vdd vdd vss sg13g2_dfrbp_1
 * BRANCH
 .subckt rx_tree_branch in leaf vdd vss
 xbuf near in vdd vss sg13g2_buf_8
-cw_near near vss 10f
-xwire near far vss rppd w=2.0u l=18.0u     $ 2368 ohm
-cw_far far vss 10f
+xwire near far vss tree_wire resistor_length=18u capacitance=20f     $ 2368 ohm
 xlane0 far leaf vdd vss rx_tree_lane_flops
 xlane1 far vdd vss rx_tree_lane
 .ends
 
 .subckt rx_tree_branch_pins in vdd vss
 xbuf near in vdd vss sg13g2_buf_8
-cw_near near vss 10f
-xwire near far vss rppd w=2.0u l=18.0u
-cw_far far vss 10f
+xwire near far vss tree_wire resistor_length=18u capacitance=20f
 xlane0 far vdd vss rx_tree_lane
 xlane1 far vdd vss rx_tree_lane
 .ends
 
 * TRUNK
-* Each long narrow wire is lumped as one rppd between the two halves of its capacitance.
 .subckt rx_tree_trunk_leaf in leaf vdd vss
 xbuf near in vdd vss sg13g2_buf_8
-cw_near near vss 20f
-xwire near far vss rppd w=2.0u l=28.0u     $ 3664 ohm
-cw_far far vss 20f
+xwire near far vss tree_wire resistor_length=28u capacitance=40f     $ 3664 ohm
 xbranch0 far leaf vdd vss rx_tree_branch
 xbranch1 far vdd vss rx_tree_branch_pins
 .ends
 
 .subckt rx_tree_trunk in vdd vss
 xbuf near in vdd vss sg13g2_buf_8
-cw_near near vss 20f
-xwire near far vss rppd w=2.0u l=28.0u
-cw_far far vss 20f
+xwire near far vss tree_wire resistor_length=28u capacitance=40f
 xbranch0 far vdd vss rx_tree_branch_pins
 xbranch1 far vdd vss rx_tree_branch_pins
 .ends

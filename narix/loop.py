@@ -31,6 +31,7 @@ FINE_WINDOW = (sweep.SWEEP_HALF_WIDTH, 31 - sweep.SWEEP_HALF_WIDTH)
 FINE_CENTRE = 15
 
 STATIC_PROBES = ["v(xcore.fe)", "v(xcore.fb)", "v(clk_out)", "v(ctl_pd_late)", "i(vcore)"]
+LEAF_PROBES = ["v(leaf)", "v(data_fe)"]
 CELL_DELAY_PROBES = ["v(xcore.clk)", "v(xcore.clk_b)", "v(xcore.done_a)", "v(xcore.done_b)", "v(xcore.fine_out)"]
 PROBES = STATIC_PROBES + ["v(ctl_locked)", "v(ctl_tracking)", "v(xcore.done_a)", "v(xcore.done_b)"]
 CELL_PROBES = ["v(xcore.xcells.xcella.ck)", "v(xcore.xcells.xcellb.ck)", "v(xcore.xcells.xcella.ckm)",
@@ -149,6 +150,23 @@ def edge_skews(data, vdd, t_from, t_to):
     return fe, measure.skew(fe, fb, PERIOD)
 
 
+def leaf_skews(data, vdd, fe_edges):
+    """Skew of the rising tree leaf edge against the rising data_fe edge that goes with each fe edge, positive when
+    the leaf is late. The lanes sample at the leaf, and their data arrive through data_fe."""
+    time = data["time"]
+    if "v(leaf)" not in data or "v(data_fe)" not in data:
+        raise BenchError("the run has no tree leaf or data receiver wave")
+    fe_edges = np.asarray(fe_edges, dtype=float)
+    data_edges = measure.crossings(time, data["v(data_fe)"], vdd / 2, "rise")
+    leaf = measure.crossings(time, data["v(leaf)"], vdd / 2, "rise")
+    if not fe_edges.size or not data_edges.size or not leaf.size:
+        raise BenchError("no fe, data_fe or leaf edge to pair")
+    paired = data_edges[np.argmin(np.abs(data_edges[None, :] - fe_edges[:, None]), axis=1)]
+    if np.any(np.abs(paired - fe_edges) > PERIOD / 4):
+        raise BenchError("an fe edge has no data_fe edge within a quarter period")
+    return measure.skew(paired, leaf, PERIOD)
+
+
 def decisions(data, vdd, fe_edges):
     """The retimed PD output half a period after each sampling edge, once the falling-edge flop has taken it."""
     time = data["time"]
@@ -259,11 +277,12 @@ class Held:
     cell_delay: float
     fine_phase: float
     done_rise: float     # 20 to 80% rise time of that cell's done
+    leaf_skew: float = float("nan")     # tree leaf against data_fe
 
 
 def held_run(corner, codes, report):
     """The whole core on transistors at static codes; the skew once the bank holds the count."""
-    probes = STATIC_PROBES + CELL_DELAY_PROBES
+    probes = STATIC_PROBES + CELL_DELAY_PROBES + LEAF_PROBES
     body = "\n".join([harness(False), codes.levels(corner.vdd), transient(corner, "held", HELD_CYCLES, probes)])
     run_ngspice(corner, "held", body, minutes=60)
     data = waves(corner, "held", probes)
@@ -290,11 +309,16 @@ def held_run(corner, codes, report):
         raise BenchError("the held-code run shows no whole done edge after the bank took the count")
     fine_out = measure.crossings(data["time"], data["v(xcore.fine_out)"], vdd / 2, "rise")
     phase = float(np.median(np.mod(fine_out[fine_out > t_steady], PERIOD)))
-    for cycle, (edge, value) in enumerate(zip(edges, skews)):
-        report.line(f"trace held cycle {cycle} at {edge * 1e9:.3f} ns skew {value * 1e12:+.1f} ps")
-    report.line(f"held at {codes.text()}: skew {final * 1e12:+.1f} ps from fe edge {steady}, "
-                f"cell delay {np.mean(delays) * 1e12:.1f} ps, done rise {np.mean(rises) * 1e12:.1f} ps (20 to 80%)")
-    return Held(final, steady, float(np.mean(delays)), phase, float(np.mean(rises)))
+    leaf = leaf_skews(data, vdd, edges)
+    leaf_final = float(np.mean(leaf[-4:]))
+    for cycle, (edge, value, at_leaf) in enumerate(zip(edges, skews, leaf)):
+        report.line(f"trace held cycle {cycle} at {edge * 1e9:.3f} ns skew {value * 1e12:+.1f} ps "
+                    f"leaf {at_leaf * 1e12:+.1f} ps")
+    report.line(f"held at {codes.text()}: skew {final * 1e12:+.1f} ps from fe edge {steady}, at the tree leaf "
+                f"{leaf_final * 1e12:+.1f} ps, cell delay {np.mean(delays) * 1e12:.1f} ps, "
+                f"done rise {np.mean(rises) * 1e12:.1f} ps (20 to 80%)")
+    report.figure("held_skew_leaf_ps", leaf_final * 1e12)
+    return Held(final, steady, float(np.mean(delays)), phase, float(np.mean(rises)), leaf_final)
 
 
 # FINE SWEEP
@@ -308,7 +332,7 @@ def sweep_run(corner, zero, held, lsb, report):
     first = held.steady_cycle + 1
     switches = [(first + slot) * PERIOD + held.fine_phase + PERIOD / 4 for slot in range(len(codes) - 1)]
     cycles = int(np.ceil((switches[-1] + 3 * PERIOD) / PERIOD))
-    probes = STATIC_PROBES + ["v(xcore.fine_out)"]
+    probes = STATIC_PROBES + ["v(xcore.fine_out)"] + LEAF_PROBES
     body = "\n".join([harness(False), zero.levels(corner.vdd, skip=[f"fs{bit}" for bit in range(31)]),
                       sweep.select_sources(codes, switches, corner.vdd), transient(corner, "sweep", cycles, probes)])
     run_ngspice(corner, "sweep", body, minutes=75)
@@ -316,6 +340,7 @@ def sweep_run(corner, zero, held, lsb, report):
     time, vdd = data["time"], corner.vdd
 
     fe, skews = edge_skews(data, vdd, switches[0] - PERIOD, time[-1] - PERIOD)
+    leaf = leaf_skews(data, vdd, fe)
     late = decisions(data, vdd, fe).astype(int)
     fine_out = measure.crossings(time, data["v(xcore.fine_out)"], vdd / 2, "rise")
     fb_times = fe + skews
@@ -328,25 +353,27 @@ def sweep_run(corner, zero, held, lsb, report):
     slots = sweep.slot_of(passed, switches)
 
     # last edge of each slot
-    held_codes, held_skews, held_late = [], [], []
+    held_codes, held_skews, held_leaf, held_late = [], [], [], []
     for slot in range(len(codes)):
         mine = np.flatnonzero(slots == slot)
         if not mine.size:
             raise BenchError(f"no fb edge passed the fine line under sweep slot {slot} (code {codes[slot]})")
         held_codes.append(codes[slot])
         held_skews.append(skews[mine[-1]])
+        held_leaf.append(leaf[mine[-1]])
         held_late.append(late[mine[-1]])
-    half = len(codes) // 2
-    up = sweep.find_flips(held_codes[:half], held_skews[:half], held_late[:half])
-    down = sweep.find_flips(held_codes[half:], held_skews[half:], held_late[half:])
-    for code, value, decision in zip(held_codes, held_skews, held_late):
-        report.line(f"trace sweep fine {code} skew {value * 1e12:+.1f} ps late {decision}")
-    centre = sweep.band_centre(up[1], down[1])
-    report.line(f"sweep flips: up {up[1]}, down {down[1]}")
-    report.figure("static_phase_error_ps", max(up[0], down[0]) * 1e12)
+    at_leaf, up, down = sweep.both_passes(held_codes, held_leaf, held_late)
+    at_replica, _, _ = sweep.both_passes(held_codes, held_skews, held_late)
+    for code, value, leaf_value, decision in zip(held_codes, held_skews, held_leaf, held_late):
+        report.line(f"trace sweep fine {code} skew {value * 1e12:+.1f} ps leaf {leaf_value * 1e12:+.1f} ps late {decision}")
+    centre = sweep.band_centre(up, down)
+    report.line(f"sweep flips: up {up}, down {down}")
+    report.figure("static_phase_error_ps", at_leaf * 1e12)
+    report.figure("static_phase_error_replica_ps", at_replica * 1e12)
     report.figure("sweep_flip_fine", centre)
-    np.savetxt(corner.folder / "sweep_trace.csv", np.column_stack([held_codes, np.array(held_skews) * 1e12, held_late]),
-               delimiter=",", header="fine,skew_ps,late", comments="")
+    np.savetxt(corner.folder / "sweep_trace.csv",
+               np.column_stack([held_codes, np.array(held_skews) * 1e12, np.array(held_leaf) * 1e12, held_late]),
+               delimiter=",", header="fine,skew_ps,leaf_skew_ps,late", comments="")
     return centre
 
 

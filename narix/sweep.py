@@ -67,6 +67,19 @@ def find_flips(codes, skews, late):
     return figure, flips
 
 
+def both_passes(codes, skews, late):
+    """Flips of the up and the down pass of one sweep, split at its middle.
+
+    Returns (figure, up_flips, down_flips), the figure being the larger of the two passes' figures.
+    """
+    half = len(codes) // 2
+    if len(codes) != 2 * half or len(skews) != len(codes) or len(late) != len(codes):
+        raise BenchError("a sweep needs two passes of equal length, with a skew and a decision for each hold")
+    up = find_flips(codes[:half], skews[:half], late[:half])
+    down = find_flips(codes[half:], skews[half:], late[half:])
+    return max(up[0], down[0]), up[1], down[1]
+
+
 def band_centre(up_flips, down_flips):
     """Middle of the detector's band in fine codes: the mean of the first flip's midpoint of each pass.
 

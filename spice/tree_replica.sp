@@ -1,25 +1,20 @@
+.include spice/tree_wire.sp
 .subckt tree_replica in out vdd vss
 * TRUNK
 x1 near1 in vdd vss sg13g2_buf_8
-xc1a near1 vss cap_cmim w=3.599u l=3.599u     $ 20 fF, half the trunk wire
-xr1 near1 far1 vss rppd w=2.0u l=28.0u     $ 3664 ohm, 2 um wide to keep its mismatch low
-xc1b far1 vss cap_cmim w=3.599u l=3.599u
+xw1 near1 far1 vss tree_wire resistor_length=28u capacitance=40f     $ 3664 ohm, as the tree's trunk
 x2 near2 far1 vdd vss sg13g2_buf_8
 x2s side2 far1 vdd vss sg13g2_buf_8     $ input of the sibling branch
 
 * BRANCH
-xc2a near2 vss cap_cmim w=2.529u l=2.529u     $ 10 fF, half the branch wire
-xr2 near2 far2 vss rppd w=2.0u l=18.0u     $ 2368 ohm
-xc2b far2 vss cap_cmim w=2.529u l=2.529u
+xw2 near2 far2 vss tree_wire resistor_length=18u capacitance=20f     $ 2368 ohm
 x3 out far2 vdd vss sg13g2_buf_4
 x3s side3 far2 vdd vss sg13g2_buf_4     $ input of the sibling lane
 
 * LEAF
-* The lane wire is cut by the 4 fF of the bbpd data input, which also sits on out.
-xc3 out vss cap_cmim w=3.213u l=3.213u     $ 16 fF
-* The eight flop clock pins are their clock input inverters, as in the tree's lanes. A flop
-* costs thirteen times the devices in every loop run for the same input load.
-xpin0 pin0 out vdd vss sg13g2_inv_1
+* The lane wire is cut by the load of the bbpd data input, which also sits on out.
+cw_lane out vss 12f
+xpin0 pin0 out vdd vss sg13g2_inv_1     $ flop clock pins, as in the tree's lanes
 xpin1 pin1 out vdd vss sg13g2_inv_1
 xpin2 pin2 out vdd vss sg13g2_inv_1
 xpin3 pin3 out vdd vss sg13g2_inv_1

@@ -35,8 +35,9 @@ xcore pad clk_out ctl_pd_late ctl_clk_div ctl_overrun ctl_run
 + vddc 0 narix_core
 
 * RECEIVER TREE AND DATA RECEIVER
+* The lanes sample at leaf, one root-to-leaf path of the tree.
 * The data receiver is the front end of one lane, loaded as fe is, so its output is the data's reference point.
-xtree clk_out vddl 0 rx_tree_root
+xtree clk_out leaf vddl 0 rx_tree_leaf
 xdata pad data_fe vddl 0 rx_front
 xdataload data_fe data_load vddl 0 nx_inv_2
 cw_data data_fe 0 5f
