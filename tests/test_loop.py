@@ -26,6 +26,37 @@ def test_edge_skews_sign_and_size():
     assert np.allclose(skews, -23e-12, atol=0.2e-12)
 
 
+def leaf_data(time, fe_at, data_at, leaf_at):
+    return {"time": time, "v(xcore.fe)": square(time, fe_at), "v(data_fe)": square(time, data_at),
+            "v(leaf)": square(time, leaf_at)}
+
+
+def test_leaf_skews_take_the_leaf_against_data_fe():
+    # data_fe 12 ps before fe; the leaf 17 ps after data_fe, so 5 ps after fe
+    time = np.arange(0, 12 * PERIOD, 1e-12)
+    data = leaf_data(time, 1e-9, 1e-9 - 12e-12, 1e-9 + 5e-12)
+    fe, _ = loop.edge_skews(data | {"v(xcore.fb)": square(time, 1e-9)}, VDD, 2e-9, 11 * PERIOD)
+    assert np.allclose(loop.leaf_skews(data, VDD, fe), 17e-12, atol=0.2e-12)
+    early = leaf_data(time, 1e-9, 1e-9 + 12e-12, 1e-9 - 29e-12)
+    assert np.allclose(loop.leaf_skews(early, VDD, fe), -41e-12, atol=0.2e-12)
+    # leaf and data_fe swapped give the opposite sign
+    swapped = data | {"v(leaf)": data["v(data_fe)"], "v(data_fe)": data["v(leaf)"]}
+    assert np.allclose(loop.leaf_skews(swapped, VDD, fe), -17e-12, atol=0.2e-12)
+
+
+def test_leaf_skews_fail_without_their_waves():
+    time = np.arange(0, 6 * PERIOD, 1e-12)
+    data = leaf_data(time, 1e-9, 1e-9, 1e-9)
+    fe = 1e-9 + PERIOD * np.arange(1, 5)
+    with pytest.raises(BenchError):
+        loop.leaf_skews({key: value for key, value in data.items() if key != "v(leaf)"}, VDD, fe)
+    with pytest.raises(BenchError):
+        loop.leaf_skews(data | {"v(data_fe)": np.zeros_like(time)}, VDD, fe)
+    # a data_fe edge half a period from fe belongs to no fe edge
+    with pytest.raises(BenchError):
+        loop.leaf_skews(leaf_data(time, 1e-9, 1e-9 + PERIOD / 2, 1e-9), VDD, fe)
+
+
 def test_counted_finds_ring_cycles_per_activation():
     time = np.arange(0, 20e-9, 1e-12)
     trigger = square(time, 1e-9, period=10e-9)

@@ -86,3 +86,41 @@ def test_band_centre_lies_between_the_flips_of_both_passes():
     assert band_centre([(9, 10)], [(10, 9)]) == pytest.approx(9.5)
     with pytest.raises(BenchError):
         band_centre([], [(3, 2)])
+
+
+def test_both_passes_take_the_worse_pass_in_either_order():
+    codes = sweep.sweep_codes(11)
+    up_skews = (np.arange(9) - 4) * LSB
+    down_skews = up_skews[::-1]
+    late = np.r_[decide(up_skews, 2e-12), decide(down_skews, -20e-12)]
+    figure, up, down = sweep.both_passes(codes, np.r_[up_skews, down_skews], late)
+    # up flips between 0 and +8.7 ps, down between -17.4 and -26.1 ps
+    assert up == [(11, 12)] and down == [(9, 8)]
+    assert figure == pytest.approx(3 * LSB)
+    late = np.r_[decide(up_skews, -20e-12), decide(down_skews, 2e-12)]
+    figure, up, down = sweep.both_passes(codes, np.r_[up_skews, down_skews], late)
+    assert up == [(8, 9)] and down == [(12, 11)]
+    assert figure == pytest.approx(3 * LSB)
+
+
+def test_both_passes_judge_the_skews_they_are_given():
+    # the leaf sits 12 ps later than the replica, so the same flips give a different figure
+    codes = sweep.sweep_codes(11)
+    skews = np.r_[(np.arange(9) - 4) * LSB, (4 - np.arange(9)) * LSB]
+    late = decide(skews, 2e-12)
+    at_replica = sweep.both_passes(codes, skews, late)
+    at_leaf = sweep.both_passes(codes, skews + 12e-12, late)
+    assert at_replica[1:] == at_leaf[1:]
+    assert at_replica[0] == pytest.approx(LSB)
+    assert at_leaf[0] == pytest.approx(LSB + 12e-12)
+
+
+def test_both_passes_refuse_uneven_input():
+    codes = sweep.sweep_codes(11)
+    skews = np.r_[(np.arange(9) - 4) * LSB, (4 - np.arange(9)) * LSB]
+    with pytest.raises(BenchError):
+        sweep.both_passes(codes[:-1], skews[:-1], decide(skews[:-1], 0))
+    with pytest.raises(BenchError):
+        sweep.both_passes(codes, skews[:-2], decide(skews, 0))
+    with pytest.raises(BenchError):
+        sweep.both_passes(codes, skews, np.ones(18, dtype=int))

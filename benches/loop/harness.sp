@@ -36,7 +36,8 @@ xcore pad clk_out ctl_pd_late ctl_clk_div ctl_overrun ctl_run
 
 * RECEIVER TREE AND DATA RECEIVER
 * The lanes sample at leaf, one root-to-leaf path of the tree.
-* The data receiver is the front end of one lane, loaded as fe is, so its output is the data's reference point.
+* The data receiver is the front end of one lane, so its output is the data's reference point. It drives a
+* lane's sampling input and 5 fF of wire, which is lighter than fe's load (doc/notes/loop-input-path.md).
 xtree clk_out leaf vddl 0 rx_tree_leaf
 xdata pad data_fe vddl 0 rx_front
 xdataload data_fe data_load vddl 0 nx_inv_2

@@ -8,6 +8,8 @@ PSP model costs about 12 us a device and iteration, the core had about 1900 devi
 Fixes, each kept:
 - The loop harness loads `clk_out` with the first level of the tree only (`benches/loop/tree_root.sp`): four trunk
   buffers and their wires, with the branch buffer inputs lumped. The whole tree stays in the `out_driver` bench.
+  Trunk 0 now goes on to one lane, with the sibling branch and lane as their buffers' inputs, so that the static
+  phase error is read at a leaf. That path adds 32 transistors.
 - The coarse line bench fires its rising edge 1 ns after the falling one, not half a period, which halves its run.
 - The replica's leaf is eight clock-pin inverters, as in the tree's lanes, in place of eight flops.
 - The d_cosim wrapper boots the controller inside the first picoseconds, so neither run spends three `clk_div`

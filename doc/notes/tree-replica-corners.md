@@ -1,6 +1,6 @@
 # Replica tracking over corners
 
-The replica copies one root-to-leaf branch of the reference receiver tree: the same sg13g2_buf_8, sg13g2_buf_8 and sg13g2_buf_4 path, the inputs of the sibling buffers, eight sg13g2_dfrbp_1 at the leaf, and each wire as an rppd between two halves of its capacitance. In the tree those halves are plain `cw_*` capacitors. In the replica they are cap_cmim (the smallest legal one is 1.14 um by 1.14 um, about 2.1 fF), and cap_cmim moves by ±10% with the cap corner while the tree's wire estimate does not.
+The replica copies one root-to-leaf branch of the reference receiver tree: the same sg13g2_buf_8, sg13g2_buf_8 and sg13g2_buf_4 path, the inputs of the sibling buffers, eight sg13g2_dfrbp_1 at the leaf, and each wire as an rppd between two halves of its capacitance. In the tree those halves were plain `cw_*` capacitors. In the replica they were cap_cmim (the smallest legal one is 1.14 um by 1.14 um, about 2.1 fF), and cap_cmim moves by ±10% with the cap corner while the tree's wire estimate does not. Both now use one wire element with fixed capacitance (tree-replica-wire.md), and the figures below are those of the cap_cmim replica.
 
 ## What failed
 
@@ -22,4 +22,5 @@ The corner error is not removed, only reduced. Two mismatch samples at typical g
 
 Later the replica's leaf became eight sg13g2_inv_1 clock-pin inverters, as in the tree's other lanes, in place of
 the eight flops, because each flop cost about thirteen times the devices in every loop run (loop-run-time.md). The
-table above was measured with the flops and has not been run again with the inverters.
+table above was measured with the flops. The replica with the inverters and the shared wire element was run at
+every corner and crossing in tree-replica-wire.md.
