@@ -277,7 +277,7 @@ class Held:
     cell_delay: float
     fine_phase: float
     done_rise: float     # 20 to 80% rise time of that cell's done
-    leaf_skew: float = float("nan")     # tree leaf against data_fe
+    leaf_skew: float     # tree leaf against data_fe
 
 
 def held_run(corner, codes, report):

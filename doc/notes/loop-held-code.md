@@ -29,3 +29,27 @@ schematic), the held skew at the model's codes was +65.3 ps at typical, +60.9 ps
 The sweeps flip at different codes going up and coming down, because the detector's sampler holds its last
 decision over a band (doc/notes/bbpd-hysteresis.md), so `sweep_flip_fine` is the middle of the two flips and
 `static_phase_error_ps` the largest skew of the four codes beside them.
+
+## At the tree leaf
+
+The static phase error is now read where the lanes sample. The harness carries one root-to-leaf path of the
+receiver tree below trunk 0 (benches/loop/tree_root.sp), and every fe edge of the held-code run and the sweep is
+paired with the rising edge of the data receiver copy (`data_fe`) and the tree leaf edge beside it. The flips are
+still those of `pd_late`. `static_phase_error_ps` is the larger leaf skew against `data_fe` of the two codes beside
+each flip, and `static_phase_error_replica_ps` the same figure for `fb` against `fe`. A mismatch sample runs the
+same two functions, so it prints both as well.
+
+At typical (`signoff sim signoff/narix.toml loop --corner typ --samples 0`, commit 882b0e6, schematic with the
+extracted fine line) the held skew at the model's codes was +51.0 ps at the replica and +63.0 ps at the leaf. The
+sweep flipped between fine 15 and 16 going up and between 14 and 13 going down:
+
+| Pass | Code | fb against fe | Leaf against data_fe | pd_late |
+|---|---|---|---|---|
+| up | 15 | +2.6 ps | +14.8 ps | 1 |
+| up | 16 | +9.8 ps | +21.8 ps | 0 |
+| down | 14 | -4.1 ps | +8.1 ps | 0 |
+| down | 13 | -14.5 ps | -2.1 ps | 1 |
+
+So `static_phase_error_ps` is 21.8 ps and `static_phase_error_replica_ps` 14.5 ps. The leaf reads about 12 ps later
+than the replica at every code: `data_fe` runs 12.8 ps ahead of `fe` (loop-input-path.md), and the leaf 0.9 ps ahead
+of `fb`. The slow and fast corners and the mismatch samples were not run with the leaf.
