@@ -22,7 +22,7 @@ xdrv_d src_d d vdd 0 nx_inv_2
 xdut clk d late vdd_pd 0 bbpd
 
 * LOGIC INPUT
-cw_late late 0 5f
+cw_pd_late late 0 17.8f
 xlogic late_buf late vdd 0 sg13g2_buf_1
 
 .option method=trap

@@ -1,5 +1,6 @@
 coarse_line delay per code, rise and fall, supply power
 .include spice/coarse_line.sp
+.include spice/out_driver.sp
 
 vdd vdd 0 {vdd}
 vline vdd_line 0 {vdd}
@@ -11,7 +12,11 @@ xdriver clock_source in vdd 0 nx_inv_4
 * LINE
 xline in s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20
 + s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31 out vdd_line 0 coarse_line
-xload out load_out vdd 0 nx_inv_2
+
+* OUTPUT DRIVER
+* out is coarse_out of narix_core. The driver sits on vdd, so the line's power stays its own.
+xdrv out clk_out vdd 0 out_driver
+cw_coarse_out out 0 0.8f
 
 * SELECTS
 vs0 s0 0 0

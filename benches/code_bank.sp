@@ -31,22 +31,46 @@ xdrv_byp src_byp byp vdd 0 nx_inv_1
 * DEVICE UNDER TEST
 xdut strobe c0 c1 c2 c3 c4 c5 inv byp q0 q1 q2 q3 q4 q5 qinv qbyp vdd 0 code_bank
 
-* CCDC CODE GATES
-xload0a q0 l0a vdd 0 nx_inv_1
-xload0b q0 l0b vdd 0 nx_inv_1
-xload1a q1 l1a vdd 0 nx_inv_1
-xload1b q1 l1b vdd 0 nx_inv_1
-xload2a q2 l2a vdd 0 nx_inv_1
-xload2b q2 l2b vdd 0 nx_inv_1
-xload3a q3 l3a vdd 0 nx_inv_1
-xload3b q3 l3b vdd 0 nx_inv_1
-xload4a q4 l4a vdd 0 nx_inv_1
-xload4b q4 l4b vdd 0 nx_inv_1
-xload5a q5 l5a vdd 0 nx_inv_1
-xload5b q5 l5b vdd 0 nx_inv_1
+* CCDC CODE LATCHES
+* Each count bit enters one code latch in each cell. The cells are idle, so the latches are open and
+* drive their compare muxes, and the counters are clear (s low). Bit 1 also feeds the copy behind v1_b.
+xlatch0a q0 vdd 0 k0a kb0a vdd 0 nx_ccdc_latch
+xv0a k0a kb0a 0 vdd v0a vdd 0 nx_ccdc_xnor
+xlatch0b q0 vdd 0 k0b kb0b vdd 0 nx_ccdc_latch
+xv0b k0b kb0b 0 vdd v0b vdd 0 nx_ccdc_xnor
+cw_q0 q0 0 12f
+xlatch1a q1 vdd 0 k1a kb1a vdd 0 nx_ccdc_latch
+xv1a k1a kb1a 0 vdd v1a vdd 0 nx_ccdc_xnor
+xv1copya k1a kb1a vdd 0 v1copya vdd 0 nx_ccdc_xnor
+xlatch1b q1 vdd 0 k1b kb1b vdd 0 nx_ccdc_latch
+xv1b k1b kb1b 0 vdd v1b vdd 0 nx_ccdc_xnor
+xv1copyb k1b kb1b vdd 0 v1copyb vdd 0 nx_ccdc_xnor
+cw_q1 q1 0 12f
+xlatch2a q2 vdd 0 k2a kb2a vdd 0 nx_ccdc_latch
+xv2a k2a kb2a 0 vdd v2a vdd 0 nx_ccdc_xnor
+xlatch2b q2 vdd 0 k2b kb2b vdd 0 nx_ccdc_latch
+xv2b k2b kb2b 0 vdd v2b vdd 0 nx_ccdc_xnor
+cw_q2 q2 0 12f
+xlatch3a q3 vdd 0 k3a kb3a vdd 0 nx_ccdc_latch
+xv3a k3a kb3a 0 vdd v3a vdd 0 nx_ccdc_xnor
+xlatch3b q3 vdd 0 k3b kb3b vdd 0 nx_ccdc_latch
+xv3b k3b kb3b 0 vdd v3b vdd 0 nx_ccdc_xnor
+cw_q3 q3 0 12f
+xlatch4a q4 vdd 0 k4a kb4a vdd 0 nx_ccdc_latch
+xv4a k4a kb4a 0 vdd v4a vdd 0 nx_ccdc_xnor
+xlatch4b q4 vdd 0 k4b kb4b vdd 0 nx_ccdc_latch
+xv4b k4b kb4b 0 vdd v4b vdd 0 nx_ccdc_xnor
+cw_q4 q4 0 12f
+xlatch5a q5 vdd 0 k5a kb5a vdd 0 nx_ccdc_latch
+xv5a k5a kb5a 0 vdd v5a vdd 0 nx_ccdc_xnor
+xlatch5b q5 vdd 0 k5b kb5b vdd 0 nx_ccdc_latch
+xv5b k5b kb5b 0 vdd v5b vdd 0 nx_ccdc_xnor
+cw_q5 q5 0 12f
 
 * EDGE COMBINER SELECTS
 xcomb 0 0 0 qinv qbyp comb_out vdd 0 edge_combiner
+cw_qinv qinv 0 10.2f
+cw_qbyp qbyp 0 10.2f
 
 .option method=trap
 .tran 1n 100n 0 9.7p

@@ -24,8 +24,31 @@ xdrv_bypass src_bypass bypass vdd 0 nx_inv_1
 xdut set_a set_b clk invert bypass out vdd 0 edge_combiner
 
 * SELECT BANK INPUT
-cw_out out 0 10f
-xsettle out settle_in vdd 0 nx_inv_1
+* out is ccdu_out of narix_core. The bank's first settling stage hangs on it, with the second stage
+* and both pulse taps behind it as in spice/select_bank.sp.
+cw_ccdu_out out 0 13f
+xsettle_1 out settle_1 vdd 0 nx_inv_2
+xsettle_2 settle_1 settle_2 vdd 0 nx_inv_2
+xsettle_3 settle_2 settle_3 vdd 0 nx_inv_1
+xdelay_1 settle_1 delay_1 vdd 0 nx_inv_1
+xdelay_2 delay_1 delay_2 vdd 0 nx_inv_1
+xdelay_3 delay_2 delay_3 vdd 0 nx_inv_1
+xdelay_4 delay_3 delay_4 vdd 0 nx_inv_1
+xdelay_5 delay_4 delay_5 vdd 0 nx_inv_1
+xdelay_6 delay_5 delay_6 vdd 0 nx_inv_1
+xpulse_rise settle_1 delay_5 pulse_rise vdd 0 nx_nor2_1
+xpulse_fall settle_2 delay_6 pulse_fall vdd 0 nx_nor2_1
+cw_settle_1 settle_1 0 1.2f
+cw_settle_2 settle_2 0 1.2f
+cw_settle_3 settle_3 0 0.6f
+cw_delay_1 delay_1 0 0.6f
+cw_delay_2 delay_2 0 0.6f
+cw_delay_3 delay_3 0 0.6f
+cw_delay_4 delay_4 0 0.6f
+cw_delay_5 delay_5 0 0.6f
+cw_delay_6 delay_6 0 0.6f
+cw_pulse_rise pulse_rise 0 0.6f
+cw_pulse_fall pulse_fall 0 0.6f
 
 .option method=trap
 .tran 1.9p 15n

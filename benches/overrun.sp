@@ -6,6 +6,7 @@ Core overrun window with both cells missing alternate triggers at 250 MHz
 .include spice/edge_combiner.sp
 .include spice/div4.sp
 .include spice/overrun_window.sp
+.include spice/bbpd.sp
 
 * FORWARDED CLOCK
 vclk src 0 pulse(0 {vdd} 0.5n 100p 100p 1.9n 4n)
@@ -37,15 +38,55 @@ xcomb done_a done_b clk qinv qbyp ccdu_out vddc 0 edge_combiner
 xdiv clk park clk_div clk_div_b vddc 0 div4
 
 * NEXT STAGES
-* The coarse line input and the detector clock are replaced by gates of their input size.
-xcoarse_in ccdu_out coarse_in vddc 0 nx_inv_2
-cw_ccdu ccdu_out 0 10f
-xpd_clk fe pd_clk vddc 0 nx_inv_2
-cw_fe fe 0 5f
+* The core's own next stages hang on the outputs of the path: the select bank's first settling stage
+* and its pulse taps on ccdu_out, the detector and the settle clock gate on fe, and the logic's pins.
+xsettle_1 ccdu_out settle_1 vddc 0 nx_inv_2
+xsettle_2 settle_1 settle_2 vddc 0 nx_inv_2
+xsettle_3 settle_2 settle_3 vddc 0 nx_inv_1
+xdelay_1 settle_1 delay_1 vddc 0 nx_inv_1
+xdelay_2 delay_1 delay_2 vddc 0 nx_inv_1
+xdelay_3 delay_2 delay_3 vddc 0 nx_inv_1
+xdelay_4 delay_3 delay_4 vddc 0 nx_inv_1
+xdelay_5 delay_4 delay_5 vddc 0 nx_inv_1
+xdelay_6 delay_5 delay_6 vddc 0 nx_inv_1
+xpulse_rise settle_1 delay_5 pulse_rise vddc 0 nx_nor2_1
+xpulse_fall settle_2 delay_6 pulse_fall vddc 0 nx_nor2_1
+cw_settle_1 settle_1 0 1.2f
+cw_settle_2 settle_2 0 1.2f
+cw_settle_3 settle_3 0 0.6f
+cw_delay_1 delay_1 0 0.6f
+cw_delay_2 delay_2 0 0.6f
+cw_delay_3 delay_3 0 0.6f
+cw_delay_4 delay_4 0 0.6f
+cw_delay_5 delay_5 0 0.6f
+cw_delay_6 delay_6 0 0.6f
+cw_pulse_rise pulse_rise 0 0.6f
+cw_pulse_fall pulse_fall 0 0.6f
+xpd fe 0 pd_late vddc 0 bbpd                     $ fb held low
+xsettle_clk fe park settle_clk vddc 0 nx_nor2_1  $ park stands for sleep
 xlclk logic_clk clk_div vddl 0 sg13g2_buf_4
-cw_div clk_div 0 20f
 xlov logic_ov overrun vddl 0 sg13g2_buf_1
-cw_ov overrun 0 10f
+
+* WIRE ESTIMATES
+cw_fe fe 0 9.2f
+cw_clk clk 0 15.2f
+cw_clk_b clk_b 0 9.2f
+cw_done_a done_a 0 2.4f
+cw_done_b done_b 0 6.6f
+cw_overrun_a overrun_a 0 18.6f
+cw_overrun_b overrun_b 0 14.6f
+cw_ccdu_out ccdu_out 0 13f
+cw_q0 q0 0 12f
+cw_q1 q1 0 12f
+cw_q2 q2 0 12f
+cw_q3 q3 0 12f
+cw_q4 q4 0 12f
+cw_q5 q5 0 12f
+cw_qinv qinv 0 10.2f
+cw_qbyp qbyp 0 10.2f
+cw_clk_div_b clk_div_b 0 14.4f
+cw_clk_div clk_div 0 2.8f
+cw_overrun overrun 0 1.6f
 
 .option method=trap
 .control

@@ -1,6 +1,7 @@
 rx_buffer at 200 MHz with a standby cycle
 .include spice/rx_front.sp
 .include spice/rx_buffer.sp
+.include spice/bbpd.sp
 
 * SUPPLIES
 * The loads and the run driver sit on vload, so that p_200 holds the receiver alone.
@@ -19,15 +20,27 @@ xrun run_n run vload 0 nx_inv_1
 
 xdut pad run fe clk clk_b vdd 0 rx_buffer
 
-* LOADS
-xpd fe pd_clk vload 0 nx_inv_2         $ bbpd clock input
-cw_fe fe 0 5f
-xtrig_a clk trig_a vload 0 nx_inv_2    $ ccdc A
-xdiv clk div_clk vload 0 nx_inv_1      $ div4
-xbyp clk byp vload 0 nx_inv_1          $ edge combiner bypass
-cw_clk clk 0 10f
-xtrig_b clk_b trig_b vload 0 nx_inv_2  $ ccdc B
-cw_clk_b clk_b 0 3f
+* NEXT STAGES
+* Each output carries the cells that hang on its net in narix_core, on vload, held as they are while
+* the core runs: fb low at the detector, sleep low, the settle flops in reset and the cell flops
+* with their resets off.
+xpd fe 0 pd_late vload 0 bbpd
+xsettle_clk fe 0 settle_clk vload 0 nx_nor2_1
+xsettle1 settle1 settle_clk 0 0 vload 0 sg13g2_dfrbpq_1
+xsettle2 settle2 settle_clk settle1 0 vload 0 sg13g2_dfrbpq_1
+cw_fe fe 0 9.2f
+
+xstart_a run_a clk vload vload vload 0 sg13g2_dfrbpq_1     $ ccdc A start
+xover_a overrun_a clk 0 vload vload 0 sg13g2_dfrbpq_1      $ ccdc A overrun
+xcomb_clk1 clk comb_clk_n vload 0 nx_inv_1                 $ edge combiner bypass clock
+xcomb_clk2 comb_clk_n comb_clk_p vload 0 nx_inv_1
+xdiv_ck1 clk div_ck_n vload 0 nx_inv_1                     $ div4 clock buffer
+xdiv_ck2 div_ck_n div_ck vload 0 nx_inv_2
+cw_clk clk 0 15.2f
+
+xstart_b run_b clk_b vload vload vload 0 sg13g2_dfrbpq_1   $ ccdc B start
+xover_b overrun_b clk_b 0 vload vload 0 sg13g2_dfrbpq_1    $ ccdc B overrun
+cw_clk_b clk_b 0 9.2f
 
 .option method=trap
 .tran 5p 72n

@@ -1,6 +1,7 @@
 div4 latency from clk to clk_div at 400 MHz
 .include spice/div4.sp
 .include spice/code_bank.sp
+.include spice/overrun_window.sp
 
 .param tclk=2.5n
 vdd vdd 0 {vdd}
@@ -15,10 +16,13 @@ xdrv_rst src_rst rst vdd 0 nx_inv_1
 xdut clk rst clk_div clk_div_b vdd 0 div4
 
 * LOADS
-cw_div clk_div 0 20f
+* clk_div enters the logic's clock pin, and clk_div_b strobes the code bank and the overrun window.
+* The window's flags and park are held low.
+cw_clk_div clk_div 0 2.8f
 xlogic clk_div_buf clk_div vdd 0 sg13g2_buf_4
-cw_div_b clk_div_b 0 10f
+cw_clk_div_b clk_div_b 0 14.4f
 xbank clk_div_b 0 0 0 0 0 0 0 0 q0 q1 q2 q3 q4 q5 qinv qbyp vdd 0 code_bank
+xwindow 0 0 clk_div_b 0 overrun vdd 0 overrun_window
 
 .option method=trap
 .tran 9.7p 60n
