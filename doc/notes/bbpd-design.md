@@ -6,7 +6,7 @@ The detector samples `d` (the replica output `fb`) on the rising edge of `clk` (
 |---|---|---|
 | `clk` | in | `fe`, driven by an inv_2-sized stage |
 | `d` | in | `fb` from the replica's leaf buffer |
-| `late` | out | decision, 5 fF of wire and one logic input |
+| `late` | out | decision (`pd_late`), 17.8 fF of wire and one logic input (sg13g2_buf_1) |
 | `vdd`, `vss` | supply | |
 
 ## Circuit
@@ -17,7 +17,7 @@ The detector samples `d` (the replica output `fb`) on the rising edge of `clk` (
 
 ## Results
 
-Run with `signoff sim signoff/narix.toml bbpd --corner CORNER`. The testbench drives both inputs from 200 MHz pulse sources through nx_inv_2 stages and bisects the skew ten times over -40 to +40 ps, so the offset is resolved to 0.08 ps.
+Run with `signoff sim signoff/narix.toml bbpd --corner CORNER`. The testbench drives both inputs from 200 MHz pulse sources through nx_inv_2 stages and bisects the skew ten times over -40 to +40 ps, so the offset is resolved to 0.08 ps. With `late` loaded by 17.8 fF in place of 5 fF (commit af61df5, typ) the offsets, the flips after a run-up and `late_off_rail_pct` read the same to the last digit, so the table stands.
 
 | Corner | offset (ps) | p_200 (uW) |
 |---|---|---|

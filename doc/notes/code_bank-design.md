@@ -6,7 +6,7 @@ Eight `nx_tspc_dffk` flops register `c0` to `c5`, `inv` and `byp` on the rising 
 |---|---|---|
 | `strobe` | in | `clk_div_b` |
 | `c0` to `c5`, `inv`, `byp` | in | count, invert and bypass from the logic |
-| `q0` to `q5` | out | count code to both ccdc cells, two small gates each |
+| `q0` to `q5` | out | count code, one code latch in each ccdc cell |
 | `qinv`, `qbyp` | out | `invert` and `bypass` of the edge combiner |
 | `vdd`, `vss` | supply | |
 
@@ -22,10 +22,12 @@ The strobe stops high for the whole of standby and is low for 80 ns at a 25 MHz 
 
 ## Results
 
-Run with `signoff sim signoff/narix.toml code_bank --corner CORNER`. The strobe comes through an nx_inv_4 at 50 MHz, each input through an nx_inv_1, `q0` to `q5` each drive two nx_inv_1 gates, and `qinv` and `qbyp` drive a real edge combiner. Five code words (all low, alternating, the inverse, all high, all low) are loaded, and every output is read 5 ns after each strobe and 2 ns before the next, 72 reads in all.
+Run with `signoff sim signoff/narix.toml code_bank --corner CORNER --samples 0` (commit af61df5, schematic). The strobe comes through an nx_inv_4 at 50 MHz and each input through an nx_inv_1. `q0` to `q5` each drive an open code latch of each cell with its compare mux and 12 fF, and `qinv` and `qbyp` drive a real edge combiner and 10.2 fF. The open latches pass `q` on to the compare muxes, so `t_cq` is longest with the cells idle, as here. Five code words (all low, alternating, the inverse, all high, all low) are loaded, and every output is read 5 ns after each strobe and 2 ns before the next, 72 reads in all.
 
 | Corner | t_cq (ps) | q_ok |
 |---|---|---|
-| typ | 206 | 1 |
-| slow | 259 | 1 |
-| fast | 169 | 1 |
+| typ | 282 | 1 |
+| slow | 347 | 1 |
+| fast | 262 | 1 |
+
+With two nx_inv_1 gates on each `q` and no wire the same bench gave 206, 259 and 169 ps.

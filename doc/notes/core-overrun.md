@@ -25,7 +25,7 @@ Every deck that includes spice/narix_core.sp must also include spice/overrun_win
 
 ## Bench
 
-benches/overrun.sp runs the receiver, the code bank, both cells, the window, div4 and the edge combiner at 250 MHz, with a `sg13g2_buf_4` and a `sg13g2_buf_1` as the logic's clock and overrun pins. The count steps from 1 to 11 and back through the bank. Count 11 gives a cell delay near 6.5 ns at typical, between one and two periods, so each cell misses every other trigger. No single count stays between one and two periods at both the slow and the fast corner, so the slow corner misses two triggers in three instead.
+benches/overrun.sp runs the receiver, the code bank, both cells, the window, div4 and the edge combiner at 250 MHz, with a `sg13g2_buf_4` and a `sg13g2_buf_1` as the logic's clock and overrun pins. The detector and the settle gate load `fe`, the select bank's first stages load `ccdu_out`, and every net between the blocks carries its wire estimate (doc/notes/bench-loads.md). The count steps from 1 to 11 and back through the bank. Count 11 gives a cell delay near 6.5 ns at typical, between one and two periods, so each cell misses every other trigger. No single count stays between one and two periods at both the slow and the fast corner, so the slow corner misses two triggers in three instead.
 
 `python3 -m narix.core_bench overrun` reads the waveforms and judges the port at each rising `clk_div` edge against the flags over the window between the two falling edges before it. A window in which a flag is high at least 15% of a reference period from both ends must read 1, and a window with no flag high within that margin must read 0. Windows where a flag only touches an end are not judged. The script fails when fewer than two windows of each kind are seen.
 
@@ -45,3 +45,5 @@ Schematic, one run of `signoff sim signoff/narix.toml overrun --corner CORNER` a
 | fast | high one period in two | 3 | 3 | 0 | 0 | 271 s |
 
 At every corner the port rose at the first falling `clk_div` edge after the flags began and fell at the second falling edge after they ended.
+
+With the core's loads and wire estimates (commit af61df5, `--corner typ --samples 0`) the typical run again saw three windows of each kind, with no missed and no false edge. Slow and fast were not rerun with these loads.

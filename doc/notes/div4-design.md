@@ -6,8 +6,8 @@ Two reset TSPC flops (`nx_tspc_dffr`) form a twisted ring (`q1` from `q2_n`, `q2
 |---|---|---|
 | `clk` | in | distributed receiver clock, 25 to 400 MHz |
 | `rst` | in | static reset, high in standby |
-| `clk_div` | out | logic clock, one sg13g2_buf_4 input and 20 fF |
-| `clk_div_b` | out | code bank strobe, eight flop clocks |
+| `clk_div` | out | logic clock, one sg13g2_buf_4 input and 2.8 fF |
+| `clk_div_b` | out | strobe of the code bank (eight flop clocks) and the overrun window, 14.4 fF |
 | `vdd`, `vss` | supply | |
 
 ## Reset
@@ -28,13 +28,13 @@ At 25 MHz the clock is high for 20 ns. The keeper on `qn` (0.15/0.5 um) holds th
 
 ## Results
 
-Run with `signoff sim signoff/narix.toml div4 --corner CORNER`. The clock comes from a pulse source through an nx_inv_4, `rst` through an nx_inv_1, and `clk_div_b` drives eight `nx_tspc_dffk` clocks of a real code bank.
+Run with `signoff sim signoff/narix.toml div4 --corner CORNER --samples 0` (commit af61df5, schematic). The clock comes from a pulse source through an nx_inv_4 and `rst` through an nx_inv_1. `clk_div_b` drives a real code bank and overrun window, as in the core.
 
 | Corner | period_400 (ns) | duty_400 (%) | period_50 (ns) | duty_50 (%) | period_25 (ns) | reset_ok |
 |---|---|---|---|---|---|---|
-| typ | 10.00 | 50.16 | 80.00 | 50.02 | 160.0 | 1 |
-| slow | 10.00 | 50.18 | 80.00 | 50.02 | 160.0 | 1 |
-| fast | 10.00 | 50.09 | 80.00 | 50.01 | 160.0 | 1 |
+| typ | 10.00 | 50.14 | 80.00 | 50.02 | 160.0 | 1 |
+| slow | 10.00 | 50.14 | 80.00 | 50.02 | 160.0 | 1 |
+| fast | 10.00 | 50.08 | 80.00 | 50.01 | 160.0 | 1 |
 
 ## Limits
 

@@ -48,7 +48,7 @@ All figures are from the schematic netlists (no layout), run with `signoff sim s
 
 The rows hold 47 to 53% and the stretch rows 48.5 to 51.5%, and every run above meets both. The worst mismatch sample is sample 8 at both frequencies, with 51.09% at 200 MHz and 49.16% at 50 MHz.
 
-- The receiver part is the largest at the corners. The rx_buffer bench gives under 2 ps between `clk` and `clk_b` from `fe`, so almost all of it is the duty error of `fe` itself, made in the front end with the 100 ps edges at the pad. It changes sign with `invert`, because the pulse then starts on the other receiver edge.
+- The receiver part is the largest at the corners. The rx_buffer bench gave under 2 ps between `clk` and `clk_b` from `fe` with its earlier stand-in loads (5.3 ps at typical and 11.0 ps at slow with the core's loads, doc/notes/rx-clock-skew.md), so almost all of it is the duty error of `fe` itself, made in the front end with the 100 ps edges at the pad. It changes sign with `invert`, because the pulse then starts on the other receiver edge.
 - With no mismatch, cell B gives `done` 8 to 18 ps sooner after its trigger than cell A. The skew is about the same at count 2 and count 12, so it lies in the start of the cell and not in the ring. It partly cancels the receiver part in both runs.
 - In the mismatch samples the cell part grows with the count, from -37 to 23 ps at count 2 to -130 to 108 ps at count 12, because each ring period adds its own mismatch.
 - The lines part spreads over about ±23 ps between samples at both frequencies and is the same at both, as it should be for a fixed code.

@@ -7,7 +7,7 @@ The combiner turns the `done` pulses of the two ccdc cells into the delayed cloc
 | `set_a`, `set_b` | in | ccdc pulses, 150 ps to 1 ns wide, never overlapping |
 | `clk` | in | distributed receiver clock |
 | `invert`, `bypass` | in | from the code bank |
-| `out` | out | coarse line input, an nx_inv_4 gate and 10 fF |
+| `out` | out | `ccdu_out`, the select bank's first settling stage (nx_inv_2) and 13 fF |
 | `vdd`, `vss` | supply | |
 
 ## Circuit
@@ -19,13 +19,13 @@ The combiner turns the `done` pulses of the two ccdc cells into the delayed cloc
 
 ## Results
 
-Run with `signoff sim signoff/narix.toml edge_combiner --corner CORNER`. The 200 ps pulses are 2.5 ns apart at 200 MHz and come through nx_inv_2 stages. `clk` comes through an nx_inv_4 and the selects through nx_inv_1 stages.
+Run with `signoff sim signoff/narix.toml edge_combiner --corner CORNER --samples 0` (commit af61df5, schematic). The 200 ps pulses are 2.5 ns apart at 200 MHz and come through nx_inv_2 stages. `clk` comes through an nx_inv_4 and the selects through nx_inv_1 stages. `out` drives the select bank's first stages and pulse taps with their wire estimates, as in the core.
 
 | Corner | t_set (ps) | t_reset (ps) | duty_norm (%) | duty_inv (%) | duty_bypass (%) |
 |---|---|---|---|---|---|
-| typ | 187.0 | 186.3 | 49.99 | 49.97 | 50.16 |
-| slow | 265.0 | 267.1 | 50.04 | 50.03 | 50.44 |
-| fast | 131.9 | 133.3 | 50.03 | 50.01 | 50.22 |
+| typ | 186.6 | 186.1 | 49.99 | 49.97 | 50.16 |
+| slow | 264.7 | 267.1 | 50.05 | 50.03 | 50.45 |
+| fast | 131.6 | 132.9 | 50.03 | 50.02 | 50.22 |
 
 ## Limits
 

@@ -17,3 +17,18 @@ We added nx_rx_driver (Wp 1.15 um, Wn 0.58 um), a single slow stage sized betwee
 | fast | 98.8 | 97.2 | 1.6 |
 
 Two mismatch samples at typical gave a skew between -2.5 ps and 0 ps.
+
+## With the core's loads
+
+The table above was taken with stand-in loads (an nx_inv_2 on `clk_b`, three inverters on `clk`). In the core
+`clk` drives the start and overrun flop clocks of cell A, the combiner's clock inverter, div4's clock buffer and
+15.2 fF, and `clk_b` the two flop clocks of cell B and 9.2 fF (doc/notes/bench-loads.md). With these loads
+(`signoff sim signoff/narix.toml rx_buffer --corner CORNER --samples 0`, commit af61df5, schematic) `clk_b` lags:
+
+| corner | t_clk (ps) | t_clkb (ps) | skew_clk (ps) |
+|---|---|---|---|
+| typ | 166.4 | 171.8 | -5.3 |
+| slow | 231.0 | 242.0 | -11.0 |
+| fast | 120.2 | 122.9 | -2.7 |
+
+This is still inside 20 ps, but half of it is used at slow. The driver sizes were not changed.
