@@ -1,13 +1,18 @@
 code_bank clock to output and capture of all bits
 .include spice/code_bank.sp
 .include spice/edge_combiner.sp
+.include spice/overrun_window.sp
 
 vdd vdd 0 {vdd}
 
 * STROBE DRIVER
-vstrobe src_strobe 0 pulse({vdd} 0 5n 50p 50p 9.95n 20n)
-xdrv_strobe src_strobe strobe vdd 0 nx_inv_4
-cw_strobe strobe 0 10f
+* The strobe is clk_div_b, so it comes through div4's own output pair and carries the overrun
+* window's strobe input and the wire of that net, as in the core.
+vstrobe src_strobe 0 pulse(0 {vdd} 5n 50p 50p 9.95n 20n)
+xdrv_strobe_1 src_strobe strobe_n vdd 0 nx_inv_2
+xdrv_strobe_2 strobe_n strobe vdd 0 nx_inv_4
+xwindow 0 0 strobe 0 overrun vdd 0 overrun_window
+cw_clk_div_b strobe 0 14.4f
 
 * CODE INPUTS
 * The inputs change 10 ns after each strobe and settle long before the next one.
