@@ -28,6 +28,9 @@ too. Loads sit on their own supply wherever the bench measures the block's power
 | overrun | `clk_div`, `overrun` | logic pins sg13g2_buf_4 and sg13g2_buf_1, 2.8 and 1.6 fF | `clk_div`, `overrun` |
 | overrun | nets between its blocks | the core's own blocks, and the wire of each net: `clk` 15.2, `clk_b` 9.2, `done_a` 2.4, `done_b` 6.6, `overrun_a` 18.6, `overrun_b` 14.6, `q0` to `q5` 12.0, `qinv` and `qbyp` 10.2, `clk_div_b` 14.4 fF | same names |
 
+The code_bank bench also takes its strobe as the core's `clk_div_b`: through div4's output pair (an nx_inv_2 and
+an nx_inv_4), with the overrun window's strobe input and 14.4 fF on the net.
+
 The single-cell benches stand for cell A. Cell B's `done_b` carries 4.2 fF more wire than `done_a`, and its
 `overrun_b` 4.0 fF less than `overrun_a`. No bench covers that difference apart from the overrun bench, which runs
 both cells.
@@ -57,7 +60,7 @@ output to load.
 Before: the CI run of commit 5a056c2 (blocks, ccdc, bbpd and overrun benches) or
 `signoff sim signoff/narix.toml BENCH --corner typ --samples 0` on the same sources (code_bank, div4, ccdc_overrun
 and the flow decks). After: the same command on commit af61df5. All are schematic runs with the extracted fine
-line.
+line. The code_bank figure after is from commit 14d9a0b, which also gives the bench its strobe net.
 
 | Bench | Figure | Before | After |
 |---|---|---|---|
@@ -77,7 +80,7 @@ line.
 | edge_combiner | `t_bypass_rise`, `t_bypass_fall` | 294.1, 301.1 ps | 299.2, 306.1 ps |
 | edge_combiner | `t_bypass_inv_rise`, `t_bypass_inv_fall` | 273.6, 281.2 ps | 278.6, 286.3 ps |
 | edge_combiner | `duty_norm`, `duty_inv`, `duty_bypass` | 49.98, 49.97, 50.16% | 49.99, 49.97, 50.16% |
-| code_bank | `t_cq`, `q_ok` | 206.3 ps, 1 | 282.0 ps, 1 |
+| code_bank | `t_cq`, `q_ok` | 206.3 ps, 1 | 321.3 ps, 1 |
 | coarse_line | `r_0`, `r_31` | 86.7 ps, 3.5004 ns | 88.4 ps, 3.5020 ns |
 | coarse_line | `step_min`, `step_max`, `range` | 104.5, 114.1 ps, 3.4137 ns | 104.3, 114.2 ps, 3.4136 ns |
 | bbpd | `offset`, `offset_after_late`, `offset_after_early` | 1.05, 7.46, -4.49 ps | 1.05, 7.46, -4.49 ps |
@@ -90,8 +93,26 @@ inverters and 10 fF, and `clk_b` two flop clocks and 9.2 fF where it drove one n
 lags `clk` by 5.3 ps at typical, 11.0 ps at slow and 2.7 ps at fast, inside the 20 ps that the cells can take as
 duty error (doc/notes/rx-clock-skew.md). The combiner and the coarse line move by a few picoseconds at every code,
 so the model's offsets move and its steps do not. The detector's decisions do not depend on the load of `late`.
-The code bank's clock to output grows by 76 ps at typical (262 and 347 ps at fast and slow), well inside the two
-reference periods it has. The bank's strobe input keeps its bench driver (an nx_inv_4 and 10 fF).
+The code bank's clock to output grows by 115 ps at typical, well inside the two reference periods it has.
+
+## Other corners
+
+The same command at slow and fast on commit af61df5 (14d9a0b for code_bank):
+
+| Bench | slow | fast |
+|---|---|---|
+| rx_buffer `skew_clk` | -11.0 ps | -2.7 ps |
+| ccdc `miscounted_codes` (row `ccdc_count_corners`) | 0 | 0 |
+| ccdc_overrun `overrun_hi`, `overrun_lo` | 1.000, 0.0003 | 1.000, 0.0004 |
+| bbpd `late_off_rail_pct` (row `bbpd_rail`) | 0.00088% | 0.000013% |
+| overrun missed and false edges (rows `overrun_window`, `overrun_false`) | 0, 0 | not measured |
+| code_bank `t_cq`, `q_ok` | 374 ps, 1 | none, 0 |
+| div4 `duty_400`, `reset_ok` | 50.14%, 1 | 50.08%, 1 |
+
+Two benches miss at fast. The code bank no longer takes a rising bit when its strobe carries the `clk_div_b` wire,
+so the overrun bench never reaches count 11 and sees no window with an overrun
+(doc/notes/code-bank-strobe-edge.md). The same wire on `clk_div_b` in spice/narix_core.sp will reach every core
+run at fast. Mismatch samples were not run.
 
 ## Model tables
 

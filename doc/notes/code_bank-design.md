@@ -22,12 +22,14 @@ The strobe stops high for the whole of standby and is low for 80 ns at a 25 MHz 
 
 ## Results
 
-Run with `signoff sim signoff/narix.toml code_bank --corner CORNER --samples 0` (commit af61df5, schematic). The strobe comes through an nx_inv_4 at 50 MHz and each input through an nx_inv_1. `q0` to `q5` each drive an open code latch of each cell with its compare mux and 12 fF, and `qinv` and `qbyp` drive a real edge combiner and 10.2 fF. The open latches pass `q` on to the compare muxes, so `t_cq` is longest with the cells idle, as here. Five code words (all low, alternating, the inverse, all high, all low) are loaded, and every output is read 5 ns after each strobe and 2 ns before the next, 72 reads in all.
+Run with `signoff sim signoff/narix.toml code_bank --corner CORNER --samples 0` (schematic). The strobe is `clk_div_b` at 50 MHz: it comes through div4's output pair (an nx_inv_2 and an nx_inv_4) and carries the overrun window and 14.4 fF of wire. Each input comes through an nx_inv_1. `q0` to `q5` each drive an open code latch of each cell with its compare mux and 12 fF, and `qinv` and `qbyp` drive a real edge combiner and 10.2 fF. The open latches pass `q` on to the compare muxes, so `t_cq` is longest with the cells idle, as here. Five code words (all low, alternating, the inverse, all high, all low) are loaded, and every output is read 5 ns after each strobe and 2 ns before the next, 72 reads in all.
 
 | Corner | t_cq (ps) | q_ok |
 |---|---|---|
-| typ | 282 | 1 |
-| slow | 347 | 1 |
-| fast | 262 | 1 |
+| typ | 321 | 1 |
+| slow | 374 | 1 |
+| fast | none | 0 |
 
-With two nx_inv_1 gates on each `q` and no wire the same bench gave 206, 259 and 169 ps.
+At fast the flops miss every rising bit (doc/notes/code-bank-strobe-edge.md). With the strobe from one nx_inv_4
+and 15 fF, the loaded outputs gave 282, 347 and 262 ps and `q_ok` = 1 at every corner (commit af61df5), and with
+two nx_inv_1 gates on each `q` and no wire the bench gave 206, 259 and 169 ps.

@@ -46,4 +46,4 @@ Schematic, one run of `signoff sim signoff/narix.toml overrun --corner CORNER` a
 
 At every corner the port rose at the first falling `clk_div` edge after the flags began and fell at the second falling edge after they ended.
 
-With the core's loads and wire estimates (commit af61df5, `--corner typ --samples 0`) the typical run again saw three windows of each kind, with no missed and no false edge. Slow and fast were not rerun with these loads.
+With the core's loads and wire estimates (commit af61df5, `--corner CORNER --samples 0`) the typical and slow runs again saw three windows of each kind, with no missed and no false edge. The fast run saw no window with an overrun, so both rows were not measured there: the code bank never took count 11 (doc/notes/code-bank-strobe-edge.md).
