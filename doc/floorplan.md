@@ -1,0 +1,130 @@
+# Floorplan of narix_core
+
+This is a sketch, not a layout. It gives each block a size and a place so that every net between blocks, and every
+net inside `select_bank`, gets a route length and a wire estimate. The estimates are the `cw_*` capacitors in
+spice/narix_core.sp and spice/select_bank.sp, at 0.2 fF/µm of route. Resistance is left out.
+
+## Outline
+
+The core is 172 × 134 µm, with the origin at its lower left corner:
+
+- The west edge takes `clk_in` from its bump, and `clk_out` leaves at the south west corner for the receiver tree.
+- The north edge faces the logic. `run`, `count[5:0]`, `invert`, `bypass`, `cs0` to `cs31`, `fs0` to `fs30`,
+  `pd_late`, `clk_div` and `overrun` have their pins there, each above the block it serves.
+- The receiver, the standby gates, div4, the detector, the replica and the output driver stand in a column along
+  the west edge. The cells fill the upper half, the lines and the select latches the lower half.
+
+The cells take their clocks and give their outputs at their west end, next to the receiver and the combiner. The
+edge crosses from the combiner to the select bank's settling delay at the centre, and runs west through the fine line and down into the coarse line,
+whose input and output are both at cell 0. The coarse line's output meets the driver, the replica and the
+detector in the south west corner, so `fb`, `fe` and `clk_out` stay short.
+
+## Block sizes
+
+Sizes of blocks that are not drawn come from their device counts (fingers, from the schematics) at 5 µm² a device.
+The drawn fine line holds 141 devices in 450 µm², 3.2 µm² a device, and we allow half as much again for the
+taps, rails and wiring of blocks that are not a regular array. The two decoupling capacitors are the 20 µm squares
+of the netlist.
+
+| Block | Devices | Size (µm) | Lower left (µm) |
+|---|---|---|---|
+| `tree_replica` | 104 | 14 × 30 | 0, 0 |
+| `out_driver` | 15 | 10 × 8 | 16, 2 |
+| `bbpd` | 35 | 14 × 13 | 0, 32 |
+| `rx_buffer` | 27 | 14 × 12 | 0, 64 |
+| standby gates (park, settle flops, sleep) | 76 | 20 × 19 | 0, 80 |
+| `div4` | 75 | 20 × 19 | 0, 101 |
+| `ccdc_pair` (cell A below, cell B above) | 780 | 90 × 44 | 24, 73 |
+| `code_bank` | 120 | 40 × 15 | 24, 119 |
+| `overrun_window` | 72 | 24 × 15 | 68, 119 |
+| `edge_combiner` | 54 | 18 × 15 | 24, 56 |
+| `select_bank`, settling delay and pulse | 104 | 24 × 24 | 94, 30 |
+| `select_bank`, fine latches (two rows of 16 slots) | 248 | 43.5 × 15 each | 46, 26 and 46, 51.35 |
+| `select_bank`, coarse latches (one row of 32) | 256 | 144 × 9 | 28, 15 |
+| `select_bank`, coarse line buffer | 9 | 8 × 6 | 36, 26 |
+| `fine_line` (drawn, mirrored so that `in` is at the east end) | 141 | 43.5 × 10.35 | 46, 41 |
+| `coarse_line` (one row, cell 0 at the west end) | 434 | 144 × 15 | 28, 0 |
+| decoupling, two cap_cmim | | 20 × 20 each | 124, 30 and 148, 30 |
+
+A select latch is 40 µm². The fine latches sit in the row above the fine line for the even selects (the line's
+top row of units) and in the row below it for the odd ones, so each latch is at most 4.5 µm sideways from its unit.
+Each coarse latch sits above its own coarse cell at the cell pitch of 4.5 µm.
+
+## Routes between blocks
+
+Lengths are Manhattan distances between pins, with every branch of a net added. The `cw_*` capacitor of a net
+between blocks is in spice/narix_core.sp, except for the outputs of the select bank (`fine_in`, `coarse_in`, `qf*`
+and `qc*`). These are in spice/select_bank.sp, so that the bank's own bench sees the whole load of its outputs.
+
+| Net | From, to | Length (µm) | Wire (fF) |
+|---|---|---|---|
+| `clk_in` | west edge to the input resistor | 2 | 0.4 |
+| `fe` | receiver to the detector and the settle gate | 46 | 9.2 |
+| `clk` | receiver to cell A, the combiner and div4 | 76 | 15.2 |
+| `clk_b` | receiver to cell B | 46 | 9.2 |
+| `done_a` | cell A to the combiner | 12 | 2.4 |
+| `done_b` | cell B to the combiner | 33 | 6.6 |
+| `overrun_a` | cell A to the overrun window | 93 | 18.6 |
+| `overrun_b` | cell B to the overrun window | 73 | 14.6 |
+| `ccdu_out` | combiner to the settling delay and pulse | 65 | 13.0 |
+| `fine_in` | last settling stage to the fine line | 5 | 1.0 |
+| `fine_out` | fine line to the coarse line buffer | 19 | 3.8 |
+| `coarse_in` | coarse line buffer to coarse cell 0 | 28 | 5.6 |
+| `coarse_out` | coarse cell 0 to the driver | 4 | 0.8 |
+| `clk_out` | driver to the replica and the south edge | 27 | 5.4 |
+| `fb` | replica to the detector | 6 | 1.2 |
+| `pd_late` | detector to the north edge | 89 | 17.8 |
+| `clk_div` | div4 to the north edge | 14 | 2.8 |
+| `clk_div_b` | div4 to the code bank and the overrun window | 72 | 14.4 |
+| `overrun` | overrun window to the north edge | 8 | 1.6 |
+| `q0` to `q5` | code bank to the compare of both cells | 60 each | 12.0 each |
+| `qinv`, `qbyp` | code bank to the combiner | 51 each | 10.2 each |
+| `count0` to `count5`, `invert`, `bypass` | north edge to the code bank | 5 each | 1.0 each |
+| `fs` even (`fs0`, `fs2`, ... `fs30`) | north edge to the upper fine latch row | 68 each | 13.6 each |
+| `fs` odd (`fs1`, `fs3`, ... `fs29`) | north edge to the lower fine latch row | 93 each | 18.6 each |
+| `cs0` to `cs31` | north edge to the coarse latch row | 110 each | 22.0 each |
+| `qf0` to `qf30` | fine latch to its unit's select | 8 each | 1.6 each |
+| `qc0` to `qc31` | coarse latch to its cell's select | 6 each | 1.2 each |
+
+The nets that leave the core (`pd_late`, `clk_div`, `overrun` and `clk_out`) carry only their wire inside the core.
+The logic's and the tree's own wiring is part of their loads in the benches.
+
+## Standby nets
+
+The standby gates are small and sit together, apart from `run`, which comes down the west column from the north
+edge, and `sleep`, which reaches both cells, div4 and the overrun window.
+
+| Net | From, to | Length (µm) | Wire (fF) |
+|---|---|---|---|
+| `run` | north edge to the receiver's standby latch and the park inverter | 63 | 12.6 |
+| `park` | park inverter to the settle flops and the sleep gate | 10 | 2.0 |
+| `settle_clk` | settle gate to both settle flops | 5 | 1.0 |
+| `settle1`, `settle2` | between the settle flops and the sleep gate | 5 each | 1.0 each |
+| `sleep_n` | sleep gate to its inverter | 5 | 1.0 |
+| `sleep` | standby gates to both cells, div4 and the overrun window | 130 | 26.0 |
+
+## Inside the select bank
+
+The pulse drivers stand at the west side of the settling block. Each of the two pulse nets runs along both fine
+latch rows (2 × 43.5 µm), joined by a spine of 25 µm, and down 22 µm to the coarse latch row, which it follows for
+144 µm. With 4 µm to the spine this gives 282 µm for each net.
+
+| Net | Route | Length (µm) | Wire (fF) |
+|---|---|---|---|
+| `pulse`, `pulse_n` | along all 63 latches | 282 each | 56.4 each |
+| `settle_1`, `settle_2` | stage to stage and to the pulse generators | 6 each | 1.2 each |
+| `settle_3` to `settle_19` | stage to stage | 3 each | 0.6 each |
+| `delay_1` to `delay_6` | stage to stage | 3 each | 0.6 each |
+| `pulse_rise`, `pulse_rise_n`, `pulse_fall`, `pulse_fall_n`, `pulse_raw`, `pulse_pre` | gate to gate | 3 each | 0.6 each |
+| `qf0_n` to `qf30_n`, `qc0_n` to `qc31_n` | inside the latch | 2 each | 0.4 each |
+| `coarse_in_n` | inside the coarse line buffer | 3 | 0.6 |
+
+The outputs `fine_in`, `coarse_in`, `qf*` and `qc*` are in the table of routes between blocks.
+
+## What the estimates leave out
+
+- The blocks are placed, not drawn. Every figure here is a schematic estimate and leaves a block when it is drawn,
+  as the fine line's did.
+- No coupling between routes is counted. The select routes run over the cells on upper metal.
+- The decoupling capacitors sit in the free area east of the settling block. MIM capacitors could also sit over the
+  cells, which would shrink the core.
