@@ -13,9 +13,10 @@ xsource clock_source source_n vdd 0 nx_inv_1
 xcomb source_n comb_out vdd 0 nx_inv_4          $ the combiner's output stage
 
 * BANK AND LINES
-* The bank starts from coarse 10 and fine 14 and takes coarse 11 and fine 2 at 6 ns.
-vcarry carry 0 pwl(0 0 6n 0 6.04n {vdd})
-vcarry_n carry_n 0 pwl(0 {vdd} 6n {vdd} 6.04n 0)
+* The bank starts from coarse 10 and fine 14 and takes coarse 11 and fine 2 at 7 ns. At 6 ns the
+* move fell inside the slow corner's pulse of the 5.5 ns edge.
+vcarry carry 0 pwl(0 0 7n 0 7.04n {vdd})
+vcarry_n carry_n 0 pwl(0 {vdd} 7n {vdd} 7.04n 0)
 xselect vdd 0 comb_out fine_in fine_out coarse_in
 + sel_on sel_on sel_on sel_on sel_on sel_on sel_on sel_on sel_on sel_on carry
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
@@ -37,10 +38,16 @@ xcoarse coarse_in
 xdrv coarse_out clk_out vdd 0 out_driver
 cload clk_out 0 90f
 
+* CORE ROUTES
+* The bank carries its outputs' wire. Its inputs from the combiner and the fine line get the
+* routes of narix_core.
+cw_ccdu_out comb_out 0 13.0f   $ 65 um
+cw_fine_out fine_out 0 3.8f    $ 19 um
+
 .option method=trap
 .tran 2p 12n 0 10p
 
-* The rise at 5.5 ns and the fall at 8 ns give the delays. The code moved at 6 ns, so the
+* The rise at 5.5 ns and the fall at 8 ns give the delays. The code moved at 7 ns, so the
 * edge at 8 ns must meet coarse 11 and fine 2 in the latches, and the one at 5.5 ns the old code.
 .control
 set num_threads=1
@@ -52,10 +59,43 @@ meas tran t_fine_rise trig v(comb_out) val=$half rise=2 targ v(fine_in) val=$hal
 meas tran t_fine_fall trig v(comb_out) val=$half fall=2 targ v(fine_in) val=$half fall=2
 meas tran t_coarse_rise trig v(fine_out) val=$half rise=2 targ v(coarse_in) val=$half rise=2
 meas tran t_coarse_fall trig v(fine_out) val=$half fall=2 targ v(coarse_in) val=$half fall=2
-meas tran old_coarse_10 find v(qc10) at=6n
-meas tran old_fine_2 find v(qf2) at=6n
+meas tran old_coarse_10 find v(qc10) at=7n
+meas tran old_fine_2 find v(qf2) at=7n
 meas tran new_coarse_10 find v(qc10) at=11.5n
 meas tran new_fine_2 find v(qf2) at=11.5n
+
+* SETTLING MARGIN
+* Fine 14 to 2 moves qf2 to qf13 low at the falling edge of 8 ns. The margin is the time from the
+* last of them crossing mid-rail to that edge entering the fine line.
+meas tran fine_entry when v(fine_in)=$half fall=1 td=7n
+meas tran select_2 when v(qf2)=$half fall=1 td=7n
+meas tran select_3 when v(qf3)=$half fall=1 td=7n
+meas tran select_4 when v(qf4)=$half fall=1 td=7n
+meas tran select_5 when v(qf5)=$half fall=1 td=7n
+meas tran select_6 when v(qf6)=$half fall=1 td=7n
+meas tran select_7 when v(qf7)=$half fall=1 td=7n
+meas tran select_8 when v(qf8)=$half fall=1 td=7n
+meas tran select_9 when v(qf9)=$half fall=1 td=7n
+meas tran select_10 when v(qf10)=$half fall=1 td=7n
+meas tran select_11 when v(qf11)=$half fall=1 td=7n
+meas tran select_12 when v(qf12)=$half fall=1 td=7n
+meas tran select_13 when v(qf13)=$half fall=1 td=7n
+let selects = vector(12)
+let selects[0] = select_2
+let selects[1] = select_3
+let selects[2] = select_4
+let selects[3] = select_5
+let selects[4] = select_6
+let selects[5] = select_7
+let selects[6] = select_8
+let selects[7] = select_9
+let selects[8] = select_10
+let selects[9] = select_11
+let selects[10] = select_12
+let selects[11] = select_13
+let last_select = vecmax(selects)
+let settle_margin_ps = (fine_entry - last_select)*1e12
+print settle_margin_ps
 let code_moved = (old_coarse_10 lt midpoint) * (old_fine_2 gt midpoint) * (new_coarse_10 gt midpoint) * (new_fine_2 lt midpoint)
 print code_moved
 .endc

@@ -59,4 +59,115 @@ xdiv clk sleep clk_div clk_div_b vdd vss div4
 * Two 20 um squares give about 1.2 pF, which holds the ring and line supply within a few mV over one edge.
 xdec1 vdd vss cap_cmim w=20u l=20u
 xdec2 vdd vss cap_cmim w=20u l=20u
+
+* WIRE ESTIMATES
+* Routes of doc/floorplan.md at 0.2 fF/um. The select bank carries its own outputs (fine_in,
+* coarse_in, qf* and qc*), so they have no capacitor here.
+cw_clk_in clk_in vss 0.4f   $ 2 um
+cw_fe fe vss 9.2f   $ 46 um
+cw_clk clk vss 15.2f   $ 76 um, cell A, combiner and div4
+cw_clk_b clk_b vss 9.2f   $ 46 um
+cw_done_a done_a vss 2.4f   $ 12 um
+cw_done_b done_b vss 6.6f   $ 33 um
+cw_overrun_a overrun_a vss 18.6f   $ 93 um
+cw_overrun_b overrun_b vss 14.6f   $ 73 um
+cw_ccdu_out ccdu_out vss 13.0f   $ 65 um to the settling delay
+cw_fine_out fine_out vss 3.8f   $ 19 um
+cw_coarse_out coarse_out vss 0.8f   $ 4 um
+cw_clk_out clk_out vss 5.4f   $ 27 um inside the core
+cw_fb fb vss 1.2f   $ 6 um
+cw_pd_late pd_late vss 17.8f   $ 89 um to the north edge
+cw_clk_div clk_div vss 2.8f   $ 14 um
+cw_clk_div_b clk_div_b vss 14.4f   $ 72 um, code bank and overrun window
+cw_overrun overrun vss 1.6f   $ 8 um
+* code bank to both cells, 60 um; to the combiner, 51 um
+cw_q0 q0 vss 12.0f
+cw_q1 q1 vss 12.0f
+cw_q2 q2 vss 12.0f
+cw_q3 q3 vss 12.0f
+cw_q4 q4 vss 12.0f
+cw_q5 q5 vss 12.0f
+cw_qinv qinv vss 10.2f
+cw_qbyp qbyp vss 10.2f
+* code inputs, 5 um
+cw_count0 count0 vss 1.0f
+cw_count1 count1 vss 1.0f
+cw_count2 count2 vss 1.0f
+cw_count3 count3 vss 1.0f
+cw_count4 count4 vss 1.0f
+cw_count5 count5 vss 1.0f
+cw_invert invert vss 1.0f
+cw_bypass bypass vss 1.0f
+* selects from the north edge: even fine 68 um, odd fine 93 um, coarse 110 um
+cw_fs0 fs0 vss 13.6f
+cw_fs1 fs1 vss 18.6f
+cw_fs2 fs2 vss 13.6f
+cw_fs3 fs3 vss 18.6f
+cw_fs4 fs4 vss 13.6f
+cw_fs5 fs5 vss 18.6f
+cw_fs6 fs6 vss 13.6f
+cw_fs7 fs7 vss 18.6f
+cw_fs8 fs8 vss 13.6f
+cw_fs9 fs9 vss 18.6f
+cw_fs10 fs10 vss 13.6f
+cw_fs11 fs11 vss 18.6f
+cw_fs12 fs12 vss 13.6f
+cw_fs13 fs13 vss 18.6f
+cw_fs14 fs14 vss 13.6f
+cw_fs15 fs15 vss 18.6f
+cw_fs16 fs16 vss 13.6f
+cw_fs17 fs17 vss 18.6f
+cw_fs18 fs18 vss 13.6f
+cw_fs19 fs19 vss 18.6f
+cw_fs20 fs20 vss 13.6f
+cw_fs21 fs21 vss 18.6f
+cw_fs22 fs22 vss 13.6f
+cw_fs23 fs23 vss 18.6f
+cw_fs24 fs24 vss 13.6f
+cw_fs25 fs25 vss 18.6f
+cw_fs26 fs26 vss 13.6f
+cw_fs27 fs27 vss 18.6f
+cw_fs28 fs28 vss 13.6f
+cw_fs29 fs29 vss 18.6f
+cw_fs30 fs30 vss 13.6f
+cw_cs0 cs0 vss 22.0f
+cw_cs1 cs1 vss 22.0f
+cw_cs2 cs2 vss 22.0f
+cw_cs3 cs3 vss 22.0f
+cw_cs4 cs4 vss 22.0f
+cw_cs5 cs5 vss 22.0f
+cw_cs6 cs6 vss 22.0f
+cw_cs7 cs7 vss 22.0f
+cw_cs8 cs8 vss 22.0f
+cw_cs9 cs9 vss 22.0f
+cw_cs10 cs10 vss 22.0f
+cw_cs11 cs11 vss 22.0f
+cw_cs12 cs12 vss 22.0f
+cw_cs13 cs13 vss 22.0f
+cw_cs14 cs14 vss 22.0f
+cw_cs15 cs15 vss 22.0f
+cw_cs16 cs16 vss 22.0f
+cw_cs17 cs17 vss 22.0f
+cw_cs18 cs18 vss 22.0f
+cw_cs19 cs19 vss 22.0f
+cw_cs20 cs20 vss 22.0f
+cw_cs21 cs21 vss 22.0f
+cw_cs22 cs22 vss 22.0f
+cw_cs23 cs23 vss 22.0f
+cw_cs24 cs24 vss 22.0f
+cw_cs25 cs25 vss 22.0f
+cw_cs26 cs26 vss 22.0f
+cw_cs27 cs27 vss 22.0f
+cw_cs28 cs28 vss 22.0f
+cw_cs29 cs29 vss 22.0f
+cw_cs30 cs30 vss 22.0f
+cw_cs31 cs31 vss 22.0f
+* standby
+cw_run run vss 12.6f   $ 63 um
+cw_park park vss 2.0f   $ 10 um
+cw_settle_clk settle_clk vss 1.0f
+cw_settle1 settle1 vss 1.0f
+cw_settle2 settle2 vss 1.0f
+cw_sleep_n sleep_n vss 1.0f
+cw_sleep sleep vss 26.0f   $ 130 um, both cells, div4 and the overrun window
 .ends

@@ -57,8 +57,11 @@ xpulse_fall settle_2 delay_6 pulse_fall vdd vss nx_nor2_1
 xpulse_fall_n pulse_fall pulse_fall_n vdd vss nx_inv_2
 xpulse_either pulse_rise_n pulse_fall_n pulse_raw vdd vss nx_nand2_1
 xpulse_1 pulse_raw pulse_pre vdd vss nx_inv_2
-xpulse_p pulse_pre pulse vdd vss nx_inv_8       $ 63 latch gates
-xpulse_n pulse pulse_n vdd vss nx_inv_8
+xpulse_p pulse_pre pulse vdd vss nx_inv_8       $ 63 latch gates and 282 um of wire
+* pulse_n has its own driver from pulse_pre. Driven from the loaded pulse, it swung only to 0.4 V
+* with the wire estimates, and no latch opened.
+xpulse_b pulse_pre pulse_b vdd vss nx_inv_4
+xpulse_n pulse_b pulse_n vdd vss nx_inv_8
 
 * FINE SELECTS
 xfine0 fs0 pulse pulse_n qf0 qf0_n vdd vss nx_ccdc_latch
@@ -130,4 +133,172 @@ xcoarse31 cs31 pulse pulse_n qc31 qc31_n vdd vss nx_ccdc_latch
 * COARSE LINE INPUT
 xcoarse_in_1 fine_out coarse_in_n vdd vss nx_inv_2
 xcoarse_in_2 coarse_in_n coarse_in vdd vss nx_inv_4   $ first coarse cell and its select gates
+
+* WIRE ESTIMATES
+* Lengths from doc/floorplan.md at 0.2 fF/um. The outputs carry their whole route to the lines.
+cw_pulse pulse vss 56.4f   $ 282 um along all 63 latches
+cw_pulse_n pulse_n vss 56.4f   $ 282 um
+cw_settle_1 settle_1 vss 1.2f   $ 6 um
+cw_settle_2 settle_2 vss 1.2f   $ 6 um
+cw_settle_3 settle_3 vss 0.6f
+cw_settle_4 settle_4 vss 0.6f
+cw_settle_5 settle_5 vss 0.6f
+cw_settle_6 settle_6 vss 0.6f
+cw_settle_7 settle_7 vss 0.6f
+cw_settle_8 settle_8 vss 0.6f
+cw_settle_9 settle_9 vss 0.6f
+cw_settle_10 settle_10 vss 0.6f
+cw_settle_11 settle_11 vss 0.6f
+cw_settle_12 settle_12 vss 0.6f
+cw_settle_13 settle_13 vss 0.6f
+cw_settle_14 settle_14 vss 0.6f
+cw_settle_15 settle_15 vss 0.6f
+cw_settle_16 settle_16 vss 0.6f
+cw_settle_17 settle_17 vss 0.6f
+cw_settle_18 settle_18 vss 0.6f
+cw_settle_19 settle_19 vss 0.6f
+cw_delay_1 delay_1 vss 0.6f
+cw_delay_2 delay_2 vss 0.6f
+cw_delay_3 delay_3 vss 0.6f
+cw_delay_4 delay_4 vss 0.6f
+cw_delay_5 delay_5 vss 0.6f
+cw_delay_6 delay_6 vss 0.6f
+cw_pulse_rise pulse_rise vss 0.6f
+cw_pulse_rise_n pulse_rise_n vss 0.6f
+cw_pulse_fall pulse_fall vss 0.6f
+cw_pulse_fall_n pulse_fall_n vss 0.6f
+cw_pulse_raw pulse_raw vss 0.6f
+cw_pulse_pre pulse_pre vss 0.6f
+cw_pulse_b pulse_b vss 0.6f
+cw_fine_in fine_in vss 1.0f   $ 5 um to the fine line
+cw_coarse_in_n coarse_in_n vss 0.6f
+cw_coarse_in coarse_in vss 5.6f   $ 28 um to coarse cell 0
+* fine latch to its unit, 8 um
+cw_qf0 qf0 vss 1.6f
+cw_qf1 qf1 vss 1.6f
+cw_qf2 qf2 vss 1.6f
+cw_qf3 qf3 vss 1.6f
+cw_qf4 qf4 vss 1.6f
+cw_qf5 qf5 vss 1.6f
+cw_qf6 qf6 vss 1.6f
+cw_qf7 qf7 vss 1.6f
+cw_qf8 qf8 vss 1.6f
+cw_qf9 qf9 vss 1.6f
+cw_qf10 qf10 vss 1.6f
+cw_qf11 qf11 vss 1.6f
+cw_qf12 qf12 vss 1.6f
+cw_qf13 qf13 vss 1.6f
+cw_qf14 qf14 vss 1.6f
+cw_qf15 qf15 vss 1.6f
+cw_qf16 qf16 vss 1.6f
+cw_qf17 qf17 vss 1.6f
+cw_qf18 qf18 vss 1.6f
+cw_qf19 qf19 vss 1.6f
+cw_qf20 qf20 vss 1.6f
+cw_qf21 qf21 vss 1.6f
+cw_qf22 qf22 vss 1.6f
+cw_qf23 qf23 vss 1.6f
+cw_qf24 qf24 vss 1.6f
+cw_qf25 qf25 vss 1.6f
+cw_qf26 qf26 vss 1.6f
+cw_qf27 qf27 vss 1.6f
+cw_qf28 qf28 vss 1.6f
+cw_qf29 qf29 vss 1.6f
+cw_qf30 qf30 vss 1.6f
+cw_qf0_n qf0_n vss 0.4f
+cw_qf1_n qf1_n vss 0.4f
+cw_qf2_n qf2_n vss 0.4f
+cw_qf3_n qf3_n vss 0.4f
+cw_qf4_n qf4_n vss 0.4f
+cw_qf5_n qf5_n vss 0.4f
+cw_qf6_n qf6_n vss 0.4f
+cw_qf7_n qf7_n vss 0.4f
+cw_qf8_n qf8_n vss 0.4f
+cw_qf9_n qf9_n vss 0.4f
+cw_qf10_n qf10_n vss 0.4f
+cw_qf11_n qf11_n vss 0.4f
+cw_qf12_n qf12_n vss 0.4f
+cw_qf13_n qf13_n vss 0.4f
+cw_qf14_n qf14_n vss 0.4f
+cw_qf15_n qf15_n vss 0.4f
+cw_qf16_n qf16_n vss 0.4f
+cw_qf17_n qf17_n vss 0.4f
+cw_qf18_n qf18_n vss 0.4f
+cw_qf19_n qf19_n vss 0.4f
+cw_qf20_n qf20_n vss 0.4f
+cw_qf21_n qf21_n vss 0.4f
+cw_qf22_n qf22_n vss 0.4f
+cw_qf23_n qf23_n vss 0.4f
+cw_qf24_n qf24_n vss 0.4f
+cw_qf25_n qf25_n vss 0.4f
+cw_qf26_n qf26_n vss 0.4f
+cw_qf27_n qf27_n vss 0.4f
+cw_qf28_n qf28_n vss 0.4f
+cw_qf29_n qf29_n vss 0.4f
+cw_qf30_n qf30_n vss 0.4f
+* coarse latch to its cell, 6 um
+cw_qc0 qc0 vss 1.2f
+cw_qc1 qc1 vss 1.2f
+cw_qc2 qc2 vss 1.2f
+cw_qc3 qc3 vss 1.2f
+cw_qc4 qc4 vss 1.2f
+cw_qc5 qc5 vss 1.2f
+cw_qc6 qc6 vss 1.2f
+cw_qc7 qc7 vss 1.2f
+cw_qc8 qc8 vss 1.2f
+cw_qc9 qc9 vss 1.2f
+cw_qc10 qc10 vss 1.2f
+cw_qc11 qc11 vss 1.2f
+cw_qc12 qc12 vss 1.2f
+cw_qc13 qc13 vss 1.2f
+cw_qc14 qc14 vss 1.2f
+cw_qc15 qc15 vss 1.2f
+cw_qc16 qc16 vss 1.2f
+cw_qc17 qc17 vss 1.2f
+cw_qc18 qc18 vss 1.2f
+cw_qc19 qc19 vss 1.2f
+cw_qc20 qc20 vss 1.2f
+cw_qc21 qc21 vss 1.2f
+cw_qc22 qc22 vss 1.2f
+cw_qc23 qc23 vss 1.2f
+cw_qc24 qc24 vss 1.2f
+cw_qc25 qc25 vss 1.2f
+cw_qc26 qc26 vss 1.2f
+cw_qc27 qc27 vss 1.2f
+cw_qc28 qc28 vss 1.2f
+cw_qc29 qc29 vss 1.2f
+cw_qc30 qc30 vss 1.2f
+cw_qc31 qc31 vss 1.2f
+cw_qc0_n qc0_n vss 0.4f
+cw_qc1_n qc1_n vss 0.4f
+cw_qc2_n qc2_n vss 0.4f
+cw_qc3_n qc3_n vss 0.4f
+cw_qc4_n qc4_n vss 0.4f
+cw_qc5_n qc5_n vss 0.4f
+cw_qc6_n qc6_n vss 0.4f
+cw_qc7_n qc7_n vss 0.4f
+cw_qc8_n qc8_n vss 0.4f
+cw_qc9_n qc9_n vss 0.4f
+cw_qc10_n qc10_n vss 0.4f
+cw_qc11_n qc11_n vss 0.4f
+cw_qc12_n qc12_n vss 0.4f
+cw_qc13_n qc13_n vss 0.4f
+cw_qc14_n qc14_n vss 0.4f
+cw_qc15_n qc15_n vss 0.4f
+cw_qc16_n qc16_n vss 0.4f
+cw_qc17_n qc17_n vss 0.4f
+cw_qc18_n qc18_n vss 0.4f
+cw_qc19_n qc19_n vss 0.4f
+cw_qc20_n qc20_n vss 0.4f
+cw_qc21_n qc21_n vss 0.4f
+cw_qc22_n qc22_n vss 0.4f
+cw_qc23_n qc23_n vss 0.4f
+cw_qc24_n qc24_n vss 0.4f
+cw_qc25_n qc25_n vss 0.4f
+cw_qc26_n qc26_n vss 0.4f
+cw_qc27_n qc27_n vss 0.4f
+cw_qc28_n qc28_n vss 0.4f
+cw_qc29_n qc29_n vss 0.4f
+cw_qc30_n qc30_n vss 0.4f
+cw_qc31_n qc31_n vss 0.4f
 .ends

@@ -77,5 +77,30 @@ xpd_data fb pd_data vbench 0 nx_inv_2        $ bbpd data input
 
 * RECEIVER LOADS OUTSIDE THE BENCH
 xpd_clk fe pd_clk vbench 0 nx_inv_2          $ bbpd clock input
-cw_fe fe 0 5f
 xdiv_clk clk div_clk vbench 0 nx_inv_1       $ div4 clock input
+
+* WIRE ESTIMATES
+* The routes of narix_core (doc/floorplan.md). park stands for sleep on its way to the cells.
+cw_fe fe 0 9.2f
+cw_clk clk 0 15.2f
+cw_clk_b clk_b 0 9.2f
+cw_run run 0 12.6f
+cw_park park 0 26.0f
+cw_strobe strobe 0 14.4f
+cw_q0 q0 0 12.0f
+cw_q1 q1 0 12.0f
+cw_q2 q2 0 12.0f
+cw_q3 q3 0 12.0f
+cw_q4 q4 0 12.0f
+cw_q5 q5 0 12.0f
+cw_qinv qinv 0 10.2f
+cw_qbyp qbyp 0 10.2f
+cw_done_a done_a 0 2.4f
+cw_done_b done_b 0 6.6f
+cw_overrun_a overrun_a 0 18.6f
+cw_overrun_b overrun_b 0 14.6f
+cw_ccdu_out ccdu_out 0 13.0f
+cw_fine_out fine_out 0 3.8f
+cw_coarse_out coarse_out 0 0.8f
+cw_clk_out clk_out 0 5.4f
+cw_fb fb 0 1.2f

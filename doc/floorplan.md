@@ -38,7 +38,7 @@ of the netlist.
 | `code_bank` | 120 | 40 × 15 | 24, 119 |
 | `overrun_window` | 72 | 24 × 15 | 68, 119 |
 | `edge_combiner` | 54 | 18 × 15 | 24, 56 |
-| `select_bank`, settling delay and pulse | 104 | 24 × 24 | 94, 30 |
+| `select_bank`, settling delay and pulse | 110 | 24 × 24 | 94, 30 |
 | `select_bank`, fine latches (two rows of 16 slots) | 248 | 43.5 × 15 each | 46, 26 and 46, 51.35 |
 | `select_bank`, coarse latches (one row of 32) | 256 | 144 × 9 | 28, 15 |
 | `select_bank`, coarse line buffer | 9 | 8 × 6 | 36, 26 |
@@ -105,7 +105,7 @@ edge, and `sleep`, which reaches both cells, div4 and the overrun window.
 
 ## Inside the select bank
 
-The pulse drivers stand at the west side of the settling block. Each of the two pulse nets runs along both fine
+The two pulse drivers (one for each net, both fed from `pulse_pre`) stand at the west side of the settling block. Each of the two pulse nets runs along both fine
 latch rows (2 × 43.5 µm), joined by a spine of 25 µm, and down 22 µm to the coarse latch row, which it follows for
 144 µm. With 4 µm to the spine this gives 282 µm for each net.
 
@@ -115,7 +115,7 @@ latch rows (2 × 43.5 µm), joined by a spine of 25 µm, and down 22 µm to the 
 | `settle_1`, `settle_2` | stage to stage and to the pulse generators | 6 each | 1.2 each |
 | `settle_3` to `settle_19` | stage to stage | 3 each | 0.6 each |
 | `delay_1` to `delay_6` | stage to stage | 3 each | 0.6 each |
-| `pulse_rise`, `pulse_rise_n`, `pulse_fall`, `pulse_fall_n`, `pulse_raw`, `pulse_pre` | gate to gate | 3 each | 0.6 each |
+| `pulse_rise`, `pulse_rise_n`, `pulse_fall`, `pulse_fall_n`, `pulse_raw`, `pulse_pre`, `pulse_b` | gate to gate | 3 each | 0.6 each |
 | `qf0_n` to `qf30_n`, `qc0_n` to `qc31_n` | inside the latch | 2 each | 0.4 each |
 | `coarse_in_n` | inside the coarse line buffer | 3 | 0.6 |
 
