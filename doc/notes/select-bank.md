@@ -15,7 +15,7 @@ The edge before the one that loads a carry has half a period, less the settling 
 its turning cell in the coarse line. That is the limit the architecture gives for one bank: every code at
 200 MHz, and at 400 MHz only the lower coarse codes.
 
-The bank has 63 latches (`nx_ccdc_latch`), 567 transistors in all. It adds its settling delay and the coarse
+The bank has 63 latches (`nx_ccdc_latch`), 584 transistors in all. It adds its settling delay and the coarse
 line buffer to the fixed delay, and the model takes them from the `select_bank` bench (`t_fine_rise`,
 `t_coarse_rise` and the like).
 
@@ -60,7 +60,12 @@ candidate.
 The `select_bank` bench (`signoff sim signoff/narix.toml select_bank --corner typ,slow,fast`, schematic with the
 extracted fine line) gives a settling delay of 580, 819 and 422 ps at typical, slow and fast, 60, 84 and 44 ps
 through the coarse line buffer, and shows the code moving across a carry at every corner. The pulse opens the
-latches 265 ps after the combiner edge at typical and lasts 133 ps.
+latches 265 ps after the combiner edge at typical and lasts 133 ps. These figures are without wire estimates.
+
+With the wire estimates of doc/floorplan.md and a separate driver for `pulse_n` (commit 6f990da, same bench and
+command), the settling delay is 654, 924 and 472 ps, the coarse line buffer 71, 100 and 52 ps, and the last fine
+select settles 129.7, 190.4 and 95.7 ps before its edge enters the fine line (`settle_margin_ps`, see
+doc/notes/select-bank-pulse-load.md).
 
 The code-step bench at typical (`signoff sim signoff/narix.toml code_step --corner typ`, schematic with the
 extracted fine line, bypass carry at coarse 14 to 15), against the first attempt with the register pair:
@@ -128,6 +133,6 @@ on a machine where CI already takes 96 minutes of its 120.
 
 ## Cost
 
-The bank has 567 transistors against 1366, and adds 0.64 ns to the fixed delay at typical against 1.1 ns. The duty
+The bank has 584 transistors against 1366, and adds 0.64 ns to the fixed delay at typical against 1.1 ns (0.73 ns with the wire estimates). The duty
 bench at typical took 477 s of CPU against 609 s with the register pair, and the settling run of the loop bench at
 typical about 36 minutes of CPU; with the register pair it ran past its 60-minute limit in the CI run of b09695f.
