@@ -121,6 +121,54 @@ latch rows (2 × 43.5 µm), joined by a spine of 25 µm, and down 22 µm to the 
 
 The outputs `fine_in`, `coarse_in`, `qf*` and `qc*` are in the table of routes between blocks.
 
+## Benches with the estimates
+
+The estimates went in with commit 6f990da. Under the 56.4 fF of the pulse nets `pulse_n`, driven from `pulse`,
+no longer opened the latches, so it now has its own driver (doc/notes/select-bank-pulse-load.md).
+
+The `select_bank` bench prints `settle_margin_ps`, the time from the last moving fine select (`qf2` to `qf13`)
+crossing mid-rail to the edge that loaded it crossing mid-rail at `fine_in`. It was run with
+`signoff sim signoff/narix.toml select_bank --corner CORNER --samples 0`, on commit 6f990da and on the bank of
+3c1fd74 with the same bench and no wire estimates (schematic with the extracted fine line in both).
+
+| Corner | Margin, no estimates (ps) | Margin, with estimates (ps) | Settling delay, with estimates (ps) |
+|---|---|---|---|
+| typ | 155.3 | 129.7 | 654 |
+| slow | 219.1 | 190.4 | 924 |
+| fast | 114.7 | 95.7 | 472 |
+
+Every margin stays above 50 ps, so the latch outputs are not buffered.
+
+The code-step bench was run on commit 6f990da one case at a time (`python3 -m narix.code_step CASE` under the
+corner's signoff environment, two runs at once), and compared with the `.ci/run` of 5a056c2. Each entry is the
+rise and fall distance outside the span and the narrowest pulse.
+
+| Corner, case | 5a056c2 | 6f990da, with estimates |
+|---|---|---|
+| typ, count 2 | 21.8, 13.5 ps, 49.0% | 24.7, 12.6 ps, 49.1% |
+| typ, count 3 | 25.0, 1.2 ps, 49.1% | 22.4, 15.5 ps, 49.2% |
+| typ, bypass, invert 0 | 96.7, 100.3 ps, 44.8% | 95.5, 98.6 ps, 44.8% |
+| typ, bypass, invert 1 | 97.4, 99.1 ps, 45.3% | 97.6, 95.1 ps, 45.1% |
+| slow, count 2 | 30.0, 18.9 ps, 48.8% | 34.0, 16.6 ps, 49.0% |
+| slow, count 3 | 34.4, 89.5 ps, 46.8% | 32.3, 84.0 ps, 47.0% |
+| slow, bypass, invert 0 | 126.2, 132.3 ps, 42.6% | 123.9, 134.7 ps, 44.7% |
+| slow, bypass, invert 1 | 126.5, 137.2 ps, 42.9% | 124.7, 133.3 ps, 43.3% |
+| fast, count 2 | 22.0, 5.1 ps, 49.6% | 17.3, 10.2 ps, 49.6% |
+| fast, count 3 | 18.5, 15.9 ps, 49.5% | 17.5, 9.6 ps, 49.6% |
+| fast, bypass, invert 0 | 14.7, 17.3 ps, 48.8% | 20.4, 14.8 ps, 48.9% |
+| fast, bypass, invert 1 | 22.7, 7.2 ps, 48.9% | 20.4, 14.8 ps, 48.9% |
+
+`edge_outside_ps` reads 98.6, 134.7 and 20.4 ps at typical, slow and fast (100.3, 137.2 and 22.7 before), and
+`min_pulse_pct` 44.8, 43.3 and 48.9% (44.8, 42.6 and 48.8% before). The worst case at each corner moves by
+less than 3 ps. The largest change of one case is the fall at typical and count 3 (1.2 to 15.5 ps), which is still
+inside the 200 MHz scatter of about 20 ps. The row stays pending for the reasons in doc/notes/select-bank.md. The
+code-step harness carries the routes of this floorplan between the blocks it holds.
+
+The duty bench at typical (`signoff sim signoff/narix.toml duty --corner typ --samples 0`, commit 6f990da) gives
+`duty_200_pct` 50.09% and `duty_50_pct` 49.94% (50.16 and 49.94% in the `.ci/run` of 5a056c2). Note that
+benches/duty.sp builds its own core from the blocks, so it carries the select bank's estimates but not the routes
+between blocks.
+
 ## What the estimates leave out
 
 - The blocks are placed, not drawn. Every figure here is a schematic estimate and leaves a block when it is drawn,
