@@ -169,6 +169,12 @@ The duty bench at typical (`signoff sim signoff/narix.toml duty --corner typ --s
 benches/duty.sp builds its own core from the blocks, so it carries the select bank's estimates but not the routes
 between blocks.
 
+The standby and overrun benches include narix_core, so they carry every estimate. At typical on commit 6f990da
+(`signoff sim signoff/narix.toml standby --corner typ --samples 0`, and the same for `overrun`) standby power reads
+13.4 µW against 10.7 µW in the `.ci/run` of 5a056c2, with no runt at wake, and the overrun window misses no edge
+and adds none. The 2.7 µW added in standby is the front end charging the 9.2 fF of `fe` at 200 MHz, since `fe`
+keeps running while the gate is closed.
+
 ## What the estimates leave out
 
 - The blocks are placed, not drawn. Every figure here is a schematic estimate and leaves a block when it is drawn,
