@@ -140,6 +140,7 @@ cw_pulse pulse vss 56.4f   $ 282 um along all 63 latches
 cw_pulse_n pulse_n vss 56.4f   $ 282 um
 cw_settle_1 settle_1 vss 1.2f   $ 6 um
 cw_settle_2 settle_2 vss 1.2f   $ 6 um
+* stage to stage, 3 um
 cw_settle_3 settle_3 vss 0.6f
 cw_settle_4 settle_4 vss 0.6f
 cw_settle_5 settle_5 vss 0.6f
@@ -171,7 +172,7 @@ cw_pulse_raw pulse_raw vss 0.6f
 cw_pulse_pre pulse_pre vss 0.6f
 cw_pulse_b pulse_b vss 0.6f
 cw_fine_in fine_in vss 1.0f   $ 5 um to the fine line
-cw_coarse_in_n coarse_in_n vss 0.6f
+cw_coarse_in_n coarse_in_n vss 0.6f   $ 3 um
 cw_coarse_in coarse_in vss 5.6f   $ 28 um to coarse cell 0
 * fine latch to its unit, 8 um
 cw_qf0 qf0 vss 1.6f
@@ -205,6 +206,7 @@ cw_qf27 qf27 vss 1.6f
 cw_qf28 qf28 vss 1.6f
 cw_qf29 qf29 vss 1.6f
 cw_qf30 qf30 vss 1.6f
+* inside each latch, 2 um
 cw_qf0_n qf0_n vss 0.4f
 cw_qf1_n qf1_n vss 0.4f
 cw_qf2_n qf2_n vss 0.4f
@@ -269,6 +271,7 @@ cw_qc28 qc28 vss 1.2f
 cw_qc29 qc29 vss 1.2f
 cw_qc30 qc30 vss 1.2f
 cw_qc31 qc31 vss 1.2f
+* inside each latch, 2 um
 cw_qc0_n qc0_n vss 0.4f
 cw_qc1_n qc1_n vss 0.4f
 cw_qc2_n qc2_n vss 0.4f
