@@ -10,7 +10,7 @@ vdd vdd 0 {vdd}
 * window's strobe input and the wire of that net, as in the core.
 vstrobe src_strobe 0 pulse(0 {vdd} 5n 50p 50p 9.95n 20n)
 xdrv_strobe_1 src_strobe strobe_n vdd 0 nx_inv_2
-xdrv_strobe_2 strobe_n strobe vdd 0 nx_inv_4
+xdrv_strobe_2 strobe_n strobe vdd 0 nx_inv_8
 xwindow 0 0 strobe 0 overrun vdd 0 overrun_window
 cw_clk_div_b strobe 0 14.4f
 

@@ -50,7 +50,7 @@ def coverage(table, ccdc):
 
 
 def drift_temperatures(corner):
-    return [corner.temp + step for step in logic_bench.DRIFTS[corner.name]]
+    return [corner.temp + step for step in logic_bench.drifts(corner.temp)]
 
 
 def corner_params(corner, figures, drift=None):

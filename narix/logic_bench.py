@@ -20,7 +20,16 @@ BOUND = 4096                      # reference cycles after which a case counts a
 COLD_LIMIT = 512
 RELOCK_LIMIT = 256
 # 30 C of drift, both ways at typical and inward at the extremes
-DRIFTS = {"typ": (30.0, -30.0), "slow": (-30.0,), "fast": (30.0,)}
+DRIFT = 30.0
+
+
+def drifts(temp):
+    """30 C both ways near room temperature, inward from the ends of the range."""
+    if temp <= -10.0:
+        return (DRIFT,)
+    if temp >= 85.0:
+        return (-DRIFT,)
+    return (DRIFT, -DRIFT)
 AUTO_RELOCK = 1 << 2                     # CTRL
 LOCKED, LOST_LOCK, CAL_FAIL, OVERRUN = 1 << 4, 1 << 5, 1 << 6, 1 << 7   # STATUS
 
@@ -127,10 +136,10 @@ def cold_lock_cycles(params, frequency, phases=PHASES, bound=BOUND, work=None):
     return worst(results), results
 
 
-def relock_cases(corner, frequency, phases, bound, params="corner"):
+def relock_cases(temp, frequency, phases, bound, params="corner"):
     return [{"kind": "relock", "name": f"relock_{drift:+g}C_p{phase}", "params": params, "frequency": frequency,
              "phase": phase / phases, "drift": drift, "bound": bound, "seed": 1 + phase}
-            for drift in DRIFTS[corner] for phase in range(phases)]
+            for drift in drifts(temp) for phase in range(phases)]
 
 
 def relock_cycles(params, frequency=200e6, drifts=None, phases=PHASES, bound=BOUND, work=None):
@@ -140,7 +149,7 @@ def relock_cycles(params, frequency=200e6, drifts=None, phases=PHASES, bound=BOU
     at the extremes). A wake that searches, or does not lock right, counts as the bound.
     """
     params = as_params(params)
-    cases = relock_cases(params.corner, frequency, phases, bound)
+    cases = relock_cases(params.temp, frequency, phases, bound)
     if drifts is not None:
         cases = [case for case in cases if case["drift"] in drifts]
     results = run_cases({"corner": params}, cases, work)
@@ -156,7 +165,7 @@ def lock_figures(params, phases=PHASES, bound=BOUND, work=None):
     groups = {"cold_lock_50_cycles": cold_cases("cold50", 50e6, phases, bound),
               "cold_lock_400_cycles": cold_cases("cold400", 400e6, phases, bound),
               "cold_lock_25_cycles": cold_cases("cold25", 25e6, phases, bound),
-              "relock_200_cycles": relock_cases(params.corner, 200e6, phases, bound)}
+              "relock_200_cycles": relock_cases(params.temp, 200e6, phases, bound)}
     results = run_cases({"corner": params}, [case for group in groups.values() for case in group], work)
     by_name = {result["name"]: result for result in results}
     figures = {}
@@ -288,7 +297,7 @@ def logic_cases():
         "cold_lock_400": cold_cases("cold400", 400e6, params="typ"),
         "cold_bypass_status": [case for case in cold_cases("status400", 400e6, phases=4, params="slow")
                                if case["start_invert"] == 0],
-        "wake_after_drift": [case for case in relock_cases("typ", 200e6, 4, BOUND, "typ")],
+        "wake_after_drift": [case for case in relock_cases(25.0, 200e6, 4, BOUND, "typ")],
         "cal_fail": [{"kind": "cal_fail", "name": "cal_fail_25_bypass", "params": "typ", "frequency": 25e6}],
         "invert_retry": [{"kind": "invert_retry", "name": "invert_retry", "params": "alike", "frequency": 200e6,
                           "phase": alike_phase(params["alike"], 200e6)}],

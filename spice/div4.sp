@@ -21,5 +21,7 @@ xbit2 q1 ck rc done q2 q2_n vdd vss nx_tspc_dffr
 xbuf1 q2 q2_b vdd vss nx_inv_2   $ fanout 4 from the flop's inv_1 output
 xbuf2 q2_b clk_div vdd vss nx_inv_4   $ one sg13g2_buf_4 input and 20 fF of wire
 xbuf3 q2_b q2_c vdd vss nx_inv_2
-xbuf4 q2_c clk_div_b vdd vss nx_inv_4   $ eight bank flop clocks, about 30 fF
+* The bank's TSPC flops lose a rising bit on a slow strobe edge at fast, where their keeper wins
+* against the write, so clk_div_b gets an inv_8 to keep its edge near 60 ps.
+xbuf4 q2_c clk_div_b vdd vss nx_inv_8   $ eight bank flop clocks, the overrun window and 14 fF of wire
 .ends

@@ -82,3 +82,9 @@ def test_cold_bypass_status_needs_locked_in_status_and_a_status_at_all():
     clean = {"name": "clean", "cycles": 200, "right": True, "status": logic_bench.LOCKED}
     assert not logic_bench.judge("cold_bypass_status", [clean, dict(clean, status=0x205)])[0]
     assert not logic_bench.judge("cold_bypass_status", [clean, {"name": "lost", "cycles": 4096, "right": False}])[0]
+
+
+def test_drifts_inward_at_the_ends_and_both_ways_at_room():
+    assert logic_bench.drifts(25.0) == (30.0, -30.0)
+    assert logic_bench.drifts(125.0) == (-30.0,)
+    assert logic_bench.drifts(-40.0) == (30.0,)
