@@ -112,7 +112,8 @@ The same command at slow and fast on commit af61df5 (14d9a0b for code_bank):
 Two benches miss at fast. The code bank no longer takes a rising bit when its strobe carries the `clk_div_b` wire,
 so the overrun bench never reaches count 11 and sees no window with an overrun
 (doc/notes/code-bank-strobe-edge.md). The same wire on `clk_div_b` in spice/narix_core.sp will reach every core
-run at fast. Mismatch samples were not run.
+run at fast. div4 now drives `clk_div_b` with an nx_inv_8, and both benches meet their rows at fast again
+(doc/notes/code-bank-strobe-edge.md). Mismatch samples were not run.
 
 ## Model tables
 
