@@ -80,19 +80,31 @@ def model_skew(params, codes, temp=None):
     return (delay + PERIOD / 2) % PERIOD - PERIOD / 2
 
 
-def settle_model(corner, figures, held_codes, held_skew, start, ratios, cycles):
-    """The model, with its fixed delay set from the held-code run, tracking from the settling run's start codes.
+def settle_model(corner, figures, anchor, anchor_skew, start, ratios, cycles):
+    """The model tracking from the settling run's start codes, its fixed delay set so that it gives the core's
+    skew anchor_skew at the codes anchor (the zero-skew codes, where the loop rests).
 
-    Returns the skew of every rising fb edge from the first tracking update on.
+    Returns the skew of every rising fb edge, from the first fe edge after the clk_div edge at which tracking
+    begins, as the settling run counts them.
     """
     params = corner_params(corner, figures)
-    codes = model.Codes(held_codes.count, held_codes.invert, 0, held_codes.coarse, held_codes.fine)
+    codes = model.Codes(anchor.count, anchor.invert, 0, anchor.coarse, anchor.fine)
     now = params.at().fixed[0, codes.invert, codes.invert]
-    params = params.with_fixed_delay(now + held_skew - model_skew(params, codes), invert=codes.invert)
+    params = params.with_fixed_delay(now + anchor_skew - model_skew(params, codes), invert=codes.invert)
     run = logic_bench.settle(params, model.Codes(start.count, start.invert, 0, start.coarse, start.fine), 1 / PERIOD,
                              cycles, ratios[0], ratios[1], work=corner.folder / "model_settle")
     if not np.any(run.tracking):
         raise model.ModelError("the model's settling run never started tracking")
-    t_from = run.times[int(np.argmax(run.tracking))]
-    edges = np.asarray(run.edges)
-    return edges[edges[:, 0] >= t_from, 1]
+    return tracked_skews(run.edges, run.times[int(np.argmax(run.tracking))], PERIOD)
+
+
+def tracked_skews(edges, t_from, period):
+    """Skews of the rising fb edges whose fe edge comes after t_from.
+
+    In the model a clk_div edge falls on an fe edge, while in the core div4 makes it a few hundred ps later, so
+    the fe edge at t_from itself belongs to the cycle before. Each fb edge is counted at the fe edge it is
+    compared with, never at its own time, which lies before or after that fe edge with the sign of its skew.
+    """
+    edges = np.asarray(edges, dtype=float).reshape(-1, 2)
+    fe = edges[:, 0] - edges[:, 1]
+    return edges[fe > t_from + period / 2, 1]

@@ -20,6 +20,9 @@ LEAD_CYCLES = 8
 HELD_CYCLES = 8
 GUARD_COUNT = 2
 PD_OFFSET_BOUND = 15e-12
+# A stand-in further than this from the transistor cells at the same codes is broken, not worth trimming.
+TRIM_LIMIT = 25e-12
+ANCHOR_PROBES = ["v(xcore.fe)", "v(xcore.fb)"]
 # A cell raises done on the (code + 1)-th edge of its counter clock: the code-th edge brings the count to all
 # ones and the done flop takes the match on the next one (the cell's note, Edge count).
 COUNTER_EDGES_AHEAD = 1
@@ -373,6 +376,53 @@ class BehaviouralCell:
     edge: float          # 0 to 100% ramp of done; a linear ramp spends 60% of it from 20 to 80%
 
 
+def steady_skew(skews, name):
+    """Mean skew of the last four edges (one clk_div period), which must no longer move."""
+    if len(skews) < 5:
+        raise BenchError(f"{name}: only {len(skews)} fb edges")
+    final = float(np.mean(skews[-4:]))
+    if abs(final - float(np.mean(skews[-5:-1]))) > 3e-12:
+        raise BenchError(f"{name}: the skew still moves over its last edges: {np.round(skews[-5:] * 1e12, 1)} ps")
+    return final
+
+
+def zero_held(corner, zero, report):
+    """The whole core on transistors held at the zero-skew codes; the model's fixed delay is anchored here."""
+    body = "\n".join([harness(False), zero.levels(corner.vdd), transient(corner, "held_zero", HELD_CYCLES, ANCHOR_PROBES)])
+    run_ngspice(corner, "held_zero", body, minutes=60)
+    data = waves(corner, "held_zero", ANCHOR_PROBES)
+    _, skews = edge_skews(data, corner.vdd, 0.0, data["time"][-1])
+    skew = steady_skew(skews, "held_zero")
+    report.line(f"held at the zero-skew codes {zero.text()}: skew {skew * 1e12:+.1f} ps (transistors)")
+    return skew
+
+
+def stand_in_held(corner, zero, ratios, cell, report):
+    """The settling run's deck held at the zero-skew codes: the controller keeps its preset codes until it starts
+    tracking, about ten cycles in, so the first HELD_CYCLES give the behavioural cells' skew at those codes."""
+    logic = behavioural_logic(corner, zero, ratios, cell, Report())
+    body = "\n".join([harness(True), logic, transient(corner, "held_stand_in", HELD_CYCLES, ANCHOR_PROBES + ["v(ctl_tracking)"])])
+    run_ngspice(corner, "held_stand_in", body, minutes=60)
+    data = waves(corner, "held_stand_in", ANCHOR_PROBES + ["v(ctl_tracking)"])
+    if np.any(data["v(ctl_tracking)"] > corner.vdd / 2):
+        raise BenchError("the controller started tracking inside the stand-in's held run")
+    _, skews = edge_skews(data, corner.vdd, 0.0, data["time"][-1])
+    skew = steady_skew(skews, "held_stand_in")
+    report.line(f"held at the zero-skew codes {zero.text()}: skew {skew * 1e12:+.1f} ps (behavioural cells)")
+    return skew
+
+
+def trimmed(cell, core_skew, stand_in_skew, report):
+    """Behavioural cells moved so that the settling run's deck gives the transistor core's skew at the zero-skew
+    codes. Fitting t0 to trigger-to-done leaves the combiner's answer to a linear done ramp out, and the stand-in
+    missed the transistor cells by +5 to +7 ps at typical and slow and -5 ps at fast."""
+    trim = core_skew - stand_in_skew
+    if abs(trim) > TRIM_LIMIT:
+        raise BenchError(f"the behavioural cells miss the transistor core by {-trim * 1e12:+.1f} ps at the same codes")
+    report.figure("stand_in_trim_ps", trim * 1e12)
+    return dataclasses.replace(cell, t0=cell.t0 + trim)
+
+
 def settle(corner, zero, ratios, lsb, cell, report, behavioural=True, minutes=80):
     start = start_codes(zero)
     cycles = LEAD_CYCLES + 4 * SETTLE_UPDATES
@@ -418,17 +468,35 @@ def settle(corner, zero, ratios, lsb, cell, report, behavioural=True, minutes=80
     return Settling(skews, settled_at, rest, window)
 
 
+@dataclasses.dataclass
+class Agreement:
+    error: float          # percent, the larger of the two parts
+    cycles: float         # settling-cycle difference, percent of the run's
+    rms: float            # RMS skew difference, percent of the step
+    model_settled: int
+    run_settled: int
+    length: int
+
+
 def agreement(run, model_skews, step):
     """Settling agreement in percent: the larger of the settling-cycle difference (share of the run's) and the
-    RMS difference of the skew traces over their common length (share of the step)."""
+    RMS difference of the skew traces (share of the step), both over the cycles the two traces have in common.
+
+    The settling run stops when lock is asserted, so its trace is usually the shorter one. A settled cycle taken
+    on the longer trace could count a late exit from the window that the other trace never had the cycles to show.
+    """
     model_skews = np.asarray(model_skews, dtype=float)
     if model_skews.size < 10 or not np.all(np.isfinite(model_skews)):
         raise BenchError("the model gave no usable settling trace")
-    model_settled = settled_cycle(model_skews, run.window)
-    cycles = abs(model_settled - run.settled_at) / max(run.settled_at, 1)
     length = min(model_skews.size, run.skews.size)
-    rms = float(np.sqrt(np.mean((run.skews[:length] - model_skews[:length]) ** 2))) / step
-    return 100 * max(cycles, rms), model_settled
+    model_part, run_part = model_skews[:length], np.asarray(run.skews[:length], dtype=float)
+    model_settled = settled_cycle(model_part, run.window)
+    run_settled = settled_cycle(run_part, run.window)
+    if run_settled == length:
+        raise BenchError("the settling run is outside the window at the end of the common cycles")
+    cycles = 100 * abs(model_settled - run_settled) / max(run_settled, 1)
+    rms = 100 * float(np.sqrt(np.mean((run_part - model_part) ** 2))) / step
+    return Agreement(max(cycles, rms), cycles, rms, model_settled, run_settled, length)
 
 
 # TRANSISTOR RUN
@@ -572,11 +640,20 @@ def loop(corner, settle_model):
         sample(corner)
         return
     start = Report()
-    table_plan, held, d_fix, held_codes, zero = zero_skew(corner, start)
+    table_plan, held, _, _, zero = zero_skew(corner, start)
     start.show()
 
     ratios = table_plan.ratios(zero.count)
-    cell = behavioural_cell(held, zero.count, table_plan.ccdc)
+    anchoring = Report()
+    with ThreadPoolExecutor(2) as pool:
+        core = pool.submit(zero_held, corner, zero, anchoring)
+        stand_in = pool.submit(stand_in_held, corner, zero, ratios,
+                               behavioural_cell(held, zero.count, table_plan.ccdc), anchoring)
+        zero_skew_core, zero_skew_stand_in = core.result(), stand_in.result()
+    cell = trimmed(behavioural_cell(held, zero.count, table_plan.ccdc), zero_skew_core, zero_skew_stand_in, anchoring)
+    anchoring.figure("zero_held_skew_ps", zero_skew_core * 1e12)
+    anchoring.show()
+
     settling, sweeping, transistors = Report(), Report(), Report()
     with ThreadPoolExecutor(3) as pool:
         runs = [pool.submit(settle, corner, zero, ratios, table_plan.lsb, cell, settling),
@@ -589,13 +666,17 @@ def loop(corner, settle_model):
 
     model = Report()
     step = STEP_LSB * table_plan.lsb
-    model_skews = settle_model(corner, table_plan.figures, held_codes, held.skew, start_codes(zero), ratios,
+    model_skews = settle_model(corner, table_plan.figures, zero, zero_skew_core, start_codes(zero), ratios,
                                LEAD_CYCLES + len(run.skews) + 8)
-    error, model_settled = agreement(run, model_skews, step)
+    found = agreement(run, model_skews, step)
     np.savetxt(corner.folder / "model_trace.csv", np.column_stack([np.arange(len(model_skews)), np.asarray(model_skews) * 1e12]),
                delimiter=",", header="cycle,skew_ps", comments="")
-    model.line(f"model on the same step settles at cycle {model_settled}, the settling run at {run.settled_at}")
-    model.figure("settle_error_pct", error)
+    model.line(f"model anchored at {zero.text()}, skew {zero_skew_core * 1e12:+.1f} ps; over the {found.length} "
+               f"cycles both traces have, the model settles at cycle {found.model_settled} and the settling run at "
+               f"{found.run_settled}")
+    model.figure("settle_error_pct", found.error)
+    model.figure("settle_error_cycles_pct", found.cycles)
+    model.figure("settle_error_rms_pct", found.rms)
     model.figure("settle_rest_from_flip_lsb", run.rest_fine - flip)
     model.show()
 

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from narix import loop, measure
-from narix.spice import BenchError
+from narix.spice import BenchError, Report
 
 PERIOD = loop.PERIOD
 VDD = 1.2
@@ -91,19 +91,75 @@ def test_settled_cycle_is_after_the_last_cycle_outside():
     assert loop.settled_cycle(skews[:5], 1e-12) == 5
 
 
+def settling(skews, window=35e-12):
+    skews = np.asarray(skews, dtype=float)
+    return loop.Settling(skews=skews, settled_at=loop.settled_cycle(skews, window), rest_fine=16, window=window)
+
+
 def test_agreement_takes_the_larger_of_cycles_and_rms():
     skews = np.r_[np.linspace(160, 0, 16), np.zeros(16)] * 1e-12
-    run = loop.Settling(skews=skews, settled_at=loop.settled_cycle(skews, 35e-12), rest_fine=16, window=35e-12)
+    run = settling(skews)
     same = loop.agreement(run, run.skews, 160e-12)
-    assert same[0] == pytest.approx(0.0)
+    assert same.error == pytest.approx(0.0)
     # a model that rests 16 ps late over the last half: RMS 7.1% of a 160 ps step, same settling cycle
     late = loop.agreement(run, run.skews + np.r_[np.zeros(16), np.full(16, 16e-12)], 160e-12)
-    assert late[0] == pytest.approx(100 * 16 * np.sqrt(0.5) / 160, rel=1e-6)
+    assert late.rms == pytest.approx(100 * 16 * np.sqrt(0.5) / 160, rel=1e-6)
+    assert late.cycles == 0 and late.error == late.rms
     # a model that settles in half the cycles: about 50%
     fast = loop.agreement(run, np.r_[np.linspace(160, 0, 8), np.zeros(24)] * 1e-12, 160e-12)
-    assert fast[0] > 40
+    assert fast.error > 40
     with pytest.raises(BenchError):
         loop.agreement(run, [np.nan] * 20, 160e-12)
+    with pytest.raises(BenchError):
+        loop.agreement(run, run.skews[:9], 160e-12)
+
+
+def test_agreement_cycle_part_both_ways():
+    # run inside the 35 ps window from cycle 20; model from 24 or from 16: 20% of the run's 20 either way
+    run = settling(np.r_[np.full(20, 100.0), np.zeros(20)] * 1e-12)
+    slower = loop.agreement(run, np.r_[np.full(24, 100.0), np.zeros(16)] * 1e-12, 1e-9)
+    sooner = loop.agreement(run, np.r_[np.full(16, 100.0), np.zeros(24)] * 1e-12, 1e-9)
+    assert (slower.model_settled, slower.run_settled) == (24, 20)
+    assert (sooner.model_settled, sooner.run_settled) == (16, 20)
+    assert slower.cycles == pytest.approx(20.0) and sooner.cycles == pytest.approx(20.0)
+
+
+def test_agreement_counts_only_the_common_cycles():
+    # The run stops at cycle 40, as the settling run stops at lock. The model follows it exactly and then leaves
+    # the window at cycle 50, which the run never had the cycles to show.
+    run_skews = np.r_[np.full(20, 100.0), np.zeros(20)] * 1e-12
+    model_skews = np.r_[run_skews, np.zeros(10), [-50e-12], np.zeros(9)]
+    longer = loop.agreement(settling(run_skews), model_skews, 1e-9)
+    assert (longer.length, longer.model_settled, longer.run_settled, longer.error) == (40, 20, 20, 0.0)
+    # the other order: a run longer than the model, with a late exit of its own past the model's end
+    shorter = loop.agreement(settling(model_skews[:55]), run_skews, 1e-9)
+    assert (shorter.length, shorter.model_settled, shorter.run_settled, shorter.error) == (40, 20, 20, 0.0)
+
+
+def test_agreement_fails_when_the_run_is_outside_at_the_end_of_the_common_cycles():
+    run = settling(np.r_[np.full(20, 100.0), np.zeros(20)] * 1e-12)
+    with pytest.raises(BenchError):
+        loop.agreement(run, np.full(15, 100e-12), 1e-9)
+
+
+def test_steady_skew_takes_the_last_clk_div_period():
+    skews = np.r_[80.0, 40.0, 10.0, 10.4, 9.8, 10.2, 9.6] * 1e-12
+    assert loop.steady_skew(skews, "held") == pytest.approx(np.mean([10.4, 9.8, 10.2, 9.6]) * 1e-12)
+    with pytest.raises(BenchError):
+        loop.steady_skew(np.r_[80.0, 40.0, 30.0, 10.0, 9.0, 9.0, 9.0] * 1e-12, "held")
+    with pytest.raises(BenchError):
+        loop.steady_skew(np.full(4, 1e-12), "held")
+
+
+def test_trim_moves_the_stand_in_onto_the_core():
+    cell = loop.BehaviouralCell(t0=900e-12, tr=450e-12, edge=70e-12)
+    # stand-in 3.8 ps late against the core: its cells start 3.8 ps sooner
+    assert loop.trimmed(cell, -1.4e-12, 2.4e-12, Report()).t0 == pytest.approx(896.2e-12)
+    # stand-in 5.3 ps early: 5.3 ps later
+    assert loop.trimmed(cell, -2.2e-12, -7.5e-12, Report()).t0 == pytest.approx(905.3e-12)
+    for core, stand_in in ((0.0, 30e-12), (30e-12, 0.0)):
+        with pytest.raises(BenchError):
+            loop.trimmed(cell, core, stand_in, Report())
 
 
 def test_cell_delays_pair_each_trigger_with_its_done():

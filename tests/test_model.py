@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from narix import model
+from narix import blocks, model
 from narix.model import FALL, RISE, Codes, Loop, ModelError, loop_delay, params_from_figures
 
 PS = 1e-12
@@ -280,3 +280,33 @@ def test_ring_jitter_grows_with_the_square_root_of_the_count():
         spread[count] = np.std([skew for _, skew in loop.rising[4:]])
     assert params.jitter_per_cycle == pytest.approx(3.6 * PS * math.sqrt(0.5 / 3))
     assert spread[8] / spread[2] == pytest.approx(2.0, rel=0.15)
+
+
+# MODEL TRACE AGAINST THE SETTLING RUN
+
+def test_tracked_skews_start_after_the_fe_edge_of_the_clk_div_edge():
+    period = 5 * NS
+    # fb edges near fe edges 8 to 11, with skews of both signs; tracking begins at the clk_div edge on fe edge 8
+    edges = [(8 * period + 20 * PS, 20 * PS), (9 * period - 30 * PS, -30 * PS), (10 * period + 5 * PS, 5 * PS),
+             (11 * period - 2 * PS, -2 * PS)]
+    assert list(blocks.tracked_skews(edges, 8 * period, period) / PS) == pytest.approx([-30, 5, -2])
+    # an edge at fe 8 that came early is left out too, though its own time lies before t_from
+    edges[0] = (8 * period - 20 * PS, -20 * PS)
+    assert list(blocks.tracked_skews(edges, 8 * period, period) / PS) == pytest.approx([-30, 5, -2])
+    assert blocks.tracked_skews([], 8 * period, period).size == 0
+
+
+def test_tracked_skews_of_the_loop_begin_with_the_next_fe_edge():
+    params = params_from_figures(figures(), 25.0)
+    codes = Codes(3, 0, 0, 4, 10)
+    frequency = 200e6
+    period = 1 / frequency
+    # a fixed delay that puts fb 30 ps late, so each fb edge lands after its fe edge
+    params = params.with_fixed_delay(params.at().fixed[0, 0, 0] + 30 * PS - loop_delay(params, codes, period) % period)
+    loop, _ = run(params, frequency, codes, cycles=6)
+    t_from = 2 * model.DIVIDE * period
+    kept = blocks.tracked_skews(loop.rising, t_from, period)
+    first = [time for time, skew in loop.rising if time - skew > t_from + period / 2][0]
+    assert first - 30 * PS == pytest.approx(t_from + period)
+    assert kept[0] == pytest.approx(30 * PS)
+    assert kept.size == sum(1 for time, skew in loop.rising if time > t_from + period / 2)
