@@ -23,6 +23,7 @@ PD_OFFSET_BOUND = 15e-12
 # A stand-in further than this from the transistor cells at the same codes is broken, not worth trimming.
 TRIM_LIMIT = 25e-12
 ANCHOR_PROBES = ["v(xcore.fe)", "v(xcore.fb)"]
+STAND_IN_CYCLES = 11
 # A cell raises done on the (code + 1)-th edge of its counter clock: the code-th edge brings the count to all
 # ones and the done flop takes the match on the next one (the cell's note, Edge count).
 COUNTER_EDGES_AHEAD = 1
@@ -398,17 +399,31 @@ def zero_held(corner, zero, report):
 
 
 def stand_in_held(corner, zero, ratios, cell, report):
-    """The settling run's deck held at the zero-skew codes: the controller keeps its preset codes until it starts
-    tracking, about ten cycles in, so the first HELD_CYCLES give the behavioural cells' skew at those codes."""
+    """The settling run's deck at the zero-skew codes, before the controller's first tracking move, which comes
+    about ten cycles in; the behavioural cells' skew at those codes.
+
+    The stand-in's cells take the count a few cycles later than the transistor cells do, so this run is longer
+    than the held-code run, and it keeps only the fb edges launched before the fine code first moves. A first
+    move is one LSB, so the thermometer bits either side of the preset fine code show it.
+    """
+    bits = {f"v(ctl_fs{bit})": bit < zero.fine for bit in (zero.fine - 1, zero.fine) if 0 <= bit <= 30}
+    probes = ANCHOR_PROBES + list(bits)
     logic = behavioural_logic(corner, zero, ratios, cell, Report())
-    body = "\n".join([harness(True), logic, transient(corner, "held_stand_in", HELD_CYCLES, ANCHOR_PROBES + ["v(ctl_tracking)"])])
+    body = "\n".join([harness(True), logic, transient(corner, "held_stand_in", STAND_IN_CYCLES, probes)])
     run_ngspice(corner, "held_stand_in", body, minutes=60)
-    data = waves(corner, "held_stand_in", ANCHOR_PROBES + ["v(ctl_tracking)"])
-    if np.any(data["v(ctl_tracking)"] > corner.vdd / 2):
-        raise BenchError("the controller started tracking inside the stand-in's held run")
-    _, skews = edge_skews(data, corner.vdd, 0.0, data["time"][-1])
+    data = waves(corner, "held_stand_in", probes)
+    time = data["time"]
+
+    # An fb edge near fe was launched a period earlier and took its selects by fe at the latest.
+    moved = np.zeros_like(time, dtype=bool)
+    for bit, high in bits.items():
+        moved |= (data[bit] > corner.vdd / 2) != high
+    moved &= time > 1e-9
+    t_move = time[np.argmax(moved)] if np.any(moved) else time[-1]
+    _, skews = edge_skews(data, corner.vdd, 0.0, t_move)
     skew = steady_skew(skews, "held_stand_in")
-    report.line(f"held at the zero-skew codes {zero.text()}: skew {skew * 1e12:+.1f} ps (behavioural cells)")
+    report.line(f"held at the zero-skew codes {zero.text()}: skew {skew * 1e12:+.1f} ps (behavioural cells, "
+                f"{len(skews)} edges)")
     return skew
 
 
