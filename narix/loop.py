@@ -429,8 +429,8 @@ def stand_in_held(corner, zero, ratios, cell, report):
 
 def trimmed(cell, core_skew, stand_in_skew, report):
     """Behavioural cells moved so that the settling run's deck gives the transistor core's skew at the zero-skew
-    codes. Fitting t0 to trigger-to-done leaves the combiner's answer to a linear done ramp out, and the stand-in
-    missed the transistor cells by +5 to +7 ps at typical and slow and -5 ps at fast."""
+    codes. A t0 fitted to trigger-to-done alone leaves out how the combiner answers a linear done ramp, which put
+    the stand-in several ps off at every corner (doc/notes/model-agreement-typical.md)."""
     trim = core_skew - stand_in_skew
     if abs(trim) > TRIM_LIMIT:
         raise BenchError(f"the behavioural cells miss the transistor core by {-trim * 1e12:+.1f} ps at the same codes")
@@ -659,13 +659,13 @@ def loop(corner, settle_model):
     start.show()
 
     ratios = table_plan.ratios(zero.count)
+    fitted = behavioural_cell(held, zero.count, table_plan.ccdc)
     anchoring = Report()
     with ThreadPoolExecutor(2) as pool:
         core = pool.submit(zero_held, corner, zero, anchoring)
-        stand_in = pool.submit(stand_in_held, corner, zero, ratios,
-                               behavioural_cell(held, zero.count, table_plan.ccdc), anchoring)
+        stand_in = pool.submit(stand_in_held, corner, zero, ratios, fitted, anchoring)
         zero_skew_core, zero_skew_stand_in = core.result(), stand_in.result()
-    cell = trimmed(behavioural_cell(held, zero.count, table_plan.ccdc), zero_skew_core, zero_skew_stand_in, anchoring)
+    cell = trimmed(fitted, zero_skew_core, zero_skew_stand_in, anchoring)
     anchoring.figure("zero_held_skew_ps", zero_skew_core * 1e12)
     anchoring.show()
 

@@ -83,5 +83,6 @@ the lock code is smaller.
   outputs, as the bank drives them, the LSB fell by 1.3% at every corner. Neither explains the smaller step in the
   core, where the held-code sweep alternates between about 5 and 11 ps a code near fine 12 at typical against 7 and
   9 ps in the bench.
-- The third attempt is still open. The bench's load is corrected in the same change that regenerates the model's
-  tables, since it moves every fine table.
+- The third attempt (doc/notes/model-agreement-typical.md) loads and drives the bench as the core does, and
+  found the core's 5 and 11 ps steps to come from the 20 ps time step of the core decks
+  (doc/notes/loop-time-step-fine-steps.md).
