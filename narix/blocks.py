@@ -101,7 +101,7 @@ def settle_model(corner, figures, anchor, anchor_skew, start, ratios, cycles):
 def tracked_skews(edges, t_from, period):
     """Skews of the rising fb edges whose fe edge comes after t_from.
 
-    In the model a clk_div edge falls on an fe edge, while in the core div4 makes it a few hundred ps later, so
+    In the model a clk_div edge falls on an fe edge, while in the core it comes div4's latency later, so
     the fe edge at t_from itself belongs to the cycle before. Each fb edge is counted at the fe edge it is
     compared with, never at its own time, which lies before or after that fe edge with the sign of its skew.
     """

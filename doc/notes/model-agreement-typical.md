@@ -12,7 +12,7 @@ them in the phase-domain model's dynamics.
 
 1. The model's trace ran one cycle behind the run's. Its fb edges were kept by their own arrival time, and in
    the model a `clk_div` edge falls on an fe edge, so the fb edge of that fe edge was counted whenever its skew
-   was positive. In the core, div4 puts the `clk_div` edge a few hundred ps after the fe edge, and the run's
+   was positive. In the core, div4 puts the `clk_div` edge its own latency after the fe edge, and the run's
    trace starts at the next one. The model's first move came at cycle 5 and the run's at cycle 4 at every
    corner.
 2. The settling run's behavioural cells were not the transistor cells. In the held-code run at typical, fe to
