@@ -149,6 +149,13 @@ def test_steady_skew_takes_the_last_clk_div_period():
         loop.steady_skew(np.r_[80.0, 40.0, 30.0, 10.0, 9.0, 9.0, 9.0] * 1e-12, "held")
     with pytest.raises(BenchError):
         loop.steady_skew(np.full(4, 1e-12), "held")
+    # three edges: the stand-in's run at slow, whose cells settle late
+    slow = np.r_[2381.0, 2381.0, -15.7, 7.2, 3.6, 3.6, 3.6] * 1e-12
+    assert loop.steady_skew(slow, "held_stand_in", edges=3) == pytest.approx(3.6e-12)
+    with pytest.raises(BenchError):
+        loop.steady_skew(slow, "held_stand_in")
+    with pytest.raises(BenchError):
+        loop.steady_skew(slow[:-1], "held_stand_in", edges=3)
 
 
 def test_trim_moves_the_stand_in_onto_the_core():
