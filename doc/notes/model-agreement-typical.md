@@ -51,6 +51,9 @@ steps alternating 7.0 and 9.5 ps near code 0, and the drawn line's `range_per_co
 at typical, slow and fast (2.205, 2.175 and 2.355 in the CI run of 5a056c2), so `fine_over_coarse_search` stays
 met at each corner.
 
+The stand-in's cells take the count later than the transistor cells, and at slow its skew settles only three
+edges before the controller's first tracking move, so its held skew is the mean of those three edges.
+
 The two held runs add about 3 and 4 minutes of CPU to each corner of the loop bench, and about 4 minutes of wall
 time, because the stand-in's trim must be known before the settling run starts.
 
