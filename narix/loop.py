@@ -375,9 +375,8 @@ def sweep_run(corner, zero, held, lsb, report):
     report.figure("static_phase_error_ps", at_leaf * 1e12)
     report.figure("static_phase_error_replica_ps", at_replica * 1e12)
     report.figure("sweep_flip_fine", centre)
-    np.savetxt(corner.folder / "sweep_trace.csv",
-               np.column_stack([held_codes, np.array(held_skews) * 1e12, np.array(held_leaf) * 1e12, held_late]),
-               delimiter=",", header="fine,skew_ps,leaf_skew_ps,late", comments="")
+    measure.write_trace(corner.folder / "sweep_trace.csv", ["fine", "skew_ps", "leaf_skew_ps", "late"],
+                        [held_codes, np.array(held_skews) * 1e12, np.array(held_leaf) * 1e12, held_late])
     return centre
 
 
@@ -491,8 +490,7 @@ def settle(corner, zero, ratios, lsb, cell, report, behavioural=True, minutes=80
 
     for cycle, (edge, value) in enumerate(zip(edges, skews)):
         report.line(f"trace settling cycle {cycle} at {edge * 1e9:.3f} ns skew {value * 1e12:+.1f} ps")
-    np.savetxt(corner.folder / "settling_trace.csv", np.column_stack([np.arange(len(skews)), skews * 1e12]),
-               delimiter=",", header="cycle,skew_ps", comments="")
+    measure.write_trace(corner.folder / "settling_trace.csv", ["cycle", "skew_ps"], [np.arange(len(skews)), skews * 1e12])
     if settled_at == len(skews):
         raise BenchError("the settling run never came inside the window")
     # Lock detect asserts after eight updates inside its window, so the last eight cycles must be inside ours too.
@@ -601,8 +599,8 @@ def transistor_run(corner, codes, ratios, report):
 
     for cycle, (edge, value, decision) in enumerate(zip(edges, skews, late)):
         report.line(f"trace transistors cycle {cycle} at {edge * 1e9:.3f} ns skew {value * 1e12:+.1f} ps late {int(decision)}")
-    np.savetxt(corner.folder / "transistor_trace.csv", np.column_stack([np.arange(len(skews)), skews * 1e12, late]),
-               delimiter=",", header="cycle,skew_ps,late", comments="")
+    measure.write_trace(corner.folder / "transistor_trace.csv", ["cycle", "skew_ps", "late"],
+                        [np.arange(len(skews)), skews * 1e12, late])
     report.line(f"counter clock edges to done: cell A {cell_a}, cell B {cell_b}, code {codes.count}; "
                 f"started at {codes.text()}")
     report.line(f"{int(judged.sum())} of {len(late)} decisions lie beyond the detector bound of {PD_OFFSET_BOUND * 1e12:.0f} ps")
@@ -712,8 +710,8 @@ def loop(corner, settle_model):
     model_skews = settle_model(corner, table_plan.figures, zero, zero_skew_core, start_codes(zero), ratios,
                                LEAD_CYCLES + len(run.skews) + 8)
     found = agreement(run, model_skews, step)
-    np.savetxt(corner.folder / "model_trace.csv", np.column_stack([np.arange(len(model_skews)), np.asarray(model_skews) * 1e12]),
-               delimiter=",", header="cycle,skew_ps", comments="")
+    measure.write_trace(corner.folder / "model_trace.csv", ["cycle", "skew_ps"],
+                        [np.arange(len(model_skews)), np.asarray(model_skews) * 1e12])
     model.line(f"model anchored at {zero.text()}, skew {zero_skew_core * 1e12:+.1f} ps; over the {found.length} "
                f"cycles both traces have, the model settles at cycle {found.model_settled} and the settling run at "
                f"{found.run_settled}")

@@ -144,15 +144,25 @@ def _check_end(path, header, table, stop, digits):
 
 # CSV TRACES
 
-# np.savetxt writes "%.18e" values, or nan, comma-separated, under a header of names.
+# write_trace writes "%.18e" values, or nan, comma-separated, under a header of names and over a last line
+# that counts the rows, so a trace cut at a row boundary is told from a shorter run.
 _TRACE_VALUE = re.compile(r"-?\d\.\d{18}e[+-]\d{2,3}|nan")
+_TRACE_END = re.compile(r"# rows (\d+)")
+
+
+def write_trace(path, names, columns):
+    table = np.column_stack(columns)
+    if table.shape[1] != len(names):
+        raise MeasureError(f"{path}: {table.shape[1]} columns for {len(names)} names")
+    np.savetxt(path, table, fmt="%.18e", delimiter=",", header=",".join(names), comments="",
+               footer=f"# rows {table.shape[0]}")
 
 
 def read_trace(path, names):
-    """Read a comma-separated trace written by np.savetxt, with a header line of column names.
+    """Read a comma-separated trace written by write_trace, with a header line of column names.
 
-    The file must be whole: its last row ends its line and every value has the
-    form np.savetxt prints. Returns a dict of arrays keyed by the given names.
+    The file must be whole: its last line counts the rows above it, and every value has the
+    form write_trace prints. Returns a dict of arrays keyed by the given names.
     """
     path = Path(path)
     try:
@@ -164,6 +174,12 @@ def read_trace(path, names):
     if not text.endswith("\n"):
         raise MeasureError(f"{path}: cut short, its last row does not end its line")
     lines = text[:-1].split("\n")
+    end = _TRACE_END.fullmatch(lines[-1])
+    if end is None:
+        raise MeasureError(f"{path}: no closing row count, so the trace was cut short")
+    lines = lines[:-1]
+    if int(end.group(1)) != len(lines) - 1:
+        raise MeasureError(f"{path}: {len(lines) - 1} data rows where the trace closes with {end.group(1)}")
     header = lines[0].split(",")
     data = []
     for number, line in enumerate(lines[1:], start=2):
@@ -171,7 +187,7 @@ def read_trace(path, names):
         if len(fields) != len(header):
             raise MeasureError(f"{path}: row {number} has {len(fields)} fields, header has {len(header)}")
         if not all(_TRACE_VALUE.fullmatch(field) for field in fields):
-            raise MeasureError(f"{path}: row {number} holds a value that np.savetxt does not write (cut or garbled)")
+            raise MeasureError(f"{path}: row {number} holds a value that write_trace does not write (cut or garbled)")
         data.append([float(field) for field in fields])
     if len(data) < 2:
         raise MeasureError(f"{path}: {len(data)} data rows, at least 2 needed")

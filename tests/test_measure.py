@@ -15,6 +15,7 @@ from narix.measure import (
     min_pulse,
     parse_figures,
     read_trace,
+    write_trace,
     read_wrdata,
     require,
     rise_times,
@@ -316,7 +317,7 @@ def test_values_in_each_printed_form(value, number):
 
 def trace_text():
     rows = np.column_stack([np.arange(4), [131.2, -40.5, 12.25, 0.5]])
-    lines = ["cycle,skew_ps"] + [",".join(f"{value:.18e}" for value in row) for row in rows]
+    lines = ["cycle,skew_ps"] + [",".join(f"{value:.18e}" for value in row) for row in rows] + ["# rows 4"]
     return "\n".join(lines) + "\n"
 
 
@@ -348,13 +349,29 @@ def test_trace_missing_or_garbled(tmp_path):
         read_trace(path, ["cycle", "late"])
 
 
-@pytest.mark.xfail(strict=True, reason="a trace holds no stop or row count, so a cut at a row boundary reads as a "
-                                       "shorter trace")
-def test_trace_cut_at_a_row_boundary_fails(tmp_path):
+@pytest.mark.parametrize("rows", [1, 2, 3])
+def test_trace_cut_at_a_row_boundary_fails(tmp_path, rows):
     path = tmp_path / "settling_trace.csv"
-    path.write_text("".join(trace_text().splitlines(keepends=True)[:-1]))
-    with pytest.raises(MeasureError):
+    path.write_text("".join(trace_text().splitlines(keepends=True)[:-rows]))
+    with pytest.raises(MeasureError, match="cut short"):
         read_trace(path, ["cycle", "skew_ps"])
+
+
+def test_trace_with_a_row_lost_before_its_count_fails(tmp_path):
+    path = tmp_path / "settling_trace.csv"
+    lines = trace_text().splitlines(keepends=True)
+    path.write_text("".join(lines[:2] + lines[3:]))
+    with pytest.raises(MeasureError, match="3 data rows"):
+        read_trace(path, ["cycle", "skew_ps"])
+
+
+def test_written_trace_reads_back_exactly(tmp_path):
+    path = tmp_path / "transistor_trace.csv"
+    write_trace(path, ["cycle", "skew_ps", "late"], [np.arange(3), [-7.5, 0.125, 31.0], [1, 0, 1]])
+    data = read_trace(path, ["late", "skew_ps"])
+    assert list(data["skew_ps"]) == [-7.5, 0.125, 31.0]
+    assert list(data["late"]) == [1, 0, 1]
+    assert path.read_text().endswith("\n# rows 3\n")
 
 
 def test_rise_times_of_ramps_with_two_slopes():

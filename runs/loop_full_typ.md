@@ -3,7 +3,8 @@
 Run by `make loop-full` (`signoff sim signoff/narix.toml loop_full --corner typ`) on the tree of commit 1e7b85b.
 Every block is transistors (schematic netlists, no layout), and the controller is the RTL in d_cosim. The output
 of that run is `loop_full_typ.txt`, and the skew at each reference cycle after tracking began is
-`loop_full_typ_trace.csv`.
+`loop_full_typ_trace.csv`. Its last line, the count of its 81 rows, was added later, when the trace reader began to
+require it; the rows are as the run wrote them.
 
 | Figure | Value |
 |---|---|
