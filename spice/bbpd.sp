@@ -1,3 +1,4 @@
+.include spice/pd_buffer.sp
 .subckt bbpd clk d late vdd vss
 xsample d clk sample clkn vdd vss nx_pd_sample   $ dummy gates on d balance the clock load
 xretime sample clkn late vdd vss nx_tspc_dffk   $ static flop, late holds at any clock rate

@@ -14,7 +14,7 @@ xpark run park vdd vss nx_inv_1
 * falls. The gate has closed by then and the last count of cell B, started as it closed, has
 * had a whole period to end, so neither a ring nor clk_div is cut. Wake clears sleep at once.
 * sleep also stops the flops' clock, which keeps the front end's edges out of standby power.
-xsettle_clk fe sleep settle_clk vdd vss nx_nor2_1   $ one small load on the front end
+xsettle_clk settle_ref sleep settle_clk vdd vss nx_nor2_1   $ behind the detector buffer, off fe
 xsettle1 settle1 settle_clk park park vdd vss sg13g2_dfrbpq_1
 xsettle2 settle2 settle_clk settle1 park vdd vss sg13g2_dfrbpq_1
 xsleep_n settle2 park sleep_n vdd vss nx_nand2_1
@@ -52,7 +52,8 @@ xcoarse coarse_in
 * OUTPUT, REPLICA AND DETECTOR
 xdrv coarse_out clk_out vdd vss out_driver
 xrep clk_out fb vdd vss tree_replica
-xpd fe fb pd_late vdd vss bbpd
+xpd_buffer fe fb pd_clk pd_fb settle_ref vdd vss pd_buffer   $ matched delay to both detector inputs
+xpd pd_clk pd_fb pd_late vdd vss bbpd
 xdiv clk sleep clk_div clk_div_b vdd vss div4
 
 * DECOUPLING

@@ -1,10 +1,15 @@
 .subckt rx_buffer pad run fe clk clk_b vdd vss
 xfront pad fe vdd vss rx_front
+cw_fe fe vss 5f                        $ to this stage and the detector buffer, as a lane's wire to its receiver
 
 * STANDBY GATE
-* The latch follows run only while fe is low, so the gate never cuts a clk pulse.
-xhold run fe enable vdd vss nx_rx_latch
-xgate fe enable gate_n vdd vss nx_nand2_1
+* fe drives only this stage and the detector buffer's input stage, two nx_inv_1 that load it as a lane's
+* nx_inv_2 does (spice/pd_buffer.sp). The latch follows run only while ref is low, so the gate never
+* cuts a clk pulse.
+xref_n fe ref_n vdd vss nx_inv_1       $ half of a lane's receiver input
+xref ref_n ref vdd vss nx_inv_1        $ latch clock and NAND, 3.6 um
+xhold run ref enable vdd vss nx_rx_latch
+xgate ref enable gate_n vdd vss nx_nand2_1
 
 * DISTRIBUTION
 xclk gate_n clk vdd vss nx_rx_driver      $ one slow stage matches the two fast stages of clk_b
