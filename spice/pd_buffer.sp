@@ -13,9 +13,9 @@ xfe_trim fe_n vss fe_trim vdd vss nx_nor2_1  $ edge-rate trim, 20 ps typical
 * FEEDBACK SIDE
 * A copy of the reference side without the trim, down to the settle NOR and the standby stage.
 cw_fb fb vss 5f                              $ as cw_fe in rx_buffer
-xfb_standby fb fb_standby vdd vss nx_inv_1
-xfb_in fb fb_n vdd vss nx_inv_1
-xfb_pd fb_n pd_fb vdd vss nx_inv_2
-xfb_settle fb_n fb_settle vdd vss nx_inv_1
-xfb_nor fb_settle vss fb_nor vdd vss nx_nor2_1
+xfb_standby fb fb_standby vdd vss nx_inv_1   $ as xref_n in rx_buffer
+xfb_in fb fb_n vdd vss nx_inv_1             $ as xfe_in
+xfb_pd fb_n pd_fb vdd vss nx_inv_2          $ as xfe_pd, into the sampler's d dummies
+xfb_settle fb_n fb_settle vdd vss nx_inv_1  $ as xfe_settle
+xfb_nor fb_settle vss fb_nor vdd vss nx_nor2_1   $ the settle NOR's input
 .ends

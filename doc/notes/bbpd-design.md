@@ -4,8 +4,8 @@ The detector samples `d` (the replica output `fb`) on the rising edge of `clk` (
 
 | Port | Dir | Function |
 |---|---|---|
-| `clk` | in | `fe`, driven by an inv_2-sized stage |
-| `d` | in | `fb` from the replica's leaf buffer |
+| `clk` | in | `pd_clk`, `fe` through the detector buffer's nx_inv_2 stage |
+| `d` | in | `pd_fb`, `fb` through the matching stage of the same buffer |
 | `late` | out | decision, 5 fF of wire and one logic input |
 | `vdd`, `vss` | supply | |
 

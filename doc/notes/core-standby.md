@@ -4,16 +4,16 @@ The controller parks the core by clearing `run` and wakes it by setting `run` ag
 
 ## Park sequence
 
-1. `run` falls. The receiver's gate latch follows `run` only while `fe` is low, so the gate closes with `clk` low and `clk_b` high and never cuts a receiver pulse. The falling `fe` edge that closes the gate still raises `clk_b`, so cell B starts one last count, which ends the last `clk_out` period.
-2. Two `sg13g2_dfrbpq_1` flops clocked on the falling edge of `fe` carry `park` to `sleep`. `sleep` rises on the second falling `fe` edge after `run` falls, at least one reference period after the gate closed.
+1. `run` falls. The receiver's gate latch follows `run` only while its clock `ref` (`fe` through two nx_inv_1) is low, so the gate closes with `clk` low and `clk_b` high and never cuts a receiver pulse. The falling `ref` edge that closes the gate still raises `clk_b`, so cell B starts one last count, which ends the last `clk_out` period.
+2. Two `sg13g2_dfrbpq_1` flops clocked on the falling edge of `settle_ref` (`fe` through the detector buffer) carry `park` to `sleep`. `sleep` rises on the second falling `fe` edge after `run` falls, at least one reference period after the gate closed.
 3. `sleep` resets both cells, div4 and the overrun window. Cell B's last count has ended by then, and `clk` has stopped, so no ring and no `clk_div` pulse is cut. `clk_div` ends low and `clk_div_b` high.
 
-The front end keeps running in standby, as the data receivers need it. The flops take their clock through a NOR2 with `sleep`, so they stop once `sleep` is high and add only one gate input to the `fe` load and to standby power.
+The front end keeps running in standby, as the data receivers need it. The flops take their clock through a NOR2 with `sleep`, so they stop once `sleep` is high. Neither the gate latch nor the NOR2 loads `fe` itself, which carries only the load of a lane's data receiver (doc/notes/loop-input-path.md).
 
 ## Wake sequence
 
 1. `run` rises and clears both flops through their resets. `sleep` falls three gate delays after `run`, through the NAND2 with `park`, so the reset is gone before the gate can pass an edge.
-2. The gate latch takes the new `run` while `fe` is low, and the gate opens on the next rising `fe` edge, so the first `clk` pulse is whole.
+2. The gate latch takes the new `run` while `ref` is low, and the gate opens on the next rising `ref` edge, so the first `clk` pulse is whole.
 3. div4 leaves reset on its first `clk` edge, and `clk_div` first rises on the third.
 
 | Net of `narix_core` | Parked | Use |
@@ -64,3 +64,5 @@ Whole core, schematic, typical corner, one run of `signoff sim signoff/narix.tom
 | narrowest counter clock pulse | 229 ps, as in free running |
 
 Standby power was 9.75 µW with the old reset. A first version of the sleep flops clocked straight from `fe` raised it to 21.15 µW, which is why their clock is now stopped by `sleep`.
+
+With `fe` loaded as a lane's data receiver (doc/notes/loop-input-path.md), the same run at commit 394d90f (`signoff sim signoff/narix.toml standby --corner typ`, schematic) gave `power_uw` 23.10 µW and no runt on any net. Standby power rose from 10.71 µW because the standby stage, the detector buffer's reference side and the sampler's clock keep switching with `fe`. The figure is within its 50 µW row, so these stages are not stopped in standby.
