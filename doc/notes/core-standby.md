@@ -65,4 +65,4 @@ Whole core, schematic, typical corner, one run of `signoff sim signoff/narix.tom
 
 Standby power was 9.75 µW with the old reset. A first version of the sleep flops clocked straight from `fe` raised it to 21.15 µW, which is why their clock is now stopped by `sleep`.
 
-With `fe` loaded as a lane's data receiver (doc/notes/loop-input-path.md), the same run at commit 394d90f (`signoff sim signoff/narix.toml standby --corner typ`, schematic) gave `power_uw` 23.10 µW and no runt on any net. Standby power rose from 10.71 µW because the standby stage, the detector buffer's reference side and the sampler's clock keep switching with `fe`. The figure is within its 50 µW row, so these stages are not stopped in standby.
+With `fe` loaded as a lane's data receiver (doc/notes/loop-input-path.md), the same run at commit 0e34be1 (`signoff sim signoff/narix.toml standby --corner typ`, schematic) gave `power_uw` 23.10 µW and no runt on any net. Standby power rose from 10.71 µW because the standby stage, the detector buffer's reference side and the sampler's clock keep switching with `fe`. The figure is within its 50 µW row, so these stages are not stopped in standby.
