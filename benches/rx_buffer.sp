@@ -22,13 +22,16 @@ xdut pad run fe clk clk_b vdd 0 rx_buffer
 
 * NEXT STAGES
 * Each output carries the cells that hang on its net in narix_core, on vload, held as they are while
-* the core runs: fb low at the detector, sleep low, the settle flops in reset and the cell flops
-* with their resets off.
-xpd fe 0 pd_late vload 0 bbpd
-xsettle_clk fe 0 settle_clk vload 0 nx_nor2_1
+* the core runs: fb low at the detector buffer, sleep low, the settle flops in reset and the cell flops
+* with their resets off. fe's own wire is inside rx_buffer.
+xpd_buffer fe 0 pd_clk pd_fb settle_ref vload 0 pd_buffer
+xpd pd_clk pd_fb pd_late vload 0 bbpd
+cw_pd_clk pd_clk 0 5f
+cw_pd_fb pd_fb 0 5f
+xsettle_clk settle_ref 0 settle_clk vload 0 nx_nor2_1
+cw_settle_ref settle_ref 0 4f
 xsettle1 settle1 settle_clk 0 0 vload 0 sg13g2_dfrbpq_1
 xsettle2 settle2 settle_clk settle1 0 vload 0 sg13g2_dfrbpq_1
-cw_fe fe 0 9.2f
 
 xstart_a run_a clk vload vload vload 0 sg13g2_dfrbpq_1     $ ccdc A start
 xover_a overrun_a clk 0 vload vload 0 sg13g2_dfrbpq_1      $ ccdc A overrun

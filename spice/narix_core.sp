@@ -14,7 +14,7 @@ xpark run park vdd vss nx_inv_1
 * falls. The gate has closed by then and the last count of cell B, started as it closed, has
 * had a whole period to end, so neither a ring nor clk_div is cut. Wake clears sleep at once.
 * sleep also stops the flops' clock, which keeps the front end's edges out of standby power.
-xsettle_clk fe sleep settle_clk vdd vss nx_nor2_1   $ one small load on the front end
+xsettle_clk settle_ref sleep settle_clk vdd vss nx_nor2_1   $ behind the detector buffer, off fe
 xsettle1 settle1 settle_clk park park vdd vss sg13g2_dfrbpq_1
 xsettle2 settle2 settle_clk settle1 park vdd vss sg13g2_dfrbpq_1
 xsleep_n settle2 park sleep_n vdd vss nx_nand2_1
@@ -52,7 +52,8 @@ xcoarse coarse_in
 * OUTPUT, REPLICA AND DETECTOR
 xdrv coarse_out clk_out vdd vss out_driver
 xrep clk_out fb vdd vss tree_replica
-xpd fe fb pd_late vdd vss bbpd
+xpd_buffer fe fb pd_clk pd_fb settle_ref vdd vss pd_buffer   $ matched delay to both detector inputs
+xpd pd_clk pd_fb pd_late vdd vss bbpd
 xdiv clk sleep clk_div clk_div_b vdd vss div4
 
 * DECOUPLING
@@ -64,7 +65,6 @@ xdec2 vdd vss cap_cmim w=20u l=20u
 * Routes of doc/floorplan.md at 0.2 fF/um. The select bank carries its own outputs (fine_in,
 * coarse_in, qf* and qc*), so they have no capacitor here.
 cw_clk_in clk_in vss 0.4f   $ 2 um
-cw_fe fe vss 9.2f   $ 46 um
 cw_clk clk vss 15.2f   $ 76 um, cell A, combiner and div4
 cw_clk_b clk_b vss 9.2f   $ 46 um
 cw_done_a done_a vss 2.4f   $ 12 um
@@ -75,7 +75,9 @@ cw_ccdu_out ccdu_out vss 13.0f   $ 65 um to the settling delay
 cw_fine_out fine_out vss 3.8f   $ 19 um
 cw_coarse_out coarse_out vss 0.8f   $ 4 um
 cw_clk_out clk_out vss 5.4f   $ 27 um inside the core
-cw_fb fb vss 1.2f   $ 6 um
+cw_pd_clk pd_clk vss 5f   $ 25 um, matched to pd_fb
+cw_pd_fb pd_fb vss 5f   $ 25 um, matched to pd_clk
+cw_settle_ref settle_ref vss 4f   $ 20 um
 cw_pd_late pd_late vss 17.8f   $ 89 um to the north edge
 cw_clk_div clk_div vss 2.8f   $ 14 um
 cw_clk_div_b clk_div_b vss 14.4f   $ 72 um, code bank and overrun window
