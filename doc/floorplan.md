@@ -17,7 +17,9 @@ The core is 172 × 134 µm, with the origin at its lower left corner:
 The cells take their clocks and give their outputs at their west end, next to the receiver and the combiner. The
 edge crosses from the combiner to the select bank's settling delay at the centre, and runs west through the fine line and down into the coarse line,
 whose input and output are both at cell 0. The coarse line's output meets the driver, the replica and the
-detector in the south west corner, so `fb`, `fe` and `clk_out` stay short.
+detector in the south west corner, so `fb`, `fe` and `clk_out` stay short. The detector buffer is split in two halves:
+the reference half stands beside the receiver and the feedback half beside the replica output, so `fe` and `fb`
+each carry the 5 fF of a lane's wire to its receiver, and the two routes into the detector are drawn to one length.
 
 ## Block sizes
 
@@ -59,7 +61,9 @@ and `qc*`). These are in spice/select_bank.sp, so that the bank's own bench sees
 | Net | From, to | Length (µm) | Wire (fF) |
 |---|---|---|---|
 | `clk_in` | west edge to the input resistor | 2 | 0.4 |
-| `fe` | receiver to the detector and the settle gate | 46 | 9.2 |
+| `fe` | front end to the receiver's standby stage and the reference half of the detector buffer, beside it (in spice/rx_buffer.sp, as a lane's wire to its receiver) | 25 | 5.0 |
+| `pd_clk` | reference half of the detector buffer to the detector, matched to `pd_fb` | 25 | 5.0 |
+| `settle_ref` | reference half of the detector buffer to the settle gate | 20 | 4.0 |
 | `clk` | receiver to cell A, the combiner and div4 | 76 | 15.2 |
 | `clk_b` | receiver to cell B | 46 | 9.2 |
 | `done_a` | cell A to the combiner | 12 | 2.4 |
@@ -72,7 +76,8 @@ and `qc*`). These are in spice/select_bank.sp, so that the bank's own bench sees
 | `coarse_in` | coarse line buffer to coarse cell 0 | 28 | 5.6 |
 | `coarse_out` | coarse cell 0 to the driver | 4 | 0.8 |
 | `clk_out` | driver to the replica and the south edge | 27 | 5.4 |
-| `fb` | replica to the detector | 6 | 1.2 |
+| `fb` | replica to the feedback half of the detector buffer (in spice/pd_buffer.sp, equal to `fe`) | 25 | 5.0 |
+| `pd_fb` | feedback half of the detector buffer to the detector, matched to `pd_clk` | 25 | 5.0 |
 | `pd_late` | detector to the north edge | 89 | 17.8 |
 | `clk_div` | div4 to the north edge | 14 | 2.8 |
 | `clk_div_b` | div4 to the code bank and the overrun window | 72 | 14.4 |
