@@ -165,9 +165,10 @@ inside the 200 MHz scatter of about 20 ps. The row stays pending for the reasons
 code-step harness carries the routes of this floorplan between the blocks it holds.
 
 The duty bench at typical (`signoff sim signoff/narix.toml duty --corner typ --samples 0`, commit 6f990da) gives
-`duty_200_pct` 50.09% and `duty_50_pct` 49.94% (50.16 and 49.94% in the `.ci/run` of 5a056c2). Note that
-benches/duty.sp builds its own core from the blocks, so it carries the select bank's estimates but not the routes
-between blocks.
+`duty_200_pct` 50.09% and `duty_50_pct` 49.94% (50.16 and 49.94% in the `.ci/run` of 5a056c2). That bench built
+its own core from the blocks, so it carried the select bank's estimates but not the routes between blocks. It now
+runs an instance of narix_core and carries every estimate, with 50.00% and 49.98% at typical on commit 5916bef
+(doc/notes/duty-bench.md).
 
 The standby and overrun benches include narix_core, so they carry every estimate. At typical on commit 6f990da
 (`signoff sim signoff/narix.toml standby --corner typ --samples 0`, and the same for `overrun`) standby power reads

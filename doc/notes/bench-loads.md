@@ -32,8 +32,8 @@ The code_bank bench also takes its strobe as the core's `clk_div_b`: through div
 an nx_inv_4), with the overrun window's strobe input and 14.4 fF on the net.
 
 The single-cell benches stand for cell A. Cell B's `done_b` carries 4.2 fF more wire than `done_a`, and its
-`overrun_b` 4.0 fF less than `overrun_a`. No bench covers that difference apart from the overrun bench, which runs
-both cells.
+`overrun_b` 4.0 fF less than `overrun_a`. No bench covers that difference apart from the overrun and duty benches,
+which run both cells.
 
 The ports that leave the core carry only their wire inside the core. The harness gives the logic's pins no wire of
 their own, so the benches give them none either. The earlier benches gave `clk_div` 20 fF and `pd_late` 5 fF of
@@ -45,12 +45,13 @@ wire toward the logic.
 |---|---|
 | standby | an instance of `narix_core` with the harness's port loads (rx_tree_root, sg13g2_buf_4 on `clk_div`, sg13g2_buf_1 on `pd_late` and `overrun`) |
 | clk_pattern | the harness itself |
-| duty | assembles the core's blocks itself and is not an instance of `narix_core` |
+| duty | an instance of `narix_core` with the harness's port loads (rx_tree_leaf, the data receiver copy on the pad, sg13g2_buf_4 on `clk_div`, sg13g2_buf_1 on `pd_late` and `overrun`) |
 
-The duty bench keeps stand-ins where the core has other cells: an nx_inv_2 and 5 fF on `fe` for the detector
-clock (the core has `bbpd` and the settle gate, 9.2 fF), an nx_inv_2 on `fb` for the detector data (`bbpd`), and
-one nx_inv_1 on `clk` for div4 (nx_inv_1 into nx_inv_2). Its nets between blocks have no `cw_` capacitors, and the
-bank strobe comes from a source through an nx_inv_4 in place of div4. It was not changed here.
+The duty bench assembled the core's blocks itself until it became an instance of the core. It had an nx_inv_2 and
+5 fF on `fe` in place of the detector clock input and the settle gate (9.2 fF in the core), an nx_inv_2 on `fb` in
+place of `bbpd`, one nx_inv_1 on `clk` in place of div4, an sg13g2_or2_1 in place of the overrun window, no `cw_`
+capacitors between blocks, and a bank strobe from a source through an nx_inv_4. Its strobe now comes from div4 on
+`clk_div_b` (doc/notes/duty-bench.md).
 
 The benches in benches/behav and benches/cosim are behavioural models and their checks, with no transistor
 output to load.
