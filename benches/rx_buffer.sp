@@ -54,6 +54,10 @@ cw_clk_b clk_b 0 9.2f
 .meas tran t_clk_fall trig v(fe) val={vdd/2} fall=1 td=15n targ v(clk) val={vdd/2} fall=1 td=15n
 .meas tran t_clkb trig v(fe) val={vdd/2} fall=1 td=15n targ v(clk_b) val={vdd/2} rise=1 td=15n
 .meas tran skew_clk param='t_clk - t_clkb'
+* The detector's retiming flop launches pd_late on the falling pd_clk, ahead of the falling clk that
+* the logic's timing takes as its reference, so the flow's input delay is its clock to output less this.
+.meas tran t_pd_clk_fall trig v(fe) val={vdd/2} fall=1 td=15n targ v(pd_clk) val={vdd/2} fall=1 td=15n
+.meas tran pd_clk_lead_fall param='t_clk_fall - t_pd_clk_fall'
 .meas tran clk_high trig v(clk) val={vdd/2} rise=1 td=15n targ v(clk) val={vdd/2} fall=1 td=15n
 .meas tran clk_period trig v(clk) val={vdd/2} rise=1 td=15n targ v(clk) val={vdd/2} rise=2 td=15n
 .meas tran duty_clk param='100 * clk_high / clk_period'

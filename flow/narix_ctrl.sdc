@@ -1,12 +1,12 @@
 # CLOCKS
 # ref is the receiver clock that clocks div4 and the detector's retiming flop, 400 MHz at the top
-# of the range. clk_div is ref over four, late by div4 and its buffer: 0.23 ns at fast and 0.44 ns
+# of the range. clk_div is ref over four, late by div4 and its buffer: 0.215 ns at fast and 0.407 ns
 # at slow (schematic, flow/div4_latency.sp). One SDC serves both corners, so it takes the fast
 # figure as the early latency and the slow one as the late latency.
 create_clock -name ref -period 2.5 -waveform {0 1.25}
 create_clock -name clk_div -period 10 -waveform {0 5} [get_ports clk_div]
-set_clock_latency -source -early 0.23 [get_clocks clk_div]
-set_clock_latency -source -late 0.44 [get_clocks clk_div]
+set_clock_latency -source -early 0.21 [get_clocks clk_div]
+set_clock_latency -source -late 0.41 [get_clocks clk_div]
 
 # APB clock at the top of its range
 create_clock -name pclk -period 5 -waveform {0 2.5} [get_ports pclk]
@@ -25,9 +25,11 @@ set_load 0.02 [all_outputs]
 # DETECTOR INPUTS
 # pd_late and overrun leave the core's retiming flop on the falling ref edge, so setup gets half a
 # ref period plus the clk_div insertion and hold gets half a period less it. The flop's clock to
-# output is 0.14 ns at fast and 0.27 ns at slow (schematic, flow/bbpd_clock_to_output.sp).
-set_input_delay -clock ref -clock_fall -max 0.27 [get_ports {pd_late overrun}]
-set_input_delay -clock ref -clock_fall -min 0.14 [get_ports {pd_late overrun}]
+# output is 0.179 ns at fast and 0.342 ns at slow (schematic, flow/bbpd_clock_to_output.sp), but its
+# clock pd_clk falls 0.077 ns (fast) and 0.158 ns (slow) ahead of clk (pd_clk_lead_fall of the
+# rx_buffer bench), so pd_late moves 0.102 and 0.184 ns after the falling ref.
+set_input_delay -clock ref -clock_fall -max 0.19 [get_ports {pd_late overrun}]
+set_input_delay -clock ref -clock_fall -min 0.10 [get_ports {pd_late overrun}]
 
 # CODE OUTPUTS
 # The code bank takes the codes on the strobe two ref periods after the clk_div edge. The output
