@@ -449,6 +449,13 @@ yet and stays on the pending list (``select_word_ready``).
        Stepped 0.05 ps across both flips, ``late`` was within 0.0007% of a rail 1.25 ns after the retiming edge
        at slow, 0.0002% at typical and 0.00001% at fast.
      - row ``bbpd_rail`` of the ``bbpd`` bench
+   * - 27
+     - Nothing times the select word against the bank's load pulses, so near some input frequency a pulse lands
+       on a moving word and at a carry one edge lands up to 110 ps off with ``locked`` high.
+     - high
+     - Not covered yet: the word held a whole ``clk_div`` period with a ready bit that passes two flops clocked
+       by the bank's own pulses.
+     - pending ``select_word_ready``
    * - 28
      - The plan's ``pd_late`` budget put the clock tree's insertion on the wrong side. Setup has half a reference
        period plus the insertion, hold half a period less it, and a max-delay bound never checks hold.
