@@ -68,11 +68,13 @@ time, because the stand-in's trim must be known before the settling run starts.
 | Model replayed on the traces of 5a056c2, cause 1 mended | slow | 44 | 44 | 0% | 7.8% | 7.8% |
 | Model replayed on the traces of 5a056c2, cause 1 mended | fast | 32 | 32 | 0% | 6.2% | 6.2% |
 | Loop bench of 1497915, every fix | typ | 32 | 44 | 27.3% | 11.9% | 27.3% |
+| Loop bench of 7939ec2, every fix | slow | 36 | 36 | 0% | 9.7% | 9.7% |
 
 The replays reran `narix.blocks.settle_model` on the block figures and held-code skew recorded in that CI run,
-with its settling traces, so only the model side changed. The last row is
-`signoff sim signoff/narix.toml loop --corner typ --samples 0` of commit 1497915 (schematic, extracted fine line).
-Slow and fast were not run with the fixes.
+with its settling traces, so only the model side changed. The last two rows are
+`signoff sim signoff/narix.toml loop --corner typ --samples 0` of commit 1497915 and the same at slow of commit
+7939ec2 (schematic, extracted fine line). 7939ec2 only takes the stand-in's held skew over three edges in place of
+four, which at typical gives the same +0.4 ps. Fast was not run with the fixes.
 
 In that run the new fine table moved the lock to count 4, coarse 0, and the zero-skew code to fine 11. The
 core held there read −5.0 ps on transistors and +0.4 ps with the stand-in cells, so the stand-in moved by
@@ -92,5 +94,6 @@ each run so far. The model cannot decide that side more closely than the core de
 
 - A 10 ps step in the core decks brings the scatter to ±0.25 ps in the deck of the fine line and coarse line.
   It is the next step and doubles the settling run's time.
+- At slow the row is met (9.7%, the traces settle on the same cycle and the RMS part decides).
 - The row stays on the pending list with three attempts. Its best figure at typical is 25% (CI runs of 868c8f8
   and 5a056c2).
