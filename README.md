@@ -9,6 +9,11 @@ MOS-varactor fine line and a 32-cell path-selector coarse line follow. Their sel
 63 pulsed latches, which every combiner edge loads ahead of a settling delay, so an edge meets one code version in
 both lines across a carry (doc/notes/select-bank.md).
 
+The detector compares the front-end output `fe` with the replica output `fb` through the two matched halves of a
+detector buffer, so `fe` and `fb` each carry exactly the load of a lane's data receiver and the loop aligns the tree
+leaf with the lanes' data. Every net between blocks carries a wire estimate from the floorplan sketch in
+doc/floorplan.md.
+
 ```
 clk_in ─> rx_buffer ─┬─> fe ───────────────────────────────────────────────────────────┐
                      ├─> clk ──> ccdc A ─┐                                              │
@@ -18,7 +23,9 @@ clk_in ─> rx_buffer ─┬─> fe ──────────────�
                                    │  codes   ▲    │ selects            │                │
                                    ▼          │    └─> select_bank      out_driver ─> clk_out (receiver tree)
                                code_bank      │                         │
-                                              └── bbpd <── fb <── tree_replica
+                                              └── bbpd <── pd_buffer <── fb <── tree_replica
+                                                               ▲ (fe and fb through matched halves)
+                                                               └── fe
 ```
 
 ## Calibration and control
