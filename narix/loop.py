@@ -641,10 +641,10 @@ def zero_skew(corner, report):
 
 # MISMATCH SAMPLES
 # A sample holds these codes and runs only the fine table, the held-code run and the sweep, because only the
-# static phase error is judged on samples. A typical loop run with the single-bank select bank put its centred
-# zero-skew codes here, before the ccdc bench took its present step, after which it chose count 3, coarse 4,
-# fine 14. Each sample finds its own zero-skew fine code from these, and the nominal run prints its own beside.
-SAMPLE_CODES = Codes(count=2, invert=0, coarse=8, fine=16)
+# static phase error is judged on samples. These are the centred zero-skew codes that the typical loop run of
+# the .ci/run of b5679fb printed, with the wire estimates, the loaded benches and the detector buffer. Each sample
+# finds its own zero-skew fine code from these, and the nominal run prints its own beside.
+SAMPLE_CODES = Codes(count=2, invert=0, coarse=6, fine=13)
 
 
 def sample_zero(r_fine, start, skew):
