@@ -47,88 +47,91 @@ before each `clk_div` flop.
 
 ## Results
 
-The table below is from the `signoff run` of `.ci/run` on a clean clone of commit 5a056c2 (select bank of one
-bank, extracted fine line), kept in `runs/signoff_ci.txt`. It ended SIGNOFF OPEN: every row was met except those
-listed in `signoff/pending`.
+The table below is from the `signoff run` of `.ci/run` on a clean clone of commit b5679fb (wire estimates on every
+net between blocks, block benches loaded by their next stage, the detector buffer, the static phase error at a leaf
+of the receiver tree, one select bank, extracted fine line). Every row was met except those listed in
+`signoff/pending`, and one more: the five mismatch samples of the static phase error gave no value, because they
+held the codes of the loop before these changes (+222 ps from their zero-skew code). Commit e9df2d5 gives them the
+codes that the typical run printed for them. The run was stopped in its fault check, which is not recorded.
 The figures come from the schematic (transistor netlists of the xschem leaf cells and the SPICE blocks, with the
-kit's junction areas and estimated wire loads, and the extracted fine line in its place), or from the
-phase-domain model (`narix/model.py`) fitted to the block benches of the same corner with the RTL controller
-closing the loop in Icarus, as the source column says. What stays open is listed in `signoff/pending`.
+kit's junction areas and the wire estimates of doc/floorplan.md, and the extracted fine line in its place), or from
+the phase-domain model (`narix/model.py`) fitted to the block benches of the same corner with the RTL controller
+closing the loop in Icarus, as the source column says.
 
 | Row (limit) | typ | slow | fast | Run | Source |
 |---|---|---|---|---|---|
 | Count span at 50 MHz (>= 10 ns) | 21.6 ns | 22.1 ns | 21.2 ns | blocks | schematic |
 | Count span at 250 MHz (>= 2 ns) | 5.5 ns | 5.8 ns | 5.3 ns | blocks | schematic |
-| Bypass span at 250 and 400 MHz (>= 2 and 1.25 ns) | 3.66 ns | 5.12 ns | 2.71 ns | blocks | schematic |
-| Coarse range over count step (>= 1.2) | 7.44 | 7.01 | 7.76 | blocks | schematic |
-| Fine range over coarse step (>= 1.2) | 2.19 | 2.16 | 2.31 | blocks | schematic |
+| Bypass span at 250 and 400 MHz (>= 2 and 1.25 ns) | 3.66 ns | 5.12 ns | 2.70 ns | blocks | schematic |
+| Coarse range over count step (>= 1.2) | 7.44 | 7.02 | 7.76 | blocks | schematic |
+| Fine range over coarse step (>= 1.2) | 2.17 | 2.14 | 2.29 | blocks | schematic |
 | Count span at 25 MHz (stretch, >= 20 ns) | 32.1 ns | 41.9 ns | 22.8 ns | blocks | schematic |
 | Cold lock at 50 MHz (<= 512 cycles) | 348 cycles | 332 cycles | 348 cycles | blocks | model |
-| Cold lock at 400 MHz (<= 512 cycles) | 212 cycles | 232 cycles | 232 cycles | blocks | model |
+| Cold lock at 400 MHz (<= 512 cycles) | 212 cycles | 220 cycles | 232 cycles | blocks | model |
 | Cold lock at 25 MHz (stretch, <= 512 cycles) | 360 cycles | 348 cycles | 364 cycles | blocks | model |
-| Relock from standby after 30 C drift (<= 256 cycles) | 104 cycles | 76 cycles | 96 cycles | blocks | model |
+| Relock from standby after 30 C drift (<= 256 cycles) | 104 cycles | 100 cycles | 104 cycles | blocks | model |
 | Settling run locked at 200 MHz (1) | 1 | 1 | 1 | loop, settling run | schematic, behavioural rings |
 | Transistor run: right count, PD sign and edges (1) | 1 | 1 | 1 | loop, transistor run | schematic |
-| Static phase error (<= 40 ps) | 16.7 ps | 25.2 ps | 9.4 ps | loop, sweep | schematic |
-| Model against settling run (<= 20%) | 25 % (pending) | 9.9 % | 8.1 % | loop, settling run and model | schematic and model |
-| Core power at 200 MHz (<= 3 mW with the logic) | 1.18 mW |  |  | loop, transistor run | schematic |
-| clk_out duty at 200 MHz (47 to 53%) | 50.2 % | 50.2 % | 50.0 % | duty | schematic |
-| clk_out duty at 50 MHz (47 to 53%) | 49.9 % | 49.9 % | 50.0 % | duty | schematic |
+| Static phase error at the tree leaf (<= 40 ps) | 14.5 ps | 19.6 ps | 8.7 ps | loop, sweep | schematic |
+| The same at the replica (no row) | 15.0 ps | 20.5 ps | 9.4 ps | loop, sweep | schematic |
+| Model against settling run (<= 20%) | 22.2 % (pending) | 21.6 % (pending) | 4.2 % | loop, settling run and model | schematic and model |
+| Core power at 200 MHz (<= 3 mW with the logic) | 1.23 mW |  |  | loop, transistor run | schematic |
+| clk_out duty at 200 MHz (47 to 53%) | 50.1 % | 50.2 % | 50.0 % | duty | schematic |
+| clk_out duty at 50 MHz (47 to 53%) | 50.0 % | 50.0 % | 50.0 % | duty | schematic |
 | ccdc miscounted codes (0) | 0 | 0 | 0 | ccdc | schematic |
 | Overrun missed windows (0) | 0 | 0 | 0 | overrun | schematic |
 | Overrun false windows (0) | 0 | 0 | 0 | overrun | schematic |
-| Standby power (<= 50 uW) | 10.7 uW |  |  | standby | schematic |
+| Standby power (<= 50 uW) | 25.8 uW |  |  | standby | schematic |
 | Runt pulses over four parks and wakes (0) | 0 |  |  | standby | schematic |
 | Logic bench failed required cases (0) | 0 cases |  |  | logic | RTL in Icarus with the model |
 | Logic bench required cases | 16 cases |  |  | logic | RTL in Icarus with the model |
 | Unknown outputs after reset (0) | 0 bits |  |  | logic | RTL in Icarus |
-| Code step, edge outside its span (<= 15 ps, project row) | 100 ps (pending) | 137 ps (pending) | 22.7 ps (pending) | code_step | schematic |
-| Code step, narrowest pulse (>= 30%, project row) | 44.8 % | 42.6 % | 48.8 % | code_step | schematic |
+| Code step, edge outside its span (<= 15 ps, project row) | 99 ps (pending) | 135 ps (pending) | 21.9 ps (pending) | code_step | schematic |
+| Code step, narrowest pulse (>= 30%, project row) | 44.9 % | 42.5 % | 49.0 % | code_step | schematic |
 
-Mismatch samples at typical (fixed seeds, same run): static phase error 11.2 to 18.9 ps over five samples (each
-sample holds count 2, coarse 8, fine 16, measures its own skew there and its own fine table, and sweeps four codes
-either side of its own zero-skew code, fine 17 to 21), ccdc miscounted codes 0 in all ten, and `clk_out` duty 49.7
-to 51.1% at 200 MHz and 49.4 to 50.4% at 50 MHz over ten, which also meets the 48.5 to 51.5% stretch rows.
+Mismatch samples at typical (fixed seeds, same run): ccdc miscounted codes 0 in all ten, and `clk_out` duty 49.5
+to 51.1% at 200 MHz and 49.6 to 50.4% at 50 MHz over ten, which also meets the 48.5 to 51.5% stretch rows. The
+static phase error of the samples gave no value in that run (see above); in the `.ci/run` of 5a056c2, before the
+wire estimates and with the figure taken at the replica, it read 11.2 to 18.9 ps over the five samples.
 
-The model agreement is missed at typical (doc/notes/model-agreement-slow.md). The model now takes the detector's
-flip after decisions of each sign, and it settles at cycle 45, 45 and 33 against the settling run's 36, 44 and 32.
-At typical both traces take one more 4 LSB step near zero. The model's lands at −33.4 ps, just outside the 4 LSB
-window of 33 ps, and the run's at −28.1 ps, inside it. The code-step rows are judged in bypass at 400 MHz at coarse
+The model agreement is missed at typical and slow after three attempts (doc/notes/model-agreement-typical.md). The
+model is anchored at the zero-skew code and compared over the cycles both traces have; it settles at cycle 44, 45
+and 32 against the settling run's 36, 37 and 33. Near zero one trace takes one more 4 LSB step than the other,
+which turns on less than a picosecond at the detector's flip, about what the 20 ps time step of the core decks
+resolves (doc/notes/loop-time-step-fine-steps.md). The code-step rows are judged in bypass at 400 MHz at coarse
 14 to 15 (typical and slow) and 11 to 12 (fast), where the single bank's limit shows (doc/notes/select-bank.md).
 
 The fine line is the first drawn block (layout/fine_line.tcl, Magic with the kit's device generators,
-41.1 by 11.0 um, 450 um²). `signoff run signoff/fine_line.toml` in the `.ci/run` of commit 5a056c2 ended SIGNOFF PASS:
+41.1 by 11.0 um, 450 um²). `signoff run signoff/fine_line.toml` in the `.ci/run` of commit b5679fb ended SIGNOFF PASS:
 DRC, LVS (136 devices), extraction with 68 fF of wiring, the planted layout fault caught by LVS, and its rows on
 the extracted line in the `fine` bench, where the select bank's last settling
-stages drive it and its coarse line buffer loads it. Every bench of signoff/narix.toml simulates the extracted
+stages drive it, its selects come from the bank's latches and its coarse line buffer loads it. Every bench of signoff/narix.toml simulates the extracted
 line (capacitance only) in its place.
 
 | Row (limit) | typ | slow | fast | Run | Source |
 |---|---|---|---|---|---|
-| Fine range over coarse step, drawn line (>= 1.2; project row >= 2.1) | 2.20 | 2.18 | 2.36 | fine | extracted layout |
+| Fine range over coarse step, drawn line (>= 1.2; project row >= 2.1) | 2.19 | 2.15 | 2.33 | fine | extracted layout |
 
 ![Fine line layout](doc/fine_line_layout.png)
 
 The logic was taken through the stock OpenROAD flow for ihp-sg13g2 by the `flow` bench (`python3 -m narix.flow`,
 also `make flow`), with `clk_div` at 10 ns, `pclk` at 5 ns, `pd_late` and `overrun` launched from the falling
-400 MHz reference edge, and a 5% derate. The figures below are from the routed layout of that run at commit
-dad2011 (doc/notes/logic-flow.md), and the `.ci/run` of 5a056c2 printed the same; the power uses the activity of a gate-level Icarus run of 2,000 `clk_div`
-edges of tracking at 50 MHz.
+400 MHz reference edge less the detector clock's lead (doc/notes/flow-detector-clock-lead.md), and a 5% derate.
+The figures below are from the routed layout of the `.ci/run` of b5679fb; the power uses the activity of a
+gate-level Icarus run of 2,000 `clk_div` edges of tracking at 50 MHz.
 
 | Row (limit) | Value | Run | Source |
 |---|---|---|---|
 | Routing violations of the logic (0) | 0 | flow | routed layout |
-| Setup slack, slow and fast, 5% derate (>= 0) | +0.042 ns (slow +0.557, fast +0.940, tree insertion 0.958 ns against a 1.0 ns bound) | flow | routed layout |
-| Hold slack, slow and fast, 5% derate (>= 0) | +0.108 ns (slow +0.259) | flow | routed layout |
-| Logic power at a 50 MHz `clk_div` (stretch, <= 0.6 mW) | 1.36 mW (missed; under the 1.6 mW ceiling) | flow | routed layout, gate-level activity |
-| Core and logic at 200 MHz (goal, <= 3 mW) | 2.54 mW (1.18 + 1.36) | loop and flow | schematic and routed layout |
+| Setup slack, slow and fast, 5% derate (>= 0) | +0.051 ns (slow +0.197, fast +0.835, tree insertion 0.949 ns against a 1.0 ns bound) | flow | routed layout |
+| Hold slack, slow and fast, 5% derate (>= 0) | +0.105 ns (slow +0.260) | flow | routed layout |
+| Logic power at a 50 MHz `clk_div` (stretch, <= 0.6 mW) | 1.34 mW (missed; under the 1.6 mW ceiling) | flow | routed layout, gate-level activity |
+| Core and logic at 200 MHz (goal, <= 3 mW) | 2.57 mW (1.23 + 1.34) | loop and flow | schematic and routed layout |
 
 The model's cold-lock figure is the worst over 16 input phases and both starting `invert` states; relock is
 lock, standby, 30 °C of drift (both ways at typical, inward at the extremes) and wake. The loop bench's settling
 run (behavioural rings and counters, every other block on transistors, the RTL controller in d_cosim) starts
-16 LSB from the zero-skew code found by a held-code run of the whole core. In the run of 5a056c2 the
-co-simulation reported 46, 71 and 42 time reversals at typical, slow and fast, the largest 15.4 ps (a run fails at
-20 ps).
+16 LSB from the zero-skew code found by a held-code run of the whole core.
 
 The detector's sampler holds its last decision over a band of skews: the sweep flips at different codes up and down,
 and the static phase error includes the band. The bbpd bench bisects the flip after four decisions of each sign as
@@ -171,8 +174,9 @@ make test    # the tests: pytest, the RTL benches, signoff run and the pending l
 
 `make typ` exits non-zero while a row it prints is missed or unmeasured, even one that is open, and then prints
 the list of open rows with their reasons, `signoff/pending`. `make test` is what `.ci/run`
-calls. On this machine's 8 cores the recorded run of 5a056c2 took 59 minutes: 49 minutes of specification check
-and 9 of faults, about 430 core-minutes of user CPU, with the logic flow inside it. doc/notes/ci-time.md
+calls. On this machine's 8 cores the run of b5679fb took 65 minutes of specification check before it was stopped
+in its fault check, about 500 core-minutes with the logic flow inside it, so a whole run takes more than 75
+minutes here. doc/notes/ci-time.md
 has the time by bench and what would cut it. `make loop-full` records the whole-transistor settling run in `runs/`; it takes about an hour and
 is not part of CI. `make crossings` runs each block bench and the blocks bench once at the corner crossings (slow
 and cold, fast and hot at low supply, passives against transistors) through `signoff sim` on
