@@ -176,3 +176,49 @@ time. The flow bench printed its own figures:
 The flow bench starts after the jobs of the rows above it, 29 minutes into this run, and it was the last job of
 the specification check to end, 51 s after the last loop job (file times in the run folder). The run is 9 minutes shorter than the one of 868c8f8, with the same
 analog decks; we have not split that difference by bench.
+
+## With the wire estimates, the loaded benches and the detector buffer
+
+The `.ci/run` of commit b5679fb on a clean clone (HOME empty, 8 cores) took 3907 s (65 minutes) of specification
+check, which ended with an error: the five loop samples held codes that no longer suited the loop and stopped
+after their held-code run. The run was then stopped in its fault check to start the run of e9df2d5, so its faults
+are not measured. A `make crossings` ran beside it at autogroup nice 19 and took little CPU while the CI jobs were
+busy. CPU read from /proc every 5 s and summed by run folder:
+
+| Bench | Runs | Core-minutes | In the run of 868c8f8 |
+|---|---|---|---|
+| loop, nominal corners | 3 | 153 | 144 |
+| duty, mismatch samples | 10 | 71 | 48 |
+| blocks | 3 | 58 | 42 |
+| flow (4 threads) | 1 | 38 | |
+| code_step | 3 | 37 | 42 |
+| fault bbpd_pins_swapped, until stopped | 3 | 35 | 35 |
+| loop, mismatch samples (stopped early) | 5 | 22 | 72 |
+| duty, nominal corners | 3 | 21 | 15 |
+| ccdc, mismatch samples | 10 | 18 | 13 |
+| fault ccdc_pair_code_swapped, until stopped | 3 | 13 | 13 |
+| overrun | 3 | 11 | 13 |
+| standby | 1 | 11 | 12 |
+| fine bench of the drawn line | 3 | 7 | 6 |
+| bbpd | 3 | 6 | |
+| ccdc, nominal corners | 3 | 4 | 4 |
+| set-up, pytest, RTL tests, logic bench, DRC and LVS | | 2 | 1 |
+| total read | | 505 | 457 |
+
+With the loop samples at their full 72 core-minutes and the faults to their end (about 110), a whole run needs
+about 600 core-minutes, which eight cores take in 75 minutes at the very least. So this machine cannot run CI under
+75 minutes as it stands. What grew:
+
+- The loop corners run two more held runs each (the anchor of the model and the trim of the settling run's
+  cells), about 7 CPU-minutes a corner.
+- The duty bench now runs the whole core with its wire estimates, div4, detector and replica, and reads a later,
+  settled period: 7 to 8 minutes a run against 5.
+- The flow bench took 26.5 minutes of wall time beside the other jobs (18.7 in the run of 5a056c2).
+
+What would cut it without weakening a check:
+
+- The bbpd fault reruns the whole blocks bench at three corners (about 100 core-minutes in full) to fail
+  `cold_lock_50`; a fault aimed at a row of a short bench would take minutes.
+- The ten duty samples (71 core-minutes) could hold the 200 MHz part alone where the stretch rows are not read.
+- The settling run is the longest piece of each loop corner, and the two held runs before it could run beside
+  the sweep.
