@@ -219,6 +219,5 @@ What would cut it without weakening a check:
 
 - The bbpd fault reruns the whole blocks bench at three corners (about 100 core-minutes in full) to fail
   `cold_lock_50`; a fault aimed at a row of a short bench would take minutes.
-- The ten duty samples (71 core-minutes) could hold the 200 MHz part alone where the stretch rows are not read.
 - The settling run is the longest piece of each loop corner, and the two held runs before it could run beside
   the sweep.
