@@ -347,7 +347,9 @@ yet and stay on the pending list (``code_step_stimulus``, ``supply_jitter``).
        tree against the data receiver copy, with the replica's figure beside it. Reading it there showed the
        detector's reference 12.8 ps behind the lanes' data, because ``fe`` carried the standby gate and the
        sampler's clock, so ``fe`` and ``fb`` now each carry exactly a lane's receiver load and reach the
-       detector through matched halves of a detector buffer (doc/notes/loop-input-path.md).
+       detector through matched halves of a detector buffer (doc/notes/loop-input-path.md). In the ``.ci/run``
+       of b5679fb the static phase error at the leaf read 14.5, 19.6 and 8.7 ps (15.0, 20.5 and 9.4 ps at the
+       replica).
      - rows ``static_phase_error`` (5 samples) and ``static_phase_error_corners``; ``out_driver`` and
        ``pd_buffer`` benches at the corners and ``make crossings`` (runs/crossings.md)
    * - 19
@@ -358,7 +360,8 @@ yet and stay on the pending list (``code_step_stimulus``, ``supply_jitter``).
        are trimmed to the transistor core at the same codes, the model's trace starts at the ``clk_div`` edge
        where tracking begins, and both parts of the row are taken over the cycles both traces have. The 5 and
        11 ps steps of the core were numerical, from the 20 ps time step of the core decks. The row stays
-       pending after this third attempt (doc/notes/model-agreement-typical.md).
+       pending after this third attempt, at 22.2, 21.6 and 4.2% in the ``.ci/run`` of b5679fb
+       (doc/notes/model-agreement-typical.md).
      - row ``model_agreement`` (pending) and its figures ``settle_error_cycles_pct`` and
        ``settle_error_rms_pct``
    * - 20
