@@ -94,7 +94,7 @@ loop-full: setup all
 	cp build/loop_full/spec/loop_full/typ/settling_trace.csv runs/loop_full_typ_trace.csv
 
 # CORNER CROSSINGS
-# Every block bench at the crossings of signoff/crossings.toml, outside CI; about 20 minutes on three cores.
+# Every block bench and the blocks bench at the crossings of signoff/crossings.toml, outside CI.
 # One signoff sim a crossing, so that each row's verdict is printed for each crossing rather than its worst.
 # runs/crossings.md takes what signoff printed, and the job fails if any run did. A trial on fewer:
 # make crossings CROSSINGS=slow_cold CROSSING_BENCHES="overrun bbpd" CROSSING_JOBS=1

@@ -181,7 +181,7 @@ has the time by bench and what would cut it. `make loop-full` records the whole-
 is not part of CI. `make crossings` runs each block bench and the blocks bench once at the corner crossings (slow
 and cold, fast and hot at low supply, passives against transistors) through `signoff sim` on
 `signoff/crossings.toml`, so signoff prints every row's verdict there, and keeps what it printed in
-runs/crossings.md. It should take about 20 minutes on three cores and is not part of CI either.
+runs/crossings.md. It is not part of CI. The block benches alone took 17 minutes on three cores at commit 1e91128, and the blocks bench adds its model runs at each crossing.
 
 While working on one block: `signoff sim signoff/narix.toml BENCH --corner typ`.
 

@@ -71,8 +71,9 @@ runs/crossings.md holds what it printed. The rows of these benches, as signoff j
 | delay range and model rows of blocks | not measured | not measured |
 
 code_bank has no row and printed q_ok = 1 at both. The trial took 13 minutes on one process. The whole set,
-`make crossings`, should take about 20 minutes on three cores of an idle machine while the blocks bench stops at
-once (the twelve block benches took 17 minutes and 45 CPU minutes at commit 1e91128), and longer on a loaded one.
+`make crossings`, took 17 minutes and 45 CPU minutes for the twelve block benches at commit 1e91128, and the
+blocks bench now adds its model runs at each crossing, since its relock drifts follow the corner's temperature.
+The first whole run beside a `.ci/run` got too little CPU to end (runs/crossings.md).
 
 ## Figures of the former method
 
