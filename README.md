@@ -146,8 +146,9 @@ Deterministic jitter: with the codes held at typical, the `clk_out` period patte
 --corner typ` on the schematic with ideal supplies (doc/notes/clk-div-pattern.md). Before div4 had its own clock
 buffer the pattern was 15.9 ps peak to peak. Random jitter is not estimated yet.
 
-Not yet built, each listed with its reason in `signoff/pending`: the random jitter estimate, the datasheet and the
-count sweep. The stretch row of the logic's power is missed and listed there too. The code-step edge row stays open after three attempts: with one select bank the
+Not yet built, each listed with its reason in `signoff/pending`: the random jitter estimate, the datasheet, the
+count sweep, the select word's ready bit, the code-step stimulus from flops and the supply model. The corner
+crossings still lack a whole record on an idle machine. The stretch row of the logic's power is missed and listed there too. The code-step edge row stays open after three attempts: with one select bank the
 window between the edge ahead passing its turning cell and the next edge's selects settling is closed in bypass at
 400 MHz (doc/notes/select-bank.md). The whole-transistor settling run in `runs/loop_full_typ.md` is a record of an
 earlier core (commit 1e7b85b), kept for its waveform figures.
