@@ -91,8 +91,9 @@ closing the loop in Icarus, as the source column says.
 
 Mismatch samples at typical (fixed seeds, same run): ccdc miscounted codes 0 in all ten, and `clk_out` duty 49.5
 to 51.1% at 200 MHz and 49.6 to 50.4% at 50 MHz over ten, which also meets the 48.5 to 51.5% stretch rows. The
-static phase error of the samples gave no value in that run (see above); in the `.ci/run` of 5a056c2, before the
-wire estimates and with the figure taken at the replica, it read 11.2 to 18.9 ps over the five samples.
+static phase error of the samples gave no value in that run (see above). In the `.ci/run` of e9df2d5, whose
+specification check ended OPEN after 69 minutes with only the rows of `signoff/pending` missed, the five samples
+read 8.4 to 24.1 ps at the tree leaf, and the corners the same figures as above.
 
 The model agreement is missed at typical and slow after three attempts (doc/notes/model-agreement-typical.md). The
 model is anchored at the zero-skew code and compared over the cycles both traces have; it settles at cycle 44, 45

@@ -221,3 +221,6 @@ What would cut it without weakening a check:
   `cold_lock_50`; a fault aimed at a row of a short bench would take minutes.
 - The settling run is the longest piece of each loop corner, and the two held runs before it could run beside
   the sweep.
+
+The `.ci/run` of e9df2d5 (the same design, with the samples' codes mended) took 4116 s (69 minutes) of
+specification check on the same 8 cores, and its fault check ran on beyond 70 minutes into the run.
