@@ -44,7 +44,10 @@ cload clk_out 0 90f
 cw_ccdu_out comb_out 0 13.0f   $ 65 um
 cw_fine_out fine_out 0 3.8f    $ 19 um
 
-.option method=trap
+* At ss, 1.14 V and -40 C the operating point finds no solution (gmin and source stepping fail, NaN on
+* the first node) without a path to ground on every node. A 1 TOhm shunt gives one; it moves no figure of
+* the three corners (doc/notes/select-bank-operating-point.md).
+.option method=trap rshunt=1e12
 .tran 2p 12n 0 10p
 
 * The rise at 5.5 ns and the fall at 8 ns give the delays. The code moved at 7 ns, so the
