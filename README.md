@@ -140,7 +140,9 @@ well as from reset (at typical +7.5 ps after decisions of `late` high and -4.5 p
 against +1.1 ps from reset; `signoff sim signoff/narix.toml bbpd --corner typ`, schematic), and the model's detector flips where its last decision puts it
 (doc/notes/bbpd-hysteresis.md). Stepped 0.05 ps across both flips, `late` was within 0.0007%, 0.0002% and 0.00001% of a rail 1.25 ns after
 the retiming edge at slow, typical and fast (project row `bbpd_rail`, `signoff sim signoff/narix.toml bbpd --corner
-C` at commit 8e9a15c, schematic).
+C` at commit 8e9a15c, schematic). With `fb` 40 ps ahead of `fe` `late` read 1, and with `fb` 40 ps
+behind it 0, at all three corners (project rows `bbpd_sense_early` and `bbpd_sense_late`, the same command at commit
+4a966fb with the rows added, schematic); the planted fault with the sampler's pins swapped reads 0 and 1.
 
 Deterministic jitter: with the codes held at typical, the `clk_out` period pattern at the `clk_div` rate is
 0.02 ps peak to peak and the period spread 0.04 ps (`dj_pp_ps`), from `signoff sim signoff/narix.toml clk_pattern

@@ -31,3 +31,14 @@ With mismatch (`--samples 2`, typ) the offset was -0.35 and -0.04 ps. The offset
 
 - The sampler has no regeneration. Inside a window of about a picosecond, `y` stops part way, and the static retiming flop must resolve it. The bbpd bench steps the skew by 0.05 ps over 0.5 ps across each flip (after four decisions of each sign) and reads `late` 1.25 ns after the retiming edge, the earliest a `clk_div` edge at 400 MHz can take it. At slow (`signoff sim signoff/narix.toml bbpd --corner slow`, schematic) the worst of the 22 runs was 0.0007% of the supply from a rail, so `pd_late` can drive the logic's last 2:1 selects without a synchroniser. The row `bbpd_rail` holds it under 10% at every corner.
 - The offset was measured with identical drivers on both inputs. A stronger or weaker `fe` driver in the core moves it by the difference of the two edge delays.
+
+## Sense
+
+`pd_late` is 1 when more delay is needed. The bench's two end runs read `late` with `fb` 40 ps ahead of `fe`
+(`late_at_early`, which must be 1) and 40 ps behind it (`late_at_late`, which must be 0), and the project rows
+`bbpd_sense_early` and `bbpd_sense_late` hold them at every corner. `signoff sim signoff/narix.toml bbpd --corner
+C` on the schematic printed 1 and 0 at typical, slow and fast (commit 4a966fb with the rows added). With the planted
+fault tests/faults/bbpd_pins_swapped.patch applied to a copy, the same bench at typical printed 0 and 1, so both
+rows fail, while `bbpd_rail` still passed. The fault used to be aimed at `cold_lock_50`, which reruns the whole
+blocks bench with its model lock runs at three corners (about 100 core-minutes); the bbpd bench takes about two
+minutes of CPU a corner.
