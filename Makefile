@@ -94,29 +94,32 @@ loop-full: setup all
 	cp build/loop_full/spec/loop_full/typ/settling_trace.csv runs/loop_full_typ_trace.csv
 
 # CORNER CROSSINGS
-# Every block bench and the blocks bench at the crossings of signoff/crossings.toml, outside CI.
-# One signoff sim a crossing, so that each row's verdict is printed for each crossing rather than its worst.
+# Every block bench and the blocks bench of the core at the crossings of signoff/crossings.toml, and the drawn
+# fine line's bench at the same crossings through signoff/fine_line_crossings.toml, outside CI. One signoff sim
+# a configuration and crossing, so that each row's verdict is printed for each crossing rather than its worst.
 # runs/crossings.md takes what signoff printed, and the job fails if any run did. A trial on fewer:
 # make crossings CROSSINGS=slow_cold CROSSING_BENCHES="overrun bbpd" CROSSING_JOBS=1
 CROSSINGS ?= slow_cold fast_hot_low ss_bcs ff_wcs
 CROSSING_BENCHES ?= ccdc div4 coarse_line fine_line select_bank bbpd pd_buffer edge_combiner out_driver rx_buffer \
 	ccdc_overrun code_bank overrun blocks
+CROSSING_DRAWN_BENCHES ?= fine
 CROSSING_JOBS ?= 3
 
 crossings: all layout
 	@mkdir -p build/crossings
 	@commit=$$(git rev-parse --short HEAD); test -z "$$(git status --porcelain)" || commit="$$commit, with uncommitted changes"; \
 	{ echo "# Block benches at the corner crossings"; echo; \
-	  echo "Printed by \`make crossings\` at commit $$commit, one \`signoff sim\` for each crossing."; } > build/crossings/record.md; \
+	  echo "Printed by \`make crossings\` at commit $$commit, one \`signoff sim\` for each configuration and crossing."; } \
+	  > build/crossings/record.md; \
 	worst=0; for crossing in $(CROSSINGS); do \
-	  command="signoff sim signoff/crossings.toml $(strip $(CROSSING_BENCHES)) --corner $$crossing --samples 0"; \
-	  command="$$command -j $(CROSSING_JOBS) --out build/crossings/$$crossing"; \
-	  echo "$$command"; $$command 2>&1 | tee build/crossings/$$crossing.log; status=$${PIPESTATUS[0]}; \
-	  test $$status -le $$worst || worst=$$status; \
-	  { echo; echo "## $$crossing"; echo; echo "\`$$command\` exited with $$status."; echo; \
-	    echo '```'; cat build/crossings/$$crossing.log; echo '```'; } >> build/crossings/record.md; \
+	  for run in "crossings:$(strip $(CROSSING_BENCHES))" "fine_line_crossings:$(strip $(CROSSING_DRAWN_BENCHES))"; do \
+	    config=$${run%%:*}; benches=$${run#*:}; test -n "$$benches" || continue; \
+	    command="signoff sim signoff/$$config.toml $$benches --corner $$crossing --samples 0"; \
+	    command="$$command -j $(CROSSING_JOBS) --out build/crossings/$$config/$$crossing"; \
+	    echo "$$command"; $$command 2>&1 | tee build/crossings/$$config-$$crossing.log; status=$${PIPESTATUS[0]}; \
+	    test $$status -le $$worst || worst=$$status; \
+	    { echo; echo "## $$crossing, $$config"; echo; echo "\`$$command\` exited with $$status."; echo; \
+	      echo '```'; cat build/crossings/$$config-$$crossing.log; echo '```'; } >> build/crossings/record.md; \
+	  done; \
 	done; \
 	mv build/crossings/record.md runs/crossings.md; exit $$worst
-
-clean:
-	rm -rf build

@@ -13,14 +13,17 @@ once at each of them, outside CI, with `make crossings`.
 
 ## How the crossings are run
 
-Res and cap are set only by a corner, and the locked limits hold the three corners, so the crossings have a
-configuration of their own. signoff/crossings.toml includes signoff/narix.toml, and with it the locked limits,
-the cells and the benches, and adds the four crossings as corners. It is never given to `signoff run`.
+Res and cap are set only by a corner, and the locked limits hold the three corners, so the crossings have
+configurations of their own. signoff/crossing_corners.toml holds the four crossings. signoff/crossings.toml
+includes signoff/narix.toml (and with it the locked limits, the cells and the benches) and the crossing corners;
+signoff/fine_line_crossings.toml includes signoff/fine_line.toml and the same corners, for the drawn line's `fine`
+bench on the extracted line. Neither is ever given to `signoff run`.
 
 `make crossings` calls, once for each crossing:
 
 ```
-signoff sim signoff/crossings.toml BENCHES --corner CROSSING --samples 0 -j 3 --out build/crossings/CROSSING
+signoff sim signoff/crossings.toml BENCHES --corner CROSSING --samples 0 -j 3 --out build/crossings/crossings/CROSSING
+signoff sim signoff/fine_line_crossings.toml fine --corner CROSSING --samples 0 -j 3 --out build/crossings/fine_line_crossings/CROSSING
 ```
 
 signoff prints the figures of every run and the verdict of every row that reads one of the benches, and
@@ -32,9 +35,9 @@ verdicts. The job fails when any of the runs exits non-zero. Note that:
   crossing as well.
 - `--samples 0` leaves out the mismatch rows (ccdc_count).
 
-The benches are the twelve block benches (ccdc, div4, coarse_line, fine_line, select_bank, bbpd, edge_combiner,
-out_driver, rx_buffer, ccdc_overrun, code_bank, overrun) and the blocks bench, which turns the line and ccdc
-figures into the delay range rows and the model's lock rows. Not run: standby, duty and clk_pattern (whole core
+The benches are the thirteen block benches (ccdc, div4, coarse_line, fine_line, select_bank, bbpd, pd_buffer,
+edge_combiner, out_driver, rx_buffer, ccdc_overrun, code_bank, overrun), the blocks bench, which turns the line and ccdc
+figures into the delay range rows and the model's lock rows, and the drawn line's `fine` bench. Not run: standby, duty and clk_pattern (whole core
 or long benches), loop, code_step and loop_full (command benches of the whole core), logic and flow (no
 corners). The fine line is simulated from its extracted layout (capacitance only), every other block from its
 schematic.
