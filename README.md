@@ -150,8 +150,9 @@ Deterministic jitter: with the codes held at typical, the `clk_out` period patte
 buffer the pattern was 15.9 ps peak to peak. Random jitter is not estimated yet.
 
 Not yet built, each listed with its reason in `signoff/pending`: the random jitter estimate, the datasheet, the
-count sweep, the select word's ready bit, the code-step stimulus from flops and the supply model. The corner
-crossings still lack a whole record on an idle machine. The stretch row of the logic's power is missed and listed there too. The code-step edge row stays open after three attempts: with one select bank the
+count sweep, the select word's ready bit, the code-step stimulus from flops and the supply model. At the corner crossings two rows are open: the
+detector buffer's halves differ by 6.4 ps at slow and cold against a 5 ps budget, and the drawn fine line's range is
+1.79 coarse steps there against the 2.1 that the second fine search needs. The stretch row of the logic's power is missed and listed there too. The code-step edge row stays open after three attempts: with one select bank the
 window between the edge ahead passing its turning cell and the next edge's selects settling is closed in bypass at
 400 MHz (doc/notes/select-bank.md). The whole-transistor settling run in `runs/loop_full_typ.md` is a record of an
 earlier core (commit 1e7b85b), kept for its waveform figures.
@@ -182,10 +183,11 @@ calls. On this machine's 8 cores the run of b5679fb took 65 minutes of specifica
 in its fault check, about 500 core-minutes with the logic flow inside it, so a whole run takes more than 75
 minutes here. doc/notes/ci-time.md
 has the time by bench and what would cut it. `make loop-full` records the whole-transistor settling run in `runs/`; it takes about an hour and
-is not part of CI. `make crossings` runs each block bench and the blocks bench once at the corner crossings (slow
-and cold, fast and hot at low supply, passives against transistors) through `signoff sim` on
-`signoff/crossings.toml`, so signoff prints every row's verdict there, and keeps what it printed in
-runs/crossings.md. It is not part of CI. The block benches alone took 17 minutes on three cores at commit 1e91128, and the blocks bench adds its model runs at each crossing.
+is not part of CI. `make crossings` runs each block bench, the blocks bench and the drawn fine line's bench once at
+the corner crossings (slow and cold, fast and hot at low supply, passives against transistors) through `signoff sim`
+on `signoff/crossings.toml` and `signoff/fine_line_crossings.toml`, so signoff prints every row's verdict there,
+and keeps what it printed in runs/crossings.md. It is not part of CI. At commit 81923c6 it took about 45 minutes
+with three jobs; `rep_err` read -0.35, +1.15, +0.62 and +0.56 ps at the four crossings (doc/notes/crossings.md).
 
 While working on one block: `signoff sim signoff/narix.toml BENCH --corner typ`.
 

@@ -42,41 +42,46 @@ or long benches), loop, code_step and loop_full (command benches of the whole co
 corners). The fine line is simulated from its extracted layout (capacitance only), every other block from its
 schematic.
 
-## The blocks bench at the crossings
+## Record at commit 81923c6
 
-The blocks bench stops at once at every crossing. `blocks.drift_temperatures` looks the corner's name up in
-`logic_bench.DRIFTS`, which holds typ, slow and fast, and raises KeyError. signoff then prints the delay range
-rows (cover_count_50, cover_count_250, cover_bypass_250, cover_bypass_400, coarse_over_count, fine_over_coarse,
-cover_count_25) and the model rows as not measured, and `make crossings` fails until the bench knows the
-crossings (crossing_blocks in signoff/pending). A drift inward from the crossing's temperature, as at slow and
-fast, would be +30 C at slow_cold and ff_wcs and -30 C at fast_hot_low and ss_bcs.
+`make crossings` ran whole at commit 81923c6 (clean tree, runs/crossings.md) with `-j 3`, beside only a few
+single ngspice runs of our own, and took about 45 minutes. Every bench ran at every crossing, with no time-out.
+signoff judged every row of these benches met at every crossing except two, both open in signoff/pending:
+`random_jitter` (not built, no figure) and `fine_over_coarse_search` at slow_cold. Figures as printed (schematic,
+the fine line extracted; the model rows from the phase-domain model on those block tables):
 
-Once it runs there, each blocks job will add about 7.5 minutes (the blocks job at slow in the `.ci/run` of
-5a056c2). It runs up to three ngspice processes of its own, so a crossing can briefly hold five beside two other
-jobs at `-j 3`.
+| Figure (row, limit) | slow_cold | fast_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|
+| rep_err of out_driver, ps (within 5, the replica's budget) | -0.35 | +1.15 | +0.62 | +0.56 |
+| added_mismatch of pd_buffer, ps (within 5, the detector input path's budget) | +6.41 | -1.41 | +2.00 | +1.96 |
+| settle_margin_ps of select_bank | 183.3 | 124.9 | 190.4 | 95.7 |
+| span_count_50_ns (cover_count_50, at least 10) | 22.16 | 21.28 | 22.13 | 21.16 |
+| span_count_250_ns (cover_count_250, at least 2) | 6.03 | 5.35 | 5.80 | 5.30 |
+| span_bypass_400_ns (cover_bypass_400, at least 1.25; the 250 MHz span is the same) | 4.88 | 3.47 | 5.12 | 2.71 |
+| coarse_range_per_count_step (coarse_over_count, at least 1.2) | 7.97 | 6.81 | 7.02 | 7.76 |
+| fine_range_per_coarse_step (fine_over_coarse, at least 1.2) | 1.77 | 2.69 | 2.14 | 2.29 |
+| range_per_coarse_step of the drawn line (fine_over_coarse_search, at least 2.1) | 1.79 | 2.71 | 2.15 | 2.33 |
+| cold_lock_50_cycles, cold_lock_400_cycles (at most 512) | 344, 228 | 348, 212 | 332, 228 | 348, 212 |
+| relock_200_cycles (relock_standby, at most 256) | 100 | 104 | 104 | 108 |
+| span_count_25_ns, cold_lock_25_cycles (stretch) | 40.6, 360 | 32.5, 360 | 41.9, 348 | 22.8, 364 |
 
-## Trial at two crossings
+The rows ccdc_count_corners, overrun_window, overrun_false, bbpd_rail, bbpd_sense_early and bbpd_sense_late were
+met at all four. `rep_err` stays within 1.2 ps of zero at every crossing, where the replica of the earlier
+design read +16.4 ps at slow_cold and -15.8 ps at ss_bcs (section below). The detector buffer's halves differ by
+6.4 ps at slow_cold, over the 5 ps that the static phase error budget gives the detector's input path
+(crossing_pd_buffer in signoff/pending). At slow_cold the fine range over the largest coarse step, 1.79 on the
+drawn line, meets fine_over_coarse but not the 2.1 that the second fine search needs (crossing_fine_slow_cold).
 
-We tried the job on five benches at two crossings, at commit 99cb4b0 on a machine shared with other runs:
+## Failures on the way
 
-```
-make crossings CROSSINGS="slow_cold ff_wcs" CROSSING_BENCHES="ccdc overrun bbpd code_bank blocks" CROSSING_JOBS=1
-```
-
-runs/crossings.md holds what it printed. The rows of these benches, as signoff judged them (schematic):
-
-| Row (limit) | slow_cold | ff_wcs |
-|---|---|---|
-| ccdc_count_corners (at most 0) | met, 0 | met, 0 |
-| overrun_window (at most 0) | met, 0 | met, 0 |
-| overrun_false (at most 0) | met, 0 | met, 0 |
-| bbpd_rail (at most 10%) | met, 0.00035% | met, 1.06e-5% |
-| delay range and model rows of blocks | not measured | not measured |
-
-code_bank has no row and printed q_ok = 1 at both. The trial took 13 minutes on one process. The whole set,
-`make crossings`, took 17 minutes and 45 CPU minutes for the twelve block benches at commit 1e91128, and the
-blocks bench now adds its model runs at each crossing, since its relock drifts follow the corner's temperature.
-The first whole run beside a `.ci/run` got too little CPU to end (runs/crossings.md).
+- The blocks bench stopped at once at every crossing: it looked the corner's name up in a table of drift
+  temperatures that held typ, slow and fast alone. Its relock drifts now follow the corner's temperature.
+- At slow_cold the select_bank deck, which the blocks bench runs too, found no operating point
+  (doc/notes/select-bank-operating-point.md); a 1 TOhm shunt on every node mends it.
+- The first whole run, beside a `.ci/run`, got too little CPU: two crossings ended, one of them with time-outs of
+  the blocks, bbpd and ccdc runs. The record above ran on a machine without CI.
+- The drawn line's `fine` bench stopped in its first operating point at slow_cold at commit ce36b6d. At
+  81923c6 it runs there, through signoff/fine_line_crossings.toml.
 
 ## Figures of the former method
 
@@ -100,8 +105,7 @@ the second fine search needs (fine_over_coarse_search of signoff/fine_line.toml)
 and 1.14 V, the fine range shrank by 19% (340.9 to 277.0 ps) while the largest coarse step moved by 2%
 (`signoff sim signoff/narix.toml fine_line coarse_line --corner slow` against the slow_cold run, on the tree of
 commit ce36b6d with uncommitted changes). The `fine` bench of signoff/fine_line.toml fails its first operating
-point at slow and -40 C, so that row itself has no value there. Both stay open in signoff/pending
-(crossing_fine_slow_cold, crossing_fine_bench).
+point at slow and -40 C at that commit, so that row itself had no value there.
 
 rep_err follows the passives rather than the transistors, because the replica of the output driver uses rppd
 and cap_cmim. At ss_bcs slow transistors meet a replica 15.8 ps early. It enters static_phase_error_corners
