@@ -368,9 +368,12 @@ yet and stay on the pending list (``code_step_stimulus``, ``supply_jitter``).
      - One select bank cannot meet the code-step rows, and the bench drives its 63 selects from sources that
        switch together.
      - high
-     - Not covered yet: the stimulus from kit flops once per ``clk_div`` with its bit skew, and later the
-       selects that travel with the edge.
-     - pending ``code_step_stimulus`` and row ``code_step_edge`` (pending)
+     - In part: the bench ``code_step_word`` drives the selects from kit flops on a stand-in of the logic's
+       ``clk_div`` tree, once per ``clk_div`` with the bits' own skew, through a carry each way and fine steps
+       of 4 and 8 LSB; it is run by hand until the bank's fix and its row come. The code-step cases of CI still
+       take their selects from sources, and the selects that travel with the edge come later.
+     - ``signoff sim signoff/narix.toml code_step_word --corner C`` (doc/notes/select-word-collision.md);
+       pending ``code_step_stimulus`` and row ``code_step_edge`` (pending)
    * - 21
      - Every bench runs from an ideal supply, so the period pattern and the jitter are ideal-supply figures.
      - medium
@@ -457,8 +460,9 @@ yet and stays on the pending list (``select_word_ready``).
        on a moving word and at a carry one edge lands up to 110 ps off with ``locked`` high.
      - high
      - Not covered yet: the word held a whole ``clk_div`` period with a ready bit that passes two flops clocked
-       by the bank's own pulses.
-     - pending ``select_word_ready``
+       by the bank's own pulses. The failing case is shown on transistors with today's bank at each corner's
+       collision frequency.
+     - ``code_step_word`` bench, run by hand (doc/notes/select-word-collision.md); pending ``select_word_ready``
    * - 28
      - The plan's ``pd_late`` budget put the clock tree's insertion on the wrong side. Setup has half a reference
        period plus the insertion, hold half a period less it, and a max-delay bound never checks hold.

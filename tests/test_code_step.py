@@ -93,3 +93,101 @@ def test_cases_cover_both_parities_and_inverts():
     assert len(names) == 4
     assert f"bypass_invert1_coarse{top - 1}" in names and f"bypass_invert0_coarse{top - 1}" in names
     assert "count2_invert1_coarse12" in names and "count3_invert0_coarse13" in names
+
+
+# SELECT WORD FROM FLOPS
+WORD_PERIOD = 7e-9
+
+
+def word_clocks(shift=None, drop=None):
+    """clk_div rising every fourth period from the third after 1.2 ns, and clk_out rising at 0.3 ns of every period
+    with its falls half a period later; shift moves one rising edge alone, drop removes one pulse."""
+    case = code_step.WordCase("test", 1 / WORD_PERIOD, 6, 0, 9)
+    time = np.arange(0, 1.2e-9 + 40 * WORD_PERIOD, 2e-12)
+    div_rises = 1.2e-9 + 0.4e-9 + WORD_PERIOD * np.arange(2, 40, 4)
+    clk_div = clock(time, div_rises, div_rises + 2 * WORD_PERIOD)
+    rises = 0.3e-9 + WORD_PERIOD * np.arange(40)
+    falls = rises + WORD_PERIOD / 2
+    if shift:
+        rises[shift[0]] += shift[1]
+    if drop is not None:
+        rises, falls = np.delete(rises, drop), np.delete(falls, drop)
+    out = clock(time, rises, falls)
+    return case, time, out, clk_div
+
+
+def test_word_judge_reads_one_late_edge_in_its_own_move():
+    # clk_div edges take the moves at periods 10, 14, 18, ...; period 16 lies in the second move
+    case, time, out, clk_div = word_clocks(shift=(16, 110e-12))
+    moves = code_step.judge_words(time, out, clk_div, VDD, case)
+    assert len(moves) == len(code_step.WORD_STEPS)
+    assert moves[1][0] == pytest.approx(110e-12, abs=3e-12)
+    assert moves[1][1] == pytest.approx(0.0, abs=3e-12)
+    assert max(max(move) for i, move in enumerate(moves) if i != 1) == pytest.approx(0.0, abs=3e-12)
+
+
+def test_word_judge_early_edge_and_clean_run():
+    case, time, out, clk_div = word_clocks(shift=(23, -60e-12))
+    moves = code_step.judge_words(time, out, clk_div, VDD, case)
+    assert moves[3][0] == pytest.approx(60e-12, abs=3e-12)
+    case, time, out, clk_div = word_clocks()
+    assert max(max(move) for move in code_step.judge_words(time, out, clk_div, VDD, case)) == pytest.approx(0.0, abs=3e-12)
+
+
+def test_word_judge_counts_a_missing_edge():
+    case, time, out, clk_div = word_clocks(drop=20)
+    moves = code_step.judge_words(time, out, clk_div, VDD, case)
+    assert moves[2][0] == pytest.approx(WORD_PERIOD / 2)
+
+
+def test_word_judge_fails_with_too_few_clk_div_edges():
+    case, time, out, clk_div = word_clocks()
+    clk_div[time > 20 * WORD_PERIOD] = 0.0
+    with pytest.raises(BenchError):
+        code_step.judge_words(time, out, clk_div, VDD, case)
+
+
+def test_word_inputs_move_between_clk_div_edges():
+    case = code_step.WordCase("test", 1 / WORD_PERIOD, 6, 0, 9)
+    times = code_step.word_input_times(case, 1.2e-9)
+    # rising clk_div edges follow the receiver edges 2, 6, 10, ... after the start
+    for when in times:
+        position = round((when - 1.2e-9) / WORD_PERIOD, 6)
+        assert position % 4 == 0
+    assert len(times) == len(code_step.WORD_STEPS)
+
+
+def test_word_sources_flop_only_the_moving_bits():
+    case = code_step.WordCase("test", 1 / WORD_PERIOD, 6, 0, 9)
+    assert case.words() == [(9, 30), (10, 18), (9, 30), (9, 26), (9, 30), (9, 22), (9, 30)]
+    text = code_step.word_sources(case, code_step.word_input_times(case, 1.2e-9), VDD)
+    flops = [line.split()[0] for line in text.split("\n") if line.endswith("sg13g2_dfrbpq_1")]
+    assert sorted(flops) == sorted(["xflop_cs9"] + [f"xflop_fs{bit}" for bit in range(18, 30)])
+    assert "xflop_cs9 cs9 leaf_c next_cs9 vbench vbench 0 sg13g2_dfrbpq_1" in text
+    assert "xflop_fs18 fs18 leaf_f next_fs18 vbench vbench 0 sg13g2_dfrbpq_1" in text
+    assert "vword_cs8 cs8 0 1.2" in text and "vword_cs10 cs10 0 0" in text
+    assert "vword_fs17 fs17 0 1.2" in text and "vword_fs30 fs30 0 0" in text
+    assert text.count("cw_cs") == 32 and text.count("cw_fs") == 31
+
+
+def test_worst_moves_in_either_order_and_polarity():
+    zero = (0.0, 0.0)
+    moves = [(5e-12, 90e-12), (110e-12, 2e-12), zero, (0.0, 7e-12), (3e-12, 0.0), zero]
+    assert code_step.worst_moves(moves) == (pytest.approx(110e-12), pytest.approx(7e-12))
+    moves = [(90e-12, 5e-12), (2e-12, 110e-12), (7e-12, 0.0), zero, zero, (0.0, 3e-12)]
+    assert code_step.worst_moves(moves) == (pytest.approx(110e-12), pytest.approx(7e-12))
+    with pytest.raises(BenchError):
+        code_step.worst_moves(moves[:-1])
+
+
+def test_check_bank_reads_the_codes_at_the_end():
+    case = code_step.Case("test", 200e6, 3, 1, 0, 12)
+    data = {probe: np.array([0.0, 0.0]) for probe in code_step.BANK_PROBES}
+    for probe in ("v(q0)", "v(q1)", "v(qinv)"):
+        data[probe] = np.array([0.0, VDD])
+    code_step.check_bank(data, VDD, case, 0)
+    with pytest.raises(BenchError):
+        code_step.check_bank(data, VDD, case, 1)               # bypass asked, not held
+    data["v(q1)"] = np.array([VDD, 0.0])                         # a bit lost before the end
+    with pytest.raises(BenchError):
+        code_step.check_bank(data, VDD, case, 0)

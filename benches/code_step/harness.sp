@@ -26,8 +26,10 @@ cpad pad 0 200f
 * from reset with their code held.
 vrun run_src 0 pwl(0 {vdd} 0.8n {vdd} 0.85n 0)
 xrun run_src run vbench 0 nx_inv_1
+* The strobe has div4's own clk_div_b driver: from an inv_4 the bank's TSPC flops kept no bit at fast
+* (doc/notes/code-step-bank-strobe.md).
 vstrobe strobe_src 0 pwl(0 {vdd} 0.4n {vdd} 0.45n 0)
-xstrobe strobe_src strobe vbench 0 nx_inv_4
+xstrobe strobe_src strobe vbench 0 nx_inv_8
 
 * COUNT, INVERT AND BYPASS
 vcount0 count0 0 {vdd*(count - 2*floor(count/2))}

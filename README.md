@@ -101,6 +101,15 @@ and 32 against the settling run's 36, 37 and 33. Near zero one trace takes one m
 which turns on less than a picosecond at the detector's flip, about what the 20 ps time step of the core decks
 resolves (doc/notes/loop-time-step-fine-steps.md). The code-step rows are judged in bypass at 400 MHz at coarse
 14 to 15 (typical and slow) and 11 to 12 (fast), where the single bank's limit shows (doc/notes/select-bank.md).
+Until this change the code-step harness's bank took no code at fast, so its fast figures were taken at count 0
+(doc/notes/code-step-bank-strobe.md); the bench now checks the bank's codes at the end of every case.
+
+The select word as the logic sends it, from kit flops on a stand-in of the logic's `clk_div` tree with the bits'
+own skew, drives the bank in the bench `code_step_word` (`signoff sim signoff/narix.toml code_step_word --corner C`),
+which no row reads yet. At each corner's collision frequency, where the bank's latch gate closes on the moving
+word, today's bank lets the carries land 24.5, 35.6 and 17.9 ps outside their span at typical, slow and fast
+(schematic, doc/notes/select-word-collision.md); the ready bit that keeps every load off a moving word is the next
+part to build.
 
 The fine line is the first drawn block (layout/fine_line.tcl, Magic with the kit's device generators,
 41.1 by 11.0 um, 450 um²). `signoff run signoff/fine_line.toml` in the `.ci/run` of commit b5679fb ended SIGNOFF PASS:
@@ -150,7 +159,7 @@ Deterministic jitter: with the codes held at typical, the `clk_out` period patte
 buffer the pattern was 15.9 ps peak to peak. Random jitter is not estimated yet.
 
 Not yet built, each listed with its reason in `signoff/pending`: the random jitter estimate, the datasheet, the
-count sweep, the select word's ready bit, the code-step stimulus from flops and the supply model. At the corner crossings two rows are open: the
+count sweep, the select word's ready bit, the stimulus from flops in the code-step cases of CI and the supply model. At the corner crossings two rows are open: the
 detector buffer's halves differ by 6.4 ps at slow and cold against a 5 ps budget, and the drawn fine line's range is
 1.79 coarse steps there against the 2.1 that the second fine search needs. The stretch row of the logic's power is missed and listed there too. The code-step edge row stays open after three attempts: with one select bank the
 window between the edge ahead passing its turning cell and the next edge's selects settling is closed in bypass at

@@ -1,0 +1,91 @@
+# Select word against the bank's load pulse
+
+The select bank loads the controller's select word at every combiner edge, through a pulse that closes its 63
+latches about half a nanosecond later (doc/notes/select-bank.md). The word leaves the logic's flops about a
+nanosecond after a `clk_div` edge, and its bits do not move together. At lock a combiner edge sits a fixed delay
+ahead of an fe edge, so at some input frequency a latch closing falls on the moving word, and at a carry the
+latches can take the new fine code with the old coarse code, or the reverse (design review, finding 27). The
+code-step cases of CI cannot show it: their selects come from sources that switch together.
+
+## The stimulus
+
+The bench `code_step_word` (`signoff sim signoff/narix.toml code_step_word --corner C`, narix/code_step.py, on the
+code-step harness) drives the selects as the logic does:
+
+- div4 of the core makes `clk_div` from the receiver clock, with its route.
+- A stand-in of the routed logic's `clk_div` tree, five kit clock buffers with their routes, clocks one
+  sg13g2_dfrbpq_1 for every select that moves. The coarse flops hang on a weaker leaf driver than the fine ones,
+  so the coarse bits move after the fine bits. The bits that never move sit at their level.
+- Each flop drives its select through the route that narix_core gives it (13.6 and 18.6 fF fine, 22 fF coarse).
+- Each word is held one `clk_div` period: a carry up (coarse c, fine 30 to c+1, fine 18), the carry down, a 4 LSB
+  fine step down and up, and an 8 LSB step down and up.
+
+Every edge of `clk_out` between the `clk_div` edge that takes a word and the next one must lie in the span between
+the last edge of the word before and the last edge of its own; the bench prints the worst over the two carries
+(`word_carry_outside_ps`) and over the four fine steps (`word_step_outside_ps`), and fails when the code bank does
+not hold the case's count.
+
+As measured in these runs, the stand-in gives (after the `clk_div` edge at the core's port):
+
+| Corner | Tree insertion | Fine bits at mid-rail | Coarse bit at mid-rail | Skew |
+|---|---|---|---|---|
+| typ | 623 ps | 823 to 847 ps | 864 to 879 ps | 56 ps |
+| slow | 871 ps | 1154 to 1185 ps | 1216 to 1232 ps | 78 ps |
+| fast | 448 ps | 593 to 606 ps | 624 to 629 ps | 36 ps |
+
+The flow bench's routed tree has 0.949 ns of insertion at slow. The skew is what this stand-in gives; the design
+review allows up to about 100 ps.
+
+## Each corner's collision
+
+The latch gate closes a fixed time after the receiver edge that started the cell (the cell's delay at its count,
+the combiner and the pulse), and the word moves a fixed time after the receiver edge that made `clk_div`, so the
+two meet at one half period for each count. A first short run of each corner gave both times, and the frequency
+was then set so that the closing falls between the fine and the coarse bits. The count and coarse code are those
+at which the output, after the tree's root-to-leaf path, lands near the front-end edge at that frequency, so the
+case sits near a lock (found by reading the same runs, not by a search of the controller):
+
+| Corner | Frequency | Count | Carry | Latch closes after `clk_div` |
+|---|---|---|---|---|
+| typ | 135.8 MHz | 7 | coarse 5 to 6 | 848 to 851 ps |
+| slow | 92.15 MHz | 7 | coarse 6 to 7 | 1190 to 1193 ps |
+| fast | 168.8 MHz | 8 | coarse 8 to 9 | 609 to 610 ps |
+
+The architecture's estimate, half a period equal to the word's delay plus the combiner-to-fe delay less the
+pulse's delay, put the typical collision near 150 MHz; the runs put it at 135.8 MHz for count 7.
+
+## Today's bank
+
+With the single bank of today (schematic with the extracted fine line). These runs came before the bench entry:
+each is the deck that `narix.code_step --word` writes for the case in the table, run through the same functions
+with the corner's models, supply and temperature in a header written as `signoff sim` writes it, on the tree of
+commit 3b7b7c0 with this change. The typical and slow runs still had the nx_inv_4 on the harness's bank strobe,
+which took its codes at those corners (the cells' delay grew by one ring period per count step):
+
+| Corner | Carry up, rise / fall outside | Carry down | Fine steps, worst |
+|---|---|---|---|
+| typ | 16.7 / 0.5 ps | 24.5 / 0.4 ps | 0.3 ps |
+| slow | 24.4 / 0.7 ps | 35.6 / 0.2 ps | 0.2 ps |
+| fast | 10.9 / 0.9 ps | 17.9 / 1.7 ps | 4.2 ps |
+
+Both carries miss the 15 ps that the code-step rows hold at typical and slow, and the carry down at fast, on the
+rising edge that the pulse on the moving word launches. The fine steps stay in their span, since a thermometer code caught part way is a
+code between the two. The edges land 17 to 36 ps off rather than a whole coarse step (110 ps at typical): with the
+skew of this stand-in the latch closes while the coarse select is part way across, and the latch and the coarse
+cell take a level between the two codes. A wider skew would open a window in which the latches hold the new fine
+code with the old coarse code outright.
+
+## What follows
+
+The fix is the architecture's: the logic holds the word a whole `clk_div` period and toggles a ready bit with it,
+and the bank loads a new word only after the ready bit has passed two flops clocked by its own load pulses. It
+comes with a project row on `code_step_word` at every corner and a planted fault in the new path, and the code-step
+cases of CI then take their selects from the flops (signoff/pending: `select_word_ready`, `code_step_stimulus`).
+Until then this bench has no row and CI does not run it.
+
+## Failures on the way
+
+- The first stand-in tree had its kit buffers connected input first; the kit's cells take the output first
+  (`X A VDD VSS`), so the buffers drove `clk_div` backwards and it swung only to 0.5 V.
+- At fast the harness's code bank took no code (doc/notes/code-step-bank-strobe.md), so the first fast runs had the
+  cells at count 0.
