@@ -159,34 +159,22 @@ WORD_PROBES = ["v(clk_out)", "v(clk)", "v(clk_div)", "v(leaf_f)", "v(leaf_c)", "
                "v(ccdu_out)"] + BANK_PROBES
 
 
-@dataclasses.dataclass(frozen=True)
-class WordCase:
-    name: str
-    frequency: float
-    count: int
-    invert: int
-    coarse: int          # lower coarse code of the carries
-
-    @property
-    def period(self):
-        return 1 / self.frequency
-
-    def words(self):
-        """(coarse, fine) of each clk_div period: the start word, then a carry up and down, and fine steps of 4
-        and 8 LSB down and up."""
-        found = [(self.coarse, 30)]
-        for coarse_step, fine_step in WORD_STEPS:
-            coarse, fine = found[-1]
-            found.append((coarse + coarse_step, fine + fine_step))
-        return found
+def case_words(case):
+    """(coarse, fine) of each clk_div period of a select-word case: the start word at the case's coarse code and
+    fine 30, then a carry up and down, and fine steps of 4 and 8 LSB down and up."""
+    found = [(case.coarse, 30)]
+    for coarse_step, fine_step in WORD_STEPS:
+        coarse, fine = found[-1]
+        found.append((coarse + coarse_step, fine + fine_step))
+    return found
 
 
 # Each corner's collision: count and frequency put the latch gate's closing between the fine bits' and the
 # coarse bits' arrival, with the lines near a lock there (doc/notes/select-word-collision.md).
 WORD_CASES = {
-    "typ": WordCase("word_typ", 135.8e6, 7, 0, 5),
-    "slow": WordCase("word_slow", 92.15e6, 7, 0, 6),
-    "fast": WordCase("word_fast", 168.8e6, 8, 0, 8),
+    "typ": Case("word_typ", 135.8e6, 7, 0, 0, 5),
+    "slow": Case("word_slow", 92.15e6, 7, 0, 0, 6),
+    "fast": Case("word_fast", 168.8e6, 8, 0, 0, 8),
 }
 
 
@@ -200,7 +188,7 @@ def word_input_times(case, start):
 
 def word_sources(case, times, vdd, edge=EDGE):
     """The flops and static levels of the 63 selects, with the routes of narix_core on every select net."""
-    words = case.words()
+    words = case_words(case)
     lines = [".include spice/div4.sp", "xdiv clk park clk_div clk_div_b vdd 0 div4", "cw_clk_div clk_div 0 2.8f",
              "cw_clk_div_b clk_div_b 0 14.4f", WORD_TREE]
     for node, width, index, leaf, wire in (("cs", 32, 0, "leaf_c", lambda bit: "22.0f"),
@@ -210,12 +198,7 @@ def word_sources(case, times, vdd, edge=EDGE):
             if len(set(levels)) == 1:
                 lines.append(f"vword_{node}{bit} {node}{bit} 0 {levels[0]:g}")
             else:
-                points = [(0.0, levels[0])]
-                for when, before, after in zip(times, levels, levels[1:]):
-                    if after != before:
-                        points += [(when, before), (when + edge, after)]
-                pwl = " ".join(f"{time:.6g} {level:g}" for time, level in points)
-                lines.append(f"vnext_{node}{bit} next_{node}{bit} 0 pwl({pwl})")
+                lines.append(f"vnext_{node}{bit} next_{node}{bit} 0 pwl({sweep.pwl_points(levels, times, edge)})")
                 lines.append(f"xflop_{node}{bit} {node}{bit} {leaf} next_{node}{bit} vbench vbench 0 sg13g2_dfrbpq_1")
             lines.append(f"cw_{node}{bit} {node}{bit} 0 {wire(bit)}")
     return "\n".join(lines)
@@ -260,52 +243,36 @@ def word_probes(case):
 
 def word_deck(corner, case, stop=None):
     start = 1.2e-9
-    times = word_input_times(case, start)
     if stop is None:
         stop = start + (WORD_LEAD_PERIODS + 2 + WORD_HOLD_PERIODS * len(WORD_STEPS) + WORD_TAIL_PERIODS) * case.period
-    body = "\n".join([
-        f".param fref={case.frequency:g} count={case.count} invert_level={case.invert} bypass_level=0 tstart={start:g}",
-        ".include benches/code_step/harness.sp",
-        word_sources(case, times, corner.vdd),
-        ".option method=trap",
-        f".tran 1p {stop:.5g} 0 {MAX_STEP} uic",
-        ".control",
-        "set num_threads=1",
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {corner.folder}/{case.name}_waves.txt {' '.join(word_probes(case))}",
-        ".endc",
-    ])
-    return body
+    return harness_deck(corner, case, start, stop, word_sources(case, word_input_times(case, start), corner.vdd),
+                        word_probes(case))
 
 
 def run_word_case(corner, case):
     run_ngspice(corner, case.name, word_deck(corner, case), minutes=90)
     data = read_waves(corner.folder, case.name, word_probes(case))
-    check_bank(data, corner.vdd, case, 0)
+    check_bank(data, corner.vdd, case)
     return judge_words(data["time"], data["v(clk_out)"], data["v(clk_div)"], corner.vdd, case)
 
 
-def check_bank(data, vdd, case, bypass):
+def check_bank(data, vdd, case):
     """The code bank's outputs at the end of the run must be the case's count, invert and bypass, or the run
     measured other codes than it names."""
-    wanted = [case.count >> bit & 1 for bit in range(6)] + [case.invert, bypass]
+    wanted = [case.count >> bit & 1 for bit in range(6)] + [case.invert, case.bypass]
     held = [int(data[probe][-1] > vdd / 2) for probe in BANK_PROBES]
     if held != wanted:
         raise BenchError(f"{case.name}: the code bank holds {held} (q0 to q5, qinv, qbyp), not {wanted}")
 
 
 # RUNS
-def deck(corner, case):
-    start = 1.2e-9
-    switches = switch_times(case, start)
-    stop = switches[-1] + TAIL_PERIODS * case.period
-    body = "\n".join([
+def harness_deck(corner, case, start, stop, sources, probes):
+    """A code-step run: the harness at the case's frequency and codes, the select sources, and the probes."""
+    return "\n".join([
         f".param fref={case.frequency:g} count={case.count} invert_level={case.invert} "
         f"bypass_level={case.bypass} tstart={start:g}",
         ".include benches/code_step/harness.sp",
-        select_sources(case, switches, corner.vdd),
+        sources,
         ".option method=trap",
         f".tran 1p {stop:.5g} 0 {MAX_STEP} uic",
         ".control",
@@ -313,17 +280,24 @@ def deck(corner, case):
         "run",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {corner.folder}/{case.name}_waves.txt {' '.join(PROBES + BANK_PROBES)}",
+        f"wrdata {corner.folder}/{case.name}_waves.txt {' '.join(probes)}",
         ".endc",
     ])
-    return body, switches
+
+
+def deck(corner, case):
+    start = 1.2e-9
+    switches = switch_times(case, start)
+    stop = switches[-1] + TAIL_PERIODS * case.period
+    return harness_deck(corner, case, start, stop, select_sources(case, switches, corner.vdd), PROBES + BANK_PROBES), \
+        switches
 
 
 def run_case(corner, case):
     body, switches = deck(corner, case)
     run_ngspice(corner, case.name, body, minutes=60)
     data = read_waves(corner.folder, case.name, PROBES + BANK_PROBES)
-    check_bank(data, corner.vdd, case, case.bypass)
+    check_bank(data, corner.vdd, case)
     return judge(data["time"], data["v(clk_out)"], corner.vdd, case, switches)
 
 
@@ -331,7 +305,7 @@ def word_main(corner):
     """The corner's select-word case: every move with its edges outside, then the worst carry and fine step."""
     case = WORD_CASES[corner.name]
     moves = run_word_case(corner, case)
-    words = case.words()
+    words = case_words(case)
     for index, (rise, fall) in enumerate(moves):
         print(f"move {index} from coarse {words[index][0]} fine {words[index][1]} to coarse {words[index + 1][0]} "
               f"fine {words[index + 1][1]}: rise {rise * 1e12:.1f} ps, fall {fall * 1e12:.1f} ps outside")

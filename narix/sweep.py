@@ -23,13 +23,17 @@ def thermometer_sources(source, node, width, codes, switch_times, vdd, edge=EDGE
     lines = []
     for bit in range(width):
         levels = [vdd * (bit < code) for code in codes]
-        points = [(0.0, levels[0])]
-        for when, before, after in zip(switch_times, levels, levels[1:]):
-            if after != before:
-                points += [(when, before), (when + edge, after)]
-        pwl = " ".join(f"{time:.6g} {level:g}" for time, level in points)
-        lines.append(f"{source}{bit} {node}{bit} 0 pwl({pwl})")
+        lines.append(f"{source}{bit} {node}{bit} 0 pwl({pwl_points(levels, switch_times, edge)})")
     return "\n".join(lines)
+
+
+def pwl_points(levels, switch_times, edge=EDGE):
+    """The points of a PWL source at levels[0] from time zero and levels[j] from switch_times[j - 1]."""
+    points = [(0.0, levels[0])]
+    for when, before, after in zip(switch_times, levels, levels[1:]):
+        if after != before:
+            points += [(when, before), (when + edge, after)]
+    return " ".join(f"{time:.6g} {level:g}" for time, level in points)
 
 
 def select_sources(codes, switch_times, vdd, edge=EDGE):

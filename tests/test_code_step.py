@@ -102,7 +102,7 @@ WORD_PERIOD = 7e-9
 def word_clocks(shift=None, drop=None):
     """clk_div rising every fourth period from the third after 1.2 ns, and clk_out rising at 0.3 ns of every period
     with its falls half a period later; shift moves one rising edge alone, drop removes one pulse."""
-    case = code_step.WordCase("test", 1 / WORD_PERIOD, 6, 0, 9)
+    case = code_step.Case("test", 1 / WORD_PERIOD, 6, 0, 0, 9)
     time = np.arange(0, 1.2e-9 + 40 * WORD_PERIOD, 2e-12)
     div_rises = 1.2e-9 + 0.4e-9 + WORD_PERIOD * np.arange(2, 40, 4)
     clk_div = clock(time, div_rises, div_rises + 2 * WORD_PERIOD)
@@ -148,7 +148,7 @@ def test_word_judge_fails_with_too_few_clk_div_edges():
 
 
 def test_word_inputs_move_between_clk_div_edges():
-    case = code_step.WordCase("test", 1 / WORD_PERIOD, 6, 0, 9)
+    case = code_step.Case("test", 1 / WORD_PERIOD, 6, 0, 0, 9)
     times = code_step.word_input_times(case, 1.2e-9)
     # rising clk_div edges follow the receiver edges 2, 6, 10, ... after the start
     for when in times:
@@ -158,8 +158,8 @@ def test_word_inputs_move_between_clk_div_edges():
 
 
 def test_word_sources_flop_only_the_moving_bits():
-    case = code_step.WordCase("test", 1 / WORD_PERIOD, 6, 0, 9)
-    assert case.words() == [(9, 30), (10, 18), (9, 30), (9, 26), (9, 30), (9, 22), (9, 30)]
+    case = code_step.Case("test", 1 / WORD_PERIOD, 6, 0, 0, 9)
+    assert code_step.case_words(case) == [(9, 30), (10, 18), (9, 30), (9, 26), (9, 30), (9, 22), (9, 30)]
     text = code_step.word_sources(case, code_step.word_input_times(case, 1.2e-9), VDD)
     flops = [line.split()[0] for line in text.split("\n") if line.endswith("sg13g2_dfrbpq_1")]
     assert sorted(flops) == sorted(["xflop_cs9"] + [f"xflop_fs{bit}" for bit in range(18, 30)])
@@ -185,9 +185,9 @@ def test_check_bank_reads_the_codes_at_the_end():
     data = {probe: np.array([0.0, 0.0]) for probe in code_step.BANK_PROBES}
     for probe in ("v(q0)", "v(q1)", "v(qinv)"):
         data[probe] = np.array([0.0, VDD])
-    code_step.check_bank(data, VDD, case, 0)
-    with pytest.raises(BenchError):
-        code_step.check_bank(data, VDD, case, 1)               # bypass asked, not held
+    code_step.check_bank(data, VDD, case)
+    with pytest.raises(BenchError):                              # bypass asked, not held
+        code_step.check_bank(data, VDD, code_step.Case("test", 200e6, 3, 1, 1, 12))
     data["v(q1)"] = np.array([VDD, 0.0])                         # a bit lost before the end
     with pytest.raises(BenchError):
-        code_step.check_bank(data, VDD, case, 0)
+        code_step.check_bank(data, VDD, case)
