@@ -47,12 +47,10 @@ before each `clk_div` flop.
 
 ## Results
 
-The table below is from the `signoff run` of `.ci/run` on a clean clone of commit b5679fb (wire estimates on every
+The table below is from the `signoff run` of `.ci/run` on a clean clone of commit f747e74 (wire estimates on every
 net between blocks, block benches loaded by their next stage, the detector buffer, the static phase error at a leaf
-of the receiver tree, one select bank, extracted fine line). Every row was met except those listed in
-`signoff/pending`, and one more: the five mismatch samples of the static phase error gave no value, because they
-held the codes of the loop before these changes (+222 ps from their zero-skew code). Commit e9df2d5 gives them the
-codes that the typical run printed for them. The run was stopped in its fault check, which is not recorded.
+of the receiver tree, one select bank, extracted fine line; runs/signoff_ci.txt). Every row was met except those
+listed in `signoff/pending`, and the three planted faults were caught.
 The figures come from the schematic (transistor netlists of the xschem leaf cells and the SPICE blocks, with the
 kit's junction areas and the wire estimates of doc/floorplan.md, and the extracted fine line in its place), or from
 the phase-domain model (`narix/model.py`) fitted to the block benches of the same corner with the RTL controller
@@ -79,6 +77,7 @@ closing the loop in Icarus, as the source column says.
 | clk_out duty at 200 MHz (47 to 53%) | 50.1 % | 50.2 % | 50.0 % | duty | schematic |
 | clk_out duty at 50 MHz (47 to 53%) | 50.0 % | 50.0 % | 50.0 % | duty | schematic |
 | ccdc miscounted codes (0) | 0 | 0 | 0 | ccdc | schematic |
+| Detector sense, `late` with `fb` 40 ps ahead and behind (1 and 0, project rows) | 1, 0 | 1, 0 | 1, 0 | bbpd | schematic |
 | Overrun missed windows (0) | 0 | 0 | 0 | overrun | schematic |
 | Overrun false windows (0) | 0 | 0 | 0 | overrun | schematic |
 | Standby power (<= 50 uW) | 25.8 uW |  |  | standby | schematic |
@@ -86,14 +85,12 @@ closing the loop in Icarus, as the source column says.
 | Logic bench failed required cases (0) | 0 cases |  |  | logic | RTL in Icarus with the model |
 | Logic bench required cases | 16 cases |  |  | logic | RTL in Icarus with the model |
 | Unknown outputs after reset (0) | 0 bits |  |  | logic | RTL in Icarus |
-| Code step, edge outside its span (<= 15 ps, project row) | 99 ps (pending) | 135 ps (pending) | 21.9 ps (pending) | code_step | schematic |
-| Code step, narrowest pulse (>= 30%, project row) | 44.9 % | 42.5 % | 49.0 % | code_step | schematic |
+| Code step, edge outside its span (<= 15 ps, project row) | 99 ps (pending) | 135 ps (pending) | 23.1 ps (pending) | code_step | schematic |
+| Code step, narrowest pulse (>= 30%, project row) | 44.9 % | 42.5 % | 48.3 % | code_step | schematic |
 
 Mismatch samples at typical (fixed seeds, same run): ccdc miscounted codes 0 in all ten, and `clk_out` duty 49.5
 to 51.1% at 200 MHz and 49.6 to 50.4% at 50 MHz over ten, which also meets the 48.5 to 51.5% stretch rows. The
-static phase error of the samples gave no value in that run (see above). In the `.ci/run` of e9df2d5, whose
-specification check ended OPEN after 69 minutes with only the rows of `signoff/pending` missed, the five samples
-read 8.4 to 24.1 ps at the tree leaf, and the corners the same figures as above.
+five samples of the static phase error read 8.4 to 24.1 ps at the tree leaf.
 
 The model agreement is missed at typical and slow after three attempts (doc/notes/model-agreement-typical.md). The
 model is anchored at the zero-skew code and compared over the cycles both traces have; it settles at cycle 44, 45
@@ -188,10 +185,9 @@ make test    # the tests: pytest, the RTL benches, signoff run and the pending l
 
 `make typ` exits non-zero while a row it prints is missed or unmeasured, even one that is open, and then prints
 the list of open rows with their reasons, `signoff/pending`. `make test` is what `.ci/run`
-calls. On this machine's 8 cores the run of b5679fb took 65 minutes of specification check before it was stopped
-in its fault check, about 500 core-minutes with the logic flow inside it, so a whole run takes more than 75
-minutes here. doc/notes/ci-time.md
-has the time by bench and what would cut it. `make loop-full` records the whole-transistor settling run in `runs/`; it takes about an hour and
+calls. On this machine's 8 cores the whole `.ci/run` of f747e74 took 85 minutes (71 of specification check and 13
+of faults) and about 571 core-minutes with the logic flow inside it; doc/notes/ci-time.md has the time by bench
+and what would cut it. `make loop-full` records the whole-transistor settling run in `runs/`; it takes about an hour and
 is not part of CI. `make crossings` runs each block bench, the blocks bench and the drawn fine line's bench once at
 the corner crossings (slow and cold, fast and hot at low supply, passives against transistors) through `signoff sim`
 on `signoff/crossings.toml` and `signoff/fine_line_crossings.toml`, so signoff prints every row's verdict there,

@@ -224,3 +224,49 @@ What would cut it without weakening a check:
 
 The `.ci/run` of e9df2d5 (the same design, with the samples' codes mended) took 4116 s (69 minutes) of
 specification check on the same 8 cores, and its fault check ran on beyond 70 minutes into the run.
+
+## With the detector's sense rows
+
+The `.ci/run` of commit f747e74 on a clean clone (HOME empty, a copy of shared/ beside it, 8 cores, nothing else
+running) passed in 5124 s (85 minutes): 4272 s of specification check and 805 s of faults, SIGNOFF OPEN for the
+core with only the rows of signoff/pending missed, and SIGNOFF PASS for the drawn line (runs/signoff_ci.txt). CPU
+read from /proc every 5 s and summed by run folder:
+
+| Bench | Runs | Core-minutes | In the run of b5679fb |
+|---|---|---|---|
+| loop, nominal corners | 3 | 173 | 153 |
+| loop, mismatch samples | 5 | 76 | 22 (stopped early) |
+| duty, mismatch samples | 10 | 76 | 71 |
+| blocks | 3 | 60 | 58 |
+| code_step | 3 (four cases each) | 41 | 37 |
+| flow (4 threads) | 1 | 40 | 38 |
+| duty, nominal corners | 3 | 22 | 21 |
+| fault ccdc_pair_code_swapped (duty bench at three corners) | 3 | 20 | 13 (stopped) |
+| ccdc, mismatch samples | 10 | 17 | 18 |
+| standby | 1 | 11 | 11 |
+| overrun | 3 | 11 | 11 |
+| fine bench, DRC, LVS and extraction of the drawn line | | 7 | 7 |
+| bbpd | 3 | 6 | 6 |
+| fault bbpd_pins_swapped (bbpd bench at three corners) | 3 | 5 | 35 (stopped; about 100 in full) |
+| ccdc, nominal corners | 3 | 5 | 4 |
+| set-up, pytest, RTL tests, logic bench and the logic fault | | 2 | 2 |
+| total | | 571 | |
+
+What changed: the fault with the detector's pins swapped is caught by the bbpd bench's sense rows in about 5
+core-minutes, where it reran the blocks bench and its model lock runs at three corners (about 100). The corner
+crossings and the select-word cases are not part of CI.
+
+Why the run is still over 75 minutes on this machine:
+
+- The specification check used about 546 core-minutes in 71 minutes, 7.7 cores on average, so it is bound by the
+  CPU: eight cores cannot take it in under 68 minutes however the jobs are ordered.
+- signoff runs each fault's rows with two jobs. The ccdc pair fault reruns the duty bench at three corners, about
+  seven minutes of one core each, so it takes two rounds: that set the fault check's 13.4 minutes, beside the
+  other two faults.
+- With about two minutes of set-up, pytest and the RTL benches before it, the whole run cannot come under about
+  83 minutes here. This machine is too small for the 75-minute limit with the checks CI holds today; the two-hour
+  cut holds with 35 minutes to spare.
+
+What would cut it without easing a check: a shorter duty bench (it is 106 ns of the whole core and runs sixteen
+times, 118 core-minutes with the fault), and a loop job that runs its tables once for the blocks and loop rows of
+a corner, which signoff's rule that benches share no results rules out today.
