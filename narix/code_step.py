@@ -134,9 +134,9 @@ def judge(time, out, vdd, case, switches):
 # clk_div edge, and the bits do not move together. These cases drive the bank as the logic does: div4 makes
 # clk_div from the receiver as in the core, a chain of kit clock buffers stands in for the routed logic's tree,
 # and one sg13g2_dfrbpq_1 a moving bit takes the next word at each rising clk_div edge and drives its select
-# route. The coarse flops hang on a later tap, so the coarse bits move WORD_SKEW_TAP after the fine ones. Bits
-# that never move stay at their level, as a flop whose input never changes. Each word is held one clk_div
-# period, four reference periods.
+# route. The coarse flops hang on a weaker leaf driver, so the coarse bits move after the fine ones (the skew
+# at each corner is in doc/notes/select-word-collision.md). Bits that never move stay at their level, as a flop
+# whose input never changes. Each word is held one clk_div period, four reference periods.
 WORD_LEAD_PERIODS = 8        # div4 leaves reset and the first clk_div edge loads the start word
 WORD_HOLD_PERIODS = 4        # one clk_div period
 WORD_TAIL_PERIODS = 3
