@@ -42,8 +42,9 @@ The latch gate closes a fixed time after the receiver edge that started the cell
 the combiner and the pulse), and the word moves a fixed time after the receiver edge that made `clk_div`, so the
 two meet at one half period for each count. A first short run of each corner gave both times, and the frequency
 was then set so that the closing falls between the fine and the coarse bits. The count and coarse code are those
-at which the output, after the tree's root-to-leaf path, lands near the front-end edge at that frequency, so the
-case sits near a lock (found by reading the same runs, not by a search of the controller):
+at which the output, after the tree's root-to-leaf path, lands within about two coarse steps of the front-end
+edge at that frequency, so the case sits near a lock. That was estimated from the `clk_out` edges of the same runs
+and an estimate of the tree's root-to-leaf delay, not from a lock found by the controller:
 
 | Corner | Frequency | Count | Carry | Latch closes after `clk_div` |
 |---|---|---|---|---|
