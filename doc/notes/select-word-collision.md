@@ -57,11 +57,10 @@ pulse's delay, put the typical collision near 150 MHz; the runs put it at 135.8 
 
 ## Today's bank
 
-With the single bank of today (schematic with the extracted fine line). These runs came before the bench entry:
-each is the deck that `narix.code_step --word` writes for the case in the table, run through the same functions
-with the corner's models, supply and temperature in a header written as `signoff sim` writes it, on the tree of
-commit 3b7b7c0 with this change. The typical and slow runs still had the nx_inv_4 on the harness's bank strobe,
-which took its codes at those corners (the cells' delay grew by one ring period per count step):
+With the single bank of today, `signoff sim signoff/narix.toml code_step_word --corner C` at commit 1c6ec32
+(schematic with the extracted fine line) printed `word_carry_outside_ps` = 24.48, 35.58 and 17.94 and
+`word_step_outside_ps` = 0.32, 0.19 and 4.20 at typical, slow and fast, with these moves (the runs by hand that
+found the frequencies, on the same decks, gave the same figures to 0.1 ps):
 
 | Corner | Carry up, rise / fall outside | Carry down | Fine steps, worst |
 |---|---|---|---|
