@@ -123,3 +123,6 @@ crossings: all layout
 	  done; \
 	done; \
 	mv build/crossings/record.md runs/crossings.md; exit $$worst
+
+clean:
+	rm -rf build

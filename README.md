@@ -98,7 +98,7 @@ and 32 against the settling run's 36, 37 and 33. Near zero one trace takes one m
 which turns on less than a picosecond at the detector's flip, about what the 20 ps time step of the core decks
 resolves (doc/notes/loop-time-step-fine-steps.md). The code-step rows are judged in bypass at 400 MHz at coarse
 14 to 15 (typical and slow) and 11 to 12 (fast), where the single bank's limit shows (doc/notes/select-bank.md).
-Until this change the code-step harness's bank took no code at fast, so its fast figures were taken at count 0
+Before commit 47dde59 the code-step harness's bank took no code at fast, so its fast figures were taken at count 0
 (doc/notes/code-step-bank-strobe.md); the bench now checks the bank's codes at the end of every case.
 
 The select word as the logic sends it, from kit flops on a stand-in of the logic's `clk_div` tree with the bits'
@@ -147,8 +147,8 @@ against +1.1 ps from reset; `signoff sim signoff/narix.toml bbpd --corner typ`, 
 (doc/notes/bbpd-hysteresis.md). Stepped 0.05 ps across both flips, `late` was within 0.0007%, 0.0002% and 0.00001% of a rail 1.25 ns after
 the retiming edge at slow, typical and fast (project row `bbpd_rail`, `signoff sim signoff/narix.toml bbpd --corner
 C` at commit 8e9a15c, schematic). With `fb` 40 ps ahead of `fe` `late` read 1, and with `fb` 40 ps
-behind it 0, at all three corners (project rows `bbpd_sense_early` and `bbpd_sense_late`, the same command at commit
-4a966fb with the rows added, schematic); the planted fault with the sampler's pins swapped reads 0 and 1.
+behind it 0, at all three corners (project rows `bbpd_sense_early` and `bbpd_sense_late`, the same command on the tree of
+commit 826a435, schematic); the planted fault with the sampler's pins swapped reads 0 and 1.
 
 Deterministic jitter: with the codes held at typical, the `clk_out` period pattern at the `clk_div` rate is
 0.02 ps peak to peak and the period spread 0.04 ps (`dj_pp_ps`), from `signoff sim signoff/narix.toml clk_pattern

@@ -37,7 +37,7 @@ With mismatch (`--samples 2`, typ) the offset was -0.35 and -0.04 ps. The offset
 `pd_late` is 1 when more delay is needed. The bench's two end runs read `late` with `fb` 40 ps ahead of `fe`
 (`late_at_early`, which must be 1) and 40 ps behind it (`late_at_late`, which must be 0), and the project rows
 `bbpd_sense_early` and `bbpd_sense_late` hold them at every corner. `signoff sim signoff/narix.toml bbpd --corner
-C` on the schematic printed 1 and 0 at typical, slow and fast (commit 4a966fb with the rows added). With the planted
+C` on the schematic printed 1 and 0 at typical, slow and fast (the tree of commit 826a435). With the planted
 fault tests/faults/bbpd_pins_swapped.patch applied to a copy, the same bench at typical printed 0 and 1, so both
 rows fail, while `bbpd_rail` still passed. The fault used to be aimed at `cold_lock_50`, which reruns the whole
 blocks bench with its model lock runs at three corners (about 100 core-minutes); the bbpd bench takes about two

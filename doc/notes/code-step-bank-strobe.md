@@ -11,7 +11,7 @@ Cause: the same keeper race as in the core (doc/notes/code-bank-strobe-edge.md).
 of nx_tspc_dffk wins against the write at −40 °C. The core's div4 drives `clk_div_b` from an nx_inv_8 since then,
 and the harness kept the nx_inv_4.
 
-So the code-step figures at fast in the runs before this change (`code_step_edge` 21.9 ps and `code_step_pulse`
+So the code-step figures at fast in the runs before commit 47dde59 (`code_step_edge` 21.9 ps and `code_step_pulse`
 49.0% in the `.ci/run` of b5679fb) were taken at count 0 and without bypass, not on the cases they name.
 
 Fix: the harness drives the strobe with an nx_inv_8, as div4 does. In the same short run `q3` then rose to the rail
