@@ -33,8 +33,8 @@ set_input_delay -clock ref -clock_fall -min 0.10 [get_ports {pd_late overrun}]
 
 # CODE OUTPUTS
 # The code bank takes the codes on the strobe two ref periods after the clk_div edge. The output
-# delay is the bank flop's setup and the route to it.
-set code_ports [get_ports {count[*] invert bypass coarse_sel[*] fine_sel[*] run}]
+# delay is the bank flop's setup and the route to it. sel_ready goes with the select word.
+set code_ports [get_ports {count[*] invert bypass coarse_sel[*] fine_sel[*] sel_ready run}]
 set_output_delay -clock ref -max 0.20 $code_ports
 set_output_delay -clock ref -min 0.00 $code_ports
 set_multicycle_path -setup 2 -from [get_clocks clk_div] -to [get_clocks ref]

@@ -16,7 +16,7 @@ report_power -digits 8
 # CLOCK DOMAINS
 # Registers belong to their clock. Other cells go to the first domain whose registers, tree or
 # output ports they drive, so a cell shared by both domains is counted in clk_div's.
-set outputs(clk_div) [get_ports {count[*] invert bypass coarse_sel[*] fine_sel[*] run locked}]
+set outputs(clk_div) [get_ports {count[*] invert bypass coarse_sel[*] fine_sel[*] sel_ready run locked}]
 set outputs(pclk) [get_ports {prdata[*] pready}]
 foreach clock {clk_div pclk} {
   foreach cell [all_registers -clock $clock] {

@@ -17,7 +17,7 @@ module tb_power;
   reg psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
   reg [4:0] paddr = 5'd0;
   reg [31:0] pwdata = 32'd0;
-  wire run, invert, bypass, locked, pready;
+  wire run, invert, bypass, sel_ready, locked, pready;
   wire [5:0] count;
   wire [31:0] coarse_sel, prdata;
   wire [30:0] fine_sel;
@@ -25,7 +25,7 @@ module tb_power;
   narix_ctrl dut (
     .clk_div(clk_div), .rst_n(rst_n), .pd_late(pd_late), .overrun(overrun),
     .run(run), .count(count), .invert(invert), .bypass(bypass),
-    .coarse_sel(coarse_sel), .fine_sel(fine_sel), .locked(locked),
+    .coarse_sel(coarse_sel), .fine_sel(fine_sel), .sel_ready(sel_ready), .locked(locked),
     .pclk(pclk), .presetn(presetn), .psel(psel), .penable(penable), .pwrite(pwrite),
     .paddr(paddr), .pwdata(pwdata), .prdata(prdata), .pready(pready)
   );

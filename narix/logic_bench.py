@@ -373,7 +373,14 @@ def judge(group, results):
         return bool(good), (f"dropped {first.get('dropped')}, searched {first.get('searched')}, "
                             f"relocked right {first.get('right')}, counts {first.get('counts')}")
     return bool(first.get("pass")), ", ".join(f"{key} {value}" for key, value in first.items()
-                                              if key not in ("name", "pass", "count_moves_locked"))
+                                              if key not in ("name", "pass", "count_moves_locked", "ready_edges",
+                                                             "ready_misses"))
+
+
+def ready_verdict(result, runs):
+    """sel_ready toggled at every clk_div edge out of reset, counted over all runs up to result."""
+    edges, missed = result.get("ready_edges", 0), result.get("ready_misses", 0)
+    return edges > 0 and missed == 0, f"{missed} of {edges} clk_div edges without a sel_ready toggle over {runs} runs"
 
 
 def logic_bench(work=None):
@@ -388,6 +395,7 @@ def logic_bench(work=None):
         verdicts[group] = (False, "; ".join(errors)) if errors else judge(group, found)
     moves = results[-1]["count_moves_locked"]
     verdicts["count_held_while_locked"] = (moves == 0, f"{moves} count changes with locked high over {len(cases)} runs")
+    verdicts["sel_ready_every_edge"] = ready_verdict(results[-1], len(cases))
     return verdicts
 
 

@@ -78,6 +78,10 @@ class Core:
         self.trace = []             # (edge, codes, locked, state) of every clk_div edge
         self.count_moves_locked = []
         self.overruns = 0
+        self.ready = None
+        self.ready_running = False
+        self.ready_edges = 0
+        self.ready_misses = 0
         self.answer = (False, False)
         self.state_handle = self.find_state()
         self.after_edge = None       # called with the core after each clk_div edge
@@ -106,6 +110,19 @@ class Core:
         return Codes(level(dut.count), level(dut.invert), level(dut.bypass), turning_cell(dut.coarse_sel, 32),
                      thermometer(dut.fine_sel, 31))
 
+    def watch_ready(self):
+        # sel_ready starts toggling two edges after rst_n rises, behind the reset synchroniser, so
+        # the watch starts at its first toggle and every edge after it must toggle again.
+        ready = level(self.dut.sel_ready)
+        if level(self.dut.rst_n) == 0:
+            self.ready_running = False
+        elif self.ready_running:
+            self.ready_edges += 1
+            self.ready_misses += ready == self.ready
+        else:
+            self.ready_running = self.ready is not None and ready != self.ready
+        self.ready = ready
+
     def running(self):
         # run is unknown only before the first reset, when the core has not started either
         try:
@@ -133,6 +150,7 @@ class Core:
             await Timer(1, "ps")
             codes = self.codes()
             locked = level(dut.locked)
+            self.watch_ready()
             before = self.trace[-1] if self.trace else None
             self.edges += 1
             entry = (self.edges, codes, locked, self.state())
@@ -529,6 +547,8 @@ async def narix_cases(dut):
             result = {"error": str(error), "pass": False}
         result["name"] = case["name"]
         result["count_moves_locked"] = len(bench.core.count_moves_locked)
+        result["ready_edges"] = bench.core.ready_edges
+        result["ready_misses"] = bench.core.ready_misses
         results.append(result)
         with open(os.environ["NARIX_RESULT"], "w") as handle:
             json.dump(results, handle, indent=1, default=plain)

@@ -10,6 +10,7 @@ module narix_ctrl (
   output logic        bypass,
   output logic [31:0] coarse_sel,
   output logic [30:0] fine_sel,
+  output logic        sel_ready,            // toggles with each select word
   output logic        locked,
   input  logic        pclk,
   input  logic        presetn,
@@ -198,6 +199,7 @@ module narix_ctrl (
     .bypass                 (bypass),
     .coarse_sel             (coarse_sel),
     .fine_sel               (fine_sel),
+    .sel_ready              (sel_ready),
     .locked                 (locked),
     .state                  (state),
     .coarse                 (coarse),

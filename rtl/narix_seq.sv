@@ -25,6 +25,7 @@ module narix_seq (
   output logic        bypass,
   output logic [31:0] coarse_sel,
   output logic [30:0] fine_sel,
+  output logic        sel_ready,            // toggles with each select word
   output logic        locked,
   output logic [3:0]  state,
   output logic [4:0]  coarse,
@@ -682,9 +683,11 @@ module narix_seq (
     if (!core_rst_n) begin
       now.fine     <= '0;
       overrun_seen <= 1'b0;
+      sel_ready    <= 1'b0;
     end else begin
       now.fine     <= now_chosen.fine;
       overrun_seen <= overrun && now.state != S_RESET;
+      sel_ready    <= !sel_ready;
     end
 
   // SETTINGS

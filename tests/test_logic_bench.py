@@ -88,3 +88,10 @@ def test_drifts_inward_at_the_ends_and_both_ways_at_room():
     assert logic_bench.drifts(25.0) == (30.0, -30.0)
     assert logic_bench.drifts(125.0) == (-30.0,)
     assert logic_bench.drifts(-40.0) == (30.0,)
+
+
+def test_ready_verdict_needs_edges_and_no_held_ready():
+    assert logic_bench.ready_verdict({"ready_edges": 2000, "ready_misses": 0}, 80)[0]
+    good, reason = logic_bench.ready_verdict({"ready_edges": 2000, "ready_misses": 3}, 80)
+    assert not good and reason.startswith("3 of 2000")
+    assert not logic_bench.ready_verdict({"error": "run is unknown"}, 80)[0]

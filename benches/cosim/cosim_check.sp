@@ -6,6 +6,7 @@ narix_ctrl d_cosim pin order check
 *   ngspice -b cosim_check.sp
 * The preset codes are count 3, coarse 3 and fine 5, so count[0] and count[1] are high
 * and count[5] low, and coarse_sel[2:0] and fine_sel[4:0] are high after the load.
+* sel_ready rises at the third boot pulse and then toggles at every clk_div edge.
 
 * STIMULUS
 * Reset falls at 20 ps and rises at 50 ps, and three boot pulses load the codes, as in the loop bench.
@@ -33,7 +34,7 @@ adut [d_clk d_rst d_pd d_ovr d_boot]
 + d_cs4 d_cs3 d_cs2 d_cs1 d_cs0 d_fs30 d_fs29 d_fs28 d_fs27 d_fs26 d_fs25 d_fs24
 + d_fs23 d_fs22 d_fs21 d_fs20 d_fs19 d_fs18 d_fs17 d_fs16 d_fs15 d_fs14 d_fs13 d_fs12
 + d_fs11 d_fs10 d_fs9 d_fs8 d_fs7 d_fs6 d_fs5 d_fs4 d_fs3 d_fs2 d_fs1 d_fs0
-+ d_locked d_tracking
++ d_locked d_tracking d_sel_ready
 + ] ctrl_model
 .model ctrl_model d_cosim simulation="ivlng" sim_args=["narix_ctrl_cosim"] delay=10p
 
@@ -47,7 +48,7 @@ aout
 + d_cs4 d_cs3 d_cs2 d_cs1 d_cs0 d_fs30 d_fs29 d_fs28 d_fs27 d_fs26 d_fs25 d_fs24
 + d_fs23 d_fs22 d_fs21 d_fs20 d_fs19 d_fs18 d_fs17 d_fs16 d_fs15 d_fs14 d_fs13 d_fs12
 + d_fs11 d_fs10 d_fs9 d_fs8 d_fs7 d_fs6 d_fs5 d_fs4 d_fs3 d_fs2 d_fs1 d_fs0
-+ d_locked d_tracking
++ d_locked d_tracking d_sel_ready
 + ]
 + [
 + run cnt5 cnt4 cnt3 cnt2 cnt1 cnt0 inv byp cs31 cs30 cs29
@@ -56,7 +57,7 @@ aout
 + cs4 cs3 cs2 cs1 cs0 fs30 fs29 fs28 fs27 fs26 fs25 fs24
 + fs23 fs22 fs21 fs20 fs19 fs18 fs17 fs16 fs15 fs14 fs13 fs12
 + fs11 fs10 fs9 fs8 fs7 fs6 fs5 fs4 fs3 fs2 fs1 fs0
-+ locked tracking
++ locked tracking sel_ready
 + ] dac_out
 .model dac_out dac_bridge(out_low=0 out_high=1.2 out_undef=0.6 t_rise=50p t_fall=50p)
 
@@ -93,6 +94,9 @@ meas tran fine0_level find v(fs0) at=80n
 meas tran fine30_level find v(fs30) at=80n
 meas tran run_level find v(run) at=80n
 meas tran locked_level find v(locked) at=80n
+meas tran ready_before_level find v(sel_ready) at=60n
+meas tran ready_low_level find v(sel_ready) at=80n
+meas tran ready_high_level find v(sel_ready) at=100n
 
 let errors = 0
 if abs(fine5_rise - 110n) > 1n
@@ -117,6 +121,9 @@ if count0_level < 1.1 or count1_level < 1.1 or run_level < 1.1 or coarse0_level 
   let errors = errors + 1
 end
 if count2_level > 0.1 or count5_level > 0.1 or coarse31_level > 0.1 or fine30_level > 0.1 or locked_level > 0.1
+  let errors = errors + 1
+end
+if ready_before_level < 1.1 or ready_low_level > 0.1 or ready_high_level < 1.1
   let errors = errors + 1
 end
 echo cosim_pin_order_errors = $&errors

@@ -28,8 +28,8 @@ module narix_ctrl_cosim (
   // d_cosim takes every input port first and then every output port, each in the
   // order declared here. A vector port takes one pin a bit, most significant bit
   // first, so count[5] is the first pin after run and count[0] the sixth. A 32-bit
-  // port fills exactly 32 pins (coarse_sel[31] first). The 74 output pins are:
-  //   run, count[5:0], invert, bypass, coarse_sel[31:0], fine_sel[30:0], locked, tracking
+  // port fills exactly 32 pins (coarse_sel[31] first). The 75 output pins are:
+  //   run, count[5:0], invert, bypass, coarse_sel[31:0], fine_sel[30:0], locked, tracking, sel_ready
   // benches/cosim/cosim_check.sp shows this order on the nodes.
   input  wire        clk_div,
   input  wire        rst_n,
@@ -43,7 +43,8 @@ module narix_ctrl_cosim (
   output wire [31:0] coarse_sel,
   output wire [30:0] fine_sel,
   output wire        locked,
-  output wire        tracking   // force codes loaded, tracking under way
+  output wire        tracking,  // force codes loaded, tracking under way
+  output wire        sel_ready
 );
 
   // BOOT
@@ -105,6 +106,7 @@ module narix_ctrl_cosim (
     .bypass                 (bypass),
     .coarse_sel             (coarse_sel),
     .fine_sel               (fine_sel),
+    .sel_ready              (sel_ready),
     .locked                 (locked),
     .state                  (state),
     .coarse                 (coarse),

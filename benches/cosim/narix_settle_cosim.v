@@ -5,7 +5,8 @@ module narix_settle_cosim (
   // PIN ORDER
   // Inputs come first and then outputs, each in the order declared here, with vectors most
   // significant bit first. ngspice runs one co-simulation in a process, so the controller and
-  // both behavioural cells share this one.
+  // both behavioural cells share this one. The 79 output pins are those of narix_ctrl_cosim from
+  // run to tracking (74), then done_a, overrun_a, done_b, overrun_b and sel_ready.
   input  wire        clk_div,
   input  wire        rst_n,
   input  wire        pd_late,
@@ -26,13 +27,15 @@ module narix_settle_cosim (
   output wire        done_a,
   output wire        overrun_a,
   output wire        done_b,
-  output wire        overrun_b
+  output wire        overrun_b,
+  output wire        sel_ready
 );
 
   narix_ctrl_cosim logic_side (
     .clk_div (clk_div), .rst_n (rst_n), .pd_late (pd_late), .overrun (overrun), .boot_clock (boot_clock),
     .run (run), .count (count), .invert (invert), .bypass (bypass),
-    .coarse_sel (coarse_sel), .fine_sel (fine_sel), .locked (locked), .tracking (tracking)
+    .coarse_sel (coarse_sel), .fine_sel (fine_sel), .locked (locked), .tracking (tracking),
+    .sel_ready (sel_ready)
   );
 
   ccdc_behav cell_a (

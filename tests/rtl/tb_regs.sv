@@ -22,6 +22,7 @@ module tb_regs;
   logic        bypass;
   logic [31:0] coarse_sel;
   logic [30:0] fine_sel;
+  logic        sel_ready;
   logic        locked;
   logic [31:0] prdata;
   logic        pready;

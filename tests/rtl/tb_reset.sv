@@ -22,6 +22,7 @@ module tb_reset;
   logic        bypass;
   logic [31:0] coarse_sel;
   logic [30:0] fine_sel;
+  logic        sel_ready;
   logic        locked;
   logic [31:0] prdata;
   logic        pready;
@@ -45,11 +46,11 @@ module tb_reset;
   endtask
 
   // OUTPUT WORD
-  localparam int OUTPUT_BITS = 1 + 6 + 1 + 1 + 32 + 31 + 1 + 32 + 1;
+  localparam int OUTPUT_BITS = 1 + 6 + 1 + 1 + 32 + 31 + 1 + 1 + 32 + 1;
 
   logic [OUTPUT_BITS-1:0] outputs;
 
-  assign outputs = {run, count, invert, bypass, coarse_sel, fine_sel, locked, prdata, pready};
+  assign outputs = {run, count, invert, bypass, coarse_sel, fine_sel, sel_ready, locked, prdata, pready};
 
   function int unknown_bits(input logic [OUTPUT_BITS-1:0] word);
     int n;

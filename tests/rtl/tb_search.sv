@@ -20,6 +20,7 @@ module tb_search;
   logic        bypass;
   logic [31:0] coarse_sel;
   logic [30:0] fine_sel;
+  logic        sel_ready;
   logic        locked;
   logic [3:0]  state;
   logic [4:0]  coarse;
@@ -35,7 +36,7 @@ module tb_search;
     .bypass_mode, .auto_relock, .override, .restart, .load_track(1'b0),
     .force_count(6'd2), .force_coarse, .force_fine(5'd0), .force_invert(1'b0),
     .ratio_load(1'b0), .ratio_fine_per_coarse(6'd0), .ratio_coarse_per_count(6'd0),
-    .run, .count, .invert, .bypass, .coarse_sel, .fine_sel, .locked, .state, .coarse, .fine,
+    .run, .count, .invert, .bypass, .coarse_sel, .fine_sel, .sel_ready, .locked, .state, .coarse, .fine,
     .fine_per_coarse, .coarse_per_count, .lost_lock, .cal_fail, .overrun_seen
   );
 
@@ -232,6 +233,32 @@ module tb_search;
     check({1'b0, fine_sel} == (32'd1 << fine) - 32'd1, "fine_sel is not the thermometer of fine");
   endtask
 
+  // SELECT WORD READY
+  // Out of reset sel_ready must toggle at every clk_div edge, and the select word may move only at
+  // those edges. Both are watched through every case and judged in the last one. A reset clears
+  // both between edges, so a move with the core in reset is not counted.
+  realtime edge_time = -1.0;
+  logic    ready_before, ready_running;
+  int      ready_edges = 0, ready_misses = 0, ready_reset_misses = 0;
+  int      word_moves = 0, stray_moves = 0;
+
+  always @(posedge clk_div) begin
+    edge_time     = $realtime;
+    ready_before  = sel_ready;
+    ready_running = dut.core_rst_n;
+    #0.5;
+    if (ready_running === 1'b1 && dut.core_rst_n === 1'b1) begin
+      ready_edges++;
+      ready_misses += sel_ready !== !ready_before;
+    end
+  end
+
+  always @(coarse_sel or fine_sel)
+    if (dut.core_rst_n === 1'b1) begin
+      word_moves++;
+      stray_moves += $realtime != edge_time;
+    end
+
   task reset_plant();
     stuck            = 1'b0;
     stuck_value      = 1'b0;
@@ -263,6 +290,7 @@ module tb_search;
     pd_late = 1'b0;
     overrun = 1'b0;
     #20;
+    ready_reset_misses += sel_ready !== 1'b0;
     @(negedge clk_div);
     rst_n = 1'b1;
     edges = 0;
@@ -554,6 +582,16 @@ module tb_search;
     repeat (2) tick();
     check(coarse_sel == thermometer(coarse), "coarse_sel not settled after override");
     force_coarse = 5'd0;
+    end_case();
+
+    // READY BIT OVER ALL CASES
+    begin_case("sel_ready_toggles_with_select_word");
+    check(ready_edges > 10000 && word_moves > 1000,
+          $sformatf("only %0d edges and %0d select word moves watched", ready_edges, word_moves));
+    check(ready_misses == 0, $sformatf("sel_ready held at %0d of %0d edges", ready_misses, ready_edges));
+    check(stray_moves == 0, $sformatf("select word moved between clk_div edges %0d times", stray_moves));
+    check(ready_reset_misses == 0, $sformatf("sel_ready high in reset %0d times", ready_reset_misses));
+    $display("  %0d edges and %0d select word moves watched", ready_edges, word_moves);
     end_case();
 
     $display("failed_cases = %0d", failed_cases);

@@ -25,6 +25,7 @@ module tb_track;
   logic        bypass;
   logic [31:0] coarse_sel;
   logic [30:0] fine_sel;
+  logic        sel_ready;
   logic        locked;
   logic [3:0]  state;
   logic [4:0]  coarse;
@@ -40,7 +41,7 @@ module tb_track;
     .bypass_mode, .auto_relock, .override(1'b0), .restart(1'b0), .load_track,
     .force_count, .force_coarse, .force_fine, .force_invert,
     .ratio_load(load_track || ratio_write), .ratio_fine_per_coarse, .ratio_coarse_per_count,
-    .run, .count, .invert, .bypass, .coarse_sel, .fine_sel, .locked, .state, .coarse, .fine,
+    .run, .count, .invert, .bypass, .coarse_sel, .fine_sel, .sel_ready, .locked, .state, .coarse, .fine,
     .fine_per_coarse, .coarse_per_count, .lost_lock, .cal_fail, .overrun_seen
   );
 
@@ -243,7 +244,7 @@ module tb_track;
   // Flops of narix_seq on each gated clock and on clk_div itself, counted in the RTL.
   localparam int SETTINGS_FLOPS = 22, STATE_FLOPS = 24, COARSE_SELECT_FLOPS = 32, SEARCH_FLOPS = 37;
   int fine_group_flops [FINE_GROUPS] = '{8, 8, 8, 7};
-  localparam int UNGATED_FLOPS = 68;
+  localparam int UNGATED_FLOPS = 69;
 
   task report_edges(input string label, input int edges);
     int flop_edges;

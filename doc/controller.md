@@ -32,6 +32,7 @@
 | `bypass` | out | 1 | count path bypassed |
 | `coarse_sel` | out | 32 | thermometer, `coarse_sel[i] = (i < coarse)`, with one word between for a move of several cells |
 | `fine_sel` | out | 31 | thermometer, `fine_sel[i] = (i < fine)` |
+| `sel_ready` | out | 1 | toggles at every `clk_div` edge, as the select word is registered; low in reset. The select bank loads a word only after a toggle has passed two flops on its own load pulses |
 | `locked` | out | 1 | lock flag for the lanes |
 | `pclk`, `presetn` | in | 1 | APB clock and asynchronous reset |
 | `psel`, `penable`, `pwrite` | in | 1 | APB |
@@ -157,14 +158,14 @@ The register block, the source end of every channel and the snapshot request run
 | Bench | Cases |
 |---|---|
 | `tb_track.sv` | convergence both ways, step doubling, fine and coarse carries, coarse ends with count held, run-away, bypass ends, stuck PD, overrun, load while locked, block with `auto_relock`, tracking over two carries each way with a ratio write, gated clock edges over 2,000 updates, and at every edge of every case that no gated register would change while its gate is closed |
-| `tb_search.sv` | cold lock over 16 phases at 200 and 50 MHz with the count active and at 400 MHz in bypass, 32 phases at 251 MHz with fast lines in bypass, the `invert` retry, `cal_fail` with the PD stuck either way and beyond the line range, overrun ending the count search, a drift to a coarse end with `auto_relock`, a bypass write under a lock both ways (`locked` low before `count` and `bypass` move, checked at every edge of every case), and at every edge of every case that a change of `coarse_sel` alters at most one select at or below the higher of the two turning cells and settles to the thermometer of the code (moves of several cells in the search, a restart after a move, overrides at almost every edge) |
+| `tb_search.sv` | cold lock over 16 phases at 200 and 50 MHz with the count active and at 400 MHz in bypass, 32 phases at 251 MHz with fast lines in bypass, the `invert` retry, `cal_fail` with the PD stuck either way and beyond the line range, overrun ending the count search, a drift to a coarse end with `auto_relock`, a bypass write under a lock both ways (`locked` low before `count` and `bypass` move, checked at every edge of every case), and at every edge of every case that a change of `coarse_sel` alters at most one select at or below the higher of the two turning cells and settles to the thermometer of the code (moves of several cells in the search, a restart after a move, overrides at almost every edge); over all cases, that `sel_ready` is low in reset and toggles at every `clk_div` edge after it, and that the select word moves only at those edges |
 | `tb_cdc.sv` | synchroniser latency, handshake word order with either clock faster, with the destination stopped and with the word taken at arrival, no transfer after a reset of both ends, the monitor with `clk_div` at 6.25 MHz and `pclk` at 200 MHz, with `pclk` at exactly `clk_div`/2 from eight phases, at 24.94 MHz, and swept over 32 frequencies from 10 to 200 MHz against `clk_div` at 50 and 6.25 MHz (never a loss while `clk_div` runs, a loss within 134 `pclk` cycles after it stops), stop, standby and unlocked stop |
 | `tb_regs.sv` | once for each `pclk` of 33.3 MHz, 25 MHz (`clk_div`/2 exactly), 24.94 MHz, 200 MHz and 10 MHz, with a 200 MHz input: reset values, cold lock and CODES readback with wait states, CTRL fields, override with FORCE writes at random `pclk` phases, load_track, TRACK readback, restart, a reset of `presetn` alone after an odd number of TRACK writes, 40 µs of lock with no drop of `clock_alive` or `locked` and the register clock closed, standby with CODES read from the parked sequencer and a FORCE write while stopped, clock loss with and without `auto_relock`, a CODES read across a clock loss (the read ends, the request is answered after the return, and the snapshot register changes only while a read waits for it with `clock_alive` high), FORCE and TRACK written during a reset of `rst_n` alone and delivered after it, cal_fail park and restart, overrun |
 | `tb_reset.sv` | every output bit known after reset of both sides, together and alone |
 
 The search plant in `tb_search.sv` answers with two edges of latency, so a decision taken one edge early fails the cold-lock cases. Each bench was also run against edited copies of the RTL (decision at the first edge, a 12-cycle guard, the wrong `invert`, overrun ignored, no blanking edge before a relock, a handshake without busy, no `pready` wait, `locked` not gated, no coarse-end block), and each edit failed at least one case. For the register side, the TRACK channel's source reset on `presetn` fails the `presetn` case at every `pclk`, an echo limit of 64 fails the monitor stop case, and the RTL of commit f0f0d9a (heartbeat monitor, snapshot on every change) fails 9 cases of `tb_regs` and then hangs until its time limit.
 
-The logic bench (`python3 -m narix.logic_bench`) adds a case `lock_with_pclk_25`: a cold lock at 200 MHz with `pclk` at 25 MHz, then 2,000 `clk_div` edges in which `locked` and `clock_alive` must stay high, and STATUS must then read locked, `clock_alive` and no `lost_lock`.
+The logic bench (`python3 -m narix.logic_bench`) adds a case `lock_with_pclk_25`: a cold lock at 200 MHz with `pclk` at 25 MHz, then 2,000 `clk_div` edges in which `locked` and `clock_alive` must stay high, and STATUS must then read locked, `clock_alive` and no `lost_lock`. Over all its runs, `sel_ready_every_edge` requires a toggle of `sel_ready` at every `clk_div` edge from its first toggle after each reset.
 
 | Result (Icarus 13.0, ngspice-45) at commit dad2011 | Value |
 |---|---|
