@@ -14,6 +14,11 @@ CODES = 32
 CCDC_POINTS = (1, 2, 3, 4, 5, 8, 16, 31, 32, 63)
 DIVIDE = 4                # reference cycles in one clk_div cycle
 BANK_LATENCY = 2          # reference cycles from a clk_div edge to count, invert and bypass at the cells
+LOAD_EDGE = 3             # the combiner edge after a select word's arrival that loads it into the bank
+
+# From the clk_div edge at the core's port to the select word and its ready bit at the bank: the logic's clock
+# tree, clock-to-output and routes, about 0.6 ns at fast, 0.85 ns at typical and 1.2 ns at slow.
+WORD_DELAY = 1.0e-9
 
 # Ring jitter budget of the plan (3.6 ps rms over 3 ns of counting). This is a budget figure, not a
 # simulated one, and it stands until the ring phase-noise estimate exists.
@@ -228,6 +233,12 @@ def loop_delay(params, codes, period, temp=None):
     return edge * period / 2 + edge_delay(delays, codes, edge)
 
 
+def check_delay(value, name):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+        raise ModelError(f"{name} is no delay: {value!r}")
+    return float(value)
+
+
 def check_codes(codes):
     codes = Codes(*(int(value) for value in codes))
     if not (0 <= codes.count <= COUNT_MAX and 0 <= codes.coarse < CODES and 0 <= codes.fine < CODES
@@ -243,7 +254,7 @@ class Trigger(NamedTuple):
     edge: int
     codes: Codes       # count, invert and bypass taken at the cell
     cell: float        # cell delay with jitter
-    select: float      # when the edge meets the line selects
+    select: float      # combiner edge, when the edge meets the line selects
 
 
 class Loop:
@@ -251,22 +262,35 @@ class Loop:
 
     Time runs in seconds from the first clk_div edge, and fe rises at every whole period. The input
     phase shifts every fixed delay by that share of a period.
+
+    Count, invert and bypass reach the cells BANK_LATENCY periods after their clk_div edge. The coarse
+    and fine codes reach the select bank word_delay after it, and the bank loads them at the third
+    combiner edge after that, the first edge to meet them.
     """
 
-    def __init__(self, params, frequency, phase=0.0, temp=None, seed=1, jitter=True, preset=None):
+    def __init__(self, params, frequency, phase=0.0, temp=None, seed=1, jitter=True, preset=None,
+                 word_delay=WORD_DELAY):
         self.params = params
         self.period = 1.0 / float(frequency)
         self.phase = float(phase)
         self.delays = params.at(temp)
+        self.word_delay = check_delay(word_delay, "word_delay")
         self.rng = np.random.default_rng(seed)
         self.jitter = jitter
         self.edge_time = 0.0         # time of the clk_div edge being answered
         self.times = []              # clk_div edges with their codes
         self.history = []
+        self.words = []              # (arrival at the bank, codes) of words whose toggle is in the flops
+        self.edges = []              # combiner edges, sorted, that may still count towards a load
+        self.loads = []              # times at which the bank loaded a word
+        self.loaded = []             # the words loaded
         if preset is not None:
             # codes held in the bank before the first clk_div edge, as in a run started from preset codes
+            preset = check_codes(preset)
             self.times.append(-math.inf)
-            self.history.append(check_codes(preset))
+            self.history.append(preset)
+            self.loads.append(-math.inf)
+            self.loaded.append(preset)
         self.next_launch = 0         # index of the next fe half period
         self.busy = [-math.inf, -math.inf]
         self.pending = []            # triggers whose selects are not known yet
@@ -282,6 +306,11 @@ class Loop:
         index = bisect.bisect_right(self.times, time + 1e-15) - 1
         return self.history[index] if index >= 0 else None
 
+    def selects_at(self, time):
+        """The word in the bank at a combiner edge; the edge that loads a word meets it."""
+        index = bisect.bisect_right(self.loads, time + 1e-15) - 1
+        return self.loaded[index] if index >= 0 else None
+
     # drift and parking
 
     def set_temperature(self, temp):
@@ -295,6 +324,13 @@ class Loop:
         self.busy = [-math.inf, -math.inf]
         self.times, self.history = self.times[-1:], self.history[-1:]
 
+        # The edges that would load a waiting word are lost, so the bank keeps the word it holds and the
+        # next word after the wake waits for its own three edges.
+        self.words.clear()
+        self.edges.clear()
+        self.loaded = self.loaded[-1:]
+        self.loads = [-math.inf] * len(self.loaded)
+
     # one clk_div cycle
 
     def clock(self, codes):
@@ -303,6 +339,13 @@ class Loop:
         now = self.edge_time
         self.times.append(now)
         self.history.append(codes)
+        if self.loaded:
+            self.words.append((now + self.word_delay, codes))
+        else:
+            # The latches and the ready flops start in no defined state. We take the first word as held
+            # from the start, its toggle as taken, and let the second word make the first load.
+            self.loads.append(-math.inf)
+            self.loaded.append(codes)
         horizon = now + DIVIDE * self.period
 
         # launch every fe edge up to the next clk_div edge
@@ -312,6 +355,10 @@ class Loop:
                 break
             self.launch(launch, self.next_launch % 2)
             self.next_launch += 1
+
+        # Every combiner edge before the horizon comes from an fe edge before it, so the loads up to the
+        # horizon are known, and with them the word that each edge before it meets.
+        self.load(horizon)
 
         # resolve the edges whose selects are now known
         waiting = []
@@ -334,10 +381,38 @@ class Loop:
         # Codes older than eight clk_div cycles are never looked up again.
         while len(self.times) > 1 and self.times[1] < now - 8 * DIVIDE * self.period:
             del self.times[0], self.history[0]
+        while len(self.loads) > 1 and self.loads[1] < now - 8 * DIVIDE * self.period:
+            del self.loads[0], self.loaded[0]
 
         self.edge_time = horizon
         self.cycles += 1
         return late, overrun
+
+    def load(self, horizon):
+        """Follow the ready flops through every combiner edge before the horizon.
+
+        The first flop takes a toggle at the first edge after its word reaches the bank, and the latches
+        open at the third, where they take the word then at the bank. While every word arrives after
+        the load of the one before, as at four reference periods a clk_div cycle unless the cells
+        overrun deeply, each word loads at its own third edge. Under deep overrun the next word can
+        arrive first and is taken in its place, and two toggles between the same two edges cancel, so
+        neither word loads.
+        """
+        while self.words:
+            first = bisect.bisect_right(self.edges, self.words[0][0])
+            third = first + LOAD_EDGE - 1
+            if third >= bisect.bisect_left(self.edges, horizon - 1e-15):
+                break
+            toggles = sum(1 for time, _ in self.words if bisect.bisect_right(self.edges, time) == first)
+            if toggles % 2:
+                when = self.edges[third]
+                self.loads.append(when)
+                self.loaded.append([codes for time, codes in self.words if time <= when][-1])
+            del self.words[:toggles]
+
+        # edges no later than the next arrival never count
+        after = self.words[0][0] if self.words else horizon - 1e-15
+        del self.edges[:bisect.bisect_right(self.edges, after)]
 
     def detect(self, fe):
         """pd_late of the fe edge at this time.
@@ -362,20 +437,20 @@ class Loop:
         codes = self.codes_at(launch - BANK_LATENCY * self.period)
         if codes is None:
             return
-        if codes.bypass:
-            self.pending.append(Trigger(launch, edge, codes, 0.0, launch))
-            return
-        if launch < self.busy[edge] - 1e-15:
-            self.missed.append(launch)
-            return
-        cell = self.delays.d_count[codes.count]
-        if self.jitter:
-            cell += self.params.jitter_per_cycle * math.sqrt(codes.count) * self.rng.standard_normal()
-        self.busy[edge] = launch + cell + self.delays.recovery
+        cell = 0.0
+        if not codes.bypass:
+            if launch < self.busy[edge] - 1e-15:
+                self.missed.append(launch)
+                return
+            cell = self.delays.d_count[codes.count]
+            if self.jitter:
+                cell += self.params.jitter_per_cycle * math.sqrt(codes.count) * self.rng.standard_normal()
+            self.busy[edge] = launch + cell + self.delays.recovery
         self.pending.append(Trigger(launch, edge, codes, cell, launch + cell))
+        bisect.insort(self.edges, launch + cell)
 
     def arrive(self, trigger):
-        selects = self.codes_at(trigger.select)
+        selects = self.selects_at(trigger.select)
         codes = trigger.codes
         side = polarity(trigger.edge, codes.invert)
         mode = int(bool(codes.bypass))

@@ -178,14 +178,78 @@ def test_count_reaches_the_cells_two_periods_after_the_edge():
     assert min(launches(loop, params, new)) == 10
 
 
-def test_selects_act_at_once():
+@pytest.mark.parametrize("frequency, held, second, third, last_old, first_new", [
+    # count 4, combiner edges 3 ns after each launch: 40.5 ns lies before the word reaches the bank at 41 ns
+    (200e6, Codes(4, 0, 0, 3, 5), 45.5 * NS, 48 * NS, 8, 9),
+    # bypass, combiner edges on the launches every 1.25 ns, word at the bank at 21 ns
+    (400e6, Codes(0, 0, 1, 3, 5), 22.5 * NS, 23.75 * NS, 9, 10),
+])
+def test_selects_load_at_the_third_combiner_edge_after_the_word(frequency, held, second, third, last_old, first_new):
     params = params_from_figures(figures(), 25)
-    loop = Loop(params, 200e6, jitter=False)
-    old, new = Codes(2, 0, 0, 3, 5), Codes(2, 0, 0, 4, 5)
+    loop = Loop(params, frequency, jitter=False)
+    old, new = held, held._replace(coarse=4)
     for codes in (old, old, new, new, new):
         loop.clock(codes)
-    assert max(launches(loop, params, old)) == 7
-    assert min(launches(loop, params, new)) == 8
+    assert loop.selects_at(second) == old
+    assert loop.selects_at(third) == new
+    assert max(launches(loop, params, old)) == last_old
+    assert min(launches(loop, params, new)) == first_new
+
+
+def test_preset_holds_until_the_first_load():
+    # the first word reaches the bank at 1 ns and loads at the edge of the launch at 5 ns
+    params = params_from_figures(figures(), 25)
+    preset, first = Codes(4, 0, 0, 6, 5), Codes(4, 0, 0, 3, 5)
+    loop = Loop(params, 200e6, jitter=False, preset=preset)
+    for _ in range(3):
+        loop.clock(first)
+    assert loop.selects_at(5.5 * NS) == preset
+    assert loop.selects_at(8 * NS) == first
+    assert launches(loop, params, preset) == [0]
+    assert min(launches(loop, params, first)) == 1
+
+
+def test_first_word_after_a_wake_waits_for_its_own_load():
+    # the word of the wake at 60 ns reaches the bank at 61 ns and loads at the edge of the launch at 65 ns
+    params = params_from_figures(figures(), 25)
+    old, new = Codes(4, 0, 0, 3, 5), Codes(4, 0, 0, 4, 5)
+    loop = Loop(params, 200e6, jitter=False)
+    for _ in range(3):
+        loop.clock(old)
+    loop.stop()
+    for _ in range(3):
+        loop.clock(new)
+    assert loop.selects_at(65.5 * NS) == old
+    assert loop.selects_at(68 * NS) == new
+    assert max(launches(loop, params, old)) == 12
+    assert min(launches(loop, params, new)) == 13
+
+
+def coarse_in_force(count, times, cycles=8):
+    """Coarse code at the bank at each time (ns), at 200 MHz with the coarse code one up at every clk_div edge."""
+    loop = Loop(params_from_figures(figures(), 25), 200e6, jitter=False)
+    for cycle in range(cycles):
+        loop.clock(Codes(count, 0, 0, 3 + cycle, 5))
+    return [loop.selects_at(time * NS).coarse for time in times]
+
+
+def test_word_at_the_bank_takes_the_load_of_the_one_before():
+    # Each cell takes one trigger in three at count 21. The word of 40 ns loads at 66.5 ns, when the
+    # word of 60 ns is already at the bank, so that one is taken and the word of 40 ns never acts.
+    assert coarse_in_force(21, (36.4, 36.5, 66.4, 66.5, 81.4, 81.5, 96.5)) == [3, 4, 4, 6, 6, 7, 7]
+
+
+def test_two_toggles_between_two_edges_cancel():
+    # At count 63 each cell takes one trigger in seven; the words of 20 and 40 ns reach the bank
+    # before the edge at 42.5 ns and load nothing, and the word of 60 ns loads at 112.5 ns with the
+    # word of 100 ns in its place.
+    assert coarse_in_force(63, (42.5, 80, 112.4, 112.5)) == [3, 3, 3, 8]
+
+
+@pytest.mark.parametrize("delay", [-0.2 * NS, None, math.nan, "1 ns"])
+def test_garbled_word_delay_fails(delay):
+    with pytest.raises(ModelError, match="word_delay"):
+        Loop(params_from_figures(figures(), 25), 200e6, word_delay=delay)
 
 
 def test_decision_belongs_to_the_fe_edge_before_the_next_clk_div_edge():

@@ -30,7 +30,7 @@ reads, and reports an offset of 42 ps only when both ends read alike.
 | Item | Model |
 |---|---|
 | count, invert, bypass | taken by a cell at its trigger, from the codes of two reference periods earlier |
-| coarse and fine selects | taken when the edge leaves the cell (trigger plus cell delay), so a select change acts at once |
+| coarse and fine selects | taken when the edge leaves the cell (trigger plus cell delay), from the third combiner edge after the word reaches the bank (doc/notes/model-select-load.md) |
 | PD decision | every rising fe edge, and the logic takes the one a period before its `clk_div` edge |
 | overrun | a trigger that meets a busy cell is missed and flagged; the flag covers the triggers since the last `clk_div` edge |
 | busy time | cell delay plus recovery (done width plus a quarter ring period) |
