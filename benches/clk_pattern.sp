@@ -78,6 +78,12 @@ vcode_fs28 ctl_fs28 0 0
 vcode_fs29 ctl_fs29 0 0
 vcode_fs30 ctl_fs30 0 0
 
+* SELECT WORD READY
+* A kit flop toggles ready at every clk_div edge, as the logic does, so the bank loads the word once
+* a clk_div period.
+xready ctl_sel_ready logic_clk ready_next vddl vddl 0 sg13g2_dfrbpq_1
+xready_next ready_next ctl_sel_ready vddl 0 sg13g2_inv_1
+
 .option method=trap
 .control
 set num_threads=1

@@ -13,11 +13,15 @@ xsource clock_source source_n vdd 0 nx_inv_1
 xcomb source_n comb_out vdd 0 nx_inv_4          $ the combiner's output stage
 
 * BANK AND LINES
-* The bank starts from coarse 10 and fine 14 and takes coarse 11 and fine 2 at 7 ns. At 6 ns the
-* move fell inside the slow corner's pulse of the 5.5 ns edge.
+* The ready flops are cleared until 0.1 ns and ready toggles at 0.2 ns, so the bank loads coarse 10
+* and fine 14 at the third combiner edge (5.5 ns). The word moves to coarse 11 and fine 2 at 7 ns with
+* the next toggle, so the edge at 8 ns must still meet the old word and the edge at 13 ns, the third
+* after the toggle, the new one.
 vcarry carry 0 pwl(0 0 7n 0 7.04n {vdd})
 vcarry_n carry_n 0 pwl(0 {vdd} 7n {vdd} 7.04n 0)
-xselect vdd 0 comb_out fine_in fine_out coarse_in
+vready ready 0 pwl(0 0 0.2n 0 0.24n {vdd} 7n {vdd} 7.04n 0)
+vready_rst ready_rst_n 0 pwl(0 0 0.1n 0 0.14n {vdd})   $ sleep_n, clear until 0.1 ns
+xselect vdd 0 comb_out fine_in fine_out coarse_in ready ready_rst_n
 + sel_on sel_on sel_on sel_on sel_on sel_on sel_on sel_on sel_on sel_on carry
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + sel_on sel_on carry_n carry_n carry_n carry_n carry_n carry_n carry_n carry_n carry_n carry_n carry_n carry_n
@@ -43,15 +47,15 @@ cload clk_out 0 90f
 * routes of narix_core.
 cw_ccdu_out comb_out 0 13.0f   $ 65 um
 cw_fine_out fine_out 0 3.8f    $ 19 um
+cw_ready ready 0 22.0f   $ 110 um
 
 * At ss, 1.14 V and -40 C the operating point finds no solution (gmin and source stepping fail, NaN on
 * the first node) without a path to ground on every node. A 1 TOhm shunt gives one; it moves no figure of
 * the three corners (doc/notes/select-bank-operating-point.md).
 .option method=trap rshunt=1e12
-.tran 2p 12n 0 10p
+.tran 2p 17n 0 10p
 
-* The rise at 5.5 ns and the fall at 8 ns give the delays. The code moved at 7 ns, so the
-* edge at 8 ns must meet coarse 11 and fine 2 in the latches, and the one at 5.5 ns the old code.
+* The rise at 5.5 ns and the fall at 8 ns give the delays.
 .control
 set num_threads=1
 run
@@ -64,13 +68,16 @@ meas tran t_coarse_rise trig v(fine_out) val=$half rise=2 targ v(coarse_in) val=
 meas tran t_coarse_fall trig v(fine_out) val=$half fall=2 targ v(coarse_in) val=$half fall=2
 meas tran old_coarse_10 find v(qc10) at=7n
 meas tran old_fine_2 find v(qf2) at=7n
-meas tran new_coarse_10 find v(qc10) at=11.5n
-meas tran new_fine_2 find v(qf2) at=11.5n
+meas tran held_coarse_10 find v(qc10) at=12.5n
+meas tran held_fine_2 find v(qf2) at=12.5n
+meas tran new_coarse_10 find v(qc10) at=16.5n
+meas tran new_fine_2 find v(qf2) at=16.5n
 
 * SETTLING MARGIN
-* Fine 14 to 2 moves qf2 to qf13 low at the falling edge of 8 ns. The margin is the time from the
-* last of them crossing mid-rail to that edge entering the fine line.
-meas tran fine_entry when v(fine_in)=$half fall=1 td=7n
+* Fine 14 to 2 moves qf2 to qf13 low at the falling edge of 13 ns. The margin is the time from the
+* last of them crossing mid-rail to that edge entering the fine line. The selects are looked for from
+* the move at 7 ns, so a bank that loads early still gives its figures.
+meas tran fine_entry when v(fine_in)=$half fall=1 td=12.5n
 meas tran select_2 when v(qf2)=$half fall=1 td=7n
 meas tran select_3 when v(qf3)=$half fall=1 td=7n
 meas tran select_4 when v(qf4)=$half fall=1 td=7n
@@ -99,7 +106,7 @@ let selects[11] = select_13
 let last_select = vecmax(selects)
 let settle_margin_ps = (fine_entry - last_select)*1e12
 print settle_margin_ps
-let code_moved = (old_coarse_10 lt midpoint) * (old_fine_2 gt midpoint) * (new_coarse_10 gt midpoint) * (new_fine_2 lt midpoint)
+let code_moved = (old_coarse_10 lt midpoint) * (old_fine_2 gt midpoint) * (held_coarse_10 lt midpoint) * (held_fine_2 gt midpoint) * (new_coarse_10 gt midpoint) * (new_fine_2 lt midpoint)
 print code_moved
 .endc
 .end

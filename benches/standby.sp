@@ -52,7 +52,7 @@ vcs_on cs_on 0 {vdd}
 vfs_on fs_on 0 {vdd}
 
 xcore pad clk_out pd_late clk_div overrun run
-+ count0 count1 count2 count3 count4 count5 invert bypass
++ count0 count1 count2 count3 count4 count5 invert bypass sel_ready
 + cs_on cs_on cs_on cs_on cs_on cs_on cs_on cs_on cs_on cs_on 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + fs_on fs_on fs_on fs_on fs_on fs_on fs_on fs_on fs_on fs_on fs_on fs_on fs_on fs_on fs_on fs_on
@@ -64,6 +64,12 @@ xtree clk_out vddl 0 rx_tree_root
 xlclk logic_clk clk_div vddl 0 sg13g2_buf_4
 xlpd logic_pd pd_late vddl 0 sg13g2_buf_1
 xlov logic_ov overrun vddl 0 sg13g2_buf_1
+
+* SELECT WORD READY
+* A kit flop toggles ready at every clk_div edge, as the logic does, so the bank loads the word once
+* a clk_div period.
+xready sel_ready logic_clk ready_next vddl vddl 0 sg13g2_dfrbpq_1
+xready_next ready_next sel_ready vddl 0 sg13g2_inv_1
 
 .option method=trap
 .control

@@ -298,8 +298,8 @@ The loop bench of the first closed loop was rerun at typical and its waveforms r
 Review after the drawn fine line landed
 ---------------------------------------
 
-The numbers follow that review. Findings 20 and 21 (the select word's stimulus and the supply) are not covered
-yet and stay on the pending list (``code_step_stimulus``, ``supply_jitter``).
+The numbers follow that review. Finding 21 (the supply) is not covered yet and stays on the pending list
+(``supply_jitter``).
 
 .. list-table::
    :header-rows: 1
@@ -368,12 +368,11 @@ yet and stay on the pending list (``code_step_stimulus``, ``supply_jitter``).
      - One select bank cannot meet the code-step rows, and the bench drives its 63 selects from sources that
        switch together.
      - high
-     - In part: the bench ``code_step_word`` drives the selects from kit flops on a stand-in of the logic's
-       ``clk_div`` tree, once per ``clk_div`` with the bits' own skew, through a carry each way and fine steps
-       of 4 and 8 LSB; it is run by hand until the bank's fix and its row come. The code-step cases of CI still
-       take their selects from sources, and the selects that travel with the edge come later.
-     - ``signoff sim signoff/narix.toml code_step_word --corner C`` (doc/notes/select-word-collision.md);
-       pending ``code_step_stimulus`` and row ``code_step_edge`` (pending)
+     - In part: every case of the code-step bench drives the selects from kit flops on a stand-in of the logic's
+       ``clk_div`` tree, once per ``clk_div`` with the bits' own skew, through a carry each way, and the corner's
+       collision case also through fine steps of 4 and 8 LSB (doc/notes/select-word-collision.md). One bank still
+       misses the code-step rows; the selects that travel with the edge come later.
+     - ``code_step`` bench, rows ``code_step_edge`` and ``code_step_word`` (both pending) and ``code_step_pulse``
    * - 21
      - Every bench runs from an ideal supply, so the period pattern and the jitter are ideal-supply figures.
      - medium
@@ -435,8 +434,7 @@ yet and stay on the pending list (``code_step_stimulus``, ``supply_jitter``).
 Review of the plan revised after the fine line landed
 -----------------------------------------------------
 
-The numbers follow that review. Its finding 27 (the select word against the bank's load pulses) is not covered
-yet and stays on the pending list (``select_word_ready``).
+The numbers follow that review.
 
 .. list-table::
    :header-rows: 1
@@ -459,10 +457,14 @@ yet and stays on the pending list (``select_word_ready``).
      - Nothing times the select word against the bank's load pulses, so near some input frequency a pulse lands
        on a moving word and at a carry one edge lands up to 110 ps off with ``locked`` high.
      - high
-     - Not covered yet: the word held a whole ``clk_div`` period with a ready bit that passes two flops clocked
-       by the bank's own pulses. The failing case is shown on transistors with today's bank at each corner's
-       collision frequency.
-     - ``code_step_word`` bench, run by hand (doc/notes/select-word-collision.md); pending ``select_word_ready``
+     - The controller holds the word a whole ``clk_div`` period and toggles ``sel_ready`` with it, and the bank
+       loads only after the toggle has passed two flops clocked at the end of its own pulses
+       (doc/notes/select-bank.md). At the collision frequencies no load meets a moving word; the carries there
+       still land 28.1 ps off at typical from the single bank's first edge through a turned coarse cell
+       (finding 20), so row ``code_step_word`` is pending.
+     - row ``select_bank_load_edge`` of the ``select_bank`` bench with the fault ``select_ready_one_flop``;
+       row ``code_step_word`` of the ``code_step`` bench (pending); RTL case ``sel_ready_toggles_with_select_word``
+       and logic bench verdict ``sel_ready_every_edge``
    * - 28
      - The plan's ``pd_late`` budget put the clock tree's insertion on the wrong side. Setup has half a reference
        period plus the insertion, hold half a period less it, and a max-delay bound never checks hold.

@@ -30,6 +30,12 @@ COUNTER_EDGES_AHEAD = 1
 # Input bridge and d_cosim of the behavioural cells, 1 ps each, before done starts its ramp
 BRIDGE_LAG = 2e-12
 
+# Static runs toggle the select word's ready bit every reference period from here
+READY_TOGGLE = 0.1e-9
+# The bank loads a word two to three combiner edges after its ready toggle, so a sweep code is held for two
+# reference periods and the second rising edge is the one measured.
+SWEEP_HOLD = 2
+
 # The zero-skew fine code is kept this far from either end, so the sweep window fits.
 FINE_WINDOW = (sweep.SWEEP_HALF_WIDTH, 31 - sweep.SWEEP_HALF_WIDTH)
 FINE_CENTRE = 15
@@ -50,12 +56,20 @@ class Codes:
     fine: int
 
     def levels(self, vdd, skip=()):
-        """Static code sources for a run without the controller."""
+        """Static code sources for a run without the controller.
+
+        ready toggles every reference period from 0.1 ns, so the bank loads the word within its first few
+        combiner edges whatever state its ready flops power up in, before the count reaches the cells.
+        """
         bits = {f"count{bit}": self.count >> bit & 1 for bit in range(6)}
         bits |= {f"cs{bit}": int(bit < self.coarse) for bit in range(32)}
         bits |= {f"fs{bit}": int(bit < self.fine) for bit in range(31)}
         bits |= {"invert": self.invert, "bypass": 0, "run": 1}
-        return "\n".join(f"vcode_{node} ctl_{node} 0 {vdd * level:g}" for node, level in bits.items() if node not in skip)
+        lines = [f"vcode_{node} ctl_{node} 0 {vdd * level:g}" for node, level in bits.items() if node not in skip]
+        if "sel_ready" not in skip:
+            lines.append(f"vcode_sel_ready ctl_sel_ready 0 pulse(0 {vdd:g} {READY_TOGGLE:g} 40p 40p "
+                         f"{PERIOD - 40e-12:g} {2 * PERIOD:g})")
+        return "\n".join(lines)
 
     def text(self):
         return f"count {self.count} invert {self.invert} coarse {self.coarse} fine {self.fine}"
@@ -82,7 +96,7 @@ def transient(corner, name, cycles, probes, step=MAX_STEP, stop_when=None):
 
 LOGIC_OUTPUTS = (["ctl_run"] + [f"ctl_count{bit}" for bit in range(5, -1, -1)] + ["ctl_invert", "ctl_bypass"]
                  + [f"ctl_cs{bit}" for bit in range(31, -1, -1)] + [f"ctl_fs{bit}" for bit in range(30, -1, -1)]
-                 + ["ctl_locked", "ctl_tracking"])
+                 + ["ctl_locked", "ctl_tracking", "ctl_sel_ready"])
 LOGIC_INPUTS = ["ctl_clk_div", "ctl_rst_n", "ctl_pd_late", "ctl_overrun", "ctl_boot"]
 
 
@@ -327,18 +341,27 @@ def held_run(corner, codes, report):
 
 # FINE SWEEP
 def sweep_run(corner, zero, held, lsb, report):
-    """Hold each fine code from four below to four above the zero-skew code for one reference period, up and down.
+    """Hold each fine code from four below to four above the zero-skew code for two reference periods, up and down.
 
-    Each code is switched a quarter period after the rising edge has left the fine line, so the next rising
-    edge passes the line wholly under the new code and its fb edge, and the PD decision on it, belong to it.
+    Each code is switched, with a toggle of ready, a quarter period after the rising edge has left the fine line.
+    The bank loads it at the third combiner edge after that, so the second rising edge passes the line wholly
+    under the new code and its fb edge, and the PD decision on it, belong to it. The bank's fine outputs at
+    that edge are checked against the code.
     """
     codes = sweep.sweep_codes(zero.fine)
     first = held.steady_cycle + 1
-    switches = [(first + slot) * PERIOD + held.fine_phase + PERIOD / 4 for slot in range(len(codes) - 1)]
-    cycles = int(np.ceil((switches[-1] + 3 * PERIOD) / PERIOD))
-    probes = STATIC_PROBES + ["v(xcore.fine_out)"] + LEAF_PROBES
-    body = "\n".join([harness(False), zero.levels(corner.vdd, skip=[f"fs{bit}" for bit in range(31)]),
-                      sweep.select_sources(codes, switches, corner.vdd), transient(corner, "sweep", cycles, probes)])
+    switches = [(first + SWEEP_HOLD * slot) * PERIOD + held.fine_phase + PERIOD / 4 for slot in range(len(codes) - 1)]
+    cycles = int(np.ceil((switches[-1] + (SWEEP_HOLD + 2) * PERIOD) / PERIOD))
+    watched = list(range(max(min(codes) - 1, 0), min(max(codes) + 1, 31)))
+    bank_probes = [f"v(xcore.qf{bit})" for bit in watched]
+    probes = STATIC_PROBES + ["v(xcore.fine_out)"] + LEAF_PROBES + bank_probes
+    # ready toggles every period until two periods before the first switch, and then with every switch
+    toggles = list(np.arange(READY_TOGGLE, switches[0] - 2 * PERIOD, PERIOD)) + switches
+    ready = sweep.pwl_points([corner.vdd * (index % 2) for index in range(len(toggles) + 1)], toggles)
+    body = "\n".join([harness(False),
+                      zero.levels(corner.vdd, skip=[f"fs{bit}" for bit in range(31)] + ["sel_ready"]),
+                      sweep.select_sources(codes, switches, corner.vdd), f"vsweep_ready ctl_sel_ready 0 pwl({ready})",
+                      transient(corner, "sweep", cycles, probes)])
     run_ngspice(corner, "sweep", body, minutes=75)
     data = waves(corner, "sweep", probes)
     time, vdd = data["time"], corner.vdd
@@ -362,6 +385,9 @@ def sweep_run(corner, zero, held, lsb, report):
         mine = np.flatnonzero(slots == slot)
         if not mine.size:
             raise BenchError(f"no fb edge passed the fine line under sweep slot {slot} (code {codes[slot]})")
+        loaded = watched[0] + sum(int(np.interp(passed[mine[-1]], time, data[probe]) > vdd / 2) for probe in bank_probes)
+        if loaded != codes[slot]:
+            raise BenchError(f"the bank held fine {loaded} at the last edge of sweep slot {slot}, not {codes[slot]}")
         held_codes.append(codes[slot])
         held_skews.append(skews[mine[-1]])
         held_leaf.append(leaf[mine[-1]])

@@ -1,5 +1,5 @@
 .subckt narix_core clk_in clk_out pd_late clk_div overrun run
-+ count0 count1 count2 count3 count4 count5 invert bypass
++ count0 count1 count2 count3 count4 count5 invert bypass sel_ready
 + cs0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 cs8 cs9 cs10 cs11 cs12 cs13 cs14 cs15
 + cs16 cs17 cs18 cs19 cs20 cs21 cs22 cs23 cs24 cs25 cs26 cs27 cs28 cs29 cs30 cs31
 + fs0 fs1 fs2 fs3 fs4 fs5 fs6 fs7 fs8 fs9 fs10 fs11 fs12 fs13 fs14 fs15
@@ -30,7 +30,7 @@ xwindow overrun_a overrun_b clk_div_b sleep overrun vdd vss overrun_window
 xcomb done_a done_b clk qinv qbyp ccdu_out vdd vss edge_combiner
 
 * SELECT BANK AND LINES
-xselect vdd vss ccdu_out fine_in fine_out coarse_in
+xselect vdd vss ccdu_out fine_in fine_out coarse_in sel_ready sleep_n
 + cs0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 cs8 cs9 cs10 cs11 cs12 cs13 cs14 cs15
 + cs16 cs17 cs18 cs19 cs20 cs21 cs22 cs23 cs24 cs25 cs26 cs27 cs28 cs29 cs30 cs31
 + fs0 fs1 fs2 fs3 fs4 fs5 fs6 fs7 fs8 fs9 fs10 fs11 fs12 fs13 fs14 fs15
@@ -100,6 +100,8 @@ cw_count4 count4 vss 1.0f
 cw_count5 count5 vss 1.0f
 cw_invert invert vss 1.0f
 cw_bypass bypass vss 1.0f
+* the select word's ready bit from the north edge, with the coarse selects, 110 um
+cw_sel_ready sel_ready vss 22.0f
 * selects from the north edge: even fine 68 um, odd fine 93 um, coarse 110 um
 cw_fs0 fs0 vss 13.6f
 cw_fs1 fs1 vss 18.6f
@@ -170,6 +172,6 @@ cw_park park vss 2.0f   $ 10 um
 cw_settle_clk settle_clk vss 1.0f
 cw_settle1 settle1 vss 1.0f
 cw_settle2 settle2 vss 1.0f
-cw_sleep_n sleep_n vss 1.0f
+cw_sleep_n sleep_n vss 4.0f   $ 20 um, with the select bank's ready flops
 cw_sleep sleep vss 26.0f   $ 130 um, both cells, div4 and the overrun window
 .ends

@@ -1,4 +1,4 @@
-.subckt select_bank vdd vss comb_out fine_in fine_out coarse_in
+.subckt select_bank vdd vss comb_out fine_in fine_out coarse_in ready ready_rst_n
 + cs0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 cs8 cs9 cs10 cs11 cs12 cs13 cs14 cs15
 + cs16 cs17 cs18 cs19 cs20 cs21 cs22 cs23 cs24 cs25 cs26 cs27 cs28 cs29 cs30 cs31
 + fs0 fs1 fs2 fs3 fs4 fs5 fs6 fs7 fs8 fs9 fs10 fs11 fs12 fs13 fs14 fs15
@@ -16,8 +16,13 @@
 * meets one code version in both lines. The edge before it has half a period, less the settling
 * delay and the fine line, to pass its turning cell in the coarse line.
 *
-* A controller code that moves during the pulse still settles before its edge enters the fine line,
-* because the settling delay outlasts the pulse and the latch.
+* LOADS ONLY A SETTLED WORD
+* The controller holds its select word for a whole clk_div period and toggles ready with it. ready
+* passes two flops clocked at the end of each pulse, and only the pulse after a toggle has passed
+* both of them opens the latches; the third flop then marks the toggle as taken. So every load comes
+* two to three combiner edges (one to one and a half reference periods) after the word moved, and
+* none meets a moving word, whatever the input frequency. One load a clk_div period also pulses
+* the 63 latch gates an eighth as often as a load at every combiner edge.
 
 * SETTLING DELAY
 * Twenty stages take 580 ps at typical, where the pulse ends and the latch follows in about 500 ps.
@@ -52,9 +57,11 @@ xdelay_4 delay_3 delay_4 vdd vss nx_inv_1
 xdelay_5 delay_4 delay_5 vdd vss nx_inv_1
 xdelay_6 delay_5 delay_6 vdd vss nx_inv_1
 xpulse_rise settle_1 delay_5 pulse_rise vdd vss nx_nor2_1
-xpulse_rise_n pulse_rise pulse_rise_n vdd vss nx_inv_2
 xpulse_fall settle_2 delay_6 pulse_fall vdd vss nx_nor2_1
-xpulse_fall_n pulse_fall pulse_fall_n vdd vss nx_inv_2
+* Each pulse passes a NAND with load in place of an inverter, so the gate adds no stage to the pulse
+* path. load moves only just after a pulse has ended, so it never cuts one.
+xpulse_rise_n pulse_rise load pulse_rise_n vdd vss nx_nand2_1
+xpulse_fall_n pulse_fall load pulse_fall_n vdd vss nx_nand2_1
 xpulse_either pulse_rise_n pulse_fall_n pulse_raw vdd vss nx_nand2_1
 xpulse_1 pulse_raw pulse_pre vdd vss nx_inv_2
 xpulse_p pulse_pre pulse vdd vss nx_inv_8       $ 63 latch gates and 282 um of wire
@@ -62,6 +69,25 @@ xpulse_p pulse_pre pulse vdd vss nx_inv_8       $ 63 latch gates and 282 um of w
 * with the wire estimates, and no latch opened.
 xpulse_b pulse_pre pulse_b vdd vss nx_inv_4
 xpulse_n pulse_b pulse_n vdd vss nx_inv_8
+
+* READY FLOPS
+* ready_clock rises after either pulse has ended, at every combiner edge whether the latches opened or
+* not. The pulses alone held it low for too short a time at typical, and the third flop missed the end
+* of a load, so four inverters stretch the low phase by about 100 ps. Kit flops, as in the logic. The
+* core clears them with sleep, when no pulse is in flight, so every wake starts from a known state. At
+* power-up they start at random, and the first load comes within two clk_div periods.
+xpulse_done pulse_rise pulse_fall pulse_done vdd vss nx_nor2_1
+xdone_1 pulse_done done_1 vdd vss nx_inv_1
+xdone_2 done_1 done_2 vdd vss nx_inv_1
+xdone_3 done_2 done_3 vdd vss nx_inv_1
+xdone_4 done_3 done_4 vdd vss nx_inv_1
+xready_clock_n pulse_done done_4 ready_clock_n vdd vss nx_nand2_1
+xready_clock ready_clock_n ready_clock vdd vss nx_inv_2             $ three flop clocks and 10 um
+xready_1 ready_1 ready_clock ready ready_rst_n vdd vss sg13g2_dfrbpq_1     $ may go metastable; half a period to settle
+xready_2 ready_2 ready_clock ready_1 ready_rst_n vdd vss sg13g2_dfrbpq_1   $ the toggle, two flops on
+xready_3 ready_3 ready_clock ready_2 ready_rst_n vdd vss sg13g2_dfrbpq_1   $ the toggle taken
+xload_n load_n ready_2 ready_3 vdd vss sg13g2_xnor2_1
+xload load_n load vdd vss nx_inv_1                                $ two NAND inputs
 
 * FINE SELECTS
 xfine0 fs0 pulse pulse_n qf0 qf0_n vdd vss nx_ccdc_latch
@@ -166,6 +192,18 @@ cw_delay_5 delay_5 vss 0.6f
 cw_delay_6 delay_6 vss 0.6f
 cw_pulse_rise pulse_rise vss 0.6f
 cw_pulse_rise_n pulse_rise_n vss 0.6f
+cw_pulse_done pulse_done vss 0.6f
+cw_done_1 done_1 vss 0.6f
+cw_done_2 done_2 vss 0.6f
+cw_done_3 done_3 vss 0.6f
+cw_done_4 done_4 vss 0.6f
+cw_ready_clock_n ready_clock_n vss 0.6f
+cw_ready_clock ready_clock vss 2.0f   $ 10 um to the three flops
+cw_ready_1 ready_1 vss 0.6f
+cw_ready_2 ready_2 vss 0.8f   $ 4 um, next flop and the XNOR
+cw_ready_3 ready_3 vss 0.6f
+cw_load_n load_n vss 0.6f
+cw_load load vss 1.6f   $ 8 um to both pulse NANDs
 cw_pulse_fall pulse_fall vss 0.6f
 cw_pulse_fall_n pulse_fall_n vss 0.6f
 cw_pulse_raw pulse_raw vss 0.6f

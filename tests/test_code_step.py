@@ -40,59 +40,15 @@ def clock(time, rises, falls):
     return np.where(np.any([(time >= r) & (time < f) for r, f in zip(rises, falls)], axis=0), VDD, 0.0)
 
 
-def test_judge_reads_a_late_edge_and_a_runt():
-    case = code_step.Case("test", 200e6, 2, 0, 0, 12)
-    switches = code_step.switch_times(case, 1.2e-9)
-    rises = 1.0e-9 + PERIOD * np.arange(22)
-    falls = rises + PERIOD / 2
-    rises[8] += 60e-12                                      # one edge late between the steps
-    time = np.arange(0, rises[-1] + PERIOD, 1e-12)
-    result = code_step.judge(time, clock(time, rises, falls), VDD, case, switches)
-    assert result.rise_outside == pytest.approx(60e-12, abs=2e-12)
-    assert result.fall_outside == pytest.approx(0.0, abs=2e-12)
-    assert result.narrowest == pytest.approx((PERIOD / 2 - 60e-12) / PERIOD, abs=1e-3)
-
-
-def test_judge_ignores_a_start_up_edge():
-    case = code_step.Case("test", 200e6, 3, 0, 0, 13)
-    switches = code_step.switch_times(case, 1.2e-9)
-    rises = 12.0e-9 + PERIOD * np.arange(10)
-    rises = np.concatenate([[3.1e-9], rises])            # the combiner's first edge, off its place
-    rises[3] += 20e-12                                      # one edge late between the steps
-    falls = rises + PERIOD / 2
-    time = np.arange(0, rises[-1] + PERIOD, 1e-12)
-    result = code_step.judge(time, clock(time, rises, falls), VDD, case, switches)
-    assert result.rise_outside == pytest.approx(20e-12, abs=2e-12)
-
-
-def test_judge_fails_without_edges():
-    case = code_step.Case("test", 200e6, 2, 0, 0, 12)
-    switches = code_step.switch_times(case, 1.2e-9)
-    time = np.arange(0, 30e-9, 1e-12)
-    with pytest.raises(BenchError):
-        code_step.judge(time, np.zeros_like(time), VDD, case, switches)
-
-
-def test_schedule_phases_and_sources():
-    case = code_step.Case("test", 200e6, 3, 0, 0, 12)
-    switches = code_step.switch_times(case, 0.0)
-    sixteenths = [int(round(t / PERIOD * 16)) % 16 for t in switches]
-    assert sorted(set(sixteenths[0::2])) == list(range(0, 16, 2))
-    assert sorted(sixteenths[1::2]) == list(range(1, 16, 2))
-    sources = code_step.select_sources(case, switches, VDD)
-    assert "vsel_cs12 cs12 0 pwl(0 0 " in sources          # the turning coarse select moves
-    assert "vsel_cs11 cs11 0 pwl(0 1.2)" in sources         # a lower one stays on
-    assert "vsel_fs17 fs17 0 pwl(0 1.2)" in sources         # fine 18 and up leave at a carry
-    assert "vsel_fs18 fs18 0 pwl(0 1.2 " in sources
-    assert "vsel_fs30 fs30 0 pwl(0 0)" in sources
-
-
-def test_cases_cover_both_parities_and_inverts():
-    names = [case.name for case in code_step.cases("slow")]
+def test_cases_cover_both_parities_inverts_and_the_collision():
+    chosen = code_step.cases("slow")
+    names = [case.name for case in chosen]
     top = code_step.BYPASS_TOP["slow"]
-    assert len(names) == 4
+    assert len(names) == 5
     assert f"bypass_invert1_coarse{top - 1}" in names and f"bypass_invert0_coarse{top - 1}" in names
     assert "count2_invert1_coarse12" in names and "count3_invert0_coarse13" in names
+    assert chosen[-1] == code_step.WORD_CASES["slow"] and chosen[-1].steps == code_step.WORD_STEPS
+    assert all(case.steps == code_step.CARRY_STEPS for case in chosen[:-1])
 
 
 # SELECT WORD FROM FLOPS
@@ -102,7 +58,7 @@ WORD_PERIOD = 7e-9
 def word_clocks(shift=None, drop=None):
     """clk_div rising every fourth period from the third after 1.2 ns, and clk_out rising at 0.3 ns of every period
     with its falls half a period later; shift moves one rising edge alone, drop removes one pulse."""
-    case = code_step.Case("test", 1 / WORD_PERIOD, 6, 0, 0, 9)
+    case = code_step.Case("test", 1 / WORD_PERIOD, 6, 0, 0, 9, code_step.WORD_STEPS)
     time = np.arange(0, 1.2e-9 + 40 * WORD_PERIOD, 2e-12)
     div_rises = 1.2e-9 + 0.4e-9 + WORD_PERIOD * np.arange(2, 40, 4)
     clk_div = clock(time, div_rises, div_rises + 2 * WORD_PERIOD)
@@ -117,8 +73,8 @@ def word_clocks(shift=None, drop=None):
 
 
 def test_word_judge_reads_one_late_edge_in_its_own_move():
-    # clk_div edges take the moves at periods 10, 14, 18, ...; period 16 lies in the second move
-    case, time, out, clk_div = word_clocks(shift=(16, 110e-12))
+    # clk_div edges take the moves at periods 6, 10, 14 and 18 and end the last at 22; period 12 lies in the second
+    case, time, out, clk_div = word_clocks(shift=(12, 110e-12))
     moves = code_step.judge_words(time, out, clk_div, VDD, case)
     assert len(moves) == len(code_step.WORD_STEPS)
     assert moves[1][0] == pytest.approx(110e-12, abs=3e-12)
@@ -127,17 +83,27 @@ def test_word_judge_reads_one_late_edge_in_its_own_move():
 
 
 def test_word_judge_early_edge_and_clean_run():
-    case, time, out, clk_div = word_clocks(shift=(23, -60e-12))
+    case, time, out, clk_div = word_clocks(shift=(19, -60e-12))
     moves = code_step.judge_words(time, out, clk_div, VDD, case)
     assert moves[3][0] == pytest.approx(60e-12, abs=3e-12)
+    assert max(max(move) for move in moves[:3]) == pytest.approx(0.0, abs=3e-12)
     case, time, out, clk_div = word_clocks()
     assert max(max(move) for move in code_step.judge_words(time, out, clk_div, VDD, case)) == pytest.approx(0.0, abs=3e-12)
 
 
 def test_word_judge_counts_a_missing_edge():
-    case, time, out, clk_div = word_clocks(drop=20)
+    case, time, out, clk_div = word_clocks(drop=16)
     moves = code_step.judge_words(time, out, clk_div, VDD, case)
     assert moves[2][0] == pytest.approx(WORD_PERIOD / 2)
+
+
+def test_narrowest_pulse_from_the_first_move():
+    case, time, out, clk_div = word_clocks()
+    assert code_step.narrowest(time, out, clk_div, VDD, case) == pytest.approx(0.5, abs=1e-3)
+    case, time, out, clk_div = word_clocks(shift=(12, 1.4e-9))
+    assert code_step.narrowest(time, out, clk_div, VDD, case) == pytest.approx(0.3, abs=1e-3)
+    case, time, out, clk_div = word_clocks(shift=(3, 1.4e-9))        # before the first move
+    assert code_step.narrowest(time, out, clk_div, VDD, case) == pytest.approx(0.5, abs=1e-3)
 
 
 def test_word_judge_fails_with_too_few_clk_div_edges():
@@ -148,36 +114,45 @@ def test_word_judge_fails_with_too_few_clk_div_edges():
 
 
 def test_word_inputs_move_between_clk_div_edges():
-    case = code_step.Case("test", 1 / WORD_PERIOD, 6, 0, 0, 9)
+    case = code_step.Case("test", 1 / WORD_PERIOD, 6, 0, 0, 9, code_step.WORD_STEPS)
     times = code_step.word_input_times(case, 1.2e-9)
     # rising clk_div edges follow the receiver edges 2, 6, 10, ... after the start
     for when in times:
         position = round((when - 1.2e-9) / WORD_PERIOD, 6)
-        assert position % 4 == 0
+        assert position % 4 == 0 and position >= 4
     assert len(times) == len(code_step.WORD_STEPS)
 
 
 def test_word_sources_flop_only_the_moving_bits():
-    case = code_step.Case("test", 1 / WORD_PERIOD, 6, 0, 0, 9)
-    assert code_step.case_words(case) == [(9, 30), (10, 18), (9, 30), (9, 26), (9, 30), (9, 22), (9, 30)]
+    case = code_step.Case("test", 1 / WORD_PERIOD, 6, 0, 0, 9, code_step.WORD_STEPS)
+    assert code_step.case_words(case) == [(9, 30), (10, 18), (9, 30), (9, 26), (9, 18)]
     text = code_step.word_sources(case, code_step.word_input_times(case, 1.2e-9), VDD)
     flops = [line.split()[0] for line in text.split("\n") if line.endswith("sg13g2_dfrbpq_1")]
-    assert sorted(flops) == sorted(["xflop_cs9"] + [f"xflop_fs{bit}" for bit in range(18, 30)])
+    assert sorted(flops) == sorted(["xready", "xflop_cs9"] + [f"xflop_fs{bit}" for bit in range(18, 30)])
     assert "xflop_cs9 cs9 leaf_c next_cs9 vbench vbench 0 sg13g2_dfrbpq_1" in text
     assert "xflop_fs18 fs18 leaf_f next_fs18 vbench vbench 0 sg13g2_dfrbpq_1" in text
+    assert "xready sel_ready leaf_f ready_next vbench vbench 0 sg13g2_dfrbpq_1" in text
     assert "vword_cs8 cs8 0 1.2" in text and "vword_cs10 cs10 0 0" in text
     assert "vword_fs17 fs17 0 1.2" in text and "vword_fs30 fs30 0 0" in text
     assert text.count("cw_cs") == 32 and text.count("cw_fs") == 31
 
 
-def test_worst_moves_in_either_order_and_polarity():
-    zero = (0.0, 0.0)
-    moves = [(5e-12, 90e-12), (110e-12, 2e-12), zero, (0.0, 7e-12), (3e-12, 0.0), zero]
-    assert code_step.worst_moves(moves) == (pytest.approx(110e-12), pytest.approx(7e-12))
-    moves = [(90e-12, 5e-12), (2e-12, 110e-12), (7e-12, 0.0), zero, zero, (0.0, 3e-12)]
-    assert code_step.worst_moves(moves) == (pytest.approx(110e-12), pytest.approx(7e-12))
+def test_carry_case_words_and_a_word_off_the_lines():
+    case = code_step.Case("test", 200e6, 2, 1, 0, 12)
+    assert code_step.case_words(case) == [(12, 30), (13, 18), (12, 30)]
     with pytest.raises(BenchError):
-        code_step.worst_moves(moves[:-1])
+        code_step.case_words(code_step.Case("test", 200e6, 2, 1, 0, 31))
+
+
+def test_worst_over_every_move_in_either_order_and_polarity():
+    first = code_step.Result([(5e-12, 90e-12), (110e-12, 2e-12)], 0.5)
+    second = code_step.Result([(0.0, 7e-12), (3e-12, 0.0)], 0.4)
+    assert code_step.worst([first, second]) == pytest.approx(110e-12)
+    assert code_step.worst([second, first]) == pytest.approx(110e-12)
+    flipped = code_step.Result([(90e-12, 5e-12), (2e-12, 120e-12)], 0.5)
+    assert code_step.worst([second, flipped]) == pytest.approx(120e-12)
+    with pytest.raises(BenchError):
+        code_step.worst([])
 
 
 def test_check_bank_reads_the_codes_at_the_end():

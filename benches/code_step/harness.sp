@@ -1,4 +1,4 @@
-* Narix code-step harness: receiver, cells, combiner, lines and driver with static code sources
+* Narix code-step harness: receiver, cells, combiner, select bank, lines and driver
 * The including deck sets fref, count, invert_level, bypass_level and tstart.
 .param period={1/fref}
 .include spice/rx_front.sp
@@ -53,8 +53,9 @@ xovr any_overrun overrun_a overrun_b vbench 0 sg13g2_or2_1     $ overrun window 
 xcomb done_a done_b clk qinv qbyp ccdu_out vdd 0 edge_combiner
 
 * SELECT BANK AND LINES
-* The select nets cs0 to cs31 and fs0 to fs30 are driven by the sources of each run.
-xselect vdd 0 ccdu_out fine_in fine_out coarse_in
+* The select nets cs0 to cs31 and fs0 to fs30 and sel_ready are driven by the flops of each run. run
+* stands for sleep_n and clears the ready flops until 0.8 ns.
+xselect vdd 0 ccdu_out fine_in fine_out coarse_in sel_ready run
 + cs0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 cs8 cs9 cs10 cs11 cs12 cs13 cs14 cs15
 + cs16 cs17 cs18 cs19 cs20 cs21 cs22 cs23 cs24 cs25 cs26 cs27 cs28 cs29 cs30 cs31
 + fs0 fs1 fs2 fs3 fs4 fs5 fs6 fs7 fs8 fs9 fs10 fs11 fs12 fs13 fs14 fs15
@@ -102,6 +103,7 @@ cw_done_b done_b 0 6.6f
 cw_overrun_a overrun_a 0 18.6f
 cw_overrun_b overrun_b 0 14.6f
 cw_ccdu_out ccdu_out 0 13.0f
+cw_sel_ready sel_ready 0 22.0f
 cw_fine_out fine_out 0 3.8f
 cw_coarse_out coarse_out 0 0.8f
 cw_clk_out clk_out 0 5.4f

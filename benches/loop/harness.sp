@@ -27,7 +27,7 @@ vlane vddl 0 {vdd}
 * CORE
 * The nets between the core and the logic carry the prefix ctl_, so a run can make them global.
 xcore pad clk_out ctl_pd_late ctl_clk_div ctl_overrun ctl_run
-+ ctl_count0 ctl_count1 ctl_count2 ctl_count3 ctl_count4 ctl_count5 ctl_invert ctl_bypass
++ ctl_count0 ctl_count1 ctl_count2 ctl_count3 ctl_count4 ctl_count5 ctl_invert ctl_bypass ctl_sel_ready
 + ctl_cs0 ctl_cs1 ctl_cs2 ctl_cs3 ctl_cs4 ctl_cs5 ctl_cs6 ctl_cs7 ctl_cs8 ctl_cs9 ctl_cs10 ctl_cs11 ctl_cs12 ctl_cs13 ctl_cs14 ctl_cs15
 + ctl_cs16 ctl_cs17 ctl_cs18 ctl_cs19 ctl_cs20 ctl_cs21 ctl_cs22 ctl_cs23 ctl_cs24 ctl_cs25 ctl_cs26 ctl_cs27 ctl_cs28 ctl_cs29 ctl_cs30 ctl_cs31
 + ctl_fs0 ctl_fs1 ctl_fs2 ctl_fs3 ctl_fs4 ctl_fs5 ctl_fs6 ctl_fs7 ctl_fs8 ctl_fs9 ctl_fs10 ctl_fs11 ctl_fs12 ctl_fs13 ctl_fs14 ctl_fs15

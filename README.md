@@ -101,12 +101,13 @@ resolves (doc/notes/loop-time-step-fine-steps.md). The code-step rows are judged
 Before commit 47dde59 the code-step harness's bank took no code at fast, so its fast figures were taken at count 0
 (doc/notes/code-step-bank-strobe.md); the bench now checks the bank's codes at the end of every case.
 
-The select word as the logic sends it, from kit flops on a stand-in of the logic's `clk_div` tree with the bits'
-own skew, drives the bank in the bench `code_step_word` (`signoff sim signoff/narix.toml code_step_word --corner C`),
-which no row reads yet. At each corner's collision frequency, where the bank's latch gate closes on the moving
-word, today's bank lets the carries land 24.5, 35.6 and 17.9 ps outside their span at typical, slow and fast
-(schematic, doc/notes/select-word-collision.md); the ready bit that keeps every load off a moving word is the next
-part to build.
+The controller holds its select word a whole `clk_div` period and toggles `sel_ready` with it, and the select bank
+loads a word only after that toggle has passed two flops clocked by its own pulses (doc/notes/select-bank.md; row
+`select_bank_load_edge`, with the planted fault `select_ready_one_flop`). Every code-step case takes its selects from
+kit flops on a stand-in of the logic's `clk_div` tree with the bits' own skew, and one case a corner runs at the
+frequency where the latches used to close on the moving word. There the carries still land 28.1 ps off at typical
+(row `code_step_word`, pending): the first edge after a carry lands beyond its place by 20 to 28 ps, the single
+bank's limit, not the word's timing (doc/notes/select-word-collision.md).
 
 The fine line is the first drawn block (layout/fine_line.tcl, Magic with the kit's device generators,
 41.1 by 11.0 um, 450 um²). `signoff run signoff/fine_line.toml` in the `.ci/run` of commit b5679fb ended SIGNOFF PASS:
@@ -156,9 +157,9 @@ Deterministic jitter: with the codes held at typical, the `clk_out` period patte
 buffer the pattern was 15.9 ps peak to peak. Random jitter is not estimated yet.
 
 Not yet built, each listed with its reason in `signoff/pending`: the random jitter estimate, the datasheet, the
-count sweep, the select word's ready bit, the stimulus from flops in the code-step cases of CI and the supply model. At the corner crossings two rows are open: the
+count sweep and the supply model. At the corner crossings two rows are open: the
 detector buffer's halves differ by 6.4 ps at slow and cold against a 5 ps budget, and the drawn fine line's range is
-1.79 coarse steps there against the 2.1 that the second fine search needs. The stretch row of the logic's power is missed and listed there too. The code-step edge row stays open after three attempts: with one select bank the
+1.79 coarse steps there against the 2.1 that the second fine search needs. The stretch row of the logic's power is missed and listed there too. The code-step word row is open after one attempt, and the code-step edge row after three: with one select bank the
 window between the edge ahead passing its turning cell and the next edge's selects settling is closed in bypass at
 400 MHz (doc/notes/select-bank.md). The whole-transistor settling run in `runs/loop_full_typ.md` is a record of an
 earlier core (commit 1e7b85b), kept for its waveform figures.

@@ -19,6 +19,34 @@ The bank has 63 latches (`nx_ccdc_latch`), 584 transistors in all. It adds its s
 line buffer to the fixed delay, and the model takes them from the `select_bank` bench (`t_fine_rise`,
 `t_coarse_rise` and the like).
 
+## Loading only a settled word
+
+The controller registers its select word on `clk_div`, holds it for the whole `clk_div` period and toggles
+`sel_ready` on the same edge. In the bank, `sel_ready` passes two kit flops (sg13g2_dfrbpq_1) clocked at the end of
+every pulse, and a third flop marks the toggle as taken. Only the pulse after a toggle has passed both flops opens
+the latches, through a NAND that takes the place of each pulse generator's inverter, so the gate adds no stage to
+the pulse path. The flops' clock is the NOR of the two pulses with its low phase stretched by four inverters,
+because the bare pulse was too short for the third flop at typical. The core clears the flops with `sleep_n`.
+
+| Cost | |
+|---|---|
+| Devices | 130 transistors more (three flops, an XNOR, a NOR, a NAND, six inverters, two NANDs in place of two inverters), 714 in all |
+| Latency | the word reaches the lines at the third combiner edge after it reaches the bank, one to one and a half reference periods later than a load at every edge |
+| Power | the 63 latch gates and their 282 um of pulse wire switch once a `clk_div` period in place of at every combiner edge (an eighth as often); the three flops clock at every combiner edge |
+| Settling margin | the last fine select settles 101.3, 153.0 and 70.8 ps before its edge enters the fine line at typical, slow and fast (129.7, 190.4 and 95.7 ps before) |
+
+The settling margins are from `signoff sim signoff/narix.toml select_bank --corner C` (schematic) on the bank with
+the ready flops; the NAND in each pulse path takes 25 to 37 ps of that margin. The bench now moves `ready` with
+the word at 7 ns and checks that the bank still holds the old word after the two combiner edges that follow (8 and
+10.5 ns) and the new word after the third (13 ns), which row `select_bank_load_edge` reads at every corner. A copy
+of the bank with the last flop and the gate fed from the first flop (tests/faults/select_ready_one_flop.patch)
+loads at 10.5 ns and fails that row. The second flop is there for metastability, which a transient does not
+show, so the row reads the load edge that the two flops set.
+
+At power-up the flops start at random, so the first load comes within two `clk_div` periods, and a core woken from
+standby starts with them cleared. The benches with static codes toggle `ready` every reference period (loop
+harness) or from a kit flop on `clk_div` (duty, standby, clock pattern), as the logic does.
+
 ## The first bank, with a register pair
 
 The first bank kept the coarse code by polarity: 32 latches loaded at rising combiner edges, 32 at falling ones,

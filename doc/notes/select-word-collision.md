@@ -70,18 +70,43 @@ found the frequencies, on the same decks, gave the same figures to 0.1 ps):
 
 Both carries miss the 15 ps that the code-step rows hold at typical and slow, and the carry down at fast, on the
 rising edge that the pulse on the moving word launches. The fine steps stay in their span, since a thermometer code caught part way is a
-code between the two. The edges land 17 to 36 ps off rather than a whole coarse step (110 ps at typical): with the
-skew of this stand-in the latch closes while the coarse select is part way across, and the latch and the coarse
-cell take a level between the two codes. A wider skew would open a window in which the latches hold the new fine
+code between the two. The edges land 17 to 36 ps off rather than a whole coarse step (110 ps at typical). We first read this as
+the latch closing while the coarse select was part way across; the runs with the ready bit below show the same
+edges off with no load on a moving word. A wider skew would open a window in which the latches hold the new fine
 code with the old coarse code outright.
 
-## What follows
+## With the ready bit
 
-The fix is the architecture's: the logic holds the word a whole `clk_div` period and toggles a ready bit with it,
-and the bank loads a new word only after the ready bit has passed two flops clocked by its own load pulses. It
-comes with a project row on `code_step_word` at every corner and a planted fault in the new path, and the code-step
-cases of CI then take their selects from the flops (signoff/pending: `select_word_ready`, `code_step_stimulus`).
-Until then this bench has no row and CI does not run it.
+The bank now loads a word only after `sel_ready` has passed two flops clocked by its own pulses
+(doc/notes/select-bank.md). The code-step bench of CI takes its selects from the flops of this stimulus in every
+case, with a toggle flop for `sel_ready` on the fine bits' leaf, so `ready` leads the slowest bit by the whole
+skew. The cases at 200 MHz and in bypass hold a word a `clk_div` period and move it through a carry each way, and
+the corner's collision case moves it through a carry each way and fine steps of 4 and 8 LSB down (4 reference
+periods of lead, in place of 8). Row `code_step_word` reads the collision case at every corner.
+
+`signoff sim signoff/narix.toml code_step --corner typ` on the bank with the ready flops (schematic with the
+extracted fine line) printed:
+
+| Case | Move | Rise, fall outside |
+|---|---|---|
+| word_typ, 135.8 MHz, count 7 | carry up, coarse 5 to 6 | 20.1, 0.1 ps |
+| | carry down | 28.1, 0.4 ps |
+| | fine 30 to 26 | 0.3, 0.2 ps |
+| | fine 26 to 18 | 0.6, 0.0 ps |
+| count 2, invert 1, coarse 12 | carry up, down | 0.2, 0.0 ps; 0.2, 19.3 ps |
+| count 3, invert 0, coarse 13 | carry up, down | 20.2, 0.6 ps; 27.0, 0.8 ps |
+| bypass, invert 0, coarse 14 | carry up, down | 93.6, 0.3 ps; 95.0, 17.0 ps |
+| bypass, invert 1, coarse 14 | carry up, down | 20.2, 93.7 ps; 27.1, 94.4 ps |
+
+So `word_outside_ps` = 28.1 at typical against 24.5 with the bank that loaded at every edge, and the row is not
+met. The latches no longer close on a moving word, so the collision was not what put these edges off. In the
+collision case's record the rising edges sit at 845.5 ps in the period under coarse 5 and fine 30 and at 863.1 ps
+under coarse 6 and fine 18, but the first rising edge after each carry lands at 883.3 ps (20 ps beyond the new
+place) and at 817.6 ps (28 ps beyond the old one on the way back); the next edges sit at their places. The fine
+steps alone move no edge outside. So the first edge that meets a turned coarse cell lands off by 20 to 28 ps, in
+the direction of the coarse step, at count 7 as at count 3 and in bypass, which is the single bank's limit of
+design review finding 20 and not the word's timing. The row stays on the pending list with this figure, and the
+selects that travel with their edge are the fix that the architecture names for it.
 
 ## Failures on the way
 
