@@ -83,6 +83,21 @@ candidate.
 - Inside a long subcircuit call, ngspice read the node vdd as the parameter vdd once the deck held any other
   `.param`, and the bank ran at about 0.75 V from its inputs. The bank takes its supplies first.
 
+- The first ready flops were clocked by the NOR of the two pulses alone. At typical the rising edge's pulse held
+  that clock low for too short a time, so the third flop missed the end of the first load and the bank loaded
+  again at the next combiner edge, on the word that had moved meanwhile. Four inverters now stretch the clock's
+  low phase by about 100 ps.
+- With their reset tied off, the ready flops came out of the operating point at 1 at slow and at 0 at typical, so
+  at slow the bench's first toggle of `ready` (0 to 1) made no load and the bank held no code until the word
+  moved. The core now clears them with `sleep_n`, the bench clears them until 0.1 ns, and benches whose core never
+  sleeps toggle `ready` every reference period or at every `clk_div` edge, so a first toggle that the flops do
+  not see is followed by one that they do.
+- The loop bench's fine sweep held each code one reference period. The bank takes a code two to three combiner
+  edges after its toggle, later than the next switch, so the sweep now holds each code two periods, toggles
+  `ready` with every switch and checks the bank's fine outputs at the edge that it measures.
+- The kit flop of the benches' `ready` toggle was first written without its reset pin, and ngspice stopped with
+  too few parameters for sg13g2_dfrbpq_1.
+
 ## Results
 
 The `select_bank` bench (`signoff sim signoff/narix.toml select_bank --corner typ,slow,fast`, schematic with the
