@@ -10,7 +10,7 @@
 * Supplies come first. In a call this long, ngspice took a node named vdd near the end for the
 * parameter vdd whenever the deck held another .param, and the bank ran from its inputs.
 *
-* The fine line runs ahead of the coarse line. Every combiner edge loads the fine and coarse codes
+* The fine line runs ahead of the coarse line. A combiner edge loads the fine and coarse codes
 * into one bank of pulsed latches, and the settling delay holds the edge back until the fine selects
 * have settled. The coarse selects settle long before the edge leaves the fine line, so each edge
 * meets one code version in both lines. The edge before it has half a period, less the settling

@@ -47,7 +47,9 @@ before each `clk_div` flop.
 
 ## Results
 
-The table below is from the `signoff run` of `.ci/run` on a clean clone of commit f747e74 (wire estimates on every
+The table below is from the `signoff run` of `.ci/run` on a clean clone of commit f747e74, except the code-step and
+select-bank load rows, which are from the `.ci/run` of 7f4b190 (runs/signoff_ci.txt), the
+first with the select word's ready bit (wire estimates on every
 net between blocks, block benches loaded by their next stage, the detector buffer, the static phase error at a leaf
 of the receiver tree, one select bank, extracted fine line; runs/signoff_ci.txt). Every row was met except those
 listed in `signoff/pending`, and the three planted faults were caught.
@@ -85,15 +87,19 @@ closing the loop in Icarus, as the source column says.
 | Logic bench failed required cases (0) | 0 cases |  |  | logic | RTL in Icarus with the model |
 | Logic bench required cases | 16 cases |  |  | logic | RTL in Icarus with the model |
 | Unknown outputs after reset (0) | 0 bits |  |  | logic | RTL in Icarus |
-| Code step, edge outside its span (<= 15 ps, project row) | 99 ps (pending) | 135 ps (pending) | 23.1 ps (pending) | code_step | schematic |
-| Code step, narrowest pulse (>= 30%, project row) | 44.9 % | 42.5 % | 48.3 % | code_step | schematic |
+| Code step, edge outside its span (<= 15 ps, project row) | 95.0 ps (pending) | 127.5 ps (pending) | 21.4 ps (pending) | code_step | schematic |
+| Code step at the collision frequency, edge outside its span (<= 15 ps, project row) | 28.1 ps (pending) | 41.7 ps (pending) | 19.7 ps (pending) | code_step | schematic |
+| Code step, narrowest pulse (>= 30%, project row) | 44.9 % | 41.6 % | 48.5 % | code_step | schematic |
+| Select bank loads at the third edge after ready (1, project row) | 1 | 1 | 1 | select_bank | schematic |
 
 Mismatch samples at typical (fixed seeds, same run): ccdc miscounted codes 0 in all ten, and `clk_out` duty 49.5
 to 51.1% at 200 MHz and 49.6 to 50.4% at 50 MHz over ten, which also meets the 48.5 to 51.5% stretch rows. The
 five samples of the static phase error read 8.4 to 24.1 ps at the tree leaf.
 
-The model agreement is missed at typical and slow after three attempts (doc/notes/model-agreement-typical.md). The
-model is anchored at the zero-skew code and compared over the cycles both traces have; it settles at cycle 44, 45
+The model agreement stays open after three attempts (doc/notes/model-agreement-typical.md). In the `.ci/run` of
+7f4b190, with the select word's ready bit in the core and the model, it read 4.5% at typical and 0.5% at slow
+(met) and 32.7% at fast (missed, 4.2% before); the cause at fast is not analysed yet. The
+model is anchored at the zero-skew code and compared over the cycles both traces have; in the run of f747e74 it settles at cycle 44, 45
 and 32 against the settling run's 36, 37 and 33. Near zero one trace takes one more 4 LSB step than the other,
 which turns on less than a picosecond at the detector's flip, about what the 20 ps time step of the core decks
 resolves (doc/notes/loop-time-step-fine-steps.md). The code-step rows are judged in bypass at 400 MHz at coarse

@@ -1,15 +1,16 @@
 # Select word against the bank's load pulse
 
-The select bank loads the controller's select word at every combiner edge, through a pulse that closes its 63
+The select bank first loaded the controller's select word at every combiner edge, through a pulse that closes its 63
 latches about half a nanosecond later (doc/notes/select-bank.md). The word leaves the logic's flops about a
 nanosecond after a `clk_div` edge, and its bits do not move together. At lock a combiner edge sits a fixed delay
 ahead of an fe edge, so at some input frequency a latch closing falls on the moving word, and at a carry the
 latches can take the new fine code with the old coarse code, or the reverse (design review, finding 27). The
-code-step cases of CI cannot show it: their selects come from sources that switch together.
+code-step cases of CI could not show it, since their selects came from sources that switched together.
 
 ## The stimulus
 
-The bench `code_step_word` (`signoff sim signoff/narix.toml code_step_word --corner C`, narix/code_step.py, on the
+The bench `code_step_word` of commits 1c6ec32 to 48fe512 (`signoff sim signoff/narix.toml code_step_word --corner C`,
+narix/code_step.py, on the
 code-step harness) drives the selects as the logic does:
 
 - div4 of the core makes `clk_div` from the receiver clock, with its route.
