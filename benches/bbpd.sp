@@ -1,25 +1,50 @@
-bbpd offset, band and power at 200 MHz
+bbpd offset, band and power at 200 MHz, through the detector buffer
+.include spice/rx_front.sp
+.include spice/rx_buffer.sp
+.include spice/out_driver.sp
+.include spice/tree_replica.sp
 .include spice/bbpd.sp
 
-.param skew=0 lead=0
+.param skew=0 lead=0 path=0
 vdd vdd 0 {vdd}
 vpd vdd_pd 0 {vdd}
 
-* CLOCK AND DATA DRIVERS
-vclk src_clk 0 pulse({vdd} 0 1n 50p 50p 2.45n 5n)
-* fb makes four edges at lead and a fifth at skew. The offset runs set both alike and stop after
-* the second edge.
-vfb src_d 0 pwl(0 {vdd}
-+ {1n+lead} {vdd} {1.05n+lead} 0 {3.5n+lead} 0 {3.55n+lead} {vdd}
-+ {6n+lead} {vdd} {6.05n+lead} 0 {8.5n+lead} 0 {8.55n+lead} {vdd}
-+ {11n+lead} {vdd} {11.05n+lead} 0 {13.5n+lead} 0 {13.55n+lead} {vdd}
-+ {16n+lead} {vdd} {16.05n+lead} 0 {18.5n+lead} 0 {18.55n+lead} {vdd}
-+ {21n+skew} {vdd} {21.05n+skew} 0 {23.5n+skew} 0 {23.55n+skew} {vdd})
-xdrv_clk src_clk clk vdd 0 nx_inv_2
-xdrv_d src_d d vdd 0 nx_inv_2
+* REFERENCE EDGE
+* The forwarded clock at the bump, as in the loop harness, through the core's receiver to fe.
+vclk source 0 pulse(0 {vdd} 1n 100p 100p 2.4n 5n)
+rsource source pad 50
+cpad pad 0 200f
+xrx pad vdd fe fe_n clk clk_b vdd 0 rx_buffer
+* clk and clk_b lie two stages behind fe_n, so they carry only their wire.
+cw_clk clk 0 15.2f
+cw_clk_b clk_b 0 9.2f
+
+* FEEDBACK EDGE
+* fb makes four edges at lead and a fifth at skew, all moved ahead by path, the delay of this side less that
+* of the receiver. The offset runs set lead and skew alike and stop after the second edge.
+vfb line_n 0 pwl(0 {vdd}
++ {1n+lead-path} {vdd} {1.05n+lead-path} 0 {3.5n+lead-path} 0 {3.55n+lead-path} {vdd}
++ {6n+lead-path} {vdd} {6.05n+lead-path} 0 {8.5n+lead-path} 0 {8.55n+lead-path} {vdd}
++ {11n+lead-path} {vdd} {11.05n+lead-path} 0 {13.5n+lead-path} 0 {13.55n+lead-path} {vdd}
++ {16n+lead-path} {vdd} {16.05n+lead-path} 0 {18.5n+lead-path} 0 {18.55n+lead-path} {vdd}
++ {21n+skew-path} {vdd} {21.05n+skew-path} 0 {23.5n+skew-path} 0 {23.55n+skew-path} {vdd})
+xline line_n line vdd 0 nx_inv_2
+xdrv line clk_out vdd 0 out_driver
+cw_clk_out clk_out 0 5.4f
+xrep clk_out fb vdd 0 tree_replica
+
+* The receiver tree is left off clk_out. Behind the replica's three buffer stages it moved the fb edge by
+* less than 0.1 ps.
+
+* DETECTOR BUFFER
+xpd_buffer fe fb fe_n pd_clk pd_fb settle_ref vdd 0 pd_buffer
+cw_pd_clk pd_clk 0 5f
+cw_pd_fb pd_fb 0 5f
+xsettle_clk settle_ref 0 settle_clk vdd 0 nx_nor2_1   $ sleep low
+cw_settle_ref settle_ref 0 4f
 
 * DEVICE UNDER TEST
-xdut clk d late vdd_pd 0 bbpd
+xdut pd_clk pd_fb late vdd_pd 0 bbpd
 
 * LOGIC INPUT
 cw_pd_late late 0 17.8f
@@ -31,6 +56,31 @@ xlogic late_buf late vdd 0 sg13g2_buf_1
 .control
 set num_threads=1
 
+* PATH DELAY
+* skew and lead are taken between fe and fb at the buffer's inputs. A first run with both sources together
+* gives the fb side's extra delay, and path takes it off the fb source from then on. The run-ups take a
+* longer step and a later edge, so they get their own path.
+tran 1.9p 10n
+let half = v(vdd)[0] / 2
+meas tran fe_edge when v(fe)=$&half rise=2
+meas tran fb_edge when v(fb)=$&half rise=2
+let low_mark = 0.2 * v(vdd)[0]
+let high_mark = 0.8 * v(vdd)[0]
+meas tran rise_fe trig v(fe) val=$&low_mark rise=2 targ v(fe) val=$&high_mark rise=2
+meas tran rise_fb trig v(fb) val=$&low_mark rise=2 targ v(fb) val=$&high_mark rise=2
+let difference = fb_edge - fe_edge
+set path_offset = $&difference
+print rise_fe rise_fb
+
+tran 1.9p 26n 0 5p
+let half = v(vdd)[0] / 2
+meas tran fe_edge when v(fe)=$&half rise=5
+meas tran fb_edge when v(fb)=$&half rise=5
+let difference = fb_edge - fe_edge
+set path_run_up = $&difference
+alterparam path = $path_offset
+
+* OFFSET
 * Both ends first, then a bisection. The decision of the second clock edge is read after the
 * falling edge that retimes it. Values carried between runs live in shell variables because
 * every tran opens a new plot.
@@ -85,6 +135,9 @@ print late_at_late
 * edge is bisected as above. The sampler's output stage keeps its charge from the cycle before, so
 * the flip moves with the last decision (doc/notes/bbpd-hysteresis.md). These runs take a 5 ps
 * maximum step, which moved the flips by less than 0.2 ps against 1.9 ps at half the CPU time.
+* They end at 26 ns, just before the next reference edge, because the read 1.25 ns after the fifth
+* retiming edge falls past 25 ns at slow behind the receiver.
+alterparam path = $path_run_up
 set off_rail = 0
 foreach side -40e-12 40e-12
   set low = -40e-12
@@ -94,7 +147,7 @@ foreach side -40e-12 40e-12
     alterparam skew = $&middle
     alterparam lead = $side
     reset
-    tran 1.9p 25n 0 5p
+    tran 1.9p 26n 0 5p
     let middle = ($low + $high) / 2
     let decision = v(late)[length(v(late))-1] gt v(vdd)[0] / 2
     if decision eq $late_early
@@ -123,9 +176,9 @@ foreach side -40e-12 40e-12
     alterparam skew = $&stepped
     alterparam lead = $side
     reset
-    tran 1.9p 25n 0 5p
+    tran 1.9p 26n 0 5p
     let half = v(vdd)[0] / 2
-    meas tran retime_edge when v(clk)=$&half fall=5
+    meas tran retime_edge when v(pd_clk)=$&half fall=5
     let read_time = retime_edge + 1.25e-9
     meas tran late_read find v(late) at=$&read_time
     let from_rail = 100 * ((late_read lt half) * late_read + (late_read ge half) * (v(vdd)[0] - late_read)) / v(vdd)[0]

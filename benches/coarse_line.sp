@@ -5,9 +5,13 @@ coarse_line delay per code, rise and fall, supply power
 vdd vdd 0 {vdd}
 vline vdd_line 0 {vdd}
 
-* SOURCE AND DRIVER
-vclock clock_source 0 pulse(0 {vdd} 0.2n 50p 50p 0.95n 5n)
-xdriver clock_source in vdd 0 nx_inv_4
+* SOURCE AND COARSE LINE INPUT
+* The select bank's coarse line input stages drive in, with the bank's wires, so in is coarse_in of the core.
+vclock clock_source 0 pulse({vdd} 0 0.2n 50p 50p 0.95n 5n)
+xcoarse_in_1 clock_source coarse_in_n vdd 0 nx_inv_2
+cw_coarse_in_n coarse_in_n 0 0.6f
+xcoarse_in_2 coarse_in_n in vdd 0 nx_inv_4
+cw_coarse_in in 0 5.6f   $ 28 um to coarse cell 0
 
 * LINE
 xline in s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20

@@ -6,12 +6,18 @@ fine line range over the largest coarse step, drawn line between its settling de
 .include spice/out_driver.sp
 .include spice/tree_replica.sp
 .include benches/loop/tree_root.sp
+.include spice/bbpd.sp
 .include build/xschem/nx_coarse_cell.spice
 .include build/xschem/nx_ccdc_latch.spice
 .include build/xschem/nx_inv_1.spice
 .include build/xschem/nx_inv_2.spice
 .include build/xschem/nx_inv_4.spice
 .include build/xschem/nx_inv_8.spice
+.include build/xschem/nx_nand2_1.spice
+.include build/xschem/nx_nor2_1.spice
+.include build/xschem/nx_rx_latch.spice
+.include build/xschem/nx_pd_sample.spice
+.include build/xschem/nx_tspc_dffk.spice
 
 vdd vdd 0 {vdd}
 
@@ -40,10 +46,28 @@ xcoarse coarse_in s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 
 xdrv coarse_out clk_out vdd 0 out_driver
 
 * LOAD
-* clk_out carries the first level of the receiver tree and the replica, as in the loop harness
+* clk_out carries the first level of the receiver tree and the replica, as in the loop harness, and fb
+* ends in the detector buffer and the detector, as in the core.
+cw_clk_out clk_out 0 5.4f
 xtree clk_out vdd 0 rx_tree_root
 xrep clk_out fb vdd 0 tree_replica
-xpd fb pd_d vdd 0 nx_inv_2          $ bbpd data input
+xpd_buffer fe fb fe_n pd_clk pd_fb settle_ref vdd 0 pd_buffer
+cw_pd_clk pd_clk 0 5f
+cw_pd_fb pd_fb 0 5f
+xpd pd_clk pd_fb pd_late vdd 0 bbpd
+cw_pd_late pd_late 0 17.8f
+xlogic logic_late pd_late vdd 0 sg13g2_buf_1
+
+* REFERENCE SIDE OF THE DETECTOR
+* fe comes from the front end's output stage at 200 MHz. Its timing against fb does not enter the figures.
+vfe fe_source 0 pulse({vdd} 0 0.2n 50p 50p 2.45n 5n)
+xfe fe_source fe vdd 0 nx_inv_2
+cw_fe fe 0 5f
+xref fe_n ref vdd 0 nx_inv_1            $ receiver's standby stage
+xhold vdd ref enable vdd 0 nx_rx_latch
+xgate ref enable gate_n vdd 0 nx_nand2_1
+xsettle_clk settle_ref 0 settle_clk vdd 0 nx_nor2_1   $ sleep low
+cw_settle_ref settle_ref 0 4f
 
 * COARSE SELECTS
 vs0 s0 0 0
@@ -182,9 +206,10 @@ vf30 d30 0 0
 .tran 2p 6.5n 0 10p
 
 * The fine range is taken at coarse code 9, all fine selects low against all high. In
-* benches/coarse_line.sp the largest rising step is 27 to 28 at typ (114.1 ps), 13 to 14 at slow
-* (158.2 ps) and 9 to 10 at fast (83.0 ps). Every odd to even step lies within 2% of these, so the
-* coarse step is measured at all three and the largest is the reference.
+* benches/coarse_line.sp the largest rising step is 23 to 24 at typ (114.6 ps), 3 to 4 at slow
+* (158.0 ps) and 9 to 10 at fast (82.9 ps). Every odd to even step lies within 2% of these. The
+* coarse step is measured at 27 to 28, 13 to 14 and 9 to 10 at every corner, and the largest of the
+* three is the reference.
 .control
 set num_threads=1
 let supply = @vdd[dc]

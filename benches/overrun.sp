@@ -29,7 +29,7 @@ vcount_src count_src 0 pwl(0 0 29.5n 0 29.6n {vdd} 61.5n {vdd} 61.6n 0)
 xcount count count_src vddl 0 sg13g2_buf_1
 
 * CORE PATH UNDER TEST
-xrx pad run fe clk clk_b vddc 0 rx_buffer
+xrx pad run fe fe_n clk clk_b vddc 0 rx_buffer
 xpark run park vddc 0 nx_inv_1
 xbank clk_div_b vddc count 0 count 0 0 0 0 q0 q1 q2 q3 q4 q5 qinv qbyp vddc 0 code_bank
 xcells clk clk_b park q0 q1 q2 q3 q4 q5 done_a done_b overrun_a overrun_b vddc 0 ccdc_pair
@@ -62,13 +62,16 @@ cw_delay_5 delay_5 0 0.6f
 cw_delay_6 delay_6 0 0.6f
 cw_pulse_rise pulse_rise 0 0.6f
 cw_pulse_fall pulse_fall 0 0.6f
-xpd fe 0 pd_late vddc 0 bbpd                     $ fb held low
-xsettle_clk fe park settle_clk vddc 0 nx_nor2_1  $ park stands for sleep
+xpd_buffer fe 0 fe_n pd_clk pd_fb settle_ref vddc 0 pd_buffer   $ fb held low
+xpd pd_clk pd_fb pd_late vddc 0 bbpd
+xsettle_clk settle_ref park settle_clk vddc 0 nx_nor2_1  $ park stands for sleep
 xlclk logic_clk clk_div vddl 0 sg13g2_buf_4
 xlov logic_ov overrun vddl 0 sg13g2_buf_1
 
 * WIRE ESTIMATES
-cw_fe fe 0 9.2f
+cw_pd_clk pd_clk 0 5f
+cw_pd_fb pd_fb 0 5f
+cw_settle_ref settle_ref 0 4f
 cw_clk clk 0 15.2f
 cw_clk_b clk_b 0 9.2f
 cw_done_a done_a 0 2.4f

@@ -17,8 +17,9 @@ rsource source pad 50
 cpad pad 0 200f
 
 * RECEIVER AND SETTLE GATE
-xrx pad vdd fe clk clk_b vdd 0 rx_buffer
+xrx pad vdd fe fe_n clk clk_b vdd 0 rx_buffer
 xsettle settle 0 settle_clk vload 0 nx_nor2_1
+cw_settle settle 0 4f
 xtrig_a clk trig_a vload 0 nx_inv_2
 xdiv clk div_clk vload 0 nx_inv_1
 xbyp clk byp vload 0 nx_inv_1
@@ -36,11 +37,12 @@ cw_data data_fe 0 5f
 vline line_n 0 pulse({vdd} 0 0.6n 50p 50p 2.45n 5n)
 xline line_n line vload 0 nx_inv_2
 xdrv line clk_out vload 0 out_driver
+cw_clk_out clk_out 0 5.4f
 xrep clk_out fb vload 0 tree_replica
 xtree clk_out leaf vload 0 rx_tree_leaf
 
 * DEVICE UNDER TEST AND DETECTOR
-xdut fe fb pd_clk pd_fb settle vdd 0 pd_buffer
+xdut fe fb fe_n pd_clk pd_fb settle vdd 0 pd_buffer
 xpd pd_clk pd_fb late vload 0 bbpd
 cw_pd_clk pd_clk 0 5f
 cw_pd_fb pd_fb 0 5f
@@ -54,6 +56,7 @@ cw_pd_fb pd_fb 0 5f
 .meas tran t_clk_side trig v(fe) val={vdd/2} rise=3 targ v(pd_clk) val={vdd/2} rise=3
 .meas tran t_fb_side trig v(fb) val={vdd/2} rise=3 targ v(pd_fb) val={vdd/2} rise=3
 .meas tran added_mismatch param='t_fb_side - t_clk_side'
+.meas tran added_mismatch_ps param='added_mismatch * 1e12'
 .meas tran t_leaf_fb trig v(fb) val={vdd/2} rise=3 targ v(leaf) val={vdd/2} rise=3
 .meas tran t_fe_clk trig v(fe) val={vdd/2} rise=3 targ v(clk) val={vdd/2} rise=3
 .meas tran rise_fe trig v(fe) val={0.2*vdd} rise=3 targ v(fe) val={0.8*vdd} rise=3

@@ -18,13 +18,13 @@ cpad pad 0 200f
 vrun run_n 0 pwl(0 0 42.5n 0 42.55n {vdd} 62n {vdd} 62.05n 0)
 xrun run_n run vload 0 nx_inv_1
 
-xdut pad run fe clk clk_b vdd 0 rx_buffer
+xdut pad run fe fe_n clk clk_b vdd 0 rx_buffer
 
 * NEXT STAGES
 * Each output carries the cells that hang on its net in narix_core, on vload, held as they are while
 * the core runs: fb low at the detector buffer, sleep low, the settle flops in reset and the cell flops
 * with their resets off. fe's own wire is inside rx_buffer.
-xpd_buffer fe 0 pd_clk pd_fb settle_ref vload 0 pd_buffer
+xpd_buffer fe 0 fe_n pd_clk pd_fb settle_ref vload 0 pd_buffer
 xpd pd_clk pd_fb pd_late vload 0 bbpd
 cw_pd_clk pd_clk 0 5f
 cw_pd_fb pd_fb 0 5f

@@ -11,9 +11,9 @@ import numpy as np
 
 from . import model
 from .model import Codes
+from .params import parameter_file
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
 CORNERS = ("typ", "slow", "fast")
 PHASES = 16
 BOUND = 4096                      # reference cycles after which a case counts as never locked
@@ -84,7 +84,7 @@ def run_cases(params, cases, work=None, seed=1):
 
 
 def corner_params(corner):
-    return model.load_params(CASES / f"model_{corner}.json")
+    return model.load_params(parameter_file(corner))
 
 
 def as_params(values):

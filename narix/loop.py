@@ -9,6 +9,8 @@ import numpy as np
 
 from . import measure, sweep, tables
 from .blocks import CCDC_POINTS, MODEL_BENCHES, corner_tables, recovery, merged
+from .model import ModelError, figure, load_params
+from .params import parameter_file
 from .spice import (MAX_STEP, PERIOD, ROOT, BenchError, Report, many_block_figures, read_waves, run_ngspice)
 
 STEP_LSB = 16
@@ -233,6 +235,7 @@ def settled_cycle(skews, window):
 # LOCK POINT FROM THE TABLES
 FIXED_BENCHES = {"rx_buffer": ["t_clk"], "edge_combiner": ["t_set"], "out_driver": ["t_drv", "t_rep"],
                  "select_bank": ["t_fine_rise", "t_coarse_rise"]}
+PLAN_BENCHES = merged(MODEL_BENCHES, FIXED_BENCHES)
 
 
 def fixed_delay(figures):
@@ -274,13 +277,18 @@ class Plan:
         return (tables.ratio_fine_per_coarse(self.table), tables.ratio_coarse_per_count(self.table, count))
 
 
-def plan(corner, report):
-    figures = many_block_figures(corner, merged(MODEL_BENCHES, FIXED_BENCHES))
-    table, ccdc = corner_tables(corner, figures)
+def plan_from_figures(figures):
+    table, ccdc = corner_tables(None, figures)
     table = dataclasses.replace(table, d_fix=fixed_delay(figures) % PERIOD)
     lsb = (table.r_fine[-1] - table.r_fine[0]) / 31
-    report.line(f"fine LSB {lsb * 1e12:.2f} ps; fixed delay from the block benches {table.d_fix * 1e12:.1f} ps")
     return Plan(table, ccdc, figures, lsb)
+
+
+def plan(corner, report):
+    table_plan = plan_from_figures(many_block_figures(corner, PLAN_BENCHES))
+    report.line(f"fine LSB {table_plan.lsb * 1e12:.2f} ps; fixed delay from the block benches "
+                f"{table_plan.table.d_fix * 1e12:.1f} ps")
+    return table_plan
 
 
 def as_codes(lock):
@@ -646,6 +654,7 @@ def transistor_run(corner, codes, ratios, report):
 def zero_skew(corner, report):
     """Model lock codes, the held-code run there, and the zero-skew codes from the loop's own fixed delay."""
     table_plan = plan(corner, report)
+    samples = sample_start(corner)
     model = table_plan.lock(table_plan.table.d_fix)
     report.line(f"model lock codes: count {model.count} invert {int(model.invert)} coarse {model.coarse} "
                 f"fine {model.fine}, {model.k} periods, predicted error {model.error * 1e12:+.1f} ps")
@@ -657,7 +666,7 @@ def zero_skew(corner, report):
     centred = table_plan.nearest(d_fix, model, centred=True)
     report.line(f"codes for the mismatch samples: count {centred.count} invert {int(centred.invert)} "
                 f"coarse {centred.coarse} fine {centred.fine}, predicted error {centred.error * 1e12:+.1f} ps; "
-                f"the samples hold {SAMPLE_CODES.text()}")
+                f"the samples hold {samples.text()} from {parameter_file(corner.name).name}")
     report.figure("held_skew_ps", held.skew * 1e12)
     report.figure("fixed_delay_ps", (d_fix % PERIOD) * 1e12)
     report.figure("model_fixed_delay_error_ps", (held.skew - model.error) * 1e12)
@@ -666,11 +675,35 @@ def zero_skew(corner, report):
 
 
 # MISMATCH SAMPLES
-# A sample holds these codes and runs only the fine table, the held-code run and the sweep, because only the
-# static phase error is judged on samples. These are the centred zero-skew codes that the typical loop run of
-# the .ci/run of b5679fb printed, with the wire estimates, the loaded benches and the detector buffer. Each sample
-# finds its own zero-skew fine code from these, and the nominal run prints its own beside.
-SAMPLE_CODES = Codes(count=2, invert=0, coarse=6, fine=13)
+# A sample runs only the fine table, the held-code run and the sweep, because only the static phase error is judged
+# on samples. It runs in its own process and folder, so it starts from the committed model parameters of its
+# corner and never from a result of the nominal run. Those codes carry the model's fixed-delay error (tens of ps,
+# doc/notes/loop-fixed-delay.md), and the sample's own held-code run takes it out through sample_zero().
+
+def sample_start(corner):
+    """The model's lock codes at its own fixed delay, centred, from the committed parameters of the corner.
+
+    The plan is built from the file's figures at the corner temperature, as plan() builds it from the block
+    benches. A missing file, a garbled one or one without a figure the plan needs fails.
+    """
+    path = parameter_file(corner.name)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing; the mismatch samples at {corner.name} start from its codes "
+                         f"(python3 -m narix.params writes it)")
+    try:
+        params = load_params(path)
+        figures = params.source[params.temp]
+        for bench, names in PLAN_BENCHES.items():
+            for name in names:
+                figure(figures, bench, name)
+    except ModelError as error:
+        raise BenchError(f"the model parameters in {path} cannot be used: {error}") from None
+    if params.corner != corner.name or abs(params.temp - corner.temp) > 1e-9:
+        raise BenchError(f"{path} holds {params.corner} at {params.temp:g} C, not {corner.name} at {corner.temp:g} C")
+
+    table_plan = plan_from_figures(figures)
+    lock = table_plan.lock(table_plan.table.d_fix)
+    return as_codes(table_plan.nearest(table_plan.table.d_fix, lock, centred=True))
 
 
 def sample_zero(r_fine, start, skew):
@@ -681,18 +714,20 @@ def sample_zero(r_fine, start, skew):
     best = int(window[np.argmin(np.abs(r_fine[window] - target))])
     if abs(r_fine[best] - target) > float(np.max(np.diff(r_fine))) / 2:
         raise BenchError(f"a skew of {skew * 1e12:+.1f} ps at {start.text()} needs a fine code outside the window "
-                         f"{FINE_WINDOW}; the sample codes no longer suit the nominal loop")
+                         f"{FINE_WINDOW}; the committed model parameters no longer suit the core")
     return Codes(start.count, start.invert, start.coarse, best)
 
 
 def sample(corner):
-    """Fine table, held-code run at SAMPLE_CODES and the sweep around the sample's own zero-skew fine code."""
+    """Fine table, held-code run at sample_start() and the sweep around the sample's own zero-skew fine code."""
     report = Report()
+    start = sample_start(corner)
+    report.line(f"start codes from {parameter_file(corner.name).name}: {start.text()}")
     fine = many_block_figures(corner, {"fine_line": [f"r_{code}" for code in range(32)]})["fine_line"]
     r_fine = np.array([fine[f"r_{code}"] for code in range(32)])
     lsb = (r_fine[-1] - r_fine[0]) / 31
-    held = held_run(corner, SAMPLE_CODES, report)
-    zero = sample_zero(r_fine, SAMPLE_CODES, held.skew)
+    held = held_run(corner, start, report)
+    zero = sample_zero(r_fine, start, held.skew)
     report.line(f"fine LSB {lsb * 1e12:.2f} ps; zero-skew codes: {zero.text()}")
     report.figure("held_skew_ps", held.skew * 1e12)
     report.figure("zero_skew_fine", zero.fine)

@@ -7,7 +7,7 @@
 + vdd vss
 
 * RECEIVER AND STANDBY
-xrx clk_in run fe clk clk_b vdd vss rx_buffer
+xrx clk_in run fe fe_n clk clk_b vdd vss rx_buffer
 xpark run park vdd vss nx_inv_1
 
 * The cells, div4 and the overrun window go into reset on the second falling fe edge after run
@@ -52,7 +52,7 @@ xcoarse coarse_in
 * OUTPUT, REPLICA AND DETECTOR
 xdrv coarse_out clk_out vdd vss out_driver
 xrep clk_out fb vdd vss tree_replica
-xpd_buffer fe fb pd_clk pd_fb settle_ref vdd vss pd_buffer   $ matched delay to both detector inputs
+xpd_buffer fe fb fe_n pd_clk pd_fb settle_ref vdd vss pd_buffer   $ matched delay to both detector inputs
 xpd pd_clk pd_fb pd_late vdd vss bbpd
 xdiv clk sleep clk_div clk_div_b vdd vss div4
 

@@ -1,8 +1,11 @@
+import json
+
 import numpy as np
 import pytest
 
-from narix import loop, measure
-from narix.spice import BenchError, Report
+from narix import loop, measure, model
+from narix.params import FOLDER
+from narix.spice import BenchError, Corner, Report
 
 PERIOD = loop.PERIOD
 VDD = 1.2
@@ -258,3 +261,94 @@ def test_nearest_centred_keeps_the_error_and_moves_fine_to_the_middle():
     assert (kept.coarse, kept.fine) == (10, 4)
     assert abs(centred.fine - loop.FINE_CENTRE) <= 7 and centred.coarse == 9
     assert abs(centred.error) <= abs(kept.error) + 8.7e-12 / 2
+
+
+# SAMPLE START CODES
+
+def block_figures(t_rep=400e-12):
+    """Round block figures whose fixed delay is 570 ps plus t_rep (970 ps by default)."""
+    ps, ns = 1e-12, 1e-9
+    line = lambda step: {f"{side}_{code}": step * code for side in ("r", "f") for code in range(32)}
+    return {
+        "ccdc": {f"d_{count}": 1 * ns + 0.5 * ns * count for count in loop.CCDC_POINTS}
+        | {"t0": 1 * ns, "tr": 0.5 * ns, "width": 0.2 * ns},
+        "coarse_line": line(100 * ps),
+        "fine_line": line(10 * ps),
+        "rx_buffer": {"t_clk": 100 * ps, "t_clkb": 110 * ps, "t_clk_fall": 105 * ps},
+        "edge_combiner": {"t_set": 200 * ps, "t_reset": 210 * ps, "t_set_inv": 220 * ps, "t_reset_inv": 230 * ps,
+                          "t_bypass_rise": 300 * ps, "t_bypass_fall": 310 * ps, "t_bypass_inv_rise": 320 * ps,
+                          "t_bypass_inv_fall": 330 * ps},
+        "out_driver": {"t_drv": 100 * ps, "t_drv_fall": 105 * ps, "t_rep": t_rep, "t_rep_fall": t_rep},
+        "select_bank": {"t_fine_rise": 100 * ps, "t_fine_fall": 110 * ps, "t_coarse_rise": 70 * ps,
+                        "t_coarse_fall": 80 * ps},
+        "bbpd": {"offset": 0.0, "offset_after_early": 0.0, "offset_after_late": 0.0, "late_at_early": 1,
+                 "late_at_late": 0},
+    }
+
+
+def typical(tmp_path):
+    return Corner("typ", VDD, 25.0, "3", tmp_path, tmp_path / "header.sp", tmp_path / "netlist.sp")
+
+
+def committed(tmp_path, monkeypatch, figures=None, corner="typ", temp=25.0):
+    path = tmp_path / f"model_{corner}.json"
+    if figures is not None:
+        model.save_params(path, model.params_from_figures(figures, temp, None, corner), "tests")
+    monkeypatch.setattr(loop, "parameter_file", lambda name: path)
+    return path
+
+
+def test_sample_start_is_the_centred_model_lock_from_the_committed_file(tmp_path, monkeypatch):
+    # A fixed delay of 970 ps leaves 2.03 ns for the lines at count 2 (2 ns), one period in all. The lock takes the
+    # lowest coarse code (18, fine 23), and centring moves it to coarse 19, fine 13.
+    committed(tmp_path, monkeypatch, block_figures())
+    start = loop.sample_start(typical(tmp_path))
+    assert (start.count, start.invert, start.coarse, start.fine) == (2, 0, 19, 13)
+
+    # 40 ps more in the replica: 1.99 ns for the lines, coarse 18 and fine 19 are nearest the centre
+    committed(tmp_path, monkeypatch, block_figures(t_rep=440e-12))
+    start = loop.sample_start(typical(tmp_path))
+    assert (start.count, start.invert, start.coarse, start.fine) == (2, 0, 18, 19)
+
+
+def test_sample_start_from_every_committed_corner():
+    for name, temp in (("typ", 25.0), ("slow", 125.0), ("fast", -40.0)):
+        corner = Corner(name, VDD, temp, "1", FOLDER, FOLDER / "header.sp", FOLDER / "netlist.sp")
+        start = loop.sample_start(corner)
+        assert loop.FINE_WINDOW[0] <= start.fine <= loop.FINE_WINDOW[1], name
+        assert start.count >= loop.GUARD_COUNT, name
+
+
+def test_sample_start_fails_without_the_file(tmp_path, monkeypatch):
+    committed(tmp_path, monkeypatch)
+    with pytest.raises(BenchError, match="missing"):
+        loop.sample_start(typical(tmp_path))
+
+
+def test_sample_start_fails_on_a_garbled_file(tmp_path, monkeypatch):
+    path = committed(tmp_path, monkeypatch)
+    path.write_text('{"generated_by": "tests", "corner": "typ", "temp": 25.0, "figures": {"25": ')
+    with pytest.raises(BenchError, match="cannot be used"):
+        loop.sample_start(typical(tmp_path))
+
+    # a figure the plan needs, but the model does not
+    path = committed(tmp_path, monkeypatch, block_figures())
+    document = json.loads(path.read_text())
+    del document["figures"]["25"]["ccdc"]["t0"]
+    path.write_text(json.dumps(document))
+    with pytest.raises(BenchError, match="ccdc.t0"):
+        loop.sample_start(typical(tmp_path))
+
+    document["figures"]["25"]["select_bank"]["t_coarse_rise"] = "n/a"
+    path.write_text(json.dumps(document))
+    with pytest.raises(BenchError, match="t_coarse_rise"):
+        loop.sample_start(typical(tmp_path))
+
+
+def test_sample_start_fails_on_another_corner_or_temperature(tmp_path, monkeypatch):
+    committed(tmp_path, monkeypatch, block_figures(), corner="slow", temp=125.0)
+    with pytest.raises(BenchError, match="not typ at 25 C"):
+        loop.sample_start(typical(tmp_path))
+    committed(tmp_path, monkeypatch, block_figures(), temp=55.0)
+    with pytest.raises(BenchError, match="not typ at 25 C"):
+        loop.sample_start(typical(tmp_path))

@@ -1,16 +1,15 @@
 import json
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from narix import blocks, model
 from narix.model import FALL, RISE, Codes, Loop, ModelError, loop_delay, params_from_figures
+from narix.params import FOLDER
 
 PS = 1e-12
 NS = 1e-9
-CASES = Path(__file__).parent / "cases"
 
 
 def figures(scale=1.0, offset=0.0, late_at_early=1, late_at_late=0, after_early=None, after_late=None):
@@ -276,9 +275,13 @@ def test_drift_interpolates_between_temperatures():
 
 
 def test_committed_tables_slow_down_when_hot():
-    paths = sorted(CASES.glob("model_*.json"))
+    paths = sorted(FOLDER.glob("model_*.json"))
     assert [path.stem for path in paths] == ["model_fast", "model_slow", "model_typ"]
     for path in paths:
+        document = json.loads(path.read_text())
+        assert list(document)[0] == "generated_by", path.name
+        assert document["generated_by"].startswith("narix/params.py "), path.name
+        assert document["generated_by"].endswith("generated, do not edit"), path.name
         params = model.load_params(path)
         codes = Codes(3, 0, 0, 8, 8)
         temps = [table.temp for table in params.tables]

@@ -3,6 +3,7 @@
 .param period={1/fref}
 .include spice/rx_front.sp
 .include spice/rx_buffer.sp
+.include spice/bbpd.sp
 .include spice/code_bank.sp
 .include spice/ccdc.sp
 .include spice/edge_combiner.sp
@@ -42,7 +43,7 @@ vinvert invert 0 {vdd*invert_level}
 vbypass bypass 0 {vdd*bypass_level}
 
 * RECEIVER AND BANK
-xrx pad run fe clk clk_b vdd 0 rx_buffer
+xrx pad run fe fe_n clk clk_b vdd 0 rx_buffer
 xpark run park vdd 0 nx_inv_1
 xbank strobe count0 count1 count2 count3 count4 count5 invert bypass
 + q0 q1 q2 q3 q4 q5 qinv qbyp vdd 0 code_bank
@@ -76,15 +77,17 @@ xcoarse coarse_in qc0 qc1 qc2 qc3 qc4 qc5 qc6 qc7 qc8 qc9 qc10 qc11 qc12 qc13 qc
 xdrv coarse_out clk_out vdd 0 out_driver
 xtree clk_out vbench 0 rx_tree_root
 xrep clk_out fb vbench 0 tree_replica
-xpd_data fb pd_data vbench 0 nx_inv_2        $ bbpd data input
 
 * RECEIVER LOADS OUTSIDE THE BENCH
-xpd_clk fe pd_clk vbench 0 nx_inv_2          $ bbpd clock input
+xpd_buffer fe fb fe_n pd_clk pd_fb settle_ref vbench 0 pd_buffer   $ the detector buffer, as in the core
+xpd pd_clk pd_fb pd_late vbench 0 bbpd
 xdiv_clk clk div_clk vbench 0 nx_inv_1       $ div4 clock input
 
 * WIRE ESTIMATES
 * The routes of narix_core (doc/floorplan.md). park stands for sleep on its way to the cells.
-cw_fe fe 0 9.2f
+cw_pd_clk pd_clk 0 5f
+cw_pd_fb pd_fb 0 5f
+cw_settle_ref settle_ref 0 4f
 cw_clk clk 0 15.2f
 cw_clk_b clk_b 0 9.2f
 cw_run run 0 12.6f
@@ -107,4 +110,3 @@ cw_sel_ready sel_ready 0 22.0f
 cw_fine_out fine_out 0 3.8f
 cw_coarse_out coarse_out 0 0.8f
 cw_clk_out clk_out 0 5.4f
-cw_fb fb 0 1.2f

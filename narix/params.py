@@ -1,22 +1,27 @@
-#!/usr/bin/env python3
-"""Writes tests/cases/model_<corner>.json from the block benches of signoff/narix.toml."""
+"""Model parameters of each corner, written to narix/params/model_<corner>.json from the block benches."""
 
 import argparse
 import concurrent.futures
 import subprocess
-import sys
 import tempfile
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT))
+from . import measure, model
 
-from narix import measure, model  # noqa: E402
-
+ROOT = Path(__file__).resolve().parent.parent
+# The folder holds data only. An __init__.py in it would make it a package that hides this module.
+FOLDER = Path(__file__).resolve().parent / "params"
 CORNERS = {"typ": 25.0, "slow": 125.0, "fast": -40.0}
 DRIFT_TEMPS = {"typ": (55.0, -5.0), "slow": (95.0,), "fast": (-10.0,)}
-GENERATOR = "tests/cases/make_model_cases.py from signoff sim runs of the block benches (schematic, extracted fine line)"
+GENERATOR = ("narix/params.py (python3 -m narix.params) from signoff sim runs of the block benches "
+             "(schematic, extracted fine line)")
 
+
+def parameter_file(corner):
+    return FOLDER / f"model_{corner}.json"
+
+
+# BLOCK BENCH RUNS
 
 def run_folder(runs, bench, corner, temp):
     return runs / f"{bench}_{corner}_{'-' if temp is None else f'{temp:g}'}"
@@ -40,12 +45,14 @@ def read_figures(runs, bench, corner, temp):
     return figures
 
 
+# PARAMETER FILES
+
 def main():
-    parser = argparse.ArgumentParser()
+    parser = argparse.ArgumentParser(prog="python3 -m narix.params")
     parser.add_argument("--runs", type=Path,
                         help="read runs already made, as DIR/<bench>_<corner>_<temp or ->, instead of simulating")
     args = parser.parse_args()
-    runs = args.runs or Path(tempfile.mkdtemp(prefix="narix_model_cases_"))
+    runs = args.runs or Path(tempfile.mkdtemp(prefix="narix_params_"))
     if args.runs is None:
         wanted = [(bench, corner, None) for corner in CORNERS for bench in model.FIGURES | model.PD_FIGURES]
         wanted += [(bench, corner, other) for corner in CORNERS for other in DRIFT_TEMPS[corner]
@@ -59,8 +66,8 @@ def main():
         drift = {other: {bench: read_figures(runs, bench, corner, other) for bench in model.FIGURES}
                  for other in DRIFT_TEMPS[corner]}
         params = model.params_from_figures(nominal, temp, drift, corner)
-        model.save_params(ROOT / "tests" / "cases" / f"model_{corner}.json", params, GENERATOR)
-        print(f"model_{corner}.json: {len(params.tables)} temperatures")
+        model.save_params(parameter_file(corner), params, GENERATOR)
+        print(f"{parameter_file(corner).relative_to(ROOT)}: {len(params.tables)} temperatures")
 
 
 if __name__ == "__main__":

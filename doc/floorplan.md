@@ -2,7 +2,8 @@
 
 This is a sketch, not a layout. It gives each block a size and a place so that every net between blocks, and every
 net inside `select_bank`, gets a route length and a wire estimate. The estimates are the `cw_*` capacitors in
-spice/narix_core.sp and spice/select_bank.sp, at 0.2 fF/µm of route. Resistance is left out.
+spice/narix_core.sp and spice/select_bank.sp, at 0.2 fF/µm of route. Resistance is left out, except on the
+receiver tree and its replica, whose routes are long enough for it to count.
 
 ## Outline
 
@@ -93,6 +94,43 @@ and `qc*`). These are in spice/select_bank.sp, so that the bank's own bench sees
 
 The nets that leave the core (`pd_late`, `clk_div`, `overrun` and `clk_out`) carry only their wire inside the core.
 The logic's and the tree's own wiring is part of their loads in the benches.
+
+## Receiver tree
+
+The receiver tree lies outside the IP, but the static phase error is judged at its leaf, so the benches carry it as
+the chip will have it. `clk_out` feeds 16 lanes through three levels of kit clock buffers:
+
+```
+clk_out ─┬─ 75 µm M4 ─ buf_8 ─ 200 µm M4 ─┬─ buf_8 ─ 100 µm M3 ─┬─ buf_4 ─ 100 µm M3 ─ 8 flop clock pins (lane)
+         │   (trunk 0 of 4)                │  (branch 0 of 2)     └─ buf_4 ─ ... (lane 1)
+         ├─ 75 µm M4 ─ trunk 1             └─ buf_8 ─ ...
+         ├─ 75 µm M4 ─ trunk 2
+         └─ 75 µm M4 ─ trunk 3
+```
+
+| Route | Layer | Length (µm) | R (Ω) | C (fF) |
+|---|---|---|---|---|
+| root leg, `clk_out` to a trunk buffer | Metal4 | 75 | 47 | 12.5 |
+| trunk, to two branch buffers | Metal4 | 200 | 126 | 33.2 |
+| branch, to two lane buffers | Metal3 | 100 | 154 | 18.3 |
+| lane, to eight flop clock pins | Metal3 | 100 | 154 | 18.3 |
+
+Resistance and capacitance per µm are those of the layer RC table of the OpenROAD flow's SG13G2 platform at
+minimum width: Metal3 1.54 Ω and 0.183 fF, Metal4 0.63 Ω and 0.166 fF. Each route is three π sections
+(spice/tree_wire.sp). These values do not move with the kit's resistor and capacitor corners, which describe rppd
+and cap_cmim, so the crossings `ss_bcs` and `ff_wcs` test nothing of the wire. The crossing `metal_high` raises
+the capacitance of every route of tree and replica by 10% together at typical transistors.
+
+Only the lane that the benches measure carries real flops (sg13g2_dfrbp_1). Every other lane's pins are
+sg13g2_inv_1, whose input (2.87 fF) is within 3% of the flop's clock pin (2.80 fF) in the kit's typical Liberty.
+The loop and core benches carry the path from `clk_out` to one leaf and the other three trunks up to their branch
+buffers' inputs (benches/loop/tree_root.sp), and the out_driver bench the whole tree (benches/rx_tree.sp).
+
+The replica is one root-to-leaf path of this tree: the same buffers and routes, the sibling branch and lane
+buffers' inputs, and the lane's pins. Its lane buffer is an sg13g2_buf_16 instead of a buf_4, so that `fb` rises
+in about the time `fe` does. The delay this removes is restored with eleven sg13g2_inv_1 inputs on the lane
+buffer's input, and two of the lane's eight pins are left off because the detector buffer's input and its 5 fF of
+wire weigh about as much.
 
 ## Standby nets
 

@@ -24,3 +24,16 @@ with the detector buffer in place. The SDC's input delay is the clock to output 
 
 The div4 latency moved with the loads as well (0.215 ns at fast and 0.407 ns at slow, flow/div4_latency.sp), and
 the SDC takes 0.21 and 0.41.
+
+## With the standby stage off fe
+
+The receiver's standby stage now takes `fe_n` from the detector buffer's first stage (an nx_inv_2), so `clk` has
+one stage more behind `fe` than `pd_clk` has. The lead grew, and `pd_late` now moves sooner after the falling ref
+(`signoff sim signoff/narix.toml rx_buffer` at slow and fast, schematic):
+
+| Corner | Clock to output (ns) | `pd_clk_lead_fall` (ns) | Input delay (ns) | SDC |
+|---|---|---|---|---|
+| fast | 0.179 | 0.126 | 0.053 | min 0.05 |
+| slow | 0.342 | 0.250 | 0.092 | max 0.10 |
+
+Hold at fast loses 0.05 ns of its margin to this.

@@ -30,3 +30,12 @@ The reference side's first stage carries one extra gate, an nx_nor2_1 input (`xf
 | nx_nor2_1 input | 5.6 | 5.5 | 3.3 |
 
 The figures are the `fb` side's delay less the `fe` side's (schematic). They come from a hand deck with the same pad, receiver, data receiver, replica and tree path as benches/pd_buffer.sp, but with the output edge from two nx_inv_8, run with ngspice on the corner headers of the recorded CI run of 5a056c2. The trim depends on the `fb` edge, so it must be checked again when the replica's leaf or its wire estimate changes. benches/pd_buffer.sp measures it as `added_mismatch`.
+
+## Trim removed
+
+The trim depended on the `fb` edge, so it moved with every change of the replica, and it left 6.4 ps at slow and
+cold. `fb` now has the edge of `fe` at its source (doc/notes/replica-metal-tree.md), the trim is gone, and the two
+halves are one circuit. The receiver's standby stage takes `fe_n` from the buffer's first stage, so that stage is
+a whole nx_inv_2, and the second stage is an nx_inv_4. `added_mismatch` reads +1.2, -1.1 and +3.0 ps at typical,
+slow and fast and -0.8 ps at slow and cold. Over 20 mismatch samples at typical it ranges from -3.6 to +4.9 ps
+with σ 2.17 ps (`signoff sim signoff/narix.toml pd_buffer --corner typ --samples 20`, schematic).
