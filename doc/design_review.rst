@@ -486,3 +486,71 @@ The numbers follow that review.
      - medium
      - The logic must stay under 1.6 mW, and 0.6 mW is its stretch row.
      - row ``flow_power`` and the goal ``total_power_200_mw``
+
+Review after the real loads landed
+----------------------------------
+
+The numbers follow that review and the review of the plan revised after it. Findings 37 to 43 and 46 concern the
+logic, the flow and the measurement code, and 42 and 47 the model's settling figures; they are not covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 31
+     - The receiver tree in the benches was a second copy of the replica, both of poly resistors, so the replica's
+       error read near zero by construction and followed the resistor corner.
+     - high
+     - The tree is kit clock buffers and metal routes with their resistance and capacitance per µm
+       (doc/floorplan.md, Receiver tree); the replica is one root-to-leaf path of it. ``rep_err`` is
+       +2.6, -2.7 and +4.5 ps at typical, slow and fast, +3.3 ps at slow and cold, -0.2 ps at fast, hot and low
+       supply, and +1.6 ps with the metal capacitance 10% high (out_driver bench, schematic).
+     - row ``rep_err`` of the ``out_driver`` bench; crossings of ``make crossings`` with ``metal_high``
+   * - 32
+     - No row read ``rep_err``, the detector buffer's ``added_mismatch`` or the select bank's settling margin.
+     - high
+     - Project rows on each at every corner.
+     - rows ``rep_err``, ``added_mismatch``, ``added_mismatch_spread`` and ``settle_margin``
+   * - 33
+     - ``fb`` rose in 76 ps where ``fe`` rose in 33 ps, a trim on ``fe_n`` took back most of it, and what was
+       left moved with the replica.
+     - medium
+     - The replica's lane buffer is an sg13g2_buf_16, so ``fb`` rises in 30, 37 and 25 ps where ``fe`` rises in
+       32, 44 and 24 ps (typical, slow, fast). The trim is gone and the two halves are one circuit.
+       ``added_mismatch`` is +1.2, -1.1 and +3.0 ps (pd_buffer bench, schematic). The bbpd bench drives its sampler
+       through both halves and their wires.
+     - rows ``added_mismatch`` and ``added_mismatch_spread``; ``bbpd`` bench
+   * - 34
+     - Benches loaded or driven unlike the core: select_bank.sp, fine.sp, out_driver.sp and coarse_line.sp.
+     - medium
+     - Each as the core has it (doc/notes/bench-loads.md).
+     - the bench-load table
+   * - 35
+     - At ss, 1.14 V and -40 °C the select bank found no operating point, and a global ``rshunt`` hid it.
+     - low
+     - The bank's state is defined at power-up in the deck (doc/notes/select-bank-bench-as-core.md).
+     - ``select_bank`` bench at ``slow_cold`` in ``make crossings``
+   * - 36
+     - The mismatch samples of the loop ran at codes pasted from a run.
+     - low
+     - Each sample starts from the codes that the model's committed parameters of its corner give
+       (narix/params/, written by ``python3 -m narix.params``), and finds its own zero-skew code from there.
+     - loop samples; ``tests/test_loop.py``
+   * - 44
+     - Two minimum stages per detector-buffer half gave a σ of 4.5 ps of added skew at typical.
+     - medium-high
+     - The receiver's standby stage takes ``fe_n`` from the buffer's first stage, so that stage is a whole
+       nx_inv_2, and the second stage is an nx_inv_4. Twenty mismatch samples at typical give σ 2.17 ps (range
+       -3.6 to +4.9 ps), taken into the static phase error at three sigma.
+     - row ``added_mismatch_spread`` (20 samples)
+   * - 45
+     - A stronger last replica stage with its delay restored by cap_cmim broke the 5 ps at ss with bcs passives.
+     - medium
+     - The delay is restored with eleven sg13g2_inv_1 inputs on the lane buffer's input and the replica's routes
+       are metal like the tree's; one crossing moves the metal capacitance of tree and replica by 10% together.
+     - row ``rep_err``; crossing ``metal_high``
