@@ -22,8 +22,8 @@ xcomb source_n comb_out vdd 0 nx_inv_4          $ the combiner's output stage
 * ready high, and the edge at 7 ns coarse 11, fine 2 and ready low. The bank's ready flops are cleared until
 * 0.1 ns, so the bank loads the first word at the third combiner edge (5.5 ns). The edge at 8 ns must still
 * meet the old word and the edge at 13 ns, the third after the toggle, the new one. ready must reach the bank
-* before its flops first clock at the end of the first pulse (0.7 ns ahead at slow_cold), or every load moves
-* one edge later.
+* before its flops first clock at the end of the first pulse (0.7 ns ahead at slow_cold), or the first load
+* moves to 8 ns and the old word is missing at 7 ns.
 vword_clock word_clock_source 0 pulse(0 {vdd} 0.2n 50p 50p 3.35n 6.8n)   $ edges at 0.2, 7 and 13.8 ns
 xword_clock word_clock word_clock_source vlogic 0 sg13g2_buf_4
 vword_rst word_rst_n 0 pwl(0 0 0.05n 0 0.09n {vdd})

@@ -19,3 +19,11 @@ The figures of the three corners do not move: `signoff sim signoff/narix.toml se
 after the change printed the same `t_fine_rise`, `t_fine_fall`, `t_coarse_rise`, `t_coarse_fall`, `fine_entry`
 and `settle_margin_ps` to every printed digit (129.7, 190.4 and 95.7 ps of margin at typical, slow and fast;
 schematic with the extracted fine line).
+
+## Without the shunt
+
+The shunt hid any later floating node in the deck, so it is gone. The bench now starts the bank's latches from
+a `.nodeset` on each latch's outputs (coarse 0, fine 0), and with the core's loads in the deck (tree, replica,
+detector buffer and the select flops) the operating point at slow_cold also needed `.option klu`: a solution
+exists, and the default sparse solver lost it (doc/notes/select-bank-bench-as-core.md). Silicon powers up with
+random selects until the first combiner edge that loads the bank.
