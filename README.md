@@ -9,10 +9,12 @@ MOS-varactor fine line and a 32-cell path-selector coarse line follow. Their sel
 63 pulsed latches, which every combiner edge loads ahead of a settling delay, so an edge meets one code version in
 both lines across a carry (doc/notes/select-bank.md).
 
-The detector compares the front-end output `fe` with the replica output `fb` through the two matched halves of a
+The detector compares the front-end output `fe` with the replica output `fb` through the two equal halves of a
 detector buffer, so `fe` and `fb` each carry exactly the load of a lane's data receiver and the loop aligns the tree
-leaf with the lanes' data. Every net between blocks carries a wire estimate from the floorplan sketch in
-doc/floorplan.md.
+leaf with the lanes' data. The replica is one root-to-leaf path of the receiver tree, kit clock buffers and metal
+routes, with a stronger lane buffer so that `fb` rises as fast as `fe` (doc/notes/replica-metal-tree.md). Every net
+between blocks carries a wire estimate from the floorplan sketch in doc/floorplan.md, which also sketches the
+receiver tree that the benches carry.
 
 ```
 clk_in ─> rx_buffer ─┬─> fe ───────────────────────────────────────────────────────────┐
@@ -47,12 +49,13 @@ before each `clk_div` flop.
 
 ## Results
 
-The table below is from the `signoff run` of `.ci/run` on a clean clone of commit f747e74, except the code-step and
-select-bank load rows, which are from the `.ci/run` of 7f4b190 (runs/signoff_ci.txt), the
-first with the select word's ready bit (wire estimates on every
-net between blocks, block benches loaded by their next stage, the detector buffer, the static phase error at a leaf
-of the receiver tree, one select bank, extracted fine line; runs/signoff_ci.txt). Every row was met except those
-listed in `signoff/pending`, and the three planted faults were caught.
+The table below is from the `signoff run` of `.ci/run` on a clean clone of commit d358a9e (runs/signoff_ci.txt):
+the receiver tree of kit buffers and metal routes with the replica as one of its paths, the detector buffer's equal
+halves, every block bench driven and loaded as the core, wire estimates on every net between blocks, the static
+phase error at a leaf of the receiver tree, one select bank and the extracted fine line. Every row was met except
+those listed in `signoff/pending`, and the four planted faults were caught. At slow the loop bench stopped after its
+held-code run and the model's relock searched (pending rows `lock_corners`, `static_phase_error_corners` and
+`relock_standby`): these rows were met at slow before this commit.
 The figures come from the schematic (transistor netlists of the xschem leaf cells and the SPICE blocks, with the
 kit's junction areas and the wire estimates of doc/floorplan.md, and the extracted fine line in its place), or from
 the phase-domain model (`narix/model.py`) fitted to the block benches of the same corner with the RTL controller
@@ -69,36 +72,40 @@ closing the loop in Icarus, as the source column says.
 | Cold lock at 50 MHz (<= 512 cycles) | 348 cycles | 332 cycles | 348 cycles | blocks | model |
 | Cold lock at 400 MHz (<= 512 cycles) | 212 cycles | 220 cycles | 232 cycles | blocks | model |
 | Cold lock at 25 MHz (stretch, <= 512 cycles) | 360 cycles | 348 cycles | 364 cycles | blocks | model |
-| Relock from standby after 30 C drift (<= 256 cycles) | 104 cycles | 100 cycles | 104 cycles | blocks | model |
+| Relock from standby after 30 C drift (<= 256 cycles) | 104 cycles | 1760 cycles (missed, pending) | 108 cycles | blocks | model |
 | Settling run locked at 200 MHz (1) | 1 | 1 | 1 | loop, settling run | schematic, behavioural rings |
 | Transistor run: right count, PD sign and edges (1) | 1 | 1 | 1 | loop, transistor run | schematic |
-| Static phase error at the tree leaf (<= 40 ps) | 14.5 ps | 19.6 ps | 8.7 ps | loop, sweep | schematic |
-| The same at the replica (no row) | 15.0 ps | 20.5 ps | 9.4 ps | loop, sweep | schematic |
-| Model against settling run (<= 20%) | 22.2 % (pending) | 21.6 % (pending) | 4.2 % | loop, settling run and model | schematic and model |
-| Core power at 200 MHz (<= 3 mW with the logic) | 1.23 mW |  |  | loop, transistor run | schematic |
-| clk_out duty at 200 MHz (47 to 53%) | 50.1 % | 50.2 % | 50.0 % | duty | schematic |
-| clk_out duty at 50 MHz (47 to 53%) | 50.0 % | 50.0 % | 50.0 % | duty | schematic |
+| Static phase error at the tree leaf (<= 40 ps) | 13.0 ps | no value (pending) | 10.4 ps | loop, sweep | schematic |
+| The same at the replica (no row) | 15.4 ps |  | 6.6 ps | loop, sweep | schematic |
+| Model against settling run (<= 20%) | 32.4 % (pending) | no value (pending) | 12.3 % | loop, settling run and model | schematic and model |
+| Core power at 200 MHz (<= 3 mW with the logic) | 1.22 mW |  |  | loop, transistor run | schematic |
+| clk_out duty at 200 MHz (47 to 53%) | 50.3 % | 50.3 % | 50.1 % | duty | schematic |
+| clk_out duty at 50 MHz (47 to 53%) | 49.9 % | 49.9 % | 50.0 % | duty | schematic |
 | ccdc miscounted codes (0) | 0 | 0 | 0 | ccdc | schematic |
 | Detector sense, `late` with `fb` 40 ps ahead and behind (1 and 0, project rows) | 1, 0 | 1, 0 | 1, 0 | bbpd | schematic |
 | Overrun missed windows (0) | 0 | 0 | 0 | overrun | schematic |
 | Overrun false windows (0) | 0 | 0 | 0 | overrun | schematic |
-| Standby power (<= 50 uW) | 25.8 uW |  |  | standby | schematic |
+| Standby power (<= 50 uW) | 25.3 uW |  |  | standby | schematic |
 | Runt pulses over four parks and wakes (0) | 0 |  |  | standby | schematic |
 | Logic bench failed required cases (0) | 0 cases |  |  | logic | RTL in Icarus with the model |
 | Logic bench required cases | 16 cases |  |  | logic | RTL in Icarus with the model |
 | Unknown outputs after reset (0) | 0 bits |  |  | logic | RTL in Icarus |
-| Code step, edge outside its span (<= 15 ps, project row) | 95.0 ps (pending) | 127.5 ps (pending) | 21.4 ps (pending) | code_step | schematic |
-| Code step at the collision frequency, edge outside its span (<= 15 ps, project row) | 28.1 ps (pending) | 41.7 ps (pending) | 19.7 ps (pending) | code_step | schematic |
-| Code step, narrowest pulse (>= 30%, project row) | 44.9 % | 41.6 % | 48.5 % | code_step | schematic |
+| Code step, edge outside its span (<= 15 ps, project row) | 95.6 ps (pending) | 127.4 ps (pending) | 22.1 ps (pending) | code_step | schematic |
+| Code step at the collision frequency, edge outside its span (<= 15 ps, project row) | 27.3 ps (pending) | 41.8 ps (pending) | 20.6 ps (pending) | code_step | schematic |
+| Code step, narrowest pulse (>= 30%, project row) | 44.6 % | 41.4 % | 48.5 % | code_step | schematic |
 | Select bank loads at the third edge after ready (1, project row) | 1 | 1 | 1 | select_bank | schematic |
+| Select bank settling margin (>= 50 ps, project row) | 92.1 ps | 142.7 ps | 62.6 ps | select_bank | schematic |
+| Replica against the tree leaf, `rep_err` (within 5 ps, project row) | +2.6 ps | -2.7 ps | +4.5 ps | out_driver | schematic |
+| Detector buffer's added skew (within 5 ps, project row) | +1.3 ps | -0.7 ps | +3.1 ps | pd_buffer | schematic |
+| The same, σ of 20 mismatch samples (<= 3.7 ps, project row) | 2.16 ps |  |  | pd_buffer | schematic |
 
-Mismatch samples at typical (fixed seeds, same run): ccdc miscounted codes 0 in all ten, and `clk_out` duty 49.5
-to 51.1% at 200 MHz and 49.6 to 50.4% at 50 MHz over ten, which also meets the 48.5 to 51.5% stretch rows. The
-five samples of the static phase error read 8.4 to 24.1 ps at the tree leaf.
+Mismatch samples at typical (fixed seeds, same run): ccdc miscounted codes 0 in all ten, and `clk_out` duty within
+the 48.5 to 51.5% stretch rows at 200 and 50 MHz over ten. The five samples of the static phase error read 12.8 to
+22.3 ps at the tree leaf, each started from the model's codes of the committed parameters. The detector buffer's
+added skew reads -3.4 to +5.0 ps over 20 samples (σ 2.16 ps).
 
 The model agreement stays open after three attempts (doc/notes/model-agreement-typical.md). In the `.ci/run` of
-7f4b190, with the select word's ready bit in the core and the model, it read 4.5% at typical and 0.5% at slow
-(met) and 32.7% at fast (missed, 4.2% before); the cause at fast is not analysed yet. The
+d358a9e it read 32.4% at typical and 12.3% at fast, and gave no value at slow. The
 model is anchored at the zero-skew code and compared over the cycles both traces have; in the run of f747e74 it settles at cycle 44, 45
 and 32 against the settling run's 36, 37 and 33. Near zero one trace takes one more 4 LSB step than the other,
 which turns on less than a picosecond at the detector's flip, about what the 20 ps time step of the core decks
@@ -137,10 +144,10 @@ gate-level Icarus run of 2,000 `clk_div` edges of tracking at 50 MHz.
 | Row (limit) | Value | Run | Source |
 |---|---|---|---|
 | Routing violations of the logic (0) | 0 | flow | routed layout |
-| Setup slack, slow and fast, 5% derate (>= 0) | +0.051 ns (slow +0.197, fast +0.835, tree insertion 0.949 ns against a 1.0 ns bound) | flow | routed layout |
-| Hold slack, slow and fast, 5% derate (>= 0) | +0.105 ns (slow +0.260) | flow | routed layout |
-| Logic power at a 50 MHz `clk_div` (stretch, <= 0.6 mW) | 1.34 mW (missed; under the 1.6 mW ceiling) | flow | routed layout, gate-level activity |
-| Core and logic at 200 MHz (goal, <= 3 mW) | 2.57 mW (1.23 + 1.34) | loop and flow | schematic and routed layout |
+| Setup slack, slow and fast, 5% derate (>= 0) | +0.073 ns (slow +0.392, fast +1.072, tree insertion 0.927 ns against a 1.0 ns bound) | flow | routed layout |
+| Hold slack, slow and fast, 5% derate (>= 0) | +0.103 ns (slow +0.252) | flow | routed layout |
+| Logic power at a 50 MHz `clk_div` (stretch, <= 0.6 mW) | 1.40 mW (missed; under the 1.6 mW ceiling) | flow | routed layout, gate-level activity |
+| Core and logic at 200 MHz (goal, <= 3 mW) | 2.62 mW (1.22 + 1.40) | loop and flow | schematic and routed layout |
 
 The model's cold-lock figure is the worst over 16 input phases and both starting `invert` states; relock is
 lock, standby, 30 °C of drift (both ways at typical, inward at the extremes) and wake. The loop bench's settling
@@ -163,9 +170,8 @@ Deterministic jitter: with the codes held at typical, the `clk_out` period patte
 buffer the pattern was 15.9 ps peak to peak. Random jitter is not estimated yet.
 
 Not yet built, each listed with its reason in `signoff/pending`: the random jitter estimate, the datasheet, the
-count sweep and the supply model. At the corner crossings two rows are open: the
-detector buffer's halves differ by 6.4 ps at slow and cold against a 5 ps budget, and the drawn fine line's range is
-1.79 coarse steps there against the 2.1 that the second fine search needs. The stretch row of the logic's power is missed and listed there too. The code-step word row is open after one attempt, and the code-step edge row after three: with one select bank the
+count sweep and the supply model. At the corner crossings one row is open: the drawn fine line's range is 1.79
+coarse steps at slow and cold against the 2.1 that the second fine search needs. The stretch row of the logic's power is missed and listed there too. The code-step word row is open after one attempt, and the code-step edge row after three: with one select bank the
 window between the edge ahead passing its turning cell and the next edge's selects settling is closed in bypass at
 400 MHz (doc/notes/select-bank.md). The whole-transistor settling run in `runs/loop_full_typ.md` is a record of an
 earlier core (commit 1e7b85b), kept for its waveform figures.
@@ -192,14 +198,15 @@ make test    # the tests: pytest, the RTL benches, signoff run and the pending l
 
 `make typ` exits non-zero while a row it prints is missed or unmeasured, even one that is open, and then prints
 the list of open rows with their reasons, `signoff/pending`. `make test` is what `.ci/run`
-calls. On this machine's 8 cores the whole `.ci/run` of f747e74 took 85 minutes (71 of specification check and 13
-of faults) and about 571 core-minutes with the logic flow inside it; doc/notes/ci-time.md has the time by bench
+calls. On this machine's 8 cores the specification check alone of the `.ci/run` of d358a9e took 96 minutes and at
+least 730 core-minutes, so the machine is too small for the 85 minutes asked; doc/notes/ci-time.md has the time by bench
 and what would cut it. `make loop-full` records the whole-transistor settling run in `runs/`; it takes about an hour and
 is not part of CI. `make crossings` runs each block bench, the blocks bench and the drawn fine line's bench once at
 the corner crossings (slow and cold, fast and hot at low supply, passives against transistors) through `signoff sim`
 on `signoff/crossings.toml` and `signoff/fine_line_crossings.toml`, so signoff prints every row's verdict there,
-and keeps what it printed in runs/crossings.md. It is not part of CI. At commit 81923c6 it took about 45 minutes
-with three jobs; `rep_err` read -0.35, +1.15, +0.62 and +0.56 ps at the four crossings (doc/notes/crossings.md).
+and keeps what it printed in runs/crossings.md. It is not part of CI. At commit 81923c6 it took about 45 minutes with three jobs. Since the tree became metal it has
+not run whole; runs/crossings_d358a9e.md holds slow_cold for every bench and `rep_err` at the other crossings
+(-0.2 to +4.5 ps, doc/notes/crossings.md).
 
 While working on one block: `signoff sim signoff/narix.toml BENCH --corner typ`.
 
@@ -211,7 +218,7 @@ While working on one block: `signoff sim signoff/narix.toml BENCH --corner typ`.
 | `spice/` | one hand-written subcircuit a block, and `narix_core.sp` above them |
 | `benches/` | block benches, the loop harness, the behavioural cells and the d_cosim wrappers |
 | `rtl/` | `narix_ctrl` in SystemVerilog |
-| `narix/` | the bench commands (`narix.bench`), ngspice runner, loop runs, phase-domain model, logic bench and measurement code |
+| `narix/` | the bench commands (`narix.bench`), ngspice runner, loop runs, phase-domain model and its committed parameters (`narix/params/`, written by `python3 -m narix.params`), logic bench and measurement code |
 | `tests/` | pytest tests, the RTL benches, test inputs (`tests/cases/`) and the planted faults (`tests/faults/`) |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | the controller, the design review table and design notes |

@@ -270,3 +270,33 @@ Why the run is still over 75 minutes on this machine:
 What would cut it without easing a check: a shorter duty bench (it is 106 ns of the whole core and runs sixteen
 times, 118 core-minutes with the fault), and a loop job that runs its tables once for the blocks and loop rows of
 a corner, which signoff's rule that benches share no results rules out today.
+
+## With the metal tree and the benches as the core
+
+The `.ci/run` of commit d358a9e on a clean clone (HOME empty, the same 8 cores) was read from /proc every 5 s in the
+same way, by run folder. Processes shorter than 5 s are missed, and processes whose working folder lies outside the
+run folders (the flow's OpenROAD jobs) are not counted, so the table is a lower bound.
+
+| Bench | Core-minutes |
+|---|---|
+| loop, nominal corners and mismatch samples (slow stopped after its held-code run) | 303 |
+| duty, nominal corners and mismatch samples | 109 |
+| code_step | 112 |
+| blocks | 91 |
+| bbpd | 29 |
+| ccdc | 19 |
+| overrun | 12 |
+| standby | 11 |
+| fine bench of the drawn line | 10 |
+| faults (bbpd pins, ccdc pair, select ready) | 23 |
+| select_bank, pd_buffer (20 mismatch samples), out_driver | 10 |
+| total counted | 730 |
+
+The specification check took 5766 s (96 minutes) of the run. The load average stood between 11 and 21 from 30 to
+80 minutes in: with `-j 8` the loop and code-step jobs each start three or four ngspice processes of their own, so
+the cores were shared by up to twenty processes, and the code-step job did not start until about 60 minutes in.
+The bbpd bench now carries the receiver, the replica and the detector buffer in front of the sampler and costs
+29 core-minutes against about 3. On 8 cores 730 core-minutes take at least 91 minutes, so this machine is too small
+for the 85 minutes asked. What would cut it without easing a check: starting the code-step job first (it is the
+tail) and the duty
+bench's mismatch samples on a shorter transient.

@@ -110,3 +110,21 @@ point at slow and -40 C at that commit, so that row itself had no value there.
 rep_err follows the passives rather than the transistors, because the replica of the output driver uses rppd
 and cap_cmim. At ss_bcs slow transistors meet a replica 15.8 ps early. It enters static_phase_error_corners
 through the loop bench, which is not run at the crossings.
+
+## With the metal tree and the replica of one tree path
+
+Commit d358a9e adds the crossing `metal_high` (typical transistors, the capacitance of every route of tree and
+replica 10% high). runs/crossings_d358a9e.md holds what ran: every block bench at slow_cold, and the out_driver,
+pd_buffer and select_bank benches at the other four crossings (schematic). Every row met there except
+`random_jitter` (not built).
+
+| Crossing | `rep_err` (ps) | `added_mismatch` (ps) | `settle_margin_ps` |
+|---|---|---|---|
+| slow_cold | +3.3 | -0.4 | 137.8 |
+| fast_hot_low | -0.2 | +2.0 | 85.0 |
+| ss_bcs | -2.7 | -0.7 | 142.7 |
+| ff_wcs | +4.5 | +3.1 | 62.6 |
+| metal_high | +1.6 | +1.4 | 92.1 |
+
+The tree and the replica hold no rppd or cap_cmim any more, so ss_bcs and ff_wcs give the same `rep_err` as slow and
+fast. A whole `make crossings` on an idle machine did not fit in the time left beside CI.

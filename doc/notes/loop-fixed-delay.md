@@ -16,11 +16,24 @@ the held-code run is what the loop's figures stand on. When this closed (commit 
 signoff/narix.toml loop --corner typ,slow,fast --samples 0`) it missed by 65, 61 and 105 ps, and by 18 to 115 ps in
 the five mismatch samples at typical, which then still placed their codes with the model.
 
-Mismatch samples no longer place their codes with the model: each holds fixed codes near the middle of the fine line
-(count 2, coarse 8, fine 16, `SAMPLE_CODES` in narix/loop.py, from the nominal run at typical) and takes its
-zero-skew fine code from its own skew there. In the `.ci/run` of 5a056c2 that skew was −40.8 to −3.6 ps over the
-five samples (zero-skew fine 17 to 21, schematic). The `.ci/run` of 024b1f5, with the samples at count 3, coarse 9
-and fine 16, gave −32 to +14 ps (zero-skew fine 15 to 20).
+Mismatch samples held fixed codes pasted from a nominal run (`SAMPLE_CODES`, count 2, coarse 6, fine 13 at the
+last), so a change of the core left them at stale codes. Each sample now starts from the model's own lock codes,
+centred, that the committed parameters of its corner give (`sample_start` in narix/loop.py, narix/params/, written
+by `python3 -m narix.params`), and takes its zero-skew fine code from its own skew there. With the parameters of
+commit d358a9e that start is count 2, coarse 8, fine 21 at typical.
+
+## With the benches as the core
+
+With the receiver tree of metal, the replica, the detector buffer and every block bench loaded and driven as the
+core (commit dd36bf5), the model's own sum still misses the held run by 87.0 ps at typical
+(`model_fixed_delay_error_ps`, `signoff sim signoff/narix.toml loop --corner typ --samples 0`, schematic), down from
+103 to 122 ps. The ccdc pair holds most of it: in the held run the cell takes 1852.8 ps from `clk` to `done_a` at
+count 2, where the ccdc bench gives `d_2` = 1800.7 ps from its trigger to `done`, so 52 ps of the 87 lie in the
+cell's delay in the core against its bench. The other 35 ps are spread over the rest of the path and were not
+split further. The ccdc bench drives its trigger from its own inverters and loads `done` with one inverter; in
+the core `clk` comes from the receiver's distribution driver with 15 fF of route and `done_a` drives the combiner
+over 2.4 fF, and the cell shares the supply and the substrate of the whole core. Making the ccdc bench's trigger
+and `done` load those of the core is the next step.
 
 The count check of the transistor run takes code + 1 counter edges as right; the reason is in the counter's
 note (doc/notes/ccdc-design.md, Edge count).

@@ -49,5 +49,5 @@ Ring jitter is drawn per trigger with a sigma of `jitter_per_cycle * sqrt(N)`. U
 estimate exists, `jitter_per_cycle` is the plan's budget figure (3.6 ps rms over 3 ns of counting, scaled to one
 ring period), not a simulated one.
 
-The committed parameter files `tests/cases/model_<corner>.json` hold the block figures as read from the
-schematic benches, and `tests/cases/make_model_cases.py` writes them again.
+The committed parameter files `narix/params/model_<corner>.json` hold the block figures as read from the
+schematic benches, and `python3 -m narix.params` writes them again.

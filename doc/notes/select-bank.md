@@ -43,6 +43,12 @@ of the bank with the last flop and the gate fed from the first flop (tests/fault
 loads at 10.5 ns and fails that row. The second flop is there for metastability, which a transient does not
 show, so the row reads the load edge that the two flops set.
 
+With the bench as the core (selects and `ready` from kit flops over their routes, `clk_out` into the tree, the
+replica and the detector buffer; commit d358a9e, same command) the margins are 92.1, 142.7 and 62.6 ps at typical,
+slow and fast and 137.8 ps at slow and cold (doc/notes/select-bank-bench-as-core.md). The flops write each latch
+through its route, which takes about 9 ps from the margin against ideal sources. Row `settle_margin` holds it at
+50 ps or more.
+
 At power-up the flops start at random, so the first load comes within two `clk_div` periods, and a core woken from
 standby starts with them cleared. The benches with static codes toggle `ready` every reference period (loop
 harness) or from a kit flop on `clk_div` (duty, standby, clock pattern), as the logic does.
