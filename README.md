@@ -53,7 +53,7 @@ The table below is from the `signoff run` of `.ci/run` on a clean clone of commi
 the receiver tree of kit buffers and metal routes with the replica as one of its paths, the detector buffer's equal
 halves, every block bench driven and loaded as the core, wire estimates on every net between blocks, the static
 phase error at a leaf of the receiver tree, one select bank and the extracted fine line. Every row was met except
-those listed in `signoff/pending`, and the four planted faults were caught. At slow the loop bench stopped after its
+those listed in `signoff/pending`, and the four planted faults were caught (the run itself ended SIGNOFF FAIL, before those rows were listed). At slow the loop bench stopped after its
 held-code run and the model's relock searched (pending rows `lock_corners`, `static_phase_error_corners` and
 `relock_standby`): these rows were met at slow before this commit.
 The figures come from the schematic (transistor netlists of the xschem leaf cells and the SPICE blocks, with the
