@@ -292,7 +292,8 @@ run folders (the flow's OpenROAD jobs) are not counted, so the table is a lower 
 | select_bank, pd_buffer (20 mismatch samples), out_driver | 10 |
 | total counted | 730 |
 
-The specification check took 5766 s (96 minutes) of the run. The load average stood between 11 and 21 from 30 to
+The whole run took 116 minutes: the specification check 5766 s (96 minutes) and the faults 1120 s, the faults
+with three short crossing runs beside them. The load average stood between 11 and 21 from 30 to
 80 minutes in: with `-j 8` the loop and code-step jobs each start three or four ngspice processes of their own, so
 the cores were shared by up to twenty processes, and the code-step job did not start until about 60 minutes in.
 The bbpd bench now carries the receiver, the replica and the detector buffer in front of the sampler and costs
