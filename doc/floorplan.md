@@ -31,7 +31,7 @@ of the netlist.
 
 | Block | Devices | Size (µm) | Lower left (µm) |
 |---|---|---|---|
-| `tree_replica` | 104 | 14 × 30 | 0, 0 |
+| `tree_replica` | 104 (before the buf_16 lane buffer and its restoring inputs; not recounted) | 14 × 30 | 0, 0 |
 | `out_driver` | 15 | 10 × 8 | 16, 2 |
 | `bbpd` | 35 | 14 × 13 | 0, 32 |
 | `rx_buffer` | 27 | 14 × 12 | 0, 64 |
