@@ -558,3 +558,22 @@ run and one relock case of the model searches; both are open rows in signoff/pen
      - The delay is restored with eleven sg13g2_inv_1 inputs on the lane buffer's input and the replica's routes
        are metal like the tree's; one crossing moves the metal capacitance of tree and replica by 10% together.
      - row ``rep_err``; crossing ``metal_high``
+
+Found in the project's own runs
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - Parked after running at 400 MHz, the detector buffer, sampler and receiver standby stage switched on
+       ``fe``: 62.6 µW against 50.
+     - high
+     - Both buffer halves' second stages stopped by ``sleep`` and ``sleep_n``.
+     - row ``power_standby``, worst of three park cases

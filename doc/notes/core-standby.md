@@ -13,29 +13,43 @@ We moved the reset behind the gate with two flops on the falling `fe` edge (Park
 
 ## Park sequence
 
-1. `run` falls. The receiver's gate latch follows `run` only while its clock `ref` (`fe` through two nx_inv_1) is low, so the gate closes with `clk` low and `clk_b` high and never cuts a receiver pulse. The falling `ref` edge that closes the gate still raises `clk_b`, so cell B starts one last count, which ends the last `clk_out` period.
-2. Two `sg13g2_dfrbpq_1` flops clocked on the falling edge of `settle_ref` (`fe` through the detector buffer) carry `park` to `sleep`. `sleep` rises on the second falling `fe` edge after `run` falls, at least one reference period after the gate closed.
+1. `run` falls. The receiver's gate latch follows `run` only while its clock `ref` is low, so the gate closes with `clk` low and `clk_b` high and never cuts a receiver pulse. The falling `ref` edge that closes the gate still raises `clk_b`, so cell B starts one last count, which ends the last `clk_out` period.
+2. Two `sg13g2_dfrbpq_1` flops clocked on the falling edge of `settle_ref` (`fe` through the detector buffer) carry `park` to `sleep_n` and `sleep`. `sleep` rises on the second falling `fe` edge after `run` falls, at least one reference period after the gate closed.
 3. `sleep` resets both cells, div4 and the overrun window. Cell B's last count has ended by then, and `clk` has stopped, so no ring and no `clk_div` pulse is cut. `clk_div` ends low and `clk_div_b` high.
+4. `sleep` and `sleep_n` stop every stage behind the first inverter of each detector buffer half. `fe` is low when they move, so `pd_clk`, `pd_fb` and `settle_ref` stay low and `ref` makes one last rise and stays high, with the gate latch shut on a low `enable`.
 
-The front end keeps running in standby, as the data receivers need it. The flops take their clock through a NOR2 with `sleep`, so they stop once `sleep` is high. Neither the gate latch nor the NOR2 loads `fe` itself, which carries only the load of a lane's data receiver (doc/notes/loop-input-path.md).
+In standby only the front end and the first inverter of the detector buffer's reference half follow the input. That inverter is the stand-in for a lane's data receiver, so `fe` keeps exactly the load it has while the core runs (doc/notes/loop-input-path.md). The sampler rests with its clock low, the one state in which none of its nodes floats to mid-rail (doc/notes/standby-power-top-rate.md).
 
 ## Wake sequence
 
-1. `run` rises and clears both flops through their resets. `sleep` falls three gate delays after `run`, through the NAND2 with `park`, so the reset is gone before the gate can pass an edge.
-2. The gate latch takes the new `run` while `ref` is low, and the gate opens on the next rising `ref` edge, so the first `clk` pulse is whole.
+1. `run` rises and clears both flops through their resets. `sleep_n` rises three gate delays after `run`, through the NAND2 with `park`, and `sleep` falls one inverter later, so the resets are gone before the gate can pass an edge.
+2. `ref` falls at the first time `sleep_n` is high and `fe` is low, and the gate latch takes the new `run`. The gate opens on the next rising `ref` edge, so the first `clk` pulse is whole.
 3. div4 leaves reset on its first `clk` edge, and `clk_div` first rises on the third.
 
 | Net of `narix_core` | Parked | Use |
 |---|---|---|
 | `run` | low | from the controller |
 | `park` | high | at once, clocks into the sleep flops |
-| `sleep` | high | two falling `fe` edges after `run` falls, low at once on wake |
+| `sleep`, `sleep_n` | high, low | two falling `fe` edges after `run` falls, back at once on wake |
+| `ref`, `pd_clk`, `pd_fb`, `settle_ref` | high, low, low, low | held by `sleep` and `sleep_n` |
 | `clk`, `clk_b` | low, high | gated receiver outputs |
 | `clk_div`, `clk_div_b` | low, high | div4 in reset |
 
 ## Bench
 
-benches/standby.sp runs the whole core at 200 MHz with codes near lock (count 2, coarse 10, fine 16), the receiver tree on `clk_out` and the logic's input pins on `clk_div`, `pd_late` and `overrun`. `run` comes through a `sg13g2_buf_1`. The core is parked for the first 41 ns, and `power_uw` is the mean supply power from 20 to 40 ns. It is then woken and parked four times. The wakes are at 1/8, 3/8, 5/8 and 7/8 of the clock period. The parks follow the first rising `clk_div` edge by 0.5, 3.25, 6.25 and 9 ns, so the first is at the controller's own timing.
+benches/standby.sp runs the whole core with the receiver tree on `clk_out` and the logic's input pins on `clk_div`, `pd_late` and `overrun`, in four transients at typical. `run` comes through an `sg13g2_and2_1` of the wake-test pattern and a kit flop on `clk_div` that clears it as the controller's park flop does.
+
+The wake test runs at 200 MHz with codes near lock (count 2, coarse 10, fine 16). The core is parked for the first 41 ns, and `power_cold_uw` is the mean supply power from 20 to 40 ns, parked from power-up. It is then woken and parked four times. The wakes are at 1/8, 3/8, 5/8 and 7/8 of the clock period. The parks follow the first rising `clk_div` edge by 0.5, 3.25, 6.25 and 9 ns, so the first is at the controller's own timing.
+
+The three park cases run from power-up with lock codes at each end and the middle of the input range, and park at a `clk_div` edge through the flop. Each prints its power, averaged from 6 ns after `sleep` rises over a whole number of input periods, and `power_uw` is the worst of the three. Each also checks that the select bank and the code bank hold its codes when `run` falls, and `power_uw` is not printed if one does not.
+
+| Case | Input | Codes | Parks at | Power window |
+|---|---|---|---|---|
+| `400` | 400 MHz | bypass, coarse 3, fine 0 | second `clk_div` edge | 10 ns, four periods |
+| `200` | 200 MHz | count 2, coarse 10, fine 16 | first `clk_div` edge | 10 ns, two periods |
+| `50` | 50 MHz | count 13, `invert`, coarse 8, fine 16 | first `clk_div` edge | 20 ns, one period |
+
+The 50 MHz codes lie 34 ps from the lock that the model's committed typical parameters give, with coarse in the range the search leaves.
 
 `python3 -m narix.core_bench standby` counts runt pulses over the whole run after the first two reference periods, which hold the start from zero volts. A runt is a pulse between mid-swing crossings narrower than the limit below, or an excursion past a quarter of the swing that turns back before the far quarter.
 
@@ -48,21 +62,26 @@ The counter clocks use the ring period because a normal `ck` pulse is about 10% 
 
 | Figure | Row | Limit |
 |---|---|---|
-| `power_uw` | `power_standby` | 50 µW |
+| `power_uw`, the worst park case | `power_standby` | 50 µW |
 | `wake_runt_pulses` | `standby_wake` | 0 |
 
 ## Results
 
-Whole core, schematic, typical corner. The standby bench of the `.ci/run` of 5a056c2 gave `power_uw` 10.73 µW and no runt pulse on any net. The pulse widths come from one run of `signoff sim signoff/narix.toml standby --corner typ` at commit cc55ee0, before the select bank (185 ns, 518 s of CPU), which gave 10.71 µW.
+Whole core, schematic with the extracted fine line, typical corner: `signoff sim signoff/narix.toml standby --corner typ`
+and the same for `standby_wake`, on the design of commit COMMIT.
 
 | Figure | Value |
 |---|---|
-| `power_uw` | 10.73 µW |
+| `power_400_uw`, parked after running at 400 MHz in bypass | 23.0 µW |
+| `power_200_uw`, parked after running at 200 MHz | 11.8 µW |
+| `power_50_uw`, parked after running at 50 MHz | 3.4 µW |
+| `power_uw`, the worst of the three | 23.0 µW |
+| `codes_missed_400`, `_200`, `_50` | 0 |
+| `power_cold_uw`, parked from power-up at 200 MHz | 11.5 µW |
 | `wake_runt_pulses` | 0 on every net |
-| narrowest `clk_div` pulse (cc55ee0) | 7.89 ns |
-| narrowest `clk`, `clk_b` pulse (cc55ee0) | 2.49 ns |
-| narrowest counter clock pulse (cc55ee0) | 229 ps, as in free running |
 
-Standby power was 9.75 µW with the old reset. A first version of the sleep flops clocked straight from `fe` raised it to 21.15 µW, which is why their clock is now stopped by `sleep`.
-
-With `fe` loaded as a lane's data receiver (doc/notes/loop-input-path.md), the same run at commit 0e34be1 (`signoff sim signoff/narix.toml standby --corner typ`, schematic) gave `power_uw` 23.10 µW and no runt on any net. Standby power rose from 10.71 µW because the standby stage, the detector buffer's reference side and the sampler's clock keep switching with `fe`. The figure is within its 50 µW row, so these stages are not stopped in standby.
+What is left in standby is the front end charging `fe` and the detector buffer's first inverter charging `fe_n`,
+both at the input rate (12.2 and 10.2 µW at 400 MHz with those stages on supplies of their own), and well
+under 1 µW of leakage. The sleep flops take their
+clock through a NOR2 with `sleep`, because a first version clocked straight from `fe` kept them switching in
+standby.
