@@ -301,3 +301,18 @@ The bbpd bench now carries the receiver, the replica and the detector buffer in 
 for the 85 minutes asked. What would cut it without easing a check: starting the code-step job first (it is the
 tail) and the duty
 bench's mismatch samples on a shorter transient.
+
+## With the standby park cases
+
+The standby bench now parks the whole core after running at 400, 200 and 50 MHz (three transients of 40, 40 and
+100 ns at a 100 ps largest step), and the wake test runs as its own bench, `standby_wake`, beside it. Measured with
+`signoff sim signoff/narix.toml BENCH --corner typ` on commit fa01be5, with three to six other simulations on the
+machine:
+
+| Bench | CPU | Before |
+|---|---|---|
+| standby (park cases) | 10.2 minutes | |
+| standby_wake (the former standby bench) | 18.1 minutes | 11 core-minutes in the `.ci/run` of d358a9e |
+
+The same park cases at the core decks' 20 ps step took 19.2 minutes. So CI grows by about 15 to 20 core-minutes,
+about two and a half minutes of wall time on 8 cores with every core busy.

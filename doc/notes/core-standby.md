@@ -68,7 +68,7 @@ The counter clocks use the ring period because a normal `ck` pulse is about 10% 
 ## Results
 
 Whole core, schematic with the extracted fine line, typical corner: `signoff sim signoff/narix.toml standby --corner typ`
-and the same for `standby_wake`, on the design of commit COMMIT.
+and the same for `standby_wake`, on commit fa01be5.
 
 | Figure | Value |
 |---|---|
