@@ -14,7 +14,7 @@ vpd vdd_pd 0 {vdd}
 vclk source 0 pulse(0 {vdd} 1n 100p 100p 2.4n 5n)
 rsource source pad 50
 cpad pad 0 200f
-xrx pad vdd vdd fe fe_n clk clk_b vdd 0 rx_buffer
+xrx pad vdd fe fe_n clk clk_b vdd 0 rx_buffer
 * clk and clk_b lie two stages behind fe_n, so they carry only their wire.
 cw_clk clk 0 15.2f
 cw_clk_b clk_b 0 9.2f
@@ -37,7 +37,7 @@ xrep clk_out fb vdd 0 tree_replica
 * less than 0.1 ps.
 
 * DETECTOR BUFFER
-xpd_buffer fe fb fe_n pd_clk pd_fb settle_ref 0 vdd vdd 0 pd_buffer
+xpd_buffer fe fb fe_n pd_clk pd_fb settle_ref 0 vdd 0 pd_buffer
 cw_pd_clk pd_clk 0 5f
 cw_pd_fb pd_fb 0 5f
 xsettle_clk settle_ref 0 settle_clk vdd 0 nx_nor2_1   $ sleep low

@@ -15,6 +15,7 @@ fine line range over the largest coarse step, drawn line between its settling de
 .include build/xschem/nx_inv_8.spice
 .include build/xschem/nx_nand2_1.spice
 .include build/xschem/nx_nor2_1.spice
+.include build/xschem/nx_gated_inv_1.spice
 .include build/xschem/nx_gated_inv_4.spice
 .include build/xschem/nx_rx_latch.spice
 .include build/xschem/nx_pd_sample.spice
@@ -52,7 +53,7 @@ xdrv coarse_out clk_out vdd 0 out_driver
 cw_clk_out clk_out 0 5.4f
 xtree clk_out vdd 0 rx_tree_root
 xrep clk_out fb vdd 0 tree_replica
-xpd_buffer fe fb fe_n pd_clk pd_fb settle_ref 0 vdd vdd 0 pd_buffer
+xpd_buffer fe fb fe_n pd_clk pd_fb settle_ref 0 vdd 0 pd_buffer
 cw_pd_clk pd_clk 0 5f
 cw_pd_fb pd_fb 0 5f
 xpd pd_clk pd_fb pd_late vdd 0 bbpd
@@ -64,7 +65,7 @@ xlogic logic_late pd_late vdd 0 sg13g2_buf_1
 vfe fe_source 0 pulse({vdd} 0 0.2n 50p 50p 2.45n 5n)
 xfe fe_source fe vdd 0 nx_inv_2
 cw_fe fe 0 5f
-xref fe_n vdd ref vdd 0 nx_nand2_1      $ receiver's standby stage, sleep_n high
+xref fe_n ref vdd 0 nx_inv_1            $ receiver's standby stage
 xhold vdd ref enable vdd 0 nx_rx_latch
 xgate ref enable gate_n vdd 0 nx_nand2_1
 xsettle_clk settle_ref 0 settle_clk vdd 0 nx_nor2_1   $ sleep low

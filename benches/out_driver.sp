@@ -29,7 +29,7 @@ xrep clk_out fb vrep 0 tree_replica
 * The replica output drives the detector buffer into the bbpd, clocked near the rising fb edge as in lock.
 vref ref_n 0 pulse(0 {vdd} 1.58n 50p 50p 2.45n 5n)
 xref ref_n fe vsource 0 nx_inv_2
-xpd_buffer fe fb fe_n pd_clk pd_fb settle_ref 0 vsource vsource 0 pd_buffer
+xpd_buffer fe fb fe_n pd_clk pd_fb settle_ref 0 vsource 0 pd_buffer
 xpd pd_clk pd_fb late vsource 0 bbpd
 cw_pd_clk pd_clk 0 5f
 cw_pd_fb pd_fb 0 5f

@@ -29,7 +29,7 @@ vcount_src count_src 0 pwl(0 0 29.5n 0 29.6n {vdd} 61.5n {vdd} 61.6n 0)
 xcount count count_src vddl 0 sg13g2_buf_1
 
 * CORE PATH UNDER TEST
-xrx pad run run fe fe_n clk clk_b vddc 0 rx_buffer
+xrx pad run fe fe_n clk clk_b vddc 0 rx_buffer
 xpark run park vddc 0 nx_inv_1
 xbank clk_div_b vddc count 0 count 0 0 0 0 q0 q1 q2 q3 q4 q5 qinv qbyp vddc 0 code_bank
 xcells clk clk_b park q0 q1 q2 q3 q4 q5 done_a done_b overrun_a overrun_b vddc 0 ccdc_pair
@@ -62,7 +62,7 @@ cw_delay_5 delay_5 0 0.6f
 cw_delay_6 delay_6 0 0.6f
 cw_pulse_rise pulse_rise 0 0.6f
 cw_pulse_fall pulse_fall 0 0.6f
-xpd_buffer fe 0 fe_n pd_clk pd_fb settle_ref park run vddc 0 pd_buffer   $ fb held low, park and run for sleep and sleep_n
+xpd_buffer fe 0 fe_n pd_clk pd_fb settle_ref park vddc 0 pd_buffer   $ fb held low, park for sleep
 xpd pd_clk pd_fb pd_late vddc 0 bbpd
 xsettle_clk settle_ref park settle_clk vddc 0 nx_nor2_1  $ park stands for sleep
 xlclk logic_clk clk_div vddl 0 sg13g2_buf_4

@@ -17,7 +17,7 @@ rsource source pad 50
 cpad pad 0 200f
 
 * RECEIVER AND SETTLE GATE
-xrx pad vdd vdd fe fe_n clk clk_b vdd 0 rx_buffer
+xrx pad vdd fe fe_n clk clk_b vdd 0 rx_buffer
 xsettle settle 0 settle_clk vload 0 nx_nor2_1
 cw_settle settle 0 4f
 xtrig_a clk trig_a vload 0 nx_inv_2
@@ -42,7 +42,7 @@ xrep clk_out fb vload 0 tree_replica
 xtree clk_out leaf vload 0 rx_tree_leaf
 
 * DEVICE UNDER TEST AND DETECTOR
-xdut fe fb fe_n pd_clk pd_fb settle 0 vdd vdd 0 pd_buffer
+xdut fe fb fe_n pd_clk pd_fb settle 0 vdd 0 pd_buffer
 xpd pd_clk pd_fb late vload 0 bbpd
 cw_pd_clk pd_clk 0 5f
 cw_pd_fb pd_fb 0 5f

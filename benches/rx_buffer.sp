@@ -18,24 +18,24 @@ cpad pad 0 200f
 vrun run_n 0 pwl(0 0 42.5n 0 42.55n {vdd} 62n {vdd} 62.05n 0)
 xrun run_n run vload 0 nx_inv_1
 
-xdut pad run sleep_n fe fe_n clk clk_b vdd 0 rx_buffer
+xdut pad run fe fe_n clk clk_b vdd 0 rx_buffer
 
 * STANDBY GATES
-* The core's own: sleep_n falls on the second falling fe edge after run falls and rises as run rises.
+* The core's own: sleep rises on the second falling fe edge after run falls and falls as run rises.
 xpark run park vload 0 nx_inv_1
 xsettle_clk settle_ref sleep settle_clk vload 0 nx_nor2_1
 xsettle1 settle1 settle_clk park park vload 0 sg13g2_dfrbpq_1
 xsettle2 settle2 settle_clk settle1 park vload 0 sg13g2_dfrbpq_1
 xsleep_n settle2 park sleep_n vload 0 nx_nand2_1
-xsleep sleep_n sleep vload 0 nx_inv_2
+xsleep sleep_n sleep vload 0 nx_inv_4
 cw_park park 0 2.0f
-cw_sleep_n sleep_n 0 20.0f
+cw_sleep_n sleep_n 0 4.0f
 cw_sleep sleep 0 41.2f
 
 * NEXT STAGES
 * Each output carries the cells that hang on its net in narix_core, on vload: fb low at the detector
 * buffer and the cell flops with their resets off. fe's own wire is inside rx_buffer.
-xpd_buffer fe 0 fe_n pd_clk pd_fb settle_ref sleep sleep_n vload 0 pd_buffer
+xpd_buffer fe 0 fe_n pd_clk pd_fb settle_ref sleep vload 0 pd_buffer
 xpd pd_clk pd_fb pd_late vload 0 bbpd
 cw_pd_clk pd_clk 0 5f
 cw_pd_fb pd_fb 0 5f

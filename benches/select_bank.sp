@@ -124,7 +124,7 @@ xrep clk_out fb vtree 0 tree_replica
 * fe runs at 200 MHz. Its phase against fb does not enter the figures.
 vfe fe_source 0 pulse({vdd} 0 0.2n 50p 50p 2.45n 5n)
 xfe fe_source fe vtree 0 nx_inv_2
-xpd_buffer fe fb fe_n pd_clk pd_fb settle_ref 0 vtree vtree 0 pd_buffer
+xpd_buffer fe fb fe_n pd_clk pd_fb settle_ref 0 vtree 0 pd_buffer
 xpd pd_clk pd_fb late vtree 0 bbpd
 
 * POWER-UP STATE

@@ -575,5 +575,5 @@ Found in the project's own runs
      - Parked after running at 400 MHz, the detector buffer, sampler and receiver standby stage switched on
        ``fe``: 62.6 µW against 50.
      - high
-     - Both buffer halves' second stages stopped by ``sleep`` and ``sleep_n``.
+     - ``sleep`` stops the sampler and settle stages of both buffer halves.
      - row ``power_standby``, worst of three park cases

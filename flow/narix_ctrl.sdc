@@ -26,9 +26,9 @@ set_load 0.02 [all_outputs]
 # pd_late and overrun leave the core's retiming flop on the falling ref edge, so setup gets half a
 # ref period plus the clk_div insertion and hold gets half a period less it. The flop's clock to
 # output is 0.179 ns at fast and 0.342 ns at slow (schematic, flow/bbpd_clock_to_output.sp), but its
-# clock pd_clk falls 0.124 ns (fast) and 0.241 ns (slow) ahead of clk (pd_clk_lead_fall of the
-# rx_buffer bench), so pd_late moves 0.055 and 0.101 ns after the falling ref.
-set_input_delay -clock ref -clock_fall -max 0.11 [get_ports {pd_late overrun}]
+# clock pd_clk falls 0.126 ns (fast) and 0.250 ns (slow) ahead of clk (pd_clk_lead_fall of the
+# rx_buffer bench), so pd_late moves 0.053 and 0.092 ns after the falling ref.
+set_input_delay -clock ref -clock_fall -max 0.10 [get_ports {pd_late overrun}]
 set_input_delay -clock ref -clock_fall -min 0.05 [get_ports {pd_late overrun}]
 
 # CODE OUTPUTS

@@ -254,8 +254,22 @@ class Plan:
     lsb: float
 
     def lock(self, d_fix):
-        return tables.lock_codes(dataclasses.replace(self.table, d_fix=d_fix % PERIOD), PERIOD,
+        """Codes at the lowest count from the guard up, without invert first, whose delay lands within half a fine
+        step of the best lock's whole number of periods.
+
+        Many count and coarse pairs reach about the same delay, so the code with the smallest error alone jumps
+        to another count when a block moves by a few picoseconds, and the runs then start from untried codes.
+        The lowest count that fits stays put.
+        """
+        best = tables.lock_codes(dataclasses.replace(self.table, d_fix=d_fix % PERIOD), PERIOD,
                                  guard_count=GUARD_COUNT, fine_window=FINE_WINDOW, recovery=recovery(self.ccdc))
+        half_step = tables.largest_fine_step(self.table) / 2
+        for count in range(GUARD_COUNT, best.count):
+            for invert in (False, True):
+                fit = self.nearest(d_fix, tables.Lock(count, invert, best.coarse, best.fine, best.k, 0.0))
+                if abs(fit.error) <= half_step:
+                    return fit
+        return best
 
     def nearest(self, d_fix, lock, centred=False):
         """Codes of the lock's count, invert and period whose delay lands closest to lock with the fixed delay d_fix,

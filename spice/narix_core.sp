@@ -7,19 +7,19 @@
 + vdd vss
 
 * RECEIVER AND STANDBY
-xrx clk_in run sleep_n fe fe_n clk clk_b vdd vss rx_buffer
+xrx clk_in run fe fe_n clk clk_b vdd vss rx_buffer
 xpark run park vdd vss nx_inv_1
 
 * The cells, div4 and the overrun window go into reset on the second falling fe edge after run
 * falls. The gate has closed by then and the last count of cell B, started as it closed, has
 * had a whole period to end, so neither a ring nor clk_div is cut. Wake clears sleep at once.
-* sleep also stops the flops' clock and, with sleep_n, every stage behind the detector buffer's first
-* inverter, so in standby only the front end and that inverter follow the input.
+* sleep also stops the flops' clock and the detector buffer's sampler and settle stages, so in standby
+* only the front end, the buffer's first inverter and the receiver's standby stage follow the input.
 xsettle_clk settle_ref sleep settle_clk vdd vss nx_nor2_1   $ behind the detector buffer, off fe
 xsettle1 settle1 settle_clk park park vdd vss sg13g2_dfrbpq_1
 xsettle2 settle2 settle_clk settle1 park vdd vss sg13g2_dfrbpq_1
 xsleep_n settle2 park sleep_n vdd vss nx_nand2_1
-xsleep sleep_n sleep vdd vss nx_inv_2   $ the resets, both detector buffer headers and their route
+xsleep sleep_n sleep vdd vss nx_inv_4   $ the resets, both detector buffer headers and their route
 
 * CODE BANK
 xbank clk_div_b count0 count1 count2 count3 count4 count5 invert bypass
@@ -53,7 +53,7 @@ xcoarse coarse_in
 * OUTPUT, REPLICA AND DETECTOR
 xdrv coarse_out clk_out vdd vss out_driver
 xrep clk_out fb vdd vss tree_replica
-xpd_buffer fe fb fe_n pd_clk pd_fb settle_ref sleep sleep_n vdd vss pd_buffer   $ matched delay to both detector inputs
+xpd_buffer fe fb fe_n pd_clk pd_fb settle_ref sleep vdd vss pd_buffer   $ matched delay to both detector inputs
 xpd pd_clk pd_fb pd_late vdd vss bbpd
 xdiv clk sleep clk_div clk_div_b vdd vss div4
 
@@ -173,6 +173,6 @@ cw_park park vss 2.0f   $ 10 um
 cw_settle_clk settle_clk vss 1.0f
 cw_settle1 settle1 vss 1.0f
 cw_settle2 settle2 vss 1.0f
-cw_sleep_n sleep_n vss 20.0f   $ 100 um, the select bank's ready flops, the receiver and the detector buffer's feedback half
+cw_sleep_n sleep_n vss 4.0f   $ 20 um, with the select bank's ready flops
 cw_sleep sleep vss 41.2f   $ 206 um, both cells, div4, the overrun window and both detector buffer halves
 .ends

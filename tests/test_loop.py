@@ -352,3 +352,27 @@ def test_sample_start_fails_on_another_corner_or_temperature(tmp_path, monkeypat
     committed(tmp_path, monkeypatch, block_figures(), temp=55.0)
     with pytest.raises(BenchError, match="not typ at 25 C"):
         loop.sample_start(typical(tmp_path))
+
+
+
+def test_lock_stays_at_the_lowest_count_that_fits():
+    from narix import tables
+    codes = np.arange(32)
+    table = tables.Tables.from_ring(1.06e-9, 0.493e-9, 110e-12 * codes, 9e-12 * codes, 0.0)
+    plan = loop.Plan(table, {"width": 0.44e-9, "tr": 0.493e-9}, {}, 9e-12)
+    d_fix = PERIOD - tables.delay(table, loop.GUARD_COUNT, False, 20, 8, PERIOD)
+    locks = [plan.lock(d_fix + shift) for shift in (-4e-12, -2e-12, 0.0, 2e-12, 4e-12)]
+    assert {(lock.count, lock.invert) for lock in locks} == {(loop.GUARD_COUNT, False)}
+    assert all(abs(lock.error) <= tables.largest_fine_step(table) / 2 for lock in locks)
+
+
+def test_lock_moves_up_to_the_first_count_that_reaches():
+    from narix import tables
+    codes = np.arange(32)
+    # lines shorter than a count step, so that counts 2 and 3 cannot reach the period either way
+    table = tables.Tables.from_ring(1.06e-9, 0.493e-9, 10e-12 * codes, 5e-12 * codes, 0.0)
+    plan = loop.Plan(table, {"width": 0.44e-9, "tr": 0.493e-9}, {}, 9e-12)
+    d_fix = PERIOD - tables.delay(table, 4, False, 15, 8, PERIOD)
+    lock = plan.lock(d_fix)
+    assert (lock.count, lock.invert) == (4, False)
+    assert abs(lock.error) <= tables.largest_fine_step(table) / 2

@@ -4,21 +4,22 @@ K {}
 V {}
 S {}
 E {}
-T {p on a 1.5x inv_4 behind a 3x header: y rises as from an inv_4} 60 -150 0 0 0.2 0.2 {}
+T {a sees the gates of an inv_4, so the stage ahead keeps its load} 60 -170 0 0 0.2 0.2 {}
+T {p on a as inv_4 behind a 4x header: y rises a quarter slower} 60 -150 0 0 0.2 0.2 {}
 T {header next to vdd, so the node between stays charged while off is low} 60 -130 0 0 0.2 0.2 {}
-T {n on a as inv_4, y falls exactly as from an inv_4} 60 60 0 0 0.2 0.2 {}
+T {n on a as inv_4, y falls as from an inv_4} 60 60 0 0 0.2 0.2 {}
 T {minimum n on off, only holds y low in standby} 60 80 0 0 0.2 0.2 {}
 C {ipin.sym} -250 0 0 0 {name=p1 lab=a}
 C {ipin.sym} -250 40 0 0 {name=p2 lab=off}
 C {opin.sym} 250 0 0 0 {name=p3 lab=y}
 C {iopin.sym} -250 -150 0 1 {name=p4 lab=vdd}
 C {iopin.sym} -250 150 0 1 {name=p5 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -130 0 0 {name=M1 l=0.13u w=12.0u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -130 0 0 {name=M1 l=0.13u w=16.0u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -160 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -130 0 0 {name=l2 lab=off}
 C {lab_pin.sym} 20 -100 0 1 {name=l3 lab=mid}
 C {lab_pin.sym} 20 -130 0 1 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -40 0 0 {name=M2 l=0.13u w=6.0u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -40 0 0 {name=M2 l=0.13u w=4.0u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -70 0 1 {name=l5 lab=mid}
 C {lab_pin.sym} -20 -40 0 0 {name=l6 lab=a}
 C {lab_pin.sym} 20 -10 0 1 {name=l7 lab=y}

@@ -43,8 +43,7 @@ vinvert invert 0 {vdd*invert_level}
 vbypass bypass 0 {vdd*bypass_level}
 
 * RECEIVER AND BANK
-* run stands for sleep_n here too.
-xrx pad run run fe fe_n clk clk_b vdd 0 rx_buffer
+xrx pad run fe fe_n clk clk_b vdd 0 rx_buffer
 xpark run park vdd 0 nx_inv_1
 xbank strobe count0 count1 count2 count3 count4 count5 invert bypass
 + q0 q1 q2 q3 q4 q5 qinv qbyp vdd 0 code_bank
@@ -80,7 +79,7 @@ xtree clk_out vbench 0 rx_tree_root
 xrep clk_out fb vbench 0 tree_replica
 
 * RECEIVER LOADS OUTSIDE THE BENCH
-xpd_buffer fe fb fe_n pd_clk pd_fb settle_ref park run vbench 0 pd_buffer   $ the detector buffer, as in the core
+xpd_buffer fe fb fe_n pd_clk pd_fb settle_ref park vbench 0 pd_buffer   $ the detector buffer, as in the core
 xpd pd_clk pd_fb pd_late vbench 0 bbpd
 xdiv_clk clk div_clk vbench 0 nx_inv_1       $ div4 clock input
 

@@ -49,8 +49,8 @@ of the netlist.
 | `coarse_line` (one row, cell 0 at the west end) | 434 | 144 × 15 | 28, 0 |
 | decoupling, two cap_cmim | | 20 × 20 each | 124, 30 and 148, 30 |
 
-The two halves of the detector buffer are not in the table. With their standby gates they hold 30 and 56 fingers
-(about 150 and 280 µm²) and stand beside the receiver and beside the replica output.
+The two halves of the detector buffer are not in the table. With their standby gates they hold 31 and 55 fingers
+(about 155 and 275 µm²) and stand beside the receiver and beside the replica output.
 
 A select latch is 40 µm². The fine latches sit in the row above the fine line for the even selects (the line's
 top row of units) and in the row below it for the odd ones, so each latch is at most 4.5 µm sideways from its unit.
@@ -138,8 +138,7 @@ wire weigh about as much.
 ## Standby nets
 
 The standby gates are small and sit together, apart from `run`, which comes down the west column from the north
-edge, `sleep`, which reaches both cells, div4, the overrun window and both halves of the detector buffer, and
-`sleep_n`, which reaches the select bank's ready flops, the receiver and the feedback half of the detector buffer.
+edge, and `sleep`, which reaches both cells, div4, the overrun window and both halves of the detector buffer.
 
 | Net | From, to | Length (µm) | Wire (fF) |
 |---|---|---|---|
@@ -147,7 +146,7 @@ edge, `sleep`, which reaches both cells, div4, the overrun window and both halve
 | `park` | park inverter to the settle flops and the sleep gate | 10 | 2.0 |
 | `settle_clk` | settle gate to both settle flops | 5 | 1.0 |
 | `settle1`, `settle2` | between the settle flops and the sleep gate | 5 each | 1.0 each |
-| `sleep_n` | sleep gate to its inverter, the select bank's ready flops, the receiver's standby stage and the feedback half of the detector buffer | 100 | 20.0 |
+| `sleep_n` | sleep gate to its inverter | 5 | 1.0 |
 | `sleep` | standby gates to both cells, div4, the overrun window and both halves of the detector buffer | 206 | 41.2 |
 
 ## Inside the select bank

@@ -14,7 +14,7 @@ too. Loads and drivers sit on their own supply wherever the bench measures the b
 
 | Bench | Output | Load | Net of `narix_core` |
 |---|---|---|---|
-| rx_buffer | `fe` | detector buffer (`fb` low) with `bbpd` behind it and 5 fF on `pd_clk` and `pd_fb`, and the core's standby gates on `settle_ref` (4 fF), `sleep` and `sleep_n`: the park inverter, the settle gate nx_nor2_1, its two sg13g2_dfrbpq_1 settle flops, the sleep NAND and its inverter, with the core's wire | `fe` |
+| rx_buffer | `fe` | detector buffer (`fb` low) with `bbpd` behind it and 5 fF on `pd_clk` and `pd_fb`, and the core's standby gates on `settle_ref` (4 fF): the park inverter, the settle gate nx_nor2_1, its two sg13g2_dfrbpq_1 settle flops, the sleep NAND and its inverter, whose `sleep` stops the detector buffer's gated stages as in the core | `fe` |
 | rx_buffer | `clk` | start and overrun sg13g2_dfrbpq_1 clocks of cell A, the combiner's nx_inv_1 into nx_inv_1, div4's nx_inv_1 into nx_inv_2, 15.2 fF | `clk` |
 | rx_buffer | `clk_b` | start and overrun sg13g2_dfrbpq_1 clocks of cell B, 9.2 fF | `clk_b` |
 | ccdc, ccdc_overrun | `done` | `edge_combiner` on `set_a` (both swap muxes), its other inputs low, 2.4 fF | `done_a` |
@@ -65,7 +65,7 @@ source, or by the block itself.
 |---|---|---|---|
 | coarse_line | `in` | the select bank's coarse line input (nx_inv_2 into nx_inv_4), 0.6 fF on `coarse_in_n` and 5.6 fF on `in` | `coarse_in` |
 | fine | `fine_in` | the select bank's settling stages 19 and 20 (nx_inv_1 into nx_inv_2), 0.6 and 1.0 fF | `fine_in` |
-| fine | `fe` | a pulse through an nx_inv_2, 5 fF, with the receiver's standby stage (nx_nand2_1, its latch and NAND) on `fe_n` and the settle gate on `settle_ref` (4 fF) | `fe` |
+| fine | `fe` | a pulse through an nx_inv_2, 5 fF, with the receiver's standby stage (nx_inv_1, its latch and NAND) on `fe_n` and the settle gate on `settle_ref` (4 fF) | `fe` |
 | bbpd | `clk`, `d` | the two halves of the detector buffer, 5 fF each. `fe` comes from rx_buffer behind the harness's bump (50 Ω, 100 ps edges, 200 fF), `fb` from `tree_replica` behind `out_driver` with 5.4 fF on `clk_out` | `pd_clk`, `pd_fb` |
 | pd_buffer | `fe`, `fb` | rx_buffer behind the bump with the data receiver copy on the pad, and `tree_replica` behind `out_driver` with rx_tree_leaf on `clk_out` | `fe`, `fb` |
 | out_driver | `in` | the return NAND of coarse cell 0, with cell 1 behind it and 3 fF on `forward1`, and 0.8 fF on `in` | `coarse_out` |

@@ -305,14 +305,34 @@ bench's mismatch samples on a shorter transient.
 ## With the standby park cases
 
 The standby bench now parks the whole core after running at 400, 200 and 50 MHz (three transients of 40, 40 and
-100 ns at a 100 ps largest step), and the wake test runs as its own bench, `standby_wake`, beside it. Measured with
-`signoff sim signoff/narix.toml BENCH --corner typ` on commit fa01be5, with three to six other simulations on the
-machine:
+100 ns at a 100 ps largest step), and the wake test runs as its own bench, `standby_wake`, started next after the
+code-step bench. The same park cases at the core decks' 20 ps step took 19.2 minutes of CPU against 10.2.
 
-| Bench | CPU | Before |
+The `.ci/run` of commit 34fb178 on a clean clone (HOME empty, 8 cores, nothing else running) was read from /proc
+every 5 s as before. Its specification check took 9739 s (162 minutes) and ended with errors: the blocks bench
+passed its 30-minute limit at every corner and the loop bench stopped at typical (doc/notes/standby-power-top-rate.md,
+second attempt). It was stopped in its fault check. By run folder, to the end of the specification check:
+
+| Bench | Core-minutes | In the run of d358a9e |
 |---|---|---|
-| standby (park cases) | 10.2 minutes | |
-| standby_wake (the former standby bench) | 18.1 minutes | 11 core-minutes in the `.ci/run` of d358a9e |
+| loop, nominal corners and mismatch samples (typical and slow stopped early) | 418 | 303 |
+| code_step | 195 | 112 |
+| duty, nominal corners and mismatch samples | 180 | 109 |
+| blocks (stopped at 30 minutes at every corner) | 137 | 91 |
+| processes outside the run folders (the flow's OpenROAD jobs) | 72 | not counted |
+| bbpd | 58 | 29 |
+| ccdc | 41 | 19 |
+| overrun | 20 | 12 |
+| fine bench of the drawn line | 18 | 10 |
+| standby_wake | 17 | 11 (as standby) |
+| standby (park cases) | 14 | |
+| pd_buffer, select_bank, out_driver | 21 | 10 |
+| total | 1197 | 730 |
 
-The same park cases at the core decks' 20 ps step took 19.2 minutes. So CI grows by about 15 to 20 core-minutes,
-about two and a half minutes of wall time on 8 cores with every core busy.
+Every bench that the change did not touch took 1.5 to 2 times the core-minutes recorded for the run of d358a9e,
+with the same decks: the ccdc bench, which holds none of the changed blocks, took 41 against 19. The bbpd bench at
+typical took about 20 minutes with three to seven other simulations on the machine, where the table of d358a9e
+gives about 10. So the machine ran about half as fast as in that run (or that table counted less), and the whole
+`.ci/run` cannot end within the 120-minute cut at this speed. The blocks
+bench, which took just over 30 minutes at typical, now has a 60-minute limit. The standby benches add about 15
+core-minutes to a run on the faster machine.

@@ -14,24 +14,24 @@ We moved the reset behind the gate with two flops on the falling `fe` edge (Park
 ## Park sequence
 
 1. `run` falls. The receiver's gate latch follows `run` only while its clock `ref` is low, so the gate closes with `clk` low and `clk_b` high and never cuts a receiver pulse. The falling `ref` edge that closes the gate still raises `clk_b`, so cell B starts one last count, which ends the last `clk_out` period.
-2. Two `sg13g2_dfrbpq_1` flops clocked on the falling edge of `settle_ref` (`fe` through the detector buffer) carry `park` to `sleep_n` and `sleep`. `sleep` rises on the second falling `fe` edge after `run` falls, at least one reference period after the gate closed.
+2. Two `sg13g2_dfrbpq_1` flops clocked on the falling edge of `settle_ref` (`fe` through the detector buffer) carry `park` to `sleep`. `sleep` rises on the second falling `fe` edge after `run` falls, at least one reference period after the gate closed.
 3. `sleep` resets both cells, div4 and the overrun window. Cell B's last count has ended by then, and `clk` has stopped, so no ring and no `clk_div` pulse is cut. `clk_div` ends low and `clk_div_b` high.
-4. `sleep` and `sleep_n` stop every stage behind the first inverter of each detector buffer half. `fe` is low when they move, so `pd_clk`, `pd_fb` and `settle_ref` stay low and `ref` makes one last rise and stays high, with the gate latch shut on a low `enable`.
+4. `sleep` stops the sampler and settle stages of both detector buffer halves. `fe` is low when it rises, so `pd_clk` and `settle_ref` stay low, and `pd_fb` goes low.
 
-In standby only the front end and the first inverter of the detector buffer's reference half follow the input. That inverter is the stand-in for a lane's data receiver, so `fe` keeps exactly the load it has while the core runs (doc/notes/loop-input-path.md). The sampler rests with its clock low, the one state in which none of its nodes floats to mid-rail (doc/notes/standby-power-top-rate.md).
+In standby only the front end, the first inverter of the detector buffer's reference half and the receiver's standby stage follow the input. That inverter is the stand-in for a lane's data receiver, so `fe` keeps exactly the load it has while the core runs (doc/notes/loop-input-path.md), and the standby stage gives the gate latch the clock it needs to take `run` at a wake. The sampler rests with its clock low, the one state in which none of its nodes floats to mid-rail (doc/notes/standby-power-top-rate.md).
 
 ## Wake sequence
 
-1. `run` rises and clears both flops through their resets. `sleep_n` rises three gate delays after `run`, through the NAND2 with `park`, and `sleep` falls one inverter later, so the resets are gone before the gate can pass an edge.
-2. `ref` falls at the first time `sleep_n` is high and `fe` is low, and the gate latch takes the new `run`. The gate opens on the next rising `ref` edge, so the first `clk` pulse is whole.
+1. `run` rises and clears both flops through their resets. `sleep` falls three gate delays after `run`, through the NAND2 with `park`, so the resets are gone before the gate can pass an edge.
+2. The gate latch takes the new `run` while `ref` is low, and the gate opens on the next rising `ref` edge, so the first `clk` pulse is whole.
 3. div4 leaves reset on its first `clk` edge, and `clk_div` first rises on the third.
 
 | Net of `narix_core` | Parked | Use |
 |---|---|---|
 | `run` | low | from the controller |
 | `park` | high | at once, clocks into the sleep flops |
-| `sleep`, `sleep_n` | high, low | two falling `fe` edges after `run` falls, back at once on wake |
-| `ref`, `pd_clk`, `pd_fb`, `settle_ref` | high, low, low, low | held by `sleep` and `sleep_n` |
+| `sleep` | high | two falling `fe` edges after `run` falls, low at once on wake |
+| `pd_clk`, `pd_fb`, `settle_ref` | low | held by `sleep` |
 | `clk`, `clk_b` | low, high | gated receiver outputs |
 | `clk_div`, `clk_div_b` | low, high | div4 in reset |
 
@@ -72,16 +72,16 @@ and the same for `standby_wake`, on commit fa01be5.
 
 | Figure | Value |
 |---|---|
-| `power_400_uw`, parked after running at 400 MHz in bypass | 23.0 µW |
-| `power_200_uw`, parked after running at 200 MHz | 11.8 µW |
-| `power_50_uw`, parked after running at 50 MHz | 3.4 µW |
-| `power_uw`, the worst of the three | 23.0 µW |
+| `power_400_uw`, parked after running at 400 MHz in bypass | 27.1 µW |
+| `power_200_uw`, parked after running at 200 MHz | 13.7 µW |
+| `power_50_uw`, parked after running at 50 MHz | 4.1 µW |
+| `power_uw`, the worst of the three | 27.1 µW |
 | `codes_missed_400`, `_200`, `_50` | 0 |
 | `power_cold_uw`, parked from power-up at 200 MHz | 11.5 µW |
 | `wake_runt_pulses` | 0 on every net |
 
-What is left in standby is the front end charging `fe` and the detector buffer's first inverter charging `fe_n`,
-both at the input rate (12.2 and 10.2 µW at 400 MHz with those stages on supplies of their own), and well
-under 1 µW of leakage. The sleep flops take their
+What is left in standby is the front end charging `fe`, the detector buffer's first inverter charging `fe_n` and
+the receiver's standby stage, all at the input rate (12.2, about 10 and 4.9 µW at 400 MHz with those stages on
+supplies of their own), and well under 1 µW of leakage. The sleep flops take their
 clock through a NOR2 with `sleep`, because a first version clocked straight from `fe` kept them switching in
 standby.

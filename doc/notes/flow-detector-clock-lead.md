@@ -37,14 +37,3 @@ one stage more behind `fe` than `pd_clk` has. The lead grew, and `pd_late` now m
 | slow | 0.342 | 0.250 | 0.092 | max 0.10 |
 
 Hold at fast loses 0.05 ns of its margin to this.
-
-## With the standby gates behind fe_n
-
-The detector buffer's second stages are now gated by `sleep` (doc/notes/standby-power-top-rate.md) and load `fe_n`
-more, so `pd_clk` falls later and the lead shrank (`signoff sim signoff/narix.toml rx_buffer` at slow and fast,
-schematic):
-
-| Corner | Clock to output (ns) | `pd_clk_lead_fall` (ns) | Input delay (ns) | SDC |
-|---|---|---|---|---|
-| fast | 0.179 | 0.124 | 0.055 | min 0.05 |
-| slow | 0.342 | 0.241 | 0.101 | max 0.11 |

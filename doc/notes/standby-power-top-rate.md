@@ -27,24 +27,26 @@ The rest of the core drew well under 1 µW parked from power-up. The bench misse
 
 ## Fix
 
-Every stage behind the first inverter of each detector buffer half stops in standby, in both halves alike. The
-first inverter stays, because it stands for a lane's data receiver and `fe` must keep exactly that load.
+`sleep` stops the stages behind the first inverter of each detector buffer half that standby does not need, in
+both halves alike. The first inverter stays, because it stands for a lane's data receiver and `fe` must keep
+exactly that load.
 
-- `pd_clk` and `pd_fb` come from `nx_gated_inv_4`, a NOR of the input and `sleep` whose pull-up (6 µm behind a
-  12 µm header) matches an nx_inv_4, so the sampling edge keeps its strength. They rest low.
-- The settle stage is an nx_nor2_1 with `sleep`, so `settle_ref` rests low.
-- The receiver's standby stage is an nx_nand2_1 with `sleep_n`, so `ref` rests high and the gate latch stays shut
-  on a low `enable`. On wake `ref` can fall only while `fe` is low, so the gate still opens on a whole pulse.
-- The feedback half has the same three gates, on the same signals.
-
-`sleep` moves on the falling `fe` edge, when every one of these outputs is already at its rest level, so none of
-them makes a partial pulse at the park. `sleep` now also drives both headers and 76 µm more route, so its
-inverter is an nx_inv_2.
+- `pd_clk` and `pd_fb` come from `nx_gated_inv_4`, a NOR of the input and `sleep`, and the settle stages from
+  `nx_gated_inv_1`. Each presents exactly the gates of the inverter it replaces to `fe_n` (or `fb_n`), with the
+  p device behind a header to `vdd`, so `fe_n`, and with it `clk`, keeps its timing. `pd_clk` rises about 4 ps
+  later in both halves alike.
+- They rest low. `sleep` rises just after a falling `fe` edge, when `pd_clk` and `settle_ref` are already low,
+  so neither the sampler's clock nor the settle flops see a partial pulse. `pd_fb` falls if `fb` was high, which
+  moves only the sampler's data.
+- The receiver's standby stage keeps running. The gate latch must see `ref` low to take `run` at a wake, and
+  that stage costs 4.9 µW at 400 MHz.
+- `sleep` now also drives both headers and 76 µm more route, so its inverter is an nx_inv_4, and it still falls
+  sooner after `run` than the gate can pass an edge.
 
 ## First attempt: the sampler's clock resting high
 
-The first version held the three stages high with NANDs on `sleep_n`, one gate type for all of them. The split
-deck still read 6.8 µW in the detector alone. The TSPC sampler has a floating node in every static state, and the
+The first version held the stages high with NANDs on `sleep_n`, one gate type for all of them. The split deck
+still read 6.8 µW in the detector alone. The TSPC sampler has a floating node in every static state, and the
 operating point of the detector with its clock and `d` held (`signoff sim`, the detector alone) shows which state
 is safe:
 
@@ -57,13 +59,24 @@ is safe:
 
 With the clock and `d` both high, the sampler's `y` node has no driven path and settles at mid-rail (0.55 V at
 typical), where it holds the next stage half on. A NAND on the feedback half rests `d` high, and `fb`'s own parked
-level depends on `invert`, so only a clock that rests low is safe whatever `d` does. That is why the sampler's two
-inputs now rest low through NORs, and why the receiver's stage alone keeps a NAND.
+level depends on `invert`, so only a clock that rests low is safe whatever `d` does.
+
+## Second attempt: a heavier fe_n
+
+The second version had NORs that pulled up as strongly as an nx_inv_4 (6 µm behind a 12 µm header, and an
+nx_nor2_1 for the settle stage), and stopped the receiver's standby stage too, with a NAND on `sleep_n` that held
+`ref` high. It read 22.9 µW parked at 400 MHz, but it loaded `fe_n` with 12.5 µm of gate in place of 9 µm, so
+`clk` followed `fe` 20 ps later at typical. The model's lock at 200 MHz and typical then moved from count 2,
+coarse 8 to count 3, coarse 4, where the loop bench's behavioural stand-in did not settle before the
+controller's first move (`.ci/run` of 34fb178: held_stand_in skews -10.7, 9.0, -5.0 and 6.8 ps), and the loop
+rows at typical gave no value. The lock codes that the loop bench takes are the smallest error over every count
+and coarse pair, so a shift of 4 ps in the fixed delay can move them to another count. The gated stages now
+keep the input of the inverters they replace, and the fixed delay moved by under 2 ps.
 
 ## What it costs
 
-The gated stages load `fe_n` with 12.5 µm of gate in place of 9 µm, so `pd_clk` rises about 9 ps later at typical
-in both halves alike, and `clk` follows `fe` 20 ps later (rx_buffer bench, typical). The detector clock's lead
-over the falling `clk` fell to 0.124 ns at fast and 0.241 ns at slow, so the flow's input delay on `pd_late` and
-`overrun` is now 0.11 ns at most (doc/notes/flow-detector-clock-lead.md). The model's committed parameters were
-written again from the block benches (`python3 -m narix.params`).
+The stacked pull-up has less overdrive than an inverter's, so the detector buffer's added skew spreads more:
+σ 2.50 ps over 60 mismatch samples at typical, where the nx_inv_4 stages gave 2.00 ps over the same number
+(`signoff sim signoff/narix.toml pd_buffer --corner typ --samples 60`, schematic), and 2.69 ps over the 20 samples
+of the `added_mismatch_spread` row (limit 3.7 ps). Three sigma is 7.5 ps of the 11 ps that the static phase error
+budget gives this item.
