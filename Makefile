@@ -100,7 +100,7 @@ loop-full: setup all
 # runs/crossings.md takes what signoff printed, and the job fails if any run did. A trial on fewer:
 # make crossings CROSSINGS=slow_cold CROSSING_BENCHES="overrun bbpd" CROSSING_JOBS=1
 CROSSINGS ?= slow_cold fast_hot_low ss_bcs ff_wcs metal_high
-CROSSING_BENCHES ?= ccdc div4 coarse_line fine_line select_bank bbpd pd_buffer edge_combiner out_driver rx_buffer \
+CROSSING_BENCHES ?= ccdc div4 coarse_line fine_line select_bank bbpd bbpd_sense pd_buffer edge_combiner out_driver rx_buffer \
 	ccdc_overrun code_bank overrun blocks
 CROSSING_DRAWN_BENCHES ?= fine
 CROSSING_JOBS ?= 3

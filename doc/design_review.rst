@@ -113,7 +113,7 @@ A second reading of the plan, with no simulation, gave six more cases. Each was 
        60 ps detector offset of a mismatch sample.
      - medium
      - The static phase error now comes from held-code runs: one at the model's codes gives the loop's own fixed
-       delay and its zero-skew fine code, and a sweep of four codes either side reads the detector's own flip.
+       delay and its zero-skew fine code, and a sweep of three codes either side reads the detector's own flip.
      - rows ``static_phase_error`` (5 samples) and ``static_phase_error_corners``; ``tests/test_sweep.py``
    * - 3
      - The second fine search needs up to two coarse steps of fine range, but the plan gave 1.2 to 1.6.
@@ -179,7 +179,7 @@ Review of the revised plan
      - A sweep window centred on the nominal lock point misses a mismatch sample's own flip.
      - medium
      - Each sample holds fixed codes near the middle of the fine line (the nominal typical lock moved there), runs
-       its own held-code run and fine table, and sweeps four codes either side of its own zero-skew code. The run
+       its own held-code run and fine table, and sweeps three codes either side of its own zero-skew code. The run
        fails when no flip lies in the window, or when the sample's zero-skew code falls outside it.
      - row ``static_phase_error`` (5 samples)
    * - 12
@@ -281,8 +281,10 @@ The loop bench of the first closed loop was rerun at typical and its waveforms r
      - medium
      - A sample runs the fine table, the held-code run and the sweep only, and the settling run ends when lock is
        asserted. The block benches of the ``blocks`` bench run in one pool over the corner and drift temperatures,
-       the longest first.
-     - doc/notes/ci-time.md
+       the longest first. The nominal loop runs take their tables from the committed model parameters, which the
+       blocks bench holds equal to its own benches, and the detector's sense rows and their fault run on a short
+       bench of their own.
+     - doc/notes/ci-time.md; row ``params_current``
    * - 22
      - The ccdc bench used a 20 ps step, 25 points a ring cycle.
      - low
@@ -543,8 +545,9 @@ run and one relock case of the model searches; both are open rows in signoff/pen
      - low
      - Each sample starts from the codes that the model's committed parameters of its corner give
        (narix/params/, written by ``python3 -m narix.params``), and finds its own zero-skew code from there. The five
-       samples gave 12.8 to 22.3 ps in the ``.ci/run`` of d358a9e.
-     - loop samples; ``tests/test_loop.py``
+       samples gave 12.8 to 22.3 ps in the ``.ci/run`` of d358a9e. The nominal runs take their tables from the same
+       file, and the blocks bench counts every figure there that differs from its own benches.
+     - loop samples; row ``params_current``; ``tests/test_loop.py``
    * - 44
      - Two minimum stages per detector-buffer half gave a σ of 4.5 ps of added skew at typical.
      - medium-high

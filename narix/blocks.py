@@ -21,6 +21,8 @@ def merged(*wanted):
 
 
 MODEL_BENCHES = merged(TABLE_BENCHES, model.FIGURES, model.PD_FIGURES)
+# The detector's distance from a rail after its retiming edge, from the same bbpd run as the model's figures
+RAIL_FIGURES = {"bbpd": ["late_off_rail_pct"]}
 
 
 def corner_tables(corner, figures=None):
@@ -49,6 +51,16 @@ def coverage(table, ccdc):
     print_figure("fine_range_per_coarse_step", tables.fine_range_per_coarse_step(table))
 
 
+def committed_check(corner, figures):
+    """The loop bench takes its tables from the committed model parameters of the corner, so each figure it takes
+    from there must equal this run's own block benches."""
+    from .loop import committed_figures, stale_figures   # the loop bench imports this module
+    stale = stale_figures(committed_figures(corner), figures)
+    for name in stale:
+        print(f"committed model figure {name} differs from this run's block bench")
+    print_figure("params_stale_figures", len(stale))
+
+
 def drift_temperatures(corner):
     return [corner.temp + step for step in logic_bench.drifts(corner.temp)]
 
@@ -58,13 +70,17 @@ def corner_params(corner, figures, drift=None):
 
 
 def blocks(corner):
-    """Coverage from the transistor line benches, then the model's lock figures at the same corner."""
+    """Coverage from the transistor line benches, the detector's rail figure, then the model's lock figures at the
+    same corner."""
     # The drift temperatures' benches share one pool with the corner's own.
-    found = block_figures_at(corner, {None: MODEL_BENCHES} | {temp: model.FIGURES for temp in drift_temperatures(corner)})
+    found = block_figures_at(corner, {None: merged(MODEL_BENCHES, RAIL_FIGURES)}
+                             | {temp: model.FIGURES for temp in drift_temperatures(corner)})
     figures = found.pop(None)
     drift = found
     table, ccdc = corner_tables(corner, figures)
     coverage(table, ccdc)
+    print_figure("bbpd_late_off_rail_pct", figures["bbpd"]["late_off_rail_pct"])
+    committed_check(corner, figures)
 
     params = corner_params(corner, figures, drift)
     found, results = logic_bench.lock_figures(params, work=corner.folder / "lock")

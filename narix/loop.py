@@ -38,8 +38,8 @@ READY_TOGGLE = 0.1e-9
 # reference periods and the second rising edge is the one measured.
 SWEEP_HOLD = 2
 
-# The zero-skew fine code is kept this far from either end, so the sweep window fits.
-FINE_WINDOW = (sweep.SWEEP_HALF_WIDTH, 31 - sweep.SWEEP_HALF_WIDTH)
+# The zero-skew fine code is kept four codes from either end, so the sweep window fits with a code to spare.
+FINE_WINDOW = (4, 27)
 FINE_CENTRE = 15
 
 STATIC_PROBES = ["v(xcore.fe)", "v(xcore.fb)", "v(clk_out)", "v(ctl_pd_late)", "i(vcore)"]
@@ -298,10 +298,45 @@ def plan_from_figures(figures):
     return Plan(table, ccdc, figures, lsb)
 
 
+def committed_figures(corner):
+    """The block figures of the corner at its temperature from the committed model parameters (python3 -m
+    narix.params writes them from the block benches). The blocks bench of the same run compares every one of
+    them with its own benches (figure params_stale_figures). A missing file, a garbled one, one of another
+    corner or one without a figure the plan needs fails."""
+    path = parameter_file(corner.name)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing; the loop bench at {corner.name} takes its tables from it "
+                         f"(python3 -m narix.params writes it)")
+    try:
+        params = load_params(path)
+        figures = params.source[params.temp]
+        for bench, names in PLAN_BENCHES.items():
+            for name in names:
+                figure(figures, bench, name)
+    except ModelError as error:
+        raise BenchError(f"the model parameters in {path} cannot be used: {error}") from None
+    if params.corner != corner.name or abs(params.temp - corner.temp) > 1e-9:
+        raise BenchError(f"{path} holds {params.corner} at {params.temp:g} C, not {corner.name} at {corner.temp:g} C")
+    return figures
+
+
+def stale_figures(committed, fresh, wanted=None, tolerance=1e-14):
+    """Names (bench.figure) of the figures the plan takes whose committed value differs from the fresh one by more
+    than the tolerance: 0.01 ps, as every one is a time in seconds or a decision of 0 or 1. A figure missing on
+    either side counts too."""
+    stale = []
+    for bench, names in (wanted or PLAN_BENCHES).items():
+        for name in names:
+            old, new = committed.get(bench, {}).get(name), fresh.get(bench, {}).get(name)
+            if old is None or new is None or not abs(float(old) - float(new)) <= tolerance:
+                stale.append(f"{bench}.{name}")
+    return stale
+
+
 def plan(corner, report):
-    table_plan = plan_from_figures(many_block_figures(corner, PLAN_BENCHES))
-    report.line(f"fine LSB {table_plan.lsb * 1e12:.2f} ps; fixed delay from the block benches "
-                f"{table_plan.table.d_fix * 1e12:.1f} ps")
+    table_plan = plan_from_figures(committed_figures(corner))
+    report.line(f"fine LSB {table_plan.lsb * 1e12:.2f} ps; fixed delay from the block figures of "
+                f"{parameter_file(corner.name).name} {table_plan.table.d_fix * 1e12:.1f} ps")
     return table_plan
 
 
@@ -384,7 +419,7 @@ def sweep_run(corner, zero, held, lsb, report):
                       zero.levels(corner.vdd, skip=[f"fs{bit}" for bit in range(31)] + ["sel_ready"]),
                       sweep.select_sources(codes, switches, corner.vdd), f"vsweep_ready ctl_sel_ready 0 pwl({ready})",
                       transient(corner, "sweep", cycles, probes)])
-    run_ngspice(corner, "sweep", body, minutes=75)
+    run_ngspice(corner, "sweep", body, minutes=90)
     data = waves(corner, "sweep", probes)
     time, vdd = data["time"], corner.vdd
 
@@ -461,6 +496,25 @@ def steady_skew(skews, name, edges=4):
     return final
 
 
+# Single fb edges of a run with the behavioural cells scatter by up to about 10 ps, because the cells' done edges
+# pass through d_cosim with time reversals of up to about 8 ps at each activation (held_stand_in.log). A stand-in
+# edge within half this spread of the last edges' median counts as settled.
+STAND_IN_SPREAD = 25e-12
+
+
+def settled_mean(skews, name, edges=3, spread=STAND_IN_SPREAD):
+    """Mean skew of the trailing edges that lie within spread / 2 of the median of the last `edges`; at least
+    `edges` must, or the run has not settled. A drift of more than the spread over the run leaves too few."""
+    skews = np.asarray(skews, dtype=float)
+    if skews.size < edges or not np.all(np.isfinite(skews)):
+        raise BenchError(f"{name}: only {skews.size} usable fb edges")
+    outside = np.abs(skews - np.median(skews[-edges:])) > spread / 2
+    settled = skews[int(np.flatnonzero(outside)[-1]) + 1:] if np.any(outside) else skews
+    if settled.size < edges:
+        raise BenchError(f"{name}: the skew has not settled over its last edges: {np.round(skews[-edges - 1:] * 1e12, 1)} ps")
+    return float(np.mean(settled)), int(settled.size)
+
+
 def zero_held(corner, zero, report):
     """The whole core on transistors held at the zero-skew codes; the model's fixed delay is anchored here."""
     body = "\n".join([harness(False), zero.levels(corner.vdd), transient(corner, "held_zero", HELD_CYCLES, ANCHOR_PROBES)])
@@ -494,11 +548,12 @@ def stand_in_held(corner, zero, ratios, cell, report):
         moved |= (data[bit] > corner.vdd / 2) != high
     moved &= time > 1e-9
     t_move = time[np.argmax(moved)] if np.any(moved) else time[-1]
-    # At slow the stand-in settles only about eight edges in, which leaves three before the first move.
+    # At slow the stand-in settles only about eight edges in, which leaves three before the first move; the mean
+    # of the settled edges takes out their scatter.
     _, skews = edge_skews(data, corner.vdd, 0.0, t_move)
-    skew = steady_skew(skews, "held_stand_in", edges=3)
-    report.line(f"held at the zero-skew codes {zero.text()}: skew {skew * 1e12:+.1f} ps (behavioural cells, "
-                f"{len(skews)} edges)")
+    skew, used = settled_mean(skews, "held_stand_in")
+    report.line(f"held at the zero-skew codes {zero.text()}: skew {skew * 1e12:+.1f} ps (behavioural cells, mean of "
+                f"the last {used} of {len(skews)} edges: {' '.join(f'{value * 1e12:+.1f}' for value in skews[-used:])} ps)")
     return skew
 
 
@@ -513,7 +568,7 @@ def trimmed(cell, core_skew, stand_in_skew, report):
     return dataclasses.replace(cell, t0=cell.t0 + trim)
 
 
-def settle(corner, zero, ratios, lsb, cell, report, behavioural=True, minutes=80):
+def settle(corner, zero, ratios, lsb, cell, report, behavioural=True, minutes=120):
     start = start_codes(zero)
     cycles = LEAD_CYCLES + 4 * SETTLE_UPDATES
     logic = behavioural_logic(corner, start, ratios, cell, report) if behavioural else controller(corner, start, ratios)
@@ -615,7 +670,7 @@ def transistor_run(corner, codes, ratios, report):
     cycles = TRANSISTOR_START + TRANSISTOR_CYCLES + 1
     probes = PROBES + CELL_PROBES
     body = "\n".join([harness(False), controller(corner, codes, ratios), transient(corner, "transistors", cycles, probes)])
-    run_ngspice(corner, "transistors", body, minutes=75)
+    run_ngspice(corner, "transistors", body, minutes=90)
     data = waves(corner, "transistors", probes)
     time, vdd = data["time"], corner.vdd
 
@@ -690,32 +745,14 @@ def zero_skew(corner, report):
 
 # MISMATCH SAMPLES
 # A sample runs only the fine table, the held-code run and the sweep, because only the static phase error is judged
-# on samples. It runs in its own process and folder, so it starts from the committed model parameters of its
-# corner and never from a result of the nominal run. Those codes carry the model's fixed-delay error (tens of ps,
+# on samples. It runs in its own process and folder and, like the nominal run, starts from the committed model
+# parameters of its corner, never from a result of the nominal run. Those codes carry the model's fixed-delay error (tens of ps,
 # doc/notes/loop-fixed-delay.md), and the sample's own held-code run takes it out through sample_zero().
 
 def sample_start(corner):
-    """The model's lock codes at its own fixed delay, centred, from the committed parameters of the corner.
-
-    The plan is built from the file's figures at the corner temperature, as plan() builds it from the block
-    benches. A missing file, a garbled one or one without a figure the plan needs fails.
-    """
-    path = parameter_file(corner.name)
-    if not path.is_file():
-        raise BenchError(f"{path} is missing; the mismatch samples at {corner.name} start from its codes "
-                         f"(python3 -m narix.params writes it)")
-    try:
-        params = load_params(path)
-        figures = params.source[params.temp]
-        for bench, names in PLAN_BENCHES.items():
-            for name in names:
-                figure(figures, bench, name)
-    except ModelError as error:
-        raise BenchError(f"the model parameters in {path} cannot be used: {error}") from None
-    if params.corner != corner.name or abs(params.temp - corner.temp) > 1e-9:
-        raise BenchError(f"{path} holds {params.corner} at {params.temp:g} C, not {corner.name} at {corner.temp:g} C")
-
-    table_plan = plan_from_figures(figures)
+    """The model's lock codes at its own fixed delay, centred, from the committed parameters of the corner, as
+    plan() builds them."""
+    table_plan = plan_from_figures(committed_figures(corner))
     lock = table_plan.lock(table_plan.table.d_fix)
     return as_codes(table_plan.nearest(table_plan.table.d_fix, lock, centred=True))
 
@@ -733,14 +770,17 @@ def sample_zero(r_fine, start, skew):
 
 
 def sample(corner):
-    """Fine table, held-code run at sample_start() and the sweep around the sample's own zero-skew fine code."""
+    """Fine table and held-code run at sample_start() side by side, then the sweep around the sample's own
+    zero-skew fine code."""
     report = Report()
     start = sample_start(corner)
     report.line(f"start codes from {parameter_file(corner.name).name}: {start.text()}")
-    fine = many_block_figures(corner, {"fine_line": [f"r_{code}" for code in range(32)]})["fine_line"]
+    with ThreadPoolExecutor(2) as pool:
+        table = pool.submit(many_block_figures, corner, {"fine_line": [f"r_{code}" for code in range(32)]})
+        held_job = pool.submit(held_run, corner, start, report)
+        fine, held = table.result()["fine_line"], held_job.result()
     r_fine = np.array([fine[f"r_{code}"] for code in range(32)])
     lsb = (r_fine[-1] - r_fine[0]) / 31
-    held = held_run(corner, start, report)
     zero = sample_zero(r_fine, start, held.skew)
     report.line(f"fine LSB {lsb * 1e12:.2f} ps; zero-skew codes: {zero.text()}")
     report.figure("held_skew_ps", held.skew * 1e12)
@@ -750,8 +790,9 @@ def sample(corner):
 
 
 def loop(corner, settle_model):
-    """Held-code run, then the sweep, the settling run and the transistor run side by side; a mismatch sample
-    runs sample() alone. settle_model gives the model's skew trace on the same step as the settling run."""
+    """Held-code run; then the sweep, the transistor run and the two anchoring runs side by side, and the settling
+    run once the anchoring runs have trimmed its cells; a mismatch sample runs sample() alone. settle_model gives
+    the model's skew trace on the same step as the settling run."""
     if corner.sample:
         sample(corner)
         return
@@ -761,24 +802,25 @@ def loop(corner, settle_model):
 
     ratios = table_plan.ratios(zero.count)
     fitted = behavioural_cell(held, zero.count, table_plan.ccdc)
-    anchoring = Report()
-    with ThreadPoolExecutor(2) as pool:
+    anchoring, settling, sweeping, transistors = Report(), Report(), Report(), Report()
+    with ThreadPoolExecutor(4) as pool:
+        sweep_job = pool.submit(sweep_run, corner, zero, held, table_plan.lsb, sweeping)
+        transistor_job = pool.submit(transistor_run, corner, zero, ratios, transistors)
         core = pool.submit(zero_held, corner, zero, anchoring)
         stand_in = pool.submit(stand_in_held, corner, zero, ratios, fitted, anchoring)
-        zero_skew_core, zero_skew_stand_in = core.result(), stand_in.result()
-    cell = trimmed(fitted, zero_skew_core, zero_skew_stand_in, anchoring)
-    anchoring.figure("zero_held_skew_ps", zero_skew_core * 1e12)
-    anchoring.show()
-
-    settling, sweeping, transistors = Report(), Report(), Report()
-    with ThreadPoolExecutor(3) as pool:
-        runs = [pool.submit(settle, corner, zero, ratios, table_plan.lsb, cell, settling),
-                pool.submit(sweep_run, corner, zero, held, table_plan.lsb, sweeping),
-                pool.submit(transistor_run, corner, zero, ratios, transistors)]
-        run, flip, _ = [future.result() for future in runs]
-    sweeping.show()
-    settling.show()
-    transistors.show()
+        try:
+            zero_skew_core = core.result()
+            cell = trimmed(fitted, zero_skew_core, stand_in.result(), anchoring)
+            anchoring.figure("zero_held_skew_ps", zero_skew_core * 1e12)
+            settle_job = pool.submit(settle, corner, zero, ratios, table_plan.lsb, cell, settling)
+        finally:
+            anchoring.show()
+        flip = sweep_job.result()
+        sweeping.show()
+        run = settle_job.result()
+        settling.show()
+        transistor_job.result()
+        transistors.show()
 
     model = Report()
     step = STEP_LSB * table_plan.lsb

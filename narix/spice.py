@@ -195,9 +195,10 @@ def block_figures(corner, bench, names, temperature=None):
     return figures
 
 
-# Block benches by their run time at typical, longest first (ccdc 290 s, select bank about 200 s, coarse line
-# 150 s, then a minute or less each), so that the longest starts first and a pool's wall time stays near its CPU time over its processes.
-LONGEST_FIRST = ("ccdc", "select_bank", "coarse_line", "fine_line", "bbpd", "edge_combiner", "out_driver", "rx_buffer")
+# Block benches by their run time, longest first, so that the longest starts first and a pool's wall time stays
+# near its CPU time over its processes. In the loop bench's pool at fast in the .ci/run of 34fb178: bbpd 21 minutes,
+# fine line 7, ccdc 6, select bank 5, coarse line 4, then 3 or less each.
+LONGEST_FIRST = ("bbpd", "fine_line", "ccdc", "select_bank", "coarse_line", "edge_combiner", "out_driver", "rx_buffer")
 
 
 def block_figures_at(corner, wanted_at):

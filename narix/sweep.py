@@ -4,7 +4,10 @@ import numpy as np
 
 from .spice import BenchError
 
-SWEEP_HALF_WIDTH = 4
+# In the loop bench of the .ci/run of commit 34fb178 (fast corner, five samples at typical) the detector's flips lay
+# from one code below to two codes above the zero-skew code. The sampler remembers one decision, so three codes
+# either side leave each pass at least one code on each side of its flip.
+SWEEP_HALF_WIDTH = 3
 EDGE = 40e-12
 
 

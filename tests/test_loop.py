@@ -183,13 +183,31 @@ def test_steady_skew_takes_the_last_clk_div_period():
         loop.steady_skew(np.r_[80.0, 40.0, 30.0, 10.0, 9.0, 9.0, 9.0] * 1e-12, "held")
     with pytest.raises(BenchError):
         loop.steady_skew(np.full(4, 1e-12), "held")
-    # three edges: the stand-in's run at slow, whose cells settle late
+    # three edges
     slow = np.r_[2381.0, 2381.0, -15.7, 7.2, 3.6, 3.6, 3.6] * 1e-12
     assert loop.steady_skew(slow, "held_stand_in", edges=3) == pytest.approx(3.6e-12)
     with pytest.raises(BenchError):
         loop.steady_skew(slow, "held_stand_in")
+
+
+def test_settled_mean_averages_the_scattered_edges_after_start_up():
+    # the stand-in at typical (loop bench, acfbd79 with the tables committed): start-up, then five scattered edges
+    typical = np.r_[152.4, 2421.4, 2419.5, 2419.5, -1700.5, -1698.6, -9.2, -7.7, -6.1, -4.8, 2.0] * 1e-12
+    skew, used = loop.settled_mean(typical, "held_stand_in")
+    assert used == 5 and skew == pytest.approx(np.mean([-9.2, -7.7, -6.1, -4.8, 2.0]) * 1e-12)
+    # the stand-in at slow: -15.7 lies 19 ps from the last edges and is left out
+    slow = np.r_[2381.0, 2381.0, -15.7, 7.2, 3.6, 3.6, 3.6] * 1e-12
+    skew, used = loop.settled_mean(slow, "held_stand_in")
+    assert used == 4 and skew == pytest.approx(4.5e-12)
+    # a drift of 20 ps an edge never settles, nor do too few edges
+    with pytest.raises(BenchError, match="not settled"):
+        loop.settled_mean(np.arange(8) * 20e-12, "held_stand_in")
+    with pytest.raises(BenchError, match="not settled"):
+        loop.settled_mean(np.r_[900.0, 500.0, 1.0, 2.0] * 1e-12, "held_stand_in")
     with pytest.raises(BenchError):
-        loop.steady_skew(slow[:-1], "held_stand_in", edges=3)
+        loop.settled_mean(np.r_[1.0, 2.0] * 1e-12, "held_stand_in")
+    with pytest.raises(BenchError):
+        loop.settled_mean(np.r_[1.0, np.nan, 2.0, 3.0] * 1e-12, "held_stand_in")
 
 
 def test_trim_moves_the_stand_in_onto_the_core():
@@ -353,6 +371,47 @@ def test_sample_start_fails_on_another_corner_or_temperature(tmp_path, monkeypat
     with pytest.raises(BenchError, match="not typ at 25 C"):
         loop.sample_start(typical(tmp_path))
 
+
+
+def test_plan_takes_the_committed_figures(tmp_path, monkeypatch):
+    committed(tmp_path, monkeypatch, block_figures())
+    found = loop.plan(typical(tmp_path), loop.Report())
+    assert found.lsb == pytest.approx(10e-12)
+    assert found.table.d_fix == pytest.approx(970e-12)
+    committed(tmp_path, monkeypatch).unlink()
+    with pytest.raises(BenchError, match="missing"):
+        loop.plan(typical(tmp_path), loop.Report())
+
+
+def test_stale_figures_name_each_figure_off_by_more_than_a_hundredth_of_a_ps():
+    fresh = block_figures()
+    assert loop.stale_figures(block_figures(), fresh) == []
+    moved = block_figures()
+    moved["fine_line"]["r_5"] += 0.02e-12
+    moved["out_driver"]["t_rep"] -= 0.005e-12
+    moved["bbpd"]["late_at_early"] = 0
+    expected = ["fine_line.r_5", "bbpd.late_at_early"]
+    assert sorted(loop.stale_figures(moved, fresh)) == sorted(expected)
+    assert sorted(loop.stale_figures(fresh, moved)) == sorted(expected)
+    del moved["ccdc"]["t0"]
+    assert "ccdc.t0" in loop.stale_figures(moved, fresh) and "ccdc.t0" in loop.stale_figures(fresh, moved)
+    moved["edge_combiner"]["t_set"] = float("nan")
+    assert "edge_combiner.t_set" in loop.stale_figures(moved, fresh)
+
+
+def test_blocks_bench_prints_the_count_of_stale_committed_figures(tmp_path, monkeypatch, capsys):
+    from narix import blocks
+    committed(tmp_path, monkeypatch, block_figures())
+    blocks.committed_check(typical(tmp_path), block_figures())
+    assert "params_stale_figures = 0" in capsys.readouterr().out
+    moved = block_figures()
+    moved["ccdc"]["d_2"] *= 1.01
+    blocks.committed_check(typical(tmp_path), moved)
+    out = capsys.readouterr().out
+    assert "ccdc.d_2" in out and "params_stale_figures = 1" in out
+    committed(tmp_path, monkeypatch).unlink()
+    with pytest.raises(BenchError, match="missing"):
+        blocks.committed_check(typical(tmp_path), moved)
 
 
 def test_lock_stays_at_the_lowest_count_that_fits():

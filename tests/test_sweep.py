@@ -14,8 +14,9 @@ def decide(skews, threshold):
 
 def test_codes_run_up_and_back_down():
     codes = sweep.sweep_codes(11)
-    assert codes[:9] == list(range(7, 16))
-    assert codes[9:] == list(range(15, 6, -1))
+    assert codes[:7] == list(range(8, 15))
+    assert codes[7:] == list(range(14, 7, -1))
+    assert sweep.sweep_codes(3)[0] == 0 and max(sweep.sweep_codes(28)) == 31
     with pytest.raises(BenchError):
         sweep.sweep_codes(2)
     with pytest.raises(BenchError):
@@ -90,7 +91,7 @@ def test_band_centre_lies_between_the_flips_of_both_passes():
 
 def test_both_passes_take_the_worse_pass_in_either_order():
     codes = sweep.sweep_codes(11)
-    up_skews = (np.arange(9) - 4) * LSB
+    up_skews = (np.arange(7) - 3) * LSB
     down_skews = up_skews[::-1]
     late = np.r_[decide(up_skews, 2e-12), decide(down_skews, -20e-12)]
     figure, up, down = sweep.both_passes(codes, np.r_[up_skews, down_skews], late)
@@ -106,7 +107,7 @@ def test_both_passes_take_the_worse_pass_in_either_order():
 def test_both_passes_judge_the_skews_they_are_given():
     # the leaf sits 12 ps later than the replica, so the same flips give a different figure
     codes = sweep.sweep_codes(11)
-    skews = np.r_[(np.arange(9) - 4) * LSB, (4 - np.arange(9)) * LSB]
+    skews = np.r_[(np.arange(7) - 3) * LSB, (3 - np.arange(7)) * LSB]
     late = decide(skews, 2e-12)
     at_replica = sweep.both_passes(codes, skews, late)
     at_leaf = sweep.both_passes(codes, skews + 12e-12, late)
@@ -117,10 +118,10 @@ def test_both_passes_judge_the_skews_they_are_given():
 
 def test_both_passes_refuse_uneven_input():
     codes = sweep.sweep_codes(11)
-    skews = np.r_[(np.arange(9) - 4) * LSB, (4 - np.arange(9)) * LSB]
+    skews = np.r_[(np.arange(7) - 3) * LSB, (3 - np.arange(7)) * LSB]
     with pytest.raises(BenchError):
         sweep.both_passes(codes[:-1], skews[:-1], decide(skews[:-1], 0))
     with pytest.raises(BenchError):
         sweep.both_passes(codes, skews[:-2], decide(skews, 0))
     with pytest.raises(BenchError):
-        sweep.both_passes(codes, skews, np.ones(18, dtype=int))
+        sweep.both_passes(codes, skews, np.ones(14, dtype=int))

@@ -85,8 +85,8 @@ closing the loop in Icarus, as the source column says.
 | Detector sense, `late` with `fb` 40 ps ahead and behind (1 and 0, project rows) | 1, 0 | 1, 0 | 1, 0 | bbpd | schematic |
 | Overrun missed windows (0) | 0 | 0 | 0 | overrun | schematic |
 | Overrun false windows (0) | 0 | 0 | 0 | overrun | schematic |
-| Standby power, worst of 400, 200 and 50 MHz parked after running (<= 50 uW) | 27.1 uW (400 MHz, HASH) |  |  | standby | schematic |
-| Runt pulses over four parks and wakes (0) | 0 (HASH) |  |  | standby_wake | schematic |
+| Standby power, worst of 400, 200 and 50 MHz parked after running (<= 50 uW) | 27.1 uW (400 MHz, acfbd79) |  |  | standby | schematic |
+| Runt pulses over four parks and wakes (0) | 0 (acfbd79) |  |  | standby_wake | schematic |
 | Logic bench failed required cases (0) | 0 cases |  |  | logic | RTL in Icarus with the model |
 | Logic bench required cases | 16 cases |  |  | logic | RTL in Icarus with the model |
 | Unknown outputs after reset (0) | 0 bits |  |  | logic | RTL in Icarus |
@@ -96,14 +96,14 @@ closing the loop in Icarus, as the source column says.
 | Select bank loads at the third edge after ready (1, project row) | 1 | 1 | 1 | select_bank | schematic |
 | Select bank settling margin (>= 50 ps, project row) | 92.1 ps | 142.7 ps | 62.6 ps | select_bank | schematic |
 | Replica against the tree leaf, `rep_err` (within 5 ps, project row) | +2.6 ps | -2.7 ps | +4.5 ps | out_driver | schematic |
-| Detector buffer's added skew (within 5 ps, project row) | +1.2 ps (HASH) | -0.7 ps (HASH) | +3.2 ps (HASH) | pd_buffer | schematic |
-| The same, σ of 20 mismatch samples (<= 3.7 ps, project row) | 2.69 ps (HASH) |  |  | pd_buffer | schematic |
+| Detector buffer's added skew (within 5 ps, project row) | +1.2 ps (acfbd79) | -0.7 ps (acfbd79) | +3.2 ps (acfbd79) | pd_buffer | schematic |
+| The same, σ of 20 mismatch samples (<= 3.7 ps, project row) | 2.69 ps (acfbd79) |  |  | pd_buffer | schematic |
 
 Mismatch samples at typical (fixed seeds, same run): ccdc miscounted codes 0 in all ten, and `clk_out` duty within
 the 48.5 to 51.5% stretch rows at 200 and 50 MHz over ten. The five samples of the static phase error read 12.8 to
 22.3 ps at the tree leaf, each started from the model's codes of the committed parameters.
 
-The rows marked HASH come from `signoff sim signoff/narix.toml BENCH --corner C` on that commit (schematic),
+The rows marked acfbd79 come from `signoff sim signoff/narix.toml BENCH --corner C` on that commit (schematic),
 which stops the detector's sampler and settle stages in standby (doc/notes/standby-power-top-rate.md). Parked
 after running, the core draws 27.1, 13.7 and 4.1 µW at 400 MHz in bypass, 200 and 50 MHz, and 13.6 µW parked
 from power-up at 200 MHz. The detector buffer's added skew reads -4.0 to +5.8 ps over 20 samples (σ 2.69 ps),

@@ -35,10 +35,12 @@ With mismatch (`--samples 2`, typ) the offset was -0.35 and -0.04 ps. The offset
 ## Sense
 
 `pd_late` is 1 when more delay is needed. The bench's two end runs read `late` with `fb` 40 ps ahead of `fe`
-(`late_at_early`, which must be 1) and 40 ps behind it (`late_at_late`, which must be 0), and the project rows
-`bbpd_sense_early` and `bbpd_sense_late` hold them at every corner. `signoff sim signoff/narix.toml bbpd --corner
-C` on the schematic printed 1 and 0 at typical, slow and fast (the tree of commit 826a435). With the planted
-fault tests/faults/bbpd_pins_swapped.patch applied to a copy, the same bench at typical printed 0 and 1, so both
-rows fail, while `bbpd_rail` still passed. The fault used to be aimed at `cold_lock_50`, which reruns the whole
-blocks bench with its model lock runs at three corners (about 100 core-minutes); the bbpd bench takes about two
-minutes of CPU a corner.
+(`late_at_early`, which must be 1) and 40 ps behind it (`late_at_late`, which must be 0). The same two runs, after
+the same path run, make the bench `bbpd_sense` (benches/bbpd_sense.sp, on the circuit of benches/bbpd/harness.sp
+that the bbpd bench also includes), and the project rows `bbpd_sense_early` and `bbpd_sense_late` read them there
+at every corner. `signoff sim signoff/narix.toml bbpd --corner C` on the schematic printed 1 and 0 at typical,
+slow and fast (the tree of commit 826a435), and so did the bbpd_sense bench on the tree of this change (see the
+README for the run). With the planted fault tests/faults/bbpd_pins_swapped.patch applied to a copy, the
+bbpd_sense bench at typical printed 0 and 1, so both rows fail. The fault used to rerun the whole bbpd bench,
+with its bisections and run-ups, at three corners (about 20 minutes of CPU a corner on the machine of the
+.ci/run of 34fb178); the bbpd_sense bench takes about 1.5 minutes of CPU a corner.

@@ -306,7 +306,9 @@ bench's mismatch samples on a shorter transient.
 
 The standby bench now parks the whole core after running at 400, 200 and 50 MHz (three transients of 40, 40 and
 100 ns at a 100 ps largest step), and the wake test runs as its own bench, `standby_wake`, started next after the
-code-step bench. The same park cases at the core decks' 20 ps step took 19.2 minutes of CPU against 10.2.
+code-step bench. At typical on commit acfbd79, with other simulations on the machine, the park cases took 13.0
+minutes of CPU and the wake test 19.1. A trial of the park cases at the core decks' 20 ps step took about twice
+the CPU.
 
 The `.ci/run` of commit 34fb178 on a clean clone (HOME empty, 8 cores, nothing else running) was read from /proc
 every 5 s as before. Its specification check took 9739 s (162 minutes) and ended with errors: the blocks bench

@@ -37,11 +37,11 @@ In standby only the front end, the first inverter of the detector buffer's refer
 
 ## Bench
 
-benches/standby.sp runs the whole core with the receiver tree on `clk_out` and the logic's input pins on `clk_div`, `pd_late` and `overrun`, in four transients at typical. `run` comes through an `sg13g2_and2_1` of the wake-test pattern and a kit flop on `clk_div` that clears it as the controller's park flop does.
+Two benches run the whole core at typical with the receiver tree on `clk_out` and the logic's input pins on `clk_div`, `pd_late` and `overrun`, and `run` through an `sg13g2_buf_1`.
 
-The wake test runs at 200 MHz with codes near lock (count 2, coarse 10, fine 16). The core is parked for the first 41 ns, and `power_cold_uw` is the mean supply power from 20 to 40 ns, parked from power-up. It is then woken and parked four times. The wakes are at 1/8, 3/8, 5/8 and 7/8 of the clock period. The parks follow the first rising `clk_div` edge by 0.5, 3.25, 6.25 and 9 ns, so the first is at the controller's own timing.
+benches/standby_wake.sp, the wake test, runs at 200 MHz with codes near lock (count 2, coarse 10, fine 16). The core is parked for the first 41 ns, and `power_cold_uw` is the mean supply power from 20 to 40 ns, parked from power-up. It is then woken and parked four times. The wakes are at 1/8, 3/8, 5/8 and 7/8 of the clock period. The parks follow the first rising `clk_div` edge by 0.5, 3.25, 6.25 and 9 ns, so the first is at the controller's own timing.
 
-The three park cases run from power-up with lock codes at each end and the middle of the input range, and park at a `clk_div` edge through the flop. Each prints its power, averaged from 6 ns after `sleep` rises over a whole number of input periods, and `power_uw` is the worst of the three. Each also checks that the select bank and the code bank hold its codes when `run` falls, and `power_uw` is not printed if one does not.
+benches/standby.sp runs three park cases from power-up with lock codes at each end and the middle of the input range, which park at a `clk_div` edge through a kit flop on `clk_div`, as the controller's park flop clears `run`. Each prints its power, averaged from 6 ns after `sleep` rises over a whole number of input periods, and `power_uw` is the worst of the three. Each also checks that the select bank and the code bank hold its codes when `run` falls, and `power_uw` is not printed if one does not.
 
 | Case | Input | Codes | Parks at | Power window |
 |---|---|---|---|---|
@@ -49,7 +49,7 @@ The three park cases run from power-up with lock codes at each end and the middl
 | `200` | 200 MHz | count 2, coarse 10, fine 16 | first `clk_div` edge | 10 ns, two periods |
 | `50` | 50 MHz | count 13, `invert`, coarse 8, fine 16 | first `clk_div` edge | 20 ns, one period |
 
-The 50 MHz codes lie 34 ps from the lock that the model's committed typical parameters give, with coarse in the range the search leaves.
+The 50 MHz codes lie 24 ps from the lock that the model's committed typical parameters give, with coarse in the range the search leaves.
 
 `python3 -m narix.core_bench standby` counts runt pulses over the whole run after the first two reference periods, which hold the start from zero volts. A runt is a pulse between mid-swing crossings narrower than the limit below, or an excursion past a quarter of the swing that turns back before the far quarter.
 
@@ -68,7 +68,7 @@ The counter clocks use the ring period because a normal `ck` pulse is about 10% 
 ## Results
 
 Whole core, schematic with the extracted fine line, typical corner: `signoff sim signoff/narix.toml standby --corner typ`
-and the same for `standby_wake`, on commit fa01be5.
+and the same for `standby_wake`, on commit acfbd79.
 
 | Figure | Value |
 |---|---|

@@ -5,6 +5,12 @@ co-simulation. A first held-code run at the model's lock codes gives the loop's 
 the same count and invert that put the skew nearest zero. The sweep then holds the fine codes from four below to
 four above that code, up and back down, and finds where `pd_late` flips.
 
+The model's lock codes are those of the lowest count from the guard (count 2) up, without `invert` first, whose
+delay lands within half a fine step of a whole number of periods. Many count and coarse pairs reach about the same
+delay, and taking the smallest error alone moved the lock from count 2, coarse 8 to count 3, coarse 4 at typical
+when `clk` moved by 20 ps, where the behavioural stand-in did not settle before the controller's first move
+(doc/notes/standby-power-top-rate.md).
+
 Three things went wrong on the way:
 
 - The first held-code run failed its own check that the skew had stopped moving. At typical the skew repeated 95,

@@ -71,7 +71,9 @@ coarse 8 to count 3, coarse 4, where the loop bench's behavioural stand-in did n
 controller's first move (`.ci/run` of 34fb178: held_stand_in skews -10.7, 9.0, -5.0 and 6.8 ps), and the loop
 rows at typical gave no value. The lock codes that the loop bench takes are the smallest error over every count
 and coarse pair, so a shift of 4 ps in the fixed delay can move them to another count. The gated stages now
-keep the input of the inverters they replace, and the fixed delay moved by under 2 ps.
+keep the input of the inverters they replace, and the fixed delay moved by under 2 ps. The loop bench now
+also locks at the lowest count that fits (doc/notes/loop-held-code.md), so a shift of a few picoseconds no longer
+moves its runs to another count.
 
 ## What it costs
 
