@@ -454,7 +454,7 @@ The numbers follow that review.
      - The retiming flop (``nx_tspc_dffk``) is static and regenerative and has half a reference period to resolve.
        Stepped 0.05 ps across both flips, ``late`` was within 0.0007% of a rail 1.25 ns after the retiming edge
        at slow, 0.0002% at typical and 0.00001% at fast.
-     - row ``bbpd_rail`` of the ``bbpd`` bench
+     - row ``bbpd_rail``, from the ``bbpd`` deck that the ``blocks`` bench runs at each corner
    * - 27
      - Nothing times the select word against the bank's load pulses, so near some input frequency a pulse lands
        on a moving word and at a carry one edge lands up to 110 ps off with ``locked`` high.
@@ -527,8 +527,8 @@ run and one relock case of the model searches; both are open rows in signoff/pen
      - The replica's lane buffer is an sg13g2_buf_16, so ``fb`` rises in 30, 37 and 25 ps where ``fe`` rises in
        32, 44 and 24 ps (typical, slow, fast). The trim is gone and the two halves are one circuit.
        ``added_mismatch`` is +1.3, -0.7 and +3.1 ps (pd_buffer bench of the ``.ci/run`` of d358a9e, schematic). The
-       bbpd bench drives its sampler through both halves and their wires.
-     - rows ``added_mismatch`` and ``added_mismatch_spread``; ``bbpd`` bench
+       bbpd deck and the bbpd_sense bench drive the sampler through both halves and their wires.
+     - rows ``added_mismatch`` and ``added_mismatch_spread``; ``bbpd`` deck (``blocks`` bench), ``bbpd_sense`` bench
    * - 34
      - Benches loaded or driven unlike the core: select_bank.sp, fine.sp, out_driver.sp and coarse_line.sp.
      - medium

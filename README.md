@@ -49,13 +49,14 @@ before each `clk_div` flop.
 
 ## Results
 
-The table below is from the `signoff run` of `.ci/run` on a clean clone of commit d358a9e (runs/signoff_ci.txt):
+The table below is from the `signoff run` of `.ci/run` on a clean clone of commit bdbb1cb (runs/signoff_ci.txt):
 the receiver tree of kit buffers and metal routes with the replica as one of its paths, the detector buffer's equal
-halves, every block bench driven and loaded as the core, wire estimates on every net between blocks, the static
-phase error at a leaf of the receiver tree, one select bank and the extracted fine line. Every row was met except
-those listed in `signoff/pending`, and the four planted faults were caught (the run itself ended SIGNOFF FAIL, before those rows were listed). At slow the loop bench stopped after its
-held-code run and the model's relock searched (pending rows `lock_corners`, `static_phase_error_corners` and
-`relock_standby`): these rows were met at slow before this commit.
+halves with their standby gating, every block bench driven and loaded as the core, wire estimates on every net
+between blocks, the static phase error at a leaf of the receiver tree, one select bank and the extracted fine line.
+Every row was met except those listed in `signoff/pending`; the run ended SIGNOFF FAIL only because four rows of
+that list (`model_agreement`, `lock_corners`, `lock_corners_transistors`, `static_phase_error_corners`) were met at
+every corner and had to leave it, which the next commit did. The run took more than the two-hour cut of CI on this
+machine (doc/notes/ci-time.md).
 The figures come from the schematic (transistor netlists of the xschem leaf cells and the SPICE blocks, with the
 kit's junction areas and the wire estimates of doc/floorplan.md, and the extracted fine line in its place), or from
 the phase-domain model (`narix/model.py`) fitted to the block benches of the same corner with the RTL controller
@@ -67,50 +68,55 @@ closing the loop in Icarus, as the source column says.
 | Count span at 250 MHz (>= 2 ns) | 5.5 ns | 5.8 ns | 5.3 ns | blocks | schematic |
 | Bypass span at 250 and 400 MHz (>= 2 and 1.25 ns) | 3.66 ns | 5.12 ns | 2.70 ns | blocks | schematic |
 | Coarse range over count step (>= 1.2) | 7.44 | 7.02 | 7.76 | blocks | schematic |
-| Fine range over coarse step (>= 1.2) | 2.17 | 2.14 | 2.29 | blocks | schematic |
+| Fine range over coarse step (>= 1.2) | 2.16 | 2.14 | 2.29 | blocks | schematic |
 | Count span at 25 MHz (stretch, >= 20 ns) | 32.1 ns | 41.9 ns | 22.8 ns | blocks | schematic |
 | Cold lock at 50 MHz (<= 512 cycles) | 348 cycles | 332 cycles | 348 cycles | blocks | model |
-| Cold lock at 400 MHz (<= 512 cycles) | 212 cycles | 220 cycles | 232 cycles | blocks | model |
+| Cold lock at 400 MHz (<= 512 cycles) | 228 cycles | 228 cycles | 232 cycles | blocks | model |
 | Cold lock at 25 MHz (stretch, <= 512 cycles) | 360 cycles | 348 cycles | 364 cycles | blocks | model |
-| Relock from standby after 30 C drift (<= 256 cycles) | 104 cycles | 1760 cycles (missed, pending) | 108 cycles | blocks | model |
+| Relock from standby after 30 C drift (<= 256 cycles) | 104 cycles | 356 cycles (missed, pending) | 108 cycles | blocks | model |
 | Settling run locked at 200 MHz (1) | 1 | 1 | 1 | loop, settling run | schematic, behavioural rings |
 | Transistor run: right count, PD sign and edges (1) | 1 | 1 | 1 | loop, transistor run | schematic |
-| Static phase error at the tree leaf (<= 40 ps) | 13.0 ps | no value (pending) | 10.4 ps | loop, sweep | schematic |
-| The same at the replica (no row) | 15.4 ps |  | 6.6 ps | loop, sweep | schematic |
-| Model against settling run (<= 20%) | 32.4 % (pending) | no value (pending) | 12.3 % | loop, settling run and model | schematic and model |
-| Core power at 200 MHz (<= 3 mW with the logic) | 1.22 mW |  |  | loop, transistor run | schematic |
-| clk_out duty at 200 MHz (47 to 53%) | 50.3 % | 50.3 % | 50.1 % | duty | schematic |
+| Static phase error at the tree leaf (<= 40 ps) | 11.9 ps | 17.9 ps | 10.8 ps | loop, sweep | schematic |
+| The same at the replica (no row) | 14.4 ps | 14.9 ps | 11.9 ps | loop, sweep | schematic |
+| Model against settling run (<= 20%) | 7.4 % | 0.6 % | 12.1 % | loop, settling run and model | schematic and model |
+| Core power at 200 MHz (<= 3 mW with the logic) | 1.22 mW | 1.22 mW (no row) | 1.57 mW (no row) | loop, transistor run | schematic |
+| clk_out duty at 200 MHz (47 to 53%) | 50.3 % | 50.4 % | 50.1 % | duty | schematic |
 | clk_out duty at 50 MHz (47 to 53%) | 49.9 % | 49.9 % | 50.0 % | duty | schematic |
 | ccdc miscounted codes (0) | 0 | 0 | 0 | ccdc | schematic |
-| Detector sense, `late` with `fb` 40 ps ahead and behind (1 and 0, project rows) | 1, 0 | 1, 0 | 1, 0 | bbpd | schematic |
+| Detector sense, `late` with `fb` 40 ps ahead and behind (1 and 0, project rows) | 1, 0 | 1, 0 | 1, 0 | bbpd_sense | schematic |
 | Overrun missed windows (0) | 0 | 0 | 0 | overrun | schematic |
 | Overrun false windows (0) | 0 | 0 | 0 | overrun | schematic |
-| Standby power, worst of 400, 200 and 50 MHz parked after running (<= 50 uW) | 27.1 uW (400 MHz, acfbd79) |  |  | standby | schematic |
-| Runt pulses over four parks and wakes (0) | 0 (acfbd79) |  |  | standby_wake | schematic |
+| Standby power, worst of 400, 200 and 50 MHz parked after running (<= 50 uW) | 27.1 uW (400 MHz) |  |  | standby | schematic |
+| Runt pulses over four parks and wakes (0) | 0 |  |  | standby_wake | schematic |
 | Logic bench failed required cases (0) | 0 cases |  |  | logic | RTL in Icarus with the model |
-| Logic bench required cases | 16 cases |  |  | logic | RTL in Icarus with the model |
+| Logic bench required cases | 17 cases |  |  | logic | RTL in Icarus with the model |
 | Unknown outputs after reset (0) | 0 bits |  |  | logic | RTL in Icarus |
-| Code step, edge outside its span (<= 15 ps, project row) | 95.6 ps (pending) | 127.4 ps (pending) | 22.1 ps (pending) | code_step | schematic |
-| Code step at the collision frequency, edge outside its span (<= 15 ps, project row) | 27.3 ps (pending) | 41.8 ps (pending) | 20.6 ps (pending) | code_step | schematic |
-| Code step, narrowest pulse (>= 30%, project row) | 44.6 % | 41.4 % | 48.5 % | code_step | schematic |
+| Code step, edge outside its span (<= 15 ps, project row) | 95.4 ps (pending) | 127.4 ps (pending) | 22.0 ps (pending) | code_step | schematic |
+| Code step at the collision frequency, edge outside its span (<= 15 ps, project row) | 27.6 ps (pending) | 41.9 ps (pending) | 20.5 ps (pending) | code_step | schematic |
+| Code step, narrowest pulse (>= 30%, project row) | 44.5 % | 41.3 % | 48.6 % | code_step | schematic |
 | Select bank loads at the third edge after ready (1, project row) | 1 | 1 | 1 | select_bank | schematic |
 | Select bank settling margin (>= 50 ps, project row) | 92.1 ps | 142.7 ps | 62.6 ps | select_bank | schematic |
 | Replica against the tree leaf, `rep_err` (within 5 ps, project row) | +2.6 ps | -2.7 ps | +4.5 ps | out_driver | schematic |
-| Detector buffer's added skew (within 5 ps, project row) | +1.2 ps (acfbd79) | -0.7 ps (acfbd79) | +3.2 ps (acfbd79) | pd_buffer | schematic |
-| The same, σ of 20 mismatch samples (<= 3.7 ps, project row) | 2.69 ps (acfbd79) |  |  | pd_buffer | schematic |
+| Detector buffer's added skew (within 5 ps, project row) | +1.2 ps | -0.7 ps | +3.2 ps | pd_buffer | schematic |
+| The same, σ of 20 mismatch samples (<= 3.7 ps, project row) | 2.69 ps |  |  | pd_buffer | schematic |
+| Committed model figures that differ from the block benches (0, project row) | 0 | 0 | 0 | blocks | schematic |
+| Detector `late` off its rail after retiming (<= 10%, project row) | 0.00008 % | 0.0006 % | 0.00001 % | blocks (bbpd run) | schematic |
 
 Mismatch samples at typical (fixed seeds, same run): ccdc miscounted codes 0 in all ten, and `clk_out` duty within
-the 48.5 to 51.5% stretch rows at 200 and 50 MHz over ten. The five samples of the static phase error read 12.8 to
-22.3 ps at the tree leaf, each started from the model's codes of the committed parameters.
+the 48.5 to 51.5% stretch rows at 200 and 50 MHz over ten. The five samples of the static phase error read 10.4 to
+18.6 ps at the tree leaf, each started from the model's codes of the committed parameters. The loop bench takes
+its tables from those parameters at every corner, and the blocks bench of the same run found each of their figures
+equal to its own benches (project row `params_current`).
 
-The rows marked acfbd79 come from `signoff sim signoff/narix.toml BENCH --corner C` on that commit (schematic),
-which stops the detector's sampler and settle stages in standby (doc/notes/standby-power-top-rate.md). Parked
-after running, the core draws 27.1, 13.7 and 4.1 µW at 400 MHz in bypass, 200 and 50 MHz, and 13.6 µW parked
-from power-up at 200 MHz. The detector buffer's added skew reads -4.0 to +5.8 ps over 20 samples (σ 2.69 ps),
-where the ungated buffer read -3.4 to +5.0 ps (σ 2.16 ps).
+In standby the detector's sampler and settle stages stop (doc/notes/standby-power-top-rate.md). Parked after
+running, the core draws 27.1, 13.7 and 4.1 µW at 400 MHz in bypass, 200 and 50 MHz, and 13.6 µW parked from
+power-up at 200 MHz (`signoff sim signoff/narix.toml standby --corner typ` and `standby_wake` on commit acfbd79,
+schematic; the `.ci/run` of bdbb1cb gave the same 27.1 µW). The detector buffer's added skew reads -4.0 to +5.8 ps
+over 20 samples (σ 2.69 ps), where the ungated buffer read -3.4 to +5.0 ps (σ 2.16 ps).
 
-The model agreement stays open after three attempts (doc/notes/model-agreement-typical.md). In the `.ci/run` of
-d358a9e it read 32.4% at typical and 12.3% at fast, and gave no value at slow. The
+The model agreement was met in the `.ci/run` of bdbb1cb: 7.4% at typical, 0.6% at slow and 12.1% at fast, where
+the run of d358a9e read 32.4% at typical (doc/notes/model-agreement-typical.md). The lock is now count 2 without
+invert at every corner, and the stand-in's skew is the mean of its settled edges (doc/notes/loop-stand-in-scatter.md). The
 model is anchored at the zero-skew code and compared over the cycles both traces have; in the run of f747e74 it settles at cycle 44, 45
 and 32 against the settling run's 36, 37 and 33. Near zero one trace takes one more 4 LSB step than the other,
 which turns on less than a picosecond at the detector's flip, about what the 20 ps time step of the core decks
@@ -164,10 +170,12 @@ and the static phase error includes the band. The bbpd bench bisects the flip af
 well as from reset (at typical +7.5 ps after decisions of `late` high and -4.5 ps after decisions of `late` low,
 against +1.1 ps from reset; `signoff sim signoff/narix.toml bbpd --corner typ`, schematic), and the model's detector flips where its last decision puts it
 (doc/notes/bbpd-hysteresis.md). Stepped 0.05 ps across both flips, `late` was within 0.0007%, 0.0002% and 0.00001% of a rail 1.25 ns after
-the retiming edge at slow, typical and fast (project row `bbpd_rail`, `signoff sim signoff/narix.toml bbpd --corner
-C` at commit 8e9a15c, schematic). With `fb` 40 ps ahead of `fe` `late` read 1, and with `fb` 40 ps
-behind it 0, at all three corners (project rows `bbpd_sense_early` and `bbpd_sense_late`, the same command on the tree of
-commit 826a435, schematic); the planted fault with the sampler's pins swapped reads 0 and 1.
+the retiming edge at slow, typical and fast (`signoff sim signoff/narix.toml bbpd --corner C` at commit 8e9a15c,
+schematic); the project row `bbpd_rail` now reads this figure from the bbpd run that the blocks bench makes for the
+model. With `fb` 40 ps ahead of `fe` `late` read 1, and with `fb` 40 ps behind it 0, at all three corners (project
+rows `bbpd_sense_early` and `bbpd_sense_late`, `signoff sim signoff/narix.toml bbpd_sense --corner C` on commit
+bdbb1cb, schematic, the bbpd bench's two end runs alone); the planted fault with the sampler's pins swapped reads
+0 and 1.
 
 Deterministic jitter: with the codes held at typical, the `clk_out` period pattern at the `clk_div` rate is
 0.02 ps peak to peak and the period spread 0.04 ps (`dj_pp_ps`), from `signoff sim signoff/narix.toml clk_pattern
@@ -203,9 +211,10 @@ make test    # the tests: pytest, the RTL benches, signoff run and the pending l
 
 `make typ` exits non-zero while a row it prints is missed or unmeasured, even one that is open, and then prints
 the list of open rows with their reasons, `signoff/pending`. `make test` is what `.ci/run`
-calls. On this machine's 8 cores the specification check alone of the `.ci/run` of d358a9e took 96 minutes and at
-least 730 core-minutes, so the machine is too small for the 85 minutes asked; doc/notes/ci-time.md has the time by bench
-and what would cut it. `make loop-full` records the whole-transistor settling run in `runs/`; it takes about an hour and
+calls. On this machine's 8 cores the `.ci/run` of bdbb1cb took 171 minutes and at least 1177 core-minutes (the
+specification check 145 minutes), beyond the two-hour cut of CI: the machine now runs the same decks at about half
+the speed of the run of d358a9e, whose specification check took 96 minutes. doc/notes/ci-time.md has the time by
+bench and what would cut it. `make loop-full` records the whole-transistor settling run in `runs/`; it takes about an hour and
 is not part of CI. `make crossings` runs each block bench, the blocks bench and the drawn fine line's bench once at
 the corner crossings (slow and cold, fast and hot at low supply, passives against transistors) through `signoff sim`
 on `signoff/crossings.toml` and `signoff/fine_line_crossings.toml`, so signoff prints every row's verdict there,

@@ -338,3 +338,64 @@ gives about 10. So the machine ran about half as fast as in that run (or that ta
 `.ci/run` cannot end within the 120-minute cut at this speed. The blocks
 bench, which took just over 30 minutes at typical, now has a 60-minute limit. The standby benches add about 15
 core-minutes to a run on the faster machine.
+
+## The two-hour cut missed, and the committed tables
+
+The `.ci/run` of acfbd79 did not end within the two-hour cut. This machine now runs the same decks at about half
+the speed recorded for the run of d358a9e: the ccdc deck at typical took 178 s of CPU with eight copies side by
+side and 167 s with two (`signoff sim signoff/narix.toml ccdc --corner typ`), against 88 s a run in the table of
+d358a9e, and every bench that the standby change did not touch took 1.5 to 2 times its core-minutes in the run of
+34fb178 above. A copy of that ccdc run with `.option bypass=1` was slower than the plain run (stopped after more
+than 250 s against 183 s) and one with `reltol=2e-3` 3% faster, so the solver options give nothing; the time is in
+the device evaluations of each step.
+
+Commit bdbb1cb cuts what reruns without a new result:
+
+- The loop bench's nominal runs take their tables from the committed model parameters of their corner, as the
+  mismatch samples did, in place of rerunning eight block benches (about 50 core-minutes a corner at this
+  speed). The blocks bench of the same run compares every figure the loop takes with its own benches (row
+  `params_current`, 0 at all three corners).
+- The sweep holds three fine codes either side of the zero-skew code in place of four (14 holds against 18).
+- After the held-code run the sweep, the transistor run and both anchoring runs go side by side, and a sample runs
+  its fine table beside its held-code run, which shortens each loop job's chain but not its CPU.
+- The detector's sense rows read a bench of the bbpd deck's two end runs alone (`bbpd_sense`, about 1.5 minutes
+  of CPU a corner), so the pins-swapped fault reruns that bench and not the whole bbpd deck (about 20 minutes a
+  corner), and row `bbpd_rail` reads the bbpd run that the blocks bench makes for its model, so the bbpd bench
+  runs once a corner where it ran twice.
+
+The `.ci/run` of bdbb1cb on a clean clone (HOME empty, a copy of shared/ beside it, 8 cores, nothing else running,
+read from /proc every 5 s and summed by run folder as before) took 171 minutes of wall time and 1174 minutes of
+user CPU: about 2 minutes of set-up and tests, 8703 s (145 minutes) of specification check and 1486 s (25 minutes)
+of faults, all four caught (runs/signoff_ci.txt). By run folder:
+
+| Bench | Runs | Core-minutes | In the run of 34fb178 |
+|---|---|---|---|
+| loop, nominal corners | 3 | 249 | 234 (typical and slow stopped early, fast timed out in its settling run) |
+| code_step | 3 (five cases each) | 191 | 195 |
+| blocks | 3 | 171 | 137 (stopped at 30 minutes) |
+| loop, mismatch samples | 5 | 136 | 184 |
+| duty, mismatch samples | 10 | 130 | 140 |
+| processes outside the run folders (the flow's OpenROAD jobs) | | 82 | 72 |
+| duty, nominal corners | 3 | 35 | 40 |
+| ccdc, nominal corners and mismatch samples | 13 | 34 | 41 |
+| overrun | 3 | 21 | 20 |
+| standby_wake | 1 | 20 | 17 |
+| fine bench of the drawn line | 3 | 17 | 18 |
+| standby (park cases) | 1 | 13 | 14 |
+| select_bank, pd_buffer (21 runs), out_driver, bbpd_sense | | 21 | 21 (no bbpd_sense) |
+| bbpd (its rows now read the blocks and bbpd_sense benches) | none | 0 | 58 |
+| faults: ccdc pair (duty bench at three corners), select ready, bbpd pins (bbpd_sense) | | 37, 9, 4 | stopped |
+| total | | 1177 | 1212 (to the end of its specification check) |
+
+The loop bench now runs all three corners to the end: the lock at slow is count 2 without invert, and the
+settling run at each corner took 62 to 69 minutes of wall time beside the other jobs. The specification check used
+7.8 cores on average, so it is bound by the CPU: at this speed its 1125 core-minutes need at least 140 minutes
+on eight cores, and the 85-minute aim needs about 650. The ccdc pair fault, three duty runs two at a time, set
+the 25 minutes of the fault check. Three fifths of the CPU is whole-core transient time (the
+loop bench's held, anchoring, sweep, transistor and settling runs, the duty bench's thirteen runs, the code-step
+bench's fifteen cases, standby and overrun), which costs about 75 s of CPU for each 10 ns at this speed, and most of
+its run count is fixed by the specification (ten duty samples, five static-phase-error samples, three corners).
+What would still cut it without easing a row: a ccdc bench of the pair as the core holds it, so that the ccdc pair
+fault reruns the ccdc bench and not the duty bench at three corners; the block benches' 1.9 ps steps where 5 ps
+moves their figures by less than 0.2 ps (the bbpd run-ups already do), with the committed parameters written
+again from them.
