@@ -53,8 +53,8 @@ The table below is from the `signoff run` of `.ci/run` on a clean clone of commi
 the receiver tree of kit buffers and metal routes with the replica as one of its paths, the detector buffer's equal
 halves with their standby gating, every block bench driven and loaded as the core, wire estimates on every net
 between blocks, the static phase error at a leaf of the receiver tree, one select bank and the extracted fine line.
-Every row was met except those listed in `signoff/pending`; the run ended SIGNOFF FAIL only because four rows of
-that list (`model_agreement`, `lock_corners`, `lock_corners_transistors`, `static_phase_error_corners`) were met at
+Every row was met except those listed in `signoff/pending`, and the four planted faults were caught; the run ended
+SIGNOFF FAIL only because four rows of that list (`model_agreement`, `lock_corners`, `lock_corners_transistors`, `static_phase_error_corners`) were met at
 every corner and had to leave it, which the next commit did. The run took more than the two-hour cut of CI on this
 machine (doc/notes/ci-time.md).
 The figures come from the schematic (transistor netlists of the xschem leaf cells and the SPICE blocks, with the
