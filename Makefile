@@ -94,13 +94,14 @@ loop-full: setup all
 	cp build/loop_full/spec/loop_full/typ/settling_trace.csv runs/loop_full_typ_trace.csv
 
 # CORNER CROSSINGS
-# Every block bench and the blocks bench of the core at the crossings of signoff/crossings.toml, and the drawn
-# fine line's bench at the same crossings through signoff/fine_line_crossings.toml, outside CI. One signoff sim
+# Every block bench that a row reads and the blocks bench of the core (which runs the bbpd deck and reads its rail
+# figure) at the crossings of signoff/crossings.toml, and the drawn fine line's bench at the same crossings through
+# signoff/fine_line_crossings.toml, outside CI. One signoff sim
 # a configuration and crossing, so that each row's verdict is printed for each crossing rather than its worst.
 # runs/crossings.md takes what signoff printed, and the job fails if any run did. A trial on fewer:
-# make crossings CROSSINGS=slow_cold CROSSING_BENCHES="overrun bbpd" CROSSING_JOBS=1
+# make crossings CROSSINGS=slow_cold CROSSING_BENCHES="overrun bbpd_sense" CROSSING_JOBS=1
 CROSSINGS ?= slow_cold fast_hot_low ss_bcs ff_wcs metal_high
-CROSSING_BENCHES ?= ccdc div4 coarse_line fine_line select_bank bbpd bbpd_sense pd_buffer edge_combiner out_driver rx_buffer \
+CROSSING_BENCHES ?= ccdc div4 coarse_line fine_line select_bank bbpd_sense pd_buffer edge_combiner out_driver rx_buffer \
 	ccdc_overrun code_bank overrun blocks
 CROSSING_DRAWN_BENCHES ?= fine
 CROSSING_JOBS ?= 3

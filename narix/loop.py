@@ -324,8 +324,11 @@ def stale_figures(committed, fresh, wanted=None, tolerance=1e-14):
     """Names (bench.figure) of the figures the plan takes whose committed value differs from the fresh one by more
     than the tolerance: 0.01 ps, as every one is a time in seconds or a decision of 0 or 1. A figure missing on
     either side counts too."""
+    wanted = PLAN_BENCHES if wanted is None else wanted
+    if not any(wanted.values()):
+        raise BenchError("no committed figure to compare")
     stale = []
-    for bench, names in (wanted or PLAN_BENCHES).items():
+    for bench, names in wanted.items():
         for name in names:
             old, new = committed.get(bench, {}).get(name), fresh.get(bench, {}).get(name)
             if old is None or new is None or not abs(float(old) - float(new)) <= tolerance:

@@ -397,6 +397,10 @@ def test_stale_figures_name_each_figure_off_by_more_than_a_hundredth_of_a_ps():
     assert "ccdc.t0" in loop.stale_figures(moved, fresh) and "ccdc.t0" in loop.stale_figures(fresh, moved)
     moved["edge_combiner"]["t_set"] = float("nan")
     assert "edge_combiner.t_set" in loop.stale_figures(moved, fresh)
+    with pytest.raises(BenchError, match="no committed figure"):
+        loop.stale_figures(fresh, fresh, wanted={})
+    with pytest.raises(BenchError, match="no committed figure"):
+        loop.stale_figures(fresh, fresh, wanted={"ccdc": []})
 
 
 def test_blocks_bench_prints_the_count_of_stale_committed_figures(tmp_path, monkeypatch, capsys):
