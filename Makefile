@@ -11,7 +11,7 @@ PYTHON_EXE ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists rtl flow layout layout-png test pytest rtl-test signoff pending typ loop-full crossings clean
+.PHONY: all setup netlists rtl flow layout layout-png test pytest rtl-test signoff pending typ loop-full code-step crossings clean
 all: netlists rtl
 
 setup:
@@ -65,9 +65,9 @@ pytest:
 rtl-test:
 	bash tests/rtl/run.sh
 
-# Eight jobs at a time on 8 cores for the core. A loop or blocks job at a corner runs up to three ngspice
-# processes of its own and a code-step job four, so the cores are shared early on, but the many single runs
-# of the samples keep every core busy to the end. The drawn line's run goes beside it, and its log is printed
+# Eight jobs at a time on 8 cores for the core. A loop job at a corner runs up to four ngspice processes of
+# its own and a blocks job three, so the cores are shared early on, but the many single runs of the samples
+# keep every core busy to the end. The drawn line's run goes beside it, and its log is printed
 # once both have ended.
 signoff: all layout
 	@mkdir -p build
@@ -92,6 +92,18 @@ loop-full: setup all
 	@mkdir -p runs
 	( time signoff sim signoff/narix.toml loop_full --corner typ --out build/loop_full ) 2>&1 | tee runs/loop_full_typ.txt
 	cp build/loop_full/spec/loop_full/typ/settling_trace.csv runs/loop_full_typ_trace.csv
+
+# CODE STEP
+# The code-step rows of signoff/code_step.toml at every corner, outside CI (about 190 minutes of CPU, 15 ngspice
+# processes at once). runs/code_step.md takes what signoff printed, and the job fails if the run did.
+code-step: all layout
+	@mkdir -p build runs
+	@commit=$$(git rev-parse --short HEAD); test -z "$$(git status --porcelain)" || commit="$$commit, with uncommitted changes"; \
+	command="signoff sim signoff/code_step.toml code_step --samples 0 -j 3 --out build/code_step"; \
+	echo "$$command"; $$command 2>&1 | tee build/code_step.log; status=$${PIPESTATUS[0]}; \
+	{ echo "# Code-step rows"; echo; \
+	  echo "Printed by \`make code-step\` at commit $$commit. \`$$command\` exited with $$status."; echo; \
+	  echo '```'; cat build/code_step.log; echo '```'; } > runs/code_step.md; exit $$status
 
 # CORNER CROSSINGS
 # Every block bench that a row reads and the blocks bench of the core (which runs the bbpd deck and reads its rail

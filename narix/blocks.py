@@ -3,7 +3,9 @@
 import numpy as np
 
 from . import logic_bench, model, tables
-from .spice import PERIOD, block_figures_at, many_block_figures, print_figure
+from .model import ModelError, load_params
+from .params import parameter_file
+from .spice import PERIOD, BenchError, many_block_figures, print_figure
 
 CCDC_POINTS = (1, 2, 3, 4, 5, 8, 16, 31, 32, 63)
 TABLE_BENCHES = {"coarse_line": [f"r_{code}" for code in range(32)], "fine_line": [f"r_{code}" for code in range(32)],
@@ -54,7 +56,7 @@ def coverage(table, ccdc):
 def committed_check(corner, figures):
     """The loop bench takes its tables from the committed model parameters of the corner, so each figure it takes
     from there must equal this run's own block benches."""
-    from .loop import committed_figures, stale_figures   # the loop bench imports this module
+    from .loop import committed_figures, stale_figures   # loop imports this module
     stale = stale_figures(committed_figures(corner), figures)
     for name in stale:
         print(f"committed model figure {name} differs from this run's block bench")
@@ -65,18 +67,33 @@ def drift_temperatures(corner):
     return [corner.temp + step for step in logic_bench.drifts(corner.temp)]
 
 
+def committed_drift(corner):
+    """Block figures at the drift temperatures from the committed model parameters of the corner.
+
+    python3 -m narix.params writes them in one run with the corner's own figures, which row params_current holds
+    equal to this run's benches. A missing or garbled file, or one without exactly the corner's drift
+    temperatures, fails."""
+    path = parameter_file(corner.name)
+    try:
+        params = load_params(path)
+    except ModelError as error:
+        raise BenchError(f"the model parameters in {path} cannot be used: {error}") from None
+    drift = {temp: figures for temp, figures in params.source.items() if temp != params.temp}
+    wanted = sorted(drift_temperatures(corner))
+    if len(drift) != len(wanted) or any(abs(a - b) > 1e-9 for a, b in zip(sorted(drift), wanted)):
+        raise BenchError(f"{path} holds drift tables at {sorted(drift)} C, not at {wanted} C")
+    return drift
+
+
 def corner_params(corner, figures, drift=None):
     return model.params_from_figures(figures, corner.temp, drift, corner.name)
 
 
 def blocks(corner):
     """Coverage from the transistor line benches, the detector's rail figure, then the model's lock figures at the
-    same corner."""
-    # The drift temperatures' benches share one pool with the corner's own.
-    found = block_figures_at(corner, {None: merged(MODEL_BENCHES, RAIL_FIGURES)}
-                             | {temp: model.FIGURES for temp in drift_temperatures(corner)})
-    figures = found.pop(None)
-    drift = found
+    same corner, with the drift temperatures' tables from the committed parameters."""
+    figures = many_block_figures(corner, merged(MODEL_BENCHES, RAIL_FIGURES))
+    drift = committed_drift(corner)
     table, ccdc = corner_tables(corner, figures)
     coverage(table, ccdc)
     print_figure("bbpd_late_off_rail_pct", figures["bbpd"]["late_off_rail_pct"])

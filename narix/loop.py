@@ -401,7 +401,7 @@ def held_run(corner, codes, report):
 
 # FINE SWEEP
 def sweep_run(corner, zero, held, lsb, report):
-    """Hold each fine code from four below to four above the zero-skew code for two reference periods, up and down.
+    """Hold each fine code of the sweep window around the zero-skew code for two reference periods, up and down.
 
     Each code is switched, with a toggle of ready, a quarter period after the rising edge has left the fine line.
     The bank loads it at the third combiner edge after that, so the second rising edge passes the line wholly

@@ -4,18 +4,19 @@ import numpy as np
 
 from .spice import BenchError
 
-# In the loop bench of the .ci/run of commit 34fb178 (fast corner, five samples at typical) the detector's flips lay
-# from one code below to two codes above the zero-skew code. The sampler remembers one decision, so three codes
-# either side leave each pass at least one code on each side of its flip.
-SWEEP_HALF_WIDTH = 3
+# In the .ci/run of commit bdbb1cb (three corners, five samples at typical) the detector's flips lay from one code
+# below to two codes above the zero-skew code, as in the run of commit 34fb178. The sampler remembers one decision,
+# so a window from two codes below to three above leaves each pass at least one code on each side of its flip.
+SWEEP_BELOW = 2
+SWEEP_ABOVE = 3
 EDGE = 40e-12
 
 
-def sweep_codes(centre, half_width=SWEEP_HALF_WIDTH):
-    """Fine codes of the sweep: up from centre - half_width to centre + half_width, then down again."""
-    if not half_width <= centre <= 31 - half_width:
-        raise BenchError(f"fine code {centre} leaves no sweep window of {half_width} codes on each side")
-    up = list(range(centre - half_width, centre + half_width + 1))
+def sweep_codes(centre, below=SWEEP_BELOW, above=SWEEP_ABOVE):
+    """Fine codes of the sweep: up from centre - below to centre + above, then down again."""
+    if not below <= centre <= 31 - above:
+        raise BenchError(f"fine code {centre} leaves no sweep window of {below} codes below and {above} above")
+    up = list(range(centre - below, centre + above + 1))
     return up + up[::-1]
 
 

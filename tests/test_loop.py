@@ -418,6 +418,26 @@ def test_blocks_bench_prints_the_count_of_stale_committed_figures(tmp_path, monk
         blocks.committed_check(typical(tmp_path), moved)
 
 
+def test_blocks_bench_takes_the_drift_tables_from_the_committed_file(tmp_path, monkeypatch):
+    from narix import blocks
+    path = tmp_path / "model_typ.json"
+    monkeypatch.setattr(blocks, "parameter_file", lambda name: path)
+    with pytest.raises(BenchError, match="cannot be used"):
+        blocks.committed_drift(typical(tmp_path))
+    warm, cold = block_figures(), block_figures()
+    warm["ccdc"]["tr"], cold["ccdc"]["tr"] = 0.52e-9, 0.48e-9
+    model.save_params(path, model.params_from_figures(block_figures(), 25.0, {55.0: warm, -5.0: cold}, "typ"), "tests")
+    drift = blocks.committed_drift(typical(tmp_path))
+    assert sorted(drift) == [-5.0, 55.0]
+    assert drift[55.0]["ccdc"]["tr"] == 0.52e-9 and drift[-5.0]["ccdc"]["tr"] == 0.48e-9
+    model.save_params(path, model.params_from_figures(block_figures(), 25.0, {55.0: warm}, "typ"), "tests")
+    with pytest.raises(BenchError, match="drift tables"):
+        blocks.committed_drift(typical(tmp_path))
+    path.write_text("{not json")
+    with pytest.raises(BenchError, match="cannot be used"):
+        blocks.committed_drift(typical(tmp_path))
+
+
 def test_lock_stays_at_the_lowest_count_that_fits():
     from narix import tables
     codes = np.arange(32)

@@ -14,11 +14,11 @@ def decide(skews, threshold):
 
 def test_codes_run_up_and_back_down():
     codes = sweep.sweep_codes(11)
-    assert codes[:7] == list(range(8, 15))
-    assert codes[7:] == list(range(14, 7, -1))
-    assert sweep.sweep_codes(3)[0] == 0 and max(sweep.sweep_codes(28)) == 31
+    assert codes[:6] == list(range(9, 15))
+    assert codes[6:] == list(range(14, 8, -1))
+    assert sweep.sweep_codes(2)[0] == 0 and max(sweep.sweep_codes(28)) == 31
     with pytest.raises(BenchError):
-        sweep.sweep_codes(2)
+        sweep.sweep_codes(1)
     with pytest.raises(BenchError):
         sweep.sweep_codes(29)
 
@@ -91,23 +91,23 @@ def test_band_centre_lies_between_the_flips_of_both_passes():
 
 def test_both_passes_take_the_worse_pass_in_either_order():
     codes = sweep.sweep_codes(11)
-    up_skews = (np.arange(7) - 3) * LSB
+    up_skews = (np.arange(6) - 2) * LSB
     down_skews = up_skews[::-1]
-    late = np.r_[decide(up_skews, 2e-12), decide(down_skews, -20e-12)]
+    late = np.r_[decide(up_skews, 2e-12), decide(down_skews, -10e-12)]
     figure, up, down = sweep.both_passes(codes, np.r_[up_skews, down_skews], late)
-    # up flips between 0 and +8.7 ps, down between -17.4 and -26.1 ps
-    assert up == [(11, 12)] and down == [(9, 8)]
-    assert figure == pytest.approx(3 * LSB)
-    late = np.r_[decide(up_skews, -20e-12), decide(down_skews, 2e-12)]
+    # up flips between 0 and +8.7 ps, down between -8.7 and -17.4 ps
+    assert up == [(11, 12)] and down == [(10, 9)]
+    assert figure == pytest.approx(2 * LSB)
+    late = np.r_[decide(up_skews, -10e-12), decide(down_skews, 2e-12)]
     figure, up, down = sweep.both_passes(codes, np.r_[up_skews, down_skews], late)
-    assert up == [(8, 9)] and down == [(12, 11)]
-    assert figure == pytest.approx(3 * LSB)
+    assert up == [(9, 10)] and down == [(12, 11)]
+    assert figure == pytest.approx(2 * LSB)
 
 
 def test_both_passes_judge_the_skews_they_are_given():
     # the leaf sits 12 ps later than the replica, so the same flips give a different figure
     codes = sweep.sweep_codes(11)
-    skews = np.r_[(np.arange(7) - 3) * LSB, (3 - np.arange(7)) * LSB]
+    skews = np.r_[(np.arange(6) - 2) * LSB, (3 - np.arange(6)) * LSB]
     late = decide(skews, 2e-12)
     at_replica = sweep.both_passes(codes, skews, late)
     at_leaf = sweep.both_passes(codes, skews + 12e-12, late)
@@ -118,10 +118,10 @@ def test_both_passes_judge_the_skews_they_are_given():
 
 def test_both_passes_refuse_uneven_input():
     codes = sweep.sweep_codes(11)
-    skews = np.r_[(np.arange(7) - 3) * LSB, (3 - np.arange(7)) * LSB]
+    skews = np.r_[(np.arange(6) - 2) * LSB, (3 - np.arange(6)) * LSB]
     with pytest.raises(BenchError):
         sweep.both_passes(codes[:-1], skews[:-1], decide(skews[:-1], 0))
     with pytest.raises(BenchError):
         sweep.both_passes(codes, skews[:-2], decide(skews, 0))
     with pytest.raises(BenchError):
-        sweep.both_passes(codes, skews, np.ones(14, dtype=int))
+        sweep.both_passes(codes, skews, np.ones(12, dtype=int))
