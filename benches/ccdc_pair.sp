@@ -40,7 +40,8 @@ set num_threads=1
 
 * One run a code, each bit alone from c0 to c3. A cell whose code pin took another bit counts another code,
 * so its delay from its own trigger moves by at least one ring period against the other cell's. The maximum
-* step is a 28th of the ring period at typical, as in the ccdc bench.
+* step is a 28th of the ring period at typical, as in the ccdc bench. Every edge is taken after rst has fallen
+* and its cell's trigger has come, because done can rise while the supply ramps from zero.
 tran 1p 2p uic
 let level = v(vdd)[0]
 set vddv = "$&level"
@@ -60,9 +61,9 @@ foreach code 1 2 4 8
   let done_a_n = v(done_a)/$vddv
   let done_b_n = v(done_b)/$vddv
   let ring_n = v(xdut.xcella.r2)/$vddv
-  meas tran delay_a trig clk_n val=0.5 rise=1 targ done_a_n val=0.5 rise=1
-  meas tran delay_b trig clk_b_n val=0.5 rise=1 targ done_b_n val=0.5 rise=1
-  meas tran ring trig ring_n val=0.5 rise=2 targ ring_n val=0.5 rise=3
+  meas tran delay_a trig clk_n val=0.5 rise=1 td=0.4n targ done_a_n val=0.5 rise=1 td=0.6n
+  meas tran delay_b trig clk_b_n val=0.5 rise=1 td=2.9n targ done_b_n val=0.5 rise=1 td=3.1n
+  meas tran ring trig ring_n val=0.5 rise=2 td=0.6n targ ring_n val=0.5 rise=3 td=0.6n
   let apart = abs(delay_b - delay_a)
   let missed = $mismatched + (apart gt 0.5*ring)
   set mismatched = "$&missed"

@@ -63,7 +63,7 @@ First review
        never carries into count. The ratios are learned by the search at two adjacent upper codes. The select
        bank carries a coarse and fine carry with its edge.
      - RTL bench ``tests/rtl/tb_track.sv`` (carry cases); logic bench cases ``count_held_while_locked`` and
-       ``count_drift_coarse_end``; ``code_step`` bench, rows ``code_step_edge`` and ``code_step_pulse``
+       ``count_drift_coarse_end``; ``code_step`` bench (``make code-step``), rows ``code_step_edge`` and ``code_step_pulse``
    * - 6
      - Lock-time budgets left out lock detect and the PD pipeline, and the model could not see a 30 °C drift.
      - medium
@@ -106,7 +106,7 @@ A second reading of the plan, with no simulation, gave six more cases. Each was 
      - high
      - Tracking never carries into count, and count changes only while ``locked`` is low (finding 9). The select
        bank carries a coarse and fine carry with its edge.
-     - logic bench cases ``count_held_while_locked``, ``count_drift_coarse_end``; ``code_step`` bench, rows
+     - logic bench cases ``count_held_while_locked``, ``count_drift_coarse_end``; ``code_step`` bench (``make code-step``), rows
        ``code_step_edge`` and ``code_step_pulse``
    * - 2
      - The transistor run starts at preset codes and lasts ten cycles, so it measures the preset and cannot see a
@@ -166,7 +166,7 @@ Review of the revised plan
        (spice/select_bank.sp) puts the fine line ahead of the coarse line and loads the fine and coarse selects
        from one bank of latches at the combiner edge, behind a settling delay.
      - logic bench case ``count_drift_coarse_end`` (a drift reaches a coarse end, ``locked`` drops and a new
-       search follows); ``code_step`` bench at every corner, rows ``code_step_edge`` and ``code_step_pulse``
+       search follows); ``code_step`` bench (``make code-step``) at every corner, rows ``code_step_edge`` and ``code_step_pulse``
    * - 10
      - A sweep that steps the fine code faster than the decisions arrive, or reads a decision a code late, reports
        the passing side of the flip.
@@ -218,7 +218,7 @@ Review of the code-version scheme
        turns the new cell and the second idles the cells beyond it. Each word is built from the selects in force,
        so a move one edge later cannot jump, and a search decision waits one more edge for the second word
        (doc/notes/coarse-multi-move.md).
-     - ``code_step`` bench (one-cell carries), rows ``code_step_edge`` and ``code_step_pulse``; ``tb_search`` in
+     - ``code_step`` bench (one-cell carries, ``make code-step``), rows ``code_step_edge`` and ``code_step_pulse``; ``tb_search`` in
        ``make rtl-test``, which checks at every ``clk_div`` edge that a change of
        ``coarse_sel`` alters at most one select at or below the higher of the two turning cells and that the word
        settles to the thermometer of the code (cases ``coarse_moves_sequenced_in_search``,
@@ -230,7 +230,7 @@ Review of the code-version scheme
        copy is made later. The edge before a carry then has half a period, less the settling delay and the fine
        line, to pass its coarse turning cell, which fails at 400 MHz above the lower coarse codes (pending
        ``code_step_edge``; spice/select_bank.sp, doc/notes/select-bank.md).
-     - ``code_step`` bench at 400 MHz in bypass, rows ``code_step_edge`` and ``code_step_pulse``
+     - ``code_step`` bench (``make code-step``) at 400 MHz in bypass, rows ``code_step_edge`` and ``code_step_pulse``
 
 Review of the landed loop
 -------------------------
@@ -280,10 +280,10 @@ The loop bench of the first closed loop was rerun at typical and its waveforms r
      - CI took 45 minutes, mostly five mismatch samples each running the whole loop bench.
      - medium
      - A sample runs the fine table, the held-code run and the sweep only, and the settling run ends when lock is
-       asserted. The block benches of the ``blocks`` bench run in one pool over the corner and drift temperatures,
-       the longest first. The nominal loop runs take their tables from the committed model parameters, which the
-       blocks bench holds equal to its own benches, and the detector's sense rows and their fault run on a short
-       bench of their own.
+       asserted. The loop bench's tables and the blocks bench's drift tables come from the committed model
+       parameters, whose corner figures the blocks bench holds equal to its own benches. The detector's sense rows,
+       the ccdc pair and their faults run on short benches of their own, and the code-step rows run outside CI
+       (``make code-step``).
      - doc/notes/ci-time.md; row ``params_current``
    * - 22
      - The ccdc bench used a 20 ps step, 25 points a ring cycle.
@@ -322,7 +322,7 @@ The numbers follow that review. Finding 21 (the supply) is not covered yet and s
        latch opened, so ``pulse_n`` has its own driver (doc/notes/select-bank-pulse-load.md). The select then
        settles 130, 190 and 96 ps (typical, slow, fast) before its edge enters the fine line, so the latch
        outputs need no buffer.
-     - ``select_bank`` bench at every corner (figure ``settle_margin``); ``code_step`` bench at every corner,
+     - ``select_bank`` bench at every corner (figure ``settle_margin``); ``code_step`` bench (``make code-step``) at every corner,
        rows ``code_step_edge`` (pending) and ``code_step_pulse``
    * - 17
      - Block benches were not loaded by their next stage (the fine line bench ended in the inverter of a settling
@@ -374,7 +374,7 @@ The numbers follow that review. Finding 21 (the supply) is not covered yet and s
        ``clk_div`` tree, once per ``clk_div`` with the bits' own skew, through a carry each way, and the corner's
        collision case also through fine steps of 4 and 8 LSB (doc/notes/select-word-collision.md). One bank still
        misses the code-step rows; the selects that travel with the edge come later.
-     - ``code_step`` bench, rows ``code_step_edge`` and ``code_step_word`` (both pending) and ``code_step_pulse``
+     - ``code_step`` bench (``make code-step``), rows ``code_step_edge`` and ``code_step_word`` (both pending) and ``code_step_pulse``
    * - 21
      - Every bench runs from an ideal supply, so the period pattern and the jitter are ideal-supply figures.
      - medium
@@ -465,7 +465,7 @@ The numbers follow that review.
        still land 28.1 ps off at typical from the single bank's first edge through a turned coarse cell
        (finding 20), so row ``code_step_word`` is pending.
      - row ``select_bank_load_edge`` of the ``select_bank`` bench with the fault ``select_ready_one_flop``;
-       row ``code_step_word`` of the ``code_step`` bench (pending); RTL case ``sel_ready_toggles_with_select_word``
+       row ``code_step_word`` of the ``code_step`` bench (pending, ``make code-step``); RTL case ``sel_ready_toggles_with_select_word``
        and logic bench verdict ``sel_ready_every_edge``
    * - 28
      - The plan's ``pd_late`` budget put the clock tree's insertion on the wrong side. Setup has half a reference
