@@ -11,7 +11,8 @@ from . import measure, sweep, tables
 from .blocks import CCDC_POINTS, MODEL_BENCHES, corner_tables, recovery, merged
 from .model import ModelError, figure, load_params
 from .params import parameter_file
-from .spice import (MAX_STEP, PERIOD, ROOT, BenchError, Report, many_block_figures, read_waves, run_ngspice)
+from .spice import (BULK_NICE, MAX_STEP, PERIOD, ROOT, BenchError, Report, many_block_figures, read_waves,
+                    run_ngspice)
 
 STEP_LSB = 16
 SETTLE_WINDOW_LSB = 4
@@ -358,11 +359,11 @@ class Held:
     leaf_skew: float     # tree leaf against data_fe
 
 
-def held_run(corner, codes, report):
+def held_run(corner, codes, report, nice=0):
     """The whole core on transistors at static codes; the skew once the bank holds the count."""
     probes = STATIC_PROBES + CELL_DELAY_PROBES + LEAF_PROBES
     body = "\n".join([harness(False), codes.levels(corner.vdd), transient(corner, "held", HELD_CYCLES, probes)])
-    run_ngspice(corner, "held", body, minutes=60)
+    run_ngspice(corner, "held", body, minutes=100, nice=nice)
     data = waves(corner, "held", probes)
     vdd = corner.vdd
     edges, skews = edge_skews(data, vdd, 0.0, data["time"][-1])
@@ -422,7 +423,7 @@ def sweep_run(corner, zero, held, lsb, report):
                       zero.levels(corner.vdd, skip=[f"fs{bit}" for bit in range(31)] + ["sel_ready"]),
                       sweep.select_sources(codes, switches, corner.vdd), f"vsweep_ready ctl_sel_ready 0 pwl({ready})",
                       transient(corner, "sweep", cycles, probes)])
-    run_ngspice(corner, "sweep", body, minutes=90)
+    run_ngspice(corner, "sweep", body, minutes=140, nice=BULK_NICE)
     data = waves(corner, "sweep", probes)
     time, vdd = data["time"], corner.vdd
 
@@ -673,7 +674,7 @@ def transistor_run(corner, codes, ratios, report):
     cycles = TRANSISTOR_START + TRANSISTOR_CYCLES + 1
     probes = PROBES + CELL_PROBES
     body = "\n".join([harness(False), controller(corner, codes, ratios), transient(corner, "transistors", cycles, probes)])
-    run_ngspice(corner, "transistors", body, minutes=90)
+    run_ngspice(corner, "transistors", body, minutes=140, nice=BULK_NICE)
     data = waves(corner, "transistors", probes)
     time, vdd = data["time"], corner.vdd
 
@@ -780,7 +781,7 @@ def sample(corner):
     report.line(f"start codes from {parameter_file(corner.name).name}: {start.text()}")
     with ThreadPoolExecutor(2) as pool:
         table = pool.submit(many_block_figures, corner, {"fine_line": [f"r_{code}" for code in range(32)]})
-        held_job = pool.submit(held_run, corner, start, report)
+        held_job = pool.submit(held_run, corner, start, report, BULK_NICE)
         fine, held = table.result()["fine_line"], held_job.result()
     r_fine = np.array([fine[f"r_{code}"] for code in range(32)])
     lsb = (r_fine[-1] - r_fine[0]) / 31

@@ -18,6 +18,9 @@ MAX_STEP = "20p"
 # Block benches run side by side, three at a time, so a loop job stays near its share of the cores
 # while signoff runs several jobs at once.
 BENCH_PROCESSES = 3
+# Runs off the loop bench's chain of held-code, anchoring and settling runs take a lower priority, so that the chain
+# keeps its cores while CI shares them; they take the cores back once the chain has ended.
+BULK_NICE = 5
 
 # When ngspice rejects a time step after Icarus has moved on, the d_cosim shim reports a time reversal and
 # keeps the digital side where it was, so an event of the behavioural cells can land that much late.
@@ -89,16 +92,19 @@ def without_own_copies(body, cells):
     return "\n".join(kept)
 
 
-def run_ngspice(corner, name, body, minutes=45, temperature=None):
-    """One ngspice run in the corner's folder; its log text, with every time reversal checked."""
+def run_ngspice(corner, name, body, minutes=45, temperature=None, nice=0):
+    """One ngspice run in the corner's folder, at the given niceness; its log text, with every time reversal
+    checked."""
     body = without_own_copies(body, drawn_cells(corner.netlist))
     deck = corner.folder / f"{name}.sp"
     log = corner.folder / f"{name}.log"
     temp = "" if temperature is None else f".temp {temperature:g}\n"
     deck.write_text(f"* {name} at {corner.name}\n.include {corner.header}\n{temp}.include {corner.netlist}\n{body}\n.end\n")
     try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True, text=True,
-                              timeout=minutes * 60)
+        command = ["ngspice", "-b", deck.name]
+        if nice:
+            command = ["nice", "-n", str(nice)] + command
+        done = subprocess.run(command, cwd=corner.folder, capture_output=True, text=True, timeout=minutes * 60)
     except subprocess.TimeoutExpired:
         raise BenchError(f"{name}: ngspice ran past {minutes} minutes") from None
     text = done.stdout + ("\n" if done.stdout and not done.stdout.endswith("\n") else "") + done.stderr
@@ -189,7 +195,8 @@ def read_waves(folder, name, probes):
 
 def block_figures(corner, bench, names, temperature=None):
     run = run_ngspice(corner, bench if temperature is None else f"{bench}_{temperature:g}C",
-                      deck_body(ROOT / "benches" / f"{bench}.sp"), temperature=temperature)
+                      deck_body(ROOT / "benches" / f"{bench}.sp"), minutes=100, temperature=temperature,
+                      nice=BULK_NICE)
     figures = measure.parse_figures(run.text)
     measure.require(figures, names)
     return figures

@@ -113,3 +113,19 @@ def test_output_cut_inside_its_last_line_fails(tmp_path, monkeypatch):
         spice.run_ngspice(corner, "ring", "")
     done.stdout += "0000e-10\n"
     assert spice.run_ngspice(corner, "ring", "").text == done.stdout
+
+
+def test_a_run_off_the_chain_starts_ngspice_under_nice(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    corner = spice.Corner("typ", 1.2, 25.0, "", tmp_path, tmp_path / "header.spice", netlist)
+    commands = []
+
+    def run(command, **kwargs):
+        commands.append(command)
+        return subprocess.CompletedProcess(command, 0, stdout="done = 1\n", stderr="")
+
+    monkeypatch.setattr(spice.subprocess, "run", run)
+    spice.run_ngspice(corner, "chain", "")
+    spice.run_ngspice(corner, "bulk", "", nice=spice.BULK_NICE)
+    assert commands == [["ngspice", "-b", "chain.sp"], ["nice", "-n", "5", "ngspice", "-b", "bulk.sp"]]

@@ -83,6 +83,7 @@ closing the loop in Icarus, as the source column says.
 | clk_out duty at 200 MHz (47 to 53%) | 50.3 % | 50.4 % | 50.1 % | duty | schematic |
 | clk_out duty at 50 MHz (47 to 53%) | 49.9 % | 49.9 % | 50.0 % | duty | schematic |
 | ccdc miscounted codes (0) | 0 | 0 | 0 | ccdc | schematic |
+| ccdc pair, codes 1, 2, 4 and 8 counted apart (0, project row) | 0 | 0 | 0 | ccdc_pair | schematic |
 | Detector sense, `late` with `fb` 40 ps ahead and behind (1 and 0, project rows) | 1, 0 | 1, 0 | 1, 0 | bbpd_sense | schematic |
 | Overrun missed windows (0) | 0 | 0 | 0 | overrun | schematic |
 | Overrun false windows (0) | 0 | 0 | 0 | overrun | schematic |
@@ -91,9 +92,9 @@ closing the loop in Icarus, as the source column says.
 | Logic bench failed required cases (0) | 0 cases |  |  | logic | RTL in Icarus with the model |
 | Logic bench required cases | 17 cases |  |  | logic | RTL in Icarus with the model |
 | Unknown outputs after reset (0) | 0 bits |  |  | logic | RTL in Icarus |
-| Code step, edge outside its span (<= 15 ps, project row) | 95.4 ps (pending) | 127.4 ps (pending) | 22.0 ps (pending) | code_step | schematic |
-| Code step at the collision frequency, edge outside its span (<= 15 ps, project row) | 27.6 ps (pending) | 41.9 ps (pending) | 20.5 ps (pending) | code_step | schematic |
-| Code step, narrowest pulse (>= 30%, project row) | 44.5 % | 41.3 % | 48.6 % | code_step | schematic |
+| Code step, edge outside its span (<= 15 ps, project row) | 95.4 ps (pending) | 127.4 ps (pending) | 22.0 ps (pending) | code_step (make code-step, outside CI) | schematic |
+| Code step at the collision frequency, edge outside its span (<= 15 ps, project row) | 27.6 ps (pending) | 41.9 ps (pending) | 20.5 ps (pending) | code_step (make code-step, outside CI) | schematic |
+| Code step, narrowest pulse (>= 30%, project row) | 44.5 % | 41.3 % | 48.6 % | code_step (make code-step, outside CI) | schematic |
 | Select bank loads at the third edge after ready (1, project row) | 1 | 1 | 1 | select_bank | schematic |
 | Select bank settling margin (>= 50 ps, project row) | 92.1 ps | 142.7 ps | 62.6 ps | select_bank | schematic |
 | Replica against the tree leaf, `rep_err` (within 5 ps, project row) | +2.6 ps | -2.7 ps | +4.5 ps | out_driver | schematic |
@@ -215,7 +216,9 @@ calls. On this machine's 8 cores the `.ci/run` of bdbb1cb took 171 minutes and a
 specification check 145 minutes), beyond the two-hour cut of CI: the machine now runs the same decks at about half
 the speed of the run of d358a9e, whose specification check took 96 minutes. doc/notes/ci-time.md has the time by
 bench and what would cut it. `make loop-full` records the whole-transistor settling run in `runs/`; it takes about an hour and
-is not part of CI. `make crossings` runs each block bench, the blocks bench and the drawn fine line's bench once at
+is not part of CI. `make code-step` runs the code-step rows of `signoff/code_step.toml` at the three corners through
+`signoff sim` and keeps what signoff printed in runs/code_step.md; its fifteen whole-core cases take about 190
+minutes of CPU, so it is not part of CI either. `make crossings` runs each block bench, the blocks bench and the drawn fine line's bench once at
 the corner crossings (slow and cold, fast and hot at low supply, passives against transistors) through `signoff sim`
 on `signoff/crossings.toml` and `signoff/fine_line_crossings.toml`, so signoff prints every row's verdict there,
 and keeps what it printed in runs/crossings.md. It is not part of CI. At commit 81923c6 it took about 45 minutes with three jobs. Since the tree became metal it has

@@ -40,3 +40,21 @@ So the 5 and 11 ps steps are numerical. The line itself steps as its bench says,
   move the row by 9 cycles.
 - A 10 ps step in the core decks would bring the scatter to ±0.25 ps. It was not run: the settling run takes
   about 28 minutes at 20 ps, and the quiet stretches between edges, which set its time points, would double.
+
+## The whole core's delay
+
+The held-code deck of the loop bench at typical (count 2, coarse 8, fine 21, the deck of the `.ci/run` of
+bdbb1cb run again by hand with KLU, schematic) was run at three maximum steps:
+
+| Maximum step | `fb` after `fe`, last five edges | CPU time |
+|---|---|---|
+| 40 ps | 204 to 208 ps | 283 s |
+| 20 ps (the core decks) | 83.7 to 84.2 ps | 367 s |
+| 10 ps | 47.7 to 47.8 ps | 534 s |
+
+So the delay of the whole core at 20 ps lies about 36 ps above the 10 ps figure, far more than the fine-line path
+alone. It is part of the 85 ps by which the core's skew at the model's lock codes misses the block tables at
+typical (`model_fixed_delay_error_ps`), which puts the zero-skew code 11 codes from that lock, and the loop's
+figures are taken relative to a held-code anchor of the same deck. The static phase error, the duty cycle and the code steps are read from edges
+of one run each. Which block carries the difference, and how much of it reaches those figures, was not run down,
+nor was a 5 ps run made.
