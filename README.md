@@ -123,6 +123,8 @@ and 32 against the settling run's 36, 37 and 33. Near zero one trace takes one m
 which turns on less than a picosecond at the detector's flip, about what the 20 ps time step of the core decks
 resolves (doc/notes/loop-time-step-fine-steps.md). The code-step rows are judged in bypass at 400 MHz at coarse
 14 to 15 (typical and slow) and 11 to 12 (fast), where the single bank's limit shows (doc/notes/select-bank.md).
+Their figures above are from `make code-step` at commit ef4e667 (runs/code_step.md, schematic), the same in every
+printed digit as in the `.ci/run` of bdbb1cb.
 Before commit 47dde59 the code-step harness's bank took no code at fast, so its fast figures were taken at count 0
 (doc/notes/code-step-bank-strobe.md); the bench now checks the bank's codes at the end of every case.
 
