@@ -65,14 +65,14 @@ pytest:
 rtl-test:
 	bash tests/rtl/run.sh
 
-# Eight jobs at a time on 8 cores for the core. A loop job at a corner runs up to four ngspice processes of
-# its own and a blocks job three, so the cores are shared early on, but the many single runs of the samples
-# keep every core busy to the end. The drawn line's run goes beside it, and its log is printed
-# once both have ended.
+# Sixteen jobs at a time on 8 cores for the core, so that the flow and the short benches run beside the eight
+# loop jobs, which would otherwise hold every slot for an hour. The loop bench's chains and the flow take a higher
+# priority and the loop's other runs a lower one (narix/spice.py), so the cores go to the longest chains first.
+# The drawn line's run goes beside it, and its log is printed once both have ended.
 signoff: all layout
 	@mkdir -p build
 	signoff run signoff/fine_line.toml -j 2 > build/fine_line_signoff.log 2>&1 & drawn=$$!; \
-	signoff run signoff/narix.toml -j 8; core=$$?; \
+	signoff run signoff/narix.toml -j 16; core=$$?; \
 	wait $$drawn; drawn=$$?; cat build/fine_line_signoff.log; \
 	test $$core -eq 0 && test $$drawn -eq 0
 

@@ -11,7 +11,7 @@ from . import measure, sweep, tables
 from .blocks import CCDC_POINTS, MODEL_BENCHES, corner_tables, recovery, merged
 from .model import ModelError, figure, load_params
 from .params import parameter_file
-from .spice import (BULK_NICE, MAX_STEP, PERIOD, ROOT, BenchError, Report, many_block_figures, read_waves,
+from .spice import (BULK_NICE, CHAIN_NICE, MAX_STEP, PERIOD, ROOT, BenchError, Report, many_block_figures, read_waves,
                     run_ngspice)
 
 STEP_LSB = 16
@@ -86,6 +86,8 @@ def transient(corner, name, cycles, probes, step=MAX_STEP, stop_when=None):
         # time reversals, not fewer; 7 is ngspice's own default.
         ".option method=trap xtrtol=7",
         f".tran 1p {stop:.4g} 0 {step} uic",
+        # only the probes are kept, which holds a long run's memory to a few hundred megabytes
+        f".save {' '.join(probes)}",
         ".control",
         "set num_threads=1",
         *([f"stop when {stop_when}"] if stop_when else []),
@@ -522,7 +524,7 @@ def settled_mean(skews, name, edges=3, spread=STAND_IN_SPREAD):
 def zero_held(corner, zero, report):
     """The whole core on transistors held at the zero-skew codes; the model's fixed delay is anchored here."""
     body = "\n".join([harness(False), zero.levels(corner.vdd), transient(corner, "held_zero", HELD_CYCLES, ANCHOR_PROBES)])
-    run_ngspice(corner, "held_zero", body, minutes=60)
+    run_ngspice(corner, "held_zero", body, minutes=60, nice=CHAIN_NICE)
     data = waves(corner, "held_zero", ANCHOR_PROBES)
     _, skews = edge_skews(data, corner.vdd, 0.0, data["time"][-1])
     skew = steady_skew(skews, "held_zero")
@@ -542,7 +544,7 @@ def stand_in_held(corner, zero, ratios, cell, report):
     probes = ANCHOR_PROBES + list(bits)
     logic = behavioural_logic(corner, zero, ratios, cell, Report())
     body = "\n".join([harness(True), logic, transient(corner, "held_stand_in", STAND_IN_CYCLES, probes)])
-    run_ngspice(corner, "held_stand_in", body, minutes=60)
+    run_ngspice(corner, "held_stand_in", body, minutes=60, nice=CHAIN_NICE)
     data = waves(corner, "held_stand_in", probes)
     time = data["time"]
 
@@ -579,7 +581,7 @@ def settle(corner, zero, ratios, lsb, cell, report, behavioural=True, minutes=12
     # The run ends when lock is asserted, since every figure of the run is decided by then.
     body = "\n".join([harness(behavioural), logic,
                       transient(corner, "settling", cycles, PROBES, stop_when=f"v(ctl_locked) > {corner.vdd / 2:g}")])
-    run = run_ngspice(corner, "settling", body, minutes=minutes)
+    run = run_ngspice(corner, "settling", body, minutes=minutes, nice=CHAIN_NICE)
     trace = code_trace(run.text)
     data = waves(corner, "settling", PROBES)
     time, vdd = data["time"], corner.vdd
@@ -731,7 +733,7 @@ def zero_skew(corner, report):
     model = table_plan.lock(table_plan.table.d_fix)
     report.line(f"model lock codes: count {model.count} invert {int(model.invert)} coarse {model.coarse} "
                 f"fine {model.fine}, {model.k} periods, predicted error {model.error * 1e12:+.1f} ps")
-    held = held_run(corner, as_codes(model), report)
+    held = held_run(corner, as_codes(model), report, CHAIN_NICE)
     d_fix = table_plan.table.d_fix + held.skew - model.error
     zero = table_plan.nearest(d_fix, model)
     report.line(f"zero-skew codes: count {zero.count} invert {int(zero.invert)} coarse {zero.coarse} fine {zero.fine}, "

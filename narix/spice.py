@@ -18,8 +18,11 @@ MAX_STEP = "20p"
 # Block benches run side by side, three at a time, so a loop job stays near its share of the cores
 # while signoff runs several jobs at once.
 BENCH_PROCESSES = 3
-# Runs off the loop bench's chain of held-code, anchoring and settling runs take a lower priority, so that the chain
-# keeps its cores while CI shares them; they take the cores back once the chain has ended.
+# The loop bench's chain of held-code, anchoring and settling runs, and the logic flow, take a higher priority than
+# the decks that signoff runs, and the other runs of the loop bench a lower one, so that the longest chains keep
+# their cores while CI shares them. Without the right to raise its priority, nice warns and runs the command as
+# it is.
+CHAIN_NICE = -5
 BULK_NICE = 5
 
 # When ngspice rejects a time step after Icarus has moved on, the d_cosim shim reports a time reversal and
@@ -195,8 +198,7 @@ def read_waves(folder, name, probes):
 
 def block_figures(corner, bench, names, temperature=None):
     run = run_ngspice(corner, bench if temperature is None else f"{bench}_{temperature:g}C",
-                      deck_body(ROOT / "benches" / f"{bench}.sp"), minutes=100, temperature=temperature,
-                      nice=BULK_NICE)
+                      deck_body(ROOT / "benches" / f"{bench}.sp"), minutes=100, temperature=temperature)
     figures = measure.parse_figures(run.text)
     measure.require(figures, names)
     return figures
