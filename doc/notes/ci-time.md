@@ -399,3 +399,37 @@ What would still cut it without easing a row: a ccdc bench of the pair as the co
 fault reruns the ccdc bench and not the duty bench at three corners; the block benches' 1.9 ps steps where 5 ps
 moves their figures by less than 0.2 ps (the bbpd run-ups already do), with the committed parameters written
 again from them.
+
+## KLU, the committed drift tables and the code-step rows outside CI
+
+Commits ef4e667 to edfb754 cut what the run of bdbb1cb spent without a new result, or moved out of the specification
+check what the specification does not hold:
+
+- Every simulation of the core takes KLU in place of the sparse solver (`[spice] options` of signoff/narix.toml).
+  The held-code deck of the loop bench took 367 s of CPU against 413 s with the same edges to 0.01 ps, and the
+  blocks bench at typical found every committed figure equal to its own benches (row `params_current` 0).
+- The blocks bench runs its block benches at the corner only, and takes the drift temperatures' tables from the
+  committed model parameters, which `python3 -m narix.params` writes in one run with the corner's own figures.
+  That drops 28 of the 52 block runs of a CI run. `signoff sim signoff/narix.toml blocks --corner C` on commit
+  ef4e667 gave the lock figures of the run of bdbb1cb at every corner (typical 348, 228, 104 and 360 cycles) and
+  `params_current` 0.
+- The sweep holds six codes each way, from two below the zero-skew code to three above, in place of seven: 145 ns
+  in place of 165 at each corner and sample. The flips of the eight sweeps of bdbb1cb lay from one code below to
+  two above.
+- The ccdc pair fault fails a row of its own bench, `ccdc_pair` (codes 1, 2, 4 and 8, about 1.5 minutes of CPU a
+  corner), where it reran the whole-core duty bench at three corners (37 core-minutes, 25 minutes of wall time).
+- The code-step rows moved to signoff/code_step.toml and `make code-step` (runs/code_step.md): 191 core-minutes
+  of the run of bdbb1cb, for two rows that are open and one that holds.
+- The sweep, the transistor run, the mismatch samples and the block benches run under `nice -n 5`, so the loop
+  bench's chain of held-code, anchoring and settling runs keeps its cores while the others share theirs.
+- The loop decks keep only their probes (`.save`): a settling run had reached 1.2 GB after five minutes, and
+  sixteen jobs at a time would otherwise fill the 23 GB of this machine.
+
+A `.ci/run` of commit d6da5d2 (these changes with `-j 8` and no priority above the decks) was stopped 52 minutes
+in. By then it had used 391 core-minutes: duty samples 118 (11.8 a run against 13 in the run of bdbb1cb), blocks
+111 at three corners (171 before), duty corners 35, loop corners 68 and samples 28 so far. The loop jobs had
+started 27 minutes in, and with eight loop jobs holding all eight slots the flow, the standby benches and every
+short bench would have started only once a loop job ended, about 90 minutes in, and the flow alone takes about
+45 minutes. Commit edfb754 therefore runs sixteen jobs at a time, the loop bench's chain of held-code, anchoring and
+settling runs and the flow under `nice -n -5`, and the loop's other runs under `nice -n 5`, while signoff's own
+decks keep the default.
