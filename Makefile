@@ -67,7 +67,7 @@ rtl-test:
 
 # Sixteen jobs at a time on 8 cores for the core, so that the flow and the short benches run beside the eight
 # loop jobs, which would otherwise hold every slot for an hour. The loop bench's chains and the flow take a higher
-# priority and the loop's other runs a lower one (narix/spice.py), so the cores go to the longest chains first.
+# priority (narix/spice.py), so the cores go to the longest chains first.
 # The drawn line's run goes beside it, and its log is printed once both have ended.
 signoff: all layout
 	@mkdir -p build

@@ -11,7 +11,7 @@ from . import measure, sweep, tables
 from .blocks import CCDC_POINTS, MODEL_BENCHES, corner_tables, recovery, merged
 from .model import ModelError, figure, load_params
 from .params import parameter_file
-from .spice import (BULK_NICE, CHAIN_NICE, MAX_STEP, PERIOD, ROOT, BenchError, Report, many_block_figures, read_waves,
+from .spice import (CHAIN_NICE, MAX_STEP, PERIOD, ROOT, BenchError, Report, many_block_figures, read_waves,
                     run_ngspice)
 
 STEP_LSB = 16
@@ -425,7 +425,7 @@ def sweep_run(corner, zero, held, lsb, report):
                       zero.levels(corner.vdd, skip=[f"fs{bit}" for bit in range(31)] + ["sel_ready"]),
                       sweep.select_sources(codes, switches, corner.vdd), f"vsweep_ready ctl_sel_ready 0 pwl({ready})",
                       transient(corner, "sweep", cycles, probes)])
-    run_ngspice(corner, "sweep", body, minutes=140, nice=BULK_NICE)
+    run_ngspice(corner, "sweep", body, minutes=140)
     data = waves(corner, "sweep", probes)
     time, vdd = data["time"], corner.vdd
 
@@ -676,7 +676,7 @@ def transistor_run(corner, codes, ratios, report):
     cycles = TRANSISTOR_START + TRANSISTOR_CYCLES + 1
     probes = PROBES + CELL_PROBES
     body = "\n".join([harness(False), controller(corner, codes, ratios), transient(corner, "transistors", cycles, probes)])
-    run_ngspice(corner, "transistors", body, minutes=140, nice=BULK_NICE)
+    run_ngspice(corner, "transistors", body, minutes=140)
     data = waves(corner, "transistors", probes)
     time, vdd = data["time"], corner.vdd
 
@@ -783,7 +783,7 @@ def sample(corner):
     report.line(f"start codes from {parameter_file(corner.name).name}: {start.text()}")
     with ThreadPoolExecutor(2) as pool:
         table = pool.submit(many_block_figures, corner, {"fine_line": [f"r_{code}" for code in range(32)]})
-        held_job = pool.submit(held_run, corner, start, report, BULK_NICE)
+        held_job = pool.submit(held_run, corner, start, report)
         fine, held = table.result()["fine_line"], held_job.result()
     r_fine = np.array([fine[f"r_{code}"] for code in range(32)])
     lsb = (r_fine[-1] - r_fine[0]) / 31

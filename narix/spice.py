@@ -18,12 +18,10 @@ MAX_STEP = "20p"
 # Block benches run side by side, three at a time, so a loop job stays near its share of the cores
 # while signoff runs several jobs at once.
 BENCH_PROCESSES = 3
-# The loop bench's chain of held-code, anchoring and settling runs, and the logic flow, take a higher priority than
-# the decks that signoff runs, and the other runs of the loop bench a lower one, so that the longest chains keep
-# their cores while CI shares them. Without the right to raise its priority, nice warns and runs the command as
-# it is.
+# The loop bench's chain of held-code, anchoring and settling runs and the logic flow take a higher priority than
+# every other run, so that the longest chains keep their cores while CI shares them. Without the right to raise its
+# priority, nice warns and runs the command as it is.
 CHAIN_NICE = -5
-BULK_NICE = 5
 
 # When ngspice rejects a time step after Icarus has moved on, the d_cosim shim reports a time reversal and
 # keeps the digital side where it was, so an event of the behavioural cells can land that much late.

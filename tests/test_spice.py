@@ -115,7 +115,7 @@ def test_output_cut_inside_its_last_line_fails(tmp_path, monkeypatch):
     assert spice.run_ngspice(corner, "ring", "").text == done.stdout
 
 
-def test_a_run_off_the_chain_starts_ngspice_under_nice(tmp_path, monkeypatch):
+def test_a_run_of_the_chain_starts_ngspice_under_nice(tmp_path, monkeypatch):
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* cells\n")
     corner = spice.Corner("typ", 1.2, 25.0, "", tmp_path, tmp_path / "header.spice", netlist)
@@ -126,6 +126,6 @@ def test_a_run_off_the_chain_starts_ngspice_under_nice(tmp_path, monkeypatch):
         return subprocess.CompletedProcess(command, 0, stdout="done = 1\n", stderr="")
 
     monkeypatch.setattr(spice.subprocess, "run", run)
-    spice.run_ngspice(corner, "chain", "")
-    spice.run_ngspice(corner, "bulk", "", nice=spice.BULK_NICE)
-    assert commands == [["ngspice", "-b", "chain.sp"], ["nice", "-n", "5", "ngspice", "-b", "bulk.sp"]]
+    spice.run_ngspice(corner, "other", "")
+    spice.run_ngspice(corner, "chain", "", nice=spice.CHAIN_NICE)
+    assert commands == [["ngspice", "-b", "other.sp"], ["nice", "-n", "-5", "ngspice", "-b", "chain.sp"]]

@@ -420,16 +420,47 @@ check what the specification does not hold:
   corner), where it reran the whole-core duty bench at three corners (37 core-minutes, 25 minutes of wall time).
 - The code-step rows moved to signoff/code_step.toml and `make code-step` (runs/code_step.md): 191 core-minutes
   of the run of bdbb1cb, for two rows that are open and one that holds.
-- The sweep, the transistor run, the mismatch samples and the block benches run under `nice -n 5`, so the loop
-  bench's chain of held-code, anchoring and settling runs keeps its cores while the others share theirs.
+- The loop bench's chain of held-code, anchoring and settling runs and the flow run under `nice -n -5`, so that the
+  longest chains keep their cores while the other runs share theirs.
 - The loop decks keep only their probes (`.save`): a settling run had reached 1.2 GB after five minutes, and
   sixteen jobs at a time would otherwise fill the 23 GB of this machine.
 
-A `.ci/run` of commit d6da5d2 (these changes with `-j 8` and no priority above the decks) was stopped 52 minutes
-in. By then it had used 391 core-minutes: duty samples 118 (11.8 a run against 13 in the run of bdbb1cb), blocks
+A `.ci/run` of commit d6da5d2 (these changes with `-j 8`, and the loop's sweeps, transistor runs and samples and
+the block benches under `nice -n 5`) was stopped 52 minutes in. By then it had used 391 core-minutes: duty samples 118 (11.8 a run against 13 in the run of bdbb1cb), blocks
 111 at three corners (171 before), duty corners 35, loop corners 68 and samples 28 so far. The loop jobs had
 started 27 minutes in, and with eight loop jobs holding all eight slots the flow, the standby benches and every
 short bench would have started only once a loop job ended, about 90 minutes in, and the flow alone takes about
-45 minutes. Commit edfb754 therefore runs sixteen jobs at a time, the loop bench's chain of held-code, anchoring and
-settling runs and the flow under `nice -n -5`, and the loop's other runs under `nice -n 5`, while signoff's own
-decks keep the default.
+45 minutes. Commit edfb754 therefore runs sixteen jobs at a time, with the loop bench's chain and the flow under
+`nice -n -5` and the loop's other runs (sweeps, transistor runs, mismatch samples) under `nice -n 5`.
+
+The `.ci/run` of edfb754 on a clean clone (HOME empty, 8 cores, nothing else running, read from /proc every 5 s)
+ended 113 minutes after it started, with 860 core-minutes: the specification check 6422 s and the faults 220 s,
+all four caught (runs/signoff_ci.txt). It ended with SIGNOFF FAIL because all thirteen duty runs and the
+standby_wake run passed the wall-clock limit of their decks (30 and 45 minutes, the duty runs killed after about
+ten minutes of CPU each), with sixteen jobs sharing the cores; the limits are now 90 and 120 minutes. By run folder:
+
+| Bench | Core-minutes | In the run of bdbb1cb |
+|---|---|---|
+| loop, nominal corners | 242 | 249 |
+| loop, mismatch samples | 133 | 136 |
+| blocks | 109 | 171 |
+| duty, mismatch samples (killed at 30 minutes) | 107 | 130 |
+| processes outside the run folders (the flow's OpenROAD jobs) | 83 | 82 |
+| ccdc, mismatch samples and corners | 41 | 34 |
+| duty, nominal corners (killed at 30 minutes) | 32 | 35 |
+| overrun | 21 | 21 |
+| fine bench of the drawn line | 17 | 17 |
+| standby_wake (killed at 45 minutes) | 15 | 20 |
+| standby | 11 | 13 |
+| select_bank, pd_buffer, bbpd_sense, ccdc_pair, out_driver | 25 | 21 |
+| faults: select ready, ccdc pair (ccdc_pair bench), bbpd pins | 9, 5, 4 | 9, 37, 4 |
+| code_step | none (make code-step) | 191 |
+| total | 860 | 1177 |
+
+The mismatch samples' sweeps under `nice -n 5` were the last runs to end, about 110 minutes in, so the loop's
+other runs now take the default priority. With the duty and wake runs ended rather than killed, the run would take
+about 15 more core-minutes, so about two minutes more. This machine still runs the whole `.ci/run` in about
+115 minutes, under the two-hour cut by a few minutes and well over the 85-minute aim. What would cut it further:
+the bbpd bench (about 22 minutes of CPU a corner in the blocks bench, most of it the run-ups' bisections), the
+flow's detailed routing (about 60 minutes of CPU, 2,900 violations after its first pass), and a loop bench whose
+nominal runs start from committed zero-skew codes and anchors, so that its settling run starts at once.
