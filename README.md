@@ -216,8 +216,8 @@ make test    # the tests: pytest, the RTL benches, signoff run and the pending l
 the list of open rows with their reasons, `signoff/pending`. `make test` is what `.ci/run`
 calls. On this machine's 8 cores the `.ci/run` of bdbb1cb took 171 minutes and at least 1177 core-minutes (the
 specification check 145 minutes), beyond the two-hour cut of CI: the machine now runs the same decks at about half
-the speed of the run of d358a9e, whose specification check took 96 minutes. doc/notes/ci-time.md has the time by
-bench and what would cut it. `make loop-full` records the whole-transistor settling run in `runs/`; it takes about an hour and
+the speed of the run of d358a9e, whose specification check took 96 minutes. With KLU, the drift tables from the committed parameters, the code-step rows outside CI and a schedule of sixteen jobs, the `.ci/run` of edfb754 took 113 minutes and 860 core-minutes, and failed only because the duty and standby_wake decks passed their wall-clock limits, since raised. doc/notes/ci-time.md
+has the time by bench and what would cut it. `make loop-full` records the whole-transistor settling run in `runs/`; it takes about an hour and
 is not part of CI. `make code-step` runs the code-step rows of `signoff/code_step.toml` at the three corners through
 `signoff sim` and keeps what signoff printed in runs/code_step.md; its fifteen whole-core cases take about 190
 minutes of CPU, so it is not part of CI either. `make crossings` runs each block bench, the blocks bench and the drawn fine line's bench once at
