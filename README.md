@@ -49,14 +49,16 @@ before each `clk_div` flop.
 
 ## Results
 
-The table below is from the `signoff run` of `.ci/run` on a clean clone of commit bdbb1cb (runs/signoff_ci.txt):
+The table below is from the `signoff run` of `.ci/run` on a clean clone of commit bdbb1cb, except the ccdc pair row,
+which is from the `.ci/run` of edfb754 (runs/signoff_ci.txt, which now holds that run), and the code-step rows (`make code-step`):
 the receiver tree of kit buffers and metal routes with the replica as one of its paths, the detector buffer's equal
 halves with their standby gating, every block bench driven and loaded as the core, wire estimates on every net
 between blocks, the static phase error at a leaf of the receiver tree, one select bank and the extracted fine line.
 Every row was met except those listed in `signoff/pending`, and the four planted faults were caught; the run ended
 SIGNOFF FAIL only because four rows of that list (`model_agreement`, `lock_corners`, `lock_corners_transistors`, `static_phase_error_corners`) were met at
 every corner and had to leave it, which the next commit did. The run took more than the two-hour cut of CI on this
-machine (doc/notes/ci-time.md).
+machine (doc/notes/ci-time.md). The run of edfb754 ended SIGNOFF FAIL because its duty and standby_wake decks passed
+their wall-clock limits, so its other rows are not copied here.
 The figures come from the schematic (transistor netlists of the xschem leaf cells and the SPICE blocks, with the
 kit's junction areas and the wire estimates of doc/floorplan.md, and the extracted fine line in its place), or from
 the phase-domain model (`narix/model.py`) fitted to the block benches of the same corner with the RTL controller
